@@ -1,0 +1,51 @@
+# surf-clock: every build, bench and test as a target.
+#   make test      the project's test command: unit tests, then signoff run on each configuration
+#   make loop      the main job: the whole-loop transistor bench at tt, printing its figures
+SHELL := /bin/bash
+CORNER ?= tt
+CONFIGS := $(wildcard signoff/*.toml)
+SIM = signoff sim signoff/surfclock.toml
+
+.PHONY: all meas unit test signoff loop osc pump behav preset-settle divcount outbuf-glitch \
+        pump-recovery hdr clean
+
+all: meas
+
+include meas/meas.mk
+
+meas: build/meas/pllmeas build/meas/meas_tests
+
+# unit tests of the measurements (ends with "N passed, N failed")
+unit: build/meas/meas_tests
+	build/meas/meas_tests
+
+# signoff on each configuration in signoff/; only SIGNOFF PASS is signed off
+signoff: meas
+	@rc=0; for c in $(filter-out signoff/surfclock.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+test: unit signoff
+
+# main job: the whole loop on transistors at one corner (default tt)
+loop: meas
+	$(SIM) loop --corner $(CORNER)
+
+osc:
+	$(SIM) osc --corner $(CORNER)
+
+pump:
+	$(SIM) pump --corner $(CORNER)
+
+# behavioural closure of the plan's loop (benches/behav/)
+behav: meas
+	bash benches/behav/run.sh
+
+# design benches outside signoff, at $(CORNER); results in docs/results/
+hdr:
+	bash benches/corner.sh $(CORNER) build/hdr
+
+preset-settle divcount outbuf-glitch pump-recovery: meas
+	bash benches/run_deck.sh $@ $(CORNER)
+
+clean:
+	rm -rf build
