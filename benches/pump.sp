@@ -1,0 +1,139 @@
+* pump bench: UP alone and DN alone into a held vctrl, servo settled (DC); servo gain; pump charge
+* Prints (judged): mismatch_pct and servo_gain_db at vctrl 0.70, 0.75, 0.80, 0.85, 0.90 V; icp_ua at 0.80 V.
+* Prints (unjudged): iup_ua_v<mV> and idn_ua_v<mV> over 0 V to vdd in 50 mV steps (model table);
+*   servo_cl_bw_mhz (closed-loop -3 dB of x following vctrl), power_uw,
+*   qnet_fc (net charge a reference cycle at zero phase error), qpulse_fc (charge within 1 ns
+*   of the reset pulse).
+* Models, temperature, seed and vdd come from the caller's header (signoff supplies them).
+.include ../blocks/cp.sp
+.include ../blocks/lf.sp
+
+* supply through 1 ohm of source impedance, with the bench's own 10 pF of decoupling
+Vdd vdds 0 {vdd}
+Rvdd vdds vdd 1
+XCdd vdd 0 cap_cmim w=80u l=80u
+
+* stand-in for the ring's tail diode: 200 mirror units (sg13_lv_pmos 4u/0.5u, 12 uA each at
+* 1 GHz, tt) fed by a bench current source of 200 x 12 uA with 20 k of output resistance
+XMtail iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Itail iref 0 2.4m
+Rtail iref 0 20k
+* stand-in for the ring's gate-line route to the pump, 200 um
+Cwiref iref 0 40f
+
+* PFD outputs through 50 ohm, 100 ps edges: DC levels set per state below; in the transient
+* both UP and DN carry a 200 ps reset pulse every 20 ns (zero phase error at 50 MHz)
+Vup  upd  0 dc 0 pulse(0 {vdd} 1n 100p 100p 100p 20n)
+Vupb upbd 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 100p 20n)
+Vdn  dnd  0 dc 0 pulse(0 {vdd} 1n 100p 100p 100p 20n)
+Vdnb dnbd 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 100p 20n)
+Rup  upd  up  50
+Rupb upbd upb 50
+Rdn  dnd  dn  50
+Rdnb dnbd dnb 50
+* PFD-to-pump routes, 50 um each
+Cwup up 0 10f
+Cwupb upb 0 10f
+Cwdn dn 0 10f
+Cwdnb dnb 0 10f
+
+* vctrl held by a source through 10 ohm, with the real loop filter on it
+Vctl vset 0 dc 0.8 ac 0
+Rctl vset vctrl 10
+Xlf vctrl vc1 vtune 0 lf
+
+* ammeter between the pump and the filter node: i(Vam) > 0 is current the pump sources
+Vam vcp vctrl 0
+Xcp up upb dn dnb vcp iref vdd 0 cp
+* AC probe current into the replica node x (no DC): the servo's differential gain with the loop
+* intact and vctrl held, v(vbp)/(v(x) - v(vctrl))
+Ix 0 xcp.x dc 0 ac 0
+
+.control
+set num_threads=1
+* trap integration, lightly damped (xmu 0.45) against its point-to-point ringing on the pump current
+option method=trap xmu=0.45
+op
+let vddv0 = v(vdds)
+let vstop0 = floor(vddv0/0.05 + 1e-6)*0.05 + 1e-3
+set vddv = "$&vddv0"
+set vstop = "$&vstop0"
+
+* --- UP alone: up = 1, upb = 0, dn = 0, dnb = 1 ---
+alter vup dc = $vddv
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = $vddv
+dc vctl 0 $vstop 0.05
+let vs = v(vset)
+let iupv = i(vam)
+* --- DN alone: up = 0, upb = 1, dn = 1, dnb = 0 ---
+alter vup dc = 0
+alter vupb dc = $vddv
+alter vdn dc = $vddv
+alter vdnb dc = 0
+dc vctl 0 $vstop 0.05
+let idnv = -i(vam)
+let iupv = dc1.iupv
+let vs = dc1.vs
+
+* table for the model
+let k = 0
+while k < length(vs)
+  let mv = floor(vs[k]*1000 + 0.5)
+  let iu = iupv[k]*1e6
+  let id = idnv[k]*1e6
+  echo "iup_ua_v$&mv = $&iu"
+  echo "idn_ua_v$&mv = $&id"
+  let k = k + 1
+end
+
+* window 0.70 to 0.90 V: grid points 14 to 18
+let k = 14
+while k < 19
+  let mm = abs(iupv[k] - idnv[k])/((iupv[k] + idnv[k])/2)*100
+  echo "mismatch_pct = $&mm"
+  let k = k + 1
+end
+let icp = (iupv[16] + idnv[16])/2*1e6
+echo "icp_ua = $&icp"
+
+* --- servo gain, idle state (both off), loop intact: v(vbp)/(v(x) - v(vctrl)) ---
+* Driven by a current into x with vctrl held (a differential input alone; driving vctrl instead
+* mixes in the pair's common-mode response), read at 1 kHz (flat from DC there).
+alter ix ac = 1e-9
+alter vup dc = 0
+alter vupb dc = $vddv
+alter vdn dc = 0
+alter vdnb dc = $vddv
+foreach vw 0.70 0.75 0.80 0.85 0.90
+  alter vctl dc = $vw
+  ac lin 1 1k 1k
+  let g = real(db(v(xcp.vbp)/(v(xcp.x) - v(vcp))))
+  echo "servo_gain_db = $&g"
+end
+alter vctl dc = 0.8
+alter ix ac = 0
+alter vctl ac = 1
+ac dec 50 1k 100meg
+let hx = abs(v(xcp.x)/v(vctrl))
+meas ac fbw when hx=0.7071 fall=last
+let bw = fbw/1e6
+echo "servo_cl_bw_mhz = $&bw"
+
+* --- supply of the pump, idle at 0.80 V: the total less the stand-in tail (2.4 mA and 20 k) ---
+op
+let pcp = (-i(vdd) - 2.4e-3 - v(iref)/20e3)*v(vdds)*1e6
+echo "power_uw = $&pcp"
+
+* --- charge a reference cycle at zero phase error (UP and DN 200 ps each, 50 MHz) ---
+tran 2p 200n 0 5p
+let ictl = i(vam)
+meas tran qnet integ ictl from=180n to=200n
+let qn = qnet*1e15
+echo "qnet_fc = $&qn"
+meas tran qpulse integ ictl from=180n to=182n
+let qp = qpulse*1e15
+echo "qpulse_fc = $&qp"
+.endc
+.end
