@@ -6,7 +6,8 @@
 #   1. measures the ring with its real loads (bias, v2i, ring, d2s, divider, output stage) at
 #      vtune 0.80 V in every band, picks the band nearest 1.0 GHz, and finds the vtune that gives
 #      1.0 GHz in it (three points, interpolated in log f);
-#   2. a short run of the whole transistor deck with the PFD off measures the divider's latency from
+#   2. a short run of the whole transistor deck with the PFD off measures the ring in place (the
+#      preset is corrected to it) and the divider's latency from
 #      its reset's fall to the first fb edge;
 #   3. the whole transistor deck at N = 20 from that vtune, the divider released so that the first
 #      fb edge lags its reference edge by 0.5 ns, runs until settled; then the reference steps by
@@ -31,6 +32,12 @@ vdd=$SIGNOFF_VDD
 t_start=$(date +%s)
 
 fcalc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# solver options: source stepping first (the divider's dynamic nodes defeat gmin stepping),
+# 1 Tohm from every node to ground (1 pA at 1 V) against singular low source steps, and KLU
+# unless the cells hold XSPICE parts (behavioural stand-ins), whose bridged nodes it refuses
+opts="noopiter gminsteps=-1 rshunt=1e12"
+grep -qiE '^[[:space:]]*a' "$SIGNOFF_NETLIST" || opts="$opts klu"
 
 # ngspice run that must finish cleanly: exit status, then the log's errors
 spice() {
@@ -85,8 +92,12 @@ Xout clk ref byp en clk_out vdd 0 outbuf
 Cload clk_out 0 100f
 * kick the ring so that it starts at once
 .ic v(rop)={vdd} v(ron)=0
+DECK
+    echo ".options $opts"
+    cat <<'DECK'
 .control
 set num_threads=1
+set numdgt=12
 option method=trap
 DECK
     local i=0
@@ -98,7 +109,7 @@ DECK
       echo "alter vb2 dc = $(fcalc "$x2*$vdd")"
       echo "alter vb3 dc = $(fcalc "$x3*$vdd")"
       echo "alter vten dc = $v"
-      echo "tran 10p 16n 0 10p"
+      echo "tran 10p 40n 0 10p"
       echo "wrdata ring_$i.txt v(clk)"
       echo "destroy all"
       echo "reset"
@@ -109,22 +120,32 @@ DECK
   } > "$deck"
 }
 
-ring_freq() {  # frequency in MHz of run $1, from 6 ns to 16 ns
-  "$meas" freq "ring_$1.txt" 1 "$(fcalc "$vdd/2")" 6e-9 16e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}'
+ring_freq() {  # frequency in MHz of run $1, from 20 ns to 40 ns (the tail line settled)
+  "$meas" freq "ring_$1.txt" 1 "$(fcalc "$vdd/2")" 20e-9 40e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}'
 }
 
-args=()
-for b in $(seq 0 15); do args+=("$b" 0.80); done
-ring_deck ring_bands.sp "${args[@]}"
-spice ring_bands.sp
-best=-1; bestd=1e9
-for b in $(seq 0 15); do
-  f=$(ring_freq "$b"); [ -n "$f" ] || { echo "loop.sh: no frequency for band $b" >&2; exit 1; }
-  echo "ring band $b at 0.80 V: $f MHz" >> ring.txt
-  d=$(fcalc "($f > 1000) ? $f - 1000 : 1000 - $f")
-  if awk "BEGIN { exit !($d < $bestd) }"; then best=$b; bestd=$d; fi
+# band search as the logic will do it: four SAR steps for the slowest band still at or above
+# 1.0 GHz at 0.80 V, then its slower neighbour; keep the band nearest 1.0 GHz
+declare -A fb080
+probe() {  # sets F to f(band $1, 0.80 V) in MHz, one run a band
+  local b=$1
+  if [ -z "${fb080[$b]:-}" ]; then
+    ring_deck "ring_b$b.sp" "$b" 0.80; spice "ring_b$b.sp"; mv ring_0.txt "ring_b$b.txt"
+    fb080[$b]=$("$meas" freq "ring_b$b.txt" 1 "$(fcalc "$vdd/2")" 20e-9 40e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}')
+    [ -n "${fb080[$b]}" ] || { echo "loop.sh: no frequency for band $b" >&2; exit 1; }
+    echo "ring band $b at 0.80 V: ${fb080[$b]} MHz" >> ring.txt
+  fi
+  F=${fb080[$b]}
+}
+band=0
+for bit in 8 4 2 1; do
+  try=$((band + bit)); probe "$try"
+  if awk "BEGIN { exit !($F >= 1000) }"; then band=$try; fi
 done
-band=$best
+if [ "$band" -lt 15 ]; then
+  probe "$band"; f0=$F; probe $((band + 1)); f1=$F
+  if awk "BEGIN { exit !(1000 - $f1 < $f0 - 1000) }"; then band=$((band + 1)); fi
+fi
 ring_deck ring_tune.sp "$band" 0.75 "$band" 0.80 "$band" 0.85
 spice ring_tune.sp
 f75=$(ring_freq 0); f80=$(ring_freq 1); f85=$(ring_freq 2)
@@ -141,8 +162,8 @@ echo "preset: band $band, vtune $vt V" >> ring.txt
 tref=20e-9
 t0=2e-9                      # first reference edge (50% point)
 kfirst=3                     # the first compared reference edge
-tlock=1.6e-6                 # settling time before the step
-trec=2.0e-6                  # response recorded after the step
+tlock=${LOOP_TLOCK:-1.6e-6}    # settling time before the step (LOOP_TLOCK: shorter design runs)
+trec=${LOOP_TREC:-2.0e-6}      # response recorded after the step (LOOP_TREC)
 
 pwl_level() {  # name, initial level (0 or 1), then "time level" pairs: PWL with 100 ps ramps
   local name=$1 prev; prev=$(fcalc "$2*$vdd"); shift 2
@@ -187,9 +208,11 @@ top_deck() {  # $1 deck, $2 div_rst fall, $3 pfd_en rise (or "never"), $4 step t
     if [ "$ten" = never ]; then echo "Vpfd_en pfd_en 0 0"; else pwl_level pfd_en 0 "$ten" 1; fi
     echo "Vpreset preset_en_s 0 0"; echo "Rpreset preset_en_s preset_en 200"
     echo "Vout_en out_en_s 0 $vdd"; echo "Rout_en out_en_s out_en 200"
+    echo ".options $opts"
     echo ".ic v(xpll.vctrl)=$vt v(xpll.vc1)=$vt v(xpll.vtune)=$vt v(xpll.rop)=$vdd v(xpll.ron)=0"
     echo ".control"
     echo "set num_threads=1"
+    echo "set numdgt=12"
     echo "option method=trap"
     echo "save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vctrl)"
     echo "tran 20p $tstop 0 20p"
@@ -200,15 +223,23 @@ top_deck() {  # $1 deck, $2 div_rst fall, $3 pfd_en rise (or "never"), $4 step t
 }
 
 half=$(fcalc "$vdd/2")
-# 2. latency of the divider from its reset's fall to the first fb edge, PFD off
+# 2. the whole deck with the PFD off: the ring's frequency in place (clk_out, 60 to 160 ns) corrects
+# the preset, and the divider's latency from its reset's fall to the first fb edge is measured
 trst0=40e-9
-top_deck latency.sp "$trst0" never 1 75e-9
+top_deck latency.sp "$trst0" never 1 160e-9
 spice latency.sp
 "$meas" edges latency.txt 2 "$half" rise > latency_fb.e
 fb1=$(awk -v t="$trst0" '$1 > t { print $1; exit }' latency_fb.e)
 [ -n "$fb1" ] || { echo "loop.sh: no fb edge after the divider's release" >&2; exit 1; }
-lat=$(fcalc "$fb1 - $trst0")
-echo "divider latency from reset to first fb: $lat s" >> ring.txt
+fin=$("$meas" freq latency.txt 3 "$half" 60e-9 160e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}')
+[ -n "$fin" ] || { echo "loop.sh: no output frequency in the open-loop run" >&2; exit 1; }
+kappa=$(fcalc "log($f85/$f75)/0.1")
+vt1=$vt
+vt=$(awk -v v="$vt" -v f="$fin" -v k="$kappa" 'BEGIN { printf "%.4f", v + log(1000/f)/k }')
+# latency at 1.0 GHz: N periods at the corrected frequency plus the divider's own delay
+lat=$(fcalc "$fb1 - $trst0 + 20e-9 - 20/($fin*1e6)")
+echo "open loop in place at $vt1 V: $fin MHz; kappa $kappa /V; preset corrected to $vt V" >> ring.txt
+echo "divider latency from reset to first fb at 1.0 GHz: $lat s" >> ring.txt
 
 # 3. release so that the first fb edge lags reference edge kfirst by 0.5 ns
 tk=$(fcalc "$t0 + $kfirst*$tref")

@@ -35,8 +35,10 @@ XRa   vdd ma vss rppd w=0.5u l=154u b=0
 XMpsc vlp vlp ma vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * 1.5 uA sink: half a DN unit (same L, half W)
 XMnsk vlp vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-* rail decoupling for the UP drivers' pull-down (their charge comes from here), 0.22 pF
-XCvl  vdd vlp cap_cmim w=12u l=12u
+* rail decoupling for the UP drivers' pull-down (their charge comes from here), 2.4 pF: each
+* UP edge dumps ~20 fC of switch-gate charge into vlp, which the 1.5 uA copy restores only in
+* ~13 ns; 2.4 pF keeps the bump under 10 mV so the switch turns fully on within a pulse
+XCvl  vdd vlp cap_cmim w=40u l=40u
 
 *** DN switch high level vhn: a diode stack that puts ndn at the DN diode's own Vds ---------
 * ~1.6 uA from the ring's gate line (quarter width, same L as XMpr's unit)
@@ -57,11 +59,15 @@ XMup  nup vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=1 m=4 ad=4.64p as=4.64p pd=32.5
 * mismatch moves nup, and the UP source's Vds is short (about 0.45% sigma main/replica)
 XMsu  vctrl gsu nup vdd sg13_lv_pmos w=4u l=0.26u ng=1 m=4 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMsud vss gsud nup vdd sg13_lv_pmos w=4u l=0.26u ng=1 m=4 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* drivers vdd / vlp: up = 1 pulls gsu to vlp (switch on); 1u devices drive ~40 fF in < 100 ps
+* drivers vdd / vlp: up = 1 pulls gsu to vlp (switch on). The pull-down to vlp (~0.66 V) is a
+* PMOS driven by the complement: an NMOS there (first cut) had its source at vlp, so body effect
+* left it ~0 V of overdrive and the UP switch never turned on within a PFD pulse; the PMOS keeps
+* Vsg 0.66 to 1.2 V. 10u (2 fingers) moves the ~40 fF switch gates in ~150 ps (~94% of Icp's
+* charge on 1 and 2 ns pulses at tt)
 XMd1p gsu up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMd1n gsu up vlp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMd1n gsu upb vlp vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 XMd2p gsud upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMd2n gsud upb vlp vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMd2n gsud up vlp vdd sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 
 *** main DN: source, steering pair, limited-swing drivers ----------------------------------
 * DN unit x4 = 12 uA, mirrored from XMnr at equal Vds

@@ -33,21 +33,27 @@ awk '{ t = $1; e = $2 * 1e12
            printf "plan_tran: step_residual_1us_ps = %.1f\nplan_tran: step_residual_2us_ps = %.1f\n", a1, a2 }' \
     "$out/behav_phase.txt" >> "$res.tmp"
 
-# 3. the loop bench with behavioural cells; SWAPS lists the swapped sets (default: all)
+# 3. the loop bench with behavioural cells; SWAPS lists the swapped sets (default: all), JOBS
+# how many run at once (one core each)
 blocks="bias preset pfd pwin cp lf v2i ring d2s div outbuf"
-swaps=${SWAPS:-"none cp pfd lf v2i,ring,d2s div bias,preset,pwin,outbuf"}
-for s in $swaps; do
-  dir=$out/swap_${s//,/_}; rm -rf "$dir"; mkdir -p "$dir"
-  : > "$dir/cells.spice"
+swaps=${SWAPS:-"none cp pfd,pwin lf v2i,ring,d2s div bias,preset,outbuf"}
+swap_run() {
+  local s=$1 dir=$out/swap_${1//,/_}
+  # RESUME=1 keeps a swap's result from an earlier run of this script
+  if [ -n "${RESUME:-}" ] && [ -s "$dir/result.txt" ]; then return 0; fi
+  rm -rf "$dir"; mkdir -p "$dir"
   for b in $blocks; do
     if [[ ",$s," == *",$b,"* ]]; then cat "blocks/$b.sp"; else cat "benches/behav/$b.sp"; fi
-  done >> "$dir/cells.spice"
+  done > "$dir/cells.spice"
   if SIGNOFF_HEADER=$root/$out/tt.spice SIGNOFF_NETLIST=$root/$dir/cells.spice \
      SIGNOFF_DIR=$root/$dir SIGNOFF_VDD=1.20 bash benches/loop.sh > "$dir/figures.txt" 2> "$dir/error.txt"; then
-    sed "s/^/swap $s: /" "$dir/figures.txt" >> "$res.tmp"
+    sed "s/^/swap $s: /" "$dir/figures.txt" > "$dir/result.txt"
   else
-    echo "swap $s: failed: $(head -c 300 "$dir/error.txt" | tr '\n' ' ')" >> "$res.tmp"
+    echo "swap $s: failed: $(head -c 300 "$dir/error.txt" | tr '\n' ' ')" > "$dir/result.txt"
   fi
-done
+}
+export -f swap_run; export out root blocks RESUME
+printf '%s\n' $swaps | xargs -P "${JOBS:-1}" -I{} bash -c 'swap_run {}'
+for s in $swaps; do cat "$out/swap_${s//,/_}/result.txt" >> "$res.tmp"; done
 mv "$res.tmp" "$res"
 cat "$res"
