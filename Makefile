@@ -44,8 +44,18 @@ behav: meas
 hdr:
 	bash benches/corner.sh $(CORNER) build/hdr
 
-preset-settle divcount outbuf-glitch pump-recovery: meas
+preset-settle outbuf-glitch pump-recovery: meas
 	bash benches/run_deck.sh $@ $(CORNER)
+
+# the divider at 1.25 x the ring's highest frequency (band 0, vtune = vdd) of the osc bench at
+# each corner: 2096 MHz at tt, 1483 MHz at ss_hot (osc bench in signoff), 2904 MHz at ff_cold
+# (osc bench's design run); schematic
+FCLK_tt := 2.62e9
+FCLK_ss_hot := 1.85e9
+FCLK_ff_cold := 3.63e9
+FCLK ?= $(FCLK_$(CORNER))
+divcount: meas
+	DECK_ARGS="-D fclk=$(FCLK)" bash benches/run_deck.sh $@ $(CORNER)
 
 clean:
 	rm -rf build

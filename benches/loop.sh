@@ -163,7 +163,7 @@ tref=20e-9
 t0=2e-9                      # first reference edge (50% point)
 kfirst=3                     # the first compared reference edge
 tlock=${LOOP_TLOCK:-1.6e-6}    # settling time before the step (LOOP_TLOCK: shorter design runs)
-trec=${LOOP_TREC:-2.0e-6}      # response recorded after the step (LOOP_TREC)
+trec=${LOOP_TREC:-0.4e-6}      # response recorded after the step (LOOP_TREC)
 
 pwl_level() {  # name, initial level (0 or 1), then "time level" pairs: PWL with 100 ps ramps
   local name=$1 prev; prev=$(fcalc "$2*$vdd"); shift 2

@@ -2,7 +2,7 @@
 # run_deck.sh NAME CORNER - runs the design bench benches/NAME.sp (NAME with '-' as '_') at a
 # corner outside signoff, in build/bench/NAME/CORNER/, and writes what it prints as figures
 # ("name = number" lines) to docs/results/NAME-CORNER.txt. Fails when ngspice fails or prints
-# no figure.
+# no figure. DECK_ARGS passes more ngspice arguments (e.g. -D fclk=2.6e9).
 set -euo pipefail
 name=${1:?bench}; corner=${2:?corner}
 root=$PWD
@@ -16,12 +16,12 @@ bash benches/corner.sh "$corner" "$dir"
   echo ".include $root/$dir/$corner.spice"
   sed -e '1d' -e "s|\.\./blocks/|$root/blocks/|g" "$deck"; } > "$dir/run.sp"
 export PDK=ihp-sg13g2
-( cd "$dir" && ngspice -b run.sp > run.log 2>&1 ) || { echo "run_deck.sh: ngspice failed, see $dir/run.log" >&2; exit 1; }
+( cd "$dir" && ngspice -b ${DECK_ARGS:-} run.sp > run.log 2>&1 ) || { echo "run_deck.sh: ngspice failed, see $dir/run.log" >&2; exit 1; }
 if grep -qiE '^error|fatal|timestep too small' "$dir/run.log"; then
   echo "run_deck.sh: ngspice reported an error, see $dir/run.log" >&2; exit 1
 fi
 out=docs/results/$name-$corner.txt
-{ echo "# $name at $corner, schematic; written by benches/run_deck.sh from $deck on $(date -u +%Y-%m-%d)"
+{ echo "# $name at $corner, schematic; written by benches/run_deck.sh from $deck ${DECK_ARGS:-} on $(date -u +%Y-%m-%d)"
   grep -E '^[a-z_][a-z0-9_]* = ' "$dir/run.log" || { echo "run_deck.sh: $deck printed no figure" >&2; exit 1; }
 } > "$out.tmp"
 mv "$out.tmp" "$out"

@@ -11,7 +11,8 @@
 * A switched-off bit still loads its node through the switch's drain junction (part of C0); a
 * minimum PMOS keeper holds the off plate at vdd, so the junction stays reverse-biased over the
 * swing and the plate has a defined DC level (no floating node).
-* Devices: ~1.9 mA of the ~2.2 mA (tt, 1 GHz) flows in the stage tails; L = 0.5u on every tail.
+* Currents at tt, 1.0 GHz (band 2, vtune 0.80 V): diode 326 uA (12.1 uA a unit), tails 3 x 652 uA;
+* ring + v2i about 2.7 mW. L = 0.5u on every tail.
 .subckt ring itail b0 b1 b2 b3 op on vdd vss
 * tail diode: 27 mirror units (w=4u l=0.5u, the pump's unit) so that one unit carries
 * ~12 uA at 1.0 GHz, tt; L = 0.5u for mirror accuracy and low flicker

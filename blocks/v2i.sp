@@ -4,13 +4,17 @@
 *        iout    the ring's itail (PMOS tail diode); both shares SINK the ring's current here
 *        settle  1 = short the fixed share's filter resistor (start-up), 0 = filtered (run)
 * Kvco/f = 0.82 (ring's d ln f / d ln I) x gm_v2i / I_ring: the tuning share is ~2/3 of I_ring.
+* At tt, 1.0 GHz (band 2, vtune 0.80 V): I_ring 326 uA = 125 uA fixed + ~200 uA tuning; Kvco/f
+* 1.48 to 1.70 /V over the bands (osc bench). Input capacitance at vtune 41 fF (0.70 to 0.90 V,
+* tt): the loop filter's C3 counts it.
 * Temperature: the ring runs ~20 % faster at a fixed current from -40 to 125 C; the tuning NMOS
 * runs at a high current density (Vgs ~ 0.75 V, above its zero-TC point) so that its share FALLS
 * about a third over that range, which holds the ring frequency at a fixed vtune.
 .subckt v2i vtune ifix iout settle vdd vss
 * tuning share: W/L sets the current density (and so the share's TC); L = 1u for flicker
 XMin iout vtune sdeg vss sg13_lv_nmos w=5.4u l=1u ng=2 ad=0.78p as=1.57p pd=6u ps=12u
-* degeneration: rppd, ~0.3 k; with gm ~ 1.4 mS it sets part of the slope and adds +2.8 % of TC
+* degeneration: rppd, ~0.3 k (~60 mV at 200 uA); below the device's own 1/gm, it trims
+* the slope and the share's TC (rppd +2.8 % from -40 to 125 C)
 XRdeg sdeg vss vss rppd w=2u l=2.2u b=0
 Cwdeg sdeg vss 1f   $ wire: 5 um
 * fixed share: diode for the bias's 20 uA, w=2u l=2u (the bias's test load); long channel for
@@ -21,9 +25,11 @@ Cwfix ifix vss 10f   $ wire: 50 um from the bias
 XRf ifix gf vss rppd w=0.5u l=96u b=7
 XCf gf vss cap_cmim w=58u l=58u
 Cwgf gf vss 2f   $ wire: 10 um
-* settle switch across the filter resistor: Ron ~ 3 k << 400 k gives tau ~ 30 ns at start-up
+* settle switch across the filter resistor: Ron ~ 3 k << 400 k gives tau ~ 30 ns at start-up;
+* with settle = 1 the fixed share is within 1 % 0.53 us after the bias starts (within 0.01 % at
+* 1.0 us); with settle = 0 it takes 12.3 us (tt, bias + v2i + ring's diode)
 XMsw ifix settle gf vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* fixed share: 6 x the diode -> ~120 uA (~37 % of the ring's current at vtune 0.80 V)
+* fixed share: 6 x the diode -> 125 uA at tt (~38 % of the ring's current at vtune 0.80 V)
 XMf iout gf vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Cwout iout vss 4f   $ wire: 20 um to the ring's itail line
 Cwset settle vss 2f   $ wire: 10 um from the logic

@@ -8,3 +8,299 @@ tt, behavioural cells); band 0 ran at 1000 MHz.
 Cause: the XSPICE oscillator (d_osc) keeps its state across `tran` runs in one ngspice session and
 did not restart after `destroy all`.
 Fix: `reset` after each run of the sweep in benches/loop.sh; all 16 bands then read 1000 MHz.
+
+## 2026-12-21 pump delivered no UP charge on PFD pulses
+Seen: whole loop from 0.5 ns off lock: the phase error grew by about 1 ps a reference cycle and
+vctrl stayed within 0.5 mV (loop bench with every block but the pump behavioural, tt); on a
+pulse bench the pump's charge per cycle was 1.15 fC whatever the UP width from 0.2 to 2 ns
+(cp alone, tt, schematic), while its DC currents matched within 0.01% (pump bench).
+Cause: the UP switch gates' pull-down to vlp (~0.66 V) was an NMOS with its source at vlp: body
+effect left it about 0 V of overdrive, so gsu fell 0.4 V in 2 ns and the UP switch never turned
+on within a pulse; DC analyses settle it and could not show it.
+Fix: the pull-down is a PMOS driven by the complement (10u, Vsg 0.66 to 1.2 V) and vlp has 2.4 pF
+of decoupling: 11.2 uA of effective current on 1 and 2 ns UP pulses against DN's 12 uA (cp pulse
+bench, tt, schematic).
+
+## 2026-12-21 loop preset 2.7% fast: the ring was measured before its tail line settled
+Seen: in the whole deck the first fb edges came 0.56, -0.04, -0.63, -1.15 ns from their reference
+edges, fb period 19.47 ns (whole loop, 160 ns, tt, schematic), though the ring measured 1.0 GHz at
+the preset vtune (10 to 20 ns after its kick).
+Cause: after the kick the ring's tail line recovers over several ns, so the early periods read
+slow; the preset vtune was therefore too high.
+Fix: the loop bench measures the ring from 20 to 40 ns, then runs the whole deck open loop and
+corrects the preset from the ring's frequency in place (kappa from the band's own points).
+
+## 2026-12-21 behavioural v2i passed a voltage, not a current, to the pump's mirror
+Seen: loop with the transistor pump and behavioural other blocks: static phase error 1.6 ns,
+not locked (make behav, swap cp, tt).
+Cause: the behavioural v2i put vtune on the ring's tail line, so the pump mirrored its Icp from a
+0.8 V gate voltage instead of the ring's tail diode.
+Fix: the behavioural v2i sinks a current and the behavioural ring carries a real tail diode of 27
+mirror units and runs at a frequency proportional to its current.
+
+## 2026-12-21 ring at twice the minimum length too slow for band 0
+Seen: with inverters 3u/6u at L = 0.26u and no band MIM, the ring ran at only 1.37 GHz unstarved
+(vs at 1.15 V, rail-to-rail swing); the same ring at L = 0.13u ran at 2.73 GHz (ring alone with an
+ideal 300 uA sink as a stand-in for the v2i, tt, schematic).
+Cause: at 1.2 V the PSP lv device at 0.26u gives about half the current per gate capacitance;
+the tail cannot starve a ring that is already at its own speed limit.
+Fix: main and latch inverters at Lmin (0.13u); flicker kept down by the long tails (L = 0.5u,
+the current sets the frequency) and the v2i at L = 1u/2u. Noted as a deviation from "2 x Lmin".
+
+## 2026-12-21 first ring sizing was not current-starved
+Seen: inverters 6u/12u with 150 fF fixed MIM per node: vs at 1.08 V, swing 0 to 1.15 V, f only
+507 to 574 MHz for 300 to 450 uA of sink (ring alone, tt, schematic); band 15 did not oscillate
+inside the window of the design run.
+Cause: node capacitance (~300 fF) too large for the inverters: the tails went into triode and the
+devices, not the tail current, set the frequency.
+Fix: inverters 24u/24u (NMOS as wide as PMOS) with ~170 fF per node (fixed MIM 6.4u x 6.4u),
+Cu 4.35u x 4.35u: vs 0.82 to 0.90 V, f follows I^0.82.
+
+## 2026-12-21 drift runs at -40 and 125 C returned the 27 C figures
+Seen: ring frequency identical to 6 digits at -40, 27 and 125 C (ring design run, tt).
+Cause: `option temp=..` was issued before `reset`; reset re-reads the header's `.temp`.
+Fix: `option temp=..` after `reset`; the osc bench also checks an rppd probe's current
+(temp_probe_change_pct, 2.5 % between -40 and 125 C) and withholds drift_pct if it did not move.
+
+## 2026-12-21 ring frequency at a fixed current rises 17 to 25 % from -40 to 125 C
+Seen: 320 uA sink (ideal stand-in): band 0 1259 -> 1475 MHz, band 15 373 -> 460 MHz
+(ring alone, tt, schematic). A degenerated v2i adds a few % more (its share rises with T).
+Cause: the virtual supply (swing) follows the thresholds down as T rises: the same current swings
+less charge per cycle.
+Fix: the v2i's tuning NMOS runs at a high current density (w=5.4u l=1u, Vgs ~0.74 V, 0.3 k of
+rppd), above its zero-TC point, so its share falls ~34 % from -40 to 125 C: drift at 0.80 V
+-1.4 to +3.3 % over bands 0/8/15 at tt (v2i + ring design run, ideal 20 uA stand-in for the bias).
+Open: at ss_hot and ff_cold the balance moves (see the osc bench figures); Kvco/f now depends on
+the device's overdrive rather than on a resistor (1.24 to 2.1 /V at ss_hot in the design run).
+
+## 2026-12-21 osc bench operating point took 15 s a run
+Seen: "dynamic gmin stepping failed", "true gmin stepping failed", then source stepping: 5400
+iterations and 14 to 23 s per operating point (osc bench, tt, schematic with the real div).
+Cause: the divider's dynamic (TSPC) nodes; without the divider the point converges in 170
+iterations.
+Fix: `.options noopiter gminsteps=-1` (source stepping first): 93 iterations, 0.4 s; the bias comes
+up to its running point (vtap 0.798 V).
+
+## 2026-12-21 period still moving 7 ns after the kick
+Seen: with `.ic v(op)=0.9 v(on)=0` the period went 544, 650, 691 ... 752 ps over 10 cycles
+(band 0, vtune 0.80 V, osc bench, tt, schematic), itail dipping 27 mV and recovering over ~7 ns.
+Cause: the virtual supplies start from the balanced operating point and fall ~0.1 V as the ring
+starts; the tails' gate-drain capacitance pulls the tail line (~3 pF, ~1.2 mS) down with them.
+Fix: the kick also sets the virtual supplies to the previous point's running value (vsic): the
+third period is within 0.03 % of the settled one.
+
+## 2026-12-21 servo gain short at the top of the window
+Seen: servo differential gain 24 dB at tt 0.80 V and 21.8 dB at ss 125 C 0.90 V (loop broken at the
+servo's x input, first cut: NMOS pair 4u/1u and then 2u/2u in weak inversion, degenerated by a
+resistor between split tails for gm ~10 uS; schematic, design run).
+Cause: with vbp at 0.64 to 0.77 V (the UP source's gate) and vctrl at 0.90 V the pair's output
+device kept only 0.18 V of Vds, at the edge of saturation at 125 C; degeneration does not raise
+gm x ro, the product that sets this gain.
+Fix: input pair 1u/8u in strong inversion (its own gm ~11 uS, no resistor; Vgs ~0.5 V gives the
+output device 0.29 to 0.39 V), one 3 uA tail, mirror load 12u/3u. Gain 27.3 to 32.6 dB over the
+window at tt, ss_hot, ff_cold and at 1.14 V, -40 and 125 C for every process (pump bench).
+
+## 2026-12-21 servo gain read by driving vctrl mixes in the common mode
+Seen: servo_gain_db 52 dB at 0.70 V and 27.7 dB at 0.90 V at tt, while the broken-loop
+differential gain was 31 to 32 dB (pump bench, tt, schematic).
+Cause: with vctrl driven and x following it, v(x) - v(vctrl) is tiny and the pair's common-mode
+response dominates the ratio v(vbp)/(v(x) - v(vctrl)).
+Fix: the bench drives a 1 nA AC current into x with vctrl held (differential input alone); the
+reading agrees with the broken-loop gain within 0.1 dB and is flat from DC to 1 kHz.
+
+## 2026-12-21 servo loop broken at the replica gate read a 10 MHz crossover
+Seen: loop gain crossing at 10.6 MHz, 80 deg, for a servo designed for ~1.3 MHz (design run, tt).
+Cause: breaking at the replica UP source's gate also broke the Miller capacitor's local loop
+around that stage, so the measured loop was not the circuit's.
+Fix: break at the servo's x input (series AC source between x and the pair's gate): 1.2 MHz,
+68 deg at tt, as expected from gm/cc.
+
+## 2026-12-21 UP/DN mismatch sigma 1.6% in the mismatch run
+Seen: worst mismatch over the window up to 3.3% (30 seeds, rms 1.64%), tt mismatch models
+(pump bench's DC part, schematic).
+Cause: the UP source runs with a short Vds (0.10 V, headroom), so its gds/I is ~4 /V and the Vt
+mismatch of the 2u/0.13u UP switches (main against replica) moves nup and the current (0.85% rms
+alone); UP and DN sources 18 and 32 um2 a unit added 0.6% each.
+Fix: UP switch unit 4u/0.26u (1 um2), UP unit 16u/2u, DN unit 6u/12u: rms 0.89%, worst 1.87% of
+30 seeds at tt (2.1% at ff_cold, 1.6% at ss_hot).
+
+## 2026-12-21 recovery bench read the filter's charging current
+Seen: Idn 21.9 uA and mismatch 162% 1 us after vctrl returned to 0.80 V (pump_recovery, tt).
+Cause: the forcing source was also the ammeter, so it carried the loop filter's C1 recharge
+through R1 (tau 0.5 us) along with the pump's current.
+Fix: a separate zero-volt ammeter between the pump's pin and the filter node (both benches).
+
+## 2026-12-21 trapezoidal ringing on the recovery reading
+Seen: Idn 1 us after the return 1.8% off (ff_cold) and Iup 2.1% off (tt, -40 C, 1.14 V), while the
+1% settling time read 0.5 us (pump_recovery, schematic).
+Cause: trap integration alternated the pump current by +-2% from one step to the next after
+the 0.75 V step, and the reading took a single point.
+Fix: trap with xmu = 0.45 (slight damping) in both decks; the same runs read 0.006% and 0.008%.
+
+## 2026-12-21 phase margin 62 deg at ff, 125 C
+Seen: servo loop 0.99 MHz, 61.7 deg at vctrl 0.90 V, ff, 1.14 V, 125 C (broken-loop run).
+Cause: the nulling resistor (21 k, 1/gm of the replica UP source at tt) fell short of 1/gm when
+hot, leaving a right-half-plane zero near 10 MHz.
+Fix: rz 32 k (~1.5/gm): 66 deg there, 72 to 75 deg at tt, ss_hot, ff_cold.
+
+## 2026-12-21 PFD reset pulse 0.67 ns, spread 1.78 over corners
+Seen: UP/DN both high for 667 ps at tt, 894 ps at ss_hot, 501 ps at ff_cold with e = 0.3 ns
+(benches/pfd.sp one-point run, tt/ss_hot/ff_cold, schematic; first cut: reset
+NAND -> inverter -> rppd 9.4 k -> cap_cmim 13.5 fF -> NOR(r, enb) -> six NAND3 clear inputs).
+Cause: the clear loop held seven gate delays (FO4 is ~47 ps at tt on sg13_lv, not the 25 ps
+assumed) and the NOR read the RC ramp slowly; gates set most of the pulse, so the pulse
+spread like the gates (ss_hot / ff_cold = 1.78 against 1.67 allowed by 150 to 250 ps).
+Fix: the "both set" signal taken from n2 (one gate after the clock) by an OAI21 that also
+takes en; one NMOS-heavy inverter reads the RC node and drives the clear; the set path
+into qb given two inverters, so set-path gates subtract from the pulse while RC adds.
+
+## 2026-12-21 PFD runt pulses on the later output (dead zone)
+Seen: at e = 0 the later output (dn) never crossed vdd/2; qb went down to only 0.27 V and
+rose again (benches/pfd.sp one-point run, tt, schematic, rppd 0.5u x 10u to 14u).
+Cause: clrb was the RC ramp itself, read by the NAND3 PMOS at ~0.7 vdd, and qb fell
+through three series 0.8u NMOS in ~150 ps: the clear began before the set had finished,
+and the output chain swallowed the triangle.
+Fix: a detector inverter between the RC node and clrb (sharp clear) and 2u series NMOS in
+the qb NAND3 (sharp set); both outputs now swing fully at e = 0 at all three corners.
+
+## 2026-12-21 PFD later output's fall skewed 35 ps (history in the output chain)
+Seen: with e = 50 ps the later output fell 17 to 35 ps before the earlier one; the side
+with the longer pulse always fell last (benches/pfd.sp one-point runs at e = +-1 ns, tt and
+ss_hot, schematic).
+Cause: nodes set ~200 ps before the clear had not settled: qb fell through three 0.8u
+to 2u series NMOS, and the first output inverter was 0.7u/1.4u into ~15 fF.
+Fix: qb NAND3 NMOS 3u, output chain 1.5u/3u first and middle stages; fall skew now 9 ps
+at tt and 3 ps at ff_cold, but still 31 ps at ss_hot (open, see the report).
+
+## 2026-12-21 pwin delay line never clocked
+Seen: out_of_window stayed 0 at e = 2 ns; the latch L sat at 1 (benches/pfd.sp, tt, schematic).
+Cause: five inversions from L to clk, so clk was L inverted and the latch held itself.
+Fix: clk taken after four inversions and clkb after it; the line runs once a cycle.
+
+## 2026-12-21 pwin flagged an island inside the window at ss_hot
+Seen: window edges +0.38 / -0.71 ns at ss_hot against +-0.53 ns at tt (pwin bisection
+deck, ss_hot, schematic, sampling up XOR dn).
+Cause: the sample fell on the XOR's glitch from the UP/DN fall skew at the end of the
+reset pulse (e near Tw less the reset pulse), so the flag was not monotonic in e.
+Fix: sample first = up OR dn (one falling edge), with Tw lengthened by the reset pulse
+(rppd 0.5u x 36u, cap_cmim 4u x 4u); edges +0.50/-0.47 (tt), +0.66/-0.64 (ss_hot),
++0.37/-0.33 ns (ff_cold) with rppd 32u, before the final 36u run.
+
+## 2026-12-21 PFD rise skew 17 ps when UP was the later input
+Seen: (t_dn - t_fb) - (t_up - t_ref) = -17 ps for every e < 0 and +1 ps for e > 0
+(benches/pfd.sp sweep, tt, schematic).
+Cause: the reset gate's series PMOS put n2u on the top device and n2d on the bottom; the
+two set nodes saw different loads (Miller on the inner node).
+Fix: the series stack split in two half-width stacks of opposite order.
+
+## 2026-12-21 PFD gain near zero ~2 at ss_hot; reset pulse 270 to 279 ps at e = 0 (OPEN)
+Seen: (wup - wdn) - e = -48 ps for e < 0 and +57 to +62 ps for e > 0 (+-15 to -25 ps at
+tt); at e = 0 at the pins the pulses are 279 / 270 ps at ss_hot, 229 / 235 ps at tt
+(benches/pfd.sp full sweep, ss_hot and tt, schematic, rppd 0.5u x 18u, cap_cmim 3u x 3u).
+Cause: the later side's rise is slowed by the reset starting on its own n2 (Miller into
+the OAI21's PMOS), and its fall leads because its chain has not settled ~200 ps after
+the set; at ss_hot nodes settle slower and both effects double. The set delay that
+narrows the pulse spread also shortens qb's low time, which feeds this.
+Fix: not found in this cut. Candidates: buffer n2u/n2d before the reset gate; a reset
+pulse taken from q (no set delay) with the spread held by a supply-independent delay
+(a replica-biased starved stage) instead; cross-coupled output inverters.
+
+## 2026-12-21 divider: reset synchroniser too weak to release in one clk period
+Seen: at 3.0 GHz the first fb after rst fell came 1 to 2 clk periods late (N = 10 and 20) while
+the steady counts were right (divcount, tt, schematic, first cut).
+Cause: the minimum TSPC synchroniser S drove the whole rs net (about 14 fF) through its
+dynamic output stage; rs fell only to 0.57 V in one clk-high phase and finished a period later.
+Fix: S drives one inverter (rsb), and a 1.0u/2.0u inverter drives rs; rs now falls within
+about 170 ps of the clk edge (divcount, tt, 3.0 GHz: first count 10 and 20).
+
+## 2026-12-21 divider: terminal count too slow for a 3 GHz clk
+Seen: at 3.0 GHz, N = 10 loaded 7 instead of 2 at the terminal count (tc rose 108 ps before
+the ck2 edge; debug run of divcount, tt, schematic).
+Cause: tc came through five gates after the counter flops (c0 inverter, XOR, NAND3 into about
+13 fF, inverter) with minimum devices: 430 ps of the 667 ps ck2 cycle.
+Fix: tc registered one ck2 cycle ahead (tc <- tcb . c2b . xor(c1,c0) . xnor(c0,ext), one NAND4
+into a TSPC flop), counter flops giving the complements straight to the logic; counts right
+at 3.0 GHz (divcount, tt).
+
+## 2026-12-21 outbuf passed clk with the enable off
+Seen: out kept toggling at 1 GHz with 0.40 ns high pulses after bypass rose and the clk enable
+ec had fallen (benches/outbuf_glitch.sp, case bypass_0, tt, schematic).
+Cause: each gating NAND had its clock NMOS drawn twice, once in the series stack and once
+straight to vss, so n1 = ~clk whatever ec was (and n2 = ~ref whatever er was).
+Fix: one series NMOS per input (clk over ec, ref over er); the same case then shows ec off
+2.0 ns and er on 37.5 ns after bypass, shortest pulse 0.48 ns (tt, schematic).
+
+## 2026-12-21 preset too slow at ss, 1.14 V
+Seen: vc1 reached 1% of vtap 574 ns after closing at ss_hot (688 ns at ss, 1.14 V, -40 C);
+vctrl 534 ns; tt 430 ns (preset bench, ss_hot and tt, schematic; gate B PMOS 8u, gate A 4u).
+Cause: at vtap = 0.76 V the PMOS of gate B has only 0.76 V of Vsg against an ss threshold
+raised by body effect (well at vdd), so its Ron (1 to 1.3 kohm at ss, -40 C, from the waveform) adds to the tap's
+1.65 kohm (rppd wcs) in series with 48 pF; the NMOS has 0.38 V of gate drive there and helps
+only below 0.5 V. The switch cannot simply be widened: the open PMOS leaks 0.05 to 0.065 nA
+per um of W at 125 C into the filter (it scales with W alone, not with L, drain area or gate
+voltage: the drain-well junction along the gate edge, by inference), so W is capped near
+15 um for the 1 nA budget.
+Fix: gate B's PMOS 12u (4 fingers) with its well switched to vtap while
+closed and to vdd while open (no body effect when on, junction reverse-biased when off); gate A
+cut to 2u/1u since vctrl follows vc1 through R1 (15 ns); tap Thevenin 1.5 -> 1.25 kohm. vc1 at
+1% in 431 ns at ss_hot, 476 ns at ss, 1.14 V, -40 C, 330 ns at tt; leakage 0.61 to 0.91 nA at
+125 C (preset bench, tt/ss_hot/ff_cold, schematic). Cost: the tap draws 213 uA, bias power
+0.306 mW at tt (budget 0.3).
+
+## 2026-12-21 start-up device left on after a cut of the sense device
+Seen: ib_fix 22.25 uA at -40 C against 20.37 before, TC -713 ppm/K (bias bench, tt, schematic),
+after the start-up sense Mx was cut from w=4u to w=1u to save 4 uA.
+Cause: the pull-up Mw (w=0.3u l=8u) gives about 1 uA at Vsg = 1.2 V, more than the quarter-size
+Mx (1.2 uA at -40 C barely): x stayed at 0.7 to 0.85 V and Msu kept injecting into the core.
+Fix: Mw l=8u -> 24u (~0.3 uA); x back to tens of mV, ib_fix 20.37/20.30/19.83 uA at
+-40/27/125 C (tune run, tt, schematic).
+
+## 2026-12-21 vtap misses its +-15 mV budget at the supply ends (open)
+Seen: vtap 0.7593 V at 1.14 V and 0.8406 V at 1.26 V (-40 and 125 C; tt, ss_hot and ff_cold
+processes), 0.7993 V at tt; over process and temperature at one supply it moves under 2 mV
+(bias bench, all three corners, schematic).
+Cause: the tap is 2/3 of vdd. The other sources of a fixed 0.8 V on this kit move more: a
+beta-multiplier current into a resistor (I R ~ 1/(mu R)) moves +-10% with the rppd corner and
+rises about 50% from 27 to 125 C; a Vgs-plus-PTAT reference moves with Vth (Vgs of the 2u/2u
+NMOS at 10 uA: 0.429 ff, 0.472 tt, 0.517 V ss) times about 1.9, i.e. +-70 mV (hand estimate); a pnpMPA bandgap
+needs an amplifier (Vbe 0.84 V at -40 C, 2 uA, leaves no room for a stacked self-biased core
+at 1.14 V). A current-fed tap of 1.25 kohm would also cost 0.6 mA.
+Fix: none in this cut. Either the window budget takes the preset as ratiometric (+-5% of 0.80 V
+= +-40 mV at the supply ends), or a later bias gets a Banba-type pnpMPA reference with its own
+amplifier and a buffered tap.
+
+## 2026-12-21 bench: settling and start-up times read 10x too short
+Seen: start-up 106 ns, preset settling 45 ns with 0.2% error left at 0.5 us (bias and preset
+benches, tt, schematic), inconsistent with a 75 ns time constant.
+Cause: in an ngspice control block `let e = abs(x) > 0.01` is an output redirection to a file
+named 0.01, not a comparison: e was abs(x) and the 'when e=0.5' crossing was at 50% error.
+Also a pwl supply with a dc value starts the transient from that dc operating point, not 0 V.
+Fix: the benches measure 'when e=0.01 fall=last' on the error itself and give the supplies
+dc 0 (the operating points alter it); start-up then reads 146 to 205 ns and settling 330 ns at tt (final schematic).
+
+## 2026-12-21 bench: leakage of 48 nA at -40 C was the operating point's residue
+Seen: open-gate leakage 48 nA at ss, 1.14 V, -40 C, against 0.0002 nA in a deck of its own
+(preset bench, ss_hot, schematic).
+Cause: the settling deck in the same file made the operating point fail gmin and source stepping;
+ngspice's transient operating point then left displacement currents in the meters.
+Fix: the settling deck's supply is 0 V in DC, so each leakage operating point converges directly.
+
+## 2026-12-21 reference spur read 0.15% low on a known 1 ps PM
+Seen: `spur` gave pm_amplitude_ps = 0.9985 for a 1 ps, 50 MHz timing sinusoid on 400 edges at
+1 GHz (20 reference periods), and 1.0034 on 200 edges; the test wanted 1 ps +- 1 fs (meas_tests,
+no simulator).
+Cause: the least-squares line t_k = a + k T, taken before the Fourier sum, takes up a part of the
+sinusoid itself (of order 3%/M over M reference periods, depending on its phase); the definition
+does this, not the code.
+Fix: tolerance 0.5% (20 periods) and 1% (10 periods), still 6 dB away from a factor of 2; the
+bias is stated in spur.cpp and meas/README.md. 43 passed, 0 failed.
+
+## 2026-12-21 pump leaves about 116 ps of static phase offset and a wandering phase (open)
+Seen: with the transistor pump and behavioural other blocks the loop holds fb about 116 ps ahead
+of ref, wandering by +-40 ps from cycle to cycle, reference spur -36 dBc (make behav, swap cp, tt,
+schematic); the whole transistor loop sat near -150 ps for 0.3 us before moving on (loop bench
+design run, 0.8 us of settling, tt).
+Cause: not found yet. Candidates: the UP path still delivers less charge than DN on short pulses
+(11.2 against 12 uA effective, cp pulse bench) and charge moves between vlp and the UP switch
+gates at each edge; the servo's loop (about 1 MHz) may interact with the PFD loop.
+Fix: none yet; static_phase_error stays pending with its figure.
