@@ -3,7 +3,7 @@
 #   make loop      the main job: the whole-loop transistor bench at tt, printing its figures
 SHELL := /bin/bash
 CORNER ?= tt
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = signoff sim signoff/surfclock.toml
 
 .PHONY: all meas unit test signoff loop osc pump behav preset-settle divcount outbuf-glitch \
@@ -21,7 +21,7 @@ unit: build/meas/meas_tests
 
 # signoff on each configuration in signoff/; only SIGNOFF PASS is signed off
 signoff: meas
-	@rc=0; for c in $(filter-out signoff/surfclock.limits.toml,$(CONFIGS)); do \
+	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 test: unit signoff
@@ -40,7 +40,7 @@ pump:
 behav: meas
 	bash benches/behav/run.sh
 
-# design benches outside signoff, at $(CORNER); results in docs/results/
+# design benches outside signoff, at $(CORNER); results in doc/results/
 hdr:
 	bash benches/corner.sh $(CORNER) build/hdr
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # run_deck.sh NAME CORNER - runs the design bench benches/NAME.sp (NAME with '-' as '_') at a
 # corner outside signoff, in build/bench/NAME/CORNER/, and writes what it prints as figures
-# ("name = number" lines) to docs/results/NAME-CORNER.txt. Fails when ngspice fails or prints
+# ("name = number" lines) to doc/results/NAME-CORNER.txt. Fails when ngspice fails or prints
 # no figure. DECK_ARGS passes more ngspice arguments (e.g. -D fclk=2.6e9).
 set -euo pipefail
 name=${1:?bench}; corner=${2:?corner}
@@ -10,7 +10,7 @@ deck=benches/${name//-/_}.sp
 case $name in preset-settle) deck=benches/preset.sp ;; esac
 [ -f "$deck" ] || { echo "run_deck.sh: no deck $deck" >&2; exit 1; }
 dir=build/bench/$name/$corner
-rm -rf "$dir"; mkdir -p "$dir" docs/results
+rm -rf "$dir"; mkdir -p "$dir" doc/results
 bash benches/corner.sh "$corner" "$dir"
 { echo "* $name at $corner (written by benches/run_deck.sh)"
   echo ".include $root/$dir/$corner.spice"
@@ -20,7 +20,7 @@ export PDK=ihp-sg13g2
 if grep -qiE '^error|fatal|timestep too small' "$dir/run.log"; then
   echo "run_deck.sh: ngspice reported an error, see $dir/run.log" >&2; exit 1
 fi
-out=docs/results/$name-$corner.txt
+out=doc/results/$name-$corner.txt
 { echo "# $name at $corner, schematic; written by benches/run_deck.sh from $deck ${DECK_ARGS:-} on $(date -u +%Y-%m-%d)"
   grep -E '^[a-z_][a-z0-9_]* = ' "$dir/run.log" || { echo "run_deck.sh: $deck printed no figure" >&2; exit 1; }
 } > "$out.tmp"
