@@ -1,29 +1,68 @@
 #!/usr/bin/env bash
-# loop.sh - the whole-loop bench (signoff command bench `loop`; the bench `model` will share it).
+# loop.sh - the whole-loop bench (signoff command bench `loop`; the bench `model` will share it),
+# in the specification's two-run form (The check: a settling run with behavioural oscillator and
+# divider, then reference cycles on transistors alone, started in lock).
 #
-# At the corner that signoff gives ($SIGNOFF_HEADER: models, .temp, .param vdd; $SIGNOFF_NETLIST:
-# the leaf cells), in its own folder $SIGNOFF_DIR:
-#   1. measures the ring with its real loads (bias, v2i, ring, d2s, divider, output stage) at
-#      vtune 0.80 V in every band, picks the band nearest 1.0 GHz, and finds the vtune that gives
-#      1.0 GHz in it (three points, interpolated in log f);
-#   2. a short run of the whole transistor deck with the PFD off measures the ring in place (the
-#      preset is corrected to it) and the divider's latency from
-#      its reset's fall to the first fb edge;
-#   3. the whole transistor deck at N = 20 from that vtune, the divider released so that the first
-#      fb edge lags its reference edge by 0.5 ns, runs until settled; then the reference steps by
-#      1 ns and the response is recorded (step_response.txt) for the model's comparison.
-# Prints locked, static_phase_error_ps, ref_spur_dbc, power_mw (judged) over the last 20 reference
-# cycles before the step, and band, vtune_preset_v, sim_minutes (not judged).
-# Controls that the logic will drive are driven levels through 200 ohm; the reference enters
-# through 50 ohm with 100 ps edges; the supply through 0.5 ohm.
-# Exits non-zero when a simulation or a measurement fails.
+# At the corner that signoff gives ($SIGNOFF_HEADER: models, .temp, .param vdd, seed;
+# $SIGNOFF_NETLIST: the leaf cells as transistors), 1.0 GHz at N = 20, in $SIGNOFF_DIR:
+#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once; its figures with the
+#      prefix pump_ (skipped, with a message, while that deck does not exist);
+#   1. ring: the oscillator in place with its real loads (blocks/pll.sp with vtune driven and the
+#      PFD off: v2i, ring, d2s, divider, output stage, pump mirror, wire loads), 16 ns a run from
+#      a kick, measured from 8 ns: a four-step SAR band search at vtune 0.80 V for the slowest band
+#      still at or above 1.0 GHz, then its slower neighbour, keeping the band nearest 1.0 GHz; in
+#      that band frequency and the current the v2i sinks from the ring's tail line at 0.70, 0.80,
+#      0.90 V and 0.75 or 0.85 V (the side where 1.0 GHz lies); the v2i's input capacitance by a
+#      1 MHz AC run of bias, v2i and ring. vtune_preset_v = the vtune of 1.0 GHz on the fit;
+#   a. run (a), settling: PFD, pump, filter, preset, bias and pwin as transistors (the cells),
+#      oscillator and divider behavioural (benches/loop/osc_fit.sp), from the preset band and
+#      voltages (vctrl, C1 and vtune at vtune_preset_v). A first short run of the same deck with
+#      the PFD off finds fb's first edge; the reference is then placed so that the next fb edge,
+#      the first compared, lands 0.5 ns behind its reference edge. The run stops every 5
+#      reference cycles from cycle 25 and checks the lock rule below (ngspice measures in the
+#      deck), up to 150 cycles; the figures then come from pllmeas on the whole run. Maximum
+#      step 100 ps (d_osc and the reference's corners add their own time points; at tt 20 ps
+#      gave the same figures within 1 ps). Figures: locked, static_phase_error_ps, ref_spur_dbc;
+#   b. run (b), transistors: every block (blocks/pll.sp on the cells), started from run (a)'s
+#      final voltages on the filter and on the pump's capacitor nodes (held for the operating
+#      point, which starts from a first one with the filter's alone), the ring kicked, the divider
+#      released at 10 ns and the PFD off; once the first fb edge is seen, the reference is placed
+#      so that the second fb edge lands 0.2 ns behind run (a)'s settled offset and the PFD is
+#      enabled: ten reference cycles (count_ok: 20 clk edges in every fb cycle; correction_ok: vctrl
+#      moves the right way on the first compare and the deviation from the settled offset has
+#      halved by the eleventh edge), power_mw over those ten cycles, then the reference steps by
+#      1 ns and 0.4 us of its response is recorded (step_response.txt: "t_ref offset" lines of
+#      pllmeas phase --list, from the first compared edge).
+# `locked` = 1 only when run (a) locked and run (b) shows the count and the correction.
+# Behavioural parts (run (a) only; benches/loop/osc_fit.sp): v2i as the fitted tail current
+# (cubic in vtune through the four points) sunk from the ring's real tail diode (27 units of
+# sg13_lv_pmos 4u/0.5u, so that the pump mirrors Icp from it as in the circuit, with the stage
+# tails' gates as its load) and the measured input capacitance at vtune; ring, d2s and divider
+# as an XSPICE d_osc at f(vtune)/20 (ln f cubic through the four points, tabulated in 10 mV
+# steps) driving a stand-in for the divider's output flop and then the divider's own output
+# chain, taken from the cells (benches/loop/fb_chain.awk); an analog integral of
+# f(vtune) - 1 GHz gives the output's phase for the spur. The output stage is left out of run (a)
+# (it loads ref by a few fF only).
+# Lock rule (pllmeas lock): the last 20 reference edges, every fb within 0.3 ns and the mean
+# offset of the second ten within 5 ps of the first ten's.
+# Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a), behavioural oscillator
+# and divider), power_mw (run (b), schematic). Printed, unjudged: band, vtune_preset_v,
+# vtune_settled_v, cycles_a (reference cycles run (a) ran), the run figures with suffixes _a and
+# _b, and the simulation minutes of each step (wall time of its ngspice runs on one core).
+# Controls that the logic will drive are levels through 200 ohm (pd and bypass, static, directly);
+# the reference enters through 50 ohm with 100 ps edges; the supply through 0.5 ohm. Exits non-zero when a simulation or a
+# measurement fails.
 set -euo pipefail
 
 : "${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}" "${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}"
 : "${SIGNOFF_DIR:?needs SIGNOFF_DIR}" "${SIGNOFF_VDD:?needs SIGNOFF_VDD}"
 root=$PWD
 meas=$root/build/meas/pllmeas
-[ -x "$meas" ] || { echo "loop.sh: $meas is not built (make meas)" >&2; exit 1; }
+pll=$root/blocks/pll.sp
+oscfit=$root/benches/loop/osc_fit.sp
+for f in "$meas" "$pll" "$oscfit" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
+  [ -e "$f" ] || { echo "loop.sh: $f is missing (make meas builds pllmeas)" >&2; exit 1; }
+done
 [ -n "${PDK_ROOT:-}" ] || { echo "loop.sh: PDK_ROOT is not set" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
@@ -31,112 +70,218 @@ export PDK=ihp-sg13g2
 vdd=$SIGNOFF_VDD
 t_start=$(date +%s)
 
-fcalc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+fcalc() { awk "BEGIN { printf \"%.10g\", $1 }"; }
+half=$(fcalc "$vdd/2")
+tref=20e-9
 
 # solver options: source stepping first (the divider's dynamic nodes defeat gmin stepping),
 # 1 Tohm from every node to ground (1 pA at 1 V) against singular low source steps, and KLU
-# unless the cells hold XSPICE parts (behavioural stand-ins), whose bridged nodes it refuses
-opts="noopiter gminsteps=-1 rshunt=1e12"
+# unless the deck holds XSPICE parts, whose bridged nodes it refuses
+opts_a="noopiter gminsteps=-1 rshunt=1e12"
+opts=$opts_a
 grep -qiE '^[[:space:]]*a' "$SIGNOFF_NETLIST" || opts="$opts klu"
 
-# ngspice run that must finish cleanly: exit status, then the log's errors
-spice() {
-  local deck=$1 log=${1%.sp}.log
-  if ! ngspice -b "$deck" > "$log" 2>&1; then
-    echo "loop.sh: ngspice failed on $deck (see $SIGNOFF_DIR/$log)" >&2; tail -5 "$log" >&2; exit 1
-  fi
-  if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|no such vector' "$log"; then
+# ngspice run that must finish cleanly: exit status, the log's errors, and (for the decks that
+# stop and resume, where ngspice reports "simulation interrupted" on purpose) the end marker.
+# spice_op DECK exits on any failure but the operating point's, for which it returns 2 (the
+# caller then tries its next recipe)
+spice_s=0
+spice_op() {
+  local deck=$1 log=${1%.sp}.log t0; t0=$(date +%s)
+  ngspice -b "$deck" > "$log" 2>&1 || true
+  spice_s=$((spice_s + $(date +%s) - t0))
+  if grep -q 'operating point could not be simulated' "$log"; then return 2; fi
+  if grep -qiE '^(error|.*fatal)|timestep too small|no such vector|failed!' "$log" ||
+     ! grep -q '^deck_end' "$log"; then
     echo "loop.sh: ngspice reported an error on $deck (see $SIGNOFF_DIR/$log)" >&2
-    grep -iE 'error|fatal|interrupted|timestep too small|no such vector' "$log" | head -5 >&2; exit 1
+    grep -iE 'error|fatal|timestep too small|no such vector|failed' "$log" | head -5 >&2; exit 1
   fi
 }
+# solver recipes for the operating point of the whole deck, tried in turn when one fails (each
+# failed at some band and corner where another converged: ring runs, tt and ff_cold):
+#   A  source stepping from zero (noopiter, no gmin stepping)
+#   B  Newton from a node set (the operating point of an earlier run), then source stepping
+#   C  ngspice's default order (Newton, gmin stepping, source stepping)
+#   D  as A with 10 Gohm to ground on every node instead of 1 Tohm (100 pA at 1 V: 0.2 ps a
+#      filter node in the loop; it converged at band 3, tt, where A, B and C did not)
+optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]
+  case $1 in
+    A) echo ".options $2" ;;
+    B) echo ".include $3"; echo ".options ${2/noopiter /}" ;;
+    C) echo ".options ${2/noopiter gminsteps=-1 /}" ;;
+    D) echo ".options ${2/rshunt=1e12/rshunt=1e10}" ;;
+  esac
+}
+# NAME RECIPES GEN ARGS...: "GEN RECIPE ARGS..." writes NAME.sp; the recipes are tried in turn
+solve() {
+  local name=$1 recipes=$2 gen=$3 r rc; shift 3
+  for r in $recipes; do
+    "$gen" "$r" "$@" > "$name.sp"
+    rc=0; spice_op "$name.sp" || rc=$?
+    [ "$rc" = 0 ] && return 0
+    mv "$name.log" "$name.$r.log"
+    echo "loop.sh: note: $name: no operating point with recipe $r" >&2
+  done
+  echo "loop.sh: $name: no operating point with any recipe ($recipes)" >&2; exit 1
+}
+# node set from the first time point of an ascii rawfile (node voltages only)
+raw2nodeset() {
+  awk '/^Variables:/ { v = 1; next } /^Values:/ { v = 0; p = 1; next }
+       v { name[$1] = $2; type[$1] = $3; next }
+       p { if (NF == 2) { if ($1 != 0) exit; i = 0; x = $2 } else { i++; x = $1 }
+           if (type[i] == "voltage" && name[i] !~ /#/) { print ".nodeset " name[i] "=" x; n++ } }
+       END { if (!n) exit 1 }' "$1" || { echo "loop.sh: no operating point in $1" >&2; exit 1; }
+}
+# figure NAME from a "name = number" file
+get() { awk -F' = ' -v n="$2" '$1 == n { print $2; f = 1 } END { if (!f) exit 1 }' "$1" \
+        || { echo "loop.sh: $2 missing from $1" >&2; exit 1; }; }
+# "tag value" line from a log
+logval() { awk -v n="$2" '$1 == n { print $2; f = 1 } END { if (!f) exit 1 }' "$1" \
+           || { echo "loop.sh: $2 missing from $1" >&2; exit 1; }; }
+minutes() { fcalc "$1/60"; }
+out=figures.txt; : > "$out"
+skip=" ${LOOP_SKIP:-} "     # design runs only: "pump" and/or "b" leave those steps out
+fig() { echo "$1 = $2" >> "$out"; }
 
-# ---- 1. the ring at this corner -------------------------------------------------------------
-# band bits of band b as "v0 v1 v2 v3"
+# nets of blocks/pll.sp: field FIELD (1 = instance name) of instance INST
+net() { awk -v i="$1" -v f="$2" '$1 == i { print $f; n++ } END { if (n != 1) exit 1 }' "$pll" \
+        || { echo "loop.sh: blocks/pll.sp has no single instance $1" >&2; exit 1; }; }
+n_vtune=$(net Xv2i 2); n_ifix=$(net Xv2i 3); n_itail=$(net Xv2i 4)
+n_op=$(net Xring 7); n_on=$(net Xring 8); n_clk=$(net Xd2s 4); n_fb=$(net Xdiv 9)
+n_vctrl=$(net Xlf 2); n_vc1=$(net Xlf 3)
+n_vdd=$(net Xdiv 10); n_vss=$(net Xdiv 11)
+
+# pll.sp turned into subckt NEW: drop instances matching DROP (regex on the name, "" = none),
+# add ports EXTRA to the header, apply the awk statement EDIT to instance lines, add line ADD
+pll_variant() {  # NEW DROP EXTRA EDIT ADD
+  awk -v new="$1" -v drop="$2" -v extra="$3" -v add="$5" '
+    /^\.subckt pll / { sub(/^\.subckt pll /, ".subckt " new " "); hdr = 1; buf = $0; next }
+    hdr && /^\+/ { print buf; buf = $0; next }
+    hdr { print buf (extra == "" ? "" : " " extra); hdr = 0 }
+    drop != "" && $1 ~ ("^(" drop ")$") { dropped++; next }
+    /^\.ends/ { if (add != "") print add; ends++ }
+    /^X/ { '"$4"' }
+    { print }
+    END { if (ends != 1) exit 1; if (drop != "" && dropped != split(drop, d, "|")) exit 1 }' "$pll"
+}
+
 bits() { local b=$1; echo "$(( b & 1 )) $(( (b >> 1) & 1 )) $(( (b >> 2) & 1 )) $(( (b >> 3) & 1 ))"; }
+# the static controls of the whole deck: band, N = 20 = 10100b, no power-down, no bypass (pd and
+# bypass driven directly: through 200 ohm the operating point failed at band 8, tt)
+controls() {  # band
+  local x0 x1 x2 x3; read -r x0 x1 x2 x3 <<< "$(bits "$1")"
+  echo "Vb0 b0 0 $(fcalc "$x0*$vdd")"; echo "Vb1 b1 0 $(fcalc "$x1*$vdd")"
+  echo "Vb2 b2 0 $(fcalc "$x2*$vdd")"; echo "Vb3 b3 0 $(fcalc "$x3*$vdd")"
+  echo "Vn0 n0 0 0"; echo "Vn1 n1 0 0"; echo "Vn2 n2 0 $vdd"; echo "Vn3 n3 0 0"; echo "Vn4 n4 0 $vdd"
+  echo "Vpd pd 0 0"; echo "Vbyp bypass 0 0"
+  echo "Vpreset preset_en_s 0 0"; echo "Rpreset preset_en_s preset_en 200"
+  echo "Vout_en out_en_s 0 $vdd"; echo "Rout_en out_en_s out_en 200"
+}
+ports="ref clk_out pd pfd_en preset_en b0 b1 b2 b3 n0 n1 n2 n3 n4 div_rst out_en bypass"
+ports="$ports out_of_window fb vdd 0"
+ctl_head() {
+  echo ".control"; echo "set num_threads=1"; echo "set numdgt=12"; echo "option method=trap"
+}
 
-ring_deck() {  # $1 deck name, then pairs "band vtune" ...
-  local deck=$1; shift
-  {
-    echo "* ring at this corner with its real loads (loop bench, step 1)"
+# ---- 0. the pump's pulsed run ---------------------------------------------------------------
+t0=$(date +%s); spice_s=0
+pump_deck=$root/benches/pump_pulse.sp
+if [[ "$skip" == *" pump "* ]]; then
+  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2
+elif [ -f "$pump_deck" ]; then
+  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    cat <<'DECK'
-Vdd vdds 0 {vdd}
-Rsup vdds vdd 0.5
-Vpd pd 0 0
-Vten vtset 0 0.8
-Rten vtset vctrl 100
-Xlf vctrl vc1 vtune 0 lf
-Xbias vdd 0 pd ib_fix vtap bias
-Xv2i vtune ib_fix itail 0 vdd 0 v2i
-Vb0 b0 0 0
-Vb1 b1 0 0
-Vb2 b2 0 0
-Vb3 b3 0 0
-Xring itail b0 b1 b2 b3 rop ron vdd 0 ring
-Xd2s rop ron clk vdd 0 d2s
-* loads: the divider running at N = 20 and the output stage into 100 fF
-Vn0 n0 0 0
-Vn1 n1 0 0
-Vn2 n2 0 {vdd}
-Vn3 n3 0 0
-Vn4 n4 0 {vdd}
-Vdr drst 0 0
-Xdiv clk n0 n1 n2 n3 n4 drst fb vdd 0 div
-Vref refs 0 0
-Rref refs ref 50
-Vbyp byp 0 0
-Ven en 0 {vdd}
-Xout clk ref byp en clk_out vdd 0 outbuf
-Cload clk_out 0 100f
-* kick the ring so that it starts at once
-.ic v(rop)={vdd} v(ron)=0
-DECK
-    echo ".options $opts"
-    cat <<'DECK'
-.control
-set num_threads=1
-set numdgt=12
-option method=trap
-DECK
-    local i=0
-    while [ $# -gt 0 ]; do
-      local b=$1 v=$2; shift 2
-      read -r x0 x1 x2 x3 <<< "$(bits "$b")"
-      echo "alter vb0 dc = $(fcalc "$x0*$vdd")"
-      echo "alter vb1 dc = $(fcalc "$x1*$vdd")"
-      echo "alter vb2 dc = $(fcalc "$x2*$vdd")"
-      echo "alter vb3 dc = $(fcalc "$x3*$vdd")"
-      echo "alter vten dc = $v"
-      echo "tran 10p 40n 0 10p"
-      echo "wrdata ring_$i.txt v(clk)"
-      echo "destroy all"
-      echo "reset"
-      i=$((i + 1))
-    done
-    echo ".endc"
-    echo ".end"
-  } > "$deck"
-}
-
-ring_freq() {  # frequency in MHz of run $1, from 20 ns to 40 ns (the tail line settled)
-  "$meas" freq "ring_$1.txt" 1 "$(fcalc "$vdd/2")" 20e-9 40e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}'
-}
-
-# band search as the logic will do it: four SAR steps for the slowest band still at or above
-# 1.0 GHz at 0.80 V, then its slower neighbour; keep the band nearest 1.0 GHz
-declare -A fb080
-probe() {  # sets F to f(band $1, 0.80 V) in MHz, one run a band
-  local b=$1
-  if [ -z "${fb080[$b]:-}" ]; then
-    ring_deck "ring_b$b.sp" "$b" 0.80; spice "ring_b$b.sp"; mv ring_0.txt "ring_b$b.txt"
-    fb080[$b]=$("$meas" freq "ring_b$b.txt" 1 "$(fcalc "$vdd/2")" 20e-9 40e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}')
-    [ -n "${fb080[$b]}" ] || { echo "loop.sh: no frequency for band $b" >&2; exit 1; }
-    echo "ring band $b at 0.80 V: ${fb080[$b]} MHz" >> ring.txt
+    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' "$pump_deck"
+  } > pump_pulse.sp
+  if ! ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 ||
+     grep -qiE '^(error|.*fatal)|timestep too small|failed!' pump_pulse.log; then
+    echo "loop.sh: the pump's pulsed run failed (see $SIGNOFF_DIR/pump_pulse.log)" >&2
+    grep -iE 'error|fatal|timestep|failed' pump_pulse.log | head -5 >&2; exit 1
   fi
+  grep -E '^[a-z_][a-z0-9_]* = ' pump_pulse.log | sed 's/^/pump_/' > pump_figures.txt
+  [ -s pump_figures.txt ] || { echo "loop.sh: the pump's pulsed run printed no figure" >&2; exit 1; }
+  if grep -vqE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt; then
+    echo "loop.sh: the pump's pulsed run printed a figure with no number:" >&2
+    grep -vE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt | head -3 >&2; exit 1
+  fi
+  cat pump_figures.txt >> "$out"
+  fig sim_minutes_pump "$(minutes $(( $(date +%s) - t0 )))"
+else
+  echo "loop.sh: benches/pump_pulse.sp does not exist yet: no pump_ figures" >&2
+fi
+
+# ---- 1. the ring at this corner -------------------------------------------------------------
+t0=$(date +%s); spice_s=0
+pll_variant pll_ring "" "$n_vtune $n_itail itv" \
+  'if ($1 == "Xv2i") $4 = "itv"' "" > pll_ring.sp \
+  || { echo "loop.sh: blocks/pll.sp did not turn into the ring deck" >&2; exit 1; }
+
+ring_deck() {  # NAME BAND VTUNE RECIPE MODE: run = 16 ns from a kick; op = its operating point
+  echo "* ring in place with its real loads, band $2, vtune $3 V (loop bench, step 1)"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include pll_ring.sp"
+  echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
+  echo "Xpll $ports vtune itail itv pll_ring"
+  echo "Cload clk_out 0 100f"
+  echo "Vit itail itv 0"
+  echo "Vtn vtn_s 0 $3"; echo "Rtn vtn_s vtune 100"
+  echo "Vref ref_s 0 0"; echo "Rref ref_s ref 50"
+  echo "Vpfd_en pfd_en_s 0 0"; echo "Rpfd_en pfd_en_s pfd_en 200"
+  echo "Vdiv_rst div_rst_s 0 0"; echo "Rdiv_rst div_rst_s div_rst 200"
+  controls "$2"
+  echo ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
+  optline "$4" "$opts" nodeset_ring.sp
+  ctl_head
+  if [ "$5" = op ]; then
+    echo "set filetype=ascii"; echo "tran 20p 20p 0 20p"; echo "write $1.raw all"
+  else
+    echo "save v(xpll.$n_clk) i(vit)"
+    echo "tran 20p 16n 0 20p"
+    echo "wrdata $1.txt v(xpll.$n_clk) i(vit)"
+  fi
+  echo "echo deck_end"
+  echo ".endc"; echo ".end"
+}
+ring_ok=""   # band and vtune of a run whose operating point converged, and its recipe
+ring_nodeset() {  # nodeset_ring.sp from that run's operating point, once
+  [ -s nodeset_ring.sp ] && return 0
+  [ -n "$ring_ok" ] || return 1
+  local b v r; read -r b v r <<< "$ring_ok"
+  ring_deck ring_op "$b" "$v" "$r" op > ring_op.sp
+  spice_op ring_op.sp || return 1
+  raw2nodeset ring_op.raw > nodeset_ring.sp
+}
+ring_run() {  # NAME BAND VTUNE: 16 ns from a kick, the PFD off, the divider running
+  local name=$1 r rc
+  for r in A B D C; do
+    if [ "$r" = B ] && ! ring_nodeset; then continue; fi
+    ring_deck "$name" "$2" "$3" "$r" run > "$name.sp"
+    rc=0; spice_op "$name.sp" || rc=$?
+    [ "$rc" = 0 ] && break
+    mv "$name.log" "$name.$r.log"
+    echo "loop.sh: note: $name: no operating point with recipe $r, next recipe" >&2
+  done
+  [ "$rc" = 0 ] || { echo "loop.sh: $name: no operating point with any recipe" >&2; exit 1; }
+  [ -n "$ring_ok" ] || ring_ok="$2 $3 $r"
+  # frequency from the clk edges from 8 to 16 ns, and the mean tail current over whole cycles
+  "$meas" edges "$name.txt" 1 "$half" rise > "$name.e"
+  local e0 e1; e0=$(awk '$1 >= 8e-9 { print; exit }' "$name.e"); e1=$(awk '$1 <= 16e-9 { t = $1 } END { print t }' "$name.e")
+  [ -n "$e0" ] && [ -n "$e1" ] || { echo "loop.sh: no clk edges in $name" >&2; exit 1; }
+  RF=$("$meas" freq "$name.txt" 1 "$half" 8e-9 16e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 }')
+  RI=$("$meas" power "$name.txt" 2 1 "$e0" "$e1" | awk -F' = ' '$1 == "power_mw" { print $2 / 1000 }')
+  [ -n "$RF" ] && [ -n "$RI" ] || { echo "loop.sh: no frequency or current in $name" >&2; exit 1; }
+  echo "ring band $2 at $3 V ($r): $RF MHz, tail current $RI A" >> ring.txt
+}
+
+declare -A fb080 ib080
+probe() {  # F = f(band $1, 0.80 V) in MHz, one run a band
+  local b=$1
+  if [ -z "${fb080[$b]:-}" ]; then ring_run "ring_b$b" "$b" 0.80; fb080[$b]=$RF; ib080[$b]=$RI; fi
   F=${fb080[$b]}
 }
+: > ring.txt
 band=0
 for bit in 8 4 2 1; do
   try=$((band + bit)); probe "$try"
@@ -146,130 +291,379 @@ if [ "$band" -lt 15 ]; then
   probe "$band"; f0=$F; probe $((band + 1)); f1=$F
   if awk "BEGIN { exit !(1000 - $f1 < $f0 - 1000) }"; then band=$((band + 1)); fi
 fi
-ring_deck ring_tune.sp "$band" 0.75 "$band" 0.80 "$band" 0.85
-spice ring_tune.sp
-f75=$(ring_freq 0); f80=$(ring_freq 1); f85=$(ring_freq 2)
-echo "ring band $band: 0.75 V $f75, 0.80 V $f80, 0.85 V $f85 MHz" >> ring.txt
-# vtune for 1000 MHz: ln f is close to linear in vtune (Kvco proportional to f)
-vt=$(awk -v a="$f75" -v b="$f80" -v c="$f85" 'BEGIN {
-  la = log(a); lb = log(b); lc = log(c); t = log(1000)
-  if (t <= lb) v = 0.75 + 0.05 * (t - la) / (lb - la); else v = 0.80 + 0.05 * (t - lb) / (lc - lb)
-  printf "%.4f", v }')
-awk -v v="$vt" 'BEGIN { exit !(v > 0.5 && v < 1.1) }' || { echo "loop.sh: vtune for 1 GHz out of reach ($vt V in band $band)" >&2; exit 1; }
-echo "preset: band $band, vtune $vt V" >> ring.txt
-
-# ---- 2 and 3. the whole transistor deck ----------------------------------------------------
-tref=20e-9
-t0=2e-9                      # first reference edge (50% point)
-kfirst=3                     # the first compared reference edge
-tlock=${LOOP_TLOCK:-1.6e-6}    # settling time before the step (LOOP_TLOCK: shorter design runs)
-trec=${LOOP_TREC:-0.4e-6}      # response recorded after the step (LOOP_TREC)
-
-pwl_level() {  # name, initial level (0 or 1), then "time level" pairs: PWL with 100 ps ramps
-  local name=$1 prev; prev=$(fcalc "$2*$vdd"); shift 2
-  printf "V%s %s_s 0 pwl(0 %s" "$name" "$name" "$prev"
-  while [ $# -gt 0 ]; do
-    local t=$1 l; l=$(fcalc "$2*$vdd"); shift 2
-    printf " %s %s %s %s" "$(fcalc "$t-50e-12")" "$prev" "$(fcalc "$t+50e-12")" "$l"
-    prev=$l
-  done
-  printf ")\nR%s %s_s %s 200\n" "$name" "$name" "$name"
+probe "$band"
+# the fit's points: 0.70, 0.80 (the probe), 0.90 and 0.75 or 0.85 on the side of 1.0 GHz
+side=$(awk -v f="$F" 'BEGIN { print (f > 1000 ? "0.75" : "0.85") }')
+pts="0.80 ${fb080[$band]} ${ib080[$band]}"
+for v in 0.70 "$side" 0.90; do
+  ring_run "ring_fit_${v/./}" "$band" "$v"; pts="$pts $v $RF $RI"
+done
+echo "fit points (vtune MHz A): $pts" >> ring.txt
+# cubic in x = v - 0.80 by least squares (exact through four points): ln f (Hz) and I (A)
+cubic() {  # COL (2 = ln f, 3 = I) then the points
+  local col=$1; shift
+  echo "$@" | awk -v col="$col" '{
+    n = NF / 3
+    for (i = 0; i < n; i++) { x = $(3*i+1) - 0.80; y = (col == 2) ? log($(3*i+2) * 1e6) : $(3*i+3)
+      p[0] = 1; for (k = 1; k < 7; k++) p[k] = p[k-1] * x
+      for (r = 0; r < 4; r++) { b[r] += p[r] * y; for (c = 0; c < 4; c++) a[r, c] += p[r+c] } }
+    for (r = 0; r < 4; r++) {                      # Gauss-Jordan with partial pivoting
+      m = r; for (q = r + 1; q < 4; q++) if ((a[q, r] < 0 ? -a[q, r] : a[q, r]) > (a[m, r] < 0 ? -a[m, r] : a[m, r])) m = q
+      for (c = 0; c < 4; c++) { t = a[r, c]; a[r, c] = a[m, c]; a[m, c] = t } t = b[r]; b[r] = b[m]; b[m] = t
+      if (a[r, r] == 0) exit 1
+      for (q = 0; q < 4; q++) if (q != r) { g = a[q, r] / a[r, r]
+        for (c = 0; c < 4; c++) a[q, c] -= g * a[r, c]; b[q] -= g * b[r] } }
+    printf "%.12g %.12g %.12g %.12g\n", b[0]/a[0,0], b[1]/a[1,1], b[2]/a[2,2], b[3]/a[3,3] }'
 }
+read -r lf0 lf1 lf2 lf3 <<< "$(cubic 2 $pts)" || { echo "loop.sh: frequency fit failed" >&2; exit 1; }
+read -r it0 it1 it2 it3 <<< "$(cubic 3 $pts)" || { echo "loop.sh: current fit failed" >&2; exit 1; }
+# vtune of 1.0 GHz on the fit (bisection, 40 halvings of 0.65 to 0.95 V)
+vt=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" 'function g(v, x) { x = v - 0.8
+       return a + b*x + c*x*x + d*x*x*x - log(1e9) }
+     BEGIN { lo = 0.65; hi = 0.95; if (g(lo) * g(hi) > 0) exit 1
+       for (i = 0; i < 40; i++) { m = (lo + hi) / 2; if (g(lo) * g(m) <= 0) hi = m; else lo = m }
+       printf "%.5f", (lo + hi) / 2 }') \
+  || { echo "loop.sh: 1.0 GHz out of reach in band $band between 0.65 and 0.95 V" >&2; exit 1; }
+kappa=$(fcalc "$lf1 + 2*$lf2*($vt - 0.8) + 3*$lf3*($vt - 0.8)^2")
+echo "preset: band $band, vtune $vt V, Kvco/f $kappa /V" >> ring.txt
 
-top_deck() {  # $1 deck, $2 div_rst fall, $3 pfd_en rise (or "never"), $4 step time, $5 stop
-  local deck=$1 trst=$2 ten=$3 tstep=$4 tstop=$5
-  {
-    echo "* whole loop on transistors at N = 20 (loop bench)"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    echo ".include $root/blocks/pll.sp"
-    echo "Vdd vdds 0 {vdd}"
-    echo "Rsup vdds vdd 0.5"
-    echo "Xpll ref clk_out pd pfd_en preset_en b0 b1 b2 b3 n0 n1 n2 n3 n4 div_rst out_en bypass"
-    echo "+ out_of_window fb vdd 0 pll"
-    echo "Cload clk_out 0 100f"
-    # reference: 50% points at t0 + k tref, delayed by 1 ns from the first edge after tstep
-    awk -v t0="$t0" -v tr="$tref" -v ts="$tstep" -v te="$tstop" -v v="$vdd" 'BEGIN {
-      printf "Vref refs 0 pwl(0 0"
-      for (k = 0; ; k++) {
-        t = t0 + k * tr; if (t > ts) t += 1e-9
-        if (t - 60e-12 > te) break
-        printf "\n+ %.5e 0 %.5e %g %.5e %g %.5e 0", t - 50e-12, t + 50e-12, v, t + tr/2 - 50e-12, v, t + tr/2 + 50e-12
-      }
+# the v2i's input capacitance at the preset vtune: bias, v2i and ring, 1 MHz AC
+cin_deck() {  # RECIPE
+  echo "* v2i input capacitance (loop bench, step 1)"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo "Vdd vdd 0 {vdd}"
+  echo "Xbias vdd 0 0 ifix vtap bias"
+  echo "Xv2i vtune ifix itail 0 vdd 0 v2i"
+  read -r x0 x1 x2 x3 <<< "$(bits "$band")"
+  echo "Xring itail $(fcalc "$x0*$vdd") $(fcalc "$x1*$vdd") $(fcalc "$x2*$vdd") $(fcalc "$x3*$vdd") op on vdd 0 ring" \
+    | awk '{ for (i = 3; i <= 6; i++) { printf "Vb%d b%d 0 %s\n", i-3, i-3, $i; $i = "b" (i-3) } print }'
+  echo "Vtn vtune 0 dc $vt ac 1"
+  optline "$1" "$opts"
+  ctl_head
+  echo "ac lin 1 1meg 1meg"
+  echo "let cin = abs(imag(i(vtn)))/(2*pi*1e6)"
+  echo "echo cin \$&cin"
+  echo "echo deck_end"
+  echo ".endc"; echo ".end"
+}
+solve v2i_cin "A D C" cin_deck
+cin=$(logval v2i_cin.log cin)
+echo "v2i input capacitance at $vt V: $cin F" >> ring.txt
+fig band "$band"
+fig vtune_preset_v "$vt"
+fig kvco_per_f "$kappa"
+fig v2i_cin_ff "$(fcalc "$cin*1e15")"
+fig sim_minutes_ring "$(minutes $spice_s)"
+
+# ---- a. settling run: behavioural oscillator and divider ------------------------------------
+t0=$(date +%s); spice_s=0
+kmax=${LOOP_KMAX:-150}      # most reference cycles run (a) may run
+kfirst=25                   # first check after 25 compared edges
+ip=108                      # d_osc's first rising edge at 4 ns (0.2 of its cycle)
+pll_variant pll_a "Xv2i|Xring|Xd2s|Xdiv|Xout" "" "" \
+  "Xosc $n_vtune $n_ifix $n_itail $n_op $n_on $n_clk $n_fb $n_vdd $n_vss osc_fit lf0=$lf0 lf1=$lf1 lf2=$lf2 lf3=$lf3 it0=$it0 it1=$it1 it2=$it2 it3=$it3 cin=$cin" \
+  > pll_a.sp || { echo "loop.sh: blocks/pll.sp did not turn into run (a)'s deck" >&2; exit 1; }
+# d_osc table: f(v)/20 in 10 mV steps from 0.60 to 1.00 V, the same cubic, clamped as osc_fit;
+# tfb_a = its period at the preset vtune (d_osc interpolates the table linearly)
+tab=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" -v vt="$vt" 'BEGIN {
+  for (i = 0; i <= 40; i++) { v = 0.60 + 0.01 * i; x = (v < 0.65 ? 0.65 : (v > 0.95 ? 0.95 : v)) - 0.8
+    f[i] = exp(a + b*x + c*x*x + d*x*x*x) / 20
+    cv = cv sprintf(" %.3f", v); fv = fv sprintf(" %.9e", f[i]) }
+  i = int((vt - 0.60) / 0.01); r = (vt - 0.60 - 0.01 * i) / 0.01
+  printf "%.12e|%s|%s\n", 1 / (f[i] + r * (f[i+1] - f[i])), cv, fv }')
+tfb_a=${tab%%|*}; tab=${tab#*|}
+# the divider's output chain from the cells (fb_chain.awk); the stand-in flop stage adds one
+# inversion, and the bridge inverts when the total is odd
+if ! awk -f "$root/benches/loop/fb_chain.awk" "$SIGNOFF_NETLIST" > osc_fit_out.sp 2> fb_chain.err; then
+  echo "loop.sh: no gate drives the divider's fb in the cells: run (a)'s fb leaves through one inverter" >&2
+  { echo ".subckt osc_fit_out in out vdd vss"
+    echo "XMn out in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u"
+    echo "XMp out in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u"
+    echo ".ends osc_fit_out"; echo "* inversions 1"; } > osc_fit_out.sp
+fi
+inv=$(awk '$2 == "inversions" { print ($3 + 1) % 2 }' osc_fit_out.sp)
+[ -n "$inv" ] || { echo "loop.sh: no inversion count in osc_fit_out.sp" >&2; exit 1; }
+{ echo ".model osc_fit_vco d_osc(cntl_array=[${tab%%|*} ] freq_array=[${tab#*|} ]"
+  echo "+ duty_cycle=0.5 init_phase=$ip rise_delay=1e-12 fall_delay=1e-12)"
+  if [ "$inv" = 1 ]; then lo=$vdd; hi=0; else lo=0; hi=$vdd; fi
+  echo ".model osc_fit_dac dac_bridge(out_low=$lo out_high=$hi t_rise=50p t_fall=50p)"
+  cat osc_fit_out.sp
+} > osc_fit_models.sp
+# the pump's capacitor nodes (each internal node of cp on a cap_cmim): their voltages carry over
+cpnodes=$(awk '/^\.subckt cp /{ inside = 1; for (i = 3; i <= NF; i++) port[$i] = 1; next }
+  inside && /^\.ends/ { exit }
+  inside && /^X/ && /cap_cmim/ { for (i = 2; i <= 3; i++) if (!port[$i] && !seen[$i]++) printf "%s ", $i }' "$SIGNOFF_NETLIST")
+cpinst=$(awk '/^X/ && $NF == "cp" { print tolower($1); n++ } END { if (n != 1) exit 1 }' "$pll") \
+  || { echo "loop.sh: blocks/pll.sp has no single pump instance" >&2; exit 1; }
+[ -n "$cpnodes" ] || echo "loop.sh: the pump in the cells has no cap_cmim node: only the filter's voltages carry over to run (b)" >&2
+snap="$n_vctrl $n_vc1 $n_vtune"
+for n in $cpnodes; do snap="$snap $cpinst.$n"; done
+
+run_a_deck() {  # RECIPE TR0 TEN TSTOP: reference edges from TR0 (none if TR0 = 0), PFD on at TEN
+  local tr0=$2 ten=$3 tstop=$4
+  echo "* run (a): loop settling with behavioural oscillator and divider (loop bench)"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include osc_fit_models.sp"
+  echo ".include $oscfit"
+  echo ".include pll_a.sp"
+  echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
+  echo "Xpll $ports pll_a"
+  echo "Cload clk_out 0 100f"; echo "Rclk_out clk_out 0 1meg"
+  if [ "$tr0" = 0 ]; then echo "Vref ref_s 0 0"; else
+    awk -v t0="$tr0" -v tr="$tref" -v te="$tstop" -v v="$vdd" 'BEGIN {
+      printf "Vref ref_s 0 pwl(0 0"
+      for (k = 0; ; k++) { t = t0 + k * tr; if (t - 60e-12 > te) break
+        printf "\n+ %.6e 0 %.6e %g %.6e %g %.6e 0", t - 50e-12, t + 50e-12, v, t + tr/2 - 50e-12, v, t + tr/2 + 50e-12 }
       printf ")\n" }'
-    echo "Rref refs ref 50"
-    read -r x0 x1 x2 x3 <<< "$(bits "$band")"
-    for i in 0 1 2 3; do eval "x=\$x$i"; echo "Vb$i b$i 0 $(fcalc "$x*$vdd")"; done
-    # N = 20 = 10100b
-    echo "Vn0 n0 0 0"; echo "Vn1 n1 0 0"; echo "Vn2 n2 0 $vdd"; echo "Vn3 n3 0 0"; echo "Vn4 n4 0 $vdd"
-    echo "Vpd pd 0 0"
-    echo "Vbyp bypass 0 0"
-    pwl_level div_rst 1 "$trst" 0
-    if [ "$ten" = never ]; then echo "Vpfd_en pfd_en 0 0"; else pwl_level pfd_en 0 "$ten" 1; fi
-    echo "Vpreset preset_en_s 0 0"; echo "Rpreset preset_en_s preset_en 200"
-    echo "Vout_en out_en_s 0 $vdd"; echo "Rout_en out_en_s out_en 200"
-    echo ".options $opts"
-    echo ".ic v(xpll.vctrl)=$vt v(xpll.vc1)=$vt v(xpll.vtune)=$vt v(xpll.rop)=$vdd v(xpll.ron)=0"
-    echo ".control"
-    echo "set num_threads=1"
-    echo "set numdgt=12"
-    echo "option method=trap"
-    echo "save v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vctrl)"
-    echo "tran 20p $tstop 0 20p"
-    echo "wrdata ${deck%.sp}.txt v(ref) v(fb) v(clk_out) i(vdd) v(xpll.vctrl)"
-    echo ".endc"
-    echo ".end"
-  } > "$deck"
+  fi
+  echo "Rref ref_s ref 50"
+  if [ "$ten" = 0 ]; then echo "Vpfd_en pfd_en_s 0 0"; else
+    echo "Vpfd_en pfd_en_s 0 pwl(0 0 $(fcalc "$ten - 50e-12") 0 $(fcalc "$ten + 50e-12") $vdd)"; fi
+  echo "Rpfd_en pfd_en_s pfd_en 200"
+  echo "Vdiv_rst div_rst_s 0 0"; echo "Rdiv_rst div_rst_s div_rst 200"
+  controls "$band"
+  echo ".ic v(xpll.$n_vctrl)=$vt v(xpll.$n_vc1)=$vt v(xpll.$n_vtune)=$vt v(xpll.xosc.th)=0"
+  optline "$1" "$opts_a"
+  ctl_head
+  echo -n "save v(ref) v(fb) v(xpll.xosc.th)"; for n in $snap; do echo -n " v(xpll.$n)"; done; echo
+  if [ "$tr0" = 0 ]; then
+    echo "tran 20p $tstop 0 ${LOOP_TMAX_A:-100p}"
+    echo "meas tran fb1 when v(fb)=$half rise=1"
+    echo "echo fb1_cal \$&fb1"
+  else
+    echo "let tref = $tref"
+    echo "let tr0 = $tr0"
+    echo "let hv = $half"
+    echo "let k = $kfirst"
+    echo "let tnext = tr0 + k*tref - 3e-9"
+    echo "stop when time > \$&tnext"
+    echo "tran 20p $tstop 0 ${LOOP_TMAX_A:-100p}"
+    cat <<'CTL'
+let locked = 0
+let go = 1
+while go > 0
+  * offsets of the last 20 reference edges before the stop (fb: first rise after ref - 10 ns)
+  let j = 0
+  let s1 = 0
+  let s2 = 0
+  let mx = 0
+  while j < 20
+    let tk = tr0 + (k - 20 + j)*tref
+    let tf = tk - 5e-9
+    let rr = -1
+    meas tran rr when v(ref)=$&hv rise=1 from=$&tf
+    let tf = tk - 10e-9
+    let ff = -1
+    meas tran ff when v(fb)=$&hv rise=1 from=$&tf
+    let e = ff - rr
+    if j < 10
+      let s1 = s1 + e
+    else
+      let s2 = s2 + e
+    end
+    if abs(e) > mx
+      let mx = abs(e)
+    end
+    let j = j + 1
+  end
+  let drift = abs(s2 - s1)/10
+  echo "check_a $&k $&mx $&drift"
+  if mx <= 0.3e-9
+    if drift < 5e-12
+      let locked = 1
+      let go = 0
+    end
+  end
+  if go > 0
+CTL
+    echo "    if k + 5 > $kmax"
+    cat <<'CTL'
+      let go = 0
+    else
+      let k = k + 5
+      let tnext = tr0 + k*tref - 3e-9
+      delete all
+      stop when time > $&tnext
+      resume
+    end
+  end
+end
+echo "cycles_a $&k"
+echo "locked_in_deck $&locked"
+echo "t_end_a $&tnext"
+let nl = length(time) - 1
+CTL
+    for n in $snap; do
+      echo "let snapv = v(xpll.$n)[nl]"; echo "echo snap xpll.$n \$&snapv"
+    done
+    echo "wrdata run_a.txt v(ref) v(fb) v(xpll.xosc.th) v(xpll.$n_vctrl) v(xpll.$n_vtune)"
+  fi
+  echo "echo deck_end"
+  echo ".endc"; echo ".end"
 }
+# the first fb edge with the PFD off, the reference low (the same deck up to the PFD's enable),
+# so that the first compared fb edge, the next one, lands 0.5 ns behind its reference edge
+solve run_a_cal "A D C" run_a_deck 0 0 8e-9
+fb1a=$(logval run_a_cal.log fb1_cal)
+tr0=$(fcalc "$fb1a + $tfb_a - 0.5e-9")
+tstop_a=$(fcalc "$tr0 + ($kmax + 1)*$tref")
+solve run_a "A D C" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
+cycles_a=$(logval run_a.log cycles_a)
+t1a=$(logval run_a.log t_end_a)
+"$meas" edges run_a.txt 1 "$half" rise > ref_a.e
+"$meas" edges run_a.txt 2 "$half" rise > fb_a.e
+"$meas" lock ref_a.e fb_a.e "$t1a" --cycles 20 --window 0.3e-9 --drift 5e-12 > lock_a.txt
+"$meas" phase ref_a.e fb_a.e 0 "$t1a" --list > phase_a.txt
+# the output's edges from its phase (nd fref t + th, in cycles), over the last 20 cycles
+w0a=$(fcalc "$t1a - 20*$tref")
+awk -v w0="$w0a" -v w1="$t1a" 'NF >= 6 && $1 >= w0 - 2e-9 && $1 <= w1 + 1e-9 {
+    t = $1; p = 1e9 * t + $6
+    if (n++) for (c = int(pp) + 1; c <= p; c++) printf "%.15e\n", tp + (c - pp) / (p - pp) * (t - tp)
+    tp = t; pp = p }' run_a.txt > out_a.e
+"$meas" spur out_a.e 50e6 "$w0a" "$t1a" > spur_a.txt
+locked_a=$(get lock_a.txt locked)
+spe=$(get lock_a.txt static_phase_error_ps)
+s_ps=$(get lock_a.txt mean_offset_ps)
+spur=$(get spur_a.txt ref_spur_dbc)
+e_start=$(awk -v t="$tr0" '$1 > t - 1e-9 { printf "%.3f", $2 * 1e12; exit }' phase_a.txt)
+vts=$(awk -v n="xpll.$n_vtune" '$1 == "snap" && $2 == n { print $3 }' run_a.log)
+[ -n "$vts" ] && [ -n "$e_start" ] || { echo "loop.sh: run (a) left no settled vtune or start offset" >&2; exit 1; }
+fig locked_a "$locked_a"
+fig static_phase_error_ps "$spe"
+fig ref_spur_dbc "$spur"
+fig mean_offset_ps_a "$s_ps"
+fig offset_drift_ps_a "$(get lock_a.txt offset_drift_ps)"
+fig phase_error_start_ps_a "$e_start"
+fig cycles_a "$cycles_a"
+fig vtune_settled_v "$vts"
+fig sim_minutes_a "$(minutes $spice_s)"
 
-half=$(fcalc "$vdd/2")
-# 2. the whole deck with the PFD off: the ring's frequency in place (clk_out, 60 to 160 ns) corrects
-# the preset, and the divider's latency from its reset's fall to the first fb edge is measured
-trst0=40e-9
-top_deck latency.sp "$trst0" never 1 160e-9
-spice latency.sp
-"$meas" edges latency.txt 2 "$half" rise > latency_fb.e
-fb1=$(awk -v t="$trst0" '$1 > t { print $1; exit }' latency_fb.e)
-[ -n "$fb1" ] || { echo "loop.sh: no fb edge after the divider's release" >&2; exit 1; }
-fin=$("$meas" freq latency.txt 3 "$half" 60e-9 160e-9 | awk -F' = ' '$1=="freq_mhz"{print $2}')
-[ -n "$fin" ] || { echo "loop.sh: no output frequency in the open-loop run" >&2; exit 1; }
-kappa=$(fcalc "log($f85/$f75)/0.1")
-vt1=$vt
-vt=$(awk -v v="$vt" -v f="$fin" -v k="$kappa" 'BEGIN { printf "%.4f", v + log(1000/f)/k }')
-# latency at 1.0 GHz: N periods at the corrected frequency plus the divider's own delay
-lat=$(fcalc "$fb1 - $trst0 + 20e-9 - 20/($fin*1e6)")
-echo "open loop in place at $vt1 V: $fin MHz; kappa $kappa /V; preset corrected to $vt V" >> ring.txt
-echo "divider latency from reset to first fb at 1.0 GHz: $lat s" >> ring.txt
+# ---- b. transistors, started in lock --------------------------------------------------------
+if [[ "$skip" == *" b "* ]]; then
+  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked or power_mw" >&2; cat "$out"; exit 0
+fi
+t0=$(date +%s); spice_s=0
+trst=10e-9
+tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
+run_b_deck() {  # RECIPE MODE: op (the operating point with the filter's voltages alone) or run
+  echo "* run (b): every block on transistors, started from run (a)'s settled voltages (loop bench)"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $pll"
+  echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
+  echo "Xpll $ports pll"
+  echo "Cload clk_out 0 100f"
+  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; edges
+  # after the tenth cycle (from 10.75 tref, in the low phase) 1 ns later: the step
+  echo "Vtph tph 0 1"
+  echo ".func refu(t) {t/$tref - floor(t/$tref)}"
+  echo ".func refd(u) {u < 0.25 ? u : (u < 0.75 ? 0.5 - u : u - 1)}"
+  echo ".func reft(t) {t > 10.75*$tref ? t - 1e-9 : t}"
+  echo "Bref ref_s 0 V = (time - v(tph) < -0.25*$tref) ? 0 : $vdd*min(1, max(0, 0.5 + refd(refu(reft(time - v(tph))))*$tref/100e-12))"
+  echo "Rref ref_s ref 50"
+  echo "Vten ten 0 1"
+  echo "Bpfd_en pfd_en_s 0 V = $vdd*min(1, max(0, 0.5 + (time - v(ten))/100e-12))"
+  echo "Rpfd_en pfd_en_s pfd_en 200"
+  echo "Vdiv_rst div_rst_s 0 pwl(0 $vdd $(fcalc "$trst - 50e-12") $vdd $(fcalc "$trst + 50e-12") 0)"
+  echo "Rdiv_rst div_rst_s div_rst 200"
+  controls "$band"
+  echo -n ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
+  if [ "$2" = op ]; then
+    awk -v f="xpll.$n_vctrl xpll.$n_vc1 xpll.$n_vtune" 'BEGIN { split(f, a, " "); for (i in a) keep[a[i]] = 1 }
+      $1 == "snap" && keep[$2] { printf " v(%s)=%s", $2, $3 }' run_a.log; echo
+    optline "$1" "$opts"
+    ctl_head
+    echo "set filetype=ascii"
+    echo "tran 20p 20p 0 20p"
+    echo "write run_b_op.raw all"
+  else
+    awk '$1 == "snap" { printf " v(%s)=%s", $2, $3 }' run_a.log; echo
+    optline "$1" "$opts" nodeset_b.sp
+    ctl_head
+    echo "save v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+    echo "let tref = $tref"
+    echo "let hv = $half"
+    echo "stop when v(fb) > $half"
+    echo "tran 20p $tbound 0 20p"
+    echo "meas tran fb1 when v(fb)=$half rise=1"
+    cat <<'CTL'
+let tf = fb1 - 10.5e-9
+meas tran c1 when v(xpll.CLK)=$&hv rise=1 from=$&tf
+meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
+let tclk = (c9 - c1)/8
+CTL
+    echo "let t0b = fb1 + 20*tclk - ($s_ps*1e-12 + 0.2e-9)"
+    cat <<'CTL'
+let tenb = fb1 + 3e-9
+let tend = t0b + 11*tref + 1e-9 + 0.4e-6
+alter vtph dc = $&t0b
+alter vten dc = $&tenb
+delete all
+stop when time > $&tend
+resume
+echo "fb1_b $&fb1"
+echo "tclk_b $&tclk"
+echo "t0_b $&t0b"
+echo "t_end_b $&tend"
+CTL
+    echo "wrdata run_b.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+  fi
+  echo "echo deck_end"
+  echo ".endc"; echo ".end"
+}
+# the operating point with only the filter's voltages held gives every node's starting guess;
+# with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
+# Newton from that guess (recipe B) instead
+solve run_b_op "A D C" run_b_deck op
+raw2nodeset run_b_op.raw > nodeset_b.sp
+run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
+solve run_b "B A D C" run_b_gen run
+t0b=$(logval run_b.log t0_b); t1b=$(logval run_b.log t_end_b); tclk=$(logval run_b.log tclk_b)
+"$meas" edges run_b.txt 1 "$half" rise > ref_b.e
+"$meas" edges run_b.txt 2 "$half" rise > fb_b.e
+"$meas" edges run_b.txt 3 "$half" rise > clk_b.e
+w1=$(fcalc "$t0b + 10*$tref")
+"$meas" phase ref_b.e fb_b.e "$(fcalc "$t0b - $tref/2")" "$(fcalc "$w1 + $tref/2")" --list > cycles_b.txt
+"$meas" phase ref_b.e fb_b.e "$(fcalc "$t0b - $tref/2")" "$t1b" --list > step_response.txt
+"$meas" power run_b.txt 4 "$vdd" "$t0b" "$w1" > power_b.txt
+pw=$(get power_b.txt power_mw)
+[ "$(wc -l < cycles_b.txt)" -eq 11 ] || { echo "loop.sh: run (b) has $(wc -l < cycles_b.txt) compared edges in ten cycles, not 11" >&2; exit 1; }
+# clk edges in each fb cycle (between the fb edges paired with the eleven reference edges)
+read -r cmin cmax <<< "$(awk 'NR == FNR { c[++nc] = $1; next } { f[++nf] = $1 + $2 }
+  END { mn = 1e9; mx = -1
+        for (k = 1; k < nf; k++) { n = 0; for (i = 1; i <= nc; i++) if (c[i] > f[k] - 0.5e-9 && c[i] <= f[k+1] - 0.5e-9) n++
+                                   if (n < mn) mn = n; if (n > mx) mx = n }
+        print mn, mx }' clk_b.e cycles_b.txt)"
+count_ok=$(awk -v a="$cmin" -v b="$cmax" 'BEGIN { print (a == 20 && b == 20) ? 1 : 0 }')
+# correction: vctrl across the first compare against the first deviation's sign, and the
+# deviation from run (a)'s settled offset halved by the eleventh edge
+d0=$(awk -v s="$s_ps" 'NR == 1 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
+d10=$(awk -v s="$s_ps" 'NR == 11 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
+vat() {  # vctrl (column 10 of run_b.txt) at time $1, linear between samples
+  awk -v t="$1" '$1 >= t { if (n) printf "%.9g", pv + ($10 - pv) * (t - pt) / ($1 - pt); else printf "%.9g", $10
+                           f = 1; exit } { pt = $1; pv = $10; n = 1 } END { if (!f) exit 1 }' run_b.txt \
+    || { echo "loop.sh: no vctrl at $1 s in run (b)" >&2; exit 1; }; }
+dv1=$(fcalc "($(vat "$(fcalc "$t0b + $tref - 1e-9")") - $(vat "$(fcalc "$t0b - 1e-9")"))*1e3")
+correction_ok=$(awk -v d0="$d0" -v d10="$d10" -v dv="$dv1" 'BEGIN {
+  a = d0 < 0 ? -d0 : d0; b = d10 < 0 ? -d10 : d10
+  print ((d0 > 0 && dv > 0 || d0 < 0 && dv < 0) && b < a / 2) ? 1 : 0 }')
+fig power_mw "$pw"
+fig count_ok "$count_ok"
+fig clk_per_fb_min_b "$cmin"
+fig clk_per_fb_max_b "$cmax"
+fig correction_ok "$correction_ok"
+fig offset_first_ps_b "$(awk 'NR == 1 { printf "%.3f", $2 * 1e12 }' cycles_b.txt)"
+fig offset_last_ps_b "$(awk 'NR == 11 { printf "%.3f", $2 * 1e12 }' cycles_b.txt)"
+fig deviation_first_ps_b "$d0"
+fig deviation_last_ps_b "$d10"
+fig dvctrl_first_mv_b "$dv1"
+fig ring_inplace_mhz_b "$(fcalc "1e-6/$tclk")"
+fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
+fig sim_minutes_b "$(minutes $spice_s)"
 
-# 3. release so that the first fb edge lags reference edge kfirst by 0.5 ns
-tk=$(fcalc "$t0 + $kfirst*$tref")
-trst=$(fcalc "$tk + 0.5e-9 - $lat")
-ten=$(fcalc "$tk - 10e-9")
-tstep=$(fcalc "$tk + $tlock + $tref/2")
-tstop=$(fcalc "$tstep + $trec")
-top_deck loop.sp "$trst" "$ten" "$tstep" "$tstop"
-spice loop.sp
-
-"$meas" edges loop.txt 1 "$half" rise > ref.e
-"$meas" edges loop.txt 2 "$half" rise > fb.e
-"$meas" edges loop.txt 3 "$half" rise > out.e
-w0=$(fcalc "$tstep - 20*$tref")
-"$meas" lock ref.e fb.e "$tstep" --cycles 20 --window 0.3e-9 --drift 5e-12 > lock.txt
-"$meas" spur out.e 50e6 "$w0" "$tstep" > spur.txt
-"$meas" power loop.txt 4 "$vdd" "$w0" "$tstep" > power.txt
-"$meas" phase ref.e fb.e "$(fcalc "$tk - $tref/2")" "$tstop" --list > step_response.txt
-
-get() { awk -F' = ' -v n="$2" '$1 == n { print $2; f = 1 } END { if (!f) exit 1 }' "$1" \
-        || { echo "loop.sh: $2 missing from $1" >&2; exit 1; }; }
-locked=$(get lock.txt locked)
-spe=$(get lock.txt static_phase_error_ps)
-spur=$(get spur.txt ref_spur_dbc)
-pw=$(get power.txt power_mw)
-t_end=$(date +%s)
-echo "locked = $locked"
-echo "static_phase_error_ps = $spe"
-echo "ref_spur_dbc = $spur"
-echo "power_mw = $pw"
-echo "band = $band"
-echo "vtune_preset_v = $vt"
-echo "sim_minutes = $(fcalc "($t_end - $t_start)/60")"
+locked=$(awk -v a="$locked_a" -v c="$count_ok" -v k="$correction_ok" 'BEGIN { print (a == 1 && c == 1 && k == 1) ? 1 : 0 }')
+fig locked "$locked"
+fig sim_minutes "$(minutes $(( $(date +%s) - t_start )))"
+cat "$out"
