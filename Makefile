@@ -26,9 +26,16 @@ signoff: meas
 
 test: unit signoff
 
-# main job: the whole loop on transistors at one corner (default tt)
+# main job: the loop bench at one corner (default tt), as signoff runs it: the settling run with a
+# behavioural oscillator and divider, then the transistor run started in lock (benches/loop.sh)
 loop: meas
-	$(SIM) loop --corner $(CORNER)
+	$(SIM) loop --corner $(CORNER) --samples 0 -j 1 --out build/loop/so_$(CORNER)
+
+# the whole loop settled on transistors alone (about 29 min of one core at tt, over an hour at
+# ff_cold), outside signoff; figures in doc/results/loop-full-$(CORNER).txt
+.PHONY: loop-full
+loop-full: meas
+	bash benches/loop_full.sh $(CORNER)
 
 osc:
 	$(SIM) osc --corner $(CORNER)
@@ -45,6 +52,11 @@ hdr:
 	bash benches/corner.sh $(CORNER) build/hdr
 
 preset-settle outbuf-glitch pump-recovery: meas
+	bash benches/run_deck.sh $@ $(CORNER)
+
+# the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V (benches/pump_pulse.sp)
+.PHONY: pump-pulse
+pump-pulse:
 	bash benches/run_deck.sh $@ $(CORNER)
 
 # the divider at 1.25 x the ring's highest frequency (band 0, vtune = vdd) of the osc bench at

@@ -56,17 +56,19 @@ Rn4 n4s n4 100
 
 Xdut clk n0 n1 n2 n3 n4 rst fb vdd vss div
 
-* fb load, stand-in for the PFD's input and the logic's counter: two minimum
-* inverters (the kit's inv_1 sizes) and 10 fF
-XMl1p fbl1 fb vddx vddx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u
-XMl1n fbl1 fb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
+* fb load, stand-in for the PFD's input (its first inverter, 2u/0.4u) and the logic's counter
+* (a minimum inverter, the kit's inv_1 sizes), and 10 fF
+XMl1p fbl1 fb vddx vddx sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.116p as=0.116p pd=1.38u ps=1.38u
+XMl1n fbl1 fb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMl2p fbl2 fb vddx vddx sg13_lv_pmos w=1.12u l=0.13u ng=1 ad=0.325p as=0.325p pd=2.82u ps=2.82u
 XMl2n fbl2 fb vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 ad=0.215p as=0.215p pd=2.06u ps=2.06u
 Cl1 fbl1 vss 2f
 Cl2 fbl2 vss 2f
 Cfb fb vss 10f
 
-.option method=trap
+* operating point: source stepping first (noopiter gminsteps=-1), as in the osc bench; gmin
+* stepping fails on the TSPC's dynamic nodes and the N = 20 point did not converge at x_ss_cold
+.option method=trap noopiter gminsteps=-1
 
 .control
 set num_threads=1

@@ -1,14 +1,42 @@
-* osc bench - oscillator frequency over 16 bands x vtune 0 V to vdd; window figures and drift
-* Circuit: bias (ifix) -> v2i -> ring -> d2s, the d2s loaded by the real divider (N = 20,
-* running) and the real output stage (into 100 fF). vtune from a source through the loop
-* filter's R3 (24 k) with C3 (0.25 pF less the v2i's own ~0.04 pF).
-* Prints (judged): fmin_mhz, fmax_mhz, overlap_min_pct, drift_pct; (for the model, not judged):
-* f_b<BB>_v<mV> for every band and vtune point, kvco_f_b<BB> at 0.80 V, i_osc_ua_b<BB>_v0800.
-* Each point: a transient from the operating point, the ring kicked by an initial condition on
-* op/on, 50 steps a cycle or more (checked), frequency from clk's rises 3 to 4 (the third
-* period; it agrees with the mean of periods 3 and 4 within 0.02 %).
-* vtune points: 0, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0 V and vdd.
-* No models, .temp or vdd here: the header supplies them; drift reruns at -40 and 125 C.
+* osc bench - oscillator frequency of every band at vtune 0.70, 0.80, 0.90 V; window figures and drift
+* Circuit: bias (ifix) -> v2i -> ring -> d2s, the d2s loaded by the real divider (N = 20, running)
+* and the real output stage (into 100 fF). vtune from a source through the loop filter's R3 (24 k)
+* with C3 (0.25 pF less the v2i's own ~0.04 pF); the pump's mirror unit on itail as a stand-in load.
+* Prints (judged): fmin_mhz (band 15 at 0.70 V), fmax_mhz (band 0 at 0.90 V), overlap_min_pct,
+* drift_pct (largest change of any band at 0.80 V between -40 and 125 C at the header's process and
+* supply). Not judged: f_b<BB>_v<mV> at the three window points, kvco_f_b<BB> at 0.80 V,
+* i_unit_ua_b<BB> (the pump's mirror unit on itail) and p_osc_mw_b<BB> (the group bias + v2i + ring
+* supply) at 0.80 V, drift_signed_pct_b<BB>, and the bench's own checks (last lines).
+* No operating point: each temperature is one transient from uic with .ic, in this order:
+*   A. start-up (1 us or more): the bench clamp (XMhold) holds the tail line at vdd, so the ring is
+*      stopped and the time steps are long, while the bias starts and the fixed share's filter
+*      settles with settle = 1 (until its gate moves < 20 uV in 100 ns);
+*   B. settle = 0 (the locked state: the fixed share filtered), the divider and output stage
+*      powered (vdig ramped in over 2 ns), the clamp released with vtune held through 100 ohm for
+*      10 ns (the tail line falls 0.5 V in about 5 ns and kicks vtune through the tuning device's
+*      Cgd), then R3 = 24 k;
+*   C. the points: band bits stepped 0 -> 15 at each window point; between window points the clamp
+*      stops the ring (vdig ramped down) for 100 ns while vtune moves through 100 ohm and the band
+*      bank's plates settle (the keepers' time constant is up to 11 ns), then releases it as in B.
+*   After each step the ring runs until the three overlapping two-period averages over its last
+*   four periods agree within 0.04 % at 0.80 V (0.1 % at 0.70 and 0.90 V; two averages alone once
+*   passed a point 0.3 % short of its settled value), the tolerance widening after four rounds
+*   (the divider's 20-cycle pattern leaves about 0.03 % of noise on a two-period average) (the tail line recovers for several ns after a kick, a bit
+*   switched off needs its plate recharged by the keeper), and the frequency is the mean of the
+*   last four periods (clk's period alternates by up to 0.5 % with the divider's prescaler).
+*   Under uic the kit's OSDI devices start uncharged whatever .ic says, so each transient starts
+*   from 0 V everywhere with the supplies ramped in over 50 ns (a power-up; starting at vdd with
+*   the devices uncharged ended in 'timestep too small' at tt, 125 C), and phase A brings the bias
+*   up as at power-up.
+* Time steps: eight isolated sine sources (Vp1..Vp8, phases 22.5 deg apart, into 1 pF each; no
+* connection to the circuit) pace the integrator at about 56 steps a ring cycle, their frequency
+* set from the expected ring frequency at each point and corrected from the last point's count;
+* each point's steps a cycle are counted over the periods it reads (>= 50 required, else the point
+* is read again with faster pacing).
+* Temperatures: the header's, then -40 and 125 C (a run whose header is at -40 or 125 C reuses its
+* own 0.80 V points for that end). The header's vdd and process throughout.
+* Bench-only parts: XMhold (sg13_lv_pmos 40u/0.5u; off it leaks < 0.05 uA at ff 125 C into a line
+* of ~330 uA), Btp (reads the temperature), the rppd probe, Vp1..Vp8. Everything else is the IP's.
 .include ../blocks/bias.sp
 .include ../blocks/v2i.sp
 .include ../blocks/ring.sp
@@ -16,22 +44,21 @@
 .include ../blocks/div.sp
 .include ../blocks/outbuf.sp
 
-.param vt=0.8 bb=0
-* trap integration; the divider's dynamic nodes defeat gmin stepping at the operating point,
-* so source stepping goes first (it also starts the bias the way a supply ramp does). Where a
-* source step meets a node without conductance (singular matrix; seen at ss, -40 C), the run is
-* repeated with 1 Tohm, then 10 Gohm, then 1 Gohm from every node to ground (rshunt: at most
-* 1 nA at 1 V, far below any current in these blocks); see the control section.
-.options method=trap noopiter gminsteps=-1 klu
+.options method=trap
 
-* supplies: each group through 1 ohm (package and grid) with 20 pF of local decoupling
-Vosc vosc_s 0 {vdd}
+* supplies: each group through 1 ohm (package and grid) with 20 pF of local decoupling; the
+* oscillator's and the d2s's ramp in over 50 ns from 0 V (a power-up: see the initial conditions)
+Vosc vosc_s 0 pwl(0 0 50n {vdd})
 Rosc vosc_s vosc 1
 Cosc vosc 0 20p
-Vd2s vd2s_s 0 {vdd}
+Vd2s vd2s_s 0 pwl(0 0 50n {vdd})
 Rd2s vd2s_s vd2s 1
 Cd2s vd2s 0 20p
-Vdig vdig_s 0 {vdd}
+* the divider and output stage (vdig) are powered only while the ring runs: with clk stopped their
+* dynamic (TSPC) nodes drift on leakage and, at long steps, ended transients in 'timestep too
+* small' (start-ups at ff_cold 125 C, x_ff_hot, x_ss_bcs, x_ss_cold; a 100 ns clamp at x_ff_hot);
+* ramped in over 2 ns as the ring is released, they start clocked (a step of vdig failed too)
+Vdig vdig_s 0 pwl(0 0 1 0)
 Rdig vdig_s vdig 1
 Cdig vdig 0 20p
 
@@ -39,22 +66,29 @@ Cdig vdig 0 20p
 Vpd pd 0 0
 Xbias vosc 0 pd ifix vtap bias
 
-* v2i: settle = 0 (the locked state: fixed share filtered)
-Vset settle 0 0
-Vvt vts 0 {vt}
+* v2i: settle = 1 during the start-up, 0 (filtered) for every reading
+Vset settle 0 {vdd}
+Vvt vts 0 0.7
 R3 vts vtune 24k
 C3 vtune 0 0.21p
 Xv2i vtune ifix itail settle vosc 0 v2i
-* the pump's mirror unit on itail (one sg13_lv_pmos w=4u l=0.5u, its gate load) - stand-in load
-* for the pump's iref input until blocks/cp.sp is put on this bench
+* the pump's mirror unit on itail (one sg13_lv_pmos w=4u l=0.5u) - stand-in load for the pump's
+* iref input; its drain current is the unit current that the pump mirrors
 XMcp cpd itail vosc vosc sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 Vcp cpd 0 0.8
+* bench clamp: hold = 0 pulls the tail line to vdd (ring stopped), hold = vdd leaves it off
+XMhold itail hold vosc vosc sg13_lv_pmos w=40u l=0.5u ng=8 ad=5.8p as=6.67p pd=46.32u ps=52.9u
+Vhold hold 0 0
 
-* band bits: static levels from the logic
-Vb0 b0 0 {vdd*(bb-2*floor(bb/2))}
-Vb1 b1 0 {vdd*(floor(bb/2)-2*floor(bb/4))}
-Vb2 b2 0 {vdd*(floor(bb/4)-2*floor(bb/8))}
-Vb3 b3 0 {vdd*floor(bb/8)}
+* band bits: static levels from the logic, each through 1 k (a small driver)
+Vb0 b0s 0 0
+Rb0 b0s b0 1k
+Vb1 b1s 0 0
+Rb1 b1s b1 1k
+Vb2 b2s 0 0
+Rb2 b2s b2 1k
+Vb3 b3s 0 0
+Rb3 b3s b3 1k
 Xring itail b0 b1 b2 b3 op on vosc 0 ring
 Xd2s op on clk vd2s 0 d2s
 
@@ -68,8 +102,9 @@ Vrst rst 0 0
 Xdiv clk n0 n1 n2 n3 n4 rst fb vdig 0 div
 * fb's load: the PFD input and the logic (stand-in: 10 fF)
 Cfb fb 0 10f
-* output stage: clk selected and enabled, reference 50 MHz through 50 ohm, 100 ps edges
-Vref refs 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+* output stage: clk selected and enabled, reference 50 MHz through 50 ohm, 100 ps edges (from 1 us,
+* after the start-up)
+Vref refs 0 pulse(0 {vdd} 1.001u 100p 100p 9.9n 20n)
 Rref refs ref 50
 Vbyp byp 0 0
 Ven en 0 {vdd}
@@ -80,213 +115,482 @@ Cout out 0 100f
 * shows that a rerun really changed the temperature
 Vrt rt 0 1
 XRt rt 0 0 rppd w=1u l=10u b=0
+* the simulator's temperature, read once per transient (no connection to the circuit)
+Btp tp 0 V=temper
+Rtp tp 0 1meg
 
-* kick: the ring starts from an unbalanced operating point, its virtual supplies at the running
-* value of the previous point (vsic), so the tail line is not disturbed and two cycles settle it
-.param vsic=0.86
-.ic v(op)={vsic} v(on)=0 v(xring.vs1)={vsic} v(xring.vs2)={vsic} v(xring.vs3)={vsic}
+* step pacing (no connection to the circuit): 300 MHz through the supply ramp (the first 100 ns),
+* off (0 V) while the ring is clamped, then set for each point
+Vp1 p1 0 dc 0 sin(0 1 300meg 0 0 0)
+Cp1 p1 0 1p
+Vp2 p2 0 dc 0 sin(0 1 300meg 0 0 45)
+Cp2 p2 0 1p
+Vp3 p3 0 dc 0 sin(0 1 300meg 0 0 90)
+Cp3 p3 0 1p
+Vp4 p4 0 dc 0 sin(0 1 300meg 0 0 135)
+Cp4 p4 0 1p
+Vp5 p5 0 dc 0 sin(0 1 300meg 0 0 22.5)
+Cp5 p5 0 1p
+Vp6 p6 0 dc 0 sin(0 1 300meg 0 0 67.5)
+Cp6 p6 0 1p
+Vp7 p7 0 dc 0 sin(0 1 300meg 0 0 112.5)
+Cp7 p7 0 1p
+Vp8 p8 0 dc 0 sin(0 1 300meg 0 0 157.5)
+Cp8 p8 0 1p
+
+* initial conditions (uic): every node at 0 V with the supplies ramping in, the one state in which
+* the kit's OSDI devices (which start uncharged under uic whatever .ic says) and the nodes agree;
+* vtune's filter capacitor starts at 0.70 V. The ring is kicked by the clamp's release (its
+* outputs load the d2s unequally, so the released ring starts in its differential mode).
+.ic v(vtune)=0.7
+.csparam vddc={vdd}
 
 .control
 set num_threads=1
-op
-set vdds = "$&v(vosc_s)"
 setplot const
-destroy all
+* ---- plan: 16 bands x 3 window points at the header's temperature, 16 bands at 0.80 V at -40 and 125 C
 let nb = 16
-let nv = 8
-let vts = vector(8)
-let vts[0] = 0
-let vts[1] = 0.5
-let vts[2] = 0.6
-let vts[3] = 0.7
-let vts[4] = 0.8
-let vts[5] = 0.9
-let vts[6] = 1.0
-let vts[7] = $vdds
-* the vtune points 0.70, 0.80 and 0.90 V sit at these indices
-let k7 = 3
-let k8 = 4
-let k9 = 5
-let ntab = nb * nv
-let njob = ntab + 2 * nb
-let ftab = vector(ntab) * 0
-let okt = vector(ntab) * 0
-let vstab = vector(ntab) * 0
-let itab = vector(nb) * 0
-let fdrift = vector(2 * nb) * 0
-let okd = vector(2 * nb) * 0
+let vwin = vector(3)
+let vwin[0] = 0.70
+let vwin[1] = 0.80
+let vwin[2] = 0.90
+let ftab = vector(48) * 0
+let okt = vector(48) * 0
+let spct = vector(48) * 0
+let cyct = vector(48) * 0
+let iut = vector(16) * 0
+let pwt = vector(16) * 0
+let fdr = vector(32) * 0
+let okd = vector(32) * 0
+let spcd = vector(32) * 0
 let irt = vector(3) * 0
-let nrun = 0
-let nbad = 0
-let nopfail = 0
+let thdr = 0
+let gfoff = 0
+let spcmin = 1000
+let cycmax = 0
+let nfail = 0
+let vth = 0.5 * vddc
+* settle tolerance among the last three two-period averages (tight at 0.80 V, which drift reads;
+* looser at 0.70 and 0.90 V, which only range and overlap read); most rounds a point may take
+let tol8 = 4e-4
+let tol79 = 1e-3
+let tolp = tol8
+let maxr = 30
+* pacing: sine frequency over ring frequency for about 55 steps a cycle
+let kpace = 5.3
+* ---- scratch (kept in const so that updates inside the running plot land here)
+let tr = 0
+let dorun = 0
+let njob = 0
+let jj = 0
+let bnow = 0
+let vnow = 0
+let kvn = 0
+let bprev = 0
+let kvprev = 0
+let te = 0
+let pe = 0
+let tnow = 0
+let tnext = 0
+let rr = 0
+let done = 0
+let r1 = 0
+let r2 = 0
+let r3 = 0
+let r4 = 0
+let r5 = 0
+let pa = 0
+let pb = 0
+let pm = 0
+let pd1 = 0
+let tolr = 0
+let fpt = 0
+let spc = 0
+let fd = 0
+let nst = 0
+let tq = 0
+let ga = 0
+let gb = 0
+let na = 0
+let bv0 = 0
+let bv1 = 0
+let bv2 = 0
+let bv3 = 0
+let idx = 0
+let iu = 0
+let pw = 0
+let gfx = 0
+let ifx = 0
+let wrel = 0
+let dbg1 = 0
+let dbg2 = 0
 
-* jobs 0 .. ntab-1: the table at the header's temperature, band by band, vtune rising;
-* then vtune 0.80 V at -40 C (every band), then at 125 C (every band)
-let j = 0
-while j < njob
-  * a first guess for any point: steps for 1.0 GHz, length for 300 MHz (refined below)
-  let fhi = 1.0e9
-  let flo = 300e6
-  let vsi = 0.86
-  if j < ntab
-    let b = floor(j / nv)
-    let k = j - b * nv
-    let vv = vts[k]
-    if k = 0
-      if b > 0
-        if okt[j - nv] = 1
-          * the band above at the same vtune, one step faster
-          let fhi = 1.05 * ftab[j - nv]
-          let flo = ftab[j - nv] / 1.3
-          let vsi = vstab[j - nv]
+while tr < 3
+  let dorun = 1
+  if tr = 1
+    if abs(thdr + 40) < 0.5
+      let dorun = 0
+    end
+  end
+  if tr = 2
+    if abs(thdr - 125) < 0.5
+      let dorun = 0
+    end
+  end
+  if dorun = 1
+    reset
+    if tr = 1
+      option temp = -40
+    end
+    if tr = 2
+      option temp = 125
+    end
+    * the first point's vtune and band before the start
+    if tr = 0
+      alter vvt dc = 0.7
+    else
+      alter vvt dc = 0.8
+    end
+    save clk ifix xv2i.gf itail tp vrt#branch vcp#branch vosc#branch
+    * ---- A: start-up, ring clamped, settle = 1; pacing through the supply ramp only
+    stop when time > 100n
+    tran 10p 20u 0 2n uic
+    delete all
+    alter @vp1[sin] = [ 0 0 1e6 0 0 0 ]
+    alter @vp2[sin] = [ 0 0 1e6 0 0 45 ]
+    alter @vp3[sin] = [ 0 0 1e6 0 0 90 ]
+    alter @vp4[sin] = [ 0 0 1e6 0 0 135 ]
+    alter @vp5[sin] = [ 0 0 1e6 0 0 22.5 ]
+    alter @vp6[sin] = [ 0 0 1e6 0 0 67.5 ]
+    alter @vp7[sin] = [ 0 0 1e6 0 0 112.5 ]
+    alter @vp8[sin] = [ 0 0 1e6 0 0 157.5 ]
+    stop when time > 1u
+    resume
+    delete all
+    let na = 0
+    let done = 0
+    while done = 0
+      let tnow = time[length(time) - 1]
+      let tq = tnow - 101n
+      meas tran ga find v(xv2i.gf) at=$&tq
+      let tq = tnow - 1n
+      meas tran gb find v(xv2i.gf) at=$&tq
+      if abs(gb - ga) < 20u
+        let done = 1
+      else
+        let na = na + 1
+        if na > 4
+          let done = 1
+          echo "osc: fixed share still moving at the end of the start-up, temperature run $&tr"
+        else
+          let tnext = tnow + 0.5u
+          stop when time > $&tnext
+          resume
+          delete all
         end
       end
+    end
+    let tnow = time[length(time) - 1]
+    let tq = tnow - 1n
+    meas tran ga find v(tp) at=$&tq
+    meas tran gb find i(vrt) at=$&tq
+    let irt[tr] = -gb
+    if tr = 0
+      let thdr = ga
+    end
+    * ---- B: freeze the fixed share, release the ring with vtune held through 100 ohm
+    alter vset dc = 0
+    let tnext = tnow + 2n
+    stop when time > $&tnext
+    resume
+    delete all
+    * expected first frequency (band 0): 1.4 GHz, paced high; corrected after the first round
+    let pe = 1 / 1.4e9
+    let fd = kpace * 1.3 / pe
+    alter @vp1[sin] = [ 0 1 $&fd 0 0 0 ]
+    alter @vp2[sin] = [ 0 1 $&fd 0 0 45 ]
+    alter @vp3[sin] = [ 0 1 $&fd 0 0 90 ]
+    alter @vp4[sin] = [ 0 1 $&fd 0 0 135 ]
+    alter @vp5[sin] = [ 0 1 $&fd 0 0 22.5 ]
+    alter @vp6[sin] = [ 0 1 $&fd 0 0 67.5 ]
+    alter @vp7[sin] = [ 0 1 $&fd 0 0 112.5 ]
+    alter @vp8[sin] = [ 0 1 $&fd 0 0 157.5 ]
+    alter r3 = 100
+    let tnow = time[length(time) - 1]
+    let tq = tnow + 0.1n
+    let tnext = tnow + 2.1n
+    alter @vdig[pwl] = [ 0 0 $&tq 0 $&tnext $&vddc ]
+    alter vhold dc = $&vddc
+    let te = tnow
+    let tnext = tnow + 10n
+    stop when time > $&tnext
+    resume
+    delete all
+    alter r3 = 24k
+    let wrel = 12n
+    * ---- C: the points
+    if tr = 0
+      let njob = 48
     else
-      if okt[j - 1] = 1
-        let fhi = 1.5 * ftab[j - 1]
-        let flo = ftab[j - 1]
-        let vsi = vstab[j - 1]
-        if b > 0
-          if okt[j - nv] = 1 and okt[j - nv - 1] = 1
-            * this band's previous point scaled as the band above moved
-            let est = ftab[j - 1] * ftab[j - nv] / ftab[j - nv - 1]
-            let fhi = 1.04 * est
-            let flo = 0.96 * est
-            if ftab[j - 1] < flo
-              let flo = ftab[j - 1]
-            end
+      let njob = 16
+    end
+    let jj = 0
+    let bprev = 0
+    let kvprev = 0
+    while jj < njob
+      if tr = 0
+        let kvn = floor(jj / 16)
+        let bnow = jj - 16 * kvn
+      else
+        let kvn = 1
+        let bnow = jj
+      end
+      let vnow = vwin[kvn]
+      if jj > 0
+        let bv0 = vddc * (bnow - 2 * floor(bnow / 2))
+        let bv1 = vddc * (floor(bnow / 2) - 2 * floor(bnow / 4))
+        let bv2 = vddc * (floor(bnow / 4) - 2 * floor(bnow / 8))
+        let bv3 = vddc * floor(bnow / 8)
+        if kvn = kvprev
+          * next band at the same vtune: about 8 % slower
+          let pe = pe * 1.09
+          let fd = kpace * 1.1 / pe
+          alter @vp1[sin] = [ 0 1 $&fd 0 0 0 ]
+          alter @vp2[sin] = [ 0 1 $&fd 0 0 45 ]
+          alter @vp3[sin] = [ 0 1 $&fd 0 0 90 ]
+          alter @vp4[sin] = [ 0 1 $&fd 0 0 135 ]
+          alter @vp5[sin] = [ 0 1 $&fd 0 0 22.5 ]
+          alter @vp6[sin] = [ 0 1 $&fd 0 0 67.5 ]
+          alter @vp7[sin] = [ 0 1 $&fd 0 0 112.5 ]
+          alter @vp8[sin] = [ 0 1 $&fd 0 0 157.5 ]
+          alter vb0 dc = $&bv0
+          alter vb1 dc = $&bv1
+          alter vb2 dc = $&bv2
+          alter vb3 dc = $&bv3
+          let te = time[length(time) - 1]
+          let wrel = 0
+        else
+          * next window point: clamp the ring and ramp the divider's and output stage's supply
+          * down over 2 ns (5 ns at the point's pacing), move vtune and the band bank with the
+          * ring stopped (100 ns at long steps), then ramp vdig up as the ring is released. Left
+          * powered with clk stopped, the divider ended the transient at x_ff_hot (see vdig).
+          alter vhold dc = 0
+          let tnow = time[length(time) - 1]
+          let tq = tnow + 0.1n
+          let tnext = tnow + 2.1n
+          alter @vdig[pwl] = [ 0 $&vddc $&tq $&vddc $&tnext 0 ]
+          let tnext = tnow + 5n
+          stop when time > $&tnext
+          resume
+          delete all
+          alter @vp1[sin] = [ 0 0 1e6 0 0 0 ]
+          alter @vp2[sin] = [ 0 0 1e6 0 0 45 ]
+          alter @vp3[sin] = [ 0 0 1e6 0 0 90 ]
+          alter @vp4[sin] = [ 0 0 1e6 0 0 135 ]
+          alter @vp5[sin] = [ 0 0 1e6 0 0 22.5 ]
+          alter @vp6[sin] = [ 0 0 1e6 0 0 67.5 ]
+          alter @vp7[sin] = [ 0 0 1e6 0 0 112.5 ]
+          alter @vp8[sin] = [ 0 0 1e6 0 0 157.5 ]
+          alter r3 = 100
+          alter vvt dc = $&vnow
+          alter vb0 dc = $&bv0
+          alter vb1 dc = $&bv1
+          alter vb2 dc = $&bv2
+          alter vb3 dc = $&bv3
+          let tnow = time[length(time) - 1]
+          let tnext = tnow + 100n
+          stop when time > $&tnext
+          resume
+          delete all
+          let idx = kvprev * 16
+          let pe = 1 / 1.4e9
+          if okt[idx] = 1
+            let pe = 1 / (ftab[idx] * (1 + 1.6 * (vnow - vwin[kvprev])))
+          end
+          let fd = kpace * 1.2 / pe
+          alter @vp1[sin] = [ 0 1 $&fd 0 0 0 ]
+          alter @vp2[sin] = [ 0 1 $&fd 0 0 45 ]
+          alter @vp3[sin] = [ 0 1 $&fd 0 0 90 ]
+          alter @vp4[sin] = [ 0 1 $&fd 0 0 135 ]
+          alter @vp5[sin] = [ 0 1 $&fd 0 0 22.5 ]
+          alter @vp6[sin] = [ 0 1 $&fd 0 0 67.5 ]
+          alter @vp7[sin] = [ 0 1 $&fd 0 0 112.5 ]
+          alter @vp8[sin] = [ 0 1 $&fd 0 0 157.5 ]
+          let tnow = time[length(time) - 1]
+          let tq = tnow + 0.1n
+          let tnext = tnow + 2.1n
+          alter @vdig[pwl] = [ 0 0 $&tq 0 $&tnext $&vddc ]
+          alter vhold dc = $&vddc
+          let te = tnow
+          let tnext = tnow + 10n
+          stop when time > $&tnext
+          resume
+          delete all
+          alter r3 = 24k
+          let wrel = 12n
+        end
+      end
+      * ---- measure: run until two successive two-period averages agree
+      * after a release at least 12 ns (the tail line's recovery), after a band step 5.8 periods (5 rises)
+      let tolp = tol79
+      if abs(vnow - 0.8) < 0.01
+        let tolp = tol8
+      end
+      let tnow = time[length(time) - 1]
+      let tnext = te + 5.8 * pe
+      if tnext < te + wrel
+        let tnext = te + wrel
+      end
+      if tnext < tnow + 2 * pe
+        let tnext = tnow + 2 * pe
+      end
+      stop when time > $&tnext
+      resume
+      delete all
+      let rr = 0
+      let done = 0
+      while done = 0
+        meas tran r5 when v(clk)=$&vth rise=last from=$&te
+        let tq = r5 - 0.25 * pe
+        meas tran r4 when v(clk)=$&vth rise=last from=$&te to=$&tq
+        let pe = r5 - r4
+        let tq = r4 - 0.25 * pe
+        meas tran r3 when v(clk)=$&vth rise=last from=$&te to=$&tq
+        let tq = r3 - 0.25 * pe
+        meas tran r2 when v(clk)=$&vth rise=last from=$&te to=$&tq
+        let tq = r2 - 0.25 * pe
+        meas tran r1 when v(clk)=$&vth rise=last from=$&te to=$&tq
+        * three overlapping two-period averages (each holds one period of either parity)
+        let pa = r5 - r3
+        let pb = r3 - r1
+        let pm = r4 - r2
+        let pd1 = abs(pa - pm)
+        if abs(pm - pb) > pd1
+          let pd1 = abs(pm - pb)
+        end
+        if abs(pa - pb) > pd1
+          let pd1 = abs(pa - pb)
+        end
+        let nst = (time ge r3) * (time lt r5)
+        let spc = mean(nst) * length(nst) / 2
+        if spc < 50
+          * too few steps a cycle: pace faster and start this point's reading again
+          let fd = fd * 60 / spc
+          alter @vp1[sin] = [ 0 1 $&fd 0 0 0 ]
+          alter @vp2[sin] = [ 0 1 $&fd 0 0 45 ]
+          alter @vp3[sin] = [ 0 1 $&fd 0 0 90 ]
+          alter @vp4[sin] = [ 0 1 $&fd 0 0 135 ]
+          alter @vp5[sin] = [ 0 1 $&fd 0 0 22.5 ]
+          alter @vp6[sin] = [ 0 1 $&fd 0 0 67.5 ]
+          alter @vp7[sin] = [ 0 1 $&fd 0 0 112.5 ]
+          alter @vp8[sin] = [ 0 1 $&fd 0 0 157.5 ]
+          let te = time[length(time) - 1]
+          let tnext = te + 5.8 * pe
+        else
+          * the divider's 20-cycle pattern leaves about 0.03 % on a two-period average: after
+          * four rounds the tolerance widens by a quarter a round (0.1 % at 0.80 V after 10)
+          let tolr = tolp
+          if rr > 4
+            let tolr = tolp * (1 + (rr - 4) / 4)
+          end
+          if pd1 < tolr * pa
+            let done = 1
+          else
+            let tnow = time[length(time) - 1]
+            let tnext = tnow + 2 * pe
+          end
+        end
+        if done = 0
+          let rr = rr + 1
+          if rr > maxr
+            let done = 2
+          else
+            stop when time > $&tnext
+            resume
+            delete all
           end
         end
       end
-    end
-  else
-    let it = floor((j - ntab) / nb)
-    let b = j - ntab - it * nb
-    let vv = vts[k8]
-    if okt[b * nv + k8] = 1
-      * the ring moves by less than 12 % either way between the header's temperature and these
-      let fhi = 1.12 * ftab[b * nv + k8]
-      let flo = 0.88 * ftab[b * nv + k8]
-      let vsi = vstab[b * nv + k8]
-    end
-  end
-  let tries = 0
-  let opt = 0
-  let okpt = 0
-  let fpt = 0
-  let ipt = 0
-  let vsm = 0
-  while tries < 6
-    let tmax = 1 / (50 * fhi)
-    let tstop = 4.1 / flo + 0.2n
-    alterparam bb = $&b
-    alterparam vt = $&vv
-    alterparam vsic = $&vsi
-    reset
-    * operating-point fallbacks (options set after reset; reset clears them)
-    if opt = 1
-      option rshunt=1e12
-    end
-    if opt = 2
-      option rshunt=1e10
-    end
-    if opt = 3
-      option rshunt=1e9
-    end
-    if j >= ntab
-      if it = 0
-        option temp=-40
+      let fpt = 4 / (r5 - r1)
+      let pe = pa / 2
+      let dbg1 = (r5 - te) / pe
+      let dbg2 = fpt / 1e6
+      echo "osc: temperature run $&tr, band $&bnow, vtune $&vnow V: $&dbg2 MHz, $&dbg1 cycles after its step, $&spc steps a cycle"
+      * pace the next point from this one, the pacing ratio corrected toward 56 steps a cycle
+      if done = 1
+        let kpace = fd * pe * 56 / spc
+        if kpace > 12
+          let kpace = 12
+        end
+        if kpace < 3
+          let kpace = 3
+        end
+      end
+      let fd = kpace / pe
+      if done = 1
+        if spc < spcmin
+          let spcmin = spc
+        end
+        if (r5 - te) / pe > cycmax
+          let cycmax = (r5 - te) / pe
+        end
+        meas tran gfx avg v(xv2i.gf) from=$&r3 to=$&r5
+        meas tran ifx avg v(ifix) from=$&r3 to=$&r5
+        if abs(gfx - ifx) > abs(gfoff)
+          let gfoff = gfx - ifx
+        end
+        if tr = 0
+          let idx = bnow + 16 * kvn
+          let ftab[idx] = fpt
+          let okt[idx] = 1
+          let spct[idx] = spc
+          let cyct[idx] = (r5 - te) / pe
+          if kvn = 1
+            meas tran iu avg vcp#branch from=$&r3 to=$&r5
+            meas tran pw avg vosc#branch from=$&r3 to=$&r5
+            let iut[bnow] = iu
+            let pwt[bnow] = -pw * vddc
+          end
+        else
+          let idx = bnow + 16 * (tr - 1)
+          let fdr[idx] = fpt
+          let okd[idx] = 1
+          let spcd[idx] = spc
+        end
       else
-        option temp=125
+        let nfail = nfail + 1
+        echo "osc: band $&bnow at vtune $&vnow did not settle in $&maxr rounds (temperature run $&tr)"
       end
-    end
-    save clk vosc#branch vrt#branch xring.vs1
-    tran $&tmax $&tstop 0 $&tmax
-    * a transient whose operating point failed leaves no time points
-    let npts = 0
-    let npts = length(time)
-    set s0 = "$&npts"
-    let t1 = -1
-    let t2 = -1
-    let iosc = 0
-    let irtm = 0
-    let vsa = 0
-    meas tran t1 when v(clk)=0.6 rise=3
-    meas tran t2 when v(clk)=0.6 rise=4
-    meas tran irtm avg vrt#branch
-    if t1 > 0 and t2 > t1
-      meas tran iosc avg vosc#branch from=t1 to=t2
-      meas tran vsa avg xring.vs1 from=t1 to=t2
-    end
-    set s1 = "$&t1"
-    set s2 = "$&t2"
-    set s3 = "$&iosc"
-    set s4 = "$&irtm"
-    set s6 = "$&vsa"
-    setplot const
-    destroy all
-    let nrun = nrun + 1
-    let t1 = $s1
-    let t2 = $s2
-    let npts = $s0
-    if npts < 3
-      * no operating point: the next fallback
-      let opt = opt + 1
-      let t1 = -1
-      if opt > 3
-        let tries = 6
-      end
-    end
-    if npts < 3
-      let nopfail = nopfail + 1
-    else
-    if t1 > 0 and t2 > t1
-      let fpt = 1 / (t2 - t1)
-      if 1 / (fpt * tmax) >= 50
-        let okpt = 1
-        let ipt = -($s3)
-        let vsm = $s6
-        let tries = 6
-      else
-        * fewer than 50 steps a cycle: rerun finer
-        let fhi = 1.05 * fpt
-      end
-    else
-      * fewer than four rises: rerun longer
-      let flo = flo / 2.5
-    end
-    end
-    let tries = tries + 1
-  end
-  if j < ntab
-    if okpt = 1
-      let ftab[j] = fpt
-      let okt[j] = 1
-      let vstab[j] = vsm
-      if k = k8
-        let itab[b] = ipt
-      end
-    else
-      let nbad = nbad + 1
-    end
-    if okpt = 1
-      let irt[0] = -($s4)
-    end
-  else
-    if okpt = 1
-      let fdrift[j - ntab] = fpt
-      let okd[j - ntab] = 1
-    else
-      let nbad = nbad + 1
-    end
-    if okpt = 1
-      let irt[it + 1] = -($s4)
+      let bprev = bnow
+      let kvprev = kvn
+      let jj = jj + 1
     end
   end
-  let j = j + 1
+  let tr = tr + 1
 end
 
-* ---- the table, for the model (MHz); a point that failed prints a note, never a number
+setplot const
+* a run whose header sits at a drift end takes that end's 0.80 V points from its own table
+if abs(thdr + 40) < 0.5
+  let b = 0
+  while b < nb
+    let fdr[b] = ftab[16 + b]
+    let okd[b] = okt[16 + b]
+    let b = b + 1
+  end
+  let irt[1] = irt[0]
+end
+if abs(thdr - 125) < 0.5
+  let b = 0
+  while b < nb
+    let fdr[16 + b] = ftab[16 + b]
+    let okd[16 + b] = okt[16 + b]
+    let b = b + 1
+  end
+  let irt[2] = irt[0]
+end
+
+* ---- the table (MHz); a point that failed prints a note, never a number
 let b = 0
 while b < nb
   if b < 10
@@ -295,60 +599,48 @@ while b < nb
     set bs = "{$&b}"
   end
   let k = 0
-  while k < nv
-    let idx = b * nv + k
-    let mv = floor(vts[k] * 1000 + 0.5)
-    if mv = 0
-      set ms = "0000"
-    else
-      if mv < 1000
-        set ms = "0{$&mv}"
-      else
-        set ms = "{$&mv}"
-      end
-    end
+  while k < 3
+    let mv = floor(vwin[k] * 1000 + 0.5)
+    let idx = b + 16 * k
     if okt[idx] = 1
       let fm = ftab[idx] / 1e6
-      echo "f_b{$bs}_v{$ms} = $&fm"
+      echo "f_b{$bs}_v0{$&mv} = $&fm"
     else
       echo "osc: no frequency at band $&b, vtune $&mv mV"
     end
     let k = k + 1
   end
-  * Kvco / f at 0.80 V from the 0.70 and 0.90 V points; the oscillator group's supply current
-  if okt[b * nv + k7] = 1 and okt[b * nv + k8] = 1 and okt[b * nv + k9] = 1
-    let kf = (ftab[b * nv + k9] - ftab[b * nv + k7]) / 0.2 / ftab[b * nv + k8]
+  if okt[b] = 1 and okt[b + 16] = 1 and okt[b + 32] = 1
+    let kf = (ftab[b + 32] - ftab[b]) / 0.2 / ftab[b + 16]
     echo "kvco_f_b{$bs} = $&kf"
-    let iu = itab[b] * 1e6
-    echo "i_osc_ua_b{$bs}_v0800 = $&iu"
+    let iuu = iut[b] * 1e6
+    echo "i_unit_ua_b{$bs} = $&iuu"
+    let pmw = pwt[b] * 1e3
+    echo "p_osc_mw_b{$bs} = $&pmw"
   end
   let b = b + 1
 end
 
 * ---- judged figures; a figure with a failed point is not printed
-if okt[(nb - 1) * nv + k7] = 1
-  let fmin = ftab[(nb - 1) * nv + k7] / 1e6
+if okt[15] = 1
+  let fmin = ftab[15] / 1e6
   echo "fmin_mhz = $&fmin"
 end
-if okt[k9] = 1
-  let fmax = ftab[k9] / 1e6
+if okt[32] = 1
+  let fmax = ftab[32] / 1e6
   echo "fmax_mhz = $&fmax"
 end
 let okov = 1
 let ovmin = 1e9
 let b = 0
 while b < nb - 1
-  let i7 = b * nv + k7
-  let i9 = b * nv + k9
-  let n7 = (b + 1) * nv + k7
-  let n9 = (b + 1) * nv + k9
-  if okt[i7] = 1 and okt[i9] = 1 and okt[n7] = 1 and okt[n9] = 1
-    let span = ftab[i9] - ftab[i7]
-    let spann = ftab[n9] - ftab[n7]
+  if okt[b] = 1 and okt[b + 32] = 1 and okt[b + 1] = 1 and okt[b + 33] = 1
+    let span = ftab[b + 32] - ftab[b]
+    let spann = ftab[b + 33] - ftab[b + 1]
     if spann < span
       let span = spann
     end
-    let ov = (ftab[n9] - ftab[i7]) / span * 100
+    let ov = (ftab[b + 33] - ftab[b]) / span * 100
     if ov < ovmin
       let ovmin = ov
     end
@@ -360,7 +652,7 @@ end
 if okov = 1
   echo "overlap_min_pct = $&ovmin"
 end
-* temperature check: the probe's current must differ by more than 1 % between the two runs
+* temperature check: the probe's current must differ by more than 1 % between the two ends
 let okdr = 1
 let tchk = 0
 if irt[1] > 0 and irt[2] > 0
@@ -374,9 +666,9 @@ end
 let drmax = 0
 let b = 0
 while b < nb
-  if okd[b] = 1 and okd[nb + b] = 1
-    let fc = fdrift[b]
-    let fh = fdrift[nb + b]
+  if okd[b] = 1 and okd[16 + b] = 1
+    let fc = fdr[b]
+    let fh = fdr[16 + b]
     let fl = fc
     if fh < fc
       let fl = fh
@@ -399,8 +691,12 @@ end
 if okdr = 1
   echo "drift_pct = $&drmax"
 end
-echo "osc_runs = $&nrun"
-echo "osc_failed_points = $&nbad"
-echo "osc_op_fallbacks = $&nopfail"
+* ---- the bench's own checks
+echo "header_temp_c = $&thdr"
+echo "steps_per_cycle_min = $&spcmin"
+echo "settle_cycles_max = $&cycmax"
+let gfmv = gfoff * 1e3
+echo "fixed_share_gate_offset_mv = $&gfmv"
+echo "osc_failed_points = $&nfail"
 .endc
 .end

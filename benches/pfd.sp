@@ -2,10 +2,13 @@
 * Prints: up/dn pulse widths vs phase error (-2 ns to +2 ns, with 0, +-10, +-20 ps),
 * reset pulse, UP/DN skew, up/upb and dn/dnb alignment, en hold and clear,
 * pwin window edges, power of pfd and pwin at 50 MHz.
+* Load: the pump (blocks/cp.sp) with the loop filter on vctrl near 0.80 V, and pwin.
 * Phase error e = t(fb) - t(ref) at the PFD's pins (50% crossings): e > 0, ref leads,
 * UP is the longer pulse. Models, .temp and vdd come from the corner header.
 .include ../blocks/pfd.sp
 .include ../blocks/pwin.sp
+.include ../blocks/cp.sp
+.include ../blocks/lf.sp
 * the logic's flip-flop that reads out_of_window on the reference clock (kit cell)
 .include sg13g2_stdcell.spice
 
@@ -27,13 +30,16 @@ Cdb vddb 0 10p
 * ---- reference clock through 50 ohm, 100 ps edges
 Vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
 Rref refs ref 50
-* ---- fb: divider's output inverter (stand-in until div exists: 1u/2u, the TSPC
-* divider's output stage), driven through 50 ohm with 100 ps edges, inverted
+* ---- fb: the divider's output stage (blocks/div.sp, fb = nor(fbs, mr) with mr = 0 in
+* counting: 4.8u series PMOS, 1.2u NMOS), its input (the divider's buffered flop output)
+* driven through 50 ohm with 100 ps edges (inverted: fb rises when the source falls)
 Vfb fbs 0 pulse({vdd} 0 {t0+ph} 100p 100p {per/2-100p} {per})
 Rfb fbs fbi 50
-XMfn fb fbi 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMfp fb fbi vddb vddb sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* fb route from the divider, 50 um
+XMfpa fbx fbi vddb vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
+XMfpb fb 0 fbx vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
+XMfna fb fbi 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+XMfnb fb 0 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+* fb route from the divider (blocks/pll.sp 8 fF, the divider's own 2 fF), 50 um
 Cwfb fb 0 10f
 * ---- enable (from the logic, 50 ohm, 100 ps edges): rises at ten, falls at tdis
 Ven ens 0 pwl(0 0 {ten+1p} 0 {ten+101p} {vdd} {tdis} {vdd} {tdis+100p} 0)
@@ -43,23 +49,30 @@ Ren ens en 50
 Xpfd ref fb en up upb dn dnb vdd 0 pfd
 Xpw up dn en oow vddw 0 pwin
 
-* ---- loads. Pump stand-in (blocks/cp.sp is not a circuit yet): the four switch
-* gates on each output, 2 x nmos 1u/0.13u and 2 x pmos 2u/0.13u
-.subckt cpload g vdd vss
-XMn1 vss g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMn2 vss g vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMp1 vdd g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMp2 vdd g vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-.ends cpload
-Xl1 up vddb 0 cpload
-Xl2 upb vddb 0 cpload
-Xl3 dn vddb 0 cpload
-Xl4 dnb vddb 0 cpload
-* routes PFD -> pump, 30 um each
-Cwu up 0 6f
-Cwub upb 0 6f
-Cwd dn 0 6f
-Cwdb dnb 0 6f
+* ---- load: the pump itself (blocks/cp.sp, included, not copied) with the loop filter
+* (blocks/lf.sp) on vctrl, as in the circuit (blocks/pll.sp); pwin stays on up and dn above.
+* The pump on its own supply through 1 ohm with 10 pF, as in the pump bench
+Vsc vsc 0 {vdd}
+Rsc vsc vddc 1
+Cdc vddc 0 10p
+* stand-in for the ring's tail diode on iref, as in the pump bench: 200 mirror units
+* (sg13_lv_pmos 4u/0.5u, 12 uA each at 1 GHz, tt) fed by 200 x 12 uA with 20 k of output
+* resistance; the gate-line route to the pump, 200 um
+XMtail iref iref vddc vddc sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Itail iref 0 2.4m
+Rtail iref 0 20k
+Cwiref iref 0 40f
+Xcp up upb dn dnb vctrl iref vddc 0 cp
+Xlf vctrl vc1 vtune 0 lf
+* vctrl held near 0.80 V: a source through 10 k (the filter's C2 takes each pulse's charge;
+* the hold only sets the level over many cycles)
+Vctl vset 0 0.8
+Rctl vset vctrl 10k
+* routes PFD -> pump, 15 um each (blocks/pll.sp)
+Cwu up 0 3f
+Cwub upb 0 3f
+Cwd dn 0 3f
+Cwdb dnb 0 3f
 * out_of_window: 50 um route to the logic and the logic's reset flip-flop on ref
 Cwo oow 0 10f
 Xlff lq lqn ref oow vddb vddb 0 sg13g2_dfrbp_1
@@ -186,7 +199,11 @@ foreach side 1 -1
   meas tran tr when v(ref)=$&vhh rise=1 from=21n
   meas tran tf when v(fb)=$&vhh rise=1 from=19n
   let edge = (tf - tr)*1e9
-  echo "window_edge_ns($side) = $&edge"
+  if $side > 0
+    echo "window_edge_pos_ns = $&edge"
+  else
+    echo "window_edge_neg_ns = $&edge"
+  end
   setplot const
 end
 * ---------- 3. enable: en low to 15 ns, ph = 3 ns; en falls at 44 ns inside an UP pulse

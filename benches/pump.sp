@@ -1,9 +1,9 @@
-* pump bench: UP alone and DN alone into a held vctrl, servo settled (DC); servo gain; pump charge
+* pump bench: UP alone and DN alone into a held vctrl, servo settled (DC); servo gain
 * Prints (judged): mismatch_pct and servo_gain_db at vctrl 0.70, 0.75, 0.80, 0.85, 0.90 V; icp_ua at 0.80 V.
 * Prints (unjudged): iup_ua_v<mV> and idn_ua_v<mV> over 0 V to vdd in 50 mV steps (model table);
-*   servo_cl_bw_mhz (closed-loop -3 dB of x following vctrl), power_uw,
-*   qnet_fc (net charge a reference cycle at zero phase error), qpulse_fc (charge within 1 ns
-*   of the reset pulse).
+*   servo_cl_bw_mhz (closed-loop -3 dB of x following vctrl), power_uw.
+* The pump in lock (switching charge, the servo while pulsing) is the pulsed bench's
+* (benches/pump_pulse.sp): a short transient here cannot show the rails' drift (design review, F3).
 * Models, temperature, seed and vdd come from the caller's header (signoff supplies them).
 .include ../blocks/cp.sp
 .include ../blocks/lf.sp
@@ -21,12 +21,11 @@ Rtail iref 0 20k
 * stand-in for the ring's gate-line route to the pump, 200 um
 Cwiref iref 0 40f
 
-* PFD outputs through 50 ohm, 100 ps edges: DC levels set per state below; in the transient
-* both UP and DN carry a 200 ps reset pulse every 20 ns (zero phase error at 50 MHz)
-Vup  upd  0 dc 0 pulse(0 {vdd} 1n 100p 100p 100p 20n)
-Vupb upbd 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 100p 20n)
-Vdn  dnd  0 dc 0 pulse(0 {vdd} 1n 100p 100p 100p 20n)
-Vdnb dnbd 0 dc {vdd} pulse({vdd} 0 1n 100p 100p 100p 20n)
+* PFD outputs through 50 ohm: DC levels set per state below
+Vup  upd  0 dc 0
+Vupb upbd 0 dc {vdd}
+Vdn  dnd  0 dc 0
+Vdnb dnbd 0 dc {vdd}
 Rup  upd  up  50
 Rupb upbd upb 50
 Rdn  dnd  dn  50
@@ -51,8 +50,6 @@ Ix 0 xcp.x dc 0 ac 0
 
 .control
 set num_threads=1
-* trap integration, lightly damped (xmu 0.45) against its point-to-point ringing on the pump current
-option method=trap xmu=0.45
 op
 let vddv0 = v(vdds)
 let vstop0 = floor(vddv0/0.05 + 1e-6)*0.05 + 1e-3
@@ -117,23 +114,21 @@ alter ix ac = 0
 alter vctl ac = 1
 ac dec 50 1k 100meg
 let hx = abs(v(xcp.x)/v(vctrl))
+* a servo that does not follow has no -3 dB crossing: the measure then keeps this 0 (a failed
+* measure keeps its old value) and the figure is not printed, but said so
+let fbw = 0
 meas ac fbw when hx=0.7071 fall=last
-let bw = fbw/1e6
-echo "servo_cl_bw_mhz = $&bw"
+if fbw > 0
+  let bw = fbw/1e6
+  echo "servo_cl_bw_mhz = $&bw"
+else
+  echo "servo_cl_bw: no -3 dB crossing of x against vctrl (servo does not follow)"
+end
 
 * --- supply of the pump, idle at 0.80 V: the total less the stand-in tail (2.4 mA and 20 k) ---
 op
 let pcp = (-i(vdd) - 2.4e-3 - v(iref)/20e3)*v(vdds)*1e6
 echo "power_uw = $&pcp"
 
-* --- charge a reference cycle at zero phase error (UP and DN 200 ps each, 50 MHz) ---
-tran 2p 200n 0 5p
-let ictl = i(vam)
-meas tran qnet integ ictl from=180n to=200n
-let qn = qnet*1e15
-echo "qnet_fc = $&qn"
-meas tran qpulse integ ictl from=180n to=182n
-let qp = qpulse*1e15
-echo "qpulse_fc = $&qp"
 .endc
 .end

@@ -10,7 +10,8 @@
 *   mirror; weak/moderate inversion, Ip = (Vgs1 - Vgs2)/Rs ~ n VT ln8 / Rs, rises with T.
 * Vgs/R loop (CTAT share): M3 in weak inversion holds its own Vgs across Rc through the
 *   follower M5, Ic = Vgs3/Rc, falls with T; a trickle from the core starts it.
-* ib_fix = 2 Ip + 2 Ic: the two slopes cancel to -160 ppm/K at tt (-40 to 125 C).
+* ib_fix = 2 Ip + 2 Ic: the PTAT slope slightly outweighs the CTAT one: +70 ppm/K at tt, +3 at
+*   ss_hot, +120 at ff_cold (-40 to 125 C, bias bench).
 * Tap: one rppd unit above two identical units: ratio only, no resistor-corner or
 *   temperature term; it follows vdd x 2/3 (no supply rejection, see the datasheet).
 *
@@ -20,7 +21,7 @@
 XMi1 pdb pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMi2 pdb pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* --- core, Ip about 4.8 uA a branch at tt
+* --- core, Ip about 5.0 uA a branch at tt
 * PMOS units w=2u l=2u: long L for output resistance (supply rejection) and matching; every
 * PMOS copy in the block (Mp1..Mp4, Mop, Moc) is this same unit
 XMp1 pg pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -30,18 +31,21 @@ XMp2 ng pg vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.5
 XM1 ng ng vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * M2: eight M1 units (K = 8: Vgs1 - Vgs2 about 100 mV, large against mismatch)
 XM2 pg ng ns vss sg13_lv_nmos w=4u l=2u ng=1 m=8 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-* Rs: about 21 kohm (w=1u, 4 legs of 19.6u) sets Ip = 4.8 uA at tt
-XRs ns vss vss rppd w=1u l=19.6u b=3
+* Rs: about 20 kohm (w=1u, 4 legs of 18.6u) sets Ip = 5.0 uA at tt
+XRs ns vss vss rppd w=1u l=18.6u b=3
 
-* --- Vgs/R loop, Ic about 5.3 uA at tt
+* --- Vgs/R loop, Ic about 4.9 uA at tt
 XMp3 pg3 pg3 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMp4 na pg3 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 * M5: follower driving Rc; W/L = 4 keeps its Vgs low so Mp4 has headroom at 1.14 V
 XM5 pg3 na nb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * M3: W/L = 10 at 5 uA, weak inversion: Vgs3 about 0.24 V with -0.8 mV/K
 XM3 na nb vss vss sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-* Rc: about 45 kohm (w=1u, 8 legs of 20.4u); its ratio to Rs sets the TC of ib_fix
-XRc nb vss vss rppd w=1u l=20.4u b=7
+* Rc: about 49 kohm (w=1u, 8 legs of 21.9u); its ratio to Rs sets the TC of ib_fix, and with it
+* the share of the ring's temperature compensation that the fixed share carries: the ring's
+* frequency at 0.80 V drifts least over -40 to 125 C across tt, ss_hot and ff_cold with ib_fix
+* rising ~1 % over that range (Rc was 20.4u, Rs 19.6u: ib_fix flat, drift -7.6 % at ff_cold)
+XRc nb vss vss rppd w=1u l=21.9u b=7
 * Mt: trickle (~0.3 uA) from the core into na: the loop cannot rest at zero current
 XMt na pg vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 

@@ -314,12 +314,22 @@ Cwn3 n3 vss 3f
 Cwn4 n4 vss 3f
 
 * -- output: fb = F . not mask . not rst = not(fbn + mr), mr = mask + rst ----------------
-* mr is static in steady state, so the edge path is the F flop and one NOR2
+* mr is static in steady state, so the edge path is the F flop, two inverters and one NOR2
 Xmr maskb rstb mr vdd vss div_nand2 wn=0.3u wp=0.4u
 Cwmr mr vss 0.6f
-* fb drives the PFD's input and the logic's counter (about 15 fF with route):
-* PMOS 2.4u in a stack of two rises fb in about 60 ps at tt; NMOS 0.6u each
-Xfb fbn mr fb vdd vss div_nor2 wn=0.6u wp=2.4u
+* fb drives the PFD's input and the logic's counter (about 15 fF with route). Its rising edge
+* is the PFD's timing edge and should be about as sharp as ref's (50 ohm, 100 ps): a slower edge
+* reaches the PFD's flip-flops later (the first cut, 2.4u PMOS fed by the flop's 0.6u stack, put
+* fb 10.6 / 25.5 ps late at tt / ss_hot even from a sharp input; input-edge design run,
+* schematic). So fbn is buffered (0.6u/1.2u, then 1.5u/3u: a sharp edge into the NOR, and fbn's
+* own load stays light) and the NOR's PMOS is 4.8u in a stack of two, NMOS 1.2u each: 10-90%
+* rise 61 ps at tt, 82 ps at ss_hot from a 100 ps input (same run). The buffer adds about two gate
+* delays to clk-to-fb, outside every loop of the divider
+Xfo1 fbn fo vdd vss div_inv wn=0.6u wp=1.2u
+Xfo2 fo fbs vdd vss div_inv wn=1.5u wp=3u
+Cwfo fo vss 0.4f
+Cwfbs fbs vss 0.4f
+Xfb fbs mr fb vdd vss div_nor2 wn=1.2u wp=4.8u
 * fb route to the PFD and logic edge of the block: about 10 um
 Cwfb fb vss 2f
 

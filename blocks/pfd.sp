@@ -45,6 +45,15 @@ XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd
 XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 XMpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 .ends pfd_nand3
+* 3-input NAND with its own PMOS width on c (the clear input)
+.subckt pfd_nand3c y a b c vdd vss wn=0.8u wp=0.5u wpc=0.5u
+XMna y a s1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnb s1 b s2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnc s2 c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpc y c vdd vdd sg13_lv_pmos w={wpc} l=0.13u ng=1 ad={wpc*0.29u} as={wpc*0.29u} pd={2*(wpc+0.29u)} ps={2*(wpc+0.29u)}
+.ends pfd_nand3c
 * OAI21: y = not((a + b).c); NMOS (a || b) in series with c; PMOS a-b in series,
 * built as two half-width stacks in opposite order so that a and b see equal loads
 .subckt pfd_oai21 y a b c vdd vss wn=0.5u wp=2u wnc=1u wpc=0.5u
@@ -67,10 +76,15 @@ XMp y vss a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd=
 .subckt pfd ref fb en up upb dn dnb vdd vss
 * ---- input buffers: same two inverters on both inputs so that the flip-flops see
 * equal edges whatever drives ref (50 ohm source) and fb (divider inverter)
-* first stage small (0.5u/1u: light load on the source), second drives two NAND3 inputs
-Xiu1 refb ref vdd vss pfd_inv wn=0.5u wp=1u
+* first stage NMOS-heavy (2u/0.4u, switching point ~0.4 V): only the rising input edge
+* counts, and a low threshold takes back most of the delay that a slower rising edge adds
+* (ref: 50 ohm, 100 ps; fb: the divider's NOR2). With 0.5u/1u, fb's edge from the divider
+* arrived 10.6 / 25.5 / -0.9 ps later than ref's at tt / ss_hot / ff_cold (divider stage
+* 2.4u); with 2u/0.4u and the divider's 4.8u stage -2.6 / 3.6 / -5.8 ps (input-edge design
+* run, schematic). Second stage drives two NAND3 inputs
+Xiu1 refb ref vdd vss pfd_inv wn=2u wp=0.4u
 Xiu2 clku refb vdd vss pfd_inv wn=1u wp=2u
-Xid1 fbb fb vdd vss pfd_inv wn=0.5u wp=1u
+Xid1 fbb fb vdd vss pfd_inv wn=2u wp=0.4u
 Xid2 clkd fbb vdd vss pfd_inv wn=1u wp=2u
 * ---- UP flip-flop. NAND2 0.6u/0.5u, NAND3 0.8u/0.5u: small (internal nodes only);
 * n2 (sets q) and q (sets qb, drives x) wider: 1.2u series NMOS, 1u PMOS
@@ -79,14 +93,18 @@ Xu2 n2u n1u clku clrb vdd vss pfd_nand3 wn=1.2u wp=0.5u
 Xu3 n3u n2u clku n4u vdd vss pfd_nand3 wn=0.8u wp=0.5u
 Xu4 n4u n3u clrb vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xu5 qu n2u qbu vdd vss pfd_nand2 wn=1.2u wp=1u
-* set delay: q reaches qb through two inverters (0.5u/1u, ~35 ps each at tt). These
-* gates subtract from the reset pulse, RC adds to it: the gates' spread over corners
-* (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows
+* set delay: q reaches qb through two inverters (0.5u/1u, then 0.5u/2u, ~35 ps each at tt).
+* These gates subtract from the reset pulse, RC adds to it: the gates' spread over corners
+* (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows. The
+* second one's PMOS is 2u so that qdl rises sharply and qb falls fully: with 1u, at ss_hot the
+* later side's qb reached only 0.13 V before the clear, and its output pulse fell to 126 to
+* 137 ps for e = 0.1 to 0.3 ns (221 ps at e = 0), the complement dnb not crossing mid-rail
 Xu7 qu1 qu vdd vss pfd_inv wn=0.5u wp=1u
-Xu8 qdlu qu1 vdd vss pfd_inv wn=0.5u wp=1u
+Xu8 qdlu qu1 vdd vss pfd_inv wn=0.5u wp=2u
 * qb: the output state; series NMOS 3u (sharp set edge through the three-stack),
-* PMOS 1.5u (clear edge from clrb)
-Xu6 qbu n3u qdlu clrb vdd vss pfd_nand3 wn=3u wp=1.5u
+* PMOS 1.5u on n3 and qdl, 3u on clrb (sharp clear edge: with 1.5u qb rose 120 to 130 ps
+* after clrb at ss_hot, fighting the stack until clrb fell below Vtn)
+Xu6 qbu n3u qdlu clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
 * ---- DN flip-flop: the same devices (skew by symmetry)
 Xd1 n1d n4d n2d vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xd2 n2d n1d clkd clrb vdd vss pfd_nand3 wn=1.2u wp=0.5u
@@ -94,8 +112,8 @@ Xd3 n3d n2d clkd n4d vdd vss pfd_nand3 wn=0.8u wp=0.5u
 Xd4 n4d n3d clrb vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xd5 qd n2d qbd vdd vss pfd_nand2 wn=1.2u wp=1u
 Xd7 qd1 qd vdd vss pfd_inv wn=0.5u wp=1u
-Xd8 qdld qd1 vdd vss pfd_inv wn=0.5u wp=1u
-Xd6 qbd n3d qdld clrb vdd vss pfd_nand3 wn=3u wp=1.5u
+Xd8 qdld qd1 vdd vss pfd_inv wn=0.5u wp=2u
+Xd6 qbd n3d qdld clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
 * ---- reset delay
 * x = not((n2u + n2d).en) rises when both n2 are low (both set: taken one gate before
 * q, so that the set path's gates subtract from the reset loop's) or when en = 0.
@@ -103,8 +121,11 @@ Xd6 qbd n3d qdld clrb vdd vss pfd_nand3 wn=3u wp=1.5u
 * (n2u and n2d see equal loads); NMOS 0.5u pull x down after the pulse (re-arm, not
 * timing-critical), en's NMOS 1u
 Xr1 x n2u n2d en vdd vss pfd_oai21 wn=0.5u wp=3u wnc=1u wpc=0.5u
-* R: rppd 0.5u x 18u ~ 9.5 k at tt (36 squares + heads); sets the pulse (+-10%: ~+-15 ps)
-XRd x r vss rppd w=0.5u l=18u b=0
+* R: rppd 0.5u x 18.5u ~ 9.8 k at tt (37 squares + heads); sets the pulse, about 16 ps per um
+* of length at tt (20 at ss_hot, 12 at ff_cold). With the sharper qb above, 18u gave 229/220 ps
+* at ss_hot and 156/163 ps at ff_cold (UP/DN at zero error, pfd bench quick points, schematic);
+* 18.5u centres the pulse in 150 to 250 ps
+XRd x r vss rppd w=0.5u l=18.5u b=0
 * C: cap_cmim 3u x 3u = 13.5 fF, beside the detector's gate and the wire
 XCd r vss cap_cmim w=3u l=3u
 * detector and clear driver in one: NMOS-heavy inverter (3u/0.3u) trips low on the
@@ -116,7 +137,10 @@ Xr2 clrb r vdd vss pfd_inv wn=3u wp=0.3u
 * first inverter 1.5u/3u and middle 1.5u/3u: nodes settle within ~100 ps at tt, so a
 * pulse leaves little trace on the next edge (a 0.7u/1.4u chain skewed the later
 * output's fall by 35 ps); TG 1.5u/3u, same as the middle inverter;
-* last stage 2.5u/5u drives the pump's four switch gates (~10 fF) + route + pwin
+* last stage 2.5u/5u drives the pump's input buffers (about 2 um of gate on each of the four
+* outputs: equal loads, so UP and DN stay aligned) + route + pwin. With the pump's drivers on the
+* outputs instead (up/upb 11 to 25 um of gate, dn/dnb 2 to 13 um) dn rose 11 to 17 ps before up
+* and needed matching dummy gates on dn and dnb (pfd bench, tt and ff_cold, schematic)
 Xou1 qui qbu vdd vss pfd_inv wn=1.5u wp=3u
 Xou2 quj qui vdd vss pfd_inv wn=1.5u wp=3u
 Xou3 up quj vdd vss pfd_inv wn=2.5u wp=5u

@@ -25,10 +25,20 @@ Cwfix ifix vss 10f   $ wire: 50 um from the bias
 XRf ifix gf vss rppd w=0.5u l=96u b=7
 XCf gf vss cap_cmim w=58u l=58u
 Cwgf gf vss 2f   $ wire: 10 um
-* settle switch across the filter resistor: Ron ~ 3 k << 400 k gives tau ~ 30 ns at start-up;
-* with settle = 1 the fixed share is within 1 % 0.53 us after the bias starts (within 0.01 % at
-* 1.0 us); with settle = 0 it takes 12.3 us (tt, bias + v2i + ring's diode)
+* settle switch across the filter resistor, a transmission gate: ifix and gf sit at 0.55 to 0.7 V,
+* where an NMOS alone (gate at vdd) has no overdrive at ss, -40 C, 1.14 V once its body effect is
+* counted (it was the first cut: gf still 6 mV short 2 us after the bias started there). The PMOS
+* sits in its own n-well tied to ifix (no body effect: Vsg = V(ifix) against |Vtp| of 0.4 to 0.5 V);
+* the well's junction to the substrate loads ifix, which the bias drives. Open (settle = 0) both
+* devices see about 0 V across them, so they pass no offset to gf. With settle = 1, gf is within
+* 0.3 mV of its final value 0.5 us (tt, ff) to 0.7 us (ss) after the supply comes up, and within
+* 0.01 mV at 1.0 us (bias + v2i from 0 V; tt, ss_hot and ff_cold processes at -40 and 125 C).
 XMsw ifix settle gf vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMswp ifix settleb gf ifix sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=1.16p pd=4.58u ps=9.16u
+* settleb: minimum inverter on the v2i's supply
+XMi1 settleb settle vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMi2 settleb settle vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+Cwsb settleb vss 1f   $ wire: 5 um
 * fixed share: 6 x the diode -> 125 uA at tt (~38 % of the ring's current at vtune 0.80 V)
 XMf iout gf vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 Cwout iout vss 4f   $ wire: 20 um to the ring's itail line

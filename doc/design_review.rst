@@ -4,7 +4,9 @@ Design review table
 Each finding of the plan's review (the design review of the plan, findings R1 to R11), of its
 second review (cases S1 to S3) and of the review of the first loop on transistors (findings F1 to
 F7), with the test or run that covers it in this project and its status now. "Open" names the
-part that will carry the test and its key in signoff/pending.
+part that will carry the test and its key in signoff/pending. Findings P1 to P6 are those of the
+review of the redesigned pump (a fresh reviewer with the requirements and the new circuit, working
+concrete cases by hand and by short runs of its own).
 
 .. list-table::
    :header-rows: 1
@@ -55,7 +57,45 @@ part that will carry the test and its key in signoff/pending.
    * - S3 very slow reference restarts the search for ever
      - logic-bench case at a 1 MHz reference
      - open (pending: logic)
-@@FROWS@@
+   * - F1 the servo rails in lock (switch-gate charge into vlp)
+     - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse; a step of the loop bench at every corner): qnet_fc, dvbp_mv, dx_mv
+     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl; vbp and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pump_pulse design runs, schematic); the new circuit's review (P1 to P6 below) is open
+   * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
+     - the same pulsed run; its worst qnet over the window
+     - qnet -0.05 to +0.03 fC at tt (met), up to +0.50 fC at ss_hot (budget 0.3 fC: missed, open, pending cp_pulse_charge); figures in doc/results/pump-pulse-CORNER.txt
+   * - F3 the pump bench cannot see F1 or F2
+     - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaces it, once a corner, in the loop bench
+     - done
+   * - F4 the PFD bench's load is not the pump
+     - benches/pfd.sp with the pump itself (blocks/cp.sp, filter, tail stand-in) and pwin as its load; reset width and skews at tt, ss_hot, ff_cold (doc/results/pfd-CORNER.txt)
+     - run; reset pulse and skews against their budgets in doc/results/pfd-CORNER.txt and signoff/pending (pfd_budgets)
+   * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
+     - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
+     - osc runs unvoided; CI's time and core-minutes over their budget (pending ci_budget): the osc bench takes 9 to 12 minutes a run against 2
+   * - F6 lock not held at ss_hot and ff_cold
+     - rows lock and static_phase_error through the two-run loop bench at every corner
+     - met in the loop bench's design runs with the new pump: 6.8 ps tt, 18.0 ps ss_hot, 0.35 ps ff_cold, locked at all three (benches/loop.sh, settling run with the oscillator behavioural)
+   * - F7 the review table is not where the specification puts it
+     - this table, doc/design_review.rst; the project's documents under doc/
+     - done
+   * - P1 the dump node vdm is held from one side only: with DN alone it runs to vdd (UP source left with 9 mV), and on the return the pump gives +4.3, +2.6, +1.8 ... fC for about 13 cycles (18 fC in all)
+     - review run of the pump after 300 ns of DN alone (tt, vctrl 0.80 V, schematic); to be repeated by the pump's pulsed run with a DN-leading start
+     - open (pending cp_review): a push-pull output for the vdm amplifier, sized to sink the 12 uA of the UP dump
+   * - P2 the pump's supply in lock 58.6 uW against its 0.05 mW budget (36.6 uW idle)
+     - review run, tt, pump on its own supply
+     - open (pending cp_review): smaller buffer stages, delayed copies taken from the buffers
+   * - P3 vdm not held with UP alone at 0.90 V: 86 mV low at tt, 216 mV at ss_hot (the shunt cannot source 13.5 uA); ndn moves 17.6 mV
+     - review operating points at tt, ss_hot and the crossings
+     - open (pending cp_review): a shunt about eight times wider, or P1's push-pull stage
+   * - P4 the three added loops (vdm, vlp, vhn) have 38 to 56 deg of phase margin over corners (39 deg at ff_cold)
+     - review loop-gain runs by injection at each amplifier's feedback gate, five corners
+     - open (pending cp_review): nulling resistors of about 1/gm of each shunt in series with its Miller MIM
+   * - P5 vdm back within 5 mV only 1.58 us after vctrl returns from 0.05 V (the servo in 0.46 us)
+     - review run, tt; make pump-recovery reads DC currents only and does not print vdm
+     - open (pending cp_review): P1's fix; the recovery bench to print vdm - vctrl
+   * - P6 the architecture's pump section does not name the dump node and the rail regulators
+     - reading of the pump against the specification's "The IP" and the architecture's "Charge pump and servo": one servo amplifier still sets UP against DN (the vdm offset moves about 0.03 fC a cycle, hand estimate)
+     - open: the plan's text is the project's lead's; the datasheet will name the loops
 
 Second review of the plan (cases S1 to S3)
 ------------------------------------------

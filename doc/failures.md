@@ -304,3 +304,248 @@ Cause: not found yet. Candidates: the UP path still delivers less charge than DN
 (11.2 against 12 uA effective, cp pulse bench) and charge moves between vlp and the UP switch
 gates at each edge; the servo's loop (about 1 MHz) may interact with the PFD loop.
 Fix: none yet; static_phase_error stays pending with its figure.
+
+## 2026-12-22 loop bench: behavioural fb edge placed to +-0.2 ns by the time step
+Seen: a B-source fb (an ideal 50 ps edge computed from an integrated phase) driving the divider's
+output gates came 20.05, 20.07, 20.19, 19.64 ns apart at a constant control voltage (run (a) of
+the loop bench, behavioural oscillator alone, tt, 0.5 ns maximum step); chgtol down to 1e-17 and a
+1 kohm/1 pF load on the edge did not change it.
+Cause: the solver stepped over the edge: nothing tells it the edge is coming, and the truncation
+error of the step that jumps it was accepted.
+Fix: fb from an XSPICE d_osc at f(vtune)/20 (it puts a time point at each edge) and a 50 ps
+dac_bridge: edges 20.0000 ns apart, 0.03 ps a cycle from the analog integral of the same
+frequency under a 2 mV, 50 MHz ripple (d_osc test deck, no transistors).
+
+## 2026-12-22 loop bench: operating point failed with pd and bypass through 200 ohm
+Seen: "Transient op failed, timestep too small", singular matrix at the output stage's resistor
+node, band 8 at 0.80 V (loop bench ring run, tt, schematic); band 2 converged.
+Cause: not found; pd and bypass were driven through 200 ohm, where the earlier bench drove them
+directly.
+Fix: pd and bypass driven directly (static levels); the other controls keep their 200 ohm. All
+SAR bands then converge (loop bench, tt).
+
+## 2026-12-22 loop bench: ring fit from one staircase run did not settle
+Seen: vtune stepped 0.70, 0.75, 0.80, 0.85, 0.90 V, 8 ns each, in one run read 0.3% (0.70 V),
+0.08% (0.80 V) and 0.16% (0.90 V) off separate 16 to 20 ns runs from a kick, still moving 5 ns
+after each step (ring in place, band 2, tt, schematic).
+Cause: the tail line and the ring take several ns to follow a step of the v2i's current.
+Fix: one run from a kick per fit point, measured from 8 ns (four points, 16 ns each).
+
+## 2026-12-22 loop bench (two-run form): static phase error 88 ps at ff_cold, 178 ps at ss_hot (open)
+Seen: run (a) (PFD, pump, filter, preset, bias, pwin schematic; oscillator and divider
+behavioural, fitted at the corner) locks at every corner with static_phase_error_ps 68.0 (tt),
+177.8 (ss_hot), 88.4 (ff_cold); limit 80. Run (b) (all schematic, 10 cycles from run (a)'s
+voltages) drifts on to about -137 ps at tt and -208 ps at ss_hot. In run (a) the pump's replica
+node x fell from 0.776 V to 0.16 V and nz from 0.773 to 0.08 V over 55 cycles at tt while vlp rose
+from 0.665 to 0.78 V; the pump's pulsed run gives qnet 1.27 to 1.55 fC a cycle and dvbp -200 to
+-730 mV after 2 us (pump_pulse, ff_cold, ss_hot; at tt it aborts at 0.97 us, timestep too small).
+Cause: the pump's servo does not hold while pulsing (design review F1, F2), so the static offset
+follows its drift; not the bench's (run (b) matches its count and correction at every corner).
+Fix: none in the bench; the pump's redesign. With the pump, PFD, bias and v2i of later the same
+day (servo held: x within 0.2 mV of vctrl in run (a), tt) the same bench gives 6.8 ps at tt
+(signoff sim, with the pump's pulsed run), 18.0 ps at ss_hot and 0.3 ps at ff_cold (design runs);
+run (b) ends within 10 ps of run (a)'s offset at every corner.
+
+## 2026-12-22 loop bench: whole-deck operating point fails at some bands and corners
+Seen: "Transient op failed, timestep too small" (singular matrix at an output-stage resistor or a
+divider node) on the ring runs at band 4, 2 and 3 (tt) and band 5 at 0.75 V (ff_cold), and on
+run (b) at ff_cold once the pump's capacitor nodes were held too (loop bench, schematic, blocks of
+this day); the same decks converged before small changes to bias, pump or PFD, and converge when
+any one of them is reverted: the operating point is marginal, not wrong.
+Cause: source stepping from zero through the divider's dynamic nodes and the kit's resistor
+models; no single solver recipe converged everywhere.
+Fix: each deck tries recipes in turn and says which (ring.txt, stderr): A source stepping, B
+Newton from an earlier run's operating point, D as A with 10 Gohm instead of 1 Tohm to ground,
+C ngspice's default order; run (b) starts from the operating point with the filter's voltages
+alone (B). Every run at tt and ff_cold then converged (band 3 at tt on D only).
+
+## 2026-12-22 loop bench: ring frequency lost the edges at the ends of its window
+Seen: "pllmeas: freq: fewer than 2 rising edges in [T0, T1]" on band 8 at ss_hot (441 MHz, three
+clk edges from 8 to 16 ns; loop bench ring run, schematic).
+Cause: the bench passed the first and last edge times as T0 and T1; an edge exactly at T0 is not
+armed and one exactly at T1 is not completed inside the window, so two of three were dropped (at
+1 GHz enough remained and the figure was right).
+Fix: frequency over the fixed window 8 to 16 ns (band 8 at ss_hot: 440.94 MHz; band 2 at tt:
+1036.46 MHz, unchanged).
+
+## 2026-12-22 pump in lock: the servo rails within 1 us of pulsing (review F1 reproduced)
+Seen: with the PFD driving the pump at zero phase error, vbp fell from 0.769 to 0.041 V and x by
+369 mV within 2 us; net charge +1.27 fC a reference cycle at vctrl 0.70 V (pulsed bench, tt,
+schematic, pump before this change); the DC bench read 0.002 % mismatch.
+Cause: each UP edge moves ~20 fC of switch-gate charge (plus driver crowbar) into vlp, about 2 to
+3 uA on average, against a 1.5 uA copy branch that can only source; vlp climbs until the UP
+source leaves saturation. The DN rail vhn (0.22 pF, 1.6 uA refill through a ~70 k diode stack)
+sagged 130 mV with 4u pull-ups.
+Fix: vlp and vhn held by shunt regulators (amplifier against the switch-copy references vlr, vhr)
+with 4.8 and 2.4 pF; see the notes below for the rest (pulsed bench).
+
+## 2026-12-22 attempt: a stronger copy branch for vlp
+Seen: sink 6 uA instead of 1.5 uA on vlp: vbp held within 1 mV, but vlp sat at 0.17 V instead of
+0.65 V (pulsed bench, tt, schematic, trial copy).
+Cause: the 80 k Ra that sets nup's 0.1 V drop then carries 6 uA; any passive copy branch moves by
+(Ra + 1/gm) x the switching current (tens of mV for 2 uA).
+Fix: a regulator (amplifier and shunt) instead; not a bigger branch.
+
+## 2026-12-22 pulsed bench: net charge misread with default step control
+Seen: per-cycle net charge alternating -0.20 and -1.33 fC from one cycle to the next with 1 ns
+longest step and default tolerances (64 points a cycle); 10 ps and 5 ps uniform steps read -0.613
+and -0.600 fC (pulsed bench, tt, schematic, a trial pump). Later, with coarse steps up to 1.78 us
+and fine steps after, vlp moved 25 mV within 10 cycles of the change (ss_hot): the coarse part had
+misread the gate charge into the rails, and the last ten cycles were read during the move.
+Cause: chgtol (10 fC) and trtol 7 let the steps across the 200 ps pulses grow far too long.
+Fix: gear with trtol=1 and 250 ps longest step for the whole run (continuous across the change:
+vlp 0.6170 to 0.6156 V), plus a breakpoint guide every 12.5 ps over 5.3 to 8.3 ns of the last 11
+cycles (12.5 ps guide against a guide over the whole cycle: 1.258 against 1.255 fC, ss_hot).
+
+## 2026-12-22 pulsed bench: timestep too small at node vdd
+Seen: "timestep too small ... trouble with node vdd" at 0.13 to 0.97 us, about 1 ns after a reset
+pulse, with trap (200 ps and 1 ns steps) and gear (1 ns); runs that passed at another setting
+(pulsed bench, tt and ff_cold, schematic).
+Cause: not found; Newton loses the PFD's settling nodes after a long step (all PFD flip-flop nodes
+move in the failing step). Without pwin the operating point failed the same way.
+Fix: gear, 250 ps longest step, 10 pF supply-grid estimate on vdd; a run that stops short is
+repeated with 50 ps steps (run_deck.sh still fails on the message, so the first run must pass).
+
+## 2026-12-22 attempt: UP dump into vlp, DN dump from vhn (charge sharing with vctrl)
+Seen: with the regulated rails and the dumps into them, net charge +0.06, -0.16, -0.38 fC at
+vctrl 0.70, 0.80, 0.90 V: a slope of about -0.22 fC per 0.1 V (pulsed bench, 200 ns, tt,
+schematic, trial).
+Cause: the dump switch's drain (vlp 0.65 V, vhn 0.9 V) differs from the main switch's (vctrl), so
+with DIBL nup and ndn sit at other levels when the main switch is on; C(nup) x that difference is
+lost every pulse and grows with vctrl.
+Fix: both dumps go to one node vdm held at vctrl by an amplifier (UP current in, DN current out,
+so it carries only their difference in idle): the slope vanished (-0.54, -0.50, -0.46 fC). First
+cut had an NMOS shunt on vdm that the amplifier could not turn off (its output cannot fall below
+the pair's tail): vdm sat at 0.53 V; a PMOS shunt with a 1.5 uA standing sink holds it at vctrl.
+
+## 2026-12-22 attempt: make-before-break by weak or delayed let-go
+Seen: net charge -0.5 to -1.45 fC with weak let-go devices, -0.2 to +0.1 fC at tt with a let-go
+delayed by two inverters, but at ss_hot the delay ate into the 230 ps pulse (the dump gate
+peaked at 0.83 V) and UP and DN lost 30 % of their charge each (pulsed bench, tt and ss_hot,
+schematic, trials). With ideal 20 ps gate ramps (a test deck only) UP lost 0.18 fC crossing at
+mid-swing and 0.06 fC with 18 ps of overlap; DN lost 0.04 fC.
+Cause: the UP source has ~0.1 V of Vds (headroom at 0.90 V): whenever both UP switches are off,
+or the on gate sits a few mV from the idle level, nup moves and C(nup) x that move is lost; the
+DN source (0.4 V) is indifferent. Delays a sizable part of the PFD pulse change each side's
+window by a different amount at each corner.
+Fix: open; see the pump's report figures for the variant kept.
+
+## 2026-12-22 DN switch gates kicked past their rail by the PFD's edges
+Seen: at each dn edge the dump switch's gate went ~0.25 V above vhn and ndn ~0.2 V up; -0.36 to
+-0.45 fC a cycle at tt, ss_hot and ff_cold (pulsed bench, schematic).
+Cause: every driver device on the ~12 fF DN gate nodes was gated by the same PFD output, so their
+gate overlaps added instead of cancelling (the UP drivers have one PMOS and one NMOS on
+complementary inputs).
+Fix: a 6u NMOS from vhn on the complementary input of each DN gate node: tt +0.02, +0.06,
++0.10 fC at 0.70, 0.80, 0.90 V (pulsed bench, tt, schematic, before the step-control fix above).
+
+## 2026-12-22 PFD's later output is a runt at zero phase error with the pump as load (ss_hot)
+Seen: dnb fell only to 0.19 V and the DN pump delivered 0.24 fC instead of ~2.7 fC when DN was
+the later side by ~10 ps; +1.26 fC a cycle; in another run of the same circuit DN was earlier and
+the figure was +0.15 fC (pulsed bench, ss_hot, schematic).
+Cause: the pump hung 13 to 25 um of gate on each PFD output (drivers), more than the PFD was
+sized for (design review, F4); the later output's transition does not finish before the reset.
+Fix: two-inverter input buffers in the pump (~1.5 um of gate on each PFD output): outputs swing
+fully; the buffered drivers changed the balance (see the report figures).
+
+## 2026-12-22 osc bench: initial conditions do not hold on the kit's MOS devices under uic
+Seen: with uic, a node held only by MOS capacitance left its .ic value within the first step (the
+bias's pg, .ic 0.52 V, read 0.11 V at 0.1 fs; an NMOS gate fed through 1 Mohm, .ic 1.0 V, read
+0.23 V, while a plain capacitor kept its 1.0 V), the bias restarted from off, and a start at vdd
+with the devices uncharged ended in 'timestep too small' (osc bench, tt 125 C, schematic).
+Cause: the PSP devices (OSDI) start with their charges at 0 V whatever .ic says, so a uic start
+is a start from uncharged devices.
+Fix: each transient starts from 0 V everywhere with the supplies ramped in over 50 ns (a
+power-up); a bench clamp on the tail line holds the ring while the bias starts and the fixed
+share's filter settles (1 us at long steps), then releases it (osc bench, every corner below).
+
+## 2026-12-22 osc bench: divider's dynamic nodes ended start-ups in 'timestep too small'
+Seen: start-ups with clk stopped ended in 'timestep too small' 35 to 280 ns in (trouble at vd2s or
+vosc) at ff_cold 125 C, x_ff_hot, x_ss_bcs, x_ss_cold and ss_hot -40 C, with the divider's ck2-domain
+nodes drifting and one alternating in sign from step to step; a step of vdig at the ring's
+release failed the same way at tt and ff_cold (osc bench start-up runs, schematic).
+Cause: with clk stopped from power-up the TSPC nodes float on leakage through the logic's
+thresholds at 2 ns steps, and trapezoidal integration rings on them.
+Fix: the divider's and output stage's supply ramps in over 2 ns only as the ring is released, so
+they start clocked: 21 start-ups (7 corners x -40, 27, 125 C) clean (start-up runs), and no ngspice
+error in the osc bench's runs at tt, ff_cold and the crossings.
+
+## 2026-12-22 osc bench: 9 to 12 minutes a run against a budget of 2
+Seen: 873 s at tt in the bench's first uic form; 530 to 720 s a run in its final form (osc bench,
+tt, ff_cold, ss_hot and crossings, one core each, two runs at once on a shared machine).
+Cause: each ring cycle costs about 0.5 s: about 375 PSP devices, the divider and output stage 77 %
+of the load time (1.8 ms an iteration quiet, 2.6 to 3 ms with the machine loaded), about 4
+Newton iterations a step, 50 or more steps a cycle; each of the 64 to 80 points needs about 6
+cycles to settle and be read (the tail line's recovery; a switched-off bit's plate recharged by
+its keeper, up to 11 ns), and each release of the ring about 20.
+Fix (partial): no operating point or re-parse per point; one transient per temperature; the
+ring clamped (long steps) while the bias settles; steps paced at about 56 a cycle by isolated sine
+sources rather than one tmax for all bands; a point ends when two successive two-period averages
+agree; a run at -40 or 125 C reuses its own 0.80 V row. Still 4 to 6 times the budget: open.
+
+## 2026-12-22 v2i settle switch off at ss, -40 C, 1.14 V
+Seen: with settle = 1 the fixed share's gate gf was still 21 mV short of ifix 1 us and 6.6 mV short
+2 us after the supply came up (bias + v2i from 0 V, ss, -40 C, 1.14 V, schematic); the osc bench's
+-40 C run at ss_hot read its points with gf 2.9 mV short (frequency -1.1 %, drift +1.1 %).
+Cause: the NMOS switch (gate at vdd) passes ifix at about 0.6 V: with body effect its overdrive
+is about zero at ss, -40 C.
+Fix: a transmission gate whose PMOS sits in its own n-well tied to ifix: gf within 0.01 mV 1.0 us
+after the supply came up at tt, ss and ff processes, -40 and 125 C (same runs).
+
+## 2026-12-22 ring drift: attempt 2 (fixed share's temperature coefficient), still missed
+Seen: with the bench above, attempt 1's design drifts 4.41 % at tt (band 0 -4.4 %, band 7 +1.7 %),
+7.63 % at ff_cold (band 0 -7.6 %), 5.30 % at ss_hot (band 7 +5.3 %) (osc bench's drift points,
+bands 0, 3, 7, 15, schematic); a settled operating-point run of 45 ns gave band 0 -4.33 % and band
+7 +1.72 % at tt, so the 2.71 % once read at tt was not reproduced.
+Cause: two parts. (1) The ring alone at a fixed current rises 14 to 17 % (band 0) and 21 to 24 %
+(bands 3 to 15) from -40 to 125 C: band 0 is partly limited by its inverters (f ~ I^0.71 against
+I^0.82 elsewhere), so no current TC holds every band better than about +-3 % at one corner.
+(2) The v2i's current TC moves with process the wrong way: -23.0 % at ff_cold, -20.7 % at tt,
+-18.2 % at ss_hot (operating points of bias + v2i at 0.80 V), because at a fixed vtune the tuning
+NMOS carries more of the current, and falls faster, at ff; the ring alone would need about -17.5 %
+at ff and -20.5 % at ss.
+Fix tried: the fixed share's TC raised, Rc 20.4u -> 23.4u and Rs 19.6u -> 18.6u (ib_fix from -2.7 %
+to +1.7 % over -40 to 125 C): 6.14 % at ff_cold, 7.04 % at ss_hot (same drift points). Kept
+halfway (Rc 21.9u, Rs 18.6u: ib_fix +70 ppm/K at tt): 3.42 % at tt, 6.27 % at ff_cold, 6.53 % at
+ss_hot, 7.03 % at x_ss_cold (osc bench, all bands). Operating-point search over the listed knobs
+(tuning NMOS W 5.4u to 16u, rppd or rsil (+3100 ppm/K) degeneration 0.3 to 1.6 k, fixed share 2x to
+6x, ib_fix from all PTAT to all CTAT), each scored against the ring's measured TC: none below
+6.3 % worst, as the ss-to-ff slope of the current TC stays +4 to +8 %.
+
+## 2026-12-22 ring drift: attempt 3 (band spread, ring inverters), not kept
+Seen: main inverters 24u -> 32u with the fixed MIM 6.4u -> 4.8u (band 0 more starved): band 0
+-4.08 %, band 7 +3.02 % at tt, a spread of 7.1 % against 6.1 %, every band about 10 % faster (osc
+bench's drift points, tt, schematic).
+Cause: stronger inverters lower the swing, which raises the starved bands' own TC more than band
+0's.
+Fix: none kept. Open: drift <= 4 % needs a reference for the ring current whose TC does not follow
+the MOS threshold across process (for instance Vbe/R from the kit's pnpMPA, with an amplifier, in
+the bias), and band 0 made current-limited like the others (more C0 and more current: power).
+
+## 2026-12-22 Kvco/f outside 1.35 to 1.9 /V at the corners' ends (open)
+Seen: Kvco/f at 0.80 V 1.24 (band 0), 1.28, 1.32 (bands 1, 2) at ss_hot, where 1 GHz lies in band 0
+or 1; 2.14 (band 8) and 2.11 (band 15) at x_ss_cold; 1.48 to 1.70 at tt, 1.57 to 1.78 at ff_cold
+(osc bench, schematic).
+Cause: band 0's lower exponent (f ~ I^0.71) and the tuning share's process spread; the corners'
+spread of Kvco/f (about 1.7x) is wider than the window's 1.41x.
+Fix: none in this cut (the wider tuning NMOS that lifts ss_hot to 1.46 takes ff_cold to 1.98 and the
+ring current at 1 GHz up 36 %, operating-point search above).
+
+## 2026-12-22 band plan: band 15 at 0.80 V 529 MHz at ff_cold (open)
+Seen: band 15 at 0.80 V 529 MHz at ff_cold (-40 C) and 524 MHz at 125 C, against the band plan's
+475 MHz at the fastest corner; band 0 at 0.80 V 1080 MHz at ss_hot (125 C) and 1081 MHz at -40 C,
+above 1050 (osc bench, schematic).
+Cause: the ring's frequency spreads 1.9x over process at band 15 (284 MHz ss_hot to 529 MHz
+ff_cold at 0.80 V), more than the plan's +-20 %: the v2i's current alone moves +-15 % (309 to 415 uA
+at -40 C, 0.80 V).
+Fix: none in this cut; needs more capacitance on band 15 (a larger Cu) with the overlap kept, or a
+ring current less dependent on process.
+
+## 2026-12-22 osc bench accepted a point 0.3 % short of its settled value
+Seen: band 7 at 0.80 V read 444.49 MHz 5.4 cycles after its step in one run and 445.93 MHz 9.6
+cycles after it in another; drift 6.83 % against 6.48 % (osc bench, ss, -40 C, 1.14 V, schematic).
+Cause: the settle test compared two successive two-period averages; a ring settling with an
+overshoot passed it once on the way.
+Fix: the test takes the three overlapping two-period averages of the last four periods (each holds
+one period of either parity of the divider's alternation) and a tighter 0.04 % at 0.80 V (the
+final runs below).
