@@ -62,13 +62,13 @@ concrete cases by hand and by short runs of its own).
      - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl; vbp and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pump_pulse design runs, schematic); the new circuit's review (P1 to P6 below) is open
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run; its worst qnet over the window
-     - qnet -0.05 to +0.03 fC at tt (met), up to +0.50 fC at ss_hot (budget 0.3 fC: missed, open, pending cp_pulse_charge); figures in doc/results/pump-pulse-CORNER.txt
+     - met: qnet -0.19 to -0.10 fC at tt, -0.03 to +0.07 fC at ss_hot, -0.17 to -0.12 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; pump_pulse design runs with the resized PFD, schematic); figures in doc/results/pump-pulse-CORNER.txt
    * - F3 the pump bench cannot see F1 or F2
      - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaces it, once a corner, in the loop bench
      - done
    * - F4 the PFD bench's load is not the pump
      - benches/pfd.sp with the pump itself (blocks/cp.sp, filter, tail stand-in) and pwin as its load; reset width and skews at tt, ss_hot, ff_cold (doc/results/pfd-CORNER.txt)
-     - run; reset pulse and skews against their budgets in doc/results/pfd-CORNER.txt and signoff/pending (pfd_budgets)
+     - run, budgets met after resizing the PFD for this load: reset pulse 203/207 ps at tt, 242/236 ps at ss_hot, 162/169 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.0, 4.4, -6.3 ps and fall skew 0.4, -1.4, 0.5 ps (budget 10); pfd design runs, schematic
    * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
      - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
      - osc runs unvoided; CI's time and core-minutes over their budget (pending ci_budget): the osc bench takes 9 to 12 minutes a run against 2

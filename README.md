@@ -52,8 +52,8 @@ after `make test`; unmet and unbuilt rows stand in signoff/pending with their re
 
 The pump in lock (the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80 and
 0.90 V; benches/pump_pulse.sp, design runs, schematic; also a step of the loop bench at every
-corner): net charge a reference cycle -0.05 to +0.03 fC at tt, +0.41 to +0.50 fC at ss_hot,
--0.11 fC at ff_cold (budget 0.3 fC); the servo's output vbp and the replica node x within 0.6 mV of
+corner): net charge a reference cycle -0.19 to -0.10 fC at tt, -0.03 to +0.07 fC at ss_hot,
+-0.17 to -0.12 fC at ff_cold over 0.70 to 0.90 V (budget |Q| <= 0.3 fC: met); the servo's output vbp and the replica node x within 0.6 mV of
 their DC values after 2 us at every corner (budget 10 mV). The loop bench's transistor run (b)
 counts 20 clk cycles per fb and corrects a 0.2 ns offset to within 10 ps in ten reference cycles at
 every corner. The whole transistor settle (make loop-full) at tt is in doc/results/loop-full-tt.txt.

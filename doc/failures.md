@@ -549,3 +549,24 @@ overshoot passed it once on the way.
 Fix: the test takes the three overlapping two-period averages of the last four periods (each holds
 one period of either parity of the divider's alternation) and a tighter 0.04 % at 0.80 V (the
 final runs below).
+
+## 2026-12-22 buffered pump inputs: UP short of DN by ~0.4 fC at every corner
+Seen: with two-inverter input buffers the net charge was -0.41 fC at tt and -0.46 fC at ss_hot
+(0.80 V); a DN let-go delay two inverters longer moved it to +0.02 and +0.34 fC, i.e. by an
+amount that grows at ss_hot (pulsed bench, 2 us, gear/trtol=1 numerics, schematic, trials).
+Cause: the UP source's charge lost around each make-before-break overlap is larger than the DN
+side's; a longer DN delay trims it with gate delays, which spread over corners.
+Fix: the DN gate nodes' complementary-input NMOS from vhn widened 6u -> 12u -> 20u instead (a
+charge, not a delay: the shift is about the same at every corner): -0.08 fC at tt, +0.11 fC at
+ss_hot (0.80 V). Full pulsed bench with that pump: tt -0.088 / -0.045 / +0.005, ss_hot +0.119 /
++0.165 / +0.223, ff_cold -0.091 / -0.071 / -0.043 fC at 0.70 / 0.80 / 0.90 V; vbp and x within
+0.5 mV of the DC point after 2 us (pulsed bench, schematic, PFD before its 2026-12-22 resizing).
+
+## 2026-12-22 pump mismatch margin in the mismatch run halved
+Seen: worst UP/DN mismatch 3.55 % of 30 samples (was 1.87 %) (signoff pump bench, tt, 30
+mismatch samples, schematic).
+Cause: the UP switch unit went from 4u/0.26u to 4u/0.13u (half the gate charge the drivers and
+vlp carry); its area sets the main/replica nup difference that the short-Vds UP source turns into
+current.
+Fix: none yet; met (limit 5 %). A 4u/0.26u switch gives the margin back but moves the balance
+(about +0.3 fC at tt in a trial) and needs the drivers retrimmed.
