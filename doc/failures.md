@@ -570,3 +570,22 @@ vlp carry); its area sets the main/replica nup difference that the short-Vds UP 
 current.
 Fix: none yet; met (limit 5 %). A 4u/0.26u switch gives the margin back but moves the balance
 (about +0.3 fC at tt in a trial) and needs the drivers retrimmed.
+
+## 2026-12-22 pump balance moves with temperature: crossings miss the 0.3 fC budget
+Seen: net charge -0.573 / -0.563 / -0.545 fC at x_ss_cold and +0.520 / +0.552 / +0.593 fC at
+x_ff_hot and -0.361 / -0.363 / -0.364 fC at x_ff_wcs (0.70 / 0.80 / 0.90 V), while tt, ss_hot and ff_cold read -0.19 to +0.07 fC (pulsed
+bench, 2 us, schematic, PFD as resized on 2026-12-22).
+Cause: the UP/DN balance rises by roughly +0.9 fC from -40 to 125 C and +0.45 fC from ss to ff;
+the specification's corners pair slow with hot and fast with cold, so they cancel there and add
+at the crossings. Not traced to one device yet (candidates: the UP source's short Vds, whose
+Vdsat grows hot; the DN neutralizer's kick, a fixed charge against a pulse that shrinks).
+Fix: open.
+
+## 2026-12-22 no pump pulses at zero phase error at x_ss_bcs
+Seen: at zero phase error the PFD's up and upb reached only 0.88 and 0.36 V (1.14 V supply); the
+pump's input buffers did not switch, so the pump carried no pulses: net charge +0.015 fC and vbp
+within 0.003 mV read as a pass but mean a dead zone (pulsed bench and a 100 ns probe run,
+x_ss_bcs, schematic). 5 ns of phase error gives full pulses (Icp 11.67 uA).
+Cause: ss gates with bcs rppd/cap_cmim shorten the PFD's reset pulse below what its output chain
+can swing; the pump's buffers (threshold near mid-rail) need a full-swing pulse.
+Fix: open (PFD reset width at ss/bcs; or buffers that pass a runt).
