@@ -14,7 +14,8 @@
 *   qnet_ps  qnet over Icp (the static phase error it would leave in the loop)
 *   dvbp_mv, dx_mv  the servo output vbp and the replica node x at 2 us against the DC point
 *   icp_ua (per point only)
-* Not judged by any row. About 2 to 3 min on one core (run_deck.sh, tt).
+* Not judged by any row. 7 to 11 min on one core of a shared machine (run_deck.sh, 421 to 681 s
+* measured at tt, ss_hot, ff_cold and the crossings); the 2 us of fine steps a point set it.
 * Numerics: gear, trtol=1, 250 ps longest step. Default step control (1 ns, trtol 7) misread the
 * gate charge that the drivers move into the rails (the regulated rails then sat ~10 mV off) and
 * the net charge by up to 1 fC a cycle; 1 ns steps also lost Newton convergence ~1 ns after some
