@@ -1,4 +1,4 @@
-* osc bench - oscillator frequency of every band at vtune 0.70, 0.80, 0.90 V; window figures and drift
+* osc bench - every band's frequency at vtune 0.70, 0.80, 0.90 V; window figures and drift
 * Circuit: bias (ifix) -> v2i -> ring -> d2s, the d2s loaded by the real divider (N = 20, running)
 * and the real output stage (into 100 fF). vtune from a source through the loop filter's R3 (24 k)
 * with C3 (0.25 pF less the v2i's own ~0.04 pF); the pump's mirror unit on itail as a stand-in load.
@@ -18,12 +18,13 @@
 *   C. the points: band bits stepped 0 -> 15 at each window point; between window points the clamp
 *      stops the ring (vdig ramped down) for 100 ns while vtune moves through 100 ohm and the band
 *      bank's plates settle (the keepers' time constant is up to 11 ns), then releases it as in B.
-*   After each step the ring runs until the three overlapping two-period averages over its last
-*   four periods agree within 0.04 % at 0.80 V (0.1 % at 0.70 and 0.90 V; two averages alone once
-*   passed a point 0.3 % short of its settled value), the tolerance widening after four rounds
-*   (the divider's 20-cycle pattern leaves about 0.03 % of noise on a two-period average) (the tail line recovers for several ns after a kick, a bit
-*   switched off needs its plate recharged by the keeper), and the frequency is the mean of the
-*   last four periods (clk's period alternates by up to 0.5 % with the divider's prescaler).
+*   After each step the ring runs (the tail line recovers for several ns after a kick; a bit
+*   switched off needs its plate recharged by the keeper) until the three overlapping two-period
+*   averages over its last four periods agree within 0.04 % at 0.80 V, 0.1 % at 0.70 and 0.90 V
+*   (two averages alone once passed a point 0.3 % short of its settled value); the tolerance
+*   widens after four rounds of two periods (the divider's 20-cycle pattern leaves about 0.03 %
+*   on a two-period average). The frequency is the mean of the last four periods (clk's period
+*   alternates by up to 0.5 % with the divider's prescaler).
 *   Under uic the kit's OSDI devices start uncharged whatever .ic says, so each transient starts
 *   from 0 V everywhere with the supplies ramped in over 50 ns (a power-up; starting at vdd with
 *   the devices uncharged ended in 'timestep too small' at tt, 125 C), and phase A brings the bias
@@ -148,7 +149,8 @@ Cp8 p8 0 1p
 .control
 set num_threads=1
 setplot const
-* ---- plan: 16 bands x 3 window points at the header's temperature, 16 bands at 0.80 V at -40 and 125 C
+* ---- plan: 16 bands x 3 window points at the header's temperature; 16 bands at 0.80 V at -40
+* and 125 C
 let nb = 16
 let vwin = vector(3)
 let vwin[0] = 0.70

@@ -17,7 +17,10 @@
 * The pulse on qb is x + RC + detector + clear-to-qb minus the set path
 * n2 -> q -> q' -> qb: the RC time less about two gates. The gates' spread then
 * partly cancels the rppd/cap_cmim spread (0.80 to 1.23 over corners, itself partly
-* cancelled by the detector's Vtn), and the pulse stays in 150 to 250 ps.
+* cancelled by the detector's Vtn), and the pulse stays in 150 to 250 ps at tt, ss_hot and
+* ff_cold (162 to 242 ps, pfd bench with the pump as load, schematic). Not at the crossings,
+* where the resistor corner and temperature pair the other way: 260 ps at x_ss_cold, 134 ps at
+* x_ff_hot, and a dead zone at x_ss_bcs (open; the detector's Vtn then adds to the spread).
 * Outputs: qb -> inv -> inv -> inv -> up ; qb -> inv -> transmission gate -> inv -> upb;
 * the always-on gate is sized to match the middle inverter (upb aligned with up).
 * Device rows: nmos/pmos sg13_lv, L = 0.13u (minimum: speed; no analog role);

@@ -38,7 +38,7 @@ after `make test`; unmet and unbuilt rows stand in signoff/pending with their re
 | output range, low (band 15, 0.70 V) | <= 500 MHz | 315.3 | 245.7 | 437.0 | osc bench, design runs | met |
 | output range, high (band 0, 0.90 V) | >= 1000 MHz | 1576.0 | 1215.8 | 2049.2 | osc bench, design runs | met |
 | adjacent-band overlap | >= 10 % | 55.3 | 43.4 | 62.2 | osc bench, design runs | met |
-| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 3.42 | 6.53 | 6.27 | osc bench, design runs | missed at ss_hot and ff_cold after three attempts (pending) |
+| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 3.27 | 6.53 | 6.18 | osc bench, design runs | missed at ss_hot and ff_cold after three attempts (pending) |
 | UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.004 | | | pump bench, `signoff sim` at tt | met |
 | mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.13 | | | pump bench, `signoff sim` at tt | met |
 | servo gain at 1.14 V, -40 and 125 °C | >= 20 dB | 27.7 | | | pump bench, `signoff sim` at tt | met |

@@ -461,18 +461,21 @@ share's filter settles (1 us at long steps), then releases it (osc bench, every 
 
 ## 2026-12-22 osc bench: divider's dynamic nodes ended start-ups in 'timestep too small'
 Seen: start-ups with clk stopped ended in 'timestep too small' 35 to 280 ns in (trouble at vd2s or
-vosc) at ff_cold 125 C, x_ff_hot, x_ss_bcs, x_ss_cold and ss_hot -40 C, with the divider's ck2-domain
-nodes drifting and one alternating in sign from step to step; a step of vdig at the ring's
-release failed the same way at tt and ff_cold (osc bench start-up runs, schematic).
+vosc) at ff_cold 125 C, x_ff_hot, x_ss_bcs, x_ss_cold and ss_hot -40 C, with the divider's
+ck2-domain nodes drifting and one alternating in sign from step to step; a step of vdig at the
+ring's release failed the same way at tt and ff_cold, and so did a 100 ns clamp with the divider
+left powered at x_ff_hot and x_ss_bcs (osc bench start-up and full runs, schematic).
 Cause: with clk stopped from power-up the TSPC nodes float on leakage through the logic's
 thresholds at 2 ns steps, and trapezoidal integration rings on them.
-Fix: the divider's and output stage's supply ramps in over 2 ns only as the ring is released, so
-they start clocked: 21 start-ups (7 corners x -40, 27, 125 C) clean (start-up runs), and no ngspice
-error in the osc bench's runs at tt, ff_cold and the crossings.
+Fix: the divider's and output stage's supply ramps in over 2 ns only as the ring is released (and
+down over 2 ns while it is clamped), so they only ever run clocked: 21 start-ups (7 corners x -40,
+27, 125 C) clean (start-up runs), and no ngspice error in the final osc bench runs at tt, ss_hot,
+ff_cold, the four crossings and signoff's five ss_hot runs.
 
-## 2026-12-22 osc bench: 9 to 12 minutes a run against a budget of 2
-Seen: 873 s at tt in the bench's first uic form; 530 to 720 s a run in its final form (osc bench,
-tt, ff_cold, ss_hot and crossings, one core each, two runs at once on a shared machine).
+## 2026-12-22 osc bench: 9 to 14 minutes a run against a budget of 2
+Seen: 873 s at tt in the bench's first uic form; 600 to 860 s a run in its final form (osc bench,
+every corner and crossing, one core each, two runs at once on a shared machine); signoff's osc run
+at ss_hot 548 s and its four at points 700 to 800 s each, 3881 s for the five on one core.
 Cause: each ring cycle costs about 0.5 s: about 375 PSP devices, the divider and output stage 77 %
 of the load time (1.8 ms an iteration quiet, 2.6 to 3 ms with the machine loaded), about 4
 Newton iterations a step, 50 or more steps a cycle; each of the 64 to 80 points needs about 6
@@ -506,11 +509,13 @@ NMOS carries more of the current, and falls faster, at ff; the ring alone would 
 at ff and -20.5 % at ss.
 Fix tried: the fixed share's TC raised, Rc 20.4u -> 23.4u and Rs 19.6u -> 18.6u (ib_fix from -2.7 %
 to +1.7 % over -40 to 125 C): 6.14 % at ff_cold, 7.04 % at ss_hot (same drift points). Kept
-halfway (Rc 21.9u, Rs 18.6u: ib_fix +70 ppm/K at tt): 3.42 % at tt, 6.27 % at ff_cold, 6.53 % at
-ss_hot, 7.03 % at x_ss_cold (osc bench, all bands). Operating-point search over the listed knobs
-(tuning NMOS W 5.4u to 16u, rppd or rsil (+3100 ppm/K) degeneration 0.3 to 1.6 k, fixed share 2x to
-6x, ib_fix from all PTAT to all CTAT), each scored against the ring's measured TC: none below
-6.3 % worst, as the ss-to-ff slope of the current TC stays +4 to +8 %.
+halfway (Rc 21.9u, Rs 18.6u: ib_fix +70 ppm/K at tt): 3.27 % at tt (band 0 -3.3 %, band 7
++3.0 %), 6.18 % at ff_cold (band 0), 6.53 % at ss_hot (band 7; also signoff's run), 7.05 % at
+x_ss_cold, 5.94 % at x_ff_hot, 6.86 % at x_ss_bcs, 6.47 % at x_ff_wcs (osc bench, all bands).
+Operating-point search over the listed knobs (tuning NMOS W 5.4u to 16u, rppd or rsil (+3100
+ppm/K) degeneration 0.3 to 1.6 k, fixed share 2x to 6x, ib_fix from all PTAT to all CTAT), each
+scored against the ring's measured TC: none below 6.3 % worst, as the ss-to-ff slope of the
+current TC stays +4 to +8 %.
 
 ## 2026-12-22 ring drift: attempt 3 (band spread, ring inverters), not kept
 Seen: main inverters 24u -> 32u with the fixed MIM 6.4u -> 4.8u (band 0 more starved): band 0
@@ -523,9 +528,10 @@ the MOS threshold across process (for instance Vbe/R from the kit's pnpMPA, with
 the bias), and band 0 made current-limited like the others (more C0 and more current: power).
 
 ## 2026-12-22 Kvco/f outside 1.35 to 1.9 /V at the corners' ends (open)
-Seen: Kvco/f at 0.80 V 1.24 (band 0), 1.28, 1.32 (bands 1, 2) at ss_hot, where 1 GHz lies in band 0
-or 1; 2.14 (band 8) and 2.11 (band 15) at x_ss_cold; 1.48 to 1.70 at tt, 1.57 to 1.78 at ff_cold
-(osc bench, schematic).
+Seen: Kvco/f at 0.80 V 1.24 (band 0), 1.28, 1.32 (bands 1, 2), 1.38 to 1.39 (bands 8 to 15) at
+ss_hot, where 1 GHz lies in band 0 or 1; 1.09 to 1.20 at x_ff_hot and 1.09 to 1.24 at x_ss_bcs
+(both 125 C, 1.14 V); 1.89 to 2.14 at x_ss_cold (-40 C, 1.26 V); 1.48 to 1.70 at tt, 1.57 to 1.78
+at ff_cold (osc bench, schematic).
 Cause: band 0's lower exponent (f ~ I^0.71) and the tuning share's process spread; the corners'
 spread of Kvco/f (about 1.7x) is wider than the window's 1.41x.
 Fix: none in this cut (the wider tuning NMOS that lifts ss_hot to 1.46 takes ff_cold to 1.98 and the
@@ -589,3 +595,76 @@ x_ss_bcs, schematic). 5 ns of phase error gives full pulses (Icp 11.67 uA).
 Cause: ss gates with bcs rppd/cap_cmim shorten the PFD's reset pulse below what its output chain
 can swing; the pump's buffers (threshold near mid-rail) need a full-swing pulse.
 Fix: open (PFD reset width at ss/bcs; or buffers that pass a runt).
+
+## 2026-12-22 PFD with the pump as its load: reset pulse 278 ps at ss_hot, UP/DN skew to 17 ps
+Seen: with blocks/cp.sp (its drivers then hung about 11 um of PMOS gate on up and upb, 2 um on dn
+and dnb) and the loop filter as the load, in place of 6 um of gate on each output: reset pulse
+229/236 ps (UP/DN) at tt, 278/271 at ss_hot, 178/192 at ff_cold; rise skew -12.5, -4.2, -17.2 ps;
+fall skew -4.9, -10.7, -3.4 ps (pfd bench, zero phase error, schematic; design review F4).
+Cause: the lighter dn and dnb switched earlier on both edges (about 0.75 ps a fF at tt); the reset
+delay had been set with the lighter load.
+Fix: while the pump's drivers sat on the outputs, matching dummy gates on dn and dnb (6u PMOS, then
+with a 4u NMOS as the pump's drivers changed) held the skews within -6 to +7 ps; once the pump took
+its inputs through its own buffers (about 2 um of gate on each output, all alike) the dummies were
+removed. The reset delay was re-set with a sharper qb (notes below). Final: 203/207 ps at tt,
+242/236 at ss_hot, 162/169 at ff_cold; skews -3.0/+0.4, +4.4/-1.4, -6.3/+0.5 ps (pfd bench,
+schematic, pump with input buffers).
+
+## 2026-12-22 attempt: PFD load balance with a MIM, and a reset resistor of 13u
+Seen: 12 fF of cap_cmim on dn and dnb with rppd 16u: rise skew -3.2 / +11.5 / -11.5 ps at tt /
+ss_hot / ff_cold; with rppd 13u the pulse fell to 144/158 ps at tt and the later output was a runt
+at ss_hot (pfd bench quick points, schematic).
+Cause: a MIM does not follow the pump's MOS gates over corners; the pulse moves about 16 ps per um
+of the reset resistor at tt, and under about 200 ps at ss_hot the output chain swallowed it.
+Fix: MOS dummies instead (above); the resistor kept at 16 to 18.5u.
+
+## 2026-12-22 attempt: PFD output chain upsized
+Seen: middle inverter and gate 2.5u/5u, last stage 4u/8u or 5u/10u: UP/DN at zero error 138/107 ps
+at tt, and no later output at ss_hot for e = +-0.1 to 1 ns; the first inverter's output reached only
+0.83 V (pfd bench quick points and node probes, ss_hot, schematic).
+Cause: the first inverter (1.5u/3u) cannot drive twice the load within the ~230 ps that qb is low
+at ss_hot.
+Fix: none kept; qb itself was made sharper (below).
+
+## 2026-12-22 fb from the divider's output stage: fb 25 ps late at the PFD's flip-flops at ss_hot
+Seen: with the pfd bench's fb driven through the divider's own output NOR2 (2.4u series PMOS)
+instead of a 1u/2u inverter: rise skew +13.2 / +38.8 / -0.9 ps and UP less DN +18.7 / +67.6 /
+-0.8 ps at zero error, tt / ss_hot / ff_cold (pfd bench quick points, schematic).
+Cause: the PFD's first input inverter adds about a quarter of any extra rise time of its input; the
+NOR2's edge (10-90 % 97 ps at tt, 132 ps at ss_hot, against ref's 80 ps) reached the flip-flops
+10.6 / 25.5 / -0.9 ps late (input-edge design run: the PFD's input buffer after each source), and
+the PFD's gain near zero (about 2.5 at ss_hot then) multiplied it.
+Fix: divider: fbn buffered by two inverters, the NOR2's PMOS 4.8u (rise 61 / 82 ps); PFD: first input
+inverters NMOS-heavy 2u/0.4u (switching near 0.4 V): fb late by -2.6 / 3.6 / -5.8 ps (same run).
+The pfd bench now drives fb through the divider's NOR2 (4.8u) from 50 ohm and 100 ps; the divider
+still counts at every corner where it did (divcount, schematic).
+
+## 2026-12-22 PFD's later output shrank to 126 ps at ss_hot; its complement did not switch
+Seen: at ss_hot the later output's pulse fell from 221 ps at e = 0 to 126 to 137 ps for e = 0.1 to
+0.3 ns, dnb did not cross mid-rail there (7 sweep points' measures failed) and UP less DN less e
+ran -125 to +132 ps; the later qb reached only 0.13 V (pfd bench, ss_hot, schematic, rppd 16u,
+pump drivers on the outputs).
+Cause: qb fell slowly through the three-stack (its set-delay inverter 0.5u/1u) and rose 120 to
+130 ps after clrb (a 1.5u PMOS fighting the stack until clrb fell below Vtn): qb's edges were
+about half its low time, and the output chain turned a slightly shorter qb pulse into a runt.
+Fix: the clear input's PMOS of the qb gate 3u, the second set-delay inverter's PMOS 2u, rppd 18.5u:
+at ss_hot the later pulse stays 200 to 213 ps from e = 0.1 to 2 ns and UP less DN less e within
+-33 to +41 ps; at tt -18 to +13 ps (pfd bench sweep, schematic, pump with input buffers). Still
+open: the gain near zero (UP less DN less e moves about 40 ps between e = -0.1 and +0.05 ns at
+ss_hot).
+
+## 2026-12-22 PFD reset pulse outside 150 to 250 ps at the crossings (open)
+Seen: UP/DN reset pulse at zero error 260/262 ps at x_ss_cold, 134/139 ps at x_ff_hot (the later
+output's pulse 88 to 102 ps for |e| >= 0.1 ns, UP less DN less e -56 to +51 ps), 110/85 ps at
+x_ss_bcs with skew +11.3/-13.7 ps, where the later output does not cross mid-rail at all for
+|e| >= 0.05 ns (a dead zone; the sweep's measures fail, so no result file), against 162 to 242 ps
+at tt, ss_hot, ff_cold (pfd bench, schematic).
+Cause: the clear detector trips near Vtn, which falls with temperature; it was chosen to cancel
+the specification's corners, where slow devices come with wcs resistors and heat and fast ones
+with bcs and cold. At the crossings the pairings reverse and the two add.
+Fix: none kept. Tried: a balanced detector (0.5u/1.2u) with two sharpening inverters and two more
+set-delay inverters: 178 to 297 ps over the seven corners with rppd 18.5u (ss_hot the longest,
+ff_cold the shortest), 134 to 233 ps with 14u: the spread stays 1.67 to 1.73 against the 1.67
+that 150 to 250 allows, since the pulse's sensitivity to R hardly changes with the resistor corner
+(pfd bench zero-error points, schematic). Needs a reset delay whose spread is the RC's alone
+(about 1.49), for instance a current-starved delay referenced to the bias, not gates.
