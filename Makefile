@@ -59,6 +59,12 @@ preset-settle outbuf-glitch pump-recovery: meas
 pump-pulse:
 	bash benches/run_deck.sh $@ $(CORNER)
 
+# the osc bench's clk load (the divider's and output stage's gates on clk) against the whole
+# divider and output stage, window points at one corner on two cores (benches/osc_loadcheck.sh)
+.PHONY: osc-loadcheck
+osc-loadcheck:
+	bash benches/osc_loadcheck.sh $(CORNER)
+
 # the divider at 1.25 x the ring's highest frequency (band 0, vtune = vdd) of the osc bench at
 # each corner: 2096 MHz at tt, 1483 MHz at ss_hot (osc bench in signoff), 2904 MHz at ff_cold
 # (osc bench's design run); schematic

@@ -1,7 +1,8 @@
 * osc bench - every band's frequency at vtune 0.70, 0.80, 0.90 V; window figures and drift
-* Circuit: bias (ifix) -> v2i -> ring -> d2s, the d2s loaded by the real divider (N = 20, running)
-* and the real output stage (into 100 fF). vtune from a source through the loop filter's R3 (24 k)
-* with C3 (0.25 pF less the v2i's own ~0.04 pF); the pump's mirror unit on itail as a stand-in load.
+* Circuit: bias (ifix) -> v2i -> ring -> d2s, the d2s loaded by the clk inputs of the divider and
+* the output stage (their gates on clk, see "clk load" below). vtune from a source through the
+* loop filter's R3 (24 k) with C3 (0.25 pF less the v2i's own ~0.04 pF); the pump's mirror unit on
+* itail as a stand-in load.
 * Prints (judged): fmin_mhz (band 15 at 0.70 V), fmax_mhz (band 0 at 0.90 V), overlap_min_pct,
 * drift_pct (largest change of any band at 0.80 V between -40 and 125 C at the header's process and
 * supply). Not judged: f_b<BB>_v<mV> at the three window points, kvco_f_b<BB> at 0.80 V,
@@ -11,8 +12,8 @@
 *   A. start-up (1 us or more): the bench clamp (XMhold) holds the tail line at vdd, so the ring is
 *      stopped and the time steps are long, while the bias starts and the fixed share's filter
 *      settles with settle = 1 (until its gate moves < 20 uV in 100 ns);
-*   B. settle = 0 (the locked state: the fixed share filtered), the divider and output stage
-*      powered (vdig ramped in over 2 ns), the clamp released with vtune held through 100 ohm for
+*   B. settle = 0 (the locked state: the fixed share filtered), the clk load powered (vdig ramped
+*      in over 2 ns), the clamp released with vtune held through 100 ohm for
 *      10 ns (the tail line falls 0.5 V in about 5 ns and kicks vtune through the tuning device's
 *      Cgd), then R3 = 24 k;
 *   C. the points: band bits stepped 0 -> 15 at each window point; between window points the clamp
@@ -22,9 +23,9 @@
 *   switched off needs its plate recharged by the keeper) until the three overlapping two-period
 *   averages over its last four periods agree within 0.04 % at 0.80 V, 0.1 % at 0.70 and 0.90 V
 *   (two averages alone once passed a point 0.3 % short of its settled value); the tolerance
-*   widens after four rounds of two periods (the divider's 20-cycle pattern leaves about 0.03 %
-*   on a two-period average). The frequency is the mean of the last four periods (clk's period
-*   alternates by up to 0.5 % with the divider's prescaler).
+*   widens after four rounds of two periods (with the whole divider as the load, its 20-cycle
+*   pattern left about 0.03 % on a two-period average). The frequency is the mean of the last four
+*   periods (with the whole divider, clk's period alternated by up to 0.5 % with its prescaler).
 *   Under uic the kit's OSDI devices start uncharged whatever .ic says, so each transient starts
 *   from 0 V everywhere with the supplies ramped in over 50 ns (a power-up; starting at vdd with
 *   the devices uncharged ended in 'timestep too small' at tt, 125 C), and phase A brings the bias
@@ -37,13 +38,12 @@
 * Temperatures: the header's, then -40 and 125 C (a run whose header is at -40 or 125 C reuses its
 * own 0.80 V points for that end). The header's vdd and process throughout.
 * Bench-only parts: XMhold (sg13_lv_pmos 40u/0.5u; off it leaks < 0.05 uA at ff 125 C into a line
-* of ~330 uA), Btp (reads the temperature), the rppd probe, Vp1..Vp8. Everything else is the IP's.
+* of ~330 uA), Btp (reads the temperature), the rppd probe, Vp1..Vp8, and the clk load (the
+* divider's and output stage's gates on clk). The bias, v2i, ring and d2s are the IP's cells.
 .include ../blocks/bias.sp
 .include ../blocks/v2i.sp
 .include ../blocks/ring.sp
 .include ../blocks/d2s.sp
-.include ../blocks/div.sp
-.include ../blocks/outbuf.sp
 
 .options method=trap
 
@@ -55,7 +55,8 @@ Cosc vosc 0 20p
 Vd2s vd2s_s 0 pwl(0 0 50n {vdd})
 Rd2s vd2s_s vd2s 1
 Cd2s vd2s 0 20p
-* the divider and output stage (vdig) are powered only while the ring runs: with clk stopped their
+* the clk load's supply (vdig) is on only while the ring runs, as the whole divider and output
+* stage need when they stand in its place (benches/osc_loadcheck.sh): with clk stopped their
 * dynamic (TSPC) nodes drift on leakage and, at long steps, ended transients in 'timestep too
 * small' (start-ups at ff_cold 125 C, x_ff_hot, x_ss_bcs, x_ss_cold; a 100 ns clamp at x_ff_hot);
 * ramped in over 2 ns as the ring is released, they start clocked (a step of vdig failed too)
@@ -93,24 +94,17 @@ Rb3 b3s b3 1k
 Xring itail b0 b1 b2 b3 op on vosc 0 ring
 Xd2s op on clk vd2s 0 d2s
 
-* divider, N = 20 (n4..n0 = 10100), running
-Vn4 n4 0 {vdd}
-Vn3 n3 0 0
-Vn2 n2 0 {vdd}
-Vn1 n1 0 0
-Vn0 n0 0 0
-Vrst rst 0 0
-Xdiv clk n0 n1 n2 n3 n4 rst fb vdig 0 div
-* fb's load: the PFD input and the logic (stand-in: 10 fF)
-Cfb fb 0 10f
-* output stage: clk selected and enabled, reference 50 MHz through 50 ohm, 100 ps edges (from 1 us,
-* after the start-up)
-Vref refs 0 pulse(0 {vdd} 1.001u 100p 100p 9.9n 20n)
-Rref refs ref 50
-Vbyp byp 0 0
-Ven en 0 {vdd}
-Xout clk ref byp en out vdig 0 outbuf
-Cout out 0 100f
+* ---- clk load (begin) ----------------------------------------------------------------------
+* The d2s drives the clk inputs of the divider (its clk-rate flops S, FF1 and FF2) and of the
+* output stage (its clk buffer, stopped-clock detector and gate). The load here is those gates:
+* the widths on clk summed from blocks/div.sp (PMOS 5.8 um, NMOS 4.7 um) and blocks/outbuf.sp
+* (PMOS 2.3 um, NMOS 2.3 um), all at L = 0.13 um, on the load's supply vdig, with their routes'
+* 3 + 2 fF. The whole cells in this place (benches/osc_loadcheck.sh) cost the bench about 3.7
+* times its time for the same frequencies; the check's run is in doc/results/osc-loadcheck-tt.txt.
+XMLp vdig clk vdig vdig sg13_lv_pmos w=8.1u l=0.13u ng=9 ad=1.17p as=1.17p pd=10.2u ps=10.2u
+XMLn 0 clk 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 ad=1.02p as=1.02p pd=9.1u ps=9.1u
+Cwclk clk 0 5f
+* ---- clk load (end) ------------------------------------------------------------------------
 
 * temperature probe: an rppd bar across 1 V; its current moves -2.8 % from -40 to 125 C, which
 * shows that a rerun really changed the temperature
@@ -372,10 +366,9 @@ while tr < 3
           let te = time[length(time) - 1]
           let wrel = 0
         else
-          * next window point: clamp the ring and ramp the divider's and output stage's supply
-          * down over 2 ns (5 ns at the point's pacing), move vtune and the band bank with the
-          * ring stopped (100 ns at long steps), then ramp vdig up as the ring is released. Left
-          * powered with clk stopped, the divider ended the transient at x_ff_hot (see vdig).
+          * next window point: clamp the ring and ramp the clk load's supply down over 2 ns
+          * (5 ns at the point's pacing), move vtune and the band bank with the ring stopped
+          * (100 ns at long steps), then ramp vdig up as the ring is released (see vdig).
           alter vhold dc = 0
           let tnow = time[length(time) - 1]
           let tq = tnow + 0.1n

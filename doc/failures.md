@@ -295,7 +295,7 @@ does this, not the code.
 Fix: tolerance 0.5% (20 periods) and 1% (10 periods), still 6 dB away from a factor of 2; the
 bias is stated in spur.cpp and meas/README.md. 43 passed, 0 failed.
 
-## 2026-12-21 pump leaves about 116 ps of static phase offset and a wandering phase (open)
+## 2026-12-21 pump leaves about 116 ps of static phase offset and a wandering phase (closed)
 Seen: with the transistor pump and behavioural other blocks the loop holds fb about 116 ps ahead
 of ref, wandering by +-40 ps from cycle to cycle, reference spur -36 dBc (make behav, swap cp, tt,
 schematic); the whole transistor loop sat near -150 ps for 0.3 us before moving on (loop bench
@@ -304,6 +304,11 @@ Cause: not found yet. Candidates: the UP path still delivers less charge than DN
 (11.2 against 12 uA effective, cp pulse bench) and charge moves between vlp and the UP switch
 gates at each edge; the servo's loop (about 1 MHz) may interact with the PFD loop.
 Fix: none yet; static_phase_error stays pending with its figure.
+Closed later: the cause was the servo railing in lock (the UP drivers' switch-gate charge into
+vlp, design review F1; note "the servo rails in lock" and the pump's redesign notes below). With
+the regulated driver rails and the held dump node the loop bench's settling run read 6.8, 18.0 and
+0.35 ps of static phase error at tt, ss_hot and ff_cold, and the whole-transistor settle 7.0 ps
+at tt (loop and loop-full design runs, schematic; doc/results/loop-full-tt.txt).
 
 ## 2026-12-22 loop bench: behavioural fb edge placed to +-0.2 ns by the time step
 Seen: a B-source fb (an ideal 50 ps edge computed from an integrated phase) driving the divider's
@@ -331,7 +336,7 @@ after each step (ring in place, band 2, tt, schematic).
 Cause: the tail line and the ring take several ns to follow a step of the v2i's current.
 Fix: one run from a kick per fit point, measured from 8 ns (four points, 16 ns each).
 
-## 2026-12-22 loop bench (two-run form): static phase error 88 ps at ff_cold, 178 ps at ss_hot (open)
+## 2026-12-22 loop bench (two-run form): static phase error 88 ps at ff_cold, 178 ps at ss_hot (closed)
 Seen: run (a) (PFD, pump, filter, preset, bias, pwin schematic; oscillator and divider
 behavioural, fitted at the corner) locks at every corner with static_phase_error_ps 68.0 (tt),
 177.8 (ss_hot), 88.4 (ff_cold); limit 80. Run (b) (all schematic, 10 cycles from run (a)'s
@@ -472,7 +477,7 @@ down over 2 ns while it is clamped), so they only ever run clocked: 21 start-ups
 27, 125 C) clean (start-up runs), and no ngspice error in the final osc bench runs at tt, ss_hot,
 ff_cold, the four crossings and signoff's five ss_hot runs.
 
-## 2026-12-22 osc bench: 9 to 14 minutes a run against a budget of 2
+## 2026-12-22 osc bench: 9 to 14 minutes a run against a budget of 2 (closed)
 Seen: 873 s at tt in the bench's first uic form; 600 to 860 s a run in its final form (osc bench,
 every corner and crossing, one core each, two runs at once on a shared machine); signoff's osc run
 at ss_hot 548 s and its four at points 700 to 800 s each, 3881 s for the five on one core.
@@ -485,6 +490,17 @@ Fix (partial): no operating point or re-parse per point; one transient per tempe
 ring clamped (long steps) while the bias settles; steps paced at about 56 a cycle by isolated sine
 sources rather than one tmax for all bands; a point ends when two successive two-period averages
 agree; a run at -40 or 125 C reuses its own 0.80 V row. Still 4 to 6 times the budget: open.
+Fix: the d2s is loaded by the gates that clk drives in the divider and the output stage (PMOS
+8.1 um, NMOS 7.0 um at L = 0.13 um, summed from the two cells, and their routes' 5 fF) instead of
+the whole cells, whose 300 devices were evaluated at every step. Design runs of the 48 window
+points at tt, the same deck otherwise (make osc-loadcheck, doc/results/osc-loadcheck-tt.txt,
+schematic): 100 s against 392 s on one core; frequencies 0.022 % apart on average, worst 0.49 %
+(band 8 at 0.90 V; band 4 at 0.90 V 0.26 %: the points right after the largest band steps, where
+the settle rule at the window's ends, 0.1 % widening after four rounds, decides; an earlier pair
+of runs, 10 fF of capacitance against the whole cells, put band 4 at 0.90 V 0.29 % apart and band
+8 0.14 %, mean 0.004 %). signoff sim
+osc at tt: the five runs (80 and 4 x 64 points) in 270 s wall on four cores, every row met,
+ring drift 3.20 %.
 
 ## 2026-12-22 v2i settle switch off at ss, -40 C, 1.14 V
 Seen: with settle = 1 the fixed share's gate gf was still 21 mV short of ifix 1 us and 6.6 mV short
