@@ -65,6 +65,11 @@ pump-pulse:
 osc-loadcheck:
 	bash benches/osc_loadcheck.sh $(CORNER)
 
+# doc/plots/tuning_CORNER.png from the osc bench's design run (doc/results/osc-CORNER.txt)
+.PHONY: plots
+plots:
+	python3 benches/plot_tuning.py $(CORNER)
+
 # the divider at 1.25 x the ring's highest frequency (band 0, vtune = vdd) of the osc bench at
 # each corner: 2096 MHz at tt, 1483 MHz at ss_hot (osc bench in signoff), 2904 MHz at ff_cold
 # (osc bench's design run); schematic

@@ -684,3 +684,14 @@ ff_cold the shortest), 134 to 233 ps with 14u: the spread stays 1.67 to 1.73 aga
 that 150 to 250 allows, since the pulse's sensitivity to R hardly changes with the resistor corner
 (pfd bench zero-error points, schematic). Needs a reset delay whose spread is the RC's alone
 (about 1.49), for instance a current-starved delay referenced to the bias, not gates.
+
+## 2026-12-22 PFD bench at x_ss_bcs: no reset pulse to measure (open)
+Seen: the pfd bench at x_ss_bcs (ss devices, res/cap bcs, 125 C, 1.14 V) ended with its
+zero-error measures "out of interval" (uu, ud, ubd, ubu) and an ngspice error, so it printed no
+figure; the same bench at x_ff_wcs gave reset pulses of 221 and 227 ps and skews of -6.3 and
+0.07 ps (pfd design runs, schematic). The divider counts right at x_ss_bcs at 1.77 GHz, 1.25 x
+the osc bench's highest frequency there (divcount design run, count_ok = 1).
+Cause: the dead zone of note "no pump pulses at zero phase error at x_ss_bcs": at zero phase error
+the reset pulse ends before the PFD's outputs finish their swing.
+Fix: open (pending cp_crossings): a reset delay that tracks the output chain at ss with bcs
+passives.
