@@ -58,8 +58,8 @@ their DC values after 2 us at every corner (budget 10 mV). The loop bench's tran
 counts 20 clk cycles per fb and corrects a 0.2 ns offset to within 10 ps in ten reference cycles at
 every corner. The whole transistor settle (make loop-full) at tt is in doc/results/loop-full-tt.txt.
 
-Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands at tt, from the oscillator bench
-before this cut's v2i and bias changes; its generator is not in the repository).
+Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at tt, drawn by
+`make plots` (benches/plot_tuning.py) from the osc bench's design run, doc/results/osc-tt.txt).
 
 ## Commands
 
@@ -69,8 +69,10 @@ before this cut's v2i and bias changes; its generator is not in the repository).
 The loop bench takes 12 to 18 minutes a corner on one core (its design runs): the pump's pulsed
 run (5 to 8 minutes), the ring's band search and fit (2 to 3), the settling run (40 to 50
 reference cycles, about 1 minute) and the transistor run (0.67 us of the whole deck, 8 to 11
-minutes). `make loop-full CORNER=tt` settles the whole loop on transistors alone (about 30 minutes
-of one core at tt). CI prints its time and its core-minutes (the CPU time of everything `make test`
+minutes). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
+one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
+the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
+cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
 ran); its budget is 30 minutes on 8 cores and 150 core-minutes, which this cut does not meet (the
 osc bench takes 9 to 12 minutes a run, 15 runs; pending ci_budget).
 
@@ -81,7 +83,7 @@ signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prin
 
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
 `make pump-pulse` (the pump in lock), `make behav` (behavioural closure and block swaps),
-`make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery` (design benches,
+`make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make osc-loadcheck` (design benches,
 results in doc/results/), `make unit` (measurement tests alone). The design benches also run at the
 crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
 

@@ -695,3 +695,29 @@ Cause: the dead zone of note "no pump pulses at zero phase error at x_ss_bcs": a
 the reset pulse ends before the PFD's outputs finish their swing.
 Fix: open (pending cp_crossings): a reset delay that tracks the output chain at ss with bcs
 passives.
+
+## 2026-12-22 pulsed bench: the phase window's slow nodes set a third of its steps
+Seen: with the PFD loading the full phase window, 300 ns of the pulsed run took 26.9 s (gear,
+trtol=1, 250 ps) and 3836 steps; with the window replaced by its input stage (two input
+inverters, the OR gate and its next inverter, with their wire loads) 14.4 s and 3395 steps, per-cycle
+net charge within 0.015 fC (pulsed bench, 300 ns at 0.80 V, tt, schematic, pump before the
+push-pull vdm stage). The window's RC delay stage ramps through a squaring inverter ~0.7 ns after
+each pulse and holds the steps short there.
+Cause: the bench carried all of pwin where the PFD only sees its input gates.
+Fix: not applied to the bench (trial only). A full trial deck (the input stage as load, gear,
+trtol=7, 1 ns longest step, the 12.5 ps breakpoint guide widened to 4.95 to 8.3 ns of the last
+11 cycles) ran in 243 s on one idle core at tt and read qnet -0.1949 / -0.1522 / -0.1021 fC
+against -0.1948 / -0.1535 / -0.1021 fC with the then-current numerics (0.70 / 0.80 / 0.90 V),
+vbp within 0.09 mV and x within 0.01 mV of those figures (same pump; not run at other corners).
+
+## 2026-12-22 attempt: vdm push-pull by an NMOS follower and NMOS shunt (not kept)
+Seen: md driving an 8u/0.5u PMOS shunt and, through a 0.5u/8u NMOS follower, a 4u/0.5u NMOS
+shunt held vdm within 3 mV with DN alone at tt, but the two shunts' crossover current set the idle
+supply at 49 to 57 uW at ff_cold and x_ff_hot (37 to 41 uW before), and vdm still sat 28 to 62 mV
+low at 0.90 V at x_ff_hot (idle and UP alone) and 17 to 40 mV high with DN alone at ss_hot
+(operating points, schematic, trial).
+Cause: the crossover is set by vdd less three gate-source drops (follower, both shunts), not by a
+translinear loop, so it grows at fast, hot or high-supply corners; a 1 uA amplifier tail also
+left the input pair's diode side short of Vds at 0.90 V.
+Fix: not kept; a floating class-AB control (the shunts' gates tied by a floating device pair
+biased from diode stacks at each rail) would fix the crossover by ratio.
