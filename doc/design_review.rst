@@ -71,7 +71,7 @@ concrete cases by hand and by short runs of its own).
      - run, budgets met after resizing the PFD for this load: reset pulse 203/207 ps at tt, 242/236 ps at ss_hot, 162/169 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.0, 4.4, -6.3 ps and fall skew 0.4, -1.4, 0.5 ps (budget 10); pfd design runs, schematic
    * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
      - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
-     - osc runs unvoided; CI's time and core-minutes over their budget (pending ci_budget): the osc bench takes 9 to 12 minutes a run against 2
+     - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 24 min 9 s on 8 cores and 90.7 core-minutes (budget 30 minutes, 150 core-minutes), SIGNOFF OPEN with every miss in signoff/pending
    * - F6 lock not held at ss_hot and ff_cold
      - rows lock and static_phase_error through the two-run loop bench at every corner
      - met in the loop bench's design runs with the new pump: 6.8 ps tt, 18.0 ps ss_hot, 0.35 ps ff_cold, locked at all three (benches/loop.sh, settling run with the oscillator behavioural)
