@@ -54,6 +54,19 @@ hdr:
 preset-settle outbuf-glitch pump-recovery: meas
 	bash benches/run_deck.sh $@ $(CORNER)
 
+# loop gain and phase margin of the pump's four local loops (benches/pump_loops.sp) at
+# $(CORNER): the deck includes a loop-break copy of blocks/cp.sp written here, with each
+# amplifier's feedback gate on its own net (bk_x, bk_vdm, bk_vlp, bk_vhn); the check fails if
+# any of the four breaks is missing
+.PHONY: pump-loops
+pump-loops:
+	mkdir -p build/pump_loops
+	sed -e 's/^\(XM1 \+na \+\)x /\1bk_x /' -e 's/^\(XMmb \+mdb \+\)vdm /\1bk_vdm /' \
+	    -e 's/^\(XMrb \+rdb \+\)vlp /\1bk_vlp /' -e 's/^\(XMhb \+hdb \+\)vhn /\1bk_vhn /' \
+	    blocks/cp.sp > build/pump_loops/cp_loops.sp
+	test "$$(grep -c ' bk_' build/pump_loops/cp_loops.sp)" = 4
+	bash benches/run_deck.sh $@ $(CORNER)
+
 # the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V (benches/pump_pulse.sp)
 .PHONY: pump-pulse
 pump-pulse:

@@ -14,6 +14,8 @@
 *   qnet_ps  qnet over Icp (the static phase error it would leave in the loop)
 *   dvbp_mv, dx_mv  the servo output vbp and the replica node x at 2 us against the DC point
 *   icp_ua (per point only)
+*   pump_uw  the pump's supply power (its own supply pin, Vcpdd) averaged over 1.8 to 2.0 us: the
+*            pump in lock; the worst (highest) over the three without a suffix
 * Not judged by any row. 7 to 11 min on one core of a shared machine (run_deck.sh, 421 to 681 s
 * measured at tt, ss_hot, ff_cold and the crossings); the 2 us of fine steps a point set it.
 * Numerics: gear, trtol=1, 250 ps longest step. Default step control (1 ns, trtol 7) misread the
@@ -71,7 +73,10 @@ Rctl vset vctrl 10
 Xlf vctrl vc1 vtune 0 lf
 * ammeter between the pump and the filter node: i(Vam) > 0 is charge into vctrl
 Vam vcp vctrl 0
-Xcp up upb dn dnb vcp iref vdd 0 cp
+* ammeter in the pump's supply (the PFD and pwin draw from vdd directly): i(Vcpdd) > 0 is the
+* pump's supply current
+Vcpdd vdd vddcp 0
+Xcp up upb dn dnb vcp iref vddcp 0 cp
 
 * step guide (see Numerics): a breakpoint every 12.5 ps, 5.3 to 8.3 ns of each cycle from 1.78 us
 Vstep step 0 pwl(0 0 5.3n 0 5.3125n 1 5.325n 0 5.3375n 1 5.35n 0 5.3625n 1 5.375n 0 5.3875n 1 
@@ -111,7 +116,8 @@ set s_wqp = 0
 set s_wvb = 0
 set s_wx = 0
 set s_fail = 0
-save i(vam) xcp.vbp xcp.x
+set s_wp = 0
+save i(vam) i(vcpdd) vdd xcp.vbp xcp.x
 foreach vc 0.70 0.80 0.90
   alter vctl dc = $vc
   let mvv = floor($vc*1000 + 0.5)
@@ -148,6 +154,9 @@ foreach vc 0.70 0.80 0.90
     meas tran vbp1 find v(xcp.vbp) at=2.0u
     meas tran x0 find v(xcp.x) at=0
     meas tran x1 find v(xcp.x) at=2.0u
+    let pcp = i(vcpdd)*v(vdd)
+    meas tran pavg avg pcp from=1.8u to=2.0u
+    let puw = pavg*1e6
     let q = qsum/10*1e15
     let qp = qsum/10/$s_icp*1e12
     let dvb = (vbp1 - vbp0)*1000
@@ -158,6 +167,10 @@ foreach vc 0.70 0.80 0.90
     echo "dvbp_mv$sfx = $&dvb"
     echo "dx_mv$sfx = $&dx"
     echo "icp_ua$sfx = $&icpu"
+    echo "pump_uw$sfx = $&puw"
+    if puw gt $s_wp
+      set s_wp = "$&puw"
+    end
     if abs(q) gt abs($s_wq)
       set s_wq = "$&q"
       set s_wqp = "$&qp"
@@ -176,6 +189,7 @@ if $s_fail eq 0
   echo "qnet_ps = $s_wqp"
   echo "dvbp_mv = $s_wvb"
   echo "dx_mv = $s_wx"
+  echo "pump_uw = $s_wp"
 else
   echo "error: a pulsed run failed; no worst-case figures"
 end

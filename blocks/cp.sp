@@ -11,26 +11,29 @@
 * source and one on switch of each kind, node x) balances with x held at vctrl.
 * Steering: each source feeds a source-coupled pair. The on switch goes to vctrl; the dump switch
 * goes to vdm, the node where both dumps meet (UP current in, DN current out), held at vctrl by a
-* small amplifier. Main and dump switches therefore see the same drain voltage, so nup and ndn sit
+* class-AB amplifier. Main and dump switches therefore see the same drain voltage, so nup and ndn sit
 * at the same level whichever switch is on (no charge sharing, no level step with vctrl), and in
 * idle the UP current flows through vdm into the DN source (12 uA, not 24 uA, from the supply).
 * Switch gates swing between vdd and vlp (UP) and between vss and vhn (DN). vlp and vhn are made
 * from switch copies (vlr, vhr) and held by shunt regulators that carry the drivers' switching
-* charge (two gate swings a reference cycle, about 3 uA into vlp and 1 uA out of vhn at 50 MHz)
+* charge (two gate swings a reference cycle, about 2 uA into vlp and 2 uA out of vhn at 50 MHz)
 * with the rails' MIMs taking each edge's charge (about 5 mV a pulse on vlp).
 * Drivers: each PFD output enters through two inverters (the PFD sees ~1.5 um of gate; with the
 * drivers on its outputs the later one at zero phase error did not finish its swing at ss_hot).
 * The switch that turns on is pulled hard to its on level at once; the switch that turns off lets
-* go through a series pair whose second gate is a delayed copy (two inverters), so the pair makes
-* before it breaks (the UP source, with about 0.1 V of Vds, loses charge whenever nup rises).
-* Both edges of a pair are mirror images (on at X_b falling, off at X falling), so each charge
-* window follows the PFD's pulse. Switching is the one dynamic cost: ~10 uW at 50 MHz.
+* go through a series pair whose second gate is a delayed copy (one slow inverter on the
+* complementary buffer output), so the pair makes before it breaks (the UP source, with about
+* 0.1 V of Vds, loses charge whenever nup rises). Both edges of a pair are mirror images (on at
+* X_b falling, off at X falling), so each charge window follows the PFD's pulse.
+* Switching is the one dynamic cost, ~19 uW at 50 MHz at tt: the buffers charging the drivers'
+* gates (about 2/3 of it), the delayed copies, and the switch gates' charge through the rails.
 * Servo: NMOS pair in strong inversion (long L sets its gm), one tail, PMOS mirror load;
 * Miller cap cc with nulling resistor rz from its output vbp to x: the output carries the
-* dominant pole, x the second (split by cc): unity gain 0.75 to 1.7 MHz, 66 to 75 deg over corners;
-* out of saturation (vctrl at a rail) back within 1 us.
-* Supply (idle, tt): 12 uA main + 3 replica + 3 servo + 3 reference + 3.1 switch copies + 6.6
-* regulators = 31 uA (37 uW idle); buffers and drivers add ~10 uW at 50 MHz.
+* dominant pole, x the second (split by cc): unity gain 0.8 to 1.8 MHz, >= 63 deg over the seven
+* corners; out of saturation (vctrl at a rail) back within 1 us (0.90 us at ss_hot).
+* Supply (idle, tt): 12 uA main + 3 replica + 2.25 servo + 3 reference + 1.8 switch copies + 4.9
+* regulators and the dump node's hold = 27 uA (about 32 uW idle); about 50 uW in lock at 50 MHz
+* (pulsed bench, pump_uw).
 * Junctions: ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u) per finger (m repeats the unit); the UP
 * source's two fingers share their drain, and each switch pair shares its source.
 * Wire loads Cw*: 0.2 fF per um of route, length assumed in each comment (estimate until drawn).
@@ -45,12 +48,13 @@ XMpr  vbn iref vdd vdd sg13_lv_pmos w=0.88u l=0.5u ng=1 ad=0.255p as=0.255p pd=2
 XMnr  vbn vbn vss vss sg13_lv_nmos w=6u l=12u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 *** UP switch on level: vlr = nup's target (~0.10 V below vdd, Ra drop) less a switch copy's Vsg
-* Ra: ~1.3 uA x 80 k = 0.10 V (0.11 V at ss 125 C), the UP source's Vds; 308 squares of rppd
-XRa   vdd ma vss rppd w=0.5u l=154u b=0
-* switch copy: half a switch unit (4u/0.13u at 3 uA) at 1.5 uA, same current density
-XMpsc vlr vlr ma vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-* 1.5 uA sink: half a DN unit (same L, half W)
-XMnsk vlr vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* Ra: ~0.6 uA x 176 k = 0.10 V (0.11 V at ss 125 C), the UP source's Vds; 676 squares of rppd
+* (the branch at half its first current; Ra lengthened until nup sat where it did)
+XRa   vdd ma vss rppd w=0.5u l=338u b=0
+* switch copy: a quarter of a switch unit (4u/0.13u at 3 uA) at ~0.7 uA, same current density
+XMpsc vlr vlr ma vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* ~0.7 uA sink: a quarter of a DN unit (same L, quarter W)
+XMnsk vlr vbn vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
 * reference filter, 0.22 pF
 XCvr  vdd vlr cap_cmim w=12u l=12u
 
@@ -58,79 +62,149 @@ XCvr  vdd vlr cap_cmim w=12u l=12u
 * PMOS pair (inputs at 0.53 to 0.75 V: a PMOS pair keeps its tail in saturation at ss -40 C,
 * 1.14 V), 0.5 uA tail (0.5u/1.5u from the ring's gate line), NMOS mirror load; output rd drives
 * the shunt. Weak inversion pair: gm ~7 uS; with the 1 pF Miller cap rd-vlp the loop crosses at
-* ~1 MHz, below the shunt's pole gm_sh/Cvl (~2 to 4 MHz over its 1.6 to 5 uA): 55 to 75 deg
+* ~1 MHz; the shunt's pole gm_sh/Cvl (its 0.25 uA standing current idle, ~2 uA more in lock) is
+* taken back by the nulling resistor's zero (below): >= 65 deg over the seven corners
 XMrt  rt iref vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMra  rd vlr rt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMrb  rdb vlp rt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMrn1 rdb rdb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMrn2 rd rdb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* shunt: sinks the standing 1.6 uA plus the drivers' average charge (~3 uA in lock); sized for
+* shunt: sinks the standing 0.25 uA plus the drivers' average charge (~2 uA in lock); sized for
 * 20 uA at its gate's full range
 XMsh  vlp rd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XCrc  rd vlp cap_cmim w=26u l=26u
-* standing current into vlp (keeps the shunt's gm up when the PFD is idle), 1.6 uA
-XMpu  vlp iref vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XCrc  rdz vlp cap_cmim w=26u l=26u
+* nulling resistor 468 k (1800 squares) in series with the Miller MIM: the zero sits at about the
+* shunt's pole gm_sh/Cvl at its idle 0.25 uA (the loop had 43 to 64 deg over corners with no
+* resistor and 1.6 uA); phase margin >= 65 deg over the seven corners (pump_loops design runs)
+XRrz  rd rdz vss rppd w=0.5u l=900u b=0
+* standing current into vlp (keeps the shunt's gm up when the PFD is idle), 0.25 uA; in lock the
+* drivers' charge adds ~2 uA (was 1.6 uA: 1.6 uW of the pump's supply)
+XMpu  vlp iref vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * rail MIM 4.8 pF (two 40u x 40u): ~20 fC of gate charge an edge moves vlp ~4 mV
 XCvl  vdd vlp cap_cmim w=40u l=40u m=2
 
 *** DN switch on level: vhr = a DN switch copy's Vgs above a DN unit diode (ndn at the DN
 * diode's own Vds) ---------------------------------------------------------------------------
-* ~1.6 uA from the ring's gate line (quarter width, same L as XMpr's unit)
-XMpb  vhr iref vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* switch copy: half a DN switch unit (1u/0.13u at 3 uA)
-XMnsc vhr vhr mb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* half a DN unit as diode: mb ~ vbn, so the main DN source runs at Vds = Vgs like its diode
-XMndc mb mb vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* ~0.5 uA from the ring's gate line (0.5u/1.5u, as XMrt)
+XMpb  vhr iref vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* switch copy: a fifth of a DN switch unit (1u/0.13u at 3 uA), about its density; narrow, so its
+* Vgs sits ~30 mV above the switch's at equal density (taken back by XMndc below)
+XMnsc vhr vhr mb vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.046p as=0.046p pd=0.9u ps=0.9u
+* a quarter DN unit as diode at ~0.5 uA: mb a little under vbn, so ndn stays within -10 to
+* +15 mV of its level with the half-unit copy (operating points, four corners) and the main DN
+* source runs at about Vds = Vgs like its diode
+XMndc mb mb vss vss sg13_lv_nmos w=1.5u l=12u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
 XCvhr vhr vss cap_cmim w=12u l=12u
 
 *** vhn regulator: holds the DN drivers' high rail at vhr while it supplies their charge -----
 * NMOS pair (inputs at 0.76 to 1.04 V), 0.5 uA tail (1/6 of a DN unit), PMOS mirror load; output
-* hd drives a PMOS shunt from vdd; 0.49 pF Miller cap hd-vhn
+* hd drives a PMOS shunt from vdd; 0.49 pF Miller cap hd-vhn with a nulling resistor
 XMht  ht vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMha  hd vhr ht vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMhb  hdb vhn ht vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMhp1 hdb hdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMhp2 hd hdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMshp vhn hd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XChc  hd vhn cap_cmim w=18u l=18u
-* standing sink 1.5 uA (half a DN unit)
-XMhs  vhn vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XChc  hdz vhn cap_cmim w=18u l=18u
+* nulling resistor 468 k (1800 squares), as XRrz on vlp: 43 -> >= 66 deg over the seven corners
+XRhz  hd hdz vss rppd w=0.5u l=900u b=0
+* standing sink 0.5 uA (1/6 of a DN unit; was 1.5 uA)
+XMhs  vhn vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * rail MIM 2.4 pF: ~9 fC of gate charge an edge moves vhn ~4 mV
 XCvh  vhn vss cap_cmim w=40u l=40u
 
-*** dump node vdm: both dumps meet here, held at vctrl ----------------------------------------
-* In idle it carries only the main UP/DN difference (mismatch, well under 1 uA); with UP alone on
-* the DN dump draws 12 uA from it, which the PMOS shunt supplies. NMOS pair (vctrl 0.70 to
-* 0.90 V), 0.5 uA tail, PMOS mirror; output md drives a PMOS shunt from vdd; standing sink 1.5 uA.
-* 0.49 pF Miller cap md-vdm; 1.9 pF on vdm for the dump switches' gate kicks
-XMmt  mt vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMma  md vctrl mt vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMmb  mdb vdm mt vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMmp1 mdb mdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMmp2 md mdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMmsh vdm md vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XCmc  md vdm cap_cmim w=18u l=18u
-XMmsk vdm vbn vss vss sg13_lv_nmos w=3u l=12u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+*** dump node vdm: both dumps meet here, held at vctrl from both sides (class AB) -----------
+* In idle vdm carries only the main UP/DN difference (well under 1 uA); with UP alone on the DN
+* dump draws 12 uA from it (the PMOS shunt sources it), with DN alone on the UP dump pushes 12 uA
+* into it (the NMOS shunt sinks it). A one-sided hold let vdm run to vdd with DN alone (the UP
+* source left with 9 mV, 18 fC given back over 13 cycles on the return) and sag 86 to 216 mV with
+* UP alone at 0.90 V (design review, P1 and P3).
+* Amplifier: NMOS pair (vctrl 0.70 to 0.90 V), PMOS mirror 1:2, output md. Both shunts' gates
+* are tied by a floating PMOS/NMOS pair (XMfp, XMfn) in the mirror's output branch, biased from a
+* diode stack at each rail (Monticelli's floating class-AB control): around the loop vdd - XMmsh
+* - XMfp - XMbp2 - XMbp1 - vdd (and vss - XMmsn - XMfn - XMbn2 - XMbn1 - vss) the gate-source
+* drops cancel, so the shunts' standing (crossover) current is set by device ratios and the bias
+* currents, not by vdd less gate drops (an NMOS follower did that and its crossover grew to 10 to
+* 16 uA at ff_cold and x_ff_hot). Standing current 0.6 to 1.1 uA in each shunt over the corners
+* (the 1.5 uA standing sink it replaces is gone): the hold's idle supply within -0.1 to +0.45 uW
+* of the one-sided hold's at every corner. vdm - vctrl over idle, UP alone, DN alone and both at
+* 0.70 to 0.90 V: -3.3 to +2.8 mV at tt, -5.4 to +5.6 mV at ss_hot and x_ss_bcs, -2.5 to +1.5 mV
+* at ff_cold and x_ff_wcs, -2.3 to +2.2 mV at x_ss_cold, -8.1 to +7.7 mV at x_ff_hot, where the
+* single stage's gain (~25 dB) is the limit (operating points, schematic). Large steps are slow:
+* after 300 ns of DN alone vdm ends 18 / 54 / 5 mV high (tt / ss_hot / ff_cold), and after vctrl's
+* return from 0.05 V it is within 5 mV after 1.5 / >2 / 1.1 us (recovery bench)
+* tail: two series pairs of 1u/12u DN-unit strips in parallel (0.37 uA); the pair's own sink
+* XMfk/XMfk2 is one of the same series pairs, so the mirror's 1:2 leaves exactly the sink's
+* current for the floating pair at balance (no systematic offset from a current ratio)
+XMmt  mt vbn mt2 vss sg13_lv_nmos w=1u l=12u ng=1 m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMmt2 mt2 vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 m=2 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* input pair 2u/4u (W/L 0.5: Vgs high enough that mt sits ~0.3 V under vctrl, so XMma keeps its
+* Vds with md down to 0.75 V; 8 um2, ~1.5 mV sigma offset). Its gate capacitance is the path by
+* which the hold's large swings reach vctrl: with 4u/8u the first cycle after 300 ns of DN alone
+* gave -3.3 fC (the tail node mt moving under XMma's gate), with 2u/4u -0.9 fC, with 1u/2u
+* -0.3 fC but ~3 mV sigma offset (recovery bench, tt)
+XMma  md vctrl mt vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMmb  mdb vdm mt vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* mirror 8u/2u (W/L 4, weak inversion): mdb sits near md's idle level (~0.1 V under vdd less
+* the shunt's small Vsg), so the 1:2 copy sees about its diode's Vds (idle offset within 1.7 mV)
+XMmp1 mdb mdb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+XMmp2 md mdb vdd vdd sg13_lv_pmos w=8u l=2u ng=1 m=2 ad=2.32p as=2.32p pd=16.58u ps=16.58u
+* floating pair, 1u/0.5u each; XMfp in its own n-well tied to its source md (as XMbp2), so the
+* two PMOS of the loop see the same body bias
+XMfp  mn vbfp md md sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMfn  md vbfn mn vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMfk  mn vbn fk vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMfk2 fk vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS shunt 48u/0.5u (six 8u fingers; a single finger wider than about 16u models far weaker):
+* 13.5 uA with UP alone at 0.90 V, 1.14 V, ss 125 C with its gate 0.38 V under vdd (Vsd 0.24 V)
+XMmsh vdm md vdd vdd sg13_lv_pmos w=48u l=0.5u ng=6 ad=6.96p as=9.28p pd=49.74u ps=66.32u
+* NMOS shunt 1u/2u (W/L 0.5): its idle Vgs keeps mn (and so XMfk's drain) above 0.17 V at
+* x_ff_hot; 12 uA with DN alone at mn 0.6 to 0.7 V
+XMmsn vdm mn vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* PMOS stack: XMbp1 = 2/3 of the shunt (four 8u fingers), XMbp2 = XMfp (own well), fed 0.2 uA
+XMbp1 bp1 bp1 vdd vdd sg13_lv_pmos w=32u l=0.5u ng=4 ad=4.64p as=6.96p pd=33.16u ps=49.74u
+XMbp2 vbfp vbfp bp1 bp1 sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbps vbfp vbn vss vss sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* NMOS stack: XMbn1 = 2 x the shunt, XMbn2 = XMfn, fed ~0.25 uA from the ring's gate line
+XMbn1 bn1 bn1 vss vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMbn2 vbfn vbfn bn1 vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbns vbfn iref vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* Compensation: a Miller MIM from each shunt's gate to vdm, each with a nulling resistor: md's
+* (0.73 pF, 156 k) carries the loop while XMfp's side leads (idle, UP alone), mn's (0.22 pF,
+* 312 k) when md is held by XMfp's source (DN alone; with md's alone the loop rang at ~8 MHz,
+* +-150 mV, once DN alone turned on). mn's is the smaller: a fast rise of vdm kicks mn up through
+* it, and only XMfk's 0.19 uA pulls mn back (with 0.49 pF there vdm was still 100 mV off 1 us
+* after vctrl's return from 0.05 V at ss_hot). Phase margin >= 65 deg idle, >= 82 with UP or DN
+* alone over the seven corners (pump_loops design runs); the old hold had 38 to 56 deg with one
+* 0.49 pF MIM and no resistor
+XCmc  mz vdm cap_cmim w=22u l=22u
+XRmz  md mz vss rppd w=0.5u l=300u b=0
+XCmn  mnz vdm cap_cmim w=12u l=12u
+XRmn  mn mnz vss rppd w=0.5u l=600u b=0
+* 1.9 pF on vdm for the dump switches' gate kicks
 XCdm  vdm vss cap_cmim w=36u l=36u
 
 *** input buffers: two inverters on each PFD output, alike for up/upb and for dn/dnb, so the PFD
-* sees ~2 um of gate an output and the drivers get sharp edges
+* sees ~2 um of gate an output and the drivers get sharp edges. UP's second stages 1.5u/3u (were
+* 3u/6u: 2.6 uW at 50 MHz); the switch gates reach within 25 mV of their on level no later than
+* with the wider stage (pulsed trials, tt, ss_hot, ff_cold). DN's stay 2u/4u: halved, they moved
+* the balance by +0.25 fC at ss_hot
 XMb1n upx1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMb1p upx1 up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb2n upi upx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMb2p upi upx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb2n upi upx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMb2p upi upx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMb3n upbx1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMb3p upbx1 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb4n upbi upbx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMb4p upbi upbx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb4n upbi upbx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMb4p upbi upbx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMb5n dnx1 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMb5p dnx1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb6n dni dnx1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMb6p dni dnx1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb6n dni dnx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMb6p dni dnx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 XMb7n dnbx1 dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMb7p dnbx1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb8n dnbi dnbx1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMb8p dnbi dnbx1 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb8n dnbi dnbx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
+XMb8p dnbi dnbx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 
 *** main UP: source, steering pair, drivers ------------------------------------------------
 * UP unit 16u/2u (W/L 8, moderate inversion), two fingers sharing the drain: at 0.90 V, 1.14 V,
@@ -144,17 +218,19 @@ XMsud vdm gsud nup vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 ad=1.16p as=0.58p pd=8
 * gsu on (low, vlp) when upi = 1. Pull-down to vlp: PMOS 10u with its well on gsu (no body effect:
 * gsu is always its highest terminal) and NMOS 10u in parallel: the PMOS carries the fast
 * corners (vlp high), the NMOS the slow ones (vlp low, ss -40 C); together ~0.6 to 3 mS near vlp,
-* the ~45 fF gate node settles within a PFD pulse. Their gate overlaps on upi and upbi cancel
+* the ~45 fF gate node settles within a PFD pulse. 8u each (were 10u: less gate on upi and upbi;
+* the gate node within 25 mV of vlp ~200 ps after up at tt, 282 ps at ss_hot, 137 ps at ff_cold,
+* as with 10u and the wider buffers). Their gate overlaps on upi and upbi cancel
 * each other's kick. Pull-up: 4u PMOS at gsu (gate upi, lets go at once) in series with 4u PMOS
 * gated by the delayed copy upd
 XMd1p gsu upi pu1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd1q pu1 upd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd1n gsu upbi vlp gsu sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMd1m gsu upi vlp vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMd1n gsu upbi vlp gsu sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMd1m gsu upi vlp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd2p gsud upbi pu2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd2q pu2 upbd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd2n gsud upi vlp gsud sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-XMd2m gsud upbi vlp vss sg13_lv_nmos w=10u l=0.13u ng=2 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+XMd2n gsud upi vlp gsud sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMd2m gsud upbi vlp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 *** main DN: source, steering pair, drivers ------------------------------------------------
 * DN unit x4 = 12 uA, mirrored from XMnr at equal Vds
@@ -167,35 +243,32 @@ XMsnd vdm gsnd ndn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 ad=0.29p as=0.29p pd=2
 * the gate overlaps on the gate node (with the PMOS alone each dn edge kicked the dump's gate
 * ~0.25 V past vhn and ndn ~0.2 V up: -0.4 fC a cycle at every corner) and starts the edge; its
 * width sets the UP/DN balance that the drivers leave: 6u -0.41, 12u -0.25, 20u -0.08 fC (tt) and
-* -0.46, -0.19, +0.11 fC (ss_hot) at 0.80 V. Pull-down: 2u NMOS at gsn (gate dnbi, lets go at once)
+* -0.46, -0.19, +0.11 fC (ss_hot) at 0.80 V with the first drivers; 14u with the present ones
+* (lighter UP buffers, one-inverter delays, the class-AB dump node): -0.04 fC at tt, 0.80 V
+* (1 us pulsed trial), about +0.07 fC a 2u step. Pull-down: 2u NMOS at gsn (gate dnbi, lets go at once)
 * in series with 2u NMOS gated by the delayed copy dnbd
 XMd3p gsn dnbi vhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd3a gsn dni vhn vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u
+XMd3a gsn dni vhn vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.03p as=4.06p pd=14.58u ps=29.16u
 XMd3n gsn dnbi pd3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMd3m pd3 dnbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMd4p gsnd dni vhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd4a gsnd dnbi vhn vss sg13_lv_nmos w=20u l=0.13u ng=4 ad=2.9p as=4.35p pd=21.16u ps=31.74u
+XMd4a gsnd dnbi vhn vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.03p as=4.06p pd=14.58u ps=29.16u
 XMd4n gsnd dni pd4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMd4m pd4 dnd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-*** delayed copies of the PFD outputs (two minimum inverters each, ~40 ps at tt) -----------
-* they hold off the letting-go switch until the other one's gate has arrived (make before break)
-XMe1n upx upi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe1p upx upi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe2n upd upx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe2p upd upx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe3n upbx upbi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe3p upbx upbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe4n upbd upbx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe4p upbd upbx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe5n dnx dni vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe5p dnx dni vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe6n dnd dnx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe6p dnd dnx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe7n dnbx dnbi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe7p dnbx dnbi vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe8n dnbd dnbx vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe8p dnbd dnbx vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+*** delayed copies of the PFD outputs: one inverter each on the complementary buffer output ---
+* upd = not upbi, upbd = not upi, dnd = not dnbi, dnbd = not dni: each follows its own signal by
+* one inverter after the buffers (two minimum inverters in series a copy before: half the nodes,
+* 3.9 -> 2.7 uW at 50 MHz). L 0.4u (not 0.13u) gives back the ~40 ps of the two-inverter chain,
+* which holds off the letting-go switch until the other one's gate has arrived (make before break)
+XMe1n upd upbi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMe1p upd upbi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMe2n upbd upi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMe2p upbd upi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMe3n dnd dnbi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMe3p dnd dnbi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMe4n dnbd dni vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMe4p dnbd dni vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 *** replica at 1/4: one unit of each, switches held on at the drivers' on levels -----------
 XMupr nupr vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u
@@ -204,22 +277,24 @@ XMsnr x vhn ndnr vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u p
 XMdnr ndnr vbn vss vss sg13_lv_nmos w=6u l=12u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
 *** servo amplifier: x on the mirror's diode side (non-inverting), vctrl on the output side --
-* input pair 1u/8u at 1.5 uA each, strong inversion: gm ~11 uS sets the unity gain with cc without
+* input pair 1u/8u at 1.1 uA each, strong inversion: gm ~9 uS sets the unity gain with cc without
 * a degeneration resistor, and its Vgs (~0.5 V with body effect) keeps XM2 saturated at 0.90 V
 * with vbp down to 0.64 V (ss -40 C, 1.14 V); L = 8u for gain
 XM1   na x s vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XM2   vbp vctrl s vss sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* tail: one DN unit, 3 uA; has 0.18 to 0.24 V at 0.70 V (edge of saturation: the window's floor)
-XMt   s vbn vss vss sg13_lv_nmos w=6u l=12u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
-* mirror load at the UP unit's current density (12u/3u at 1.5 uA): vbp sits near the load's
+* tail: 3/4 of a DN unit, 2.25 uA (was 3 uA: 0.9 uW; at 1.5 uA the servo's recovery took 1.04 us
+* at ss_hot); has 0.18 to 0.24 V at 0.70 V (edge of saturation: the window's floor)
+XMt   s vbn vss vss sg13_lv_nmos w=4.5u l=12u ng=1 ad=1.3p as=1.3p pd=9.58u ps=9.58u
+* mirror load at the UP unit's current density (9u/3u at 1.1 uA): vbp sits near the load's
 * own Vsg, so both sides see about equal Vds (little systematic offset); L = 3u for gain
-XM3   na na vdd vdd sg13_lv_pmos w=12u l=3u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
-XM4   vbp na vdd vdd sg13_lv_pmos w=12u l=3u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
-* Miller compensation vbp -> x: 1.35 pF for 0.75 to 1.7 MHz over corners (gm ~11 uS); 3 uA into
-* cc and the UP gates (~1.6 pF) slews vbp ~1 V/us, the bulk of the 1 us recovery
-XCc   nz x cap_cmim w=30u l=30u
+XM3   na na vdd vdd sg13_lv_pmos w=9u l=3u ng=1 ad=2.61p as=2.61p pd=18.58u ps=18.58u
+XM4   vbp na vdd vdd sg13_lv_pmos w=9u l=3u ng=1 ad=2.61p as=2.61p pd=18.58u ps=18.58u
+* Miller compensation vbp -> x: 1.1 pF for 0.8 to 1.8 MHz over corners (gm ~9 uS); 2.25 uA into
+* cc and the UP gates (~1.6 pF) slews vbp ~0.8 V/us, the bulk of the recovery (0.61 us at tt,
+* 0.90 us at ss_hot after vctrl at 0.05 V)
+XCc   nz x cap_cmim w=27u l=27u
 * nulling resistor 32 k, ~1.5/gm of the replica UP source (~45 uS): the zero moves to the left
-* half plane at every corner (phase margin >= 66 deg, ff 125 C the least)
+* half plane at every corner (phase margin >= 63 deg over the seven corners, x_ss_bcs the least)
 XRz   vbp nz vss rppd w=0.5u l=62u b=0
 
 *** wire loads (estimates, 0.2 fF/um) ------------------------------------------------------
@@ -251,10 +326,6 @@ Cwupd upd vss 1f
 Cwupbd upbd vss 1f
 Cwdnd dnd vss 1f
 Cwdnbd dnbd vss 1f
-Cwupx upx vss 1f
-Cwupbx upbx vss 1f
-Cwdnx dnx vss 1f
-Cwdnbx dnbx vss 1f
 Cwpu1 pu1 vss 0.5f
 Cwpu2 pu2 vss 0.5f
 Cwpd3 pd3 vss 0.5f
@@ -275,6 +346,18 @@ Cwht ht vss 2f
 Cwmd md vss 2f
 Cwmdb mdb vss 2f
 Cwmt mt vss 2f
+* vdm hold's new nodes: mn and the stacks 10 um, series and resistor nodes 5 um
+Cwmn mn vss 2f
+Cwvbfp vbfp vss 2f
+Cwvbfn vbfn vss 2f
+Cwbp1 bp1 vss 2f
+Cwbn1 bn1 vss 2f
+Cwmt2 mt2 vss 1f
+Cwfk fk vss 1f
+Cwmz mz vss 1f
+Cwmnz mnz vss 1f
+Cwrdz rdz vss 1f
+Cwhdz hdz vss 1f
 * ports inside the block: vctrl 20 um (two switches, servo and dump amplifier inputs), iref 30 um,
 * PFD inputs 15 um (drivers and delay copies)
 Cwvctrl vctrl vss 4f

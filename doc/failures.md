@@ -721,3 +721,138 @@ translinear loop, so it grows at fast, hot or high-supply corners; a 1 uA amplif
 left the input pair's diode side short of Vds at 0.90 V.
 Fix: not kept; a floating class-AB control (the shunts' gates tied by a floating device pair
 biased from diode stacks at each rail) would fix the crossover by ratio.
+
+## 2026-12-22 attempt: PFD reset taken from its outputs through the whole output chain (not kept)
+Seen: with the reset gate fed by upb and dnb (x = oai21(upb, dnb, en)) instead of n2u and n2d, so
+that the output chain sits inside the reset loop, the reset pulse at zero phase error was 355/357
+ps (UP/DN) at tt, 496/492 at ss_hot and 256/262 at ff_cold with a 4u rppd (three-stage output
+chains); with two-stage chains and the qb clear on its own detector, 253/256, 352/348 and 183/189
+ps with 2u (pfd bench, zero-error point, schematic, design copies in build/pfd/dev).
+Cause: the loop is almost all gates (seven stages, about 45 ps each at tt), whose spread between
+ss_hot and ff_cold is about 1.9 against the 1.67 that 150 to 250 ps allows; the RC is too small a
+share to narrow it.
+Fix: none kept; the timer from n2 is kept and the outputs are made a condition of the clear
+instead (note below).
+
+## 2026-12-22 attempt: PFD clear at qb held back until the last stage before upb/dnb has switched (not kept)
+Seen: with the clear gate ya = not(r.(qui.qdi + enb + yb)) (timer and outputs' drivers both
+required, held by yb) driving qb's clear, directly or through two inverters: 263/266 ps at tt with
+a 16u rppd, and 292 to 296 ps with 8u to 12u (pfd bench, zero-error point, tt, schematic).
+Cause: the path from the outputs' rise through the clear gate, qb and the output chain back to the
+outputs' fall was about 290 ps at tt: the clear gate's stack and its 18 um fanout gave clear edges
+of 100 ps and more, and qb then rose 75 to 95 ps after them.
+Fix: none kept; the clear gate now acts on the output chain itself (note below).
+
+## 2026-12-22 attempt: PFD clear gate reading the timer's ramp directly (not kept)
+Seen: with ya = not(r.(up.dn + enb + yb)) gating the output chains (quj = nand(qui, ya)) and r on
+the gate's bottom NMOS: 208/210 ps at tt, 280/275 at ss_hot and 159/165 at ff_cold (18.5u, no set
+delay); after sizing 180/182, 242/237 and 138/144; with 22u to 26u (with or without the set delay)
+253/248 to 254/249 ps at ss_hot (pfd bench, zero-error point, schematic).
+Cause: while r was still mid-ramp the gate's r device was only partly on and its r PMOS partly on
+too, so ya waited until up was near the rail; the slow ramp set the pulse at ss_hot on top of the
+outputs' path.
+Fix: r read by the NMOS-heavy detector and a second inverter (rd, rh), so the clear gate sees a
+full-swing edge (note below).
+
+## 2026-12-22 PFD with the output-qualified clear: first fb edge lost after en rises (ph = -2 ns)
+Seen: in the pfd bench's sweep the point ph = -2 ns (tt) and the points -2 and -1.5 ns (ss_hot)
+read an UP pulse of -19.8 ns and a rise skew of -20 ns: fb's first edge, 1.1 ns after en rose,
+was not counted and UP stayed high for a reference cycle (pfd bench, tt and ss_hot, schematic,
+design copy with rppd 28u; a single-point run of ph = -2 ns with waveforms).
+Cause: after en rose, r discharged through the 28u rppd and x's 0.5u NMOS, and the clear gate's
+0.4u re-arm PMOS lifted ya 0.45 ns after rh fell: the flip-flops were released 1.2 ns after en at
+tt, after fb's edge. The earlier block released them at 0.9 ns and took that edge 0.5 ns late.
+Fix: r discharged directly by a copy of the oai21's NMOS network ((n2u || n2d) in series with en,
+1u each), ya's re-arm PMOS 1.5u and x's NMOS 1u: the edge is counted at ss_hot (fb at 1.14 ns,
+dn rises at 1.9 ns; same single-point run). An inverter from x gating the discharge instead held r
+for a gate and lengthened the pulse by 45 ps at ff_cold. The discharge devices add about 2 fF to
+r: rppd 28u -> 22.6u.
+
+## 2026-12-22 dump node held from one side: runs to vdd with DN alone (review P1, P3)
+Seen: with DN alone vdm - vctrl was +290 to +490 mV (UP source left with 6 mV); with UP alone at
+0.90 V -87 mV at tt; after 300 ns of DN alone the pulsing pump gave +9.2, +4.3, +2.7 fC in its
+first cycles and +37.9 fC over 20 cycles less its steady balance (operating points and recovery
+bench, tt, schematic, pump before this change).
+Cause: the PMOS shunt can only source; the 1.5 uA standing sink cannot take the UP dump's 12 uA,
+and the 2u/0.5u shunt ran out of gate drive at 0.90 V (its amplifier's output cannot fall below
+the pair's tail node).
+Fix: a class-AB hold: floating PMOS/NMOS pair in the mirror's output branch tying the PMOS shunt's
+gate md to a new NMOS shunt's gate mn, biased by diode stacks at each rail (standing current set
+by ratios, 0.6 to 1.1 uA), PMOS shunt 48u in 8u fingers. vdm - vctrl -3.3 to +2.8 mV at tt,
+within 5.6 mV at ss_hot, ff_cold and four crossings but -8.1 to +7.7 mV at x_ff_hot (operating
+points, seven corners, 0.70 to 0.90 V). Return after DN alone: -0.9, -0.3, -0.2 fC, -2.3 fC over
+20 cycles at tt (recovery bench, tt, ss_hot, ff_cold, schematic).
+
+## 2026-12-22 attempt: floating class-AB pair with the vctrl input's drain on mn (not kept)
+Seen: vdm 145 to 640 mV under vctrl at every corner, mn pinned at the pair's tail node
+(operating points, seven corners, schematic, trial).
+Cause: mn sits a shunt Vgs above vss (~0.3 V) and the input's source ~0.3 V, so the input device
+had no Vds. A separate current source into md (from the ring's gate line) against a sink from vbn
+left a 3 to 7 mV offset from their mismatch. Kept: the mirror's output is 1:2 and the pair's sink
+is one of the tail's two series strips, so the pair's current is set by ratio.
+
+## 2026-12-22 single PMOS finger of 32u models far weaker than 16u
+Seen: at ss_hot, Vsg 0.45 V, Vsd 0.25 V: 16u/0.5u ng=1 14.6 uA, 16u ng=2 15.7 uA, 32u ng=1 3.4 uA
+(a three-device test deck, schematic); a 32u ng=1 shunt held vdm 44 mV low with UP alone.
+Cause: the kit's model outside its finger-width range (not traced further).
+Fix: wide devices in fingers of 8u or less (the vdm shunt 48u ng=6, its stack diode 32u ng=4).
+
+## 2026-12-22 attempt: class-AB dump node with one Miller MIM (md to vdm) rang with DN alone (not kept)
+Seen: 300 ns of DN alone: vdm swung +-150 mV at ~8 MHz and did not settle; the small-signal loop
+with the PFD idle had 71 deg (recovery bench run 3 and pump_loops, tt, schematic, trial).
+Cause: with DN alone md is held by XMfp's source (a follower on its fixed gate), so md's MIM no
+longer compensates; the loop runs through mn, which had no compensation, and slews between the
+pair's two modes.
+Fix: a second MIM with nulling resistor from mn to vdm (0.22 pF, 312 k), and pump_loops now also
+breaks the loops with UP alone and DN alone (>= 82 deg, seven corners).
+
+## 2026-12-22 dump node slow after large steps (review P5, open)
+Seen: after vctrl's return from 0.05 V vdm is within 5 mV after 1.5 us at tt, over 2 us at
+ss_hot (-53 mV and -62 mV 1 us after the return), 1.1 us at ff_cold; after 300 ns of DN alone it
+ends 18 / 54 / 5 mV high at tt / ss_hot / ff_cold (recovery bench, schematic). The review read
+1.58 us for the one-sided hold at tt.
+Cause: large steps move the Miller MIMs' charge (C x the swing of vdm) through the amplifier's
+0.37 uA tail and, on mn, through the pair's 0.19 uA sink; a 0.49 pF MIM on mn left vdm 100 mV off
+1 us after the return at ss_hot, 0.22 pF 62 mV. More bias buys speed but not within the power.
+Fix: open; candidates: slew boost of the hold's amplifier (adaptive tail), or a clamp of mn.
+
+## 2026-12-22 return charge after DN alone came through the hold amplifier's input gate
+Seen: the first cycle after 300 ns of DN alone gave -3.3 fC at tt while vdm was within 17 mV, and
+-2.9 fC at ff_cold with vdm within 5 mV; without the DN-alone stretch the first cycle gave -0.09 fC
+(recovery bench run 3, tt, ff_cold, schematic; charge in 1.5 to 2.5 ns sub-windows: a steady
+-0.24 uA out of vctrl for about 20 ns).
+Cause: the hold amplifier's vctrl input (then 4u/8u, 32 um2) couples vctrl to its tail node, which
+moves while vdm recovers.
+Fix: input pair 2u/4u: -0.9 fC (1u/2u: -0.3 fC, but ~3 mV sigma offset on vdm).
+
+## 2026-12-22 recovery bench: the DN-alone current counted in the first cycle
+Seen: cycle 1 read -6 to -7 fC for every trial hold, also with vdm within 2 mV (recovery bench
+run 3, tt, schematic).
+Cause: the window started at the end of the 300 ns (1.3 us); DN's current runs on for the buffers'
+and drivers' delay.
+Fix: cycles start 2.5 ns before each pulse (1.3025 us + k 20 ns).
+
+## 2026-12-22 pump supply in lock 58.6 uW against 50 uW (review P2)
+Seen: 59.8 uW in lock at tt, 0.80 V (36.6 uW idle); by supply branch the input buffers drew
+12.3 uA, the delayed copies 3.2 uA, the UP pull-ups 2.0 uA, and the vlp and vhn shunts 2.2 and
+1.85 uA more than idle (pulsed trial, 300 ns, tt, schematic, pump with the class-AB hold).
+Cause: mostly capacitive: the buffers charge ~25 um of driver gate on each of upi, upbi, dni,
+dnbi every cycle; the standing currents of the servo, the regulators and the reference branches
+were sized with margin.
+Fix: UP buffers' second stage 1.5u/3u, UP pull-downs 8u, DN neutralizer 14u, delayed copies one
+L = 0.4u inverter on the complementary buffer output (4 inverters, not 8), servo tail 2.25 uA,
+vlp standing 0.25 uA and vhn standing 0.5 uA with larger nulling resistors, vlr and vhr branches
+at about half. The switch gates reach 25 mV of their on level no later than before (pulsed
+trials, tt, ss_hot, ff_cold); pump_uw in the pulsed bench below. Side effects met on the way:
+halving DN's buffers moved the balance +0.25 fC at ss_hot (kept at 2u/4u); a servo tail of
+1.5 uA took 1.04 us to recover at ss_hot (2.25 uA: 0.89 us); a 0.16u vhr switch copy raised ndn
+by 30 to 60 mV (its diode XMndc resized to 1.5u to put ndn back within -10 to +15 mV).
+
+## 2026-12-22 pump balance at the crossings after the class-AB hold and the power cuts (open)
+Seen: net charge -0.470 / -0.462 / -0.446 fC at x_ss_cold (was -0.573 / -0.563 / -0.545),
++0.180 / +0.205 / +0.241 fC at x_ff_hot (was +0.52 to +0.59), -0.188 / -0.195 / -0.202 fC at
+x_ff_wcs (was -0.36) at 0.70 / 0.80 / 0.90 V, against -0.12 to +0.05 fC at tt, ss_hot and
+ff_cold; x_ss_bcs still reads +0.01 fC with no pulses (pump_uw 29 uW, the idle level: the dead
+zone noted above) (pulsed bench, schematic, the pump as of this note).
+Cause: as in "pump balance moves with temperature"; x_ss_cold alone is still outside 0.3 fC.
+Fix: open.
