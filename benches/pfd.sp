@@ -1,6 +1,7 @@
 * pfd bench: PFD and phase window at 50 MHz, loaded as in the loop.
 * Prints: up/dn pulse widths vs phase error (-2 ns to +2 ns, with 0, +-10, +-20 ps),
-* reset pulse, UP/DN skew, up/upb and dn/dnb alignment, en hold and clear,
+* reset pulse, the outputs' swing in the zero-error pulse (up_max_v, upb_min_v, dn_max_v,
+* dnb_min_v), UP/DN skew, up/upb and dn/dnb alignment, en hold and clear,
 * pwin window edges, power of pfd and pwin at 50 MHz.
 * Load: the pump (blocks/cp.sp) with the loop filter on vctrl near 0.80 V, and pwin.
 * Phase error e = t(fb) - t(ref) at the PFD's pins (50% crossings): e > 0, ref leads,
@@ -145,6 +146,11 @@ meas tran dbd when v(dnb)=$&vhh fall=1 from=19n
 meas tran dbu when v(dnb)=$&vhh rise=1 from=19n
 meas tran ip avg i(vsp) from=23n to=43n
 meas tran iw avg i(vsw) from=23n to=43n
+* swing of each output in the zero-error pulse (the pump's buffers switch near mid-rail)
+meas tran upmx max v(up) from=22.5n to=25n
+meas tran upbmn min v(upb) from=22.5n to=25n
+meas tran dnmx max v(dn) from=22.5n to=25n
+meas tran dnbmn min v(dnb) from=22.5n to=25n
 let e = (tf - tr)*1e12
 let wu = (ud - uu)*1e12
 let wd = (dd - du)*1e12
@@ -163,6 +169,10 @@ echo "skew_rise_ps = $&sr"
 echo "skew_fall_ps = $&sf"
 echo "up_upb_ps = $&a1 $&a2 (rise, fall)"
 echo "dn_dnb_ps = $&a3 $&a4 (rise, fall)"
+echo "up_max_v = $&upmx"
+echo "upb_min_v = $&upbmn"
+echo "dn_max_v = $&dnmx"
+echo "dnb_min_v = $&dnbmn"
 echo "power_pfd_mw = $&ppfd"
 echo "power_pwin_mw = $&ppw"
 wrdata pfd_zero.txt v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(oow)

@@ -1,5 +1,6 @@
-* pfd.sp - tristate phase-frequency detector: two NAND D flip-flops (D = 1) with a
-* common clear through an rppd/cap_cmim reset delay against the dead zone.
+* pfd.sp - tristate phase-frequency detector: two NAND D flip-flops (D = 1), an rppd/cap_cmim
+* reset timer started by the flip-flops, and a clear gate that also waits for both outputs, so
+* that no reset pulse can end before the outputs have swung (no dead zone at any corner).
 * Ports: ref fb    reference and divider clocks (rising edges count)
 *        en        1 enables; 0 clears both flip-flops and holds up = dn = 0
 *        up upb    UP and its complement, full-swing CMOS, delay-matched
@@ -8,21 +9,40 @@
 * Flip-flop (per side, clk = buffered input, clrb = common active-low clear):
 *   n1 = nand(n4, n2)   n2 = nand(n1, clk, clrb)   n3 = nand(n2, clk, n4)
 *   n4 = nand(n3, clrb) q  = nand(n2, qb)          qb = nand(n3, q', clrb)
-*   (q' = q through two inverters: a set delay that shortens the pulse, see Reset)
+*   (q' = q through two inverters: a set delay that shortens the timer's pulse, see Reset)
 * A rising clk drops n2, sets q and then drops qb (the state output, active low).
 * clrb low lifts qb and n2 (q falls) and drops n3, so that a clk still high cannot
 * set the flip-flop again when clrb returns (the edge is consumed).
-* Reset: x = oai21(n2u, n2d, en) rises when both n2 have fallen (or en = 0) and
-* charges r through R into C; an NMOS-heavy inverter reads r and drives clrb low.
-* The pulse on qb is x + RC + detector + clear-to-qb minus the set path
-* n2 -> q -> q' -> qb: the RC time less about two gates. The gates' spread then
-* partly cancels the rppd/cap_cmim spread (0.80 to 1.23 over corners, itself partly
-* cancelled by the detector's Vtn), and the pulse stays in 150 to 250 ps at tt, ss_hot and
-* ff_cold (162 to 242 ps, pfd bench with the pump as load, schematic). Not at the crossings,
-* where the resistor corner and temperature pair the other way: 260 ps at x_ss_cold, 134 ps at
-* x_ff_hot, and a dead zone at x_ss_bcs (open; the detector's Vtn then adds to the spread).
-* Outputs: qb -> inv -> inv -> inv -> up ; qb -> inv -> transmission gate -> inv -> upb;
-* the always-on gate is sized to match the middle inverter (upb aligned with up).
+* Reset, two conditions into one clear gate:
+*   timer: x = oai21(n2u, n2d, en) rises when both n2 have fallen (or en = 0) and charges r
+*     through R into C; rd (NMOS-heavy, trips near Vtn) and rh square the ramp.
+*   outputs: up and dn themselves, the nets the pump's buffers read (upb and dnb are aligned
+*     with them within 10 ps).
+*   ya = not(rh.(up.dn + enb + yb)) falls when the timer has run out and both outputs are high
+*   (or en = 0); yb = not(ya) then holds ya low until rh falls, so a clear once begun lasts
+*   until the flip-flops are cleared (yb -> clrb clears them, n2 rises, x falls, r discharges).
+*   ya gates the output chains (quj = nand(qui, ya)): up and dn fall two stages after ya,
+*   while clrb clears the flip-flops in parallel; quj stays high after the release because
+*   qui has fallen by then (qb lifted by clrb).
+* The pulse is the longer of two paths:
+*   timer: x + RC + rd + rh + ya less the set path n2 -> q -> q' -> qdl -> qb -> qui; the
+*     set gates' spread and rd's Vtn (least at 125 C, most at -40 C) partly cancel the
+*     rppd/cap_cmim spread (wcs with heat, bcs with cold), as in the earlier block: it sets the
+*     pulse at tt, ss_hot, ff_cold, x_ss_cold and x_ff_wcs;
+*   outputs: the later output's rise -> ya -> quj -> tg -> its fall, three gates (about 120 ps
+*     at ff_cold): no pulse is shorter, and none begins to end before both outputs are up.
+*     It sets the pulse where the timer runs short (x_ss_bcs, x_ff_hot).
+* Figures, UP/DN reset pulse at zero phase error (pfd bench, full run, schematic):
+*   tt 194.9/199.6 ps, ss_hot 247.1/239.7, ff_cold 153.9/161.7; crossings x_ss_bcs 240.8/233.8
+*   (full swing: up 1.140 V, upb -0.049 V, dn 1.150 V, dnb -0.049 V), x_ff_hot 160.8/161.9,
+*   x_ss_cold 253.3/257.2, x_ff_wcs 216.9/224.2. Rise/fall skews within -6.8 to +8.2 ps.
+*   (the pump with its class-AB dump hold as load; tt and ss_hot read the same with the pump before it.)
+*   The earlier block, clear from the timer alone: 203/207, 242/236, 162/169; 110/85 with no
+*   full swing at x_ss_bcs, 134/139 at x_ff_hot, 260/262 at x_ss_cold, 221/227 at x_ff_wcs.
+*   Open: x_ss_cold over 250 ps; the later output's pulse for |e| >= 0.1 ns is shorter than at
+*   e = 0 (138 to 142 ps at ff_cold, 145 to 156 at x_ff_hot), as it was in the earlier block.
+* Outputs: qb -> inv -> quj = nand(qui, ya) -> inv -> inv -> upb ; quj -> transmission gate
+* -> inv -> up; the always-on gate's delay twins the inverter (upb aligned with up).
 * Device rows: nmos/pmos sg13_lv, L = 0.13u (minimum: speed; no analog role);
 * junctions ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u), one finger.
 
@@ -76,6 +96,34 @@ XMp y vss a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd=
 .ends pfd_tg
 
 
+* clear gate with hold: y = not(r.(a.b + c + h)); NMOS (a-b series || c || h) on top of r
+* (a, b: the outputs, the later inputs at the output end of the stack); PMOS r || (h - c - (a || b))
+.subckt pfd_clrh y r a b c h vdd vss wnr=4u wn=3u wnc=1u wnh=2u wpr=0.3u wp=1u wpc=1u wph=1u
+XMna y a s2 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnb s2 b s1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnc y c s1 vss sg13_lv_nmos w={wnc} l=0.13u ng=1 ad={wnc*0.29u} as={wnc*0.29u} pd={2*(wnc+0.29u)} ps={2*(wnc+0.29u)}
+XMnh y h s1 vss sg13_lv_nmos w={wnh} l=0.13u ng=1 ad={wnh*0.29u} as={wnh*0.29u} pd={2*(wnh+0.29u)} ps={2*(wnh+0.29u)}
+XMnr s1 r vss vss sg13_lv_nmos w={wnr} l=0.13u ng=1 ad={wnr*0.29u} as={wnr*0.29u} pd={2*(wnr+0.29u)} ps={2*(wnr+0.29u)}
+XMpr y r vdd vdd sg13_lv_pmos w={wpr} l=0.13u ng=1 ad={wpr*0.29u} as={wpr*0.29u} pd={2*(wpr+0.29u)} ps={2*(wpr+0.29u)}
+XMph y h s4 vdd sg13_lv_pmos w={wph} l=0.13u ng=1 ad={wph*0.29u} as={wph*0.29u} pd={2*(wph+0.29u)} ps={2*(wph+0.29u)}
+XMpc s4 c s3 vdd sg13_lv_pmos w={wpc} l=0.13u ng=1 ad={wpc*0.29u} as={wpc*0.29u} pd={2*(wpc+0.29u)} ps={2*(wpc+0.29u)}
+XMpa s3 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpb s3 b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+.ends pfd_clrh
+* gate-load dummy: the input load of one pfd_clrh data input (NMOS and PMOS gates, channels idle)
+.subckt pfd_dum a vdd vss wn=3u wp=1u
+XMn vss a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMp vdd a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+.ends pfd_dum
+
+* 2-input NAND with its own sizes on b (the clear input, at the bottom of the stack)
+.subckt pfd_nand2c y a b vdd vss wn=0.6u wp=0.5u wnb=0.6u wpb=0.5u
+XMna y a s1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
+XMnb s1 b vss vss sg13_lv_nmos w={wnb} l=0.13u ng=1 ad={wnb*0.29u} as={wnb*0.29u} pd={2*(wnb+0.29u)} ps={2*(wnb+0.29u)}
+XMpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
+XMpb y b vdd vdd sg13_lv_pmos w={wpb} l=0.13u ng=1 ad={wpb*0.29u} as={wpb*0.29u} pd={2*(wpb+0.29u)} ps={2*(wpb+0.29u)}
+.ends pfd_nand2c
+
 .subckt pfd ref fb en up upb dn dnb vdd vss
 * ---- input buffers: same two inverters on both inputs so that the flip-flops see
 * equal edges whatever drives ref (50 ohm source) and fb (divider inverter)
@@ -97,16 +145,17 @@ Xu3 n3u n2u clku n4u vdd vss pfd_nand3 wn=0.8u wp=0.5u
 Xu4 n4u n3u clrb vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xu5 qu n2u qbu vdd vss pfd_nand2 wn=1.2u wp=1u
 * set delay: q reaches qb through two inverters (0.5u/1u, then 0.5u/2u, ~35 ps each at tt).
-* These gates subtract from the reset pulse, RC adds to it: the gates' spread over corners
-* (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows. The
-* second one's PMOS is 2u so that qdl rises sharply and qb falls fully: with 1u, at ss_hot the
-* later side's qb reached only 0.13 V before the clear, and its output pulse fell to 126 to
-* 137 ps for e = 0.1 to 0.3 ns (221 ps at e = 0), the complement dnb not crossing mid-rail
-Xu7 qu1 qu vdd vss pfd_inv wn=0.5u wp=1u
-Xu8 qdlu qu1 vdd vss pfd_inv wn=0.5u wp=2u
+* These gates subtract from the timer's pulse, RC adds to it: the gates' spread over corners
+* (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows (without
+* them and with 22u, 197/199 ps at tt but 254/249 at ss_hot, pfd bench, schematic). The
+* second one's PMOS is 2u so that qdl rises sharply and qb falls fully (in the earlier block,
+* whose clear came from the timer alone, 1u let the later side's qb reach only 0.13 V before
+* the clear at ss_hot; the clear gate now waits for the outputs in any case)
 * qb: the output state; series NMOS 3u (sharp set edge through the three-stack),
 * PMOS 1.5u on n3 and qdl, 3u on clrb (sharp clear edge: with 1.5u qb rose 120 to 130 ps
 * after clrb at ss_hot, fighting the stack until clrb fell below Vtn)
+Xu7 qu1 qu vdd vss pfd_inv wn=0.5u wp=1u
+Xu8 qdlu qu1 vdd vss pfd_inv wn=0.5u wp=2u
 Xu6 qbu n3u qdlu clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
 * ---- DN flip-flop: the same devices (skew by symmetry)
 Xd1 n1d n4d n2d vdd vss pfd_nand2 wn=0.6u wp=0.5u
@@ -117,43 +166,73 @@ Xd5 qd n2d qbd vdd vss pfd_nand2 wn=1.2u wp=1u
 Xd7 qd1 qd vdd vss pfd_inv wn=0.5u wp=1u
 Xd8 qdld qd1 vdd vss pfd_inv wn=0.5u wp=2u
 Xd6 qbd n3d qdld clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
-* ---- reset delay
-* x = not((n2u + n2d).en) rises when both n2 are low (both set: taken one gate before
-* q, so that the set path's gates subtract from the reset loop's) or when en = 0.
+* ---- reset: timer
+* x = not((n2u + n2d).en) rises when both n2 are low (both set) or when en = 0.
 * Series PMOS 3u each (~1.7 k, small beside R), split in two stacks of opposite order
-* (n2u and n2d see equal loads); NMOS 0.5u pull x down after the pulse (re-arm, not
+* (n2u and n2d see equal loads); NMOS 1u pull x down after the pulse (re-arm, not
 * timing-critical), en's NMOS 1u
-Xr1 x n2u n2d en vdd vss pfd_oai21 wn=0.5u wp=3u wnc=1u wpc=0.5u
-* R: rppd 0.5u x 18.5u ~ 9.8 k at tt (37 squares + heads); sets the pulse, about 16 ps per um
-* of length at tt (20 at ss_hot, 12 at ff_cold). With the sharper qb above, 18u gave 229/220 ps
-* at ss_hot and 156/163 ps at ff_cold (UP/DN at zero error, pfd bench quick points, schematic);
-* 18.5u centres the pulse in 150 to 250 ps
-XRd x r vss rppd w=0.5u l=18.5u b=0
-* C: cap_cmim 3u x 3u = 13.5 fF, beside the detector's gate and the wire
+Xr1 x n2u n2d en vdd vss pfd_oai21 wn=1u wp=3u wnc=1u wpc=0.5u
+* R: rppd 0.5u x 22.6u ~ 12 k at tt; sets the timer, about 7 ps per um of length at ff_cold
+* and 8 at ss_hot (23u: 157/165 ps at ff_cold, 248/242 at ss_hot; 24u: 165/172 and 253/250;
+* UP/DN at zero error, pfd bench, schematic); 22.6u splits the margins to 150 and 250 ps
+XRd x r vss rppd w=0.5u l=22.6u b=0
+* C: cap_cmim 3u x 3u = 13.5 fF, beside rd's gate and the wire
 XCd r vss cap_cmim w=3u l=3u
-* detector and clear driver in one: NMOS-heavy inverter (3u/0.3u) trips low on the
-* rising ramp, near Vtn: Vtn is least at 125 C (earlier trip) and most at -40 C
-* (later), which cancels part of the rppd/cap_cmim spread (wcs hot, bcs cold); its
-* 3u NMOS pulls clrb (six NAND inputs, ~12 fF) down sharply; the weak PMOS only re-arms
-Xr2 clrb r vdd vss pfd_inv wn=3u wp=0.3u
-* ---- output chains, up side: qb -> inv -> [inv | tg] -> inv
-* first inverter 1.5u/3u and middle 1.5u/3u: nodes settle within ~100 ps at tt, so a
-* pulse leaves little trace on the next edge (a 0.7u/1.4u chain skewed the later
-* output's fall by 35 ps); TG 1.5u/3u, same as the middle inverter;
+* re-arm: the NMOS half of the oai21 again, on r: (n2u || n2d) in series with en discharges r
+* directly (not through R) once a flip-flop is cleared, so that the clear is released within
+* about 0.4 ns of en rising or of the flip-flops' clear (through R alone, 28u, the release took
+* 1.2 ns at tt after en rose and the first fb edge of the pfd bench's ph = -2 ns point was
+* lost, pfd bench, tt, schematic). Off from the instant the timer starts (both n2 low): an
+* inverter from x instead held r for a gate and added 45 ps to the pulse at ff_cold
+XMrz1 r n2u rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMrz2 r n2d rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMrz3 rz en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* rd: NMOS-heavy inverter (2u/0.3u) trips low on the rising ramp near Vtn (the temperature
+* compensation above); rh (1.5u/3u) gives the clear gate a full-swing edge: with r read
+* directly by the gate's stack, the gate fought its partly-on input and PMOS while r was still
+* mid-ramp and the pulse at ss_hot grew to 253 ps; with rh it is 242 ps (pfd bench, schematic)
+Xr6 rd r vdd vss pfd_inv wn=2u wp=0.3u
+Xr7 rh rd vdd vss pfd_inv wn=1.5u wp=3u
+* ---- reset: clear gate
+* ya = not(rh.(up.dn + enb + yb)). up and dn NMOS 6u and rh 6u: ya falls within ~40 ps of the
+* later output once rh is up; 4u on up/dn made the pulse 5 ps longer at ss_hot, and the
+* output stages see 6u + 1u of gate each (matched by the dummies below). Hold (yb) and en
+* branches 1u: not timing-critical. PMOS: 1.5u on rh re-arms ya after rh falls (0.4u took
+* 0.45 ns at tt, the hold branch being off until ya is up); 1u each on the series branch keeps
+* ya high while the timer has run out but an output is still low
+Xr2 ya rh up dn enb yb vdd vss pfd_clrh wnr=6u wn=6u wnc=1u wnh=1u wpr=1.5u wp=1u wpc=1u wph=1u
+* enb for the clear gate's en branch (static)
+Xr3 enb en vdd vss pfd_inv wn=0.5u wp=1u
+* yb: the hold (one NMOS and one PMOS in the clear gate) and clrb's driver: 0.5u/1u, light on ya
+Xr4 yb ya vdd vss pfd_inv wn=0.5u wp=1u
+* clrb: six NAND inputs (~12 fF) and 20 um of route; 3u NMOS for a sharp clear, 1.5u PMOS
+* releases it after ya rises
+Xr5 clrb yb vdd vss pfd_inv wn=3u wp=1.5u
+* dummies: upb and dnb carry the same gate load (6u NMOS, 1u PMOS) that the clear gate puts on
+* up and dn, so that up/upb and dn/dnb stay aligned whatever the corner
+Xdm1 upb vdd vss pfd_dum wn=6u wp=1u
+Xdm2 dnb vdd vss pfd_dum wn=6u wp=1u
+* ---- output chains, up side: qb -> inv -> nand(., ya) -> [inv -> inv | tg -> inv]
+* qui 1u/2u: one NAND input. quj = nand(qui, ya): series NMOS 3u (qui) over 2u (ya, idle on);
+* PMOS 2u on qui and 6u on ya, the clear edge of both outputs (with 4u the pulse at ss_hot was
+* 254 ps against 242 ps, quk and tg 1.5u/3u both, pfd bench, schematic).
+* quk 2.5u/5u and the tg 1.5u/3u: with quk 1.5u/3u upb fell 15 ps after up rose at tt (the tg
+* is the faster twin); 2.5u/5u aligns them to -0.5/-6.4 ps (rise, fall; tt, schematic).
 * last stage 2.5u/5u drives the pump's input buffers (about 2 um of gate on each of the four
-* outputs: equal loads, so UP and DN stay aligned) + route + pwin. With the pump's drivers on the
-* outputs instead (up/upb 11 to 25 um of gate, dn/dnb 2 to 13 um) dn rose 11 to 17 ps before up
-* and needed matching dummy gates on dn and dnb (pfd bench, tt and ff_cold, schematic)
-Xou1 qui qbu vdd vss pfd_inv wn=1.5u wp=3u
-Xou2 quj qui vdd vss pfd_inv wn=1.5u wp=3u
-Xou3 up quj vdd vss pfd_inv wn=2.5u wp=5u
-Xou4 qut qui vdd vss pfd_tg wn=1.5u wp=3u
-Xou5 upb qut vdd vss pfd_inv wn=2.5u wp=5u
-Xod1 qdi qbd vdd vss pfd_inv wn=1.5u wp=3u
-Xod2 qdj qdi vdd vss pfd_inv wn=1.5u wp=3u
-Xod3 dn qdj vdd vss pfd_inv wn=2.5u wp=5u
-Xod4 qdt qdi vdd vss pfd_tg wn=1.5u wp=3u
-Xod5 dnb qdt vdd vss pfd_inv wn=2.5u wp=5u
+* outputs) + route + pwin (up, dn) + the clear gate (up, dn) or its dummy (upb, dnb): equal
+* loads, so UP and DN stay aligned
+Xou1 qui qbu vdd vss pfd_inv wn=1u wp=2u
+Xou2 quj qui ya vdd vss pfd_nand2c wn=3u wp=2u wnb=2u wpb=6u
+Xou6 quk quj vdd vss pfd_inv wn=2.5u wp=5u
+Xou5 upb quk vdd vss pfd_inv wn=2.5u wp=5u
+Xou4 qut quj vdd vss pfd_tg wn=1.5u wp=3u
+Xou3 up qut vdd vss pfd_inv wn=2.5u wp=5u
+Xod1 qdi qbd vdd vss pfd_inv wn=1u wp=2u
+Xod2 qdj qdi ya vdd vss pfd_nand2c wn=3u wp=2u wnb=2u wpb=6u
+Xod6 qdk qdj vdd vss pfd_inv wn=2.5u wp=5u
+Xod5 dnb qdk vdd vss pfd_inv wn=2.5u wp=5u
+Xod4 qdt qdj vdd vss pfd_tg wn=1.5u wp=3u
+Xod3 dn qdt vdd vss pfd_inv wn=2.5u wp=5u
 * ---- estimated wire loads, 0.2 fF per um of route
 * inputs and clocks: 5 um and 10 um
 Cwrb refb vss 1f
@@ -178,10 +257,15 @@ Cwq2u qdlu vss 0.8f
 Cwq2d qdld vss 0.8f
 Cwbu qbu vss 1.2f
 Cwbd qbd vss 1.2f
-* reset: x and r 4 um, clrb spans both flip-flops 20 um
+* reset: x, r, rd, rh, yb 3 to 4 um; ya reaches both output chains, 8 um; clrb spans both
+* flip-flops 20 um
 Cwx x vss 0.8f
 Cwr r vss 0.8f
 Cwcl clrb vss 4f
+Cwrd rd vss 0.6f
+Cwrh rh vss 0.6f
+Cwya ya vss 1.6f
+Cwyb yb vss 0.6f
 * output chain internals 3 um
 Cwo1 qui vss 0.6f
 Cwo2 quj vss 0.6f
@@ -189,6 +273,8 @@ Cwo3 qut vss 0.6f
 Cwo4 qdi vss 0.6f
 Cwo5 qdj vss 0.6f
 Cwo6 qdt vss 0.6f
+Cwo11 quk vss 0.6f
+Cwo12 qdk vss 0.6f
 * outputs inside the block to its edge, 5 um (the route to the pump is the bench's)
 Cwo7 up vss 1f
 Cwo8 upb vss 1f

@@ -59,7 +59,7 @@ concrete cases by hand and by short runs of its own).
      - open (pending: logic)
    * - F1 the servo rails in lock (switch-gate charge into vlp)
      - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse; a step of the loop bench at every corner): qnet_fc, dvbp_mv, dx_mv
-     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl; vbp and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pump_pulse design runs, schematic); the new circuit's review (P1 to P6 below) is open
+     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 1.2 mV and x within 0.5 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pulsed runs of the loop bench, schematic); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run; its worst qnet over the window
      - met: qnet -0.19 to -0.10 fC at tt, -0.03 to +0.07 fC at ss_hot, -0.17 to -0.12 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; pump_pulse design runs with the resized PFD, schematic); figures in doc/results/pump-pulse-CORNER.txt
@@ -68,7 +68,7 @@ concrete cases by hand and by short runs of its own).
      - done
    * - F4 the PFD bench's load is not the pump
      - benches/pfd.sp with the pump itself (blocks/cp.sp, filter, tail stand-in) and pwin as its load; reset width and skews at tt, ss_hot, ff_cold (doc/results/pfd-CORNER.txt)
-     - run, budgets met after resizing the PFD for this load: reset pulse 203/207 ps at tt, 242/236 ps at ss_hot, 162/169 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.0, 4.4, -6.3 ps and fall skew 0.4, -1.4, 0.5 ps (budget 10); pfd design runs, schematic
+     - run, budgets met: reset pulse 194.9/199.6 ps at tt, 247.1/239.7 ps at ss_hot, 153.9/161.7 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.7, +8.2, -6.8 ps and fall skew +1.1, +0.7, +1.0 ps (budget 10), with the PFD whose clear also waits for both outputs (no dead zone: full swing at x_ss_bcs, 240.8/233.8 ps there); pfd design runs, schematic, doc/results/pfd-CORNER.txt
    * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
      - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
      - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 24 min 9 s on 8 cores and 90.7 core-minutes (budget 30 minutes, 150 core-minutes), SIGNOFF OPEN with every miss in signoff/pending
@@ -80,19 +80,19 @@ concrete cases by hand and by short runs of its own).
      - done
    * - P1 the dump node vdm is held from one side only: with DN alone it runs to vdd (UP source left with 9 mV), and on the return the pump gives +4.3, +2.6, +1.8 ... fC for about 13 cycles (18 fC in all)
      - review run of the pump after 300 ns of DN alone (tt, vctrl 0.80 V, schematic); to be repeated by the pump's pulsed run with a DN-leading start
-     - open (pending cp_review): a push-pull output for the vdm amplifier, sized to sink the 12 uA of the UP dump
+     - partly fixed in the circuit: vdm held from both sides by a floating class-AB control (Monticelli's: the PMOS and NMOS shunts' gates tied by a floating pair biased from a diode stack at each rail, crossover current set by ratio). vdm - vctrl over idle, UP alone, DN alone and both at 0.70 to 0.90 V: -3.3 to +2.8 mV at tt, within 5.6 mV at ss_hot and x_ss_bcs, 2.5 mV at ff_cold, x_ss_cold and x_ff_wcs, 8.1 mV at x_ff_hot (operating-point design runs, schematic). make pump-recovery now runs 300 ns of DN alone and then UP and DN pulsing: first cycle -0.91 / -0.99 / -1.03 fC, sum over 20 cycles -2.3 / -2.5 / -1.7 fC at tt / ss_hot / ff_cold (was +9.2 fC and +37.9 fC at tt in the same bench). Open (pending cp_review): the first cycle against 0.3 fC (it couples through the hold amplifier's input gate)
    * - P2 the pump's supply in lock 58.6 uW against its 0.05 mW budget (36.6 uW idle)
      - review run, tt, pump on its own supply
-     - open (pending cp_review): smaller buffer stages, delayed copies taken from the buffers
+     - met at tt: the buffers' second stages, the UP pull-downs, the DN neutralizer and the standing currents cut, one delayed-copy inverter a signal: 49.5 to 49.7 uW in lock at tt (pump_uw, pulsed bench, schematic; 43.7 uW at ss_hot, 56.3 uW at ff_cold); idle 30.7 uW at tt
    * - P3 vdm not held with UP alone at 0.90 V: 86 mV low at tt, 216 mV at ss_hot (the shunt cannot source 13.5 uA); ndn moves 17.6 mV
      - review operating points at tt, ss_hot and the crossings
-     - open (pending cp_review): a shunt about eight times wider, or P1's push-pull stage
+     - met: PMOS shunt 48u in 8u fingers with P1's class-AB hold: UP alone at 0.90 V -3.0 mV at tt, -5.7 mV at ss_hot (operating-point design runs, schematic)
    * - P4 the three added loops (vdm, vlp, vhn) have 38 to 56 deg of phase margin over corners (39 deg at ff_cold)
      - review loop-gain runs by injection at each amplifier's feedback gate, five corners
-     - open (pending cp_review): nulling resistors of about 1/gm of each shunt in series with its Miller MIM
+     - met: nulling resistors in series with each Miller MIM; make pump-loops (benches/pump_loops.sp, each loop broken at its amplifier's feedback gate, PFD idle, UP alone and DN alone, 0.70 to 0.90 V) at the seven corners: least phase margin servo 63.4, vdm 65.4, vlp 65.7, vhn 66.4 deg, all at x_ss_bcs (schematic)
    * - P5 vdm back within 5 mV only 1.58 us after vctrl returns from 0.05 V (the servo in 0.46 us)
      - review run, tt; make pump-recovery reads DC currents only and does not print vdm
-     - open (pending cp_review): P1's fix; the recovery bench to print vdm - vctrl
+     - open (pending cp_review): make pump-recovery prints vdm - vctrl and trec_vdm_us: 1.5 us at tt, over 2 us at ss_hot, 1.1 us at ff_cold with the class-AB hold (schematic); a hold amplifier with 3x its tail reached 0.90 / 1.36 / 0.65 us but raised P1's first cycle to -2.1 fC (trial, not kept; doc/failures.md)
    * - P6 the architecture's pump section does not name the dump node and the rail regulators
      - reading of the pump against the specification's "The IP" and the architecture's "Charge pump and servo": one servo amplifier still sets UP against DN (the vdm offset moves about 0.03 fC a cycle, hand estimate)
      - open: the plan's text is the project's lead's; the datasheet will name the loops

@@ -610,7 +610,9 @@ within 0.003 mV read as a pass but mean a dead zone (pulsed bench and a 100 ns p
 x_ss_bcs, schematic). 5 ns of phase error gives full pulses (Icp 11.67 uA).
 Cause: ss gates with bcs rppd/cap_cmim shorten the PFD's reset pulse below what its output chain
 can swing; the pump's buffers (threshold near mid-rail) need a full-swing pulse.
-Fix: open (PFD reset width at ss/bcs; or buffers that pass a runt).
+Fix: the PFD's clear now also waits for both outputs (note "PFD reset: the timer and both outputs
+into one clear gate"): full swing at x_ss_bcs, and the pulsed bench there reads +0.20 / +0.24 /
++0.29 fC at 0.70 / 0.80 / 0.90 V with pump_uw 43.3 uW (pulses present; pulsed design run, schematic).
 
 ## 2026-12-22 PFD with the pump as its load: reset pulse 278 ps at ss_hot, UP/DN skew to 17 ps
 Seen: with blocks/cp.sp (its drivers then hung about 11 um of PMOS gate on up and upb, 2 um on dn
@@ -693,8 +695,9 @@ figure; the same bench at x_ff_wcs gave reset pulses of 221 and 227 ps and skews
 the osc bench's highest frequency there (divcount design run, count_ok = 1).
 Cause: the dead zone of note "no pump pulses at zero phase error at x_ss_bcs": at zero phase error
 the reset pulse ends before the PFD's outputs finish their swing.
-Fix: open (pending cp_crossings): a reset delay that tracks the output chain at ss with bcs
-passives.
+Fix: the clear gate that waits for both outputs (note "PFD reset: the timer and both outputs into
+one clear gate"): 240.8/233.8 ps at x_ss_bcs, every measure of the bench read (pfd design run,
+schematic).
 
 ## 2026-12-22 pulsed bench: the phase window's slow nodes set a third of its steps
 Seen: with the PFD loading the full phase window, 300 ns of the pulsed run took 26.9 s (gear,
@@ -856,3 +859,86 @@ ff_cold; x_ss_bcs still reads +0.01 fC with no pulses (pump_uw 29 uW, the idle l
 zone noted above) (pulsed bench, schematic, the pump as of this note).
 Cause: as in "pump balance moves with temperature"; x_ss_cold alone is still outside 0.3 fC.
 Fix: open.
+
+## 2026-12-22 PFD reset: the timer and both outputs into one clear gate (design copy, kept)
+Seen: at x_ss_bcs the reset pulse at zero phase error ended before the outputs had swung: 110/85
+ps (UP/DN), up 1.130 V and dn 0.985 V at most, upb 0.157 V and dnb 0.300 V at least, and the
+sweep's measures failed for |e| >= 0.05 ns (pfd bench, quick points, x_ss_bcs, schematic,
+blocks/pfd.sp as found; notes "no pump pulses at zero phase error at x_ss_bcs" and "PFD bench at
+x_ss_bcs: no reset pulse to measure").
+Cause: the clear came from the rppd/cap_cmim timer alone, started at n2; at ss devices with bcs
+passives the timer ends before the output chain has swung.
+Fix: the timer (x = oai21(n2u, n2d, en), rppd 22.6u, cap_cmim 3u x 3u, read by an NMOS-heavy
+inverter and a second inverter) and the outputs up and dn themselves feed one clear gate,
+ya = not(rh.(up.dn + enb + yb)), held by yb until the timer resets; ya gates the output chains
+(quj = nand(qui, ya), outputs two stages later) while clrb (from yb) clears the flip-flops; upb and
+dnb carry dummy gates matching the clear gate's load on up and dn; r is discharged directly by a
+copy of the oai21's NMOS network. No clear begins before both outputs are up, so no pulse is
+shorter than the outputs' own path (about 120 ps at ff_cold). Now blocks/pfd.sp;
+pfd bench full runs, schematic: UP/DN at zero error tt 194.9/199.6 ps, ss_hot 247.1/239.7,
+ff_cold 153.9/161.7, x_ss_bcs 240.8/233.8 (up 1.140 V, upb -0.049 V, dn 1.150 V, dnb -0.049 V,
+every sweep point measured), x_ff_hot 160.8/161.9, x_ss_cold 253.3/257.2, x_ff_wcs 216.9/224.2; rise
+and fall skews -6.8 to +8.2 ps; UP less DN less e over the sweep -15.6..+8.6 ps at tt,
+-20.9..+24.4 at ss_hot, -14.8..+2.0 at ff_cold, -24.3..+15.3 at x_ff_hot (was -56..+51); PFD
+power 0.052 mW at tt (was 0.036). tt and ss_hot read the same with the pump before and after its
+second buffer stages changed (the first stages, on the PFD's outputs, are the same). Still open: x_ss_cold 3 to
+7 ps over 250 ps; margins of 4 ps (ff_cold) and 3 ps (ss_hot); the later output's pulse for
+|e| >= 0.1 ns is 138 to 143 ps at ff_cold and 145 to 157 ps at x_ff_hot (shorter than at e = 0,
+as in the earlier block); en falling inside an UP pulse clears it in 0.58 to 1.05 ns.
+
+## 2026-12-22 dump-node hold: the slew comes from vdm's floor while vctrl is low (P5, diagnosis)
+Seen: while vctrl sits at 0.05 V vdm rests at 0.17 V (ss_hot; the level where XMmb alone just
+conducts), so on vctrl's return vdm slews 0.6 V at ~0.6 V/us, and is -53 / -62 mV off 1 us later
+(recovery bench runs 1 and 2 with node dumps, ss_hot, schematic, blocks/cp.sp as it is).
+Cause: the 0.37 uA tail charging md's 0.73 pF Miller MIM (0.37 uA / 0.73 pF = 0.5 V/us).
+Fix: see the attempts below.
+
+## 2026-12-22 attempt: hold tail 3x with a 1u/8u pair and a 3:4 mirror (kept trial, with Cmn 0.15 pF; not kept)
+Seen: vdm within 5 mV of vctrl 0.95 / 1.44 / 0.69 us after the return (tt / ss_hot / ff_cold; was
+1.51 / >2 / 1.10); but the first cycle after 300 ns of DN alone gives -2.11 / -2.10 / -2.26 fC (was
+-0.91 / -0.99 / -1.03) (recovery bench, three corners, schematic, trial copy).
+Cause: slew: 1.11 uA into the same Miller MIM is 3x faster; the remaining tail at ss_hot is mn,
+kicked up 0.1 to 0.2 V through Cmn by vdm's rise and taken back only by XMfk's 0.19 uA, and the DC
+offset with DN alone (4.7 mV at ss_hot, 0.80 V) that leaves almost nothing of the 5 mV window.
+The return charge grows with the strong-inversion pair (more gate charge under vctrl for the same
+8 um2; with the 2u/4u pair at the same tail it read -1.46 fC at tt, and that pair's gm takes the
+hold's phase margin to 54 deg at x_ss_bcs).
+Fix: open; P1 regressed, so not for blocks/cp.sp as it stands.
+
+## 2026-12-22 attempt: vdm floor device on md's side (gate vbfn) (not kept)
+Seen: vdm held at ~0.47 V (ss_hot) while vctrl is low; UP alone -9.8 mV 1 us after the return at
+ss_hot (-16.4 without); but +6.6 mV idle and +8.2 mV with DN alone at tt, 0.70 V (dbg and
+operating points, ss_hot and tt, schematic, trial copy). A 0.5u/16u floor kept tt
+within 4.7 mV and gained only -12.8 -> -10.7 mV at ss_hot.
+Cause: vbfn (0.53 V at tt, 0.55 V at ff_cold) is only ~0.17 V under the lowest vctrl, where the
+strong-inversion floor device still takes part of the tail.
+Fix: none kept; a floor needs a gate level ~0.25 V under 0.70 V at every corner.
+
+## 2026-12-22 attempt: faster mn recovery (XMfk 2x, 0.22 pF mn to vss, smaller Cmn) (not kept)
+Seen: XMfk 2 units (mirror 3:5, floating pair m=2): UP alone -11 mV 1 us after the return at
+ss_hot, but DN alone's offset 5.6 to 6.3 mV at ss_hot and the hold's margin 61.5 deg at x_ss_bcs
+(57.4 with the mn capacitor, 33.9 with that and a 2u/4u pair at ss_hot); Cmn 2u x 2u removed the UP
+tail (0.98 us) but DN alone rang to 28 mV (dbg and pump_loops, ss_hot and x_ss_bcs, schematic).
+Cause: mn's Miller MIM is what keeps DN alone stable; more sink current moves the floating pair's
+balance and with it the DN-alone offset.
+Fix: none kept; Cmn 12u -> 10u (0.15 pF) was in the 3x-tail trial.
+
+## 2026-12-22 attempt: the 3x hold tail's nulling resistor let the loop cross twice at x_ff_wcs (trial)
+Seen: with UP alone at x_ff_wcs the hold's loop gain crossed 0 dB again at ~12 MHz with 44.8 deg
+(pump_loops, x_ff_wcs, schematic, trial copy; 1u/4u pair: 33.1 deg).
+Cause: above the Miller zero the gain flattens at about gm_pair x Rmz; the 1u/8u pair at 1.11 uA
+and -40 C has enough gm for that to pass 1 with 156 k.
+Fix: Rmz 260u (135 k): 85.1 deg at x_ff_wcs, 61.1 at x_ss_bcs (220u: 58.8 at x_ss_bcs); least
+vdm margin over the seven corners 61.1 deg (pump_loops, seven corners, trial copy).
+
+## 2026-12-22 crossings with the PFD whose clear waits for both outputs (x_ss_cold open)
+Seen: pump's net charge in lock -0.470 / -0.462 / -0.446 fC at x_ss_cold, +0.199 / +0.230 /
++0.273 fC at x_ff_hot, -0.122 / -0.126 / -0.132 fC at x_ff_wcs, +0.197 / +0.238 / +0.288 fC at
+x_ss_bcs (0.70 / 0.80 / 0.90 V; pulsed design runs, schematic); PFD reset pulse 253.3/257.2 ps at
+x_ss_cold, 160.8/161.9 at x_ff_hot, 216.9/224.2 at x_ff_wcs, 240.8/233.8 at x_ss_bcs (pfd design
+runs, schematic). At the specification's corners the loop bench's pulsed step reads -0.026 to
++0.050 fC at tt, -0.055 to +0.048 at ss_hot, +0.106 to +0.141 at ff_cold.
+Cause: as in "pump balance moves with temperature" and "PFD reset pulse outside 150 to 250 ps at
+the crossings": the pairing of device, resistor and temperature corners reverses at x_ss_cold.
+Fix: open at x_ss_cold (pending cp_crossings); the x_ss_bcs dead zone and x_ff_hot's short pulse
+are closed by the new clear gate.
