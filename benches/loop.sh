@@ -5,8 +5,9 @@
 #
 # At the corner that signoff gives ($SIGNOFF_HEADER: models, .temp, .param vdd, seed;
 # $SIGNOFF_NETLIST: the leaf cells as transistors), 1.0 GHz at N = 20, in $SIGNOFF_DIR:
-#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once; its figures with the
-#      prefix pump_ (skipped, with a message, while that deck does not exist);
+#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once, in the background beside
+#      steps 1, a and b; its figures with the prefix pump_ (skipped, with a message, while that
+#      deck does not exist);
 #   1. ring: the oscillator in place with its real loads (blocks/pll.sp with vtune driven and the
 #      PFD off: v2i, ring, d2s, divider, output stage, pump mirror, wire loads), 16 ns a run from
 #      a kick, measured from 8 ns: a four-step SAR band search at vtune 0.80 V for the slowest band
@@ -184,18 +185,11 @@ ctl_head() {
 }
 
 # ---- 0. the pump's pulsed run ---------------------------------------------------------------
-t0=$(date +%s); spice_s=0
-pump_deck=$root/benches/pump_pulse.sp
-if [[ "$skip" == *" pump "* ]]; then
-  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2
-elif [ -f "$pump_deck" ]; then
-  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' "$pump_deck"
-  } > pump_pulse.sp
-  if ! ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 ||
-     grep -qiE '^(error|.*fatal)|timestep too small|failed!' pump_pulse.log; then
+pump_pid=""
+pump_collect() {  # waits for step 0 and appends its figures (prefix pump_); fails on any fault
+  [ -n "$pump_pid" ] || return 0
+  local rc=0; wait "$pump_pid" || rc=$?; pump_pid=""
+  if [ "$rc" != 0 ] || grep -qiE '^(error|.*fatal)|timestep too small|failed!' pump_pulse.log; then
     echo "loop.sh: the pump's pulsed run failed (see $SIGNOFF_DIR/pump_pulse.log)" >&2
     grep -iE 'error|fatal|timestep|failed' pump_pulse.log | head -5 >&2; exit 1
   fi
@@ -206,7 +200,24 @@ elif [ -f "$pump_deck" ]; then
     grep -vE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt | head -3 >&2; exit 1
   fi
   cat pump_figures.txt >> "$out"
-  fig sim_minutes_pump "$(minutes $(( $(date +%s) - t0 )))"
+  fig sim_minutes_pump "$(minutes $(( $(date +%s) - t_pump0 )))"
+}
+t0=$(date +%s); spice_s=0
+pump_deck=$root/benches/pump_pulse.sp
+if [[ "$skip" == *" pump "* ]]; then
+  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2
+elif [ -f "$pump_deck" ]; then
+  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' "$pump_deck"
+  } > pump_pulse.sp
+  # it runs beside steps 1, a and b (it shares nothing with them; one more core for its ~10
+  # minutes); pump_collect waits for it before the last figures, and a failure still fails the bench
+  t_pump0=$t0
+  ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 &
+  pump_pid=$!
+  trap '[ -n "$pump_pid" ] && kill "$pump_pid" 2>/dev/null; true' EXIT
 else
   echo "loop.sh: benches/pump_pulse.sp does not exist yet: no pump_ figures" >&2
 fi
@@ -542,7 +553,7 @@ fig sim_minutes_a "$(minutes $spice_s)"
 
 # ---- b. transistors, started in lock --------------------------------------------------------
 if [[ "$skip" == *" b "* ]]; then
-  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked or power_mw" >&2; cat "$out"; exit 0
+  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked or power_mw" >&2; pump_collect; cat "$out"; exit 0
 fi
 t0=$(date +%s); spice_s=0
 trst=10e-9
@@ -663,6 +674,7 @@ fig ring_inplace_mhz_b "$(fcalc "1e-6/$tclk")"
 fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
 fig sim_minutes_b "$(minutes $spice_s)"
 
+pump_collect
 locked=$(awk -v a="$locked_a" -v c="$count_ok" -v k="$correction_ok" 'BEGIN { print (a == 1 && c == 1 && k == 1) ? 1 : 0 }')
 fig locked "$locked"
 fig sim_minutes "$(minutes $(( $(date +%s) - t_start )))"

@@ -62,7 +62,7 @@ concrete cases by hand and by short runs of its own).
      - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 1.2 mV and x within 0.5 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pulsed runs of the loop bench, schematic); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run; its worst qnet over the window
-     - met: qnet -0.19 to -0.10 fC at tt, -0.03 to +0.07 fC at ss_hot, -0.17 to -0.12 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; pump_pulse design runs with the resized PFD, schematic); figures in doc/results/pump-pulse-CORNER.txt
+     - met: qnet -0.026 to +0.050 fC at tt, -0.055 to +0.048 fC at ss_hot, +0.106 to +0.141 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; the pulsed step of the loop bench, make loop, pump with its class-AB dump hold and the PFD whose clear waits for both outputs, schematic); figures in doc/results/pump-pulse-CORNER.txt; at the crossings x_ss_cold misses (-0.47 fC, pending cp_crossings)
    * - F3 the pump bench cannot see F1 or F2
      - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaces it, once a corner, in the loop bench
      - done
@@ -74,7 +74,7 @@ concrete cases by hand and by short runs of its own).
      - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 24 min 9 s on 8 cores and 90.7 core-minutes (budget 30 minutes, 150 core-minutes), SIGNOFF OPEN with every miss in signoff/pending
    * - F6 lock not held at ss_hot and ff_cold
      - rows lock and static_phase_error through the two-run loop bench at every corner
-     - met in the loop bench's design runs with the new pump: 6.8 ps tt, 18.0 ps ss_hot, 0.35 ps ff_cold, locked at all three (benches/loop.sh, settling run with the oscillator behavioural)
+     - met in the loop bench (make loop at each corner, the final pump and PFD): 11.4 ps tt, 30.1 ps ss_hot, 2.3 ps ff_cold, locked at all three (benches/loop.sh: settling run with the oscillator behavioural, then the transistor run)
    * - F7 the review table is not where the specification puts it
      - this table, doc/design_review.rst; the project's documents under doc/
      - done

@@ -33,30 +33,49 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-| row | limit | tt | ss_hot | ff_cold | run | status |
-|---|---|---|---|---|---|---|
-| output range, low (band 15, 0.70 V) | <= 500 MHz | 315.3 | 245.7 | 437.0 | osc bench, design runs | met |
-| output range, high (band 0, 0.90 V) | >= 1000 MHz | 1576.0 | 1215.8 | 2049.2 | osc bench, design runs | met |
-| adjacent-band overlap | >= 10 % | 55.3 | 43.4 | 62.2 | osc bench, design runs | met |
-| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 3.27 | 6.53 | 6.18 | osc bench, design runs | missed at ss_hot and ff_cold after three attempts (pending) |
-| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.004 | | | pump bench, `signoff sim` at tt | met |
-| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.13 | | | pump bench, `signoff sim` at tt | met |
-| servo gain at 1.14 V, -40 and 125 °C | >= 20 dB | 27.7 | | | pump bench, `signoff sim` at tt | met |
-| whole loop locks (1 GHz, N = 20) | 1 | 1 | 1 | 1 | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 6.8 | 18.0 | 0.35 | loop bench (a), behavioural oscillator | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -60.0 | -68.8 | -61.9 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.52 | | | loop bench (b), schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | | | | model | not built (pending); loop bench (b) records the transistors' response |
-| bandwidth, phase margin, jitter, lock time, lock window | 1.5 to 5 MHz, >= 50°, <= 15 ps, <= 15 us, 0.70 to 0.90 V | | | | model | not built (pending) |
-| logic bench, reset test, flow slack and routing | 0 failures, >= 0 ns | | | | logic, flow | not built (pending) |
+The table is the CI run's (.ci/run on a fresh clone, `make test`: signoff at tt, ss_hot and
+ff_cold, with the temperature and supply ends where a row asks for them; from
+build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
+the range is over every corner and point of that row.
+
+| row | limit | worst (where) | range | run | status |
+|---|---|---|---|---|---|
+| output range, low (lowest band at 0.70 V) | <= 500 MHz | 437.06 (ff_cold) | 245.73 to 437.06 | osc bench, schematic | met |
+| output range, high (highest band at 0.90 V) | >= 1000 MHz | 1216.2 (ss_hot) | 1216.2 to 2047.1 | osc bench, schematic | met |
+| adjacent-band overlap | >= 10 % | 43.087 (ss_hot) | 43.087 to 61.996 | osc bench, schematic | met |
+| range low end at the temperature and supply ends | <= 500 MHz | 462.54 (ff_cold, 125 °C, 1.26 V) | 214.86 to 462.54 | osc bench, schematic | met |
+| range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2047.1 | osc bench, schematic | met |
+| overlap at the temperature and supply ends | >= 10 % | 41.056 (ss_hot, 125 °C, 1.26 V) | 41.056 to 64.011 | osc bench, schematic | met |
+| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.5186 (ss_hot) | 3.2011 to 6.5186 | osc bench, schematic | missed after three attempts (pending) |
+| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0085 (ss_hot) | 0.0004 to 0.0085 | pump bench, schematic | met |
+| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0003 to 0.0089 | pump bench, schematic | met |
+| mismatch run, every sample | <= 5 % | 2.7452 (tt, sample 18) | 0.0628 to 2.7452 | pump bench, schematic, fixed seed | met |
+| servo gain at the low supply | >= 20 dB | 27.217 (ss_hot, 125 °C, 1.14 V) | 27.217 to 32.25 | pump bench, schematic | met |
+| whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
+| whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
+| static phase error | <= 80 ps | 30.08 (ss_hot) | 2.2637 to 30.08 | loop bench (a), behavioural oscillator | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.364 (ff_cold) | -68.078 to -62.364 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.5371 (tt) | tt only | loop bench (b), schematic | met |
+| model against transistors on a 1 ns step | <= 20 % | | | model | not built (pending); loop bench (b) records the transistors' response |
+| bandwidth, phase margin, jitter, lock time, lock window | 1.5 to 5 MHz, >= 50°, <= 15 ps, <= 15 us, 0.70 to 0.90 V | | | model | not built (pending) |
+| logic bench, reset test, flow slack and routing | 0 failures, >= 0 ns | | | logic, flow | not built (pending) |
+
+The pump fault (tests/faults/servo_inputs_swapped.patch, the servo's inputs swapped) is caught by
+the mismatch row in the same CI run.
 
 The pump in lock (the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80 and
-0.90 V; benches/pump_pulse.sp, design runs, schematic; also a step of the loop bench at every
-corner): net charge a reference cycle -0.19 to -0.10 fC at tt, -0.03 to +0.07 fC at ss_hot,
--0.17 to -0.12 fC at ff_cold over 0.70 to 0.90 V (budget |Q| <= 0.3 fC: met); the servo's output vbp and the replica node x within 0.6 mV of
-their DC values after 2 us at every corner (budget 10 mV). The loop bench's transistor run (b)
-counts 20 clk cycles per fb and corrects a 0.2 ns offset to within 10 ps in ten reference cycles at
-every corner. The whole transistor settle (make loop-full) at tt is in doc/results/loop-full-tt.txt.
+0.90 V; benches/pump_pulse.sp, the pulsed step of the loop bench, schematic; figures in
+doc/results/pump-pulse-CORNER.txt): net charge a reference cycle -0.026 to +0.050 fC at tt,
+-0.055 to +0.048 fC at ss_hot, +0.106 to +0.141 fC at ff_cold over 0.70 to 0.90 V (budget
+|Q| <= 0.3 fC: met); the servo's output vbp within 1.2 mV and the replica node x within 0.5 mV of
+their DC values after 2 us (budget 10 mV); the pump's supply in lock 49.4 uW at tt (budget 50 uW).
+Its local loops (servo, dump-node hold, vlp and vhn regulators) keep at least 63.4 deg of phase
+margin at the corners and crossings (make pump-loops, design runs). Still open (pending
+cp_review): the dump node's recovery after vctrl returns from a rail (1.1 to over 2 us against 1 us)
+and the first cycle after a long DN-alone stretch (about -1 fC). The loop bench's transistor run (b)
+counts 20 clk cycles per fb at every corner and corrects a 0.2 ns offset with the right sign: in
+ten reference cycles the phase moves from 204 to -10.6 ps off its settled value at tt, from 201 to
+-39.1 ps at ss_hot and from 203 to 6.1 ps at ff_cold (make loop at each corner). The whole transistor settle (make loop-full) at tt is in doc/results/loop-full-tt.txt.
 
 Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at tt, drawn by
 `make plots` (benches/plot_tuning.py) from the osc bench's design run, doc/results/osc-tt.txt).
@@ -66,15 +85,18 @@ Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at
     make loop        # main job: the loop bench at CORNER (default tt), printing its figures
     make test        # the tests: measurement unit tests, then signoff run on each configuration
 
-The loop bench takes 12 to 18 minutes a corner on one core (its design runs): the pump's pulsed
-run (5 to 8 minutes), the ring's band search and fit (2 to 3), the settling run (40 to 50
-reference cycles, about 1 minute) and the transistor run (0.67 us of the whole deck, 8 to 11
-minutes). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
+The loop bench takes 12.6 minutes a corner at tt on two cores (make loop): the pump's pulsed run
+(about 10 minutes on its own core) beside the ring's band search and fit (2), the settling run
+(45 to 50 reference cycles, under 2 minutes) and the transistor run (0.67 us of the whole deck,
+about 9 minutes). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
 one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
 the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
 cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
-ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of this
-design (before the pump's class-AB dump hold) took 24 min 9 s on 8 cores and 90.7 core-minutes.
+ran); its budget is 30 minutes on 8 cores and 150 core-minutes. The CI run of the table above took
+26 min 49 s on 8 cores and 99.1 core-minutes, with the loop bench's pulsed step still run before its
+other steps (23 minutes a corner); that step now runs beside them (12.6 minutes a corner at tt,
+make loop, the same figures), which takes about ten minutes off CI's time (estimated, not yet
+measured by a CI run).
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
 and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
