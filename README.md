@@ -105,7 +105,8 @@ signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prin
 
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
 `make pump-pulse` (the pump in lock), `make behav` (behavioural closure and block swaps),
-`make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make osc-loadcheck` (design benches,
+`make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
+(the phase margins of the pump's four local loops), `make osc-loadcheck` (design benches,
 results in doc/results/), `make unit` (measurement tests alone). The design benches also run at the
 crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
 
