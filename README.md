@@ -33,7 +33,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone, `make test`: signoff at tt, ss_hot and
+The table is the CI runs' (.ci/run on a fresh clone, `make test`; both runs below gave it alike: signoff at tt, ss_hot and
 ff_cold, with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row.
@@ -92,11 +92,10 @@ about 9 minutes). `make loop-full CORNER=tt` settles the whole loop on transisto
 one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
 the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
 cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
-ran); its budget is 30 minutes on 8 cores and 150 core-minutes. The CI run of the table above took
-26 min 49 s on 8 cores and 99.1 core-minutes, with the loop bench's pulsed step still run before its
-other steps (23 minutes a corner); that step now runs beside them (12.6 minutes a corner at tt,
-make loop, the same figures), which takes about ten minutes off CI's time (estimated, not yet
-measured by a CI run).
+ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of
+this design took 16 min 56 s on 8 cores and 101.1 core-minutes, with the table above unchanged
+(the run before it, with the loop bench's pulsed step still ahead of its other steps, took
+26 min 49 s and 99.1 core-minutes).
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
 and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
