@@ -71,7 +71,7 @@ concrete cases by hand and by short runs of its own).
      - run, budgets met: reset pulse 194.9/199.6 ps at tt, 247.1/239.7 ps at ss_hot, 153.9/161.7 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.7, +8.2, -6.8 ps and fall skew +1.1, +0.7, +1.0 ps (budget 10), with the PFD whose clear also waits for both outputs (no dead zone: full swing at x_ss_bcs, 240.8/233.8 ps there); pfd design runs, schematic, doc/results/pfd-CORNER.txt
    * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
      - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
-     - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 24 min 9 s on 8 cores and 90.7 core-minutes (budget 30 minutes, 150 core-minutes), SIGNOFF OPEN with every miss in signoff/pending
+     - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 16 min 56 s on 8 cores and 101.1 core-minutes (budget 30 minutes, 150 core-minutes; the loop bench's pulsed step beside its other steps), SIGNOFF OPEN with every miss in signoff/pending
    * - F6 lock not held at ss_hot and ff_cold
      - rows lock and static_phase_error through the two-run loop bench at every corner
      - met in the loop bench (make loop at each corner, the final pump and PFD): 11.4 ps tt, 30.1 ps ss_hot, 2.3 ps ff_cold, locked at all three (benches/loop.sh: settling run with the oscillator behavioural, then the transistor run)
