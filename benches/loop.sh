@@ -345,7 +345,7 @@ cin_deck() {  # RECIPE
   echo ".include $SIGNOFF_NETLIST"
   echo "Vdd vdd 0 {vdd}"
   echo "Xbias vdd 0 0 ifix vtap bias"
-  echo "Xv2i vtune ifix itail 0 vdd 0 v2i"
+  echo "Xv2i vtune ifix itail 0 0 vdd 0 v2i"
   read -r x0 x1 x2 x3 <<< "$(bits "$band")"
   echo "Xring itail $(fcalc "$x0*$vdd") $(fcalc "$x1*$vdd") $(fcalc "$x2*$vdd") $(fcalc "$x3*$vdd") op on vdd 0 ring" \
     | awk '{ for (i = 3; i <= 6; i++) { printf "Vb%d b%d 0 %s\n", i-3, i-3, $i; $i = "b" (i-3) } print }'

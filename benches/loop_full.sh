@@ -98,7 +98,7 @@ Vten vtset 0 0.8
 Rten vtset vctrl 100
 Xlf vctrl vc1 vtune 0 lf
 Xbias vdd 0 pd ib_fix vtap bias
-Xv2i vtune ib_fix itail 0 vdd 0 v2i
+Xv2i vtune ib_fix itail 0 pd vdd 0 v2i
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0

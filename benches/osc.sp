@@ -73,7 +73,7 @@ Vset settle 0 {vdd}
 Vvt vts 0 0.7
 R3 vts vtune 24k
 C3 vtune 0 0.21p
-Xv2i vtune ifix itail settle vosc 0 v2i
+Xv2i vtune ifix itail settle pd vosc 0 v2i
 * the pump's mirror unit on itail (one sg13_lv_pmos w=4u l=0.5u) - stand-in load for the pump's
 * iref input; its drain current is the unit current that the pump mirrors
 XMcp cpd itail vosc vosc sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u

@@ -20,7 +20,7 @@ Xpfd    ref fb pfd_en up upb dn dnb vdd vss           pfd
 Xpwin   up dn pfd_en out_of_window vdd vss            pwin
 Xcp     up upb dn dnb vctrl itail vdd vss             cp
 Xlf     vctrl vc1 vtune vss                           lf
-Xv2i    vtune ib_fix itail preset_en vdd vss          v2i
+Xv2i    vtune ib_fix itail preset_en pd vdd vss       v2i
 Xring   itail b0 b1 b2 b3 rop ron vdd vss             ring
 Xd2s    rop ron clk vdd vss                           d2s
 Xdiv    clk n0 n1 n2 n3 n4 div_rst fb vdd vss         div

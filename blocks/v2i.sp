@@ -3,6 +3,7 @@
 *        ifix    20 uA SOURCED by the bias into this block's NMOS diode
 *        iout    the ring's itail (PMOS tail diode); both shares SINK the ring's current here
 *        settle  1 = short the fixed share's filter resistor (start-up), 0 = filtered (run)
+*        pd      1 = power-down: both shares cut and iout clamped to vdd (the ring stops)
 * Kvco/f = 0.82 (ring's d ln f / d ln I) x gm_v2i / I_ring: the tuning share is ~2/3 of I_ring.
 * At tt, 1.0 GHz (band 2, vtune 0.80 V): I_ring 326 uA = 125 uA fixed + ~200 uA tuning; Kvco/f
 * 1.48 to 1.70 /V over the bands (osc bench). Input capacitance at vtune 41 fF (0.70 to 0.90 V,
@@ -10,7 +11,7 @@
 * Temperature: the ring runs ~20 % faster at a fixed current from -40 to 125 C; the tuning NMOS
 * runs at a high current density (Vgs ~ 0.75 V, above its zero-TC point) so that its share FALLS
 * about a third over that range, which holds the ring frequency at a fixed vtune.
-.subckt v2i vtune ifix iout settle vdd vss
+.subckt v2i vtune ifix iout settle pd vdd vss
 * tuning share: W/L sets the current density (and so the share's TC); L = 1u for flicker
 XMin iout vtune sdeg vss sg13_lv_nmos w=5.4u l=1u ng=2 ad=0.78p as=1.57p pd=6u ps=12u
 * degeneration: rppd, ~0.3 k (~60 mV at 200 uA); below the device's own 1/gm, it trims
