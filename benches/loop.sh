@@ -210,7 +210,7 @@ elif [ -f "$pump_deck" ]; then
   { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
     echo ".include $SIGNOFF_HEADER"
     echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' "$pump_deck"
+    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' -e "s|\.\./benches/|$root/benches/|g" "$pump_deck"
   } > pump_pulse.sp
   # it runs beside steps 1, a and b (it shares nothing with them; one more core for its ~10
   # minutes); pump_collect waits for it before the last figures, and a failure still fails the bench

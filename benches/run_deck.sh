@@ -14,7 +14,7 @@ rm -rf "$dir"; mkdir -p "$dir" doc/results
 bash benches/corner.sh "$corner" "$dir"
 { echo "* $name at $corner (written by benches/run_deck.sh)"
   echo ".include $root/$dir/$corner.spice"
-  sed -e '1d' -e "s|\.\./blocks/|$root/blocks/|g" "$deck"; } > "$dir/run.sp"
+  sed -e '1d' -e "s|\.\./blocks/|$root/blocks/|g" -e "s|\.\./benches/|$root/benches/|g" "$deck"; } > "$dir/run.sp"
 export PDK=ihp-sg13g2
 ( cd "$dir" && ngspice -b ${DECK_ARGS:-} run.sp > run.log 2>&1 ) || { echo "run_deck.sh: ngspice failed, see $dir/run.log" >&2; exit 1; }
 if grep -qiE '^error|fatal|timestep too small' "$dir/run.log"; then
