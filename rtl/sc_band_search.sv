@@ -1,0 +1,165 @@
+// sc_band_search.sv - open-loop band search at the preset: four SAR steps and one neighbour
+// check, each a window of WINDOW reference cycles counting fb after SETTLE cycles of settling.
+// At the target the ring runs at N fref, fb at fref, and the window counts WINDOW = TARGET fb
+// edges (one count is 1.6 %). Band 0 is the fastest: the count falls as the band rises.
+//   SAR: trial bit 3 down to bit 0; keep a trial whose count is >= TARGET (still at or above
+//        the target). The result b* is the highest band counting >= TARGET (0 if none); its
+//        upper neighbour b*+1 is always the last trial that counted below TARGET, so its count
+//        is at hand (except when b* = 15).
+//   neighbour check: a fifth window on b* itself (band 0 is never a trial; elsewhere a second,
+//        later reading, with the fixed share longest settled, second review S1); the band kept
+//        is whichever of b* and b*+1 counts nearest TARGET (b* on a tie).
+//   cal_fail (review R1): only when the kept band is an end band that cannot reach the target
+//        anywhere in the window. The loop can move the ring by exp(+-kappa dV) from the preset,
+//        with kappa >= 1.35 /V and dV = 0.10 V (0.80 V preset, window 0.70 to 0.90 V):
+//          band 0 : count x exp(+0.135) >= 64  <=>  count >= 64 exp(-0.135) = 55.9
+//                   -> BAND0_MIN = 56, the least band-0 count that locks (57 to 63 must lock)
+//          band 15: count x exp(-0.135) <= 64  <=>  count <= 64 exp(+0.135) = 73.2
+//                   -> BAND15_MAX = 73, the greatest band-15 count that locks
+//   Counting: fb's Gray count (sc_fb_counter.sv) arrives through two flops; each reference
+//   cycle adds the difference of consecutive samples, saturating at 2^CW - 1. starved_s (the
+//   watchdog's "no reference round trip for 32 fb cycles") saturates the window too, so a
+//   reference too slow for any band reads every band fast and ends in cal_fail at band 15
+//   (second review S3), never in a wrapped, small count.
+`timescale 1ns / 1ps
+module sc_band_search #(
+  parameter int FBW        = 8,   // width of fb's Gray count
+  parameter int CW         = 8,   // window count, saturating at 255
+  parameter int SETTLE     = 4,   // reference cycles after each band change
+  parameter int WINDOW     = 64,  // reference cycles counted
+  parameter int TARGET     = 64,  // count at the target frequency (= WINDOW)
+  parameter int BAND0_MIN  = 56,  // least band-0 count that locks: ceil(64 exp(-0.135))
+  parameter int BAND15_MAX = 73   // greatest band-15 count that locks: floor(64 exp(0.135))
+) (
+  input  logic           clk,        // reference
+  input  logic           rst_n,
+  input  logic           start,      // begin (or begin again) a search
+  input  logic           abort,      // stop a search (restart, power-down); band is kept
+  input  logic           load,       // take load_band (band override), count 0
+  input  logic [3:0]     load_band,
+  input  logic [FBW-1:0] fb_gray_s,  // fb's Gray count, synchronised
+  input  logic           starved_s,  // watchdog's starved flag, synchronised
+  output logic [3:0]     band,       // the band on trial, then the band kept
+  output logic           done,       // one cycle at the end of a search
+  output logic           fail,       // with done: the kept end band cannot reach the target
+  output logic [CW-1:0]  count       // the kept band's count at the last search (0 once loaded)
+);
+  localparam logic [CW-1:0] CMAX = '1;
+  localparam int PW = (CW > FBW ? CW : FBW) + 1;  // width of one addition before saturation
+
+  typedef enum logic [1:0] {IDLE, SETTLING, COUNTING} phase_t;
+
+  phase_t         phase;
+  logic [2:0]     step;     // 0 to 3: SAR bit 3 to 0; 4: the neighbour check
+  logic [6:0]     cyc;      // reference cycles into the phase
+  logic [CW-1:0]  acc;      // the window's count so far
+  logic [FBW-1:0] prev;     // last sample of fb's count (binary)
+  logic [3:0]     result;   // b*: SAR result so far
+  logic [CW-1:0]  c_up;     // count of b*+1 (the last trial below TARGET)
+  logic           up_valid;
+
+  function automatic logic [FBW-1:0] gray2bin(input logic [FBW-1:0] g);
+    logic [FBW-1:0] b;
+    b[FBW-1] = g[FBW-1];
+    for (int i = FBW - 2; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return b;
+  endfunction
+
+  function automatic logic [CW-1:0] off_target(input logic [CW-1:0] c);
+    return (c >= CW'(TARGET)) ? c - CW'(TARGET) : CW'(TARGET) - c;
+  endfunction
+
+  // this cycle's window count: previous sum plus the fb edges since the last sample
+  logic [FBW-1:0] cur, delta;
+  logic [PW-1:0]  sum;
+  logic [CW-1:0]  acc_next;
+  assign cur      = gray2bin(fb_gray_s);
+  assign delta    = cur - prev;  // modulo 2^FBW: exact below 2^FBW edges a reference cycle
+  assign sum      = PW'(acc) + PW'(delta);
+  assign acc_next = (starved_s || sum > PW'(CMAX)) ? CMAX : sum[CW-1:0];
+
+  // decisions at the end of a window
+  logic       last, keep, take_up;
+  logic [3:0] result_n, chosen;
+  logic [CW-1:0] c_chosen;
+  assign last     = (phase == COUNTING) && (cyc == 7'(WINDOW - 1));
+  assign keep     = (acc_next >= CW'(TARGET));                 // trial at or above the target
+  assign result_n = keep ? band : result;
+  assign take_up  = up_valid && (off_target(c_up) < off_target(acc_next));  // step 4: acc_next counts b*
+  assign chosen   = take_up ? result + 4'd1 : result;
+  assign c_chosen = take_up ? c_up : acc_next;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      phase    <= IDLE;
+      step     <= '0;
+      cyc      <= '0;
+      acc      <= '0;
+      prev     <= '0;
+      result   <= '0;
+      c_up     <= '0;
+      up_valid <= 1'b0;
+      band     <= 4'd8;
+      done     <= 1'b0;
+      fail     <= 1'b0;
+      count    <= '0;
+    end else begin
+      prev <= cur;
+      done <= 1'b0;
+      if (start) begin
+        phase    <= SETTLING;
+        step     <= '0;
+        cyc      <= '0;
+        result   <= '0;
+        up_valid <= 1'b0;
+        band     <= 4'b1000;
+        fail     <= 1'b0;
+        count    <= '0;
+      end else if (abort || load) begin
+        phase <= IDLE;
+        if (load) begin
+          band  <= load_band;
+          count <= '0;
+          fail  <= 1'b0;
+        end
+      end else begin
+        case (phase)
+          IDLE: ;
+          SETTLING: begin
+            cyc <= cyc + 1'b1;
+            if (cyc == 7'(SETTLE - 1)) begin
+              phase <= COUNTING;
+              cyc   <= '0;
+              acc   <= '0;
+            end
+          end
+          COUNTING: begin
+            acc <= acc_next;
+            cyc <= cyc + 1'b1;
+            if (last) begin
+              cyc <= '0;
+              if (step != 3'd4) begin
+                result <= result_n;
+                if (!keep) begin
+                  c_up     <= acc_next;
+                  up_valid <= 1'b1;
+                end
+                // next trial: the next lower bit set on the result; after bit 0, b* itself
+                band  <= (step == 3'd3) ? result_n : (result_n | (4'b0100 >> step));
+                step  <= step + 1'b1;
+                phase <= SETTLING;
+              end else begin
+                band  <= chosen;
+                count <= c_chosen;
+                fail  <= (chosen == 4'd0  && c_chosen < CW'(BAND0_MIN)) ||
+                         (chosen == 4'd15 && c_chosen > CW'(BAND15_MAX));
+                done  <= 1'b1;
+                        phase <= IDLE;
+              end
+            end
+          end
+          default: phase <= IDLE;
+        endcase
+      end
+    end
+endmodule

@@ -1,0 +1,180 @@
+// sc_sequencer.sv - start-up sequencer on the reference clock (architecture, Logic).
+//   WAIT    WAIT_CYCLES (75 = 1.5 us: bias start-up 0.5 us and the preset's 1 % settling
+//           0.5 us, with margin) with out_en off (or the reference if bypass), PFD off, preset
+//           closed (also the v2i's settle, second review S1), divider running (review F11).
+//   SEARCH  the band search (sc_band_search.sv), preset still closed; skipped when band_ovr_en
+//           is set (the override band is loaded instead).
+//   DIVRST  div_rst high for DIVRST_CYCLES; then on one reference edge div_rst falls, pfd_en
+//           rises and the preset opens: the divider's first fb comes N clk periods after that
+//           edge, one reference period at the target, so the first phase error is small (R7).
+//   CLOSED  closed loop: lock from the lock detector; out_en rises with lock. Loss of lock
+//           (4 cycles out of the window, or the watchdog's trip) sets lol and restarts the
+//           sequence with auto_restart, or parks the loop in HOLD without it.
+//   HOLD    preset closed, PFD off, divider running, until a restart.
+//   FAIL    the search's cal_fail: as HOLD, until a restart (never restarts by itself).
+//   PDENTER on CTRL.pd: preset closed, pfd_en and out_en cleared first (out_en stays with
+//           bypass, which passes the reference), and PD_DELAY cycles later
+//   PD      the pd pin rises and cuts the bias, both v2i shares and the ring (review F8, second
+//           review S2); div_rst holds the divider's state. pd cleared: the pd pin falls and the
+//           sequence starts again at WAIT.
+// A restart (reset, restart_req, pd falling, lol with auto_restart) latches N from the register.
+// Bypass: the bypass pin rises one cycle before out_en may rise on it, and falls one cycle after
+// out_en has fallen (unless locked), so the output stage never passes an unlocked ring (R6).
+// Every pin is a flop.
+`timescale 1ns / 1ps
+module sc_sequencer #(
+  parameter int         WAIT_CYCLES   = 75,
+  parameter int         DIVRST_CYCLES = 2,
+  parameter int         PD_DELAY      = 4,
+  parameter logic [4:0] N_RESET       = 5'd20
+) (
+  input  logic       clk,              // reference
+  input  logic       rst_n,
+  // registers
+  input  logic       reg_pd, reg_bypass, reg_ovr_en, reg_auto_restart,
+  input  logic [4:0] reg_n,
+  input  logic       restart_req,
+  // lock detector and watchdog
+  input  logic       lock,
+  input  logic       lol_event,
+  input  logic       trip_s,           // the watchdog's trip, synchronised
+  // band search
+  input  logic       s_done, s_fail,
+  output logic       s_start, s_abort, s_load,
+  // pins
+  output logic       pd, pfd_en, preset_en, div_rst, out_en, bypass,
+  output logic [4:0] ndiv,
+  output logic       cal_done, cal_fail,
+  output logic       lol_set
+);
+  typedef enum logic [2:0] {
+    S_WAIT, S_SEARCH, S_DIVRST, S_CLOSED, S_HOLD, S_FAIL, S_PDENTER, S_PD
+  } state_t;
+
+  localparam int TW = $clog2(WAIT_CYCLES + 1);
+
+  state_t        state;
+  logic [TW-1:0] cnt;
+  logic          trip_d;
+  logic          wd_event, loss, en_byp, in_pd;
+
+  assign wd_event = trip_s && !trip_d;
+  assign loss     = (state == S_CLOSED) && (lol_event || wd_event);
+  assign en_byp   = reg_bypass && bypass;  // bypass requested and its pin already up
+  assign in_pd    = (state == S_PDENTER) || (state == S_PD);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state     <= S_WAIT;
+      cnt       <= '0;
+      trip_d    <= 1'b0;
+      s_start   <= 1'b0;
+      s_abort   <= 1'b0;
+      s_load    <= 1'b0;
+      pd        <= 1'b0;
+      pfd_en    <= 1'b0;
+      preset_en <= 1'b1;
+      div_rst   <= 1'b1;
+      out_en    <= 1'b0;
+      bypass    <= 1'b0;
+      ndiv      <= N_RESET;
+      cal_done  <= 1'b0;
+      cal_fail  <= 1'b0;
+      lol_set   <= 1'b0;
+    end else begin
+      trip_d  <= trip_s;
+      s_start <= 1'b0;
+      s_abort <= 1'b0;
+      s_load  <= 1'b0;
+      lol_set <= loss;
+      bypass  <= reg_bypass || (bypass && out_en && !lock);
+      out_en  <= en_byp;  // every state but CLOSED; CLOSED adds lock below
+
+      if (reg_pd && !in_pd) begin
+        // power-down, step 1: open the loop, preset closed, output off (or the reference)
+        state     <= S_PDENTER;
+        cnt       <= '0;
+        pfd_en    <= 1'b0;
+        preset_en <= 1'b1;
+        cal_done  <= 1'b0;
+        cal_fail  <= 1'b0;
+        s_abort   <= 1'b1;
+      end else if ((!in_pd && restart_req) || (state == S_PDENTER && !reg_pd) ||
+                   (state == S_PD && !reg_pd) || (loss && reg_auto_restart)) begin
+        // restart the start-up sequence
+        state     <= S_WAIT;
+        cnt       <= '0;
+        pd        <= 1'b0;
+        pfd_en    <= 1'b0;
+        preset_en <= 1'b1;
+        div_rst   <= 1'b0;
+        cal_done  <= 1'b0;
+        cal_fail  <= 1'b0;
+        ndiv      <= reg_n;
+        s_abort   <= 1'b1;
+      end else begin
+        case (state)
+          S_WAIT: begin
+            div_rst <= 1'b0;
+            cnt     <= cnt + 1'b1;
+            if (cnt == TW'(WAIT_CYCLES - 1)) begin
+              cnt <= '0;
+              if (reg_ovr_en) begin
+                s_load   <= 1'b1;
+                cal_done <= 1'b1;
+                div_rst  <= 1'b1;
+                state    <= S_DIVRST;
+              end else begin
+                s_start <= 1'b1;
+                state   <= S_SEARCH;
+              end
+            end
+          end
+          S_SEARCH: begin
+            if (s_done) begin
+              cal_done <= 1'b1;
+              if (s_fail) begin
+                cal_fail <= 1'b1;
+                state    <= S_FAIL;
+              end else begin
+                cnt     <= '0;
+                div_rst <= 1'b1;
+                state   <= S_DIVRST;
+              end
+            end
+          end
+          S_DIVRST: begin
+            cnt <= cnt + 1'b1;
+            if (cnt == TW'(DIVRST_CYCLES - 1)) begin
+              // one reference edge: divider released, PFD enabled, preset opened
+              div_rst   <= 1'b0;
+              pfd_en    <= 1'b1;
+              preset_en <= 1'b0;
+              state     <= S_CLOSED;
+            end
+          end
+          S_CLOSED: begin
+            if (loss) begin  // without auto_restart (with it, restarted above)
+              pfd_en    <= 1'b0;
+              preset_en <= 1'b1;
+              state     <= S_HOLD;
+            end else begin
+              out_en <= en_byp || lock;
+            end
+          end
+          S_HOLD, S_FAIL: ;
+          S_PDENTER: begin
+            cnt <= cnt + 1'b1;
+            if (cnt == TW'(PD_DELAY - 1)) begin
+              // power-down, step 2: cut the bias, v2i and ring; hold the divider
+              pd      <= 1'b1;
+              div_rst <= 1'b1;
+              state   <= S_PD;
+            end
+          end
+          S_PD: ;
+          default: state <= S_WAIT;
+        endcase
+      end
+    end
+endmodule

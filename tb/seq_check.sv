@@ -1,0 +1,319 @@
+// seq_check.sv - directed check of the logic's start-up sequence, in Icarus.
+// Not the self-checking bench that closes the loop around the C++ model: here fb comes from a
+// stand-in oscillator (below) and out_of_window is set by the cases. Cases: reset, the wait,
+// five windows, the band kept, div_rst released with pfd_en, lock after 64 clean cycles, lol on
+// 4 bad cycles (3 do not), R1's band-0 counts, band 15's, a 1 MHz reference (second review S3), a
+// reference that stops in lock, power-down with and without bypass, N writes, band override,
+// APB errors. Prints each failed check, then "N passed, N failed"; exits non-zero on a failure.
+// Run: iverilog -g2012 -o build/logic/seq_check.vvp rtl/*.sv tb/seq_check.sv &&
+//      vvp -n build/logic/seq_check.vvp
+//
+// Stand-in oscillator (bench only): ring frequency at the preset f(band) = F0 r^band, fb = f/N;
+// with the loop closed (pfd_en and the preset open) fb runs at the reference's nominal 50 MHz, as
+// locked; it runs whether the reference runs or not.
+`timescale 1ns / 1ps
+module seq_check;
+  // ---- DUT -----------------------------------------------------------------------------------
+  logic        ref_clk = 1'b0, rst_n = 1'b0, fb = 1'b0, out_of_window = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr, pd, pfd_en, preset_en, div_rst, out_en, bypass;
+  logic [3:0]  band;
+  logic [4:0]  ndiv;
+  logic        lock, lol, cal_done, cal_fail;
+
+  surfclock_logic dut (.*);
+
+  // ---- clocks ----------------------------------------------------------------------------------
+  real t_ref   = 20.0;  // reference period, ns
+  bit  ref_run = 1'b1;
+  real f0_mhz  = 1310.0, ratio = 0.9209;  // stand-in ring: 1310 MHz in band 0, 7.9 % a band
+
+  always begin
+    #(t_ref / 2.0);
+    if (ref_run) ref_clk = ~ref_clk;
+  end
+
+  function automatic real fb_half_ns();
+    real f;
+    if (pfd_en && !preset_en) return 10.0;              // locked: 50 MHz
+    if ((^band === 1'bx) || (^ndiv === 1'bx) || ndiv == 5'd0) return 10.0;  // before reset
+    f = f0_mhz * (ratio ** band);                        // MHz at the preset
+    return 1.0e3 * real'(ndiv) / f / 2.0;
+  endfunction
+
+  always begin
+    #(fb_half_ns());
+    fb = ~fb;
+  end
+
+  // ---- checks ----------------------------------------------------------------------------------
+  int passed = 0, failed = 0;
+  task automatic check(input bit ok, input string what);
+    if (ok) passed++;
+    else begin
+      failed++;
+      $display("FAIL at %0.0f ns: %s", $realtime, what);
+    end
+  endtask
+
+  // review R5: lock never shows while the PFD is off or the preset closed
+  int r5_bad = 0;
+  always @(posedge ref_clk) if (lock && (!pfd_en || preset_en)) r5_bad++;
+
+  // lol rises (pin): none may come from the open loop
+  int lol_rises = 0;
+  always @(posedge lol) lol_rises++;
+
+  // n reference edges, then 1 ns (past the flops' update)
+  task automatic cycles(input int n);
+    repeat (n) @(posedge ref_clk);
+    #1;
+  endtask
+
+  // wait for an expression by reference cycles; returns the count, or -1 after limit
+  `define WAIT_FOR(cond, limit, n) \
+    begin n = 0; while (!(cond) && n < (limit)) begin @(posedge ref_clk); #1; n++; end \
+      if (!(cond)) n = -1; end
+
+  task automatic apb_write(input logic [3:0] a, input logic [31:0] d);
+    @(posedge ref_clk); #1;
+    psel = 1'b1; pwrite = 1'b1; paddr = a; pwdata = d; penable = 1'b0;
+    @(posedge ref_clk); #1;
+    penable = 1'b1;
+    @(posedge ref_clk); #1;
+    psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] a, output logic [31:0] d, output logic err);
+    @(posedge ref_clk); #1;
+    psel = 1'b1; pwrite = 1'b0; paddr = a; penable = 1'b0;
+    @(posedge ref_clk); #1;
+    penable = 1'b1;
+    #1; d = prdata; err = pslverr;
+    @(posedge ref_clk); #1;
+    psel = 1'b0; penable = 1'b0;
+  endtask
+
+  // a write that restarts the sequence, then the restart seen (the loop open, the search
+  // flags cleared)
+  task automatic apb_restart(input logic [3:0] a, input logic [31:0] d);
+    int k;
+    apb_write(a, d);
+    k = 0;
+    while ((cal_done || pfd_en) && k < 4) begin @(posedge ref_clk); #1; k++; end
+    check(!cal_done && !pfd_en && preset_en, $sformatf("restart seen after writing %h to %h", d, a));
+  endtask
+
+  task automatic do_reset();
+    rst_n = 1'b0;
+    cycles(3);
+    #1 rst_n = 1'b1;
+  endtask
+
+  // record band changes during a search
+  logic [3:0] seen [$];
+  bit         record = 1'b0;
+  always @(band) if (record) seen.push_back(band);
+
+  // edges of the closing: the reference edge on which div_rst falls, pfd_en rises, preset opens
+  realtime t_divrst_fall, t_pfd_rise, t_preset_fall;
+  always @(negedge div_rst)   t_divrst_fall = $realtime;
+  always @(posedge pfd_en)    t_pfd_rise    = $realtime;
+  always @(negedge preset_en) t_preset_fall = $realtime;
+
+  int n, m;
+  logic [31:0] rd;
+  logic        err;
+  realtime     t0;
+
+  initial begin
+    // ==== 1. reset, wait, five windows, band kept, closing, lock ==============================
+    do_reset();
+    t0 = $realtime;
+    record = 1'b1;
+    check(preset_en && !pfd_en && !out_en && !pd && ndiv == 5'd20, "outputs out of reset");
+    cycles(70);
+    check(preset_en && !pfd_en && !out_en && !cal_done, "wait: preset closed, PFD and output off");
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0, "search ends (cal_done)");
+    // 75 wait + 5 x (4 + 64) = 415 reference cycles from the release, plus the synchronisers
+    m = int'(($realtime - t0) / t_ref);
+    $display("search ends %0d reference cycles after the reset's release", m);
+    check(m >= 415 && m <= 422, $sformatf("search ends %0d cycles after reset (415 to 422)", m));
+    check(seen.size() == 3 && seen[0] == 4'd4 && seen[1] == 4'd2 && seen[2] == 4'd3,
+          $sformatf("SAR trials 8, 4, 2, 3, then 3 again (%0d band changes seen)", seen.size()));
+    check(band == 4'd3 && !cal_fail, $sformatf("band 3 kept (count 65; band 4 counts 60): %0d", band));
+    check(preset_en && !pfd_en, "preset closed through the search");
+    record = 1'b0;
+    `WAIT_FOR(pfd_en, 10, n)
+    check(n > 0, "loop closes after the search");
+    check(t_divrst_fall == t_pfd_rise && t_pfd_rise == t_preset_fall,
+          "div_rst falls, pfd_en rises and the preset opens on one reference edge");
+    t0 = $realtime;
+    `WAIT_FOR(lock, 100, n)
+    m = int'(($realtime - t0) / t_ref);
+    $display("lock rises %0d reference cycles after pfd_en", m);
+    check(n > 0 && m >= 64 && m <= 70, $sformatf("lock %0d cycles after closing (64 to 70)", m));
+    cycles(2);
+    check(out_en, "out_en rises with lock");
+    apb_read(4'hC, rd, err);
+    check(rd[4:0] == 5'b00101 && !err, $sformatf("STATUS lock, cal_done: %b", rd[4:0]));
+    apb_read(4'h8, rd, err);
+    check(rd[3:0] == 4'd3 && (rd[15:8] == 8'd65 || rd[15:8] == 8'd66),
+          $sformatf("BAND reads 3, count 65 or 66 (65.5): %h", rd));
+
+    // ==== 2. three bad cycles keep lock; four drop it, lol, restart ============================
+    @(posedge ref_clk); #2 out_of_window = 1'b1;
+    cycles(3); #2 out_of_window = 1'b0;
+    cycles(8);
+    check(lock && !lol && out_en, "three cycles out of the window: still locked");
+    @(posedge ref_clk); #2 out_of_window = 1'b1;
+    cycles(4); #2 out_of_window = 1'b0;
+    `WAIT_FOR(lol, 6, n)
+    check(n >= 0, "four cycles out of the window: lol");
+    cycles(1);
+    check(!lock && !out_en && preset_en && !pfd_en, "lol: lock, out_en, PFD off, preset closed");
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0 && lol, "auto_restart: relock, lol stays");
+    apb_write(4'hC, 32'h2);  // clear lol
+    cycles(1);
+    check(!lol, "lol cleared by writing 1");
+
+    // ==== 3. band 0 at 58 counts must lock (R1); at 50 it is cal_fail ============================
+    f0_mhz = 906.25; ratio = 0.9209;  // band 0 counts 64 x 906.25 / 1000 = 58
+    apb_restart(4'h0, 32'h18);          // restart, auto_restart
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && band == 4'd0 && !cal_fail, $sformatf("band-0 count 58: band %0d, no cal_fail", band));
+    `WAIT_FOR(lock, 100, n)
+    check(n > 0, "band-0 count 58: locks");
+    f0_mhz = 781.25;                  // 50 counts
+    apb_restart(4'h0, 32'h18);
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && band == 4'd0 && cal_fail, "band-0 count 50: cal_fail");
+    cycles(1000);
+    check(cal_fail && preset_en && !pfd_en && !lock && !lol && !out_en,
+          "cal_fail holds: preset closed, PFD off, no lock, no lol, no restart");
+
+    // ==== 4. band 15 at 72 counts locks, at 80 it is cal_fail =====================================
+    f0_mhz = 1125.0 / (0.9209 ** 15);  // band 15 counts 72
+    apb_restart(4'h0, 32'h18);
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && band == 4'd15 && !cal_fail, $sformatf("band-15 count 72: band %0d, no cal_fail", band));
+    f0_mhz = 1250.0 / (0.9209 ** 15);  // 80
+    apb_restart(4'h0, 32'h18);
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && band == 4'd15 && cal_fail, "band-15 count 80: cal_fail");
+
+    // ==== 5. power-down, without and with bypass ===================================================
+    f0_mhz = 1310.0;
+    apb_restart(4'h0, 32'h18);
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0, "relock before power-down");
+    apb_write(4'h0, 32'h09);          // pd
+    `WAIT_FOR(!pfd_en, 4, n)
+    check(n >= 0 && preset_en && !pd, "pd: PFD off and preset closed first");
+    cycles(2);
+    check(!out_en && !pd, "pd: out_en off before the pd pin");
+    `WAIT_FOR(pd, 8, n)
+    check(n > 0 && div_rst, "pd pin a few cycles later, divider held");
+    apb_write(4'h0, 32'h08);          // pd off
+    `WAIT_FOR(!pd, 4, n)
+    check(n >= 0 && preset_en && !pfd_en, "pd off: pd falls, sequence starts with the preset closed");
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0, "relock after power-down");
+    apb_write(4'h0, 32'h0A);          // bypass on
+    cycles(2);
+    check(bypass && out_en, "bypass: mux and gate open");
+    apb_write(4'h0, 32'h0B);          // pd with bypass
+    `WAIT_FOR(pd, 12, n)
+    check(n > 0 && bypass && out_en && !pfd_en && preset_en, "pd with bypass: the reference passes");
+    apb_write(4'h0, 32'h0A);          // pd off, bypass still on
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && out_en && bypass, "bypass passes the reference through the search");
+    apb_write(4'h0, 32'h08);          // bypass off while searching or closing: gate first
+    cycles(1); #1;
+    check(!out_en || lock, "bypass off: out_en falls (unless locked)");
+    check(bypass || lock, "bypass off: the mux follows a cycle after the gate");
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0, "lock after bypass off");
+
+    // ==== 6. reference stops in lock, then returns =================================================
+    ref_run = 1'b0;
+    #(40 * 20.0);                      // 40 fb cycles at 50 MHz
+    check(!lock && lol && !out_en && preset_en && !pfd_en,
+          "reference stopped: the watchdog drops lock and out_en, shows lol, presets, PFD off");
+    #(10000.0);
+    ref_run = 1'b1;
+    `WAIT_FOR(lock, 900, n)
+    check(n > 0, "reference back: restart and relock");
+    apb_read(4'hC, rd, err);
+    check(rd[1], "STATUS.lol sticky after the reference loss");
+    apb_write(4'hC, 32'h2);
+
+    // ==== 7. N writes, band override, APB errors =====================================================
+    apb_write(4'h4, 32'd25);
+    cycles(2);
+    apb_read(4'hC, rd, err);
+    check(rd[4] && lock && pfd_en && ndiv == 5'd20, "N = 25 ignored, n_err set, loop untouched");
+    apb_read(4'h4, rd, err);
+    check(rd == 32'd20, "NDIV still reads 20");
+    apb_write(4'hC, 32'h10);
+    apb_read(4'hC, rd, err);
+    check(!rd[4], "n_err cleared by writing 1");
+    apb_write(4'h4, 32'd16);
+    cycles(2);
+    check(ndiv == 5'd16 && preset_en && !pfd_en && !lock, "N = 16: restart with the preset closed");
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0 && band == 4'd6, $sformatf("N = 16 locks, band %0d (6: 799 MHz, count 63.9)", band));
+    apb_write(4'h8, 32'd9);
+    cycles(3);
+    check(!preset_en && lock, "BAND written without override: no restart");
+    t0 = $realtime;
+    apb_restart(4'h0, 32'h0C);         // override on: restart
+    `WAIT_FOR(pfd_en, 120, n)
+    m = int'(($realtime - t0) / t_ref);
+    $display("band override: pfd_en rises %0d reference cycles after the CTRL write", m);
+    check(n > 0 && band == 4'd9 && cal_done && m <= 82,
+          $sformatf("override: band 9, no search, closed %0d cycles after the write", m));
+    apb_read(4'h1, rd, err);
+    check(err && rd == 32'd0, "pslverr on 0x1");
+    apb_restart(4'h0, 32'h08);
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0 && band == 4'd6, "override off: search again, band 6, lock");
+
+    // ==== 8. 1 MHz reference: cal_fail, never an endless restart (S3) =============================
+    t_ref = 1000.0;
+    apb_restart(4'h4, 32'd20);
+    `WAIT_FOR(cal_done, 600, n)
+    check(n > 0 && cal_fail && band == 4'd15, $sformatf("1 MHz reference: cal_fail at band %0d", band));
+    apb_write(4'hC, 32'h2);            // lol from the reference slowing under the closed loop
+    m = lol_rises;
+    cycles(200);
+    check(cal_fail && preset_en && !pfd_en && !lol && lol_rises == m, $sformatf("1 MHz reference: stays in cal_fail (%b%b%b%b)", cal_fail, preset_en, pfd_en, lol));
+    // 100 kHz, every band at 257 fb edges a reference cycle: the 8-bit count alone would read 1
+    // a cycle (64 a window, on target); the watchdog's starved flag must saturate it
+    t_ref = 10000.0; f0_mhz = 514.0; ratio = 1.0;
+    m = lol_rises;
+    apb_restart(4'h4, 32'd20);
+    `WAIT_FOR(cal_done, 600, n)
+    check(lol_rises == m && !lol, "100 kHz reference: no lol from the open loop");
+    check(n > 0 && cal_fail && band == 4'd15,
+          $sformatf("100 kHz reference, 257 fb edges a cycle: cal_fail at band %0d", band));
+
+    check(r5_bad == 0, $sformatf("R5: lock never with the PFD off or the preset closed (%0d)", r5_bad));
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "seq_check failed");
+    $finish;
+  end
+
+  // a hang is a failure: limit by reference cycles
+  initial begin
+    repeat (40000) @(posedge ref_clk);
+    $display("FAIL: seq_check did not finish within 40000 reference cycles");
+    $display("%0d passed, %0d failed", passed, failed + 1);
+    $fatal(1, "seq_check hung");
+  end
+endmodule

@@ -1,0 +1,92 @@
+# surf-clock register map
+
+The logic (`rtl/surfclock_logic.sv`) is an APB slave on the reference clock (`ref_clk`, 50 MHz).
+Four 32-bit registers at byte addresses 0x0 to 0xC; `paddr` is 4 bits wide. No wait states
+(`pready` = 1); `pslverr` is raised in the access phase of a transfer to an address that is not
+one of the four words (0x1 to 0x3, 0x5 to 0x7, 0x9 to 0xB, 0xD to 0xF), and such a write changes
+nothing. Unlisted bits read 0 and are ignored on write. In reset `prdata` and `pslverr` are 0.
+
+Access: RW read/write; W write only (reads 0); RO read only; W1C read, write 1 to clear; SC
+self-clearing.
+
+| address | register | field | bits | access | reset | meaning |
+|---|---|---|---|---|---|---|
+| 0x0 | CTRL | pd | 0 | RW | 0 | power-down. 1: the loop opens (PFD off, preset closed, output gate off unless bypass), and 4 reference cycles later the `pd` pin cuts the bias, both v2i shares and the ring; the divider is held. 0: the `pd` pin falls and the start-up sequence runs |
+| 0x0 | CTRL | bypass | 1 | RW | 0 | 1: the output stage passes the reference (also during power-down and the start-up sequence); the `bypass` pin rises one cycle before `out_en` may rise on it, and falls one cycle after `out_en` has fallen (at once when locked) |
+| 0x0 | CTRL | band_ovr_en | 2 | RW | 0 | 1: no band search; the start-up sequence uses BAND's override band. A write that changes this bit restarts the sequence |
+| 0x0 | CTRL | auto_restart | 3 | RW | 1 | 1: a loss of lock restarts the sequence (band search included). 0: a loss of lock parks the loop open (preset closed, PFD off) until a restart |
+| 0x0 | CTRL | restart | 4 | W, SC | 0 | write 1: restart the start-up sequence (ignored during power-down) |
+| 0x4 | NDIV | n | 4:0 | RW | 20 | divide ratio N, 10 to 20 (output N x 50 MHz). A write of a value (the whole 32-bit word) from 10 to 20 restarts the sequence, which takes N to the `ndiv` pins; a write outside 10 to 20 is ignored and sets STATUS.n_err |
+| 0x8 | BAND | band | 3:0 | W: override, R: in use | 0 (override), 8 (in use) | write: the override band, used when band_ovr_en = 1 (a write with band_ovr_en = 1 restarts the sequence). Read: the band on the `band` pins (0 fastest), the search's trial during a search |
+| 0x8 | BAND | count | 15:8 | RO | 0 | fb edges the search counted on the band in use over 64 reference cycles (64 on target; 255 saturated; 0 when the override set the band) |
+| 0xC | STATUS | lock | 0 | RO | 0 | 64 consecutive closed-loop reference cycles inside the phase window; 0 whenever the loop is open |
+| 0xC | STATUS | lol | 1 | W1C | 0 | sticky loss of lock: after lock, 4 consecutive reference cycles out of the window, or in closed loop no reference for 32 fb cycles. A new loss wins over a clear in the same cycle |
+| 0xC | STATUS | cal_done | 2 | RO | 0 | the band is set: the search has ended (with or without cal_fail) or the override band was loaded; cleared by each restart and by pd |
+| 0xC | STATUS | cal_fail | 3 | RO | 0 | the search ended at an end band that cannot reach the target inside the 0.70 to 0.90 V window (band 0 counting below 56, band 15 above 73); the loop stays open until a restart |
+| 0xC | STATUS | n_err | 4 | W1C | 0 | a write to NDIV outside 10 to 20 was ignored |
+
+The status bits `lock`, `lol`, `cal_done` and `cal_fail` are also pins. The `lock` pin is 0 and the
+`lol` pin 1 while the fb-clocked watchdog holds its trip (the reference has stopped); STATUS,
+clocked by the reference, shows the loss once the reference is back.
+
+## Start-up sequence
+
+Out of reset the PLL starts by itself at N = 20. The same sequence runs after a restart (a write
+to NDIV, a write to BAND with band_ovr_en set, a change of band_ovr_en, CTRL.restart, pd
+falling, or a loss of lock with auto_restart). Times in reference cycles of 20 ns.
+
+| step | cycles | pins |
+|---|---|---|
+| reset release into the reference domain | 2 | preset_en 1, pfd_en 0, out_en 0 (or bypass), div_rst 1 then 0 |
+| wait: bias start-up and the preset's settling (also the v2i's fixed-share filter, shorted by preset_en) | 75 | preset_en 1, pfd_en 0, divider running |
+| band search: four SAR windows (bands 8, then 4 or 12, ...) and one neighbour check, each 4 of settling and 64 counting fb | 5 x 68 = 340 | band the trial; preset_en 1 |
+| divider reset | 2 | div_rst 1 |
+| one reference edge | | div_rst 0, pfd_en 1, preset_en 0 together |
+| acquisition, then lock: 64 clean cycles (after 3 of qualification) | 67 or more | lock 1, out_en 1 |
+
+In the directed check (tb/seq_check.sv, Icarus and Verilator, stand-in oscillator locked at once
+when the loop closes) the search ended 419 reference cycles after the reset's release (8.4 us)
+and lock rose 67 cycles after pfd_en; with band_ovr_en, pfd_en rose 81 cycles after the CTRL
+write. The lock time of the whole PLL is the model's figure.
+
+The search keeps the band whose count is nearest 64: the SAR finds b*, the highest band
+counting 64 or more (the count falls as the band rises), and the fifth window reads b* again; b*
+or b* + 1 (read during the SAR) is kept, whichever is nearer 64. The kept band fails only at the
+ends: kappa >= 1.35 /V moves the ring by exp(+-0.135) over the 0.10 V from the preset to the
+window's edge, so band 0 locks from 64 exp(-0.135) = 55.9 counts up and band 15 up to 64
+exp(0.135) = 73.2 counts (parameters BAND0_MIN = 56, BAND15_MAX = 73). A reference too slow for
+any band reads every window above 73 (a window saturates at 255; where fb's 8-bit count could wrap
+within one reference cycle, the watchdog's starved flag, 32 fb cycles without a reference round
+trip, saturates it) and ends in cal_fail at band 15; cal_fail never restarts by itself, and the
+watchdog is armed only in closed loop (second review S3).
+
+## Programming sequence for a change of N
+
+1. Optional: set CTRL.bypass (keep auto_restart) if the SoC needs a clock during the change;
+   the output stage then passes the 50 MHz reference.
+2. Write NDIV with the new N (10 to 20). The write restarts the sequence at once: the output gate
+   closes (unless bypass), the PFD turns off, the preset closes, the divider takes the new N,
+   and about 8.4 us later the band search has chosen the band for N x 50 MHz.
+   If STATUS.n_err reads 1, the value was out of range and nothing changed: write 1 to
+   STATUS.n_err to clear it.
+3. Poll STATUS until cal_done = 1. If cal_fail = 1, the band range does not reach N x 50 MHz at
+   this corner: the loop stays open; write a new N or CTRL.restart.
+4. Poll STATUS until lock = 1 (`out_en` rises with it and the output runs at N x 50 MHz).
+   The specification's lock time from reset is 15 us at most.
+5. If bypass was set in step 1, clear it: with lock the output stage hands over from the
+   reference to the PLL's clock in the clock's low phase.
+6. Write 1 to STATUS.lol if it was set before the change (a loss of lock during the change sets
+   it only from closed loop; the change itself opens the loop first and sets nothing).
+
+A band chosen by hand: write BAND with the band, then CTRL with band_ovr_en = 1 (the change of
+band_ovr_en restarts the sequence; later BAND writes restart it again); the sequence then skips the
+search and closes the loop 81 reference cycles after the write.
+
+## Clock domains (for integration and the flow)
+
+- ref_clk: registers, sequencer, band search, lock detector (everything on APB).
+- fb: an 8-bit Gray counter of fb edges and the reference watchdog (33 flops); constrained at
+  4 ns. Crossings: two-flop synchronisers both ways; the Gray count's eight bits need a max-delay
+  constraint of one fb period between the fb flops and the first reference flops.
+- out_of_window: asynchronous level from pwin, synchronised into ref_clk.
+- rst_n: asserted asynchronously in both domains, released on each domain's own clock.
