@@ -1,5 +1,5 @@
 # surf-clock: every build, bench and test as a target.
-#   make test      the project's test command: unit tests, then signoff run on each configuration
+#   make test      the project's test command: unit tests, the model's tests, then signoff run on each configuration
 #   make loop      the main job: the whole-loop transistor bench at tt, printing its figures
 SHELL := /bin/bash
 CORNER ?= tt
@@ -9,9 +9,13 @@ SIM = signoff sim signoff/surfclock.toml
 .PHONY: all meas unit test signoff loop osc pump behav preset-settle divcount outbuf-glitch \
         pump-recovery hdr clean
 
-all: meas
+all: meas model-build
 
 include meas/meas.mk
+
+# the C++ loop model (model/model.mk): `make model-build` builds build/model/surfclock_model and
+# build/model/model_tests around the logic Verilated from rtl/*.sv; `make model-test` runs the tests
+include model/model.mk
 
 meas: build/meas/pllmeas build/meas/meas_tests
 
@@ -24,7 +28,7 @@ signoff: meas
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
-test: unit signoff
+test: unit model-test signoff
 
 # main job: the loop bench at one corner (default tt), as signoff runs it: the settling run with a
 # behavioural oscillator and divider, then the transistor run started in lock (benches/loop.sh)
@@ -78,6 +82,13 @@ pump-pulse:
 osc-loadcheck:
 	bash benches/osc_loadcheck.sh $(CORNER)
 
+# power-down and wake-up of the whole analog PLL at $(CORNER) (benches/pd.sh; design review F8):
+# supply current in pd, clk_out with bypass 0 and 1, wake-up times; at tt and ff_cold also at
+# 125 C; figures in doc/results/pd-$(CORNER).txt
+.PHONY: pd
+pd: meas
+	bash benches/pd.sh $(CORNER)
+
 # doc/plots/tuning_CORNER.png from the osc bench's design run (doc/results/osc-CORNER.txt)
 .PHONY: plots
 plots:
@@ -92,6 +103,34 @@ FCLK_ff_cold := 3.63e9
 FCLK ?= $(FCLK_$(CORNER))
 divcount: meas
 	DECK_ARGS="-D fclk=$(FCLK)" bash benches/run_deck.sh $@ $(CORNER)
+
+# the logic (rtl/): Verilator lint of every module under the top, all warnings on, no waivers
+RTL := $(wildcard rtl/*.sv)
+.PHONY: lint
+lint:
+	verilator --lint-only -Wall -Irtl --top-module surfclock_logic $(RTL)
+
+# the logic's Icarus reset test (tb/reset_test.sv): prints unknown_outputs = N, fails on any
+# output bit X or Z after reset from any power-up state of the inputs
+.PHONY: reset-test
+reset-test:
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/reset_test.vvp $(RTL) tb/reset_test.sv
+	vvp -n build/logic/reset_test.vvp
+
+# the jitter estimate's noise at $(CORNER) (design run, schematic): benches/loop/noise.sh on a copy
+# of NOISE_PARAMS (the model bench's parameter file, or by default the model's committed tt test
+# input) appends the free-running phase noise by source and the pump's noise (ring ISF and .noise);
+# figures in doc/results/noise-$(CORNER).txt (NOISE_CHECK=1 adds the doubled-setting variants);
+# then the model's closed-loop noise by source and doc/plots/phase_noise_$(CORNER).png
+NOISE_PARAMS ?= tests/cases/model/design_$(CORNER).params
+.PHONY: noise
+noise: build/model/surfclock_model
+	bash benches/loop/noise.sh --design $(CORNER) $(NOISE_PARAMS) $(if $(NOISE_CHECK),check)
+	build/model/surfclock_model noise build/noise/$(CORNER)/params.txt > build/noise/$(CORNER)/closed_loop.txt
+	{ echo "# closed loop (build/model/surfclock_model noise on that file; model)"; \
+	  grep -E '^jitter_ps' build/noise/$(CORNER)/closed_loop.txt; } >> doc/results/noise-$(CORNER).txt
+	python3 benches/plot_noise.py $(CORNER) build/noise/$(CORNER)/closed_loop.txt
 
 clean:
 	rm -rf build
