@@ -1,0 +1,762 @@
+// logic_bench.cpp - the logic's self-checking bench (signoff bench `logic`): surfclock_logic,
+// Verilated from rtl/ as it stands, closes its loops around the C++ loop model (model/: the
+// event-driven PFD, pump, filter, ring, divider and pwin, with the parameter set that the model
+// bench writes at tt). The bench drives only what the SoC drives (reset, APB, the reference) and
+// moves what the world moves (the ring's table, the reference's frequency or presence); every
+// pin the logic drives acts on the model, and every flag it reads comes from the model.
+//
+//   logic_bench TT.params COLD.params HOT.params [CASE ...]
+//       TT: the model bench's set at tt; COLD and HOT: the same bench at tt, -40 C and 125 C;
+//       CASE: run those cases alone (design runs; the bench's figure is the whole list's).
+//
+// Cases (each prints what it saw, then its checks; a wrong outcome is a failed check):
+//   start_n20, start_n15, start_n10   from reset (N written after the release when not 20):
+//                                     cal_done without cal_fail, lock within 15 us, the output
+//                                     at N fref, vtune at lock inside 0.70 to 0.90 V
+//   band_override                     the BAND write alone restarts nothing; band_ovr_en: no
+//                                     search, the override band, lock; off again: a search
+//   bypass                            the reference at the output in lock, through an N write's
+//                                     restart and search, and back to the ring once locked
+//   pd                                power-down mid-lock (the logic's order: preset closed,
+//                                     pfd_en and out_en cleared before pd rises), the ring
+//                                     stopped, the output quiet; pd cleared: relock; pd with
+//                                     bypass: the reference at the output
+//   n_write_mid_lock                  N 20 -> 12 in lock: the loop opens at once, no lol, relock
+//   writes_during_search              NDIV, BAND (no override), STATUS, CTRL.restart and an
+//                                     out-of-range NDIV written while the search runs
+//   cal_fail_slow_ref                 a reference too slow for any band: cal_fail at band 15,
+//                                     the loop stays open, no lock, no lol, no restart
+//   cal_fail_fast_ref                 one too fast for any band: the same at band 0
+//   ref_1mhz                          a 1 MHz reference (design review S3): cal_fail, and no
+//                                     endless restart over 1000 more reference cycles
+//   ref_loss, ref_loss_no_auto        the reference removed 10 us after lock: the watchdog drops
+//                                     lock and out_en and shows lol; back: relock within 15 us
+//                                     (auto_restart), or parked until CTRL.restart (without it)
+//   r1_band0_count_58, _62            the ring scaled so band 0 counts 58 (62) of 64 at the
+//                                     preset (design review R1): band 0 kept, no cal_fail, lock
+//   r4_drift_n20, _n10                locked with the -40 C set, the ring's and tail's tables
+//                                     then moved to the 125 C set's in 50 steps over 100 us
+//                                     (design review R4): locked at N fref at the end (after a
+//                                     lol only by auto_restart's relock), vtune within 0.93 V
+// and in every case, at every reference edge (design reviews R5, R6):
+//   lock never while the PFD is off or the preset closed, nor before 64 closed-loop cycles; lol
+//   rises only from closed loop; lock and lol never rise in cal_fail; out_en only with lock or
+//   bypass, the ring's clock at the output only in lock; the pd pin only with the loop already
+//   open; and at the
+//   output stage (tb/outstage.hpp, the rules of blocks/outbuf.sp on the model's ring clock and
+//   the reference): no pulse under 0.4 ns and no period shorter than 1 GHz's less 1 %.
+// Prints each case's result, then `checks = N` and `failures = N`. A case that stops (an exception
+// from the model, a missing -40 C or 125 C set for the drift cases) is a failed check that says
+// why. Exit status 0 when the bench ran (the figure is judged by signoff), 1 when it could not (the
+// tt set missing or garbled, a usage error).
+// The bench samples the model every 2 ns, so that each reference and fb edge's effect on the pins
+// is seen alone; an APB read is the model's own (it advances three reference edges by itself), and
+// those edges are checked on the pins at the read's end.
+#include "outstage.hpp"
+
+#include "loop.hpp"
+#include "params.hpp"
+
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace {
+
+// ---- limits of the checks, each from the document that sets it ---------------------------------
+constexpr long kLockCycles = 64;        // closed-loop reference cycles before lock (specification: 64)
+constexpr double kLockUs = 15.0;         // lock within 15 us of reset or restart (specification, lock row)
+constexpr double kVtuneLo = 0.70, kVtuneHi = 0.90;  // the control window (specification)
+constexpr double kVtunePump = 0.93;      // V: beyond the window the pump degrades up to here (architecture)
+constexpr double kMinPulse = 0.4e-9;     // s: the output stage's shortest pulse (architecture, outbuf)
+constexpr double kFoutMax = 1.0e9 * 1.01;  // Hz: the top of the output range, 1 % for the loop's ripple
+constexpr double kDead = 5.7e-9;         // s: the stage's stopped-clk detector at tt (blocks/outbuf.sp)
+constexpr double kStep = 2e-9;           // s: the bench's sampling step (every edge's effect seen alone)
+constexpr unsigned kCtrl = 0x0, kNdiv = 0x4, kBand = 0x8, kStatus = 0xC;
+constexpr unsigned kPd = 1, kBypass = 2, kOvr = 4, kAuto = 8, kRestart = 16;
+
+std::string f2s(const char* fmt, double a) {
+    char b[64];
+    std::snprintf(b, sizeof b, fmt, a);
+    return b;
+}
+
+// ---- one case: its checks and its lines ------------------------------------------------------------
+struct Case {
+    std::string name;
+    std::vector<std::string> saw;
+    int checks = 0, failed = 0;
+    std::vector<std::string> lines;
+    void check(bool ok, const std::string& what) {
+        ++checks;
+        if (!ok) ++failed;
+        lines.push_back(std::string(ok ? "  ok   " : "  FAIL ") + what);
+    }
+    void note(const std::string& s) { saw.push_back(s); }
+};
+
+// ---- the loop model with the logic, its output stage and the monitors -----------------------------
+class Sim {
+public:
+    explicit Sim(const sc::Params& p) : loop_(p, true), os_(kDead), fref_(p.fref) {
+        lo_ = loop_.logic_out();
+        last_ = lo_;
+    }
+
+    sc::Loop& loop() { return loop_; }
+    const sc::LogicOut& pins() const { return lo_; }
+    double t() const { return loop_.time(); }
+    double tref() const { return 1 / fref_; }
+    tb::OutStage& stage() { return os_; }
+
+    void set_fref(double f) { fref_ = f, loop_.set_fref(f); }
+
+    // advance to t_end in steps of kStep, feeding the output stage and checking every reference edge
+    void run_to(double t_end) {
+        while (loop_.time() < t_end) {
+            const double t0 = loop_.time(), t1 = std::min(t_end, t0 + kStep);
+            const sc::LoopState s0 = loop_.state();
+            os_.set_pins(lo_.out_en, lo_.bypass);
+            loop_.advance_to(t1);
+            const sc::LoopState s1 = loop_.state();
+            feed_stage(t0, s0, t1, s1);
+            lo_ = loop_.logic_out();
+            sync_edges();  // one reference edge at most in a 2 ns step
+            last_ = lo_;
+        }
+    }
+    // run until pred() holds (checked every step) or limit_s from now; the time it held, or -1
+    double wait_for(const std::function<bool()>& pred, double limit_s) {
+        const double end = t() + limit_s;
+        while (t() < end) {
+            if (pred()) return t();
+            run_to(std::min(end, t() + kStep));
+        }
+        return pred() ? t() : -1;
+    }
+    void write(unsigned a, unsigned d) {
+        loop_.apb_write(a, d);
+        while (!loop_.apb_idle()) run_to(t() + kStep);
+    }
+    // an APB read: the model carries it out over the next reference edges (three) by itself; the
+    // output stage is then fed over that span and those edges are checked on the pins at its end
+    unsigned read(unsigned a) {
+        const double t0 = t();
+        const sc::LoopState s0 = loop_.state();
+        os_.set_pins(lo_.out_en, lo_.bypass);
+        const unsigned d = loop_.apb_read(a);
+        feed_stage(t0, s0, t(), loop_.state());
+        lo_ = loop_.logic_out();
+        sync_edges();
+        last_ = lo_;
+        return d;
+    }
+
+    // monitors
+    long ref_edges_seen() const { return ref_seen_; }
+    long r5_bad() const { return r5_bad_; }
+    long r5_calfail_bad() const { return calfail_bad_; }
+    long r5_lol_bad() const { return r5_lol_bad_; }
+    long r6_bad() const { return r6_bad_; }
+    long pd_order_bad() const { return pd_bad_; }
+    long lol_rises() const { return lol_rises_; }
+    long restarts() const { return restarts_; }   // cal_done or pfd_en taken down by a restart
+    long band_changes() const { return band_changes_; }
+    double min_pulse() const { return os_.min_pulse(); }
+    double min_period() const { return os_.min_period(); }
+
+    // vtune's mean and the output stage's rises over the next `dur` seconds
+    void measure(double dur, double& vtune_mean, double& fout_hz) {
+        const long r0 = os_.rises();
+        const double t0 = t();
+        double sum = 0;
+        int n = 0;
+        while (t() < t0 + dur - 1e-15) {
+            run_to(std::min(t0 + dur, t() + kStep));
+            sum += loop_.state().vtune;
+            ++n;
+        }
+        vtune_mean = n ? sum / n : 0;
+        fout_hz = (os_.rises() - r0) / dur;
+    }
+    // lock held from its last rise, and the output within 0.1 % of N fref since then (model's monitor)
+    bool locked_right() const {
+        return lo_.lock && loop_.last_lock_rise() >= 0 && loop_.last_freq_miss() < loop_.last_lock_rise();
+    }
+
+private:
+    void feed_stage(double t0, const sc::LoopState& s0, double t1, const sc::LoopState& s1) {
+        struct Ev { double t; int kind; bool level; };  // kind 0 clk, 1 ref
+        std::vector<Ev> ev;
+        if (s1.f_out <= 0) {  // the ring stopped: the d2s settles low
+            if (os_clk_) ev.push_back({t0, 0, false}), os_clk_ = false;
+        } else if (s1.phi > s0.phi) {
+            const double a = 2 * s0.phi, b = 2 * s1.phi;
+            for (double m = std::floor(a) + 1; m <= b; m += 1) {
+                const double te = t0 + (m - a) / (b - a) * (t1 - t0);
+                const bool level = std::fmod(m, 2.0) == 0.0;
+                ev.push_back({te, 0, level});
+                os_clk_ = level;
+            }
+        }
+        const auto& re = loop_.ref_edges();
+        for (size_t k = ref_fed_; k < re.size(); ++k) {
+            ev.push_back({re[k], 1, true});
+            ref_falls_.push_back(re[k] + tref() / 2);
+        }
+        ref_fed_ = re.size();
+        while (!ref_falls_.empty() && ref_falls_.front() <= t1) {
+            ev.push_back({ref_falls_.front(), 1, false});
+            ref_falls_.erase(ref_falls_.begin());
+        }
+        std::stable_sort(ev.begin(), ev.end(), [](const Ev& x, const Ev& y) { return x.t < y.t; });
+        for (const Ev& e : ev) {
+            if (e.kind == 0) os_.clk_edge(e.t, e.level);
+            else os_.ref_edge(e.t, e.level);
+        }
+        os_.idle(t1);
+    }
+
+    void sync_edges() {
+        const size_t nref = loop_.ref_edges().size();
+        for (; nref_ < nref; ++nref_) on_ref_edge(), last_ = lo_;
+    }
+
+    void on_ref_edge() {
+        ++ref_seen_;
+        const sc::LogicOut& o = lo_;
+        // R5: lock never while the PFD is off or the preset closed, and only after LOCK_CYCLES
+        // closed-loop cycles (the counter counts closed-loop cycles alone)
+        closed_run_ = (o.pfd_en && !o.preset_en) ? closed_run_ + 1 : 0;
+        if (o.lock && (!o.pfd_en || o.preset_en || closed_run_ < kLockCycles)) ++r5_bad_;
+        // R5: lol only from closed loop: the loop closed on one of the two edges before the one
+        // it rises on (the loss opens the loop on one edge, the sticky flag follows on the next)
+        if (o.lol && !last_.lol && !last_.pfd_en && !pfd_en_2_) ++r5_lol_bad_;
+        pfd_en_2_ = last_.pfd_en;
+        // R5: in cal_fail, lock stays 0 and lol does not rise
+        if (o.cal_fail && last_.cal_fail && (o.lock || (o.lol && !last_.lol))) ++calfail_bad_;
+        // R6: out_en only with lock or bypass; the ring's clock at the output only in lock (the
+        // stage's clk enable follows out_en within two ring cycles, far inside one reference edge)
+        if (o.out_en && !(o.lock || o.bypass)) ++r6_bad_;
+        if (os_.clk_passes() && !o.lock && !last_.lock) ++r6_bad_;
+        // power-down order: the pd pin only with the loop already open on the edge before
+        if (o.pd && !last_.pd && (last_.pfd_en || !last_.preset_en || (last_.out_en && !last_.bypass))) ++pd_bad_;
+        if (o.pd && (o.pfd_en || !o.preset_en || (o.out_en && !o.bypass))) ++pd_bad_;
+        if (o.lol && !last_.lol) ++lol_rises_;
+        if ((last_.cal_done && !o.cal_done) || (last_.pfd_en && !o.pfd_en)) ++restarts_;
+        if (o.band != last_.band) ++band_changes_;
+    }
+
+    sc::Loop loop_;
+    tb::OutStage os_;
+    double fref_;
+    sc::LogicOut lo_, last_;
+    size_t nref_ = 0, ref_fed_ = 0;
+    std::vector<double> ref_falls_;
+    bool os_clk_ = false;
+    long ref_seen_ = 0, r5_bad_ = 0, calfail_bad_ = 0, r6_bad_ = 0, pd_bad_ = 0, lol_rises_ = 0;
+    long restarts_ = 0, band_changes_ = 0, closed_run_ = 0, r5_lol_bad_ = 0;
+    bool pfd_en_2_ = false;  // pfd_en two reference edges back
+};
+
+}  // namespace
+
+namespace {
+
+// ---- shared steps ---------------------------------------------------------------------------------
+const sc::Params* g_tt = nullptr;
+const sc::Params* g_cold = nullptr;
+const sc::Params* g_hot = nullptr;
+std::string g_sets_err;  // why the -40 C or 125 C set could not be read
+
+std::string us(double t_s) { return f2s("%.2f us", t_s * 1e6); }
+std::string mhz(double f) { return f2s("%.1f MHz", f * 1e-6); }
+
+// the invariants held at every reference edge of the case (design reviews R5, R6), and the output
+// stage's pulses over the whole case
+void invariants(Case& c, Sim& s) {
+    c.check(s.r5_bad() == 0, "R5: lock never with the PFD off or the preset closed, nor before 64 closed-loop cycles (" +
+            std::to_string(s.ref_edges_seen()) + " reference edges; " + std::to_string(s.r5_bad()) + " bad)");
+    c.check(s.r5_lol_bad() == 0, "R5: lol rises only from closed loop (" + std::to_string(s.r5_lol_bad()) + " bad edges)");
+    c.check(s.r5_calfail_bad() == 0, "R5: in cal_fail lock stays 0 and lol does not rise (" +
+            std::to_string(s.r5_calfail_bad()) + " bad edges)");
+    c.check(s.r6_bad() == 0, "R6: out_en only with lock or bypass; the ring at clk_out only in lock (" +
+            std::to_string(s.r6_bad()) + " bad edges)");
+    c.check(s.pd_order_bad() == 0, "pd pin only with the loop already open (" + std::to_string(s.pd_order_bad()) + " bad edges)");
+    const double mp = s.min_pulse(), pe = s.min_period();
+    c.check(!(mp < kMinPulse), "R6: clk_out's shortest pulse " + (std::isinf(mp) ? std::string("(none)") : f2s("%.3f ns", mp * 1e9)) +
+            " (output stage's 0.4 ns)");
+    c.check(!(pe < 1 / kFoutMax), "R6: clk_out's shortest period " + (std::isinf(pe) ? std::string("(none)") : f2s("%.4f ns", pe * 1e9)) +
+            " (1.0 GHz less 1 %: 0.9901 ns)");
+}
+
+// wait for lock (limit from now); returns the time lock rose or -1
+double await_lock(Sim& s, double limit_s) { return s.wait_for([&] { return s.pins().lock; }, limit_s); }
+
+// a write from closed loop restarts the sequence: cal_done or pfd_en fall within four reference edges
+bool await_restart(Sim& s, long r0) { return s.wait_for([&] { return s.restarts() > r0; }, 4 * s.tref()) > 0; }
+
+// the output's frequency over dur against f (0.1 %, plus one edge of the count)
+bool fout_near(double fout, double f, double dur) { return std::fabs(fout - f) * dur <= 1e-3 * f * dur + 1.0; }
+
+// after a lock: hold 2 us, then read vtune and clk_out over 2 us, and the usual checks
+void locked_checks(Case& c, Sim& s, int n, double t_from, const std::string& from_what, bool window = true) {
+    const double fref = 1 / s.tref();
+    const double rise = s.loop().last_lock_rise();
+    s.run_to(s.t() + 2e-6);
+    double vt = 0, fo = 0;
+    s.measure(2e-6, vt, fo);
+    const auto& o = s.pins();
+    c.note("lock " + us(rise - t_from) + " after " + from_what + ", band " + std::to_string(o.band) +
+           ", vtune " + f2s("%.3f V", vt) + ", clk_out " + mhz(fo));
+    c.check(o.cal_done && !o.cal_fail, "cal_done without cal_fail");
+    c.check(rise >= 0 && rise - t_from <= kLockUs * 1e-6, "lock within 15 us of " + from_what + " (" + us(rise - t_from) + ")");
+    c.check(s.locked_right(), "lock held, the output within 0.1 % of N fref since lock rose (model's monitor)");
+    c.check(o.out_en && o.ndiv == n, "out_en with lock, ndiv = " + std::to_string(o.ndiv) + " (" + std::to_string(n) + ")");
+    c.check(fout_near(fo, n * fref, 2e-6), "clk_out at N fref: " + mhz(fo) + " (" + mhz(n * fref) + ")");
+    if (window) c.check(vt >= kVtuneLo && vt <= kVtuneHi, "vtune at lock inside 0.70 to 0.90 V (" + f2s("%.3f V", vt) + ")");
+}
+
+double ring_at_preset(const sc::Params& p, int band) { return sc::Vco(p).f(p.vtap_v, band); }
+
+// ---- the cases --------------------------------------------------------------------------------------
+void start_n(Case& c, int n) {
+    Sim s(*g_tt);
+    double t0 = 0;
+    if (n != 20) {
+        s.run_to(3 * s.tref());
+        t0 = s.t();
+        s.write(kNdiv, n);
+    }
+    const double tl = await_lock(s, 30e-6);
+    c.check(tl > 0, "lock rises (" + (tl > 0 ? us(tl) : std::string("never in 30 us")) + " from reset)");
+    locked_checks(c, s, n, t0, n == 20 ? "reset" : "the NDIV write after reset");
+    const unsigned st = s.read(kStatus), bd = s.read(kBand);
+    const int cnt = (bd >> 8) & 0xFF;
+    char sts[16];
+    std::snprintf(sts, sizeof sts, "0x%02x", st & 0x1F);
+    c.note("STATUS " + std::string(sts) + ", BAND reads band " + std::to_string(bd & 0xF) + " count " + std::to_string(cnt));
+    c.check((st & 0x1F) == 0x05, "STATUS reads lock and cal_done alone");
+    c.check(int(bd & 0xF) == s.pins().band && cnt >= 56 && cnt <= 73, "BAND reads the band in use and a count that locks (56 to 73)");
+    c.check(s.lol_rises() == 0, "no lol");
+    invariants(c, s);
+}
+
+void band_override(Case& c) {
+    Sim s(*g_tt);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    s.run_to(s.t() + 1e-6);
+    const int b = s.pins().band, b2 = b < 15 ? b + 1 : b - 1;
+    long r0 = s.restarts();
+    s.write(kBand, b);
+    s.run_to(s.t() + 20 * s.tref());
+    c.check(s.restarts() == r0 && s.pins().lock, "BAND written with band_ovr_en clear: no restart, lock held");
+    // override on: the sequence restarts and skips the search
+    const double tw = s.t();
+    s.write(kCtrl, kAuto | kOvr);
+    c.check(await_restart(s, r0), "band_ovr_en set: restart");
+    const long bc = s.band_changes();
+    const double tc = s.wait_for([&] { return s.pins().pfd_en && s.pins().cal_done; }, 200 * s.tref());
+    const int cyc = tc > 0 ? int(std::lround((tc - tw) / s.tref())) : -1;
+    c.note("override " + std::to_string(b) + ": loop closed " + std::to_string(cyc) + " reference cycles after the CTRL write");
+    c.check(tc > 0 && cyc <= 85, "no search: the loop closes within 85 reference cycles of the write (" + std::to_string(cyc) + ")");
+    c.check(s.band_changes() == bc && s.pins().band == b, "the band pin held at the override band through the restart");
+    c.check(await_lock(s, 20e-6) > 0, "lock on the override band");
+    locked_checks(c, s, 20, tw, "the CTRL write", false);
+    const unsigned bd = s.read(kBand);
+    c.check((bd & 0xF) == unsigned(b) && ((bd >> 8) & 0xFF) == 0, "BAND reads the override band, count 0");
+    // another override band while overridden: restart on the BAND write
+    const double tw2 = s.t();
+    r0 = s.restarts();
+    s.write(kBand, b2);
+    c.check(await_restart(s, r0), "BAND written with band_ovr_en set: restart");
+    c.check(await_lock(s, 20e-6) > 0 && s.pins().band == b2, "lock on band " + std::to_string(b2) + " (band pin " + std::to_string(s.pins().band) + ")");
+    locked_checks(c, s, 20, tw2, "the BAND write", false);
+    // override off: a search again, the same band as from reset
+    const double tw3 = s.t();
+    r0 = s.restarts();
+    s.write(kCtrl, kAuto);
+    c.check(await_restart(s, r0), "band_ovr_en cleared: restart");
+    c.check(await_lock(s, 20e-6) > 0 && s.pins().band == b, "override cleared: the search keeps band " + std::to_string(s.pins().band) + " (" + std::to_string(b) + ")");
+    locked_checks(c, s, 20, tw3, "the CTRL write");
+    invariants(c, s);
+}
+
+void bypass(Case& c) {
+    Sim s(*g_tt);
+    const double fref = 1 / s.tref();
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    s.run_to(s.t() + 1e-6);
+    s.write(kCtrl, kAuto | kBypass);
+    s.run_to(s.t() + 0.5e-6);
+    double vt, fo;
+    s.measure(2e-6, vt, fo);
+    c.note("bypass in lock: clk_out " + mhz(fo));
+    c.check(s.pins().bypass && s.pins().out_en && s.stage().ref_passes() && !s.stage().clk_passes(), "bypass in lock: the reference passes, the ring does not");
+    c.check(fout_near(fo, fref, 2e-6), "clk_out at the reference: " + mhz(fo));
+    // N written with bypass: the output stays the reference through the restart and the search
+    const double tw = s.t();
+    const long rs0 = s.restarts();
+    s.write(kNdiv, 16);
+    c.check(await_restart(s, rs0), "N written with bypass: restart");
+    long ring_seen = 0;
+    const long r0 = s.stage().rises();
+    const double tr = s.t();
+    const double tl = s.wait_for([&] { if (s.stage().clk_passes()) ++ring_seen; return s.pins().lock; }, 20e-6);
+    const double f_search = (s.stage().rises() - r0) / (s.t() - tr);
+    c.note("restart with bypass: clk_out " + mhz(f_search) + " until lock at " + us(tl - tw));
+    c.check(ring_seen == 0, "the ring never at clk_out while the sequence runs with bypass");
+    c.check(std::fabs(f_search - fref) <= 1e-3 * fref + 1 / (s.t() - tr), "clk_out the reference through the search (" + mhz(f_search) + ")");
+    c.check(tl > 0 && s.pins().out_en && s.pins().bypass, "lock at N = 16 with bypass held");
+    // bypass cleared in lock: the ring's clock takes over
+    s.write(kCtrl, kAuto);
+    s.run_to(s.t() + 0.5e-6);
+    s.measure(2e-6, vt, fo);
+    c.note("bypass cleared in lock: clk_out " + mhz(fo));
+    c.check(!s.pins().bypass && s.stage().clk_passes() && !s.stage().ref_passes(), "bypass cleared: the ring passes, the reference does not");
+    c.check(fout_near(fo, 16 * fref, 2e-6), "clk_out at 16 fref: " + mhz(fo));
+    invariants(c, s);
+}
+
+void power_down(Case& c) {
+    Sim s(*g_tt);
+    const double fref = 1 / s.tref();
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    s.run_to(s.t() + 1e-6);
+    double t_open = -1, t_pd = -1, t_oe = -1;
+    s.write(kCtrl, kAuto | kPd);
+    s.wait_for([&] {
+        if (t_open < 0 && !s.pins().pfd_en && s.pins().preset_en) t_open = s.t();
+        if (t_oe < 0 && !s.pins().out_en) t_oe = s.t();
+        if (t_pd < 0 && s.pins().pd) t_pd = s.t();
+        return t_pd > 0;
+    }, 20 * s.tref());
+    c.note("pd: loop open and out_en off, then the pd pin " + f2s("%.0f", (t_pd - t_open) / s.tref()) + " reference cycles later");
+    c.check(t_open > 0 && t_oe > 0 && t_pd > 0, "pd: the loop opens, out_en falls, the pd pin rises");
+    c.check(t_pd - std::max(t_open, t_oe) >= 0.99 * s.tref(), "preset closed, pfd_en and out_en cleared at least one reference edge before pd rises");
+    const long r0 = s.stage().rises();
+    s.run_to(s.t() + 2e-6);
+    const auto& o = s.pins();
+    c.check(o.pd && o.div_rst && !o.lock && !o.out_en && !o.cal_done && s.loop().state().f_out == 0,
+            "in pd: the ring stopped, divider held, no lock, no out_en, cal_done clear");
+    c.check(s.stage().rises() == r0, "clk_out quiet in pd without bypass (" + std::to_string(s.stage().rises() - r0) + " rises in 2 us)");
+    // back
+    const double tw = s.t();
+    s.write(kCtrl, kAuto);
+    c.check(s.wait_for([&] { return !s.pins().pd; }, 3 * s.tref()) > 0 && s.pins().preset_en && !s.pins().pfd_en,
+            "pd cleared: the pd pin falls and the sequence starts with the preset closed");
+    c.check(await_lock(s, 20e-6) > 0, "relock after pd");
+    locked_checks(c, s, 20, tw, "pd cleared");
+    // pd with bypass: the reference at the output through the power-down
+    s.write(kCtrl, kAuto | kBypass);
+    s.run_to(s.t() + 0.5e-6);
+    s.write(kCtrl, kAuto | kBypass | kPd);
+    s.run_to(s.t() + 1e-6);
+    double vt, fo;
+    s.measure(2e-6, vt, fo);
+    c.note("pd with bypass: clk_out " + mhz(fo));
+    c.check(s.pins().pd && s.pins().bypass && s.loop().state().f_out == 0, "pd with bypass: the ring stopped, bypass held");
+    c.check(fout_near(fo, fref, 2e-6), "pd with bypass: clk_out the reference (" + mhz(fo) + ")");
+    const double tw2 = s.t();
+    s.write(kCtrl, kAuto | kBypass);
+    c.check(await_lock(s, 20e-6) > 0, "relock after pd with bypass");
+    s.write(kCtrl, kAuto);
+    locked_checks(c, s, 20, tw2, "pd cleared");
+    c.check(s.lol_rises() == 0, "no lol from power-down");
+    invariants(c, s);
+}
+
+void n_write_mid_lock(Case& c) {
+    Sim s(*g_tt);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset at N = 20");
+    s.run_to(s.t() + 2e-6);
+    const double tw = s.t();
+    s.write(kNdiv, 12);
+    s.run_to(s.t() + 2 * s.tref());
+    const auto o = s.pins();
+    c.check(o.ndiv == 12 && !o.pfd_en && o.preset_en && !o.lock && !o.out_en && !o.cal_done,
+            "N written: ndiv 12, the loop open, preset closed, lock and out_en off within two reference edges");
+    c.check(await_lock(s, 20e-6) > 0, "relock at N = 12");
+    locked_checks(c, s, 12, tw, "the NDIV write");
+    c.check(s.lol_rises() == 0 && !(s.read(kStatus) & 2), "no lol from the change of N");
+    invariants(c, s);
+}
+
+// the band a clean start at N keeps (a start from reset), and the count BAND reads for it
+int band_for(int n, int& count) {
+    Sim s(*g_tt);
+    if (n != 20) s.run_to(3 * s.tref()), s.write(kNdiv, n);
+    s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    count = s.pins().cal_done ? int((s.read(kBand) >> 8) & 0xFF) : -1;
+    return s.pins().cal_done ? s.pins().band : -1;
+}
+
+// the band kept after a disturbed search against a clean start's: the same band, or its neighbour
+// when the two counts lie equally near 64 within the one count by which a window's reading moves
+// with fb's phase against the reference (the search keeps the count nearest 64)
+bool same_search(int band, int count, int band0, int count0) {
+    if (band == band0) return true;
+    return std::abs(band - band0) == 1 && std::abs(std::abs(count - 64) - std::abs(count0 - 64)) <= 1;
+}
+
+void writes_during_search(Case& c) {
+    Sim s(*g_tt);
+    s.run_to(3e-6);  // into the search (the wait ends at 1.5 us)
+    c.check(!s.pins().cal_done && s.pins().preset_en && !s.pins().pfd_en, "3 us after reset: searching");
+    const double ta = s.t();
+    s.write(kNdiv, 16);                     // restarts
+    s.run_to(s.t() + 2e-6);
+    s.write(kBand, 3);                      // no override: no restart
+    const unsigned nd = s.read(kNdiv);
+    s.run_to(s.t() + 1e-6);
+    s.write(kStatus, 0x12);                 // W1C of lol and n_err, both clear: nothing
+    const unsigned bd = s.read(kBand);
+    const int band_then = s.pins().band;
+    s.run_to(s.t() + 1e-6);
+    s.write(kNdiv, 25);                     // out of range: ignored, n_err
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const int cyc = td > 0 ? int(std::lround((td - ta) / s.tref())) : -1;
+    c.note("NDIV 16 written 3 us after reset; the search ended " + std::to_string(cyc) + " reference cycles later (BAND, STATUS and NDIV = 25 written, NDIV and BAND read, during it)");
+    c.check(nd == 16, "NDIV reads 16 during the search (" + std::to_string(nd) + ")");
+    c.check(int(bd & 0xF) == band_then && ((bd >> 8) & 0xFF) == 0, "BAND reads the trial band (" + std::to_string(bd & 0xF) + "), count 0 during the search");
+    c.check(cyc >= 415 && cyc <= 425, "only the NDIV write restarted: the search ended 415 to 425 cycles after it (" + std::to_string(cyc) + ")");
+    int k16 = 0, k = int((s.read(kBand) >> 8) & 0xFF);
+    const int b16 = band_for(16, k16);
+    c.check(same_search(s.pins().band, k, b16, k16) && !s.pins().cal_fail && s.pins().ndiv == 16,
+            "band " + std::to_string(s.pins().band) + ", count " + std::to_string(k) + ", as a clean start at N = 16 (band " +
+            std::to_string(b16) + ", count " + std::to_string(k16) + ")");
+    c.check(await_lock(s, 10e-6) > 0, "lock at N = 16");
+    locked_checks(c, s, 16, ta, "the NDIV write");
+    const unsigned st = s.read(kStatus);
+    c.check((st & 0x10) && !(st & 2), "STATUS: n_err set by NDIV = 25, no lol");
+    // a second search broken twice: NDIV 14 mid-search, then CTRL.restart
+    s.write(kCtrl, kAuto | kRestart);
+    s.run_to(s.t() + 4e-6);
+    s.write(kNdiv, 14);
+    s.run_to(s.t() + 3e-6);
+    const double tr = s.t();
+    s.write(kCtrl, kAuto | kRestart);
+    const double td2 = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const int cyc2 = td2 > 0 ? int(std::lround((td2 - tr) / s.tref())) : -1;
+    int k14 = 0;
+    const int b14 = band_for(14, k14);
+    k = int((s.read(kBand) >> 8) & 0xFF);
+    c.note("NDIV 14 and CTRL.restart written during a search: it ended " + std::to_string(cyc2) + " cycles after the restart, band " + std::to_string(s.pins().band));
+    c.check(cyc2 >= 415 && cyc2 <= 425, "CTRL.restart during a search restarts it (search ended " + std::to_string(cyc2) + " cycles after)");
+    c.check(same_search(s.pins().band, k, b14, k14) && s.pins().ndiv == 14,
+            "band " + std::to_string(s.pins().band) + ", count " + std::to_string(k) + ", as a clean start at N = 14 (band " +
+            std::to_string(b14) + ", count " + std::to_string(k14) + ")");
+    c.check(await_lock(s, 10e-6) > 0, "lock at N = 14");
+    locked_checks(c, s, 14, tr, "CTRL.restart");
+    c.check(s.lol_rises() == 0, "no lol");
+    invariants(c, s);
+}
+
+// a reference too slow for every band (every window counts above the band-15 limit), or too fast
+// (below the band-0 limit): cal_fail at the end band, and the loop left open
+void cal_fail_ref(Case& c, double fref, const std::string& what, int end_band) {
+    Sim s(*g_tt);
+    s.set_fref(fref);
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 600 * s.tref());
+    const unsigned bd = td > 0 ? s.read(kBand) : 0;
+    const int cnt = (bd >> 8) & 0xFF;
+    c.note(what + ": search ended " + (td > 0 ? f2s("%.0f", td / s.tref()) + " reference cycles after reset" : std::string("never")) +
+           ", band " + std::to_string(s.pins().band) + ", count " + std::to_string(cnt) +
+           ", cal_fail " + std::to_string(s.pins().cal_fail));
+    c.check(td > 0 && s.pins().cal_fail && s.pins().band == end_band, "cal_fail at band " + std::to_string(end_band));
+    if (end_band == 15) c.check(cnt > 73, "band 15's count above 73 (it cannot reach the target)");
+    else c.check(cnt < 56, "band 0's count below 56 (it cannot reach the target)");
+    const long r0 = s.restarts(), b0 = s.band_changes(), l0 = s.lol_rises();
+    s.run_to(s.t() + 1000 * s.tref());
+    const auto& o = s.pins();
+    c.check(o.cal_fail && o.cal_done && s.restarts() == r0 && s.band_changes() == b0,
+            "no restart over 1000 more reference cycles (cal_fail and the end band held)");
+    c.check(!o.pfd_en && o.preset_en && !o.lock && !o.out_en && !o.lol && s.lol_rises() == l0,
+            "the loop stays open: PFD off, preset closed, no lock, no out_en, no lol");
+    c.check((s.read(kStatus) & 0x0F) == 0x0C, "STATUS reads cal_done and cal_fail, no lock, no lol");
+    invariants(c, s);
+}
+
+void ref_loss(Case& c, bool autor) {
+    Sim s(*g_tt);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    if (!autor) s.write(kCtrl, 0);
+    s.run_to(s.t() + 2e-6);
+    const double toff = s.t();
+    s.loop().set_reference(false);
+    const double tl = s.wait_for([&] { return s.pins().lol && !s.pins().lock; }, 3e-6);
+    c.note("reference removed: lol " + (tl > 0 ? us(tl - toff) : std::string("never")) + " later");
+    c.check(tl > 0 && tl - toff <= 1.5e-6, "the watchdog drops lock and shows lol within 1.5 us");
+    s.run_to(toff + 10e-6);
+    const auto o = s.pins();
+    c.check(!o.lock && o.lol && !o.out_en && !o.pfd_en && o.preset_en, "reference absent 10 us: lock and out_en off, lol, PFD off, preset closed");
+    const double ton = s.t();
+    s.loop().set_reference(true);
+    if (autor) {
+        c.check(await_lock(s, 20e-6) > 0, "reference back: relock (auto_restart)");
+        locked_checks(c, s, 20, ton, "the reference's return");
+    } else {
+        s.run_to(s.t() + 200 * s.tref());
+        const auto h = s.pins();
+        c.check(!h.lock && !h.pfd_en && h.preset_en && h.lol && !h.out_en, "reference back without auto_restart: parked open, no relock, lol");
+        const double tw = s.t();
+        s.write(kCtrl, kRestart);
+        c.check(await_lock(s, 20e-6) > 0, "CTRL.restart: relock");
+        locked_checks(c, s, 20, tw, "CTRL.restart");
+    }
+    c.check(s.read(kStatus) & 2, "STATUS.lol sticky after the loss");
+    s.write(kStatus, 2);
+    c.check(!s.pins().lol && !(s.read(kStatus) & 2), "lol cleared by writing 1");
+    invariants(c, s);
+}
+
+void r1_band0(Case& c, int count) {
+    Sim s(*g_tt);
+    const double f0 = ring_at_preset(*g_tt, 0), scale = count / 64.0 * 20 * g_tt->fref / f0;
+    s.loop().set_ring_scale(scale);
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const unsigned bd = td > 0 ? s.read(kBand) : 0;
+    const int cnt = (bd >> 8) & 0xFF;
+    c.note("ring x " + f2s("%.4f", scale) + " (band 0 at the preset " + mhz(f0 * scale) + "): band " +
+           std::to_string(s.pins().band) + ", count " + std::to_string(cnt) + ", cal_fail " + std::to_string(s.pins().cal_fail));
+    c.check(td > 0 && s.pins().band == 0 && !s.pins().cal_fail, "band 0 kept, no cal_fail");
+    c.check(cnt >= 57 && cnt <= 63, "band 0 counted 57 to 63 (" + std::to_string(cnt) + ")");
+    c.check(await_lock(s, 20e-6) > 0, "lock on band 0");
+    locked_checks(c, s, 20, 0, "reset");
+    invariants(c, s);
+}
+
+// the ring's and tail's tables moved from the -40 C set to the 125 C set in 50 steps over 100 us
+sc::Params blend(const sc::Params& a, const sc::Params& b, double w) {
+    sc::Params q = a;
+    for (int k = 0; k < sc::kBands; ++k) {
+        const sc::Pchip fb(b.ring_v, b.ring_f[k]);
+        for (size_t i = 0; i < q.ring_v.size(); ++i) q.ring_f[k][i] = (1 - w) * a.ring_f[k][i] + w * fb(a.ring_v[i]);
+    }
+    const sc::Linear tb_(b.tail_v, b.tail_i_a);
+    for (size_t i = 0; i < q.tail_v.size(); ++i) q.tail_i_a[i] = (1 - w) * a.tail_i_a[i] + w * tb_(a.tail_v[i]);
+    return q;
+}
+
+void r4_drift(Case& c, int n) {
+    if (!g_cold || !g_hot) throw std::runtime_error("the -40 C or 125 C parameter set cannot be read: " + g_sets_err);
+    Sim s(*g_cold);
+    double t0 = 0;
+    if (n != 20) s.run_to(3 * s.tref()), t0 = s.t(), s.write(kNdiv, n);
+    c.check(await_lock(s, 30e-6) > 0, "lock at -40 C");
+    locked_checks(c, s, n, t0, "reset");
+    const double vt_cold = s.loop().state().vtune;
+    const int band = s.pins().band;
+    double vmin = 9, vmax = -9;
+    const long l0 = s.lol_rises();
+    for (int k = 1; k <= 50; ++k) {
+        s.loop().set_ring(blend(*g_cold, *g_hot, k / 50.0));
+        const double te = s.t() + 2e-6;
+        while (s.t() < te) {
+            s.run_to(std::min(te, s.t() + 20e-9));
+            const double v = s.loop().state().vtune;
+            vmin = std::min(vmin, v), vmax = std::max(vmax, v);
+        }
+    }
+    s.run_to(s.t() + 10e-6);
+    double vt, fo;
+    s.measure(2e-6, vt, fo);
+    c.note("band " + std::to_string(band) + ": vtune " + f2s("%.3f V", vt_cold) + " at -40 C, " + f2s("%.3f V", vt) +
+           " at 125 C (" + f2s("%.3f", vmin) + " to " + f2s("%.3f V", vmax) + " on the way), " +
+           std::to_string(s.lol_rises() - l0) + " lol, band " + std::to_string(s.pins().band) + " at the end, clk_out " + mhz(fo));
+    c.check(s.locked_right() && s.pins().out_en, "locked at 125 C, the output within 0.1 % of N fref");
+    c.check(fout_near(fo, n * g_cold->fref, 2e-6), "clk_out at N fref (" + mhz(fo) + ")");
+    c.check(s.lol_rises() == l0 || s.pins().lock, "no lol, or relocked after it (auto_restart)");
+    c.check(vt >= kVtuneLo && vt <= kVtunePump, "vtune at 125 C within 0.70 to 0.93 V, the pump's reach (" + f2s("%.3f V", vt) + ")");
+    invariants(c, s);
+}
+
+struct Entry {
+    std::string name;
+    std::function<void(Case&)> run;
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 4) {
+        std::fprintf(stderr, "usage: logic_bench TT.params COLD.params HOT.params [CASE ...]\n");
+        return 1;
+    }
+    sc::Params tt, cold, hot;
+    try {
+        tt = sc::load_params(argv[1]);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "logic_bench: %s\n", e.what());
+        return 1;
+    }
+    // the -40 C and 125 C sets serve the drift cases alone: a set that cannot be read fails those
+    // cases (each prints why), and the others still run
+    std::string cold_err, hot_err;
+    try { cold = sc::load_params(argv[2]); } catch (const std::exception& e) { cold_err = e.what(); }
+    try { hot = sc::load_params(argv[3]); } catch (const std::exception& e) { hot_err = e.what(); }
+    g_tt = &tt, g_cold = cold_err.empty() ? &cold : nullptr, g_hot = hot_err.empty() ? &hot : nullptr;
+    g_sets_err = cold_err + (cold_err.empty() || hot_err.empty() ? "" : "; ") + hot_err;
+    const auto wall0 = std::chrono::steady_clock::now();
+    std::printf("# logic bench: surfclock_logic (Verilated from the RTL) in the loop model, parameter sets\n"
+                "#   %s, %s, %s\n", argv[1], argv[2], argv[3]);
+
+    const double f15 = ring_at_preset(tt, 15);
+    const double f_slow = 64 * f15 / (20 * 90.0);  // band 15 counts 90 at N = 20
+    const double f_fast = 64 * ring_at_preset(tt, 0) / (20 * 50.0);  // band 0 counts 50 at N = 20
+    const std::vector<Entry> cases = {
+        {"start_n20", [](Case& c) { start_n(c, 20); }},
+        {"start_n15", [](Case& c) { start_n(c, 15); }},
+        {"start_n10", [](Case& c) { start_n(c, 10); }},
+        {"band_override", band_override},
+        {"bypass", bypass},
+        {"pd", power_down},
+        {"n_write_mid_lock", n_write_mid_lock},
+        {"writes_during_search", writes_during_search},
+        {"cal_fail_slow_ref", [f_slow](Case& c) { cal_fail_ref(c, f_slow, "reference " + mhz(f_slow) + " (band 15 counts 90 at N = 20)", 15); }},
+        {"cal_fail_fast_ref", [f_fast](Case& c) { cal_fail_ref(c, f_fast, "reference " + mhz(f_fast) + " (band 0 counts 50 at N = 20)", 0); }},
+        {"ref_1mhz", [](Case& c) { cal_fail_ref(c, 1e6, "reference 1 MHz", 15); }},
+        {"ref_loss", [](Case& c) { ref_loss(c, true); }},
+        {"ref_loss_no_auto", [](Case& c) { ref_loss(c, false); }},
+        {"r1_band0_count_58", [](Case& c) { r1_band0(c, 58); }},
+        {"r1_band0_count_62", [](Case& c) { r1_band0(c, 62); }},
+        {"r4_drift_n20", [](Case& c) { r4_drift(c, 20); }},
+        {"r4_drift_n10", [](Case& c) { r4_drift(c, 10); }},
+    };
+    int checks = 0, failures = 0, failed_cases = 0;
+    std::vector<std::string> only(argv + 4, argv + argc);  // design runs: some cases alone
+    for (const auto& n : only)
+        if (std::none_of(cases.begin(), cases.end(), [&](const Entry& e) { return e.name == n; })) {
+            std::fprintf(stderr, "logic_bench: no case %s\n", n.c_str());
+            return 1;
+        }
+    int ran = 0;
+    for (const Entry& e : cases) {
+        if (!only.empty() && std::find(only.begin(), only.end(), e.name) == only.end()) continue;
+        ++ran;
+        Case c;
+        c.name = e.name;
+        const auto t0 = std::chrono::steady_clock::now();
+        try {
+            e.run(c);
+        } catch (const std::exception& ex) {
+            c.check(false, std::string("the case ran to its end (stopped: ") + ex.what() + ")");
+        }
+        const double sec = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+        std::printf("case %s: %s (%d checks, %d failed; %.1f s)\n", c.name.c_str(), c.failed ? "FAIL" : "pass", c.checks, c.failed, sec);
+        for (const auto& s : c.saw) std::printf("  saw: %s\n", s.c_str());
+        for (const auto& l : c.lines) std::printf("%s\n", l.c_str());
+        checks += c.checks, failures += c.failed, failed_cases += c.failed ? 1 : 0;
+        std::fflush(stdout);
+    }
+    const double wall = std::chrono::duration<double>(std::chrono::steady_clock::now() - wall0).count();
+    std::printf("# %d cases%s, %d failed; bench %.1f s\n", ran, only.empty() ? "" : " (a subset: not the bench's figure)", failed_cases, wall);
+    std::printf("checks = %d\n", checks);
+    std::printf("failures = %d\n", failures);
+    return 0;
+}
