@@ -1,25 +1,29 @@
 * pump bench: UP alone and DN alone into a held vctrl, servo settled (DC); servo gain
 * Prints (judged): mismatch_pct and servo_gain_db at vctrl 0.70, 0.75, 0.80, 0.85, 0.90 V; icp_ua at 0.80 V.
-* Prints (unjudged): iup_ua_v<mV> and idn_ua_v<mV> over 0 V to vdd in 50 mV steps (model table);
-*   servo_cl_bw_mhz (closed-loop -3 dB of x following vctrl), power_uw.
+* Prints (unjudged): iup_ua_v<mV> and idn_ua_v<mV> over 0 V to vdd in 50 mV steps (model table,
+*   Icp at the loop's own current) and itail_unit_ua, the ring's unit current they were taken at;
+*   servo_cl_bw_mhz (closed-loop -3 dB of x following vctrl), power_uw (the pump's own supply).
+* iref comes from the ring's tail line as the loop drives it at this corner (benches/tailfeed.sp:
+* bias, v2i at vtune 0.80 V, the ring's tail diode), never a fixed current (design review, F9);
+* signoff's mismatch run samples the bias and the v2i with the pump (cells of the bench).
 * The pump in lock (switching charge, the servo while pulsing) is the pulsed bench's
 * (benches/pump_pulse.sp): a short transient here cannot show the rails' drift (design review, F3).
 * Models, temperature, seed and vdd come from the caller's header (signoff supplies them).
 .include ../blocks/cp.sp
 .include ../blocks/lf.sp
+.include ../blocks/bias.sp
+.include ../blocks/v2i.sp
+.include ../benches/tailfeed.sp
 
 * supply through 1 ohm of source impedance, with the bench's own 10 pF of decoupling
 Vdd vdds 0 {vdd}
 Rvdd vdds vdd 1
 XCdd vdd 0 cap_cmim w=80u l=80u
 
-* stand-in for the ring's tail diode: 200 mirror units (sg13_lv_pmos 4u/0.5u, 12 uA each at
-* 1 GHz, tt) fed by a bench current source of 200 x 12 uA with 20 k of output resistance
-XMtail iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Itail iref 0 2.4m
-Rtail iref 0 20k
-* stand-in for the ring's gate-line route to the pump, 200 um
-Cwiref iref 0 40f
+* iref: the ring's tail line at this corner with vtune at 0.80 V (the gate line's and the route's
+* wire loads are in tailfeed.sp)
+Vtn vtn 0 dc 0.8
+Xtf vtn iref vdd 0 tailfeed
 
 * PFD outputs through 50 ohm: DC levels set per state below
 Vup  upd  0 dc 0
@@ -43,7 +47,9 @@ Xlf vctrl vc1 vtune 0 lf
 
 * ammeter between the pump and the filter node: i(Vam) > 0 is current the pump sources
 Vam vcp vctrl 0
-Xcp up upb dn dnb vcp iref vdd 0 cp
+* ammeter in the pump's supply (the tail line draws from vdd directly): i(Vcpdd) > 0 is the pump's
+Vcpdd vdd vddcp 0
+Xcp up upb dn dnb vcp iref vddcp 0 cp
 * AC probe current into the replica node x (no DC): the servo's differential gain with the loop
 * intact and vctrl held, v(vbp)/(v(x) - v(vctrl))
 Ix 0 xcp.x dc 0 ac 0
@@ -53,6 +59,9 @@ set num_threads=1
 op
 let vddv0 = v(vdds)
 let vstop0 = floor(vddv0/0.05 + 1e-6)*0.05 + 1e-3
+* the ring's unit current (tail diode's current over its 27 units), PFD idle, vctrl 0.80 V
+let iunit = i(v.xtf.vdi)/27*1e6
+echo "itail_unit_ua = $&iunit"
 set vddv = "$&vddv0"
 set vstop = "$&vstop0"
 
@@ -125,9 +134,9 @@ else
   echo "servo_cl_bw: no -3 dB crossing of x against vctrl (servo does not follow)"
 end
 
-* --- supply of the pump, idle at 0.80 V: the total less the stand-in tail (2.4 mA and 20 k) ---
+* --- supply of the pump, idle at 0.80 V, from its own supply pin ---
 op
-let pcp = (-i(vdd) - 2.4e-3 - v(iref)/20e3)*v(vdds)*1e6
+let pcp = i(vcpdd)*v(vdd)*1e6
 echo "power_uw = $&pcp"
 
 .endc

@@ -10,26 +10,31 @@
 * Loop gain T = -v(node)/v(gate net); phase margin = 180 deg + phase(T) at |T| = 1.
 * Operating points: PFD idle, UP alone and DN alone (static levels through 50 ohm; the dump node's
 * class-AB hold works through its other shunt in each), vctrl 0.70, 0.80, 0.90 V through 10 ohm
-* with the loop filter on it, iref from the stand-in tail diode, supply through 1 ohm.
+* with the loop filter on it, iref from the ring's tail line as the loop drives it at this corner
+* (benches/tailfeed.sp: bias, v2i, the ring's tail diode; design review F9), supply through 1 ohm.
+* Each is run twice: vtune 0.80 V (the ring's current in lock) and vtune = 0 (about 40 % of it: at
+* start-up or with the reference lost), where every bias of the pump, mirrored from iref, is low.
 * Prints per vctrl point with the PFD idle (suffix _v0700, _v0800, _v0900), the worst over the
 * three PFD states and three vctrl points (no suffix), and the worst over vctrl with UP alone
 * (suffix _up) and DN alone (suffix _dn):
 *   pm_LOOP_deg (least), ugf_LOOP_mhz (highest), a0_LOOP_db (gain at 1 kHz, least);
-*   LOOP = servo, vdm, vlp, vhn. About 11 s on one core at tt.
+*   LOOP = servo, vdm, vlp, vhn; at vtune = 0 each name ends in _vt0 (pm_servo_deg_vt0,
+*   pm_servo_deg_v0800_vt0, ...); itail_unit_ua and itail_unit_ua_vt0, the ring's unit current.
+*   About 1 minute on one core at tt (both vtune).
 .include ../blocks/../build/pump_loops/cp_loops.sp
 .include ../blocks/lf.sp
+.include ../blocks/bias.sp
+.include ../blocks/v2i.sp
+.include ../benches/tailfeed.sp
 
 * supply through 1 ohm of source impedance, with the bench's own 10 pF of decoupling
 Vdd vdds 0 {vdd}
 Rvdd vdds vdd 1
 XCdd vdd 0 cap_cmim w=80u l=80u
 
-* stand-in for the ring's tail diode: 200 mirror units (sg13_lv_pmos 4u/0.5u, 12 uA each at
-* 1 GHz, tt) fed by a bench current source of 200 x 12 uA with 20 k of output resistance
-XMtail iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Itail iref 0 2.4m
-Rtail iref 0 20k
-Cwiref iref 0 40f
+* iref: the ring's tail line at this corner, vtune set in the control block (0.80 V, then 0)
+Vtn vtn 0 dc 0.8
+Xtf vtn iref vdd 0 tailfeed
 
 * PFD outputs idle through 50 ohm; routes 50 um each
 Vup  upd  0 dc 0
@@ -70,6 +75,22 @@ set num_threads=1
 op
 let vddv0 = v(vdds)
 set vddv = "$&vddv0"
+foreach vt 0.80 0
+alter vtn dc = $vt
+if $vt eq 0
+  set vsf = "_vt0"
+else
+  set vsf = ""
+end
+alter vctl dc = 0.8
+alter vup dc = 0
+alter vupb dc = $vddv
+alter vdn dc = 0
+alter vdnb dc = $vddv
+op
+let iunit = i(v.xtf.vdi)/27*1e6
+echo "itail_unit_ua$vsf = $&iunit"
+destroy all
 set w_pm_servo = 999
 set w_ugf_servo = 0
 set w_a0_servo = 999
@@ -123,7 +144,7 @@ foreach st 0 1 2
 foreach vc 0.70 0.80 0.90
   alter vctl dc = $vc
   let mvv = floor($vc*1000 + 0.5)
-  set sfx = "_v0$&mvv"
+  set sfx = "_v0$&mvv$vsf"
   foreach lp 1 2 3 4
     * the loop under test open for AC, the others closed
     alter lbx = 1e-15
@@ -424,41 +445,42 @@ foreach vc 0.70 0.80 0.90
   end
 end
 end
-echo "pm_servo_deg = $w_pm_servo"
-echo "ugf_servo_mhz = $w_ugf_servo"
-echo "a0_servo_db = $w_a0_servo"
-echo "pm_servo_deg_up = $w_pm_servo_up"
-echo "ugf_servo_mhz_up = $w_ugf_servo_up"
-echo "a0_servo_db_up = $w_a0_servo_up"
-echo "pm_servo_deg_dn = $w_pm_servo_dn"
-echo "ugf_servo_mhz_dn = $w_ugf_servo_dn"
-echo "a0_servo_db_dn = $w_a0_servo_dn"
-echo "pm_vdm_deg = $w_pm_vdm"
-echo "ugf_vdm_mhz = $w_ugf_vdm"
-echo "a0_vdm_db = $w_a0_vdm"
-echo "pm_vdm_deg_up = $w_pm_vdm_up"
-echo "ugf_vdm_mhz_up = $w_ugf_vdm_up"
-echo "a0_vdm_db_up = $w_a0_vdm_up"
-echo "pm_vdm_deg_dn = $w_pm_vdm_dn"
-echo "ugf_vdm_mhz_dn = $w_ugf_vdm_dn"
-echo "a0_vdm_db_dn = $w_a0_vdm_dn"
-echo "pm_vlp_deg = $w_pm_vlp"
-echo "ugf_vlp_mhz = $w_ugf_vlp"
-echo "a0_vlp_db = $w_a0_vlp"
-echo "pm_vlp_deg_up = $w_pm_vlp_up"
-echo "ugf_vlp_mhz_up = $w_ugf_vlp_up"
-echo "a0_vlp_db_up = $w_a0_vlp_up"
-echo "pm_vlp_deg_dn = $w_pm_vlp_dn"
-echo "ugf_vlp_mhz_dn = $w_ugf_vlp_dn"
-echo "a0_vlp_db_dn = $w_a0_vlp_dn"
-echo "pm_vhn_deg = $w_pm_vhn"
-echo "ugf_vhn_mhz = $w_ugf_vhn"
-echo "a0_vhn_db = $w_a0_vhn"
-echo "pm_vhn_deg_up = $w_pm_vhn_up"
-echo "ugf_vhn_mhz_up = $w_ugf_vhn_up"
-echo "a0_vhn_db_up = $w_a0_vhn_up"
-echo "pm_vhn_deg_dn = $w_pm_vhn_dn"
-echo "ugf_vhn_mhz_dn = $w_ugf_vhn_dn"
-echo "a0_vhn_db_dn = $w_a0_vhn_dn"
+echo "pm_servo_deg$vsf = $w_pm_servo"
+echo "ugf_servo_mhz$vsf = $w_ugf_servo"
+echo "a0_servo_db$vsf = $w_a0_servo"
+echo "pm_servo_deg_up$vsf = $w_pm_servo_up"
+echo "ugf_servo_mhz_up$vsf = $w_ugf_servo_up"
+echo "a0_servo_db_up$vsf = $w_a0_servo_up"
+echo "pm_servo_deg_dn$vsf = $w_pm_servo_dn"
+echo "ugf_servo_mhz_dn$vsf = $w_ugf_servo_dn"
+echo "a0_servo_db_dn$vsf = $w_a0_servo_dn"
+echo "pm_vdm_deg$vsf = $w_pm_vdm"
+echo "ugf_vdm_mhz$vsf = $w_ugf_vdm"
+echo "a0_vdm_db$vsf = $w_a0_vdm"
+echo "pm_vdm_deg_up$vsf = $w_pm_vdm_up"
+echo "ugf_vdm_mhz_up$vsf = $w_ugf_vdm_up"
+echo "a0_vdm_db_up$vsf = $w_a0_vdm_up"
+echo "pm_vdm_deg_dn$vsf = $w_pm_vdm_dn"
+echo "ugf_vdm_mhz_dn$vsf = $w_ugf_vdm_dn"
+echo "a0_vdm_db_dn$vsf = $w_a0_vdm_dn"
+echo "pm_vlp_deg$vsf = $w_pm_vlp"
+echo "ugf_vlp_mhz$vsf = $w_ugf_vlp"
+echo "a0_vlp_db$vsf = $w_a0_vlp"
+echo "pm_vlp_deg_up$vsf = $w_pm_vlp_up"
+echo "ugf_vlp_mhz_up$vsf = $w_ugf_vlp_up"
+echo "a0_vlp_db_up$vsf = $w_a0_vlp_up"
+echo "pm_vlp_deg_dn$vsf = $w_pm_vlp_dn"
+echo "ugf_vlp_mhz_dn$vsf = $w_ugf_vlp_dn"
+echo "a0_vlp_db_dn$vsf = $w_a0_vlp_dn"
+echo "pm_vhn_deg$vsf = $w_pm_vhn"
+echo "ugf_vhn_mhz$vsf = $w_ugf_vhn"
+echo "a0_vhn_db$vsf = $w_a0_vhn"
+echo "pm_vhn_deg_up$vsf = $w_pm_vhn_up"
+echo "ugf_vhn_mhz_up$vsf = $w_ugf_vhn_up"
+echo "a0_vhn_db_up$vsf = $w_a0_vhn_up"
+echo "pm_vhn_deg_dn$vsf = $w_pm_vhn_dn"
+echo "ugf_vhn_mhz_dn$vsf = $w_ugf_vhn_dn"
+echo "a0_vhn_db_dn$vsf = $w_a0_vhn_dn"
+end
 .endc
 .end

@@ -6,14 +6,18 @@
 * Circuit: ref and fb, each through 50 ohm with 100 ps edges, into the PFD (en low at the DC point,
 * high from 2 ns); the PFD into the pump and the phase window (its other load); vctrl held at
 * 0.70, 0.80 and 0.90 V through 10 ohm with the loop filter on it and a zero-volt ammeter between
-* the pump and the filter; iref from the stand-in tail diode; supply through 1 ohm.
+* the pump and the filter; iref from the ring's tail line as the loop drives it at this corner
+* (benches/tailfeed.sp: bias, v2i at vtune 0.80 V, the ring's tail diode; design review F9), never
+* a fixed current; supply through 1 ohm.
 * Each vctrl: two 12 ns runs with ref (then fb) 5 ns ahead give Icp = (Iup + Idn)/2 there; then a
 * 2 us run from the DC point with the PFD idle: 100 reference cycles (edges at 5 ns + k 20 ns).
 * Prints, per point (suffix _v0700, _v0800, _v0900) and the worst over the three (no suffix):
 *   qnet_fc  mean net charge a reference cycle over the last ten cycles (1.8 to 2.0 us), > 0 into vctrl
 *   qnet_ps  qnet over Icp (the static phase error it would leave in the loop)
 *   dvbp_mv, dx_mv  the servo output vbp and the replica node x at 2 us against the DC point
-*   icp_ua (per point only)
+*   icp_ua (per point only); itail_unit_ua, the ring's unit current the pump ran at (DC point)
+*   reset_up_ps, reset_dn_ps  the PFD's UP and DN pulse widths at 50 % of vdd in the last cycle at
+*            0.80 V (the reset width this run saw)
 *   pump_uw  the pump's supply power (its own supply pin, Vcpdd) averaged over 1.8 to 2.0 us: the
 *            pump in lock; the worst (highest) over the three without a suffix
 * Not judged by any row. 7 to 11 min on one core of a shared machine (run_deck.sh, 421 to 681 s
@@ -29,6 +33,9 @@
 .include ../blocks/pwin.sp
 .include ../blocks/cp.sp
 .include ../blocks/lf.sp
+.include ../blocks/bias.sp
+.include ../blocks/v2i.sp
+.include ../benches/tailfeed.sp
 
 .param per=20n t0=5n
 
@@ -39,13 +46,10 @@ Rvdd vdds vdd 1
 XCdd vdd 0 cap_cmim w=80u l=80u
 Cgrid vdd 0 10p
 
-* stand-in for the ring's tail diode: 200 mirror units (sg13_lv_pmos 4u/0.5u, 12 uA each at
-* 1 GHz, tt) fed by a bench current source of 200 x 12 uA with 20 k of output resistance
-XMtail iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Itail iref 0 2.4m
-Rtail iref 0 20k
-* the ring's gate-line route to the pump, 80 um
-Cwiref iref 0 16f
+* iref: the ring's tail line at this corner with vtune at 0.80 V (its wire loads, the ring's gate
+* line and the 80 um route to the pump, are in tailfeed.sp)
+Vtn vtn 0 dc 0.8
+Xtf vtn iref vdd 0 tailfeed
 
 * reference and divider clocks through 50 ohm, 100 ps edges, in phase (rising at t0 + k per)
 Vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
@@ -111,13 +115,15 @@ option method=gear trtol=1
 op
 let vddv0 = v(vdds)
 set vddv = "$&vddv0"
+let iunit = i(v.xtf.vdi)/27*1e6
+echo "itail_unit_ua = $&iunit"
 set s_wq = 0
 set s_wqp = 0
 set s_wvb = 0
 set s_wx = 0
 set s_fail = 0
 set s_wp = 0
-save i(vam) i(vcpdd) vdd xcp.vbp xcp.x
+save i(vam) i(vcpdd) vdd xcp.vbp xcp.x up dn
 foreach vc 0.70 0.80 0.90
   alter vctl dc = $vc
   let mvv = floor($vc*1000 + 0.5)
@@ -168,6 +174,18 @@ foreach vc 0.70 0.80 0.90
     echo "dx_mv$sfx = $&dx"
     echo "icp_ua$sfx = $&icpu"
     echo "pump_uw$sfx = $&puw"
+    if $vc eq 0.80
+      * the PFD's reset pulse in the last cycle (rising edges 5 ns after 1.98 us)
+      let hv = $vddv/2
+      meas tran tur when v(up)=hv rise=1 from=1.98u
+      meas tran tuf when v(up)=hv fall=1 from=1.98u
+      meas tran tdr when v(dn)=hv rise=1 from=1.98u
+      meas tran tdf when v(dn)=hv fall=1 from=1.98u
+      let wu = (tuf - tur)*1e12
+      let wd = (tdf - tdr)*1e12
+      set s_wu = "$&wu"
+      set s_wd = "$&wd"
+    end
     if puw gt $s_wp
       set s_wp = "$&puw"
     end
@@ -190,6 +208,8 @@ if $s_fail eq 0
   echo "dvbp_mv = $s_wvb"
   echo "dx_mv = $s_wx"
   echo "pump_uw = $s_wp"
+  echo "reset_up_ps = $s_wu"
+  echo "reset_dn_ps = $s_wd"
 else
   echo "error: a pulsed run failed; no worst-case figures"
 end

@@ -20,21 +20,26 @@
 *   qret1_fc, qret2_fc, qret3_fc: net charge into vctrl of cycles 1 to 3 after DN alone;
 *   qss_fc: the mean of cycles 31 to 40 (the pulsing's own balance);
 *   qret_sum_fc: the sum over cycles 1 to 20 of (cycle's charge - qss_fc), the charge given back;
-* all one a line as name = number. About 75 s on one core at tt.
+* all one a line as name = number; itail_unit_ua, the ring's unit current the pump ran at.
+* iref comes from the ring's tail line as the loop drives it at this corner (benches/tailfeed.sp:
+* bias, v2i, the ring's tail diode; design review F9). Everything runs twice: vtune 0.80 V (the
+* ring's current in lock) and vtune = 0 (about 40 % of it: at start-up or with the reference lost,
+* the case in which vctrl leaves the window); at vtune = 0 each name ends in _vt0.
+* About 3.3 minutes on one core at tt (both vtune).
 .include ../blocks/cp.sp
 .include ../blocks/lf.sp
+.include ../blocks/bias.sp
+.include ../blocks/v2i.sp
+.include ../benches/tailfeed.sp
 
 * supply through 1 ohm of source impedance, with the bench's own 10 pF of decoupling
 Vdd vdds 0 {vdd}
 Rvdd vdds vdd 1
 XCdd vdd 0 cap_cmim w=80u l=80u
 
-* stand-in for the ring's tail diode: 200 mirror units (sg13_lv_pmos 4u/0.5u, 12 uA each at
-* 1 GHz, tt) fed by a bench current source of 200 x 12 uA with 20 k of output resistance
-XMtail iref iref vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Itail iref 0 2.4m
-Rtail iref 0 20k
-Cwiref iref 0 40f
+* iref: the ring's tail line at this corner, vtune set in the control block (0.80 V, then 0)
+Vtn vtn 0 dc 0.8
+Xtf vtn iref vdd 0 tailfeed
 
 * PFD outputs through 50 ohm (static levels, set per run below); routes 50 um each
 Vup  upd  up3 dc 0
@@ -74,6 +79,28 @@ option method=trap xmu=0.45
 op
 let vddv0 = v(vdds)
 set vddv = "$&vddv0"
+foreach vt 0.80 0
+alter vtn dc = $vt
+if $vt eq 0
+  set vsf = "_vt0"
+else
+  set vsf = ""
+end
+* runs 1 and 2's sources and numerics (run 3 of the pass before changes them)
+option method=trap xmu=0.45 trtol=7
+alter @vctl[pwl] = [ 0 0.8 1u 0.8 1.01u 0.05 6u 0.05 6.01u 0.8 8u 0.8 ]
+alter @vup3[pulse] = [ 0 0 1.305u 50p 50p 200p 20n ]
+alter @vupb3[pulse] = [ 0 0 1.305u 50p 50p 200p 20n ]
+alter @vdn3[pulse] = [ 0 0 1.305u 50p 50p 200p 20n ]
+alter @vdnb3[pulse] = [ 0 0 1.305u 50p 50p 200p 20n ]
+alter @vdn4[pwl] = [ 0 0 1u 0 ]
+alter @vdnb4[pwl] = [ 0 0 1u 0 ]
+alter vdn dc = 0
+alter vdnb dc = $vddv
+op
+let iunit = i(v.xtf.vdi)/27*1e6
+echo "itail_unit_ua$vsf = $&iunit"
+destroy all
 
 * --- UP alone ---
 alter vup dc = $vddv
@@ -183,36 +210,38 @@ while k le 20
   meas tran qk integ iq from=$&ta to=$&tb
   let qf = qk*1e15
   if k eq 1
-    echo "qret1_fc = $&qf"
+    echo "qret1_fc$vsf = $&qf"
   end
   if k eq 2
-    echo "qret2_fc = $&qf"
+    echo "qret2_fc$vsf = $&qf"
   end
   if k eq 3
-    echo "qret3_fc = $&qf"
+    echo "qret3_fc$vsf = $&qf"
   end
   let qsum = qsum + qf - qss
   let k = k + 1
 end
-echo "dvdm_dnalone_mv = $s_edna"
-echo "qss_fc = $s_qss"
-echo "qret_sum_fc = $&qsum"
-echo "iup0_ua = $s_iup0"
-echo "idn0_ua = $s_idn0"
-echo "iup_ua = $s_iup1"
-echo "idn_ua = $s_idn1"
-echo "mismatch_pct = $s_mm"
-echo "trec_up_us = $s_trec"
-echo "dvdm0_up_mv = $s_ed0up"
-echo "dvdm1_up_mv = $s_ed1up"
-echo "dvdm0_dn_mv = $s_ed0dn"
-echo "dvdm1_dn_mv = $s_ed1dn"
-echo "trec_vdm_up_us = $s_trup"
-echo "trec_vdm_dn_us = $s_trdn"
+echo "dvdm_dnalone_mv$vsf = $s_edna"
+echo "qss_fc$vsf = $s_qss"
+echo "qret_sum_fc$vsf = $&qsum"
+echo "iup0_ua$vsf = $s_iup0"
+echo "idn0_ua$vsf = $s_idn0"
+echo "iup_ua$vsf = $s_iup1"
+echo "idn_ua$vsf = $s_idn1"
+echo "mismatch_pct$vsf = $s_mm"
+echo "trec_up_us$vsf = $s_trec"
+echo "dvdm0_up_mv$vsf = $s_ed0up"
+echo "dvdm1_up_mv$vsf = $s_ed1up"
+echo "dvdm0_dn_mv$vsf = $s_ed0dn"
+echo "dvdm1_dn_mv$vsf = $s_ed1dn"
+echo "trec_vdm_up_us$vsf = $s_trup"
+echo "trec_vdm_dn_us$vsf = $s_trdn"
 if $s_trup gt $s_trdn
-  echo "trec_vdm_us = $s_trup"
+  echo "trec_vdm_us$vsf = $s_trup"
 else
-  echo "trec_vdm_us = $s_trdn"
+  echo "trec_vdm_us$vsf = $s_trdn"
+end
+destroy all
 end
 .endc
 .end

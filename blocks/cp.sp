@@ -3,11 +3,13 @@
 *
 * Ports: up upb dn dnb  full-swing PFD outputs; up = 1 sources Icp INTO vctrl, dn = 1 sinks it
 *        vctrl          loop filter node
-*        iref           gate line of the ring's PMOS tail diode (unit 4u/0.5u = 12 uA at 1 GHz, tt)
+*        iref           gate line of the ring's PMOS tail diode (unit 4u/0.5u: 12.1 / 9.3 / 15.4 uA
+*                       at tt / ss_hot / ff_cold with vtune 0.80 V, about 40 % of it at vtune = 0)
 *        vdd vss
 *
-* Icp = 12 uA = 4 units of 3 uA. The reference (1/4 of the ring's mirror unit) sets the DN
-* sources; the servo sets the UP sources' shared gate vbp so that the replica (one unit of each
+* Icp = 4 units of a quarter of the ring's unit: 12.1 / 9.2 / 16.1 uA at tt / ss_hot / ff_cold
+* (pump bench, iref from the ring's tail line; the loop gain follows it, design review F9). The
+* reference (1/4 of the ring's mirror unit) sets the DN sources; the servo sets the UP sources' shared gate vbp so that the replica (one unit of each
 * source and one on switch of each kind, node x) balances with x held at vctrl.
 * Steering: each source feeds a source-coupled pair. The on switch goes to vctrl; the dump switch
 * goes to vdm, the node where both dumps meet (UP current in, DN current out), held at vctrl by a
@@ -29,11 +31,16 @@
 * gates (about 2/3 of it), the delayed copies, and the switch gates' charge through the rails.
 * Servo: NMOS pair in strong inversion (long L sets its gm), one tail, PMOS mirror load;
 * Miller cap cc with nulling resistor rz from its output vbp to x: the output carries the
-* dominant pole, x the second (split by cc): unity gain 0.8 to 1.8 MHz, >= 63 deg over the seven
-* corners; out of saturation (vctrl at a rail) back within 1 us (0.90 us at ss_hot).
+* dominant pole, x the second (split by cc): unity gain 0.76 to 3.5 MHz at vtune 0.80 V and 0.42
+* to 1.05 MHz at vtune = 0, >= 65.8 deg at tt, ss_hot, ff_cold (pump_loops design runs); out of
+* saturation (vctrl at a rail) back within 0.96 / 1.42 / 0.67 us at tt / ss_hot / ff_cold
+* (pump_recovery design runs; 1 us is the target, open at ss_hot).
+* In lock (pulsed bench, the PFD at zero phase error, 2 us, 0.70 to 0.90 V, iref from the ring's
+* tail line): net charge -0.180 to -0.139 fC a cycle at tt, +0.154 to +0.231 at ss_hot, -0.038 to
+* -0.037 at ff_cold (budget 0.3 fC); vbp within 2.9 mV and x within 0.6 mV of their DC values.
 * Supply (idle, tt): 12 uA main + 3 replica + 2.25 servo + 3 reference + 1.8 switch copies + 4.9
-* regulators and the dump node's hold = 27 uA (about 32 uW idle); about 50 uW in lock at 50 MHz
-* (pulsed bench, pump_uw).
+* regulators and the dump node's hold = 25 uA (30.5 uW idle, pump bench); 49.4 uW in lock at
+* 50 MHz at tt (37.4 uW at ss_hot, 65.3 uW at ff_cold; pulsed bench, pump_uw).
 * Junctions: ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u) per finger (m repeats the unit); the UP
 * source's two fingers share their drain, and each switch pair shares its source.
 * Wire loads Cw*: 0.2 fF per um of route, length assumed in each comment (estimate until drawn).
@@ -41,16 +48,20 @@
 .subckt cp up upb dn dnb vctrl iref vdd vss
 
 *** reference: 3 uA from the ring's gate line into the DN unit diode -----------------------
-* 1/4 of the ring's unit (w=4u l=0.5u, 12 uA): same L; W 0.88u (not 1u) for the narrow-width
-* and Vds difference, so Icp = 12.2 uA at tt
+* 1/4 of the ring's unit (w=4u l=0.5u): same L; W 0.88u (not 1u) for the narrow-width and Vds
+* difference, so Icp = 4 x the ring's unit / 4 (12.09 uA at the ring's 12.05 uA at tt)
 XMpr  vbn iref vdd vdd sg13_lv_pmos w=0.88u l=0.5u ng=1 ad=0.255p as=0.255p pd=2.34u ps=2.34u
 * DN unit as diode: W/L = 0.5, 72 um2 for ~0.4% sigma main/replica, Vgs ~0.4 V
 XMnr  vbn vbn vss vss sg13_lv_nmos w=6u l=12u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u
 
-*** UP switch on level: vlr = nup's target (~0.10 V below vdd, Ra drop) less a switch copy's Vsg
-* Ra: ~0.6 uA x 176 k = 0.10 V (0.11 V at ss 125 C), the UP source's Vds; 676 squares of rppd
-* (the branch at half its first current; Ra lengthened until nup sat where it did)
-XRa   vdd ma vss rppd w=0.5u l=338u b=0
+*** UP switch on level: vlr = nup's target (0.11 to 0.13 V below vdd, Ra drop) less a switch copy's Vsg
+* Ra: ~0.6 uA x 229 k = 0.13 V at tt, the UP source's Vds; 880 squares of rppd. The drop follows
+* the ring's current (9.3 / 12.1 / 15.4 uA a unit at ss_hot / tt / ff_cold, vtune 0.80 V) while the
+* UP source's Vdsat does not: with 676 squares (0.086 V at ss_hot's 9.3 uA) the source neared its
+* triode edge and the net charge in lock rose to +0.44 fC at ss_hot; with 880 squares (0.106 V
+* there) ss_hot's +0.15 to +0.23 fC and tt's -0.18 to -0.14 fC sit about the middle (pulsed runs
+* at the ring's own current); the ~0.35 fC between them does not move with Ra
+XRa   vdd ma vss rppd w=0.5u l=440u b=0
 * switch copy: a quarter of a switch unit (4u/0.13u at 3 uA) at ~0.7 uA, same current density
 XMpsc vlr vlr ma vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * ~0.7 uA sink: a quarter of a DN unit (same L, quarter W)
@@ -61,9 +72,11 @@ XCvr  vdd vlr cap_cmim w=12u l=12u
 *** vlp regulator: holds the UP drivers' low rail at vlr while it takes their switching charge ---
 * PMOS pair (inputs at 0.53 to 0.75 V: a PMOS pair keeps its tail in saturation at ss -40 C,
 * 1.14 V), 0.5 uA tail (0.5u/1.5u from the ring's gate line), NMOS mirror load; output rd drives
-* the shunt. Weak inversion pair: gm ~7 uS; with the 1 pF Miller cap rd-vlp the loop crosses at
-* ~1 MHz; the shunt's pole gm_sh/Cvl (its 0.25 uA standing current idle, ~2 uA more in lock) is
-* taken back by the nulling resistor's zero (below): >= 65 deg over the seven corners
+* the shunt. Weak inversion pair: gm ~7 uS; with the 2.6 pF Miller cap rd-vlp the loop crosses at
+* 0.3 to 2.9 MHz (ss_hot to ff_cold, vtune 0.80 V), 0.08 to 0.47 MHz at vtune = 0 (the ring's
+* current at 40 %); the shunt's pole gm_sh/Cvl (its 0.25 uA standing current idle, ~2 uA more in
+* lock) is taken back by the nulling resistor's zero (below). Every gm here follows the ring's
+* current, the zero does not: with 1 pF and 468 k the loop had 45 deg at ss_hot, vtune = 0
 XMrt  rt iref vdd vdd sg13_lv_pmos w=0.5u l=1.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMra  rd vlr rt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMrb  rdb vlp rt vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -72,11 +85,13 @@ XMrn2 rd rdb vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2
 * shunt: sinks the standing 0.25 uA plus the drivers' average charge (~2 uA in lock); sized for
 * 20 uA at its gate's full range
 XMsh  vlp rd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XCrc  rdz vlp cap_cmim w=26u l=26u
-* nulling resistor 468 k (1800 squares) in series with the Miller MIM: the zero sits at about the
-* shunt's pole gm_sh/Cvl at its idle 0.25 uA (the loop had 43 to 64 deg over corners with no
-* resistor and 1.6 uA); phase margin >= 65 deg over the seven corners (pump_loops design runs)
-XRrz  rd rdz vss rppd w=0.5u l=900u b=0
+XCrc  rdz vlp cap_cmim w=42u l=42u
+* nulling resistor 562 k (2160 squares) in series with the Miller MIM: the zero near the shunt's
+* pole gm_sh/Cvl at its idle 0.25 uA (the loop had 43 to 64 deg with no resistor and 1.6 uA); 2x
+* the resistor put a second crossing at tt and ff_cold (57 and 59 deg: above the zero the gain
+* flattens at ~gm_pair x Rz), so the MIM grew instead; >= 68.9 deg at vtune 0.80 V and >= 70.1 deg
+* at vtune = 0 at tt, ss_hot, ff_cold and x_ss_bcs (pump_loops design runs)
+XRrz  rd rdz vss rppd w=0.5u l=1080u b=0
 * standing current into vlp (keeps the shunt's gm up when the PFD is idle), 0.25 uA; in lock the
 * drivers' charge adds ~2 uA (was 1.6 uA: 1.6 uW of the pump's supply)
 XMpu  vlp iref vdd vdd sg13_lv_pmos w=0.5u l=3u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -98,14 +113,15 @@ XCvhr vhr vss cap_cmim w=12u l=12u
 
 *** vhn regulator: holds the DN drivers' high rail at vhr while it supplies their charge -----
 * NMOS pair (inputs at 0.76 to 1.04 V), 0.5 uA tail (1/6 of a DN unit), PMOS mirror load; output
-* hd drives a PMOS shunt from vdd; 0.49 pF Miller cap hd-vhn with a nulling resistor
+* hd drives a PMOS shunt from vdd; 1.0 pF Miller cap hd-vhn with a nulling resistor (0.49 pF left
+* 45.6 deg at ss_hot with vtune = 0; 1.0 pF: >= 61.7 deg there, >= 71.8 deg at vtune 0.80 V)
 XMht  ht vbn vss vss sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMha  hd vhr ht vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMhb  hdb vhn ht vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMhp1 hdb hdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMhp2 hd hdb vdd vdd sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMshp vhn hd vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XChc  hdz vhn cap_cmim w=18u l=18u
+XChc  hdz vhn cap_cmim w=26u l=26u
 * nulling resistor 468 k (1800 squares), as XRrz on vlp: 43 -> >= 66 deg over the seven corners
 XRhz  hd hdz vss rppd w=0.5u l=900u b=0
 * standing sink 0.5 uA (1/6 of a DN unit; was 1.5 uA)
@@ -208,7 +224,7 @@ XMb8p dnbi dnbx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.5
 
 *** main UP: source, steering pair, drivers ------------------------------------------------
 * UP unit 16u/2u (W/L 8, moderate inversion), two fingers sharing the drain: at 0.90 V, 1.14 V,
-* ss 125 C it has 0.106 V and its switch 0.134 V of the 0.24 V; the replica copies that bias, so
+* ss 125 C (the ring's 9.3 uA) it has 0.106 V and its switch 0.134 V of the 0.24 V; the replica copies that bias, so
 * Iup stays matched; 32 um2 a unit keeps main/replica sigma ~0.45%; 4 units = 12 uA
 XMup  nup vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=4 ad=2.32p as=4.64p pd=16.58u ps=33.16u
 * switch unit 4u/0.13u at 3 uA: weak inversion (W/L 31), least Vdsat and half the gate charge
@@ -293,9 +309,11 @@ XM4   vbp na vdd vdd sg13_lv_pmos w=9u l=3u ng=1 ad=2.61p as=2.61p pd=18.58u ps=
 * cc and the UP gates (~1.6 pF) slews vbp ~0.8 V/us, the bulk of the recovery (0.61 us at tt,
 * 0.90 us at ss_hot after vctrl at 0.05 V)
 XCc   nz x cap_cmim w=27u l=27u
-* nulling resistor 32 k, ~1.5/gm of the replica UP source (~45 uS): the zero moves to the left
-* half plane at every corner (phase margin >= 63 deg over the seven corners, x_ss_bcs the least)
-XRz   vbp nz vss rppd w=0.5u l=62u b=0
+* nulling resistor 96 k, ~1.7/gm of the replica UP source at the ring's current at vtune = 0
+* (~18 uS at 1.1 uA): the zero stays in the left half plane down to 40 % of the current. 32 k
+* (1.5/gm at 12 uA a unit) gave 53 deg at tt and ss_hot with vtune = 0; 96 k: >= 65.8 deg there,
+* 60.3 at x_ss_bcs; unity gain 0.42 to 3.5 MHz over corners and both vtune (pump_loops design runs)
+XRz   vbp nz vss rppd w=0.5u l=186u b=0
 
 *** wire loads (estimates, 0.2 fF/um) ------------------------------------------------------
 * vbn: reference diode to 9 mirror devices, 60 um
