@@ -2,9 +2,9 @@
 * Ports: vdd vss  supply
 *        pd       1 = power down: every current zero, vtap pulled to vss; 0 = run (starts by itself)
 *        ib_fix   20 uA SOURCED into the v2i's NMOS diode (w=2u l=2u) at this node
-*        vtap     preset tap, 2/3 of vdd (0.80 V at 1.20 V) from an rppd divider; Thevenin
-*                 resistance 1.25 kohm (drives only the preset's switches into 45 pF:
-*                 1% in 0.5 us at ss, 1.14 V, -40 C needs no more)
+*        vtap     preset tap, 0.80 V from a bandgap (supply-independent), through a regulated
+*                 rppd divider; Thevenin resistance 1.25 kohm (drives only the preset's switches
+*                 into 45 pF: 1% in 0.5 us at ss, 1.14 V, -40 C needs no more)
 *
 * Core (PTAT share): beta multiplier, M1 one unit, M2 eight units (K = 8) over Rs, 1:1 PMOS
 *   mirror; weak/moderate inversion, Ip = (Vgs1 - Vgs2)/Rs ~ n VT ln8 / Rs, rises with T.
@@ -12,8 +12,11 @@
 *   follower M5, Ic = Vgs3/Rc, falls with T; a trickle from the core starts it.
 * ib_fix = 2 Ip + 2 Ic: the PTAT slope slightly outweighs the CTAT one: +70 ppm/K at tt, +3 at
 *   ss_hot, +120 at ff_cold (-40 to 125 C, bias bench).
-* Tap: one rppd unit above two identical units: ratio only, no resistor-corner or
-*   temperature term; it follows vdd x 2/3 (no supply rejection, see the datasheet).
+* Tap: a current-mode bandgap (two pnpMPA, rppd ratios) sets vref = 0.80 V; an amplifier holds
+*   the divider's top at 5/4 vref through the header, and the divider (1 : 4 units) gives
+*   vtap = vref: 0.793 to 0.808 V over tt, ss_hot and ff_cold, 1.14 to 1.26 V and -40 to 125 C
+*   (operating points, schematic). It was 2/3 of vdd (0.759 to 0.841 V), against the window
+*   budget's 15 mV of preset error (architecture, Loop).
 *
 .subckt bias vdd vss pd ib_fix vtap
 
@@ -70,15 +73,71 @@ XMpp3 pg3 pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u 
 XMpn ng pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMpa na pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
-* --- preset tap: header switch, then Ra over Rb1 + Rb2 (213 uA at 1.20 V, 85% of the power)
-* Mh: 12 fingers of 5u, Ron about 50 ohm; L=0.2u cuts its off-current at 125 C; gate on pd
-* (pd = 1 opens the divider and Rb pulls vtap to vss)
-XMh t0 pd vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 ad=5.22p as=6.09p pd=66.6u ps=73.2u
-* Rb units: w=2u (107 uA/um, low mismatch), 1.875 kohm each
-* Ra: one unit shortened by Mh's Ron (14.23u -> 13.85u) so that vtap = 2/3 vdd at tt
-XRa t0 vtap vss rppd w=2u l=13.85u b=0
-XRb1 vtap tb vss rppd w=2u l=14.23u b=0
-XRb2 tb vss vss rppd w=2u l=14.23u b=0
+* --- preset tap, supply-independent (vtap 0.80 V +-15 mV over corners, supply and -40 to
+* 125 C; architecture, bias row): a current-mode bandgap (Banba) makes vref = 0.80 V from rppd
+* ratios; amplifier A2 holds the divider's top t0 at vref x 5/4 through the header Mh; the
+* divider Ra over Rb (1 : 4 units, Thevenin 1.25 kohm, the drive the preset needs) gives
+* vtap = t0 x 4/5 = vref.
+* Bandgap: equal PMOS copies (Mba, Mbb, Mbc) into a (Q1 || R1a) and b (R2 + Q2 || R1b); A1 holds
+*   a = b, so that I = Vbe1/R1 + VT ln8 / R2 in each branch; R1/R2 sets the TC to zero;
+*   vref = I R3 (R3/R1: no resistor corner). Q1 two pnpMPA, Q2 sixteen (ratio 8), ~2 uA in
+*   each; I about 5 uA a branch at tt; R1 ~250 k, R2 ~32 k, R3 ~160 k (w=0.5u, 520 ohm/um).
+* Both amplifiers: NMOS pair, PMOS mirror load at the current density of the PMOS that the
+*   output drives, so that the load's diode and the output sit at the same level at every
+*   supply and temperature (no systematic offset; short devices here have Early voltages of ~2 V).
+* copies: 8u/2u, weak inversion at ~5 uA, so that a (0.83 V at -40 C) leaves them saturated at
+* 1.14 V (4u/2u: vtap moved 12 mV between 1.14 and 1.26 V at -40 C)
+XMba a vgb vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+XMbb b vgb vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+XMbc vref vgb vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+XQ1 vss vss a pnpMPA m=2
+XQ2 vss vss bq pnpMPA m=16
+XR1a a vss vss rppd w=0.5u l=60.4u b=7
+XR1b b vss vss rppd w=0.5u l=60.4u b=7
+* R2 against R1 sets the TC: 69u gave -23 mV, 51.3u +47 mV from -40 to 125 C (tt, 1.14 V)
+XR2 b bq vss rppd w=0.5u l=61u b=0
+* R3: 0.80 V at the centre of the spread over corners, supply and temperature
+XR3 vref vss vss rppd w=0.5u l=55.15u b=5
+* A1: NMOS pair (inputs at Vbe, 0.58 to 0.83 V), tail from the core (ng, ~5 uA); 2u/2u inputs
+* (a high Vgs keeps Ma2's Vds > 0.2 V at 1.14 V, -40 C); loads 4u/2u at 2.5 uA, the density
+* of the copies; Cc1 (1 pF) on the gate line is the dominant pole
+XMa1 o1 b t1 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMa2 vgb a t1 vss sg13_lv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMa3 o1 o1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMa4 vgb o1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMat t1 ng vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XCc1 vdd vgb cap_cmim w=25.8u l=25.8u
+* start-up: with a below ~0.4 V, Msn is off, Msp (a trickle from the core) holds s high and Mst
+* pulls the bandgap's gate line down; running, a at Vbe turns Msn hard on and s sits at 0 V
+XMsp s pg vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+XMsn s a vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMst vgb s vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* A2: holds sn (t0 x 4/5) at vref; NMOS pair, tail from ng; loads one finger-fifth of Mh (1u/0.2u
+* at 2.5 uA against Mh's 5u fingers at ~11 uA); Miller capacitor from Mh's gate to t0
+XMb1 o2 sn t2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMb2 vgh vref t2 vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMb3 o2 o2 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMb4 vgh o2 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMbt t2 ng vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XCc2 vgh t0 cap_cmim w=12.9u l=12.9u
+* sense divider: five equal units, one over four (as Ra over Rb)
+XRs1 t0 sn vss rppd w=0.5u l=38.5u b=0
+XRs2 sn s1 vss rppd w=0.5u l=38.5u b=0
+XRs3 s1 s2 vss rppd w=0.5u l=38.5u b=0
+XRs4 s2 s3 vss rppd w=0.5u l=38.5u b=0
+XRs5 s3 vss vss rppd w=0.5u l=38.5u b=0
+* header: 12 fingers of 5u; L = 0.2u cuts its off-current at 125 C
+XMh t0 vgh vdd vdd sg13_lv_pmos w=60u l=0.2u ng=12 ad=5.22p as=6.09p pd=66.6u ps=73.2u
+* main divider: five equal units, Ra one over Rb four
+XRa t0 vtap vss rppd w=2u l=11.86u b=0
+XRb1 vtap r1 vss rppd w=2u l=11.86u b=0
+XRb2 r1 r2 vss rppd w=2u l=11.86u b=0
+XRb3 r2 r3 vss rppd w=2u l=11.86u b=0
+XRb4 r3 vss vss rppd w=2u l=11.86u b=0
+* power-down: both gate lines to vdd, the start-up node to vss (the tails stop with ng)
+XMq1 vgb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMq2 vgh pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMq3 s pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * --- wire loads (estimate, 0.2 fF per um of route; assumed length beside each)
 * pg 40 um, ng 30 um, ns 10 um, x 10 um, pdb 20 um, pg3 30 um, na 15 um, nb 15 um
@@ -90,9 +149,15 @@ Cw5 pdb vss 4f
 Cw10 pg3 vss 6f
 Cw11 na vss 3f
 Cw12 nb vss 3f
-* t0 20 um, vtap 30 um inside the block, tb 10 um, ib_fix 20 um inside the block
+* t0 20 um, vtap 30 um inside the block, ib_fix 20 um inside the block
 Cw6 t0 vss 4f
 Cw7 vtap vss 6f
-Cw8 tb vss 2f
 Cw9 ib_fix vss 4f
+* tap: a, b 10 um, vgb 20 um (three copies and A1), vref 10 um, vgh 20 um (A2 to Mh), sn 10 um
+Cw13 a vss 2f
+Cw14 b vss 2f
+Cw15 vgb vss 4f
+Cw16 vref vss 2f
+Cw17 vgh vss 4f
+Cw18 sn vss 2f
 .ends bias

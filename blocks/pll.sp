@@ -2,7 +2,8 @@
 * Not a listed cell: the decks .include it after the leaf cells.
 * Ports: ref             50 MHz reference (also clocks the logic)
 *        clk_out        output clock (to the SoC; the bench loads it with 100 fF)
-*        pd             power-down (bias off)
+*        pd             power-down: the bias and both v2i shares cut, the ring's tail line clamped
+*                       to vdd (every block stops; design review F8)
 *        pfd_en         PFD enable (0 holds UP = DN = 0)
 *        preset_en      closes the preset switches (vtap to vctrl and C1) and shorts the
 *                       fixed share's filter resistor in v2i while closed (start-up)

@@ -12,8 +12,9 @@
 //           sequence with auto_restart, or parks the loop in HOLD without it.
 //   HOLD    preset closed, PFD off, divider running, until a restart.
 //   FAIL    the search's cal_fail: as HOLD, until a restart (never restarts by itself).
-//   PDENTER on CTRL.pd: preset closed, pfd_en and out_en cleared first (out_en stays with
-//           bypass, which passes the reference), and PD_DELAY cycles later
+//   PDENTER on CTRL.pd: preset closed, pfd_en and out_en cleared and div_rst raised first
+//           (out_en stays with bypass, which passes the reference; the divider's reset is
+//           sampled on clk, which still runs), and PD_DELAY cycles later
 //   PD      the pd pin rises and cuts the bias, both v2i shares and the ring (review F8, second
 //           review S2); div_rst holds the divider's state. pd cleared: the pd pin falls and the
 //           sequence starts again at WAIT.
@@ -96,6 +97,8 @@ module sc_sequencer #(
         cnt       <= '0;
         pfd_en    <= 1'b0;
         preset_en <= 1'b1;
+        div_rst   <= 1'b1;  // while clk still runs: the divider's reset is sampled on clk and
+                            // then holds its dynamic stages statically through pd
         cal_done  <= 1'b0;
         cal_fail  <= 1'b0;
         s_abort   <= 1'b1;
@@ -166,9 +169,8 @@ module sc_sequencer #(
           S_PDENTER: begin
             cnt <= cnt + 1'b1;
             if (cnt == TW'(PD_DELAY - 1)) begin
-              // power-down, step 2: cut the bias, v2i and ring; hold the divider
+              // power-down, step 2: cut the bias, v2i and ring; the divider is held from step 1
               pd      <= 1'b1;
-              div_rst <= 1'b1;
               state   <= S_PD;
             end
           end
