@@ -30,10 +30,20 @@ signoff: meas
 
 test: unit model-test signoff
 
-# main job: the loop bench at one corner (default tt), as signoff runs it: the settling run with a
-# behavioural oscillator and divider, then the transistor run started in lock (benches/loop.sh)
-loop: meas
-	$(SIM) loop --corner $(CORNER) --samples 0 -j 1 --out build/loop/so_$(CORNER)
+# main job: the loop bench at one corner (default tt) and N (default 20, the row's run; 10 to 20,
+# checked before any simulation), as signoff runs it: the settling run with a behavioural
+# oscillator and divider, the transistor run started in lock, the model against its 1 ns step
+# (benches/loop.sh). benches/loop/sim_follow.sh shows the bench's progress while it runs (signoff
+# keeps it in the run folder's command.log) and exits 0 when every row of the bench printed
+N ?= 20
+loop: meas model-build
+	@bash benches/loop/sim_follow.sh loop $(CORNER) $(N) build/loop/so_$(CORNER)$(if $(filter-out 20,$(N)),_n$(N))
+
+# the model bench at one corner (default tt): every block measured by short runs at the corner
+# (benches/loop/params.sh), the noise lines, the model's sweep (benches/loop.sh model)
+.PHONY: model
+model: meas model-build
+	@bash benches/loop/sim_follow.sh model $(CORNER) 20 build/loop/so_model_$(CORNER)
 
 # the whole loop settled on transistors alone (about 29 min of one core at tt, over an hour at
 # ff_cold), outside signoff; figures in doc/results/loop-full-$(CORNER).txt
@@ -59,7 +69,7 @@ preset-settle outbuf-glitch pump-recovery: meas
 	bash benches/run_deck.sh $@ $(CORNER)
 
 # loop gain and phase margin of the pump's four local loops (benches/pump_loops.sp) at
-# $(CORNER): the deck includes a loop-break copy of blocks/cp.sp written here, with each
+# $(CORNER), vtune 0.80 V and 0 (iref from the ring's tail line): the deck includes a loop-break copy of blocks/cp.sp written here, with each
 # amplifier's feedback gate on its own net (bk_x, bk_vdm, bk_vlp, bk_vhn); the check fails if
 # any of the four breaks is missing
 .PHONY: pump-loops
@@ -71,10 +81,19 @@ pump-loops:
 	test "$$(grep -c ' bk_' build/pump_loops/cp_loops.sp)" = 4
 	bash benches/run_deck.sh $@ $(CORNER)
 
-# the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V (benches/pump_pulse.sp)
+# the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V, iref from the ring's tail
+# line at vtune 0.80 V (benches/pump_pulse.sp, benches/tailfeed.sp)
 .PHONY: pump-pulse
 pump-pulse:
 	bash benches/run_deck.sh $@ $(CORNER)
+
+# the PFD's UP and DN duty over +-19 ns of phase error at reference duty 30, 50, 70 % and fb high
+# 8 and 10 ns (N = 10, 20), the pump as its load (benches/pfd_sweep.sh; design review F10); fails
+# if both outputs stay high beyond the reset pulse or UP less DN is not monotone; results in
+# doc/results/pfd-sweep-$(CORNER).txt
+.PHONY: pfd-sweep
+pfd-sweep:
+	bash benches/pfd_sweep.sh $(CORNER)
 
 # the osc bench's clk load (the divider's and output stage's gates on clk) against the whole
 # divider and output stage, window points at one corner on two cores (benches/osc_loadcheck.sh)
@@ -118,19 +137,36 @@ reset-test:
 	iverilog -g2012 -Wall -o build/logic/reset_test.vvp $(RTL) tb/reset_test.sv
 	vvp -n build/logic/reset_test.vvp
 
-# the jitter estimate's noise at $(CORNER) (design run, schematic): benches/loop/noise.sh on a copy
-# of NOISE_PARAMS (the model bench's parameter file, or by default the model's committed tt test
-# input) appends the free-running phase noise by source and the pump's noise (ring ISF and .noise);
+# the logic's bench (signoff bench `logic`, tb/logic.sh): the self-checking bench around the C++
+# loop model (tb/logic_bench.cpp, built afresh from rtl/*.sv and model/ by tb/logic.mk into
+# build/logic/bench/) on the parameter sets in tests/cases/logic/, the directed sequence check and
+# the Icarus reset test; prints failures = N and unknown_outputs = N
+include tb/logic.mk
+.PHONY: logic logic-build
+logic-build: build/logic/bench/logic_bench
+logic:
+	bash tb/logic.sh
+
+# the jitter estimate's noise at $(CORNER) (design run, schematic): the self-test of its readings,
+# then benches/loop/noise.sh on a copy of NOISE_PARAMS (the model bench's parameter file, or by
+# default the model's committed design test input at that corner) appends the free-running phase
+# noise by source and the pump's noise (ring ISF and .noise);
 # figures in doc/results/noise-$(CORNER).txt (NOISE_CHECK=1 adds the doubled-setting variants);
 # then the model's closed-loop noise by source and doc/plots/phase_noise_$(CORNER).png
 NOISE_PARAMS ?= tests/cases/model/design_$(CORNER).params
 .PHONY: noise
 noise: build/model/surfclock_model
+	bash benches/loop/noise.sh --selftest
 	bash benches/loop/noise.sh --design $(CORNER) $(NOISE_PARAMS) $(if $(NOISE_CHECK),check)
 	build/model/surfclock_model noise build/noise/$(CORNER)/params.txt > build/noise/$(CORNER)/closed_loop.txt
 	{ echo "# closed loop (build/model/surfclock_model noise on that file; model)"; \
-	  grep -E '^jitter_ps' build/noise/$(CORNER)/closed_loop.txt; } >> doc/results/noise-$(CORNER).txt
-	python3 benches/plot_noise.py $(CORNER) build/noise/$(CORNER)/closed_loop.txt
+	  grep -E '^jitter_ps' build/noise/$(CORNER)/closed_loop.txt; \
+	  for v in $(if $(NOISE_CHECK),kicks64 held24 steps400 dq5fc); do \
+	    build/model/surfclock_model noise build/noise/$(CORNER)-$$v/params.txt | \
+	      awk -v v=$$v '$$1 == "jitter_ps" { print "jitter_ps_" v " = " $$3; f = 1 } END { exit !f }' || exit 1; done; \
+	} >> doc/results/noise-$(CORNER).txt
+	python3 benches/plot_noise.py $(CORNER) build/noise/$(CORNER)/closed_loop.txt \
+	  "make noise CORNER=$(CORNER) on $(notdir $(NOISE_PARAMS)) with the noise of benches/loop/noise.sh (design run)"
 
 clean:
 	rm -rf build

@@ -1,20 +1,35 @@
 #!/usr/bin/env bash
-# loop.sh - the whole-loop bench (signoff command bench `loop`; the bench `model` will share it),
-# in the specification's two-run form (The check: a settling run with behavioural oscillator and
-# divider, then reference cycles on transistors alone, started in lock).
+# loop.sh [loop|model] - the whole-loop bench and the model bench (signoff command benches `loop`
+# and `model`; the mode from the argument, else $LOOP_MODE, else loop).
 #
+# Mode model: the loop model's parameters measured on the cells at the corner (benches/loop/
+# params.sh: ring table of the 16 bands over 0 V to vdd, tail current, the pump's Iup(v) and
+# Idn(v) at the loop's current and its net charge in lock, the PFD's reset pulse, pwin's window,
+# the divider's latency, the filter's values, the tap and the preset's switches), the noise lines
+# (benches/loop/noise.sh), both into $SIGNOFF_DIR/model/params.txt; then the model's sweep
+# (build/model/surfclock_model sweep): bw_min_mhz, bw_max_mhz, pm_min_deg, lock_us, jitter_ps,
+# vtune_lock_min_v, vtune_lock_max_v and its other figures, model.
+#
+# Mode loop: the specification's two-run form (The check: a settling run with behavioural
+# oscillator and divider, then reference cycles on transistors alone, started in lock), and the
+# model against the transistors' 1 ns step (model_error_pct).
 # At the corner that signoff gives ($SIGNOFF_HEADER: models, .temp, .param vdd, seed;
-# $SIGNOFF_NETLIST: the leaf cells as transistors), 1.0 GHz at N = 20, in $SIGNOFF_DIR:
-#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once, in the background beside
-#      steps 1, a and b; its figures with the prefix pump_ (skipped, with a message, while that
-#      deck does not exist);
-#   1. ring: the oscillator in place with its real loads (blocks/pll.sp with vtune driven and the
-#      PFD off: v2i, ring, d2s, divider, output stage, pump mirror, wire loads), 16 ns a run from
+# $SIGNOFF_NETLIST: the leaf cells as transistors), N x 50 MHz (N from $LOOP_N, 10 to 20, default
+# 20: 1.0 GHz; the row's run), in $SIGNOFF_DIR:
+#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once, and beside it the
+#      model's parameters (mode model's runs without the noise lines, one ngspice process at a
+#      time), in the background beside steps 1, a and b; the pump's figures with the prefix pump_ (skipped, with a message, while
+#      that deck does not exist);
+#   1. ring: the oscillator with its loads (bias, v2i, ring and d2s, the d2s loaded by the gates
+#      that clk drives in the divider and the output stage as in the osc bench, the pump's mirror
+#      unit on the tail line, blocks/pll.sp's wire loads; the whole blocks/pll.sp with its PFD,
+#      pwin and output stage had no operating point at band 4, tt, with any solver recipe, once
+#      the v2i had its power-down switches), vtune through 100 ohm, 16 ns a run from
 #      a kick, measured from 8 ns: a four-step SAR band search at vtune 0.80 V for the slowest band
-#      still at or above 1.0 GHz, then its slower neighbour, keeping the band nearest 1.0 GHz; in
-#      that band frequency and the current the v2i sinks from the ring's tail line at 0.70, 0.80,
-#      0.90 V and 0.75 or 0.85 V (the side where 1.0 GHz lies); the v2i's input capacitance by a
-#      1 MHz AC run of bias, v2i and ring. vtune_preset_v = the vtune of 1.0 GHz on the fit;
+#      still at or above the target N x 50 MHz, then its slower neighbour, keeping the band nearest
+#      the target; in that band frequency and the current the v2i sinks from the ring's tail line
+#      at 0.70, 0.80, 0.90 V and 0.75 or 0.85 V (the side where the target lies); the v2i's input
+#      capacitance by a 1 MHz AC run of bias, v2i and ring. vtune_preset_v = the target's vtune;
 #   a. run (a), settling: PFD, pump, filter, preset, bias and pwin as transistors (the cells),
 #      oscillator and divider behavioural (benches/loop/osc_fit.sp), from the preset band and
 #      voltages (vctrl, C1 and vtune at vtune_preset_v). A first short run of the same deck with
@@ -29,11 +44,18 @@
 #      point, which starts from a first one with the filter's alone), the ring kicked, the divider
 #      released at 10 ns and the PFD off; once the first fb edge is seen, the reference is placed
 #      so that the second fb edge lands 0.2 ns behind run (a)'s settled offset and the PFD is
-#      enabled: ten reference cycles (count_ok: 20 clk edges in every fb cycle; correction_ok: vctrl
+#      enabled: ten reference cycles (count_ok: N clk edges in every fb cycle; correction_ok: vctrl
 #      moves the right way on the first compare and the deviation from the settled offset has
 #      halved by the eleventh edge), power_mw over those ten cycles, then the reference steps by
 #      1 ns and 0.4 us of its response is recorded (step_response.txt: "t_ref offset" lines of
-#      pllmeas phase --list, from the first compared edge).
+#      pllmeas phase --list, from the first compared edge);
+#   m. the model against run (b)'s step (surfclock_model compare, --start-offset-ns 0.2: the model
+#      starts as run (b) does): the parameters of step 0's background runs, with the ring's
+#      frequencies in the band in use at 0.70, 0.80 and 0.90 V taken from step 1 (in place, at the
+#      loop deck's time step: design review R8) and the pump's net charge a cycle from step 0's
+#      pulsed run at 0.80 V (2 us, the loop's current). Figure: model_error_pct.
+# Progress: each step's start and end, with its minutes, on stderr (signoff keeps it in the run
+# folder's command.log; make loop and make model show that file while the bench runs).
 # `locked` = 1 only when run (a) locked and run (b) shows the count and the correction.
 # Behavioural parts (run (a) only; benches/loop/osc_fit.sp): v2i as the fitted tail current
 # (cubic in vtune through the four points) sunk from the ring's real tail diode (27 units of
@@ -47,13 +69,21 @@
 # Lock rule (pllmeas lock): the last 20 reference edges, every fb within 0.3 ns and the mean
 # offset of the second ten within 5 ps of the first ten's.
 # Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a), behavioural oscillator
-# and divider), power_mw (run (b), schematic). Printed, unjudged: band, vtune_preset_v,
+# and divider), power_mw (run (b), schematic), model_error_pct (m, model against schematic). Printed, unjudged: band, vtune_preset_v,
 # vtune_settled_v, cycles_a (reference cycles run (a) ran), the run figures with suffixes _a and
 # _b, and the simulation minutes of each step (wall time of its ngspice runs on one core).
 # Controls that the logic will drive are levels through 200 ohm (pd and bypass, static, directly);
 # the reference enters through 50 ohm with 100 ps edges; the supply through 0.5 ohm. Exits non-zero when a simulation or a
-# measurement fails.
+# measurement fails, or N is outside 10 to 20 (before any simulation).
 set -euo pipefail
+
+mode=${1:-${LOOP_MODE:-loop}}
+case $mode in loop|model) ;; *) echo "loop.sh: mode '$mode' is neither loop nor model" >&2; exit 2 ;; esac
+nd=${LOOP_N:-20}
+if ! [[ "$nd" =~ ^[0-9]+$ ]] || [ "$nd" -lt 10 ] || [ "$nd" -gt 20 ]; then
+  echo "loop.sh: N = '$nd' is outside 10 to 20 (LOOP_N): no simulation run" >&2; exit 2
+fi
+ftg=$((nd * 50))          # the output's target, MHz
 
 : "${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}" "${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}"
 : "${SIGNOFF_DIR:?needs SIGNOFF_DIR}" "${SIGNOFF_VDD:?needs SIGNOFF_VDD}"
@@ -61,8 +91,10 @@ root=$PWD
 meas=$root/build/meas/pllmeas
 pll=$root/blocks/pll.sp
 oscfit=$root/benches/loop/osc_fit.sp
-for f in "$meas" "$pll" "$oscfit" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST"; do
-  [ -e "$f" ] || { echo "loop.sh: $f is missing (make meas builds pllmeas)" >&2; exit 1; }
+model_bin=$root/build/model/surfclock_model
+noise_sh=$root/benches/loop/noise.sh
+for f in "$meas" "$pll" "$oscfit" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$model_bin" "$noise_sh"; do
+  [ -e "$f" ] || { echo "loop.sh: $f is missing (make meas builds pllmeas, make model-build the model)" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "loop.sh: PDK_ROOT is not set" >&2; exit 1; }
 cd "$SIGNOFF_DIR"
@@ -70,6 +102,20 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" .
 export PDK=ihp-sg13g2
 vdd=$SIGNOFF_VDD
 t_start=$(date +%s)
+# progress on stderr: STEP starts / ends with its minutes
+step_t0=$t_start
+progress() { echo "loop.sh: [$(date -u +%H:%M:%S), $(awk -v a="$t_start" -v b="$(date +%s)" 'BEGIN { printf "%.1f", (b - a) / 60 }') min] $*" >&2; }
+
+# the model's parameters and noise lines into DIR/params.txt (PARAMS_J: ngspice processes)
+params_run() {  # DIR [nonoise]: nonoise leaves the noise lines out (the loop's comparison reads none)
+  mkdir -p "$1"
+  ( cd "$1" && cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" . &&
+    PARAMS_N=$nd bash "$root/benches/loop/params.sh" params.txt > params_figures.txt ) || return 1
+  [ "${2:-}" = nonoise ] && return 0
+  ( bash "$noise_sh" "$1/params.txt" ) > "$1/noise.log" 2>&1 || { echo "loop.sh: benches/loop/noise.sh failed (see $1/noise.log)" >&2; tail -5 "$1/noise.log" >&2; return 1; }
+}
+# print the "name = number" lines of a file, each name once (the first), optionally prefixed
+figlines() { awk -v p="${2:-}" '/^[a-z_][a-z0-9_]* = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && !seen[$1]++ { print p $0 }' "$1"; }
 
 fcalc() { awk "BEGIN { printf \"%.10g\", $1 }"; }
 half=$(fcalc "$vdd/2")
@@ -91,7 +137,7 @@ spice_op() {
   local deck=$1 log=${1%.sp}.log t0; t0=$(date +%s)
   ngspice -b "$deck" > "$log" 2>&1 || true
   spice_s=$((spice_s + $(date +%s) - t0))
-  if grep -q 'operating point could not be simulated' "$log"; then return 2; fi
+  if grep -qiE 'operating point could not be simulated|transient op started' "$log"; then return 2; fi
   if grep -qiE '^(error|.*fatal)|timestep too small|no such vector|failed!' "$log" ||
      ! grep -q '^deck_end' "$log"; then
     echo "loop.sh: ngspice reported an error on $deck (see $SIGNOFF_DIR/$log)" >&2
@@ -105,14 +151,25 @@ spice_op() {
 #   C  ngspice's default order (Newton, gmin stepping, source stepping)
 #   D  as A with 10 Gohm to ground on every node instead of 1 Tohm (100 pA at 1 V: 0.2 ps a
 #      filter node in the loop; it converged at band 3, tt, where A, B and C did not)
+#   E  as C without KLU (ngspice's own sparse solver): at band 4, tt, with the v2i's power-down
+#      switches, A to D failed on singular matrices (PFD and pwin nodes), B sat over 5 minutes in
+#      the transient operating point, and E converged by source stepping (818 MHz at 0.80 V, as
+#      the model bench's table)
+# A run whose operating point came from ngspice's last resort (a transient from zero, 10 us by
+# default: minutes of a ring) counts as failed (spice_op): that start leaves the v2i's 2 ms
+# fixed-share filter empty. Recipes A, B and D bound it to 2 ns (the optran command, whose first
+# three flags are the recipe's first iteration, gmin and source stepping); C and E leave ngspice's
+# default (with the command, E failed at band 4, tt, where it converges without it)
 optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]
   case $1 in
-    A) echo ".options $2" ;;
-    B) echo ".include $3"; echo ".options ${2/noopiter /}" ;;
-    C) echo ".options ${2/noopiter gminsteps=-1 /}" ;;
-    D) echo ".options ${2/rshunt=1e12/rshunt=1e10}" ;;
+    A) echo ".options $2"; oflags="0 0 1" ;;
+    B) echo ".include $3"; echo ".options ${2/noopiter /}"; oflags="1 0 1" ;;
+    C) echo ".options ${2/noopiter gminsteps=-1 /}"; oflags="" ;;
+    D) echo ".options ${2/rshunt=1e12/rshunt=1e10}"; oflags="0 0 1" ;;
+    E) local o=${2/noopiter gminsteps=-1 /}; echo ".options ${o/ klu/}"; oflags="" ;;
   esac
 }
+oflags=""
 # NAME RECIPES GEN ARGS...: "GEN RECIPE ARGS..." writes NAME.sp; the recipes are tried in turn
 solve() {
   local name=$1 recipes=$2 gen=$3 r rc; shift 3
@@ -144,6 +201,27 @@ out=figures.txt; : > "$out"
 skip=" ${LOOP_SKIP:-} "     # design runs only: "pump" and/or "b" leave those steps out
 fig() { echo "$1 = $2" >> "$out"; }
 
+# ---- mode model: the parameters, the noise lines and the model's sweep --------------------------
+if [ "$mode" = model ]; then
+  progress "model: parameters at ${SIGNOFF_CORNER:-this corner} (benches/loop/params.sh, ${LOOP_PARAMS_J:-2} ngspice process(es); LOOP_PARAMS_J) and noise lines (benches/loop/noise.sh) start"
+  PARAMS_J=${LOOP_PARAMS_J:-2} params_run "$SIGNOFF_DIR/model" || { echo "loop.sh: the model's parameters failed" >&2; exit 1; }
+  progress "model: parameters and noise lines done; the model's sweep starts"
+  rc=0; "$model_bin" sweep model/params.txt > model_sweep.txt 2> model_sweep.err || rc=$?
+  if [ "$rc" != 0 ]; then
+    echo "loop.sh: surfclock_model sweep failed ($rc):" >&2; cat model_sweep.err >&2; exit 1
+  fi
+  grep '^#' model_sweep.txt >&2 || true
+  figlines model/params_figures.txt
+  [ -f noise/noise_figures.txt ] && figlines noise/noise_figures.txt noise_
+  figlines model_sweep.txt
+  for k in bw_min_mhz bw_max_mhz pm_min_deg lock_us jitter_ps vtune_lock_min_v vtune_lock_max_v; do
+    grep -q "^$k = " model_sweep.txt || { echo "loop.sh: the model's sweep printed no $k" >&2; exit 1; }
+  done
+  echo "sim_minutes = $(fcalc "($(date +%s) - $t_start)/60")"
+  progress "model: done"
+  exit 0
+fi
+
 # nets of blocks/pll.sp: field FIELD (1 = instance name) of instance INST
 net() { awk -v i="$1" -v f="$2" '$1 == i { print $f; n++ } END { if (n != 1) exit 1 }' "$pll" \
         || { echo "loop.sh: blocks/pll.sp has no single instance $1" >&2; exit 1; }; }
@@ -167,13 +245,13 @@ pll_variant() {  # NEW DROP EXTRA EDIT ADD
 }
 
 bits() { local b=$1; echo "$(( b & 1 )) $(( (b >> 1) & 1 )) $(( (b >> 2) & 1 )) $(( (b >> 3) & 1 ))"; }
-# the static controls of the whole deck: band, N = 20 = 10100b, no power-down, no bypass (pd and
-# bypass driven directly: through 200 ohm the operating point failed at band 8, tt)
+# the static controls of the whole deck: band, N in binary (n4 the MSB), no power-down, no bypass
+# (pd and bypass driven directly: through 200 ohm the operating point failed at band 8, tt)
 controls() {  # band
-  local x0 x1 x2 x3; read -r x0 x1 x2 x3 <<< "$(bits "$1")"
+  local x0 x1 x2 x3 i; read -r x0 x1 x2 x3 <<< "$(bits "$1")"
   echo "Vb0 b0 0 $(fcalc "$x0*$vdd")"; echo "Vb1 b1 0 $(fcalc "$x1*$vdd")"
   echo "Vb2 b2 0 $(fcalc "$x2*$vdd")"; echo "Vb3 b3 0 $(fcalc "$x3*$vdd")"
-  echo "Vn0 n0 0 0"; echo "Vn1 n1 0 0"; echo "Vn2 n2 0 $vdd"; echo "Vn3 n3 0 0"; echo "Vn4 n4 0 $vdd"
+  for i in 0 1 2 3 4; do echo "Vn$i n$i 0 $(fcalc "$(( (nd >> i) & 1 ))*$vdd")"; done
   echo "Vpd pd 0 0"; echo "Vbyp bypass 0 0"
   echo "Vpreset preset_en_s 0 0"; echo "Rpreset preset_en_s preset_en 200"
   echo "Vout_en out_en_s 0 $vdd"; echo "Rout_en out_en_s out_en 200"
@@ -182,13 +260,59 @@ ports="ref clk_out pd pfd_en preset_en b0 b1 b2 b3 n0 n1 n2 n3 n4 div_rst out_en
 ports="$ports out_of_window fb vdd 0"
 ctl_head() {
   echo ".control"; echo "set num_threads=1"; echo "set numdgt=12"; echo "option method=trap"
+  [ -z "$oflags" ] || echo "optran $oflags 100p 2n 0"
 }
 
-# ---- 0. the pump's pulsed run ---------------------------------------------------------------
-pump_pid=""
-pump_collect() {  # waits for step 0 and appends its figures (prefix pump_); fails on any fault
-  [ -n "$pump_pid" ] || return 0
-  local rc=0; wait "$pump_pid" || rc=$?; pump_pid=""
+# ---- 0. the pump's pulsed run and the model's parameters (background) -----------------------
+# Two background jobs beside steps 1, a and b (they share nothing with them): the pump's pulsed run
+# (about 10 minutes) and the model's parameters without noise lines (params_run, one ngspice
+# process at a time: params.sh with PARAMS_J=1 behind an ngspice wrapper in $SIGNOFF_DIR/bin), so
+# that the bench runs three ngspice processes at most. Each leaves its exit status in a file;
+# pump_collect and model_collect wait for them, and a failure still fails the bench.
+t0=$(date +%s); spice_s=0
+pump_deck=$root/benches/pump_pulse.sp
+pump_on=1
+if [[ "$skip" == *" pump "* ]]; then
+  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2; pump_on=0
+elif [ -f "$pump_deck" ]; then
+  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' -e "s|\.\./benches/|$root/benches/|g" "$pump_deck"
+  } > pump_pulse.sp
+else
+  echo "loop.sh: benches/pump_pulse.sp does not exist yet: no pump_ figures" >&2; pump_on=0
+fi
+mkdir -p bin
+printf '#!/bin/sh\nexec flock %s %s "$@"\n' "$SIGNOFF_DIR/bin/ngspice.lock" "$(command -v ngspice)" > bin/ngspice
+chmod +x bin/ngspice
+rm -f pump_pulse.rc model.rc
+t_pump0=$t0
+(
+  if [ "$pump_on" = 1 ]; then
+    rc=0; ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 || rc=$?; echo "$rc" > pump_pulse.rc
+    echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the pump's pulsed run ended ($rc)" >&2
+  fi
+) &
+bg_pid=$!
+# the model's parameters beside it (one ngspice at a time, no noise lines: the comparison on a
+# phase step reads none), so that neither background part lies on the bench's critical path
+(
+  rc=0; PATH=$SIGNOFF_DIR/bin:$PATH PARAMS_J=1 params_run "$SIGNOFF_DIR/model" nonoise || rc=$?; echo "$rc" > model.rc
+  echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the model's parameters ended ($rc)" >&2
+) &
+bg2_pid=$!
+killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null); do killtree "$c"; done; kill "$1" 2>/dev/null; true; }
+trap '[ -n "$bg_pid" ] && killtree "$bg_pid"; [ -n "$bg2_pid" ] && killtree "$bg2_pid"; true' EXIT
+progress "0: the pump's pulsed run and the model's parameters started in the background"
+waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
+  while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
+  [ -s "$1" ] || { echo "loop.sh: the background job ended without $1" >&2; exit 1; }
+}
+pump_collect() {  # waits for the pulsed run and appends its figures (prefix pump_); fails on any fault
+  [ "$pump_on" = 1 ] || return 0
+  waitfile pump_pulse.rc "$bg_pid"
+  local rc; rc=$(cat pump_pulse.rc)
   if [ "$rc" != 0 ] || grep -qiE '^(error|.*fatal)|timestep too small|failed!' pump_pulse.log; then
     echo "loop.sh: the pump's pulsed run failed (see $SIGNOFF_DIR/pump_pulse.log)" >&2
     grep -iE 'error|fatal|timestep|failed' pump_pulse.log | head -5 >&2; exit 1
@@ -200,57 +324,51 @@ pump_collect() {  # waits for step 0 and appends its figures (prefix pump_); fai
     grep -vE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt | head -3 >&2; exit 1
   fi
   cat pump_figures.txt >> "$out"
-  fig sim_minutes_pump "$(minutes $(( $(date +%s) - t_pump0 )))"
+  fig sim_minutes_pump "$(minutes $(( $(stat -c %Y pump_pulse.rc) - t_pump0 )))"
 }
-t0=$(date +%s); spice_s=0
-pump_deck=$root/benches/pump_pulse.sp
-if [[ "$skip" == *" pump "* ]]; then
-  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2
-elif [ -f "$pump_deck" ]; then
-  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' -e "s|\.\./benches/|$root/benches/|g" "$pump_deck"
-  } > pump_pulse.sp
-  # it runs beside steps 1, a and b (it shares nothing with them; one more core for its ~10
-  # minutes); pump_collect waits for it before the last figures, and a failure still fails the bench
-  t_pump0=$t0
-  ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 &
-  pump_pid=$!
-  trap '[ -n "$pump_pid" ] && kill "$pump_pid" 2>/dev/null; true' EXIT
-else
-  echo "loop.sh: benches/pump_pulse.sp does not exist yet: no pump_ figures" >&2
-fi
+model_collect() {  # waits for the model's parameters; fails when they failed
+  waitfile model.rc "$bg2_pid"
+  [ "$(cat model.rc)" = 0 ] || { echo "loop.sh: the model's parameters failed (see $SIGNOFF_DIR/model/)" >&2; exit 1; }
+  wait "$bg2_pid" 2>/dev/null || true; bg2_pid=""
+}
 
 # ---- 1. the ring at this corner -------------------------------------------------------------
 t0=$(date +%s); spice_s=0
-pll_variant pll_ring "" "$n_vtune $n_itail itv" \
-  'if ($1 == "Xv2i") $4 = "itv"' "" > pll_ring.sp \
-  || { echo "loop.sh: blocks/pll.sp did not turn into the ring deck" >&2; exit 1; }
+progress "1: the ring in place, band search for $ftg MHz (N = $nd) starts"
 
 ring_deck() {  # NAME BAND VTUNE RECIPE MODE: run = 16 ns from a kick; op = its operating point
-  echo "* ring in place with its real loads, band $2, vtune $3 V (loop bench, step 1)"
+  echo "* ring with its loads, band $2, vtune $3 V (loop bench, step 1)"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
-  echo ".include pll_ring.sp"
   echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
-  echo "Xpll $ports vtune itail itv pll_ring"
-  echo "Cload clk_out 0 100f"
+  echo "Vpd pd 0 0"; echo "Vset settle 0 0"
+  echo "Xbias vdd 0 pd ifix vtap bias"
+  echo "Xv2i vtune ifix itv settle pd vdd 0 v2i"
   echo "Vit itail itv 0"
+  echo "* the pump's mirror unit on the tail line (its iref input), drain held"
+  echo "XMcp cpd itail vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u"
+  echo "Vcp cpd 0 0.8"
+  local x0 x1 x2 x3; read -r x0 x1 x2 x3 <<< "$(bits "$2")"
+  echo "Vb0 b0 0 $(fcalc "$x0*$vdd")"; echo "Vb1 b1 0 $(fcalc "$x1*$vdd")"
+  echo "Vb2 b2 0 $(fcalc "$x2*$vdd")"; echo "Vb3 b3 0 $(fcalc "$x3*$vdd")"
+  echo "Xring itail b0 b1 b2 b3 op on vdd 0 ring"
+  echo "Xd2s op on clk vdd 0 d2s"
+  echo "* clk load: the gates that clk drives in the divider and the output stage (benches/osc.sp)"
+  echo "XMLp vdd clk vdd vdd sg13_lv_pmos w=8.1u l=0.13u ng=9 ad=1.17p as=1.17p pd=10.2u ps=10.2u"
+  echo "XMLn 0 clk 0 0 sg13_lv_nmos w=7u l=0.13u ng=7 ad=1.02p as=1.02p pd=9.1u ps=9.1u"
+  echo "* wire loads of blocks/pll.sp"
+  echo "Cw_vtune vtune 0 6f"; echo "Cw_itail itail 0 16f"; echo "Cw_ibfix ifix 0 10f"
+  echo "Cw_rop op 0 2f"; echo "Cw_ron on 0 2f"; echo "Cw_clk clk 0 8f"
   echo "Vtn vtn_s 0 $3"; echo "Rtn vtn_s vtune 100"
-  echo "Vref ref_s 0 0"; echo "Rref ref_s ref 50"
-  echo "Vpfd_en pfd_en_s 0 0"; echo "Rpfd_en pfd_en_s pfd_en 200"
-  echo "Vdiv_rst div_rst_s 0 0"; echo "Rdiv_rst div_rst_s div_rst 200"
-  controls "$2"
-  echo ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
+  echo ".ic v(op)=$vdd v(on)=0"
   optline "$4" "$opts" nodeset_ring.sp
   ctl_head
   if [ "$5" = op ]; then
     echo "set filetype=ascii"; echo "tran 20p 20p 0 20p"; echo "write $1.raw all"
   else
-    echo "save v(xpll.$n_clk) i(vit)"
+    echo "save v(clk) i(vit)"
     echo "tran 20p 16n 0 20p"
-    echo "wrdata $1.txt v(xpll.$n_clk) i(vit)"
+    echo "wrdata $1.txt v(clk) i(vit)"
   fi
   echo "echo deck_end"
   echo ".endc"; echo ".end"
@@ -266,7 +384,7 @@ ring_nodeset() {  # nodeset_ring.sp from that run's operating point, once
 }
 ring_run() {  # NAME BAND VTUNE: 16 ns from a kick, the PFD off, the divider running
   local name=$1 r rc
-  for r in A B D C; do
+  for r in A D B E C; do
     if [ "$r" = B ] && ! ring_nodeset; then continue; fi
     ring_deck "$name" "$2" "$3" "$r" run > "$name.sp"
     rc=0; spice_op "$name.sp" || rc=$?
@@ -296,15 +414,15 @@ probe() {  # F = f(band $1, 0.80 V) in MHz, one run a band
 band=0
 for bit in 8 4 2 1; do
   try=$((band + bit)); probe "$try"
-  if awk "BEGIN { exit !($F >= 1000) }"; then band=$try; fi
+  if awk "BEGIN { exit !($F >= $ftg) }"; then band=$try; fi
 done
 if [ "$band" -lt 15 ]; then
   probe "$band"; f0=$F; probe $((band + 1)); f1=$F
-  if awk "BEGIN { exit !(1000 - $f1 < $f0 - 1000) }"; then band=$((band + 1)); fi
+  if awk "BEGIN { exit !($ftg - $f1 < $f0 - $ftg) }"; then band=$((band + 1)); fi
 fi
 probe "$band"
-# the fit's points: 0.70, 0.80 (the probe), 0.90 and 0.75 or 0.85 on the side of 1.0 GHz
-side=$(awk -v f="$F" 'BEGIN { print (f > 1000 ? "0.75" : "0.85") }')
+# the fit's points: 0.70, 0.80 (the probe), 0.90 and 0.75 or 0.85 on the side of the target
+side=$(awk -v f="$F" -v g="$ftg" 'BEGIN { print (f > g ? "0.75" : "0.85") }')
 pts="0.80 ${fb080[$band]} ${ib080[$band]}"
 for v in 0.70 "$side" 0.90; do
   ring_run "ring_fit_${v/./}" "$band" "$v"; pts="$pts $v $RF $RI"
@@ -328,13 +446,13 @@ cubic() {  # COL (2 = ln f, 3 = I) then the points
 }
 read -r lf0 lf1 lf2 lf3 <<< "$(cubic 2 $pts)" || { echo "loop.sh: frequency fit failed" >&2; exit 1; }
 read -r it0 it1 it2 it3 <<< "$(cubic 3 $pts)" || { echo "loop.sh: current fit failed" >&2; exit 1; }
-# vtune of 1.0 GHz on the fit (bisection, 40 halvings of 0.65 to 0.95 V)
-vt=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" 'function g(v, x) { x = v - 0.8
-       return a + b*x + c*x*x + d*x*x*x - log(1e9) }
+# vtune of the target on the fit (bisection, 40 halvings of 0.65 to 0.95 V)
+vt=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" -v g0="$ftg" 'function g(v, x) { x = v - 0.8
+       return a + b*x + c*x*x + d*x*x*x - log(g0 * 1e6) }
      BEGIN { lo = 0.65; hi = 0.95; if (g(lo) * g(hi) > 0) exit 1
        for (i = 0; i < 40; i++) { m = (lo + hi) / 2; if (g(lo) * g(m) <= 0) hi = m; else lo = m }
        printf "%.5f", (lo + hi) / 2 }') \
-  || { echo "loop.sh: 1.0 GHz out of reach in band $band between 0.65 and 0.95 V" >&2; exit 1; }
+  || { echo "loop.sh: $ftg MHz out of reach in band $band between 0.65 and 0.95 V" >&2; exit 1; }
 kappa=$(fcalc "$lf1 + 2*$lf2*($vt - 0.8) + 3*$lf3*($vt - 0.8)^2")
 echo "preset: band $band, vtune $vt V, Kvco/f $kappa /V" >> ring.txt
 
@@ -358,7 +476,7 @@ cin_deck() {  # RECIPE
   echo "echo deck_end"
   echo ".endc"; echo ".end"
 }
-solve v2i_cin "A D C" cin_deck
+solve v2i_cin "A D C E" cin_deck
 cin=$(logval v2i_cin.log cin)
 echo "v2i input capacitance at $vt V: $cin F" >> ring.txt
 fig band "$band"
@@ -366,20 +484,23 @@ fig vtune_preset_v "$vt"
 fig kvco_per_f "$kappa"
 fig v2i_cin_ff "$(fcalc "$cin*1e15")"
 fig sim_minutes_ring "$(minutes $spice_s)"
+fig n_div "$nd"
+progress "1: ring done (band $band, vtune $vt V), $(minutes $spice_s) min of ngspice"
 
 # ---- a. settling run: behavioural oscillator and divider ------------------------------------
 t0=$(date +%s); spice_s=0
+progress "a: the settling run (behavioural oscillator and divider) starts"
 kmax=${LOOP_KMAX:-150}      # most reference cycles run (a) may run
 kfirst=25                   # first check after 25 compared edges
 ip=108                      # d_osc's first rising edge at 4 ns (0.2 of its cycle)
 pll_variant pll_a "Xv2i|Xring|Xd2s|Xdiv|Xout" "" "" \
-  "Xosc $n_vtune $n_ifix $n_itail $n_op $n_on $n_clk $n_fb $n_vdd $n_vss osc_fit lf0=$lf0 lf1=$lf1 lf2=$lf2 lf3=$lf3 it0=$it0 it1=$it1 it2=$it2 it3=$it3 cin=$cin" \
+  "Xosc $n_vtune $n_ifix $n_itail $n_op $n_on $n_clk $n_fb $n_vdd $n_vss osc_fit lf0=$lf0 lf1=$lf1 lf2=$lf2 lf3=$lf3 it0=$it0 it1=$it1 it2=$it2 it3=$it3 cin=$cin nd=$nd" \
   > pll_a.sp || { echo "loop.sh: blocks/pll.sp did not turn into run (a)'s deck" >&2; exit 1; }
-# d_osc table: f(v)/20 in 10 mV steps from 0.60 to 1.00 V, the same cubic, clamped as osc_fit;
+# d_osc table: f(v)/N in 10 mV steps from 0.60 to 1.00 V, the same cubic, clamped as osc_fit;
 # tfb_a = its period at the preset vtune (d_osc interpolates the table linearly)
-tab=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" -v vt="$vt" 'BEGIN {
+tab=$(awk -v a="$lf0" -v b="$lf1" -v c="$lf2" -v d="$lf3" -v vt="$vt" -v nd="$nd" 'BEGIN {
   for (i = 0; i <= 40; i++) { v = 0.60 + 0.01 * i; x = (v < 0.65 ? 0.65 : (v > 0.95 ? 0.95 : v)) - 0.8
-    f[i] = exp(a + b*x + c*x*x + d*x*x*x) / 20
+    f[i] = exp(a + b*x + c*x*x + d*x*x*x) / nd
     cv = cv sprintf(" %.3f", v); fv = fv sprintf(" %.9e", f[i]) }
   i = int((vt - 0.60) / 0.01); r = (vt - 0.60 - 0.01 * i) / 0.01
   printf "%.12e|%s|%s\n", 1 / (f[i] + r * (f[i+1] - f[i])), cv, fv }')
@@ -529,8 +650,8 @@ t1a=$(logval run_a.log t_end_a)
 "$meas" phase ref_a.e fb_a.e 0 "$t1a" --list > phase_a.txt
 # the output's edges from its phase (nd fref t + th, in cycles), over the last 20 cycles
 w0a=$(fcalc "$t1a - 20*$tref")
-awk -v w0="$w0a" -v w1="$t1a" 'NF >= 6 && $1 >= w0 - 2e-9 && $1 <= w1 + 1e-9 {
-    t = $1; p = 1e9 * t + $6
+awk -v w0="$w0a" -v w1="$t1a" -v fo="$ftg" 'NF >= 6 && $1 >= w0 - 2e-9 && $1 <= w1 + 1e-9 {
+    t = $1; p = fo * 1e6 * t + $6
     if (n++) for (c = int(pp) + 1; c <= p; c++) printf "%.15e\n", tp + (c - pp) / (p - pp) * (t - tp)
     tp = t; pp = p }' run_a.txt > out_a.e
 "$meas" spur out_a.e 50e6 "$w0a" "$t1a" > spur_a.txt
@@ -550,12 +671,14 @@ fig phase_error_start_ps_a "$e_start"
 fig cycles_a "$cycles_a"
 fig vtune_settled_v "$vts"
 fig sim_minutes_a "$(minutes $spice_s)"
+progress "a: settling run done (locked_a $locked_a after $cycles_a cycles), $(minutes $spice_s) min of ngspice"
 
 # ---- b. transistors, started in lock --------------------------------------------------------
 if [[ "$skip" == *" b "* ]]; then
-  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked or power_mw" >&2; pump_collect; cat "$out"; exit 0
+  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; pump_collect; model_collect; cat "$out"; exit 0
 fi
 t0=$(date +%s); spice_s=0
+progress "b: the transistor run (every block, started in lock) starts"
 trst=10e-9
 tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
 run_b_deck() {  # RECIPE MODE: op (the operating point with the filter's voltages alone) or run
@@ -599,13 +722,14 @@ run_b_deck() {  # RECIPE MODE: op (the operating point with the filter's voltage
     echo "stop when v(fb) > $half"
     echo "tran 20p $tbound 0 20p"
     echo "meas tran fb1 when v(fb)=$half rise=1"
+    # nine clk rising edges before fb1: 10.5 of the target's clk periods back (the run stops at fb1)
+    echo "let tf = fb1 - $(fcalc "10.5e-9*1000/$ftg")"
     cat <<'CTL'
-let tf = fb1 - 10.5e-9
 meas tran c1 when v(xpll.CLK)=$&hv rise=1 from=$&tf
 meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
 let tclk = (c9 - c1)/8
 CTL
-    echo "let t0b = fb1 + 20*tclk - ($s_ps*1e-12 + 0.2e-9)"
+    echo "let t0b = fb1 + $nd*tclk - ($s_ps*1e-12 + 0.2e-9)"
     cat <<'CTL'
 let tenb = fb1 + 3e-9
 let tend = t0b + 11*tref + 1e-9 + 0.4e-6
@@ -627,10 +751,10 @@ CTL
 # the operating point with only the filter's voltages held gives every node's starting guess;
 # with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
 # Newton from that guess (recipe B) instead
-solve run_b_op "A D C" run_b_deck op
+solve run_b_op "A D C E" run_b_deck op
 raw2nodeset run_b_op.raw > nodeset_b.sp
 run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
-solve run_b "B A D C" run_b_gen run
+solve run_b "B A D C E" run_b_gen run
 t0b=$(logval run_b.log t0_b); t1b=$(logval run_b.log t_end_b); tclk=$(logval run_b.log tclk_b)
 "$meas" edges run_b.txt 1 "$half" rise > ref_b.e
 "$meas" edges run_b.txt 2 "$half" rise > fb_b.e
@@ -647,7 +771,7 @@ read -r cmin cmax <<< "$(awk 'NR == FNR { c[++nc] = $1; next } { f[++nf] = $1 + 
         for (k = 1; k < nf; k++) { n = 0; for (i = 1; i <= nc; i++) if (c[i] > f[k] - 0.5e-9 && c[i] <= f[k+1] - 0.5e-9) n++
                                    if (n < mn) mn = n; if (n > mx) mx = n }
         print mn, mx }' clk_b.e cycles_b.txt)"
-count_ok=$(awk -v a="$cmin" -v b="$cmax" 'BEGIN { print (a == 20 && b == 20) ? 1 : 0 }')
+count_ok=$(awk -v a="$cmin" -v b="$cmax" -v nd="$nd" 'BEGIN { print (a == nd && b == nd) ? 1 : 0 }')
 # correction: vctrl across the first compare against the first deviation's sign, and the
 # deviation from run (a)'s settled offset halved by the eleventh edge
 d0=$(awk -v s="$s_ps" 'NR == 1 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
@@ -673,9 +797,42 @@ fig dvctrl_first_mv_b "$dv1"
 fig ring_inplace_mhz_b "$(fcalc "1e-6/$tclk")"
 fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
 fig sim_minutes_b "$(minutes $spice_s)"
+progress "b: transistor run done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $spice_s) min of ngspice"
 
+progress "0: waiting for the background job (the pump's pulsed run, then the model's parameters)"
 pump_collect
+model_collect
+progress "0: background job done"
+
+# ---- m. the model against run (b)'s step ---------------------------------------------------------
+# parameters: step 0's, with the ring's frequencies in the band in use at 0.70, 0.80 and 0.90 V from
+# step 1 (in place, at the loop deck's time step) and the pump's net charge a cycle from the pulsed
+# run at 0.80 V (2 us at the loop's current) where it printed one
+progress "m: the model's comparison starts"
+t0=$(date +%s)
+read -r -a fp <<< "$(echo "$pts")"      # "v MHz A" triples of step 1
+qn=""; [ -s pump_figures.txt ] && qn=$(awk -F' = ' '$1 == "pump_qnet_fc_v0800" { printf "%.6e", $2 * 1e-15 }' pump_figures.txt)
+awk -v b="ring_f_b$band" -v pts="$pts" -v qn="$qn" '
+  BEGIN { n = split(pts, q, " "); for (i = 1; i + 2 <= n; i += 3) f[sprintf("%.3f", q[i])] = q[i + 1] * 1e6 }
+  $1 == "ring_v" { for (i = 3; i <= NF; i++) v[i] = sprintf("%.3f", $i) }
+  $1 == b { for (i = 3; i <= NF; i++) if (v[i] in f) { $i = sprintf("%.9e", f[v[i]]); r++ }
+            print; print "# " b ": " r " window points from the loop bench step 1 (in place)"; next }
+  $1 == "pump_qnet_c" && qn != "" { print "pump_qnet_c = " qn; print "# pump_qnet_c from the loop bench step 0 (2 us pulsed run, 0.80 V)"; next }
+  { print }
+  END { if (r != 3) { print "loop.sh: " r " of 0.70, 0.80, 0.90 V replaced in " b > "/dev/stderr"; exit 1 } }'   model/params.txt > params_cmp.txt || { echo "loop.sh: no comparison parameters" >&2; exit 1; }
+# the first stepped edge: the reference moves at 10.75 reference periods after t0b
+kstep=$(awk -v t="$(fcalc "$t0b + 10.75*$tref")" '$1 < t { k++ } END { print k + 0 }' step_response.txt)
+rc=0; "$model_bin" compare params_cmp.txt step_response.txt --band "$band" --n "$nd" --step-edge "$kstep"   --start-offset-ns 0.2 > model_compare.txt 2> model_compare.err || rc=$?
+if [ "$rc" != 0 ]; then echo "loop.sh: surfclock_model compare failed ($rc):" >&2; cat model_compare.err >&2; exit 1; fi
+grep '^#' model_compare.txt >&2 || true
+mep=$(awk -F' = ' '$1 == "model_error_pct" { print $2 }' model_compare.txt)
+[ -n "$mep" ] || { echo "loop.sh: the model's comparison printed no model_error_pct" >&2; exit 1; }
+fig model_error_pct "$mep"
+fig model_step_edge "$kstep"
+fig sim_minutes_model_compare "$(minutes $(( $(date +%s) - t0 )))"
+progress "m: model_error_pct = $mep"
 locked=$(awk -v a="$locked_a" -v c="$count_ok" -v k="$correction_ok" 'BEGIN { print (a == 1 && c == 1 && k == 1) ? 1 : 0 }')
 fig locked "$locked"
 fig sim_minutes "$(minutes $(( $(date +%s) - t_start )))"
+progress "done"
 cat "$out"

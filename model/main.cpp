@@ -201,7 +201,7 @@ int main(int argc, char** argv) {
             if (argc < 4) throw Usage("compare needs PARAMS and RESPONSE");
             const auto o = options(argc, argv, 4);
             check_keys(o, {"band", "n", "step-edge", "step-ns", "start-offset-ns"});
-            return do_compare(sc::load_params(argv[2]), argv[3], o);
+            return do_compare(sc::load_params(argv[2], false), argv[3], o);
         }
         const auto o = options(argc, argv, 3);
         if (cmd == "sweep") {

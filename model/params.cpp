@@ -129,7 +129,7 @@ private:
 
 }  // namespace
 
-Params parse_params(const std::string& text, const std::string& name) {
+Params parse_params(const std::string& text, const std::string& name, bool noise) {
     Reader r(text, name);
     Params p;
     p.source = name;
@@ -159,6 +159,10 @@ Params parse_params(const std::string& text, const std::string& name) {
     p.tail_v = r.grid("tail_v", 0.0, p.vdd, kTol);
     p.tail_i_a = r.table("tail_i_a", p.tail_v.size(), true, false);
     p.div_latency_s = r.scalar("div_latency_s", false, true);
+    if (!noise && r.keys_with_prefix("noise_").empty()) {  // the comparison's file: no noise lines
+        r.check_all_used();
+        return p;
+    }
     p.noise_f = r.grid("noise_f", 1e4, 25e6, 0.0);
     if (!(p.noise_f.front() > 0)) r.fail(r.line_of("noise_f"), "noise_f", "offsets must be > 0");
     for (const std::string& k : r.keys_with_prefix("noise_vco_")) {
@@ -171,12 +175,12 @@ Params parse_params(const std::string& text, const std::string& name) {
     return p;
 }
 
-Params load_params(const std::string& path) {
+Params load_params(const std::string& path, bool noise) {
     std::ifstream in(path);
     if (!in) throw ParamError(path + ": cannot open the parameter file");
     std::stringstream ss;
     ss << in.rdbuf();
-    return parse_params(ss.str(), path);
+    return parse_params(ss.str(), path, noise);
 }
 
 }  // namespace sc

@@ -46,8 +46,10 @@ struct Params {
 };
 
 // Reads and checks a parameter file; throws ParamError.
-Params load_params(const std::string& path);
+// noise = false: the noise lines are not read and may be absent (the comparison on a phase step,
+// which no noise enters: the loop bench's parameters carry none); when present they are checked
+Params load_params(const std::string& path, bool noise = true);
 // Reads from text (tests); `name` stands for the file in messages.
-Params parse_params(const std::string& text, const std::string& name);
+Params parse_params(const std::string& text, const std::string& name, bool noise = true);
 
 }  // namespace sc

@@ -942,3 +942,312 @@ Cause: as in "pump balance moves with temperature" and "PFD reset pulse outside 
 the crossings": the pairing of device, resistor and temperature corners reverses at x_ss_cold.
 Fix: open at x_ss_cold (pending cp_crossings); the x_ss_bcs dead zone and x_ff_hot's short pulse
 are closed by the new clear gate.
+
+## 2026-12-22 lock pin high for one cycle after the loop opened
+Seen: the directed check's R5 monitor counted 6 reference edges with lock = 1 while pfd_en = 0
+or preset_en = 1 (tb/seq_check.sv, Icarus, RTL): at power-down, at each restart by a register
+write and at loss of lock, lock fell one cycle after pfd_en.
+Cause: the lock detector clears lock on the edge after it sees the loop open (its closed input is
+the sequencer's pfd_en flop), so lock trailed pfd_en by one reference cycle.
+Fix: the lock pin and STATUS.lock are lock AND the sequencer's pfd_en flop (and not the
+watchdog's trip); the R5 monitor reads 0 and the check passes 62 of 62 (seq_check, Icarus and
+Verilator, RTL).
+
+## 2026-12-22 model's phase step one reference edge early
+Seen: the model's step response held 10 edges before the step where 11 were asked (--step-edge 11:
+offset -1000.6 ps at index 10; model_step_response on tests/cases/model/design_tt.params, model).
+Cause: the model advanced to edge K-1 plus 0.75 of a period before moving the reference, counting
+the recorded edges from 1 instead of 0.
+Fix: advance to edge K plus 0.75 of a period (model/compare.cpp); the step now falls on index K
+(-1000.6 ps at index 11) and model_tests passes its step and R8 cases as before.
+
+## 2026-12-22 loop gain x1.3 reads under 20 % on the model comparison
+Seen: model_tests, case "R8: loop gain x1.3 reads over 20 %": the model against itself with the
+pump's currents x1.3 reads 14.05 % (band 2, N = 20, 11 edges before a 1 ns step and 20 after, as the
+loop bench records; tests/cases/model/design_tt.params, model). x1/1.3 reads 13.38 %, x1.2 9.74 %,
+x1.5 22.0 %, x2 38.6 %; a record of 100 edges after the step reads the same.
+Cause: the design review's "over 20 %" at x1.3 (R8) was a paper estimate. In this loop (fc 1.84 MHz,
+-3 dB 3.31 MHz, PM 58.8 deg at vtune 0.80 V in band 2 of the test input) a 30 % change of loop gain moves the
+phase-step response by at most 14 % of the step; the 20 % row catches loop-gain errors of about
+x1.45 and more, not x1.3. The model's own step matches the closed form of a second-order loop
+(overshoot 0.210 ns against 0.208 ns, model_tests).
+Fix: none in the model; the case stays in as a listed miss (model_tests' one failed case), and
+the row's reach (x1.45) is reported with the model's figures.
+
+## 2026-12-22 preset tap's regulator did not regulate at 125 C
+Seen: vtap 0.661 to 0.839 V and 66 mV between the amplifier's inputs at tt, 1.14 V, 125 C (first
+cut of the supply-independent tap: bandgap, amplifier A2 with an NMOS pair at 0.80 V and 2u/2u
+PMOS loads; bias operating points at 1.14 to 1.26 V, -40 to 125 C, schematic).
+Cause: the loads' diode sat at vdd - 0.62 V = 0.52 V while the pair's sources sat at 0.48 V (low
+Vgs at 125 C): the input device ran in triode with 43 mV across it, so the amplifier had no gain;
+the bandgap's amplifier A1 was in triode at -40 C the same way.
+Fix: see the next note (the loads' density matched to the driven PMOS).
+
+## 2026-12-22 preset tap 80 to 200 mV high from the amplifiers' systematic offset
+Seen: vref 0.876 to 1.001 V and 5 to 16 mV between A1's inputs (second cut: PMOS pairs at Vbe/2
+and vref/2, NMOS mirror loads; bias operating points at tt, schematic); an open-loop run of A1
+read 6.6 mV of offset with its output 0.2 V above its load's diode.
+Cause: the short devices' Early voltage is about 2 V here, so a 0.2 V difference between the
+load's diode and the output leaves ~10 % of the branch current as offset, and the mid-taps double
+it at a and b (against 53 mV of delta-Vbe).
+Fix: NMOS pairs at the full level (a, b and vref at 0.58 to 0.86 V) with PMOS mirror loads at the
+current density of the PMOS that each output drives (the bandgap's copies, the header Mh), so the
+output sits at its load's level at every supply and temperature: vtap within 2 mV of vref, and
+0.793 to 0.808 V over tt, ss_hot, ff_cold, 1.14 to 1.26 V, -40 to 125 C once R2 and R3 were set
+(operating points, schematic); the 4u/2u copies first left 12 mV between 1.14 and 1.26 V at -40 C
+(copies and A1 near triode), fixed with 8u/2u copies, 2u/2u inputs and Q1, Q2 doubled.
+
+## 2026-12-22 preset tap restarted in 469 ns (limit 500)
+Seen: restart_ns 469 at 1.14 V, -40 C (bias bench, tt process, schematic); vtap rose linearly
+from 0 to 0.80 V over 350 ns after pd fell.
+Cause: A2 slewed the header's gate through its 1 pF Miller capacitor (3.5 uA / 1 pF).
+Fix: Miller capacitor 0.25 pF (12.9u square): restart 191 to 246 ns at tt, 152 to 291 ns over the
+three corners, start-up 232 to 365 ns (bias design runs, schematic); preset settling unchanged
+(vc1 1 % in 329 ns at tt).
+
+## 2026-12-22 ISF kicks read a 1 ps bias at every phase
+Seen: the ring's kicks at tt (band 2, vtune 0.80 V, 48 kicks, 200 steps a cycle; first ISF transient
+of benches/loop/noise.sh, schematic) read about +1 ps of crossing shift wherever the node is flat,
+where the phase should not move.
+Cause: each kick's shift was read against a period measured before the first kick; the ring's period
+still drifts by about 3e-4 over the run, which adds up over the cycles between the two windows.
+Fix: a least-squares line with one common period through the two crossings before each kick and
+the two from one cycle after it, the kick's step as a third unknown; flat regions then read within
+0.1 ps of zero, and one or two cycles of settling give the same h within 2 % (same run, reread).
+
+## 2026-12-22 ISF kicks placed by golden-ratio phases left gaps at the ISF's peak
+Seen: with kicks spaced 4 cycles plus a golden-ratio fraction of the assumed 1.0 ns, the self-test's
+synthetic oscillator at 1.013 GHz read the ISF's rms 9 % low and its mean 6 % low (noise.sh
+--selftest); at tt the s1p kicks left a 0.11-cycle gap at the peak (0.88 to 0.98).
+Cause: a 1 % error in the assumed period adds a drift of 0.05 cycle a kick that bunches the phases.
+Fix: the period is measured in the same transient (cycles 12 to 22) and the kicks are placed from
+it, each kind's phases stepping by 2/nk of a cycle; the self-test reads mean and rms within 2 %.
+
+## 2026-12-22 a PULSE kick of zero width stayed on
+Seen: the ISF run at tt with kicks from the measured period read h_dc(vs) = -1.33 rad/pC against
++2.63 from the measured df/dI, and 22 and -16 rad/pC on two single kicks (noise.sh --design tt).
+Cause: ngspice's PULSE takes a zero pulse width as its default (the stop time): each 2.5 fC triangle
+became a 0.25 mA step that stayed on.
+Fix: pulse width tw/100 with the peak lowered by 1 %, so that each kick carries 2.5 fC; the ISF then
+gives df/dI = 2.51 MHz/uA against the measured 2.63 (5 %), and L_ring(1 MHz) within 0.1 dB of the
+golden-ratio run (noise.sh --design tt).
+
+## 2026-12-22 logic bench: a case hung on its own time step
+Seen: the logic bench (tb/logic_bench.cpp, design run on the model's design test inputs) ran past
+ten minutes in its drift case while every other case took under 2 s.
+Cause: the bench's stepping stopped 1e-15 s short of a step's end while the case's loop waited for
+the end itself: it called the stepper for ever without advancing time.
+Fix: the stepper runs to the end exactly (the model's advance_to lands on it); the whole bench takes
+about 2 s (same inputs).
+
+## 2026-12-22 logic bench: checks after a write read the state before the restart
+Seen: first run of the bench (design test inputs): band_override read "lock 1.46 us before the
+write" and the loop closed 3 cycles after it; bypass read 0 MHz at the output through the search.
+Cause: a register write completes on its access edge, and the sequencer acts one reference edge
+later; the checks looked at once and saw the old lock.
+Fix: each write that restarts from closed loop waits for the restart itself (cal_done or pfd_en
+falling within four reference edges) before its next check; the override closes 81 cycles after
+the write, as the register map says (same inputs, every case passed).
+
+## 2026-12-22 model bench: a ring-table run sat in ngspice's transient operating point
+Seen: the model bench at tt (make model, schematic) stood still in band 1: its run below the window
+(44 ns of ring) had used over 6 minutes of CPU; its log ended "source stepping failed, Transient
+op started". Under signoff's header (the kit's bondpad library and seed line) the first solver
+recipe (source stepping alone) fails there, where the same deck under benches/corner.sh's header
+converges.
+Cause: ngspice's last resort, an operating point by a transient from zero, runs 10 us by default;
+of a ring, that is minutes. Bounded to 2 ns it ends, but from a state that is not the circuit's:
+the fixed share's 2 ms filter is still empty, and band 1 read 368 MHz at vtune 0 against 520.
+Fix: every model-bench deck bounds it (optran ... 100p 2n) and a run that needed it counts as
+failed, so the next recipe (10 Gohm shunts) runs: band 1 converged on it in seconds (make model at
+tt: 5.0 min for the whole bench).
+
+## 2026-12-22 model bench: the ring table cost 16 core-minutes
+Seen: the first ring table (16 bands, 10 vtune points each, schematic, tt) took 327,000 time points,
+235 steps a cycle, 9 minutes on two cores (benches/loop/params.sh design run).
+Cause: a breakpoint guide (a PWL source with a corner every 1/50 of a cycle) meant to give 50 steps
+a cycle: ngspice cuts its step after every breakpoint, so each guide point cost about four steps.
+Fix: no guide; each band in two runs, below the window (30 steps a cycle at 0.60 V) and from 0.70 V
+up (50 steps a cycle at 0.90 V, checked: least 50.8), the holds from the band two below it, 8 grid
+points: 57,800 time points, 2.1 minutes on two cores at tt (make model at tt), frequencies within
+0.2 % of the first table's.
+
+## 2026-12-22 the pump's noise in lock counted its mirrors' slow noise as white
+Seen: noise_cp_a2hz 4.7e-25 A^2/Hz at 1 MHz at tt, 2.35 ps of the closed-loop jitter from the pump
+against the plan's 0.7 ps (benches/loop/noise.sh, schematic; model on design_tt.params).
+Cause: the lock's duty d (pfd_reset_s x fref, 1 %) was applied as d to all but the flicker
+generators; the reference mirror's thermal noise reaches vctrl through the mirror's slow gate node,
+so it is slower than fref and keeps only d^2, as flicker does.
+Fix: the on-state spectrum seen through the window, sum_n d^2 sinc^2(pi n d) S_on(f - n fref):
+4.7 -> 1.2e-25 A^2/Hz at 1 MHz, 1.20 ps from the pump at tt (noise.sh --design tt; model).
+
+## 2026-12-22 no model parameter set at tt and -40 C for the logic bench's drift cases
+Seen: `signoff sim signoff/surfclock.toml model --corner tt --at temp=-40 --samples 0 -j 1` exited 1
+twice (23:19 and 23:32): "ngspice failed on ring_anchor.sp"; its log holds "source stepping failed"
+and "Transient op started" (model bench, schematic). The same bench at tt and at tt, 125 C wrote
+its sets (tests/cases/logic/).
+Cause: at -40 C the ring anchor's deck (band 15 at 0.80 V) finds no operating point by source
+stepping; ngspice falls back to a transient op, which benches/loop/params.sh counts as a failed
+run, and the anchor, unlike the sixteen band runs, has no second recipe.
+Fix: none yet (the model bench's script); the logic bench's drift cases r4_drift_n20 and
+r4_drift_n10 fail saying that the -40 C set is missing (logic bench, make logic) until that bench
+writes it.
+
+## 2026-12-22 pd bench: no operating point for the whole PLL at tt, 27 C
+Seen: source stepping failed (singular matrix at the PFD's clkd), then ngspice's transient
+operating point ran for over 18 minutes at tt, 27 C; recipes D (10 Gohm) and C (ngspice's order)
+failed in 1.8 and 0.4 minutes, and so did a node set from the 125 C operating point (pd bench's
+first form, started from the preset voltages by .ic; schematic). The blocks as they were before
+the tap and the v2i's switches converged; either change alone did not.
+Cause: the whole deck's source stepping from zero is marginal at 27 C (the divider's and
+flip-flops' dynamic nodes and the bandgap's second state at low supply), and small changes of
+the circuit tip it.
+Fix: the pd bench takes no operating point: one transient from uic with the supply and the
+logic's levels ramped in over 50 ns, the preset closed through the start-up as the logic runs it
+(benches/pd.sh; make pd at tt ran through, 27 C and 125 C).
+
+## 2026-12-22 divider draws 21 uA in power-down once its nodes settle
+Seen: the pd bench's operating point in pd (pd = 1, preset closed, reference at 0 V, div_rst = 0)
+reads 20.95 uA at tt, 27 C, of which the divider 20.91 uA (every other block 42 nA in all; 2.98 uA
+in all at 125 C, the divider 1.13 uA); the transient read 4.6 uA 0.6 to 1.0 us after pd (make pd
+CORNER=tt, schematic).
+Cause: with clk stopped and rst low the TSPC stages' dynamic nodes float; on leakage they settle
+mid-rail and their next stages conduct (the operating point is the state the nodes drift to).
+Fix: not made here (the divider and the logic are other blocks): the divider's rst holds its
+flops statically (blocks/div.sp), so the logic's pd order should also raise div_rst while clk
+still runs (with preset_en, a few reference cycles before pd); to be checked by the pd bench
+with that order.
+
+## 2026-12-22 pump's net charge in lock +0.44 fC at ss_hot at the ring's own current
+Seen: with iref from the ring's tail line (benches/tailfeed.sp, vtune 0.80 V: 9.33 uA a unit at
+ss_hot, 12.05 at tt, 15.44 at ff_cold) the pulsed run gave +0.369 / +0.402 / +0.442 fC a cycle at
+ss_hot, 0.70 / 0.80 / 0.90 V (budget 0.3 fC; -0.055 to +0.048 fC at 12 uA a unit), -0.011 to
++0.064 at tt, -0.013 to -0.003 at ff_cold (make pump-pulse at each corner, schematic).
+Cause: Ra sets nup by an IR drop that follows the ring's current, while the UP source's Vdsat hardly
+falls with it: 0.086 V of Vds at ss_hot's 9.3 uA (0.115 V at 12.5 uA; operating points, ss_hot,
+schematic). Near its triode edge the source's current follows nup's dip at each make-before-break
+overlap.
+Fix: Ra 676 -> 880 squares (l = 338u -> 440u). Trials, 1 us at 0.80 V: 400u +0.27 fC at ss_hot,
+440u +0.17 at ss_hot and -0.17 at tt, 480u -0.21 at tt, 540u -0.06 at ss_hot (schematic, trial
+copies). Ra moves tt and ss_hot alike (about -0.2 fC for 440u), so it only centres the ~0.35 fC
+between them. With the compensation below: -0.180 to -0.139 fC at tt, +0.154 to +0.231 at ss_hot,
+-0.038 to -0.037 at ff_cold over 0.70 to 0.90 V (make pump-pulse, three corners, schematic).
+
+## 2026-12-22 pump's local loops at 45 to 53 deg with vtune = 0
+Seen: make pump-loops at vtune = 0 (4.58 / 4.26 / 4.89 uA a unit at tt / ss_hot / ff_cold):
+servo 53.4 / 53.3 / 56.6 deg, vlp regulator 51.6 / 45.2 / 63.7, vhn regulator 49.5 / 45.6 / 55.4
+(budget 60); at vtune 0.80 V every loop >= 65.8 deg (design runs, schematic).
+Cause: each loop's nulling resistor is fixed while every gm follows the ring's current. At 40 % of
+it the servo's 32 k is below 1/gm of the replica UP source (the zero returns to the right half
+plane) and the regulators' zeros stay where the shunts' poles were at 12 uA.
+Fix: servo Rz 32 k -> 96 k; vlp Miller MIM 1.0 -> 2.6 pF with Rz 468 k -> 562 k; vhn Miller MIM
+0.49 -> 1.0 pF. Twice the regulators' resistors alone gave a second crossing at vtune 0.80 V
+(vlp 56.7 deg at tt, vhn 45.6 deg at tt, 58.1 at ss_hot with 2.5x; trial copies). Least margin
+now 61.7 deg (vhn, ss_hot, vtune = 0), >= 66.9 deg at vtune 0.80 V at tt, ss_hot, ff_cold; 60.3 deg
+at x_ss_bcs (make pump-loops, schematic; x_ss_bcs on a trial copy of the same netlist).
+
+## 2026-12-22 pump's recovery from a rail slower at the ring's own current (open)
+Seen: make pump-recovery, vtune 0.80 V: at ss_hot (9.3 uA a unit) vdm is still 166 / 228 mV off
+vctrl 1 us after its return from 0.05 V (UP alone / DN alone) and the UP current 4.7 % off;
+trec_up 1.42 us against 1 us (0.96 us at tt, 0.67 us at ff_cold). At vtune = 0 vdm stays 300 to
+460 mV off at every corner and the UP current 2 to 40 % off 1 us after the return (schematic).
+Cause: the dump node's hold slews on currents that follow the ring's (the pump before this change
+gives the same vdm figures at ss_hot: 166 / 231 mV, trec_up 0.90 us; trial copy). The servo's
+slower return comes from this change: servo Rz 32 k -> 96 k and the slower vlp regulator (trec_up
+1.03 us with 32 k, 1.25 us with 64 k, 1.42 us with 96 k; ss_hot, trial copies).
+Fix: open. The servo's phase margin at vtune = 0 (>= 60 deg) and its return within 1 us at ss_hot
+conflict with one fixed nulling resistor; a resistor that follows the bias current (a MOS in
+triode biased from iref) is the next attempt. The hold's slew at 40 % of the current is open
+with design review P5.
+
+## 2026-12-22 loop bench: the ring's runs had no operating point at band 4
+Seen: make loop at tt (schematic) stopped in step 1: "ring_b4: no operating point with any
+recipe"; the whole blocks/pll.sp with vtune held (PFD, pwin and output stage included) failed
+source stepping on singular matrices at the PFD's and pwin's nodes, and with a nodeset (recipe B)
+sat over 5 minutes in ngspice's transient operating point. The same cells from the last commit
+failed alike; band 8 converged.
+Cause: the ring runs carried the PFD, pwin, preset, pump and output stage, none of them a load of
+the ring; their dynamic nodes defeat the solver since the v2i got its power-down switches.
+Fix: step 1 runs the oscillator with its loads as the osc bench does (bias, v2i, ring, d2s into the
+clk gates of the divider and output stage, the pump's mirror unit, the wire loads), a recipe E
+(ngspice's own solver in place of KLU), the transient operating point bounded to 2 ns and refused:
+step 1 in 0.4 minutes, band 2 at 0.778 V, 1036 MHz at 0.80 V against 1035 in the model bench's
+table (make loop at tt: every row met, 21.0 minutes).
+
+## 2026-12-23 model bench: the pump's table stopped short of vdd at ss_hot
+Seen: make model at ss_hot: the model refused the parameter file, "pump_v: grid 0 to 1.1 does
+not span 0 to 1.14".
+Cause: the pump's DC sweep stepped 50 mV from 0 V, so at vdd = 1.14 V its last point was 1.10 V,
+below the contract's vdd - 20 mV; the ring anchor run had no solver recipes of its own and failed
+at ff_cold.
+Fix: 25 mV steps (last point 1.125 V at 1.14 V); the anchor tries the ring's recipes (A, D, C, E);
+run: make model at ss_hot and ff_cold.
+
+## 2026-12-22 bias restart reads 641 ns at x_ff_wcs
+Seen: restart_ns 641 at x_ff_wcs (ff, res/cap wcs, -40 C, 1.26 V; bias design run, schematic),
+against 500 ns; 152 to 291 ns at tt, ss_hot and ff_cold. It was 86 ns with the ratio tap.
+Cause: not the circuit's settling: after pd falls the bench's ib_fix meter alternates between
+16.29 and 16.68 uA from one time point to the next (trapezoidal ringing of the current into the
+diode load) for over 0.9 us; its mean is within 0.3 % of the value before pd, and vtap is within
+1 % about 200 ns after pd falls (after a 65 mV overshoot at 150 ns).
+Fix: open; the bench's 1 % test on the raw meter current catches the ringing (an average over a
+few time points, or a gear-integrated rerun, would read the settling); not changed here.
+
+## 2026-12-22 PFD held UP and DN high for whole cycles where the inputs' high phases did not overlap (design review F10)
+Seen: both outputs high 19.95 ns of every 20 ns cycle at e = -14 to -8 and +6 to +12 ns with a
+30 % reference duty and fb high 8 ns (N = 10); -14 to -10 and +6 to +10 ns with fb high 10 ns
+(N = 20); -10 to -8 and +10 to +12 ns at 50 %, N = 10; -10 and +10 ns at 50 %, N = 20; none at
+70 % (pfd sweep, benches/pfd_sweep.sh, tt, schematic, the block before this change, e stepped
+from -19 to +19 ns).
+Cause: the clear's timer started from n2 = nand(n1, clk, clrb), low only while its own clk is
+high: a clear needed ref and fb high at the same time.
+Fix: the timer starts from the flip-flops' latched states, x = oai21(qu1, qd1, en) with
+q1 = not(q), held while set whatever clk does, and is re-armed from the clear (the re-arm NMOS on
+qu1/qd1); two set-delay inverters (q2, q3) take the place of the two gates (n2 -> q -> q1) that
+the timer no longer counts; rppd 22.6u -> 20.8u (with 22.6u the pulse was 212.0/216.3 ps at tt,
+256.4/254.4 at ss_hot, 168.7/175.8 at ff_cold, pfd bench zero-error points). Now the longest
+both-high time over the sweep is the reset pulse at e = 0: 196.4 ps at tt, 241.1 ps at ss_hot, 157.3 ps at ff_cold (five of the
+six runs; note below), each the e = 0 pulse of its run (limit: that pulse plus 20 ps) (pfd sweep, schematic);
+pfd bench (full runs, schematic, the pump fed from the ring's tail line):
+UP/DN reset pulse 195.0/199.8 ps at tt, 247.3/240.5 at ss_hot, 154.3/161.7 at ff_cold (the block
+before: 194.9/199.6, 247.1/239.7, 153.9/161.7), rise skew -3.7 / +7.7 / -6.4 ps, fall skew
++1.1 / +0.8 / +1.0 ps; UP less DN less e over +-2 ns -10.3..+3.2 ps at tt, -14.8..+19.1 at ss_hot,
+-11.0..-1.5 at ff_cold (was -15.6..+8.6, -20.9..+24.4, -14.8..+2.0); x_ss_cold 249.6/253.4 ps
+(zero-error point of the same bench; was 253.3/257.2, still over 250).
+
+## 2026-12-22 PFD slips a cycle at |e| = 19 ns: an edge 1 ns after the clearing edge is lost (open)
+Seen: UP less DN is monotone from -18 to +18 ns at tt but not at +-19 ns: at e = +19 ns the PFD
+reads DN 2.4 % (a slip to e = -1 ns), at e = -19 ns UP 5.9 % (pfd sweep, tt, schematic, the block
+with the timer from the latched states; the earlier block slipped the same way, reading
+e = -19 ns as UP 1 ns). At ss_hot it is monotone over +-17 ns only (slips at
++-18 and +-19 ns); at ff_cold over +-18 ns (pfd sweep design runs, every duty and N alike).
+Cause: the clear is released (clrb high) 1.68 ns after the later input edge at tt and 2.32 ns at
+ss_hot (zero-error point with node crossings, schematic): outputs up 0.56 / 0.78 ns after the
+edge, clrb low at 0.76 / 1.04 ns, then the release through q1's rise (0.24 ns after clrb at tt),
+x and r, rd's 0.3u PMOS (0.15 ns), rh, ya's re-arm PMOS (0.14 ns), yb and clrb (0.12 ns each). An
+edge that arrives while clrb is low is consumed (n3), so for |e| > T - 1.7 ns (tt) the next
+cycle's first edge is lost and the characteristic wraps.
+Fix: open. Needs the release about 0.8 ns sooner at ss_hot: candidates are a re-arm from qb
+(it rises 52 ps after clrb, q1 237 ps), a pull-up on rd that is off during the ramp, stronger
+yb and clrb pull-ups (about 0.1 ns at tt), and fewer stages between the inputs and the outputs.
+
+## 2026-12-22 pfd sweep read the PFD's pulses 60 ps short
+Seen: the sweep's first form (50 ps longest step, default trtol) read the reset pulse at e = 0 as
+137 ps and the later output's pulse at e < 0 as 118 ps at tt, against 195 and 176 ps in the pfd
+bench (the block before the F10 change, schematic).
+Cause: the step control took 50 ps steps straight across the outputs' 50 ps edges, and the
+crossings interpolated between those points were off by tens of ps.
+Fix: trtol = 1 with a 1 ns longest step: duties and both-high times within 1.5 ps of a run with
+10 ps steps (e = -2 to +2 ns, tt, design run), at an eighth of the steps. Three reference cycles
+a step, stepping from 0 outward: with two, a window on the way down to -19 ns caught the next
+step's first DN edge (checked on a synthetic record of the measurement).
+
+## 2026-12-22 pfd sweep at ff_cold: one run stopped in the bias's start-up PNP
+Seen: the run with a 30 % reference duty and fb high 10 ns stopped at 2.065 us of 2.406 us,
+"timestep too small" on xtf.xbias.xq1 (the bias's PNP inside the tail-line feed), so the sweep at
+ff_cold wrote no result file; its five other runs read a longest both-high time of 157.3 ps and UP
+less DN monotone over +-18 ns (pfd sweep, ff_cold, schematic, 1 ns longest step, trtol = 1).
+Cause: not traced; the step control at 1 ns steps with trtol = 1 in the bias's PNP at -40 C.
+Fix: open; that run repeated by hand with a 500 ps longest step (build folder only, not the
+committed deck): it ran to the end, longest both-high 156.4 ps (the
+e = 0 pulse 156.1 ps), UP less DN monotone over +-18 ns as in the other five runs.

@@ -95,6 +95,9 @@ tail current does not depend on the band: one tail table serves all sixteen.
 
 ### Noise (osc bench's ISF run and .noise; pump bench's .noise)
 
+The comparison (`surfclock_model compare`) reads no noise: there the noise lines may be absent (the
+loop bench writes none); when present they are checked as below. Every other command needs them.
+
 | key | unit | meaning |
 |---|---|---|
 | `noise_f` | Hz | offset grid for every noise table; strictly ascending, > 0, first <= 1e4, last >= 25e6 |
