@@ -3,13 +3,19 @@
 * reset pulse, the outputs' swing in the zero-error pulse (up_max_v, upb_min_v, dn_max_v,
 * dnb_min_v), UP/DN skew, up/upb and dn/dnb alignment, en hold and clear,
 * pwin window edges, power of pfd and pwin at 50 MHz.
-* Load: the pump (blocks/cp.sp) with the loop filter on vctrl near 0.80 V, and pwin.
+* Load: the pump (blocks/cp.sp) with the loop filter on vctrl near 0.80 V, and pwin; the pump's
+* iref from the ring's tail line (benches/tailfeed.sp, vtune 0.80 V).
+* Run by benches/run_deck.sh (bash benches/run_deck.sh pfd CORNER), which points the ../blocks/
+* and ../benches/ includes at the repository and puts the corner header first.
 * Phase error e = t(fb) - t(ref) at the PFD's pins (50% crossings): e > 0, ref leads,
 * UP is the longer pulse. Models, .temp and vdd come from the corner header.
 .include ../blocks/pfd.sp
 .include ../blocks/pwin.sp
 .include ../blocks/cp.sp
 .include ../blocks/lf.sp
+.include ../blocks/bias.sp
+.include ../blocks/v2i.sp
+.include ../benches/tailfeed.sp
 * the logic's flip-flop that reads out_of_window on the reference clock (kit cell)
 .include sg13g2_stdcell.spice
 
@@ -56,13 +62,11 @@ Xpw up dn en oow vddw 0 pwin
 Vsc vsc 0 {vdd}
 Rsc vsc vddc 1
 Cdc vddc 0 10p
-* stand-in for the ring's tail diode on iref, as in the pump bench: 200 mirror units
-* (sg13_lv_pmos 4u/0.5u, 12 uA each at 1 GHz, tt) fed by 200 x 12 uA with 20 k of output
-* resistance; the gate-line route to the pump, 200 um
-XMtail iref iref vddc vddc sg13_lv_pmos w=4u l=0.5u ng=1 m=200 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Itail iref 0 2.4m
-Rtail iref 0 20k
-Cwiref iref 0 40f
+* iref: the ring's tail line as the loop drives it at this corner (benches/tailfeed.sp: the bias,
+* the v2i at vtune 0.80 V, the ring's own tail diode and its stage gates, their routes), on the
+* pump's supply; no bench current source (design review F9)
+Xtf vtn iref vddc 0 tailfeed
+Vtn vtn 0 0.8
 Xcp up upb dn dnb vctrl iref vddc 0 cp
 Xlf vctrl vc1 vtune 0 lf
 * vctrl held near 0.80 V: a source through 10 k (the filter's C2 takes each pulse's charge;

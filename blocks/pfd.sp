@@ -1,6 +1,6 @@
 * pfd.sp - tristate phase-frequency detector: two NAND D flip-flops (D = 1), an rppd/cap_cmim
-* reset timer started by the flip-flops, and a clear gate that also waits for both outputs, so
-* that no reset pulse can end before the outputs have swung (no dead zone at any corner).
+* reset timer started from both flip-flops' latched states, and a clear gate that also waits for
+* both outputs, so that no reset pulse can end before the outputs have swung (no dead zone).
 * Ports: ref fb    reference and divider clocks (rising edges count)
 *        en        1 enables; 0 clears both flip-flops and holds up = dn = 0
 *        up upb    UP and its complement, full-swing CMOS, delay-matched
@@ -8,39 +8,51 @@
 *        vdd vss
 * Flip-flop (per side, clk = buffered input, clrb = common active-low clear):
 *   n1 = nand(n4, n2)   n2 = nand(n1, clk, clrb)   n3 = nand(n2, clk, n4)
-*   n4 = nand(n3, clrb) q  = nand(n2, qb)          qb = nand(n3, q', clrb)
-*   (q' = q through two inverters: a set delay that shortens the timer's pulse, see Reset)
-* A rising clk drops n2, sets q and then drops qb (the state output, active low).
-* clrb low lifts qb and n2 (q falls) and drops n3, so that a clk still high cannot
-* set the flip-flop again when clrb returns (the edge is consumed).
+*   n4 = nand(n3, clrb) q  = nand(n2, qb)          qb = nand(n3, qdl, clrb)
+*   q1 = not(q): the latched state that starts the timer (low while set, whatever clk does)
+*   qdl = q1 through three inverters (q2, q3, qdl): a set delay that shortens the timer's pulse
+* A rising clk drops n2, sets q (held by qb once qb has fallen), drops q1 and then qb (the output
+* state, active low). clrb low lifts qb and n2 (q falls, q1 rises) and drops n3, so that a clk
+* still high cannot set the flip-flop again when clrb returns (the edge is consumed), and an edge
+* that arrives during the clear is consumed in the same way (n2 held high, n3 dropped): no
+* flip-flop sets during the clear.
 * Reset, two conditions into one clear gate:
-*   timer: x = oai21(n2u, n2d, en) rises when both n2 have fallen (or en = 0) and charges r
-*     through R into C; rd (NMOS-heavy, trips near Vtn) and rh square the ramp.
+*   timer: x = oai21(qu1, qd1, en) rises when both flip-flops hold the set state (or en = 0) and
+*     charges r through R into C; rd (NMOS-heavy, trips near Vtn) and rh square the ramp. The
+*     timer reads the latched states, not the inputs' levels, so a clear follows the later edge
+*     however short the inputs' high phases and however far apart (design review F10: a timer
+*     started from n2, low only while its own clk is high, needed ref and fb high together and
+*     held UP and DN high for whole cycles when their high phases did not overlap).
 *   outputs: up and dn themselves, the nets the pump's buffers read (upb and dnb are aligned
 *     with them within 10 ps).
 *   ya = not(rh.(up.dn + enb + yb)) falls when the timer has run out and both outputs are high
 *   (or en = 0); yb = not(ya) then holds ya low until rh falls, so a clear once begun lasts
-*   until the flip-flops are cleared (yb -> clrb clears them, n2 rises, x falls, r discharges).
+*   until the flip-flops are cleared (yb -> clrb clears them, q1 rises, x falls, r discharges:
+*   the timer is re-armed from the clear).
 *   ya gates the output chains (quj = nand(qui, ya)): up and dn fall two stages after ya,
 *   while clrb clears the flip-flops in parallel; quj stays high after the release because
 *   qui has fallen by then (qb lifted by clrb).
 * The pulse is the longer of two paths:
-*   timer: x + RC + rd + rh + ya less the set path n2 -> q -> q' -> qdl -> qb -> qui; the
-*     set gates' spread and rd's Vtn (least at 125 C, most at -40 C) partly cancel the
-*     rppd/cap_cmim spread (wcs with heat, bcs with cold), as in the earlier block: it sets the
-*     pulse at tt, ss_hot, ff_cold, x_ss_cold and x_ff_wcs;
+*   timer: x + RC + rd + rh + ya less the set path q1 -> q2 -> q3 -> qdl -> qb -> qui; the set
+*     gates' spread and rd's Vtn (least at 125 C, most at -40 C) partly cancel the rppd/cap_cmim
+*     spread (wcs with heat, bcs with cold): it sets the pulse at tt (rh up 15 ps after the
+*     later output) and ff_cold;
 *   outputs: the later output's rise -> ya -> quj -> tg -> its fall, three gates (about 120 ps
 *     at ff_cold): no pulse is shorter, and none begins to end before both outputs are up.
-*     It sets the pulse where the timer runs short (x_ss_bcs, x_ff_hot).
-* Figures, UP/DN reset pulse at zero phase error (pfd bench, full run, schematic):
-*   tt 194.9/199.6 ps, ss_hot 247.1/239.7, ff_cold 153.9/161.7; crossings x_ss_bcs 240.8/233.8
-*   (full swing: up 1.140 V, upb -0.049 V, dn 1.150 V, dnb -0.049 V), x_ff_hot 160.8/161.9,
-*   x_ss_cold 253.3/257.2, x_ff_wcs 216.9/224.2. Rise/fall skews within -6.8 to +8.2 ps.
-*   (the pump with its class-AB dump hold as load; tt and ss_hot read the same with the pump before it.)
-*   The earlier block, clear from the timer alone: 203/207, 242/236, 162/169; 110/85 with no
-*   full swing at x_ss_bcs, 134/139 at x_ff_hot, 260/262 at x_ss_cold, 221/227 at x_ff_wcs.
-*   Open: x_ss_cold over 250 ps; the later output's pulse for |e| >= 0.1 ns is shorter than at
-*   e = 0 (138 to 142 ps at ff_cold, 145 to 156 at x_ff_hot), as it was in the earlier block.
+*     It sets the pulse at ss_hot, where rh is up 26 ps before the later output (zero-error
+*     points with node crossings, tt and ss_hot, schematic): R hardly moves the pulse there.
+* Figures, UP/DN reset pulse at zero phase error (pfd bench, full run, schematic, the pump with
+* its iref from the ring's tail line as the load):
+*   tt 195.0/199.8 ps, ss_hot 247.3/240.5, ff_cold 154.3/161.7; rise skew -3.7 / +7.7 / -6.4 ps,
+*   fall skew +1.1 / +0.8 / +1.0 ps; PFD 0.055 mW at tt. Crossing x_ss_cold 249.6/253.4 ps, over
+*   250 (zero-error point of the same bench; the block with the timer from n2: 253.3/257.2).
+* Phase sweep (pfd sweep, e = 0 to +-19 ns, reference duty 30/50/70 %, fb high 8 and 10 ns):
+*   the longest time both outputs are high is the reset pulse at e = 0 at every step (196.4 ps at
+*   tt, 241.1 at ss_hot, 157.3 at ff_cold, where one of the six runs stopped short); UP less DN is
+*   monotone over +-18 ns at tt and ff_cold and +-17 ns at ss_hot.
+* Open: beyond that the PFD slips a cycle. The clear is released 1.68 ns (tt) and 2.32 ns
+*   (ss_hot) after the later input edge, and an edge arriving before that is consumed, so an
+*   edge 1 to 2 ns after the clearing edge is lost (blind time).
 * Outputs: qb -> inv -> quj = nand(qui, ya) -> inv -> inv -> upb ; quj -> transmission gate
 * -> inv -> up; the always-on gate's delay twins the inverter (upb aligned with up).
 * Device rows: nmos/pmos sg13_lv, L = 0.13u (minimum: speed; no analog role);
@@ -138,24 +150,29 @@ Xiu2 clku refb vdd vss pfd_inv wn=1u wp=2u
 Xid1 fbb fb vdd vss pfd_inv wn=2u wp=0.4u
 Xid2 clkd fbb vdd vss pfd_inv wn=1u wp=2u
 * ---- UP flip-flop. NAND2 0.6u/0.5u, NAND3 0.8u/0.5u: small (internal nodes only);
-* n2 (sets q) and q (sets qb, drives x) wider: 1.2u series NMOS, 1u PMOS
+* n2 (sets q) and q (drives q1) wider: 1.2u series NMOS, 1u PMOS
 Xu1 n1u n4u n2u vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xu2 n2u n1u clku clrb vdd vss pfd_nand3 wn=1.2u wp=0.5u
 Xu3 n3u n2u clku n4u vdd vss pfd_nand3 wn=0.8u wp=0.5u
 Xu4 n4u n3u clrb vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xu5 qu n2u qbu vdd vss pfd_nand2 wn=1.2u wp=1u
-* set delay: q reaches qb through two inverters (0.5u/1u, then 0.5u/2u, ~35 ps each at tt).
-* These gates subtract from the timer's pulse, RC adds to it: the gates' spread over corners
-* (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows (without
-* them and with 22u, 197/199 ps at tt but 254/249 at ss_hot, pfd bench, schematic). The
-* second one's PMOS is 2u so that qdl rises sharply and qb falls fully (in the earlier block,
-* whose clear came from the timer alone, 1u let the later side's qb reach only 0.13 V before
-* the clear at ss_hot; the clear gate now waits for the outputs in any case)
+* q1: the latched state into the timer (oai21: 1.5u + 1.5u of PMOS and 1u of NMOS) and the
+* re-arm NMOS (1u): 1u/2u, twice the set-delay inverters, for an edge as sharp as n2's was.
+* set delay: q1 reaches qb through three inverters (q2, q3 0.5u/1u, qdl 0.5u/2u, ~25 ps each
+* at tt). These gates subtract from the timer's pulse, RC adds to it: the gates' spread over
+* corners (0.74 to 1.3) partly cancels the RC's (0.80 to 1.23) and the pulse spread narrows
+* (without them and with 22u, 197/199 ps at tt but 254/249 at ss_hot, earlier block, pfd
+* bench, schematic). q2 and q3 replace the two gates (n2 -> q -> q1) that the timer no longer
+* counts since it starts from q1, not n2. qdl's PMOS is 2u so that qdl rises sharply and qb
+* falls fully (1u let the later side's qb reach only 0.13 V before the clear at ss_hot in the
+* block whose clear came from the timer alone)
 * qb: the output state; series NMOS 3u (sharp set edge through the three-stack),
 * PMOS 1.5u on n3 and qdl, 3u on clrb (sharp clear edge: with 1.5u qb rose 120 to 130 ps
 * after clrb at ss_hot, fighting the stack until clrb fell below Vtn)
-Xu7 qu1 qu vdd vss pfd_inv wn=0.5u wp=1u
-Xu8 qdlu qu1 vdd vss pfd_inv wn=0.5u wp=2u
+Xu7 qu1 qu vdd vss pfd_inv wn=1u wp=2u
+Xu9 qu2 qu1 vdd vss pfd_inv wn=0.5u wp=1u
+Xu10 qu3 qu2 vdd vss pfd_inv wn=0.5u wp=1u
+Xu8 qdlu qu3 vdd vss pfd_inv wn=0.5u wp=2u
 Xu6 qbu n3u qdlu clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
 * ---- DN flip-flop: the same devices (skew by symmetry)
 Xd1 n1d n4d n2d vdd vss pfd_nand2 wn=0.6u wp=0.5u
@@ -163,29 +180,32 @@ Xd2 n2d n1d clkd clrb vdd vss pfd_nand3 wn=1.2u wp=0.5u
 Xd3 n3d n2d clkd n4d vdd vss pfd_nand3 wn=0.8u wp=0.5u
 Xd4 n4d n3d clrb vdd vss pfd_nand2 wn=0.6u wp=0.5u
 Xd5 qd n2d qbd vdd vss pfd_nand2 wn=1.2u wp=1u
-Xd7 qd1 qd vdd vss pfd_inv wn=0.5u wp=1u
-Xd8 qdld qd1 vdd vss pfd_inv wn=0.5u wp=2u
+Xd7 qd1 qd vdd vss pfd_inv wn=1u wp=2u
+Xd9 qd2 qd1 vdd vss pfd_inv wn=0.5u wp=1u
+Xd10 qd3 qd2 vdd vss pfd_inv wn=0.5u wp=1u
+Xd8 qdld qd3 vdd vss pfd_inv wn=0.5u wp=2u
 Xd6 qbd n3d qdld clrb vdd vss pfd_nand3c wn=3u wp=1.5u wpc=3u
 * ---- reset: timer
-* x = not((n2u + n2d).en) rises when both n2 are low (both set) or when en = 0.
-* Series PMOS 3u each (~1.7 k, small beside R), split in two stacks of opposite order
-* (n2u and n2d see equal loads); NMOS 1u pull x down after the pulse (re-arm, not
+* x = not((qu1 + qd1).en) rises when both flip-flops hold the set state (both q1 low) or when
+* en = 0. Series PMOS 3u each (~1.7 k, small beside R), split in two stacks of opposite order
+* (qu1 and qd1 see equal loads); NMOS 1u pull x down once a flip-flop is cleared (re-arm, not
 * timing-critical), en's NMOS 1u
-Xr1 x n2u n2d en vdd vss pfd_oai21 wn=1u wp=3u wnc=1u wpc=0.5u
-* R: rppd 0.5u x 22.6u ~ 12 k at tt; sets the timer, about 7 ps per um of length at ff_cold
-* and 8 at ss_hot (23u: 157/165 ps at ff_cold, 248/242 at ss_hot; 24u: 165/172 and 253/250;
-* UP/DN at zero error, pfd bench, schematic); 22.6u splits the margins to 150 and 250 ps
-XRd x r vss rppd w=0.5u l=22.6u b=0
+Xr1 x qu1 qd1 en vdd vss pfd_oai21 wn=1u wp=3u wnc=1u wpc=0.5u
+* R: rppd 0.5u x 20.8u ~ 11 k at tt; sets the timer, about 8 ps per um of length at ff_cold
+* and 5 to 8 at ss_hot (22.6u: 212/216 ps at tt, 256/254 at ss_hot, 169/176 at ff_cold; 20.8u:
+* 195/200, 247/240, 154/162; UP/DN at zero error, pfd bench points, schematic); 20.8u splits the
+* margins to 150 and 250 ps
+XRd x r vss rppd w=0.5u l=20.8u b=0
 * C: cap_cmim 3u x 3u = 13.5 fF, beside rd's gate and the wire
 XCd r vss cap_cmim w=3u l=3u
-* re-arm: the NMOS half of the oai21 again, on r: (n2u || n2d) in series with en discharges r
-* directly (not through R) once a flip-flop is cleared, so that the clear is released within
-* about 0.4 ns of en rising or of the flip-flops' clear (through R alone, 28u, the release took
-* 1.2 ns at tt after en rose and the first fb edge of the pfd bench's ph = -2 ns point was
-* lost, pfd bench, tt, schematic). Off from the instant the timer starts (both n2 low): an
-* inverter from x instead held r for a gate and added 45 ps to the pulse at ff_cold
-XMrz1 r n2u rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMrz2 r n2d rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* re-arm: the NMOS half of the oai21 again, on r: (qu1 || qd1) in series with en discharges r
+* directly (not through R) once a flip-flop is cleared, so that the clear is released soon
+* after en rises or the flip-flops are cleared (through R alone, 28u, the release took 1.2 ns
+* at tt after en rose and the first fb edge 1.1 ns after en was lost, pfd bench, tt,
+* schematic). Off from the instant the timer starts (both q1 low): an inverter from x instead
+* held r for a gate and added 45 ps to the pulse at ff_cold
+XMrz1 r qu1 rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMrz2 r qd1 rz vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMrz3 rz en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * rd: NMOS-heavy inverter (2u/0.3u) trips low on the rising ramp near Vtn (the temperature
 * compensation above); rh (1.5u/3u) gives the clear gate a full-swing edge: with r read
@@ -251,10 +271,14 @@ Cwd4 n4d vss 0.8f
 * q and its set delay, 4 um each; qb to the output chain, 6 um
 Cwqu qu vss 0.8f
 Cwqd qd vss 0.8f
-Cwq1u qu1 vss 0.8f
-Cwq1d qd1 vss 0.8f
+Cwqu1 qu1 vss 0.8f
+Cwqd1 qd1 vss 0.8f
 Cwq2u qdlu vss 0.8f
 Cwq2d qdld vss 0.8f
+Cwq3u qu2 vss 0.6f
+Cwq3d qd2 vss 0.6f
+Cwq4u qu3 vss 0.6f
+Cwq4d qd3 vss 0.6f
 Cwbu qbu vss 1.2f
 Cwbd qbd vss 1.2f
 * reset: x, r, rd, rh, yb 3 to 4 um; ya reaches both output chains, 8 um; clrb spans both
