@@ -6,7 +6,8 @@ devices), the general clock generator of an SoC. It multiplies a 50 MHz referenc
 held equal by one servo amplifier, a third-order passive filter, a resistor-degenerated V-to-I
 stage and a three-stage differential ring with a 4-bit capacitor band bank, and a TSPC divider.
 It ships as SPICE blocks of kit devices, SystemVerilog start-up logic and registers, and a C++ loop
-model; supply 1.14 to 1.26 V, -40 to 125 °C. The logic and the model are not built yet (see
+model; supply 1.14 to 1.26 V, -40 to 125 °C. The logic (rtl/, register map in doc/registers.md)
+and the model (model/) are built; the logic's OpenROAD flow and the drawn pump are not yet (see
 signoff/pending).
 
 ```
@@ -19,7 +20,7 @@ signoff/pending).
             |    |  +--> pwin ------  |  +-- preset (vtap to vctrl and C1)                       |      ^ ref
             |    |   out_of_window    +---- iref = the ring's tail line (Icp = I_ring / k)       |
             |    +------------- fb <------------- TSPC divider /N <------------------------------+
-            +--> logic clock (logic: not built yet)
+            +--> logic clock (logic: rtl/surfclock_logic.sv, APB registers on ref)
 ```
 
 ## Results
@@ -82,8 +83,10 @@ Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at
 
 ## Commands
 
-    make loop        # main job: the loop bench at CORNER (default tt), printing its figures
-    make test        # the tests: measurement unit tests, then signoff run on each configuration
+    make loop        # main job: the loop bench at CORNER (default tt) and N (default 20), with
+                     # its progress, printing its figures (make loop N=10 CORNER=ss_hot)
+    make test        # the tests: measurement unit tests, the model's tests, then signoff run on
+                     # each configuration
 
 The loop bench takes 12.6 minutes a corner at tt on two cores (make loop): the pump's pulsed run
 (about 10 minutes on its own core) beside the ring's band search and fit (2), the settling run
@@ -105,17 +108,29 @@ signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prin
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
 `make pump-pulse` (the pump in lock), `make behav` (behavioural closure and block swaps),
 `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
-(the phase margins of the pump's four local loops), `make osc-loadcheck` (design benches,
-results in doc/results/), `make unit` (measurement tests alone). The design benches also run at the
+(the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down
+and wake-up of the whole PLL), `make pfd-sweep` (the PFD over +-19 ns of phase error and 30 to 70 %
+reference duty) (design benches, results in doc/results/), `make model` (the bench model at
+CORNER: block runs, noise lines and the model's sweep), `make noise` (the jitter estimate and
+its plot), `make logic` (the logic bench around the model, the directed check and the Icarus reset
+test), `make lint`, `make reset-test`, `make model-build`, `make model-test`, `make unit`
+(measurement tests alone). The design benches also run at the
 crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
 
 ## Layout of the repository
 
     blocks/      one leaf subcircuit a file; pll.sp instantiates them (included by the decks)
-    benches/     ngspice decks (osc, pump, pump_pulse, design benches), loop.sh (bench loop),
-                 loop/ (its fitted stand-ins), loop_full.sh, behav/
+    benches/     ngspice decks (osc, pump, pump_pulse, design benches), loop.sh (benches loop and
+                 model), loop/ (its fitted stand-ins, params.sh and noise.sh of the bench model),
+                 tailfeed.sp (the ring's tail line for the pump and PFD benches), loop_full.sh, behav/
     meas/        C++ measurements, one a file, and their tests
+    rtl/         synthesisable SystemVerilog of the logic, one module a file (top surfclock_logic)
+    tb/          the logic bench (Verilator, around the model), the directed check and the Icarus
+                 reset test
+    model/       the C++ loop model (event-driven, with the Verilated logic; small-signal; noise),
+                 its parameter file (model/params.md) and tests
     signoff/     surfclock.toml, the locked surfclock.limits.toml, pending
     doc/         failures.md, design_review.rst (review table), results/ (written by the make
                  targets), plots/
-    tests/cases/ inputs written here; tests/faults/ the planted bugs of the [[fault]] entries
+    tests/cases/ inputs written here (model/, logic/: the model bench's parameter sets, each naming
+                 its run); tests/faults/ the planted bugs of the [[fault]] entries
