@@ -302,8 +302,10 @@ bg_pid=$!
   echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the model's parameters ended ($rc)" >&2
 ) &
 bg2_pid=$!
-killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null); do killtree "$c"; done; kill "$1" 2>/dev/null; true; }
-trap '[ -n "$bg_pid" ] && killtree "$bg_pid"; [ -n "$bg2_pid" ] && killtree "$bg2_pid"; true' EXIT
+# on exit, the background jobs' process trees are ended; the bench's own exit status stands (a kill
+# of a job that has already ended must not turn a clean exit into a failure under set -e)
+killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
+trap 'rc=$?; for p in ${bg_pid:-} ${bg2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
 progress "0: the pump's pulsed run and the model's parameters started in the background"
 waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
   while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
@@ -799,7 +801,7 @@ fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
 fig sim_minutes_b "$(minutes $spice_s)"
 progress "b: transistor run done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $spice_s) min of ngspice"
 
-progress "0: waiting for the background job (the pump's pulsed run, then the model's parameters)"
+progress "0: waiting for the background jobs (the pump's pulsed run and the model's parameters)"
 pump_collect
 model_collect
 progress "0: background job done"
