@@ -158,13 +158,15 @@ spice_op() {
 # A run whose operating point came from ngspice's last resort (a transient from zero, 10 us by
 # default: minutes of a ring) counts as failed (spice_op): that start leaves the v2i's 2 ms
 # fixed-share filter empty. Recipes A, B and D bound it to 2 ns (the optran command, whose first
-# three flags are the recipe's first iteration, gmin and source stepping); C and E leave ngspice's
-# default (with the command, E failed at band 4, tt, where it converges without it)
+# three flags are the recipe's first iteration, gmin and source stepping) and C to 2 ns too (run
+# (b)'s operating point at ff_cold sat over 20 minutes in C's unbounded transient start, where E
+# converged by source stepping in 41 s: run (b) tries E before C); E leaves ngspice's default (with
+# the command, E failed at band 4, tt, where it converges without it)
 optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]
   case $1 in
     A) echo ".options $2"; oflags="0 0 1" ;;
     B) echo ".include $3"; echo ".options ${2/noopiter /}"; oflags="1 0 1" ;;
-    C) echo ".options ${2/noopiter gminsteps=-1 /}"; oflags="" ;;
+    C) echo ".options ${2/noopiter gminsteps=-1 /}"; oflags="1 1 1" ;;
     D) echo ".options ${2/rshunt=1e12/rshunt=1e10}"; oflags="0 0 1" ;;
     E) local o=${2/noopiter gminsteps=-1 /}; echo ".options ${o/ klu/}"; oflags="" ;;
   esac
@@ -753,10 +755,10 @@ CTL
 # the operating point with only the filter's voltages held gives every node's starting guess;
 # with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
 # Newton from that guess (recipe B) instead
-solve run_b_op "A D C E" run_b_deck op
+solve run_b_op "A D E C" run_b_deck op
 raw2nodeset run_b_op.raw > nodeset_b.sp
 run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
-solve run_b "B A D C E" run_b_gen run
+solve run_b "B A D E C" run_b_gen run
 t0b=$(logval run_b.log t0_b); t1b=$(logval run_b.log t_end_b); tclk=$(logval run_b.log tclk_b)
 "$meas" edges run_b.txt 1 "$half" rise > ref_b.e
 "$meas" edges run_b.txt 2 "$half" rise > fb_b.e
