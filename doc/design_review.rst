@@ -17,7 +17,7 @@ concrete cases by hand and by short runs of its own).
      - status
    * - R1 band search gives up at the ends of the range
      - band plan held at the 0.80 V preset (osc bench); the model wrapping the logic: lock time and vtune at lock over N = 10 to 20 at every corner (bench model); logic-bench cases with band-0 counts of 58 and 62 at the preset (make logic)
-     - run: the search ends in cal_fail only past the end band's reach (thresholds 56 and 73 counts from kappa 1.35 /V over 0.10 V, rtl/sc_band_search.sv); the logic bench's band-0 counts 58 and 62 pick band 0 and lock at 0.869 and 0.822 V (model); model bench lock 10.8 to 11.4 us and vtune at lock 0.740 to 0.839 V at tt, ss_hot and ff_cold (design runs, model on the schematic's parameters; the CI run's figures in the README)
+     - run: the search ends in cal_fail only past the end band's reach (thresholds 56 and 73 counts from kappa 1.35 /V over 0.10 V, rtl/sc_band_search.sv); the logic bench's band-0 counts 58 and 62 pick band 0 and lock at 0.869 and 0.822 V (model); the bench model: lock 10.8 to 11.36 us and vtune at lock 0.740 to 0.839 V at tt, ss_hot and ff_cold (the CI run, model on the schematic's parameters)
    * - R2 bandwidth is the closed-loop -3 dB, not the crossover
      - the model's sweep prints the crossover (fc_min_mhz, fc_max_mhz) and the closed-loop -3 dB bandwidth (bw_min_mhz, bw_max_mhz) apart; model test on a second-order loop (zeta 0.707: f3dB = 2.058 fn) that fails if the crossover is returned
      - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); the rows bandwidth_min and bandwidth_max miss at ss_hot (1.497 MHz) and ff_cold (5.91 MHz) (model bench design runs; pending)
@@ -38,7 +38,7 @@ concrete cases by hand and by short runs of its own).
      - run: divider and pump as before (pump-recovery at the ring's own current: pending cp_review); the model bench's tables span 0 V to vdd; reference removed: lol 0.85 us after it stops, relock 10.66 us after it returns with auto_restart (logic bench, model)
    * - R8 model comparison on frequency offsets
      - the loop bench settles, takes a 1 ns reference step, and compares the model (parameters measured in the same run, the ring's band in use taken at the loop deck's step) on the response relative to each one's settled offset (model_error_pct); model tests: ring table x1.001 and loop gain x1.3 against the model itself
-     - run: model_error_pct 14.75 % at tt (make loop, design run; the CI run's figures in the README); x1.001 reads 0.055 %; x1.3 reads 14.05 %, under the 20 % expected (listed miss in signoff/pending: the limit is reached near x1.45 on this loop)
+     - run: model_error_pct 14.72 % at tt, 16.89 % at ss_hot, 11.11 % at ff_cold (limit 20 %; the CI run, loop bench against the model), 15.72 % at N = 10, tt (make loop N=10); x1.001 reads 0.055 %; x1.3 reads 14.05 %, under the 20 % expected (listed miss in signoff/pending: the limit is reached near x1.45 on this loop)
    * - R9 jitter budget understated the bias
      - benches/loop/noise.sh (make noise; called by the bench model at every corner): the ring's impulse sensitivity function from 32 kicks, .noise at 12 held points of the cycle and of the tail line's sources (v2i, fixed share, bias, tail diode), the pump in lock; the model takes each through the loop and integrates 10 kHz to 25 MHz
      - run (an estimate): 10.84 ps at tt, 13.00 ps at ss_hot (ring 9.31, R3 5.71, fixed share 4.35, R1 3.81), 8.28 ps at ff_cold (noise design runs); the fixed share's filter takes the bias's L(1 MHz) from -82.6 to -106.0 dBc/Hz at ss_hot; doc/plots/phase_noise_ss_hot.png
@@ -71,7 +71,7 @@ concrete cases by hand and by short runs of its own).
      - run, budgets met with the PFD that clears from its latched states: reset pulse 195.0/199.8 ps at tt, 247.3/240.5 ps at ss_hot, 154.3/161.7 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.7, +7.7, -6.4 ps, fall skew +1.1, +0.8, +1.0 ps (budget 10) (pfd design runs, schematic); x_ss_cold 249.6/253.4 ps (pending cp_crossings)
    * - F5 the proof cannot grow (CI 95 minutes, osc voided, loop 29 to 60 minutes a corner)
      - the loop bench in the two-run form (12 to 18 minutes a corner on one core); the osc bench from a power-up with no operating point (no ngspice error at any corner in its design runs); CI prints its time and core-minutes
-     - met: osc runs unvoided (the d2s loaded by the clk gates of the divider and output stage: five osc runs in 270 s wall on 4 cores at tt); a .ci/run on a fresh clone took 16 min 56 s on 8 cores and 101.1 core-minutes (budget 30 minutes, 150 core-minutes; the loop bench's pulsed step beside its other steps), SIGNOFF OPEN with every miss in signoff/pending
+     - met before the model and logic benches (16 min 56 s, 101.1 core-minutes); with them a .ci/run on a fresh clone took 37 min 25 s on 8 cores and 185.6 core-minutes, SIGNOFF OPEN with every miss in signoff/pending: over the budget again (pending ci_budget)
    * - F6 lock not held at ss_hot and ff_cold
      - rows lock and static_phase_error through the two-run loop bench at every corner
      - met in the loop bench (make loop at each corner, the final pump and PFD): 11.4 ps tt, 30.1 ps ss_hot, 2.3 ps ff_cold, locked at all three (benches/loop.sh: settling run with the oscillator behavioural, then the transistor run)

@@ -34,51 +34,101 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI runs' (.ci/run on a fresh clone, `make test`; both runs below gave it alike: signoff at tt, ss_hot and
-ff_cold, with the temperature and supply ends where a row asks for them; from
+The table is the CI run's (.ci/run on a fresh clone, `make test`: signoff at tt, ss_hot and ff_cold,
+with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
-the range is over every corner and point of that row.
+the range is over every corner and point of that row. "Model" rows are the C++ loop model on
+parameters that the bench model measures on the schematic at that corner.
 
 | row | limit | worst (where) | range | run | status |
 |---|---|---|---|---|---|
-| output range, low (lowest band at 0.70 V) | <= 500 MHz | 437.06 (ff_cold) | 245.73 to 437.06 | osc bench, schematic | met |
-| output range, high (highest band at 0.90 V) | >= 1000 MHz | 1216.2 (ss_hot) | 1216.2 to 2047.1 | osc bench, schematic | met |
-| adjacent-band overlap | >= 10 % | 43.087 (ss_hot) | 43.087 to 61.996 | osc bench, schematic | met |
-| range low end at the temperature and supply ends | <= 500 MHz | 462.54 (ff_cold, 125 °C, 1.26 V) | 214.86 to 462.54 | osc bench, schematic | met |
-| range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2047.1 | osc bench, schematic | met |
-| overlap at the temperature and supply ends | >= 10 % | 41.056 (ss_hot, 125 °C, 1.26 V) | 41.056 to 64.011 | osc bench, schematic | met |
-| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.5186 (ss_hot) | 3.2011 to 6.5186 | osc bench, schematic | missed after three attempts (pending) |
-| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0085 (ss_hot) | 0.0004 to 0.0085 | pump bench, schematic | met |
-| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0003 to 0.0089 | pump bench, schematic | met |
-| mismatch run, every sample | <= 5 % | 2.7452 (tt, sample 18) | 0.0628 to 2.7452 | pump bench, schematic, fixed seed | met |
-| servo gain at the low supply | >= 20 dB | 27.217 (ss_hot, 125 °C, 1.14 V) | 27.217 to 32.25 | pump bench, schematic | met |
+| output range, low (lowest band at 0.70 V) | <= 500 MHz | 436.78 (ff_cold) | 245.62 to 436.78 | osc bench, schematic | met |
+| output range, high (highest band at 0.90 V) | >= 1000 MHz | 1216.2 (ss_hot) | 1216.2 to 2049.2 | osc bench, schematic | met |
+| adjacent-band overlap | >= 10 % | 43.749 (ss_hot) | 43.749 to 61.9 | osc bench, schematic | met |
+| range low end at the temperature and supply ends | <= 500 MHz | 461.68 (ff_cold, 125 °C, 1.26 V) | 214.86 to 461.68 | osc bench, schematic | met |
+| range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2049.2 | osc bench, schematic | met |
+| overlap at the temperature and supply ends | >= 10 % | 41.157 (ss_hot, 125 °C, 1.26 V) | 41.157 to 63.584 | osc bench, schematic | met |
+| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.4815 (ss_hot) | 3.273 to 6.4815 | osc bench, schematic | missed after three attempts (pending) |
+| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0063 (ss_hot) | 0.0002 to 0.0063 | pump bench (tail fed from the ring's line), schematic | met |
+| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0091 (ff_cold, 125 °C, 1.14 V) | 0.0005 to 0.0091 | pump bench, schematic | met |
+| mismatch run, every sample | <= 5 % | 1.5709 (tt, sample 20) | 0.0000 to 1.5709 | pump bench, schematic, fixed seed (bias and v2i sampled too) | met |
+| servo gain at the low supply | >= 20 dB | 28.251 (ff_cold, 125 °C, 1.14 V) | 28.251 to 32.341 | pump bench, schematic | met |
+| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.4971 (ss_hot) | 1.4971 to 2.9906 | bench model, model | missed (pending) |
+| bandwidth, most | <= 5 MHz | 5.9118 (ff_cold) | 2.8766 to 5.9118 | bench model, model | missed (pending) |
+| phase margin with the sampling delay | >= 50° | 50.977 (ff_cold) | 50.977 to 58.404 | bench model, model | met |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.847 (ss_hot) | 8.0711 to 14.847 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
+| vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74038 (ss_hot) | 0.74038 to 0.77005 | bench model, model with the Verilated logic | met |
+| vtune at lock, most | <= 0.90 V | 0.83908 (ss_hot) | 0.81961 to 0.83908 | bench model, model with the Verilated logic | met |
+| lock from reset, band search included, worst over N | <= 15 us | 11.36 (ss_hot) | 10.8 to 11.36 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 30.08 (ss_hot) | 2.2637 to 30.08 | loop bench (a), behavioural oscillator | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.364 (ff_cold) | -68.078 to -62.364 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.5371 (tt) | tt only | loop bench (b), schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | | | model | not built (pending); loop bench (b) records the transistors' response |
-| bandwidth, phase margin, jitter, lock time, lock window | 1.5 to 5 MHz, >= 50°, <= 15 ps, <= 15 us, 0.70 to 0.90 V | | | model | not built (pending) |
-| logic bench, reset test, flow slack and routing | 0 failures, >= 0 ns | | | logic, flow | not built (pending) |
+| static phase error | <= 80 ps | 19.701 (ss_hot) | 0.23 to 19.701 | loop bench (a), behavioural oscillator | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.546 (tt) | -71.731 to -62.546 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.4798 (tt) | tt only | loop bench (b), schematic | met |
+| model against transistors on a 1 ns step | <= 20 % | 16.89 (ss_hot) | 11.109 to 16.89 | loop bench (b) against the model | met |
+| logic bench failures | 0 | 0 | 0 (17 cases, 321 checks; directed check 62) | logic bench, model with the Verilated logic | met |
+| unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
+| flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
 
-The pump fault (tests/faults/servo_inputs_swapped.patch, the servo's inputs swapped) is caught by
-the mismatch row in the same CI run.
+The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
+the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
+2 um wide (tests/faults/lf_r1_drawn_wide.patch) by the phase-margin row (the model bench), and the
+lock counter counting while the PFD is off (tests/faults/lock_closed_from_pd.patch) by the logic
+bench.
 
-The pump in lock (the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80 and
-0.90 V; benches/pump_pulse.sp, the pulsed step of the loop bench, schematic; figures in
-doc/results/pump-pulse-CORNER.txt): net charge a reference cycle -0.026 to +0.050 fC at tt,
--0.055 to +0.048 fC at ss_hot, +0.106 to +0.141 fC at ff_cold over 0.70 to 0.90 V (budget
-|Q| <= 0.3 fC: met); the servo's output vbp within 1.2 mV and the replica node x within 0.5 mV of
-their DC values after 2 us (budget 10 mV); the pump's supply in lock 49.4 uW at tt (budget 50 uW).
-Its local loops (servo, dump-node hold, vlp and vhn regulators) keep at least 63.4 deg of phase
-margin at the corners and crossings (make pump-loops, design runs). Still open (pending
-cp_review): the dump node's recovery after vctrl returns from a rail (1.1 to over 2 us against 1 us)
-and the first cycle after a long DN-alone stretch (about -1 fC). The loop bench's transistor run (b)
-counts 20 clk cycles per fb at every corner and corrects a 0.2 ns offset with the right sign: in
-ten reference cycles the phase moves from 204 to -10.6 ps off its settled value at tt, from 201 to
--39.1 ps at ss_hot and from 203 to 6.1 ps at ff_cold (make loop at each corner). The whole transistor settle (make loop-full) at tt is in doc/results/loop-full-tt.txt.
+The loop bench's transistor run (b) counts 20 clk cycles per fb at every corner and corrects a
+0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.0 to -5.0 ps
+off its settled value at tt, from 199.8 to -33.3 ps at ss_hot and from 201.6 to 5.2 ps at ff_cold
+(the CI run). At N = 10 (500 MHz, band 10) at tt the loop locks with 6.6 ps of static phase error,
+-68.3 dBc of spur, 3.32 mW and 15.7 % against the model (make loop N=10, design run;
+doc/results/loop-n10-tt.txt). The whole transistor settle (make loop-full) in
+doc/results/loop-full-tt.txt is from the PFD and pump before the present ones and was not rerun.
 
-Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at tt, drawn by
+The pump in lock, fed from the ring's own tail line (benches/tailfeed.sp: the bias, the v2i at
+vtune 0.80 V and the ring's tail diode; 12.05 / 9.33 / 15.44 uA a mirror unit at tt / ss_hot /
+ff_cold), the PFD driving it at zero phase error, 2 us at vctrl 0.70, 0.80 and 0.90 V
+(benches/pump_pulse.sp, make pump-pulse, design runs, schematic; doc/results/pump-pulse-CORNER.txt):
+net charge a reference cycle -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to
+-0.037 fC at ff_cold (budget |Q| <= 0.3 fC: met; at the bench's earlier ideal 12 uA a unit and the
+pump before its change the ss_hot figure read +0.37 to +0.44 fC at the ring's current); the servo's
+output vbp and the replica node x within 2.9 and 0.6 mV of their DC values after 2 us (budget
+10 mV); the pump's supply in lock 49.37 uW at tt (budget 50 uW). Its local loops keep at least
+61.7 deg of phase margin at vtune 0.80 V and 0 (make pump-loops at the three corners, design runs).
+Still open (pending cp_review): the servo's return within 1 us after vctrl comes back from a rail
+(0.96 / 1.42 / 0.67 us), the dump node's recovery and the first cycle after a long DN-alone stretch
+(about -1 fC).
+
+The PFD clears from both flip-flops' latched states (design review F10): over +-19 ns of phase
+error, 30 to 70 % reference duty and fb's high time at N = 10 and 20, no step holds both outputs
+high longer than the zero-error reset pulse (196.4 / 241.1 / 157.3 ps at tt / ss_hot / ff_cold;
+make pfd-sweep, design runs, schematic); UP less DN is monotone over +-18 ns (+-17 ns at ss_hot),
+not the +-19 ns asked (pending pfd_blind). Reset pulse 195.0/199.8, 247.3/240.5, 154.3/161.7 ps
+(UP/DN) and skews within 7.7 ps with the pump as its load (pfd bench, design runs).
+
+Power-down (make pd, every analog block of blocks/pll.sp, the loop running at 1.0 GHz, then the
+logic's pd order; design runs, schematic; doc/results/pd-CORNER.txt): supply current in pd
+4.60 uA at tt (budget 10 uA), 5.86 uA at ss_hot, 4.77 uA at ff_cold and 62.9 uA at tt, 125 C; clk_out
+held low, and the reference at clk_out with bypass set; after pd falls the bias is back in 349 to
+714 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 369 to 580 ns. The divider's
+settled state in pd is open (pending pd_divider). The preset tap comes from a bandgap in the bias:
+0.795 to 0.809 V over the corners, 1.14 to 1.26 V and -40 to 125 C (bias design runs).
+
+Start-up from reset (the model with the Verilated logic, `make model-plots PARAMS=tests/cases/logic/tt.params`,
+the model bench's tt parameter set; model):
+
+| from reset | what | time |
+|---|---|---|
+| 0 to 1.5 us | wait 75 reference cycles: bias up, preset closed (vctrl, C1 and vtune at vtap), the v2i's fixed share settled | 1.5 us |
+| 1.5 to about 8.4 us | band search, preset closed: five windows of 4 + 64 reference cycles (bands 8, 4, 2, 3, then 2 kept; the trace's band changes at 2.96, 4.32, 5.68 and 7.04 us) | 6.8 us |
+| about 8.4 us | divider reset, then released on one reference edge with pfd_en rising and the preset opening | 2 cycles |
+| to 10.70 us | acquisition and 64 closed-loop cycles inside the phase window: lock rises at 10.70 us, then out_en | about 2.3 us |
+
+The lock transient is doc/plots/lock_tt.png; lock times and bandwidths for each N at each corner are
+in doc/results/model-CORNER.txt (make model).
+
+Plots: doc/plots/lock_tt.png (lock transient from reset, model), doc/plots/phase_noise_ss_hot.png
+(phase noise by source at the output at the worst corner, closed loop: an estimate from the ring's
+impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at tt, drawn by
 `make plots` (benches/plot_tuning.py) from the osc bench's design run, doc/results/osc-tt.txt).
 
 ## Commands
@@ -88,17 +138,20 @@ Plots: doc/plots/tuning_tt.png (tuning curves of the 16 bands over the window at
     make test        # the tests: measurement unit tests, the model's tests, then signoff run on
                      # each configuration
 
-The loop bench takes 12.6 minutes a corner at tt on two cores (make loop): the pump's pulsed run
-(about 10 minutes on its own core) beside the ring's band search and fit (2), the settling run
-(45 to 50 reference cycles, under 2 minutes) and the transistor run (0.67 us of the whole deck,
-about 9 minutes). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
+The loop bench takes 17.1 / 16.7 / 23.2 minutes at tt / ss_hot / ff_cold on three cores (the CI
+run): the pump's pulsed run (about 10 minutes on its own core) and the model's parameters (one
+ngspice at a time, the ring table most of it) beside the ring's band search and fit, the settling
+run and the transistor run (0.67 us of the whole deck, about 9 minutes), then the model's
+comparison (seconds). It prints each step as it starts and ends with its minutes, and exits 0 when
+every row it judges printed. The bench model takes 7.7 / 7.0 / 9.1 minutes (the CI run). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
 one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
 the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
 cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
 ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of
-this design took 16 min 56 s on 8 cores and 101.1 core-minutes, with the table above unchanged
-(the run before it, with the loop bench's pulsed step still ahead of its other steps, took
-26 min 49 s and 99.1 core-minutes).
+this design took 37 min 25 s on 8 cores and 185.6 core-minutes, over both (pending ci_budget): the
+spec runs took 28.5 minutes (the loop bench at ff_cold 23.2 minutes, its parameters' ring table
+beside it) and the fault runs 8.8 minutes after them, of which the bench model's three corners
+(7 to 9 core-minutes each) under the filter fault are most.
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
 and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:

@@ -1251,3 +1251,31 @@ Cause: not traced; the step control at 1 ns steps with trtol = 1 in the bias's P
 Fix: open; that run repeated by hand with a 500 ps longest step (build folder only, not the
 committed deck): it ran to the end, longest both-high 156.4 ps (the
 e = 0 pulse 156.1 ps), UP less DN monotone over +-18 ns as in the other five runs.
+
+## 2026-12-23 loop bench exited 1 after printing every figure
+Seen: make loop N=10 at tt printed locked = 1, static_phase_error_ps = 6.64 and model_error_pct =
+15.72 and then exited 1, so signoff recorded no row of the run; the same in a .ci/run at tt and
+ss_hot (loop bench, schematic).
+Cause: the bench's exit trap killed the pump's pulsed job, which had already ended; `kill` failed
+inside the trap under set -e and turned the clean exit into exit 1 (it had not shown while only
+one background job ran and was waited for and cleared).
+Fix: the trap keeps the bench's own exit status and ignores a failed kill (benches/loop.sh); a
+replica script exits 0 where it exited 1.
+
+## 2026-12-23 run (b)'s operating point sat over 20 minutes at ff_cold
+Seen: in a .ci/run the loop bench at ff_cold stayed 22 minutes in run_b_op after recipes A and D
+found no operating point (loop bench, schematic, with the v2i's power-down switches and the
+bandgap tap).
+Cause: recipe C (ngspice's default order) fell back to its transient operating point, which runs
+10 us of the whole PLL by default, and which the bench refuses anyway.
+Fix: run (b) tries recipe E (ngspice's own sparse solver, no KLU) before C, and C's transient
+start is bounded to 2 ns; the same deck with E converged by source stepping in 41 s.
+
+## 2026-12-23 no model parameter set at tt, -40 C: the divider's run
+Seen: the model bench at tt, -40 C stopped at the divider's latency run: "source stepping failed"
+on a singular matrix at a device's noise node, then ngspice's transient start, which the bench
+refuses (signoff sim model --at temp=-40).
+Cause: the divider's deck had one solver recipe.
+Fix: it tries 10 Gohm on every node, then ngspice's default order; the second converged, and the
+set at -40 C was written (tests/cases/logic/tt_m40.params); the logic bench's two drift cases then
+pass (make logic).
