@@ -70,6 +70,14 @@ void fig(const std::string& name, double v) { std::printf("%s = %.6g\n", name.c_
 
 std::string nn(int n) { return (n < 10 ? "n0" : "n") + std::to_string(n); }
 
+// the sweep, the noise and a run start from reset: the logic's search may try any band
+sc::Params all_bands(sc::Params p) {
+    if (!p.all_bands())
+        throw std::runtime_error(p.source + ": ring_bands holds " + std::to_string(p.ring_bands.size()) +
+                                 " bands; this command needs all sixteen (a band search may try any)");
+    return p;
+}
+
 int do_sweep(const sc::Params& p, double until_us) {
     const sc::SweepResult r = sc::sweep(p, until_us * 1e-6);
     std::printf("# surfclock_model sweep of %s: model (event-driven loop with the Verilated logic; "
@@ -108,6 +116,7 @@ int do_sweep(const sc::Params& p, double until_us) {
                 fig("fc_mhz_" + s + v, w.fig.fc_hz * 1e-6);
                 fig("icp_ua_" + s + v, w.icp * 1e6);
                 fig("kvco_mhz_v_" + s + v, w.kvco_hz_v * 1e-6);
+                fig("kappa_per_v_" + s + v, w.kappa_per_v);
             }
         fig("bw_mhz_" + s, bmin * 1e-6);
         fig("pm_deg_" + s, pmin);
@@ -166,7 +175,7 @@ int do_run(const sc::Params& p, const std::map<std::string, std::string>& o) {
     std::vector<sc::TracePoint> tr;
     sc::Params moved;
     const bool move = o.count("ring-from") > 0;
-    if (move) moved = sc::load_params(o.at("ring-from"));
+    if (move) moved = all_bands(sc::load_params(o.at("ring-from")));
     const double at = number(o, "ring-at-us", 0, move) * 1e-6;
     const sc::LockResult l = sc::run_lock(p, n, until * 1e-6, o.count("trace") ? &tr : nullptr, move ? &moved : nullptr, at);
     if (move) std::printf("# ring and tail tables from %s at %.3g us\n", moved.source.c_str(), at * 1e6);
@@ -206,15 +215,15 @@ int main(int argc, char** argv) {
         const auto o = options(argc, argv, 3);
         if (cmd == "sweep") {
             check_keys(o, {"until-us"});
-            return do_sweep(sc::load_params(argv[2]), number(o, "until-us", kRunUs, false));
+            return do_sweep(all_bands(sc::load_params(argv[2])), number(o, "until-us", kRunUs, false));
         }
         if (cmd == "noise") {
             check_keys(o, {"band", "vtune"});
-            return do_noise(sc::load_params(argv[2]), o);
+            return do_noise(all_bands(sc::load_params(argv[2])), o);
         }
         if (cmd == "run") {
             check_keys(o, {"n", "until-us", "trace", "ring-from", "ring-at-us"});
-            return do_run(sc::load_params(argv[2]), o);
+            return do_run(all_bands(sc::load_params(argv[2])), o);
         }
         throw Usage("unknown command " + cmd);
     } catch (const Usage& e) {

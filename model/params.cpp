@@ -120,6 +120,8 @@ public:
             if (!used_.count(kv.first)) fail(kv.second.line, kv.first, "unknown key (model/params.md lists the keys)");
     }
     int line_of(const std::string& key) const { return map_.at(key).line; }
+    bool has(const std::string& key) const { return map_.count(key) != 0; }
+    std::size_t size_of(const std::string& key) const { return map_.at(key).v.size(); }
 
 private:
     std::string name_;
@@ -154,7 +156,19 @@ Params parse_params(const std::string& text, const std::string& name, bool noise
     p.vtap_v = r.scalar("vtap_v", true);
     p.vtap_r_ohm = r.scalar("vtap_r_ohm", false, true);
     p.ring_v = r.grid("ring_v", 0.0, p.vdd, kTol);
-    for (int b = 0; b < kBands; ++b)
+    // ring_bands (optional): the bands the file holds, ascending; without it all sixteen
+    if (r.has("ring_bands")) {
+        const std::vector<double> bl = r.table("ring_bands", r.size_of("ring_bands"), false, true);
+        for (std::size_t i = 0; i < bl.size(); ++i) {
+            const double d = bl[i];
+            if (d != std::floor(d) || d > kBands - 1 || (i > 0 && !(d > bl[i - 1])))
+                r.fail(r.line_of("ring_bands"), "ring_bands", "bands 0 to 15, whole numbers, strictly ascending");
+            p.ring_bands.push_back(static_cast<int>(d));
+        }
+    } else {
+        for (int b = 0; b < kBands; ++b) p.ring_bands.push_back(b);
+    }
+    for (int b : p.ring_bands)
         p.ring_f[b] = r.table("ring_f_b" + std::to_string(b), p.ring_v.size(), true, false);
     p.tail_v = r.grid("tail_v", 0.0, p.vdd, kTol);
     p.tail_i_a = r.table("tail_i_a", p.tail_v.size(), true, false);

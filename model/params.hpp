@@ -33,7 +33,9 @@ struct Params {
     double preset_r_ohm = 0, vtap_v = 0, vtap_r_ohm = 0;   // ohm, V, ohm
     // oscillator (osc bench): output clock frequency by band against vtune; tail current
     std::vector<double> ring_v;                            // V
-    std::array<std::vector<double>, kBands> ring_f;        // Hz
+    std::array<std::vector<double>, kBands> ring_f;        // Hz; empty for a band the file lacks
+    std::vector<int> ring_bands;                           // the bands the file holds (all 16 but in a comparison's file)
+    bool all_bands() const { return ring_bands.size() == static_cast<std::size_t>(kBands); }
     std::vector<double> tail_v, tail_i_a;                  // V, A
     // divider (div bench)
     double div_latency_s = 0;                              // s

@@ -25,7 +25,12 @@ WindowPoint window_point(const Params& p, int n, int band, double vtune) {
     WindowPoint w;
     w.n = n, w.band = band, w.vtune = vtune;
     w.icp = pump.icp(vtune, vco.tail(vtune));
-    w.kvco_hz_v = vco.kvco_hz_per_v(vtune, band);
+    // A window point is the loop locked at that vtune: the output runs at N fref there (a ring that
+    // temperature or process has moved), not at the table's f_band(vtune). The ring keeps its
+    // kappa = Kvco/f = (df/dv)/f at that current (the v2i's gm over the ring's current, times
+    // d ln f / d ln I), so Kvco = kappa(vtune) N fref and Kvco/N = kappa fref (architecture, Loop).
+    w.kappa_per_v = vco.kvco_hz_per_v(vtune, band) / vco.table(band)(vtune);
+    w.kvco_hz_v = w.kappa_per_v * n * p.fref;
     const Filter::Values fv{p.r1, p.c1, p.c2, p.r3, p.c3, p.preset_r_ohm, p.vtap_r_ohm};
     w.fig = analyse(open_loop(fv, w.icp, 2 * kPi * w.kvco_hz_v, n, p.fref));
     return w;

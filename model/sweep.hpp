@@ -18,7 +18,7 @@ std::size_t worst_index(const std::vector<double>& v, bool largest);
 
 struct WindowPoint {
     int n = 0, band = 0;
-    double vtune = 0, icp = 0, kvco_hz_v = 0;
+    double vtune = 0, icp = 0, kvco_hz_v = 0, kappa_per_v = 0;
     LoopFigures fig;
 };
 

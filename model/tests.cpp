@@ -14,6 +14,7 @@
 #include "smallsignal.hpp"
 #include "noise.hpp"
 #include "sweep.hpp"
+#include "vco.hpp"
 
 #include <cmath>
 #include <cstdio>
@@ -358,6 +359,26 @@ void test_params(const std::string& good) {
     expect_param_error("noise grid short of 25 MHz", replace_line(good, "noise_f", "noise_f = 1e3 1e6"), "noise_f");
     expect_param_error("no equals sign", good + "c3 0.25e-12\n", "c3");
     expect_param_error("negative capacitance", replace_line(good, "c1", "c1 = -44e-12"), "c1");
+    // a comparison's file: ring_bands names the bands it holds (the loop bench's band in use)
+    run("params: ring_bands", [&] {
+        std::string one = good;
+        for (int b = 0; b < 16; ++b)
+            if (b != 8) one = replace_line(one, "ring_f_b" + std::to_string(b), "");
+        const sc::Params p = sc::parse_params(one + "ring_bands = 8\n", "one_band.params");
+        const sc::Vco vco(p);
+        check(!p.all_bands() && vco.has_band(8) && !vco.has_band(7), "params: ring_bands = 8 reads band 8 alone");
+        bool threw = false;
+        try { vco.f(0.8, 7); } catch (const std::out_of_range&) { threw = true; }
+        check(threw, "params: a band the file lacks is an error, not a frequency");
+    });
+    expect_param_error("ring_bands names a band outside 0 to 15", good + "ring_bands = 3 16\n", "ring_bands");
+    {
+        std::string one = good;
+        for (int b = 0; b < 16; ++b)
+            if (b != 8) one = replace_line(one, "ring_f_b" + std::to_string(b), "");
+        expect_param_error("ring_bands names a band the file lacks", one + "ring_bands = 7 8\n", "ring_f_b7");
+    }
+    expect_param_error("ring_bands not ascending", good + "ring_bands = 5 3\n", "ring_bands");
     expect_param_error("no oscillator noise source", replace_line(replace_line(replace_line(replace_line(good,
                        "noise_vco_ring", ""), "noise_vco_v2i", ""), "noise_vco_fixed", ""), "noise_vco_bias", ""), "noise_vco_");
 }
@@ -405,6 +426,23 @@ void test_r8(const sc::Params& p) {
     check(e3 == 0.0, "R8: a response against itself reads 0 %", fmt("%.3g %%", e3));
 }
 
+
+// a window point is the loop locked at that vtune: Kvco = kappa(vtune) N fref, kappa = (df/dv)/f of
+// the band's table there (architecture, Loop: Kvco/N = kappa fref), not the table's slope where
+// the table runs off N fref
+void test_window_point(const sc::Params& p) {
+    const int band = 8, n = 15;
+    for (double v : {0.70, 0.90}) {
+        const sc::WindowPoint w = sc::window_point(p, n, band, v);
+        const sc::Vco vco(p);
+        const double f = vco.table(band)(v), slope = vco.kvco_hz_per_v(v, band);
+        const double want = slope / f * n * p.fref;
+        check(std::fabs(w.kvco_hz_v / want - 1) < 1e-12, fmt("window point: Kvco at %.2f V is kappa N fref", v),
+              fmt("%.6g Hz/V against kappa N fref %.6g Hz/V", w.kvco_hz_v, want) +
+                  fmt(" (the table's slope %.6g Hz/V at %.4g MHz)", slope, f * 1e-6));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -432,6 +470,7 @@ int main(int argc, char** argv) {
         test_noise(so);
     });
     run("R8", [&] { test_r8(sc::load_params(dir + "/design_tt.params")); });
+    run("window point", [&] { test_window_point(sc::load_params(dir + "/design_tt.params")); });
     std::printf("%d passed, %d failed\n", passed, failed);
     if (listed) std::printf("of the failed, %d listed as misses in %s\n", listed, argv[2]);
     return failed > listed ? 1 : 0;

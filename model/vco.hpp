@@ -12,6 +12,8 @@
 #include "table.hpp"
 
 #include <array>
+#include <stdexcept>
+#include <string>
 
 namespace sc {
 
@@ -20,7 +22,8 @@ public:
     Vco() = default;
     explicit Vco(const Params& p) { set_tables(p); }
     void set_tables(const Params& p) {
-        for (int b = 0; b < kBands; ++b) f_[b] = Pchip(p.ring_v, p.ring_f[b]);
+        for (int b = 0; b < kBands; ++b) has_[b] = false;
+        for (int b : p.ring_bands) f_[b] = Pchip(p.ring_v, p.ring_f[b]), has_[b] = true;
         tail_ = Linear(p.tail_v, p.tail_i_a);
     }
     void set_scale(double s) { scale_ = s; }         // every band's frequency times s
@@ -31,13 +34,20 @@ public:
     bool stopped() const { return stopped_; }
 
     double f(double vtune) const { return f(vtune, band_); }
-    double f(double vtune, int band) const { return stopped_ ? 0.0 : scale_ * f_[band](vtune); }
-    double kvco_hz_per_v(double vtune, int band) const { return scale_ * f_[band].slope(vtune); }
+    double f(double vtune, int band) const { return stopped_ ? 0.0 : scale_ * at(band)(vtune); }
+    double kvco_hz_per_v(double vtune, int band) const { return scale_ * at(band).slope(vtune); }
     double tail(double vtune) const { return stopped_ ? 0.0 : tail_(vtune); }
-    const Pchip& table(int band) const { return f_[band]; }
+    const Pchip& table(int band) const { return at(band); }
+    bool has_band(int band) const { return band >= 0 && band < kBands && has_[band]; }
 
 private:
+    // a band the parameter file lacks (a comparison's file holds the band in use alone) is an error
+    const Pchip& at(int band) const {
+        if (!has_band(band)) throw std::out_of_range("the ring table has no band " + std::to_string(band));
+        return f_[band];
+    }
     std::array<Pchip, kBands> f_;
+    std::array<bool, kBands> has_{};
     Linear tail_;
     double scale_ = 1.0;
     int band_ = 0;

@@ -51,11 +51,14 @@ the same top (an empty list fails: the model does not run without the logic).
 - `sweep` prints, one `name = number` a line: fc_min_mhz fc_max_mhz bw_min_mhz bw_max_mhz
   pm_min_deg lock_us vtune_lock_min_v vtune_lock_max_v jitter_ps (and jitter_ps_<src>), and per N
   (n10 ... n20) band_nNN, lock_us_nNN, vtune_lock_v_nNN, bw_mhz_nNN and pm_deg_nNN (least over the
-  window) and each window point's bw, pm, fc, Icp and Kvco (`_v0700`, `_v0800`, `_v0900`). For each
+  window) and each window point's bw, pm, fc, Icp, Kvco and kappa (`_v0700`, `_v0800`, `_v0900`). For each
   N, a start-up from reset with the Verilated logic (30 us; N written to NDIV after the reset when
   N != 20) gives the band the logic's search picks on the model, the lock time and vtune at lock;
-  the small-signal figures are taken in that band at vtune 0.70, 0.80 and 0.90 V with Icp and Kvco
-  there; the jitter at N = 20 in its band at its vtune at lock. A loop that does not lock prints
+  the small-signal figures are taken in that band at vtune 0.70, 0.80 and 0.90 V with Icp there and
+  the loop locked there: the output at N fref, so Kvco = kappa N fref with kappa = (df/dv)/f of the
+  band's table at that vtune (architecture, Loop: Kvco/N = kappa fref), not the table's own slope
+  where the table runs off N fref (that slope read the loop gain 1.5 to 1.8 times apart across the
+  window); the jitter at N = 20 in its band at its vtune at lock. A loop that does not lock prints
   lock_us = 1e3 and a `#` line saying why; the exit status is then still 0 (the figure fails its
   row). The exit status is 1 when a figure cannot be computed (a bad parameter file, no crossover).
 - `lock_us`: the last rise of lock, with the output (fb's period over each count of N) within

@@ -79,6 +79,7 @@ preset_r_ohm to vctrl and preset_r_ohm to vc1; the tap node has no capacitance o
 |---|---|---|
 | `ring_v` | V | grid of vtune; strictly ascending, first <= 0.02, last >= vdd - 0.02 |
 | `ring_f_b0` ... `ring_f_b15` | Hz | output clock frequency (the d2s's clk, the divider's input) in band 0 ... 15 at each ring_v (> 0); sixteen keys, each as long as ring_v |
+| `ring_bands` | - | optional: the bands the file holds, whole numbers 0 to 15, strictly ascending; without it all sixteen. A comparison's file (the loop bench's, `compare`) may hold the band in use alone; `sweep`, `noise` and `run` refuse a file without all sixteen (the search may try any band), and a band the file lacks is an error wherever it is asked for |
 | `tail_v` | V | grid of vtune for the tail current; strictly ascending, first <= 0.02, last >= vdd - 0.02 |
 | `tail_i_a` | A | the ring's tail current (the current the pump's iref mirrors) at each tail_v (> 0) |
 
