@@ -15,11 +15,11 @@
 # model against the transistors' 1 ns step (model_error_pct).
 # At the corner that signoff gives ($SIGNOFF_HEADER: models, .temp, .param vdd, seed;
 # $SIGNOFF_NETLIST: the leaf cells as transistors), N x 50 MHz (N from $LOOP_N, 10 to 20, default
-# 20: 1.0 GHz; the row's run), in $SIGNOFF_DIR:
-#   0. the pump's pulsed bench (benches/pump_pulse.sp) on the cells, once, and beside it the
-#      model's parameters (mode model's runs without the noise lines, one ngspice process at a
-#      time), in the background beside steps 1, a and b; the pump's figures with the prefix pump_ (skipped, with a message, while
-#      that deck does not exist);
+# 20: 1.0 GHz; the row's run; design runs may set the band with $LOOP_BAND, no search), in
+# $SIGNOFF_DIR:
+#   0. the model's parameters (mode model's runs without the noise lines, the ring table in the
+#      band in use alone, one ngspice process at a time), in the background beside steps a and b,
+#      from the moment step 1 has picked the band;
 #   1. ring: the oscillator with its loads (bias, v2i, ring and d2s, the d2s loaded by the gates
 #      that clk drives in the divider and the output stage as in the osc bench, the pump's mirror
 #      unit on the tail line, blocks/pll.sp's wire loads; the whole blocks/pll.sp with its PFD,
@@ -52,8 +52,7 @@
 #   m. the model against run (b)'s step (surfclock_model compare, --start-offset-ns 0.2: the model
 #      starts as run (b) does): the parameters of step 0's background runs, with the ring's
 #      frequencies in the band in use at 0.70, 0.80 and 0.90 V taken from step 1 (in place, at the
-#      loop deck's time step: design review R8) and the pump's net charge a cycle from step 0's
-#      pulsed run at 0.80 V (2 us, the loop's current). Figure: model_error_pct.
+#      loop deck's time step: design review R8). Figure: model_error_pct.
 # Progress: each step's start and end, with its minutes, on stderr (signoff keeps it in the run
 # folder's command.log; make loop and make model show that file while the bench runs).
 # `locked` = 1 only when run (a) locked and run (b) shows the count and the correction.
@@ -80,6 +79,9 @@ set -euo pipefail
 mode=${1:-${LOOP_MODE:-loop}}
 case $mode in loop|model) ;; *) echo "loop.sh: mode '$mode' is neither loop nor model" >&2; exit 2 ;; esac
 nd=${LOOP_N:-20}
+if [ -n "${LOOP_BAND:-}" ] && ! [[ "$LOOP_BAND" =~ ^([0-9]|1[0-5])$ ]]; then
+  echo "loop.sh: LOOP_BAND = '$LOOP_BAND' is not a band (0 to 15): no simulation run" >&2; exit 2
+fi
 if ! [[ "$nd" =~ ^[0-9]+$ ]] || [ "$nd" -lt 10 ] || [ "$nd" -gt 20 ]; then
   echo "loop.sh: N = '$nd' is outside 10 to 20 (LOOP_N): no simulation run" >&2; exit 2
 fi
@@ -107,12 +109,14 @@ step_t0=$t_start
 progress() { echo "loop.sh: [$(date -u +%H:%M:%S), $(awk -v a="$t_start" -v b="$(date +%s)" 'BEGIN { printf "%.1f", (b - a) / 60 }') min] $*" >&2; }
 
 # the model's parameters and noise lines into DIR/params.txt (PARAMS_J: ngspice processes)
-params_run() {  # DIR [nonoise]: nonoise leaves the noise lines out (the loop's comparison reads none)
+# Both run at a lower CPU priority (nice NICE): the model bench's runs and the loop bench's
+# background job yield to the loop bench's own steps, the longest of a CI run, where they share cores
+params_run() {  # DIR NICE [nonoise]: nonoise leaves the noise lines out (the loop's comparison reads none)
   mkdir -p "$1"
   ( cd "$1" && cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" . &&
-    PARAMS_N=$nd bash "$root/benches/loop/params.sh" params.txt > params_figures.txt ) || return 1
-  [ "${2:-}" = nonoise ] && return 0
-  ( bash "$noise_sh" "$1/params.txt" ) > "$1/noise.log" 2>&1 || { echo "loop.sh: benches/loop/noise.sh failed (see $1/noise.log)" >&2; tail -5 "$1/noise.log" >&2; return 1; }
+    PARAMS_N=$nd nice -n "$2" bash "$root/benches/loop/params.sh" params.txt > params_figures.txt ) || return 1
+  [ "${3:-}" = nonoise ] && return 0
+  ( nice -n "$2" bash "$noise_sh" "$1/params.txt" ) > "$1/noise.log" 2>&1 || { echo "loop.sh: benches/loop/noise.sh failed (see $1/noise.log)" >&2; tail -5 "$1/noise.log" >&2; return 1; }
 }
 # print the "name = number" lines of a file, each name once (the first), optionally prefixed
 figlines() { awk -v p="${2:-}" '/^[a-z_][a-z0-9_]* = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && !seen[$1]++ { print p $0 }' "$1"; }
@@ -173,12 +177,15 @@ optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]
 }
 oflags=""
 # NAME RECIPES GEN ARGS...: "GEN RECIPE ARGS..." writes NAME.sp; the recipes are tried in turn
+solved=""   # the recipe of the last solve() that converged
+# WORDS... each once, in their first order: a converged recipe put before the default order
+first_once() { echo "$@" | awk '{ for (i = 1; i <= NF; i++) if (!s[$i]++) printf "%s ", $i }'; }
 solve() {
   local name=$1 recipes=$2 gen=$3 r rc; shift 3
   for r in $recipes; do
     "$gen" "$r" "$@" > "$name.sp"
     rc=0; spice_op "$name.sp" || rc=$?
-    [ "$rc" = 0 ] && return 0
+    [ "$rc" = 0 ] && { solved=$r; return 0; }
     mv "$name.log" "$name.$r.log"
     echo "loop.sh: note: $name: no operating point with recipe $r" >&2
   done
@@ -200,13 +207,13 @@ logval() { awk -v n="$2" '$1 == n { print $2; f = 1 } END { if (!f) exit 1 }' "$
            || { echo "loop.sh: $2 missing from $1" >&2; exit 1; }; }
 minutes() { fcalc "$1/60"; }
 out=figures.txt; : > "$out"
-skip=" ${LOOP_SKIP:-} "     # design runs only: "pump" and/or "b" leave those steps out
+skip=" ${LOOP_SKIP:-} "     # design runs only: "b" leaves run (b) and the comparison out
 fig() { echo "$1 = $2" >> "$out"; }
 
 # ---- mode model: the parameters, the noise lines and the model's sweep --------------------------
 if [ "$mode" = model ]; then
-  progress "model: parameters at ${SIGNOFF_CORNER:-this corner} (benches/loop/params.sh, ${LOOP_PARAMS_J:-2} ngspice process(es); LOOP_PARAMS_J) and noise lines (benches/loop/noise.sh) start"
-  PARAMS_J=${LOOP_PARAMS_J:-2} params_run "$SIGNOFF_DIR/model" || { echo "loop.sh: the model's parameters failed" >&2; exit 1; }
+  progress "model: parameters at ${SIGNOFF_CORNER:-this corner} (benches/loop/params.sh, ${LOOP_PARAMS_J:-4} ngspice process(es); LOOP_PARAMS_J) and noise lines (benches/loop/noise.sh) start"
+  PARAMS_J=${LOOP_PARAMS_J:-4} params_run "$SIGNOFF_DIR/model" 5 || { echo "loop.sh: the model's parameters failed" >&2; exit 1; }
   progress "model: parameters and noise lines done; the model's sweep starts"
   rc=0; "$model_bin" sweep model/params.txt > model_sweep.txt 2> model_sweep.err || rc=$?
   if [ "$rc" != 0 ]; then
@@ -265,70 +272,29 @@ ctl_head() {
   [ -z "$oflags" ] || echo "optran $oflags 100p 2n 0"
 }
 
-# ---- 0. the pump's pulsed run and the model's parameters (background) -----------------------
-# Two background jobs beside steps 1, a and b (they share nothing with them): the pump's pulsed run
-# (about 10 minutes) and the model's parameters without noise lines (params_run, one ngspice
-# process at a time: params.sh with PARAMS_J=1 behind an ngspice wrapper in $SIGNOFF_DIR/bin), so
-# that the bench runs three ngspice processes at most. Each leaves its exit status in a file;
-# pump_collect and model_collect wait for them, and a failure still fails the bench.
-t0=$(date +%s); spice_s=0
-pump_deck=$root/benches/pump_pulse.sp
-pump_on=1
-if [[ "$skip" == *" pump "* ]]; then
-  echo "loop.sh: LOOP_SKIP: the pump's pulsed run left out" >&2; pump_on=0
-elif [ -f "$pump_deck" ]; then
-  { echo "* pump pulsed run at this corner (benches/pump_pulse.sp, loop bench step 0)"
-    echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
-    sed -e '1d' -e '/^[[:space:]]*\.include[[:space:]]*\.\.\/blocks\//d' -e "s|\.\./benches/|$root/benches/|g" "$pump_deck"
-  } > pump_pulse.sp
-else
-  echo "loop.sh: benches/pump_pulse.sp does not exist yet: no pump_ figures" >&2; pump_on=0
-fi
-mkdir -p bin
-printf '#!/bin/sh\nexec flock %s %s "$@"\n' "$SIGNOFF_DIR/bin/ngspice.lock" "$(command -v ngspice)" > bin/ngspice
-chmod +x bin/ngspice
-rm -f pump_pulse.rc model.rc
-t_pump0=$t0
+# ---- 0. the model's parameters (background) ----------------------------------------------------
+# One background job beside steps a and b (it shares nothing with them): the model's parameters
+# without noise lines (params_run, one ngspice process at a time: params.sh with PARAMS_J=1), its
+# ring table in the band in use alone (PARAMS_BANDS: the comparison runs in that band), so it
+# starts once step 1 has written band_in_use.txt. The bench runs two ngspice processes at most. The
+# job leaves its exit status in model.rc; model_collect waits for it, and a failure still fails
+# the bench. (The pump's 2 us pulsed run, benches/pump_pulse.sp, is a design run, make pump-pulse:
+# run (a) below is the pump pulsing in lock at the corner, with its static phase error and spur.)
+rm -f model.rc band_in_use.txt
 (
-  if [ "$pump_on" = 1 ]; then
-    rc=0; ngspice -b pump_pulse.sp > pump_pulse.log 2>&1 || rc=$?; echo "$rc" > pump_pulse.rc
-    echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the pump's pulsed run ended ($rc)" >&2
-  fi
-) &
-bg_pid=$!
-# the model's parameters beside it (one ngspice at a time, no noise lines: the comparison on a
-# phase step reads none), so that neither background part lies on the bench's critical path
-(
-  rc=0; PATH=$SIGNOFF_DIR/bin:$PATH PARAMS_J=1 params_run "$SIGNOFF_DIR/model" nonoise || rc=$?; echo "$rc" > model.rc
+  while [ ! -s band_in_use.txt ]; do sleep 2; done
+  rc=0; PARAMS_J=1 PARAMS_BANDS=$(cat band_in_use.txt) params_run "$SIGNOFF_DIR/model" 10 nonoise || rc=$?; echo "$rc" > model.rc
   echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the model's parameters ended ($rc)" >&2
 ) &
 bg2_pid=$!
-# on exit, the background jobs' process trees are ended; the bench's own exit status stands (a kill
+# on exit, the background job's process tree is ended; the bench's own exit status stands (a kill
 # of a job that has already ended must not turn a clean exit into a failure under set -e)
 killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
-trap 'rc=$?; for p in ${bg_pid:-} ${bg2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
-progress "0: the pump's pulsed run and the model's parameters started in the background"
+trap 'rc=$?; for p in ${bg2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
+progress "0: the model's parameters wait in the background for the band in use"
 waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
   while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
   [ -s "$1" ] || { echo "loop.sh: the background job ended without $1" >&2; exit 1; }
-}
-pump_collect() {  # waits for the pulsed run and appends its figures (prefix pump_); fails on any fault
-  [ "$pump_on" = 1 ] || return 0
-  waitfile pump_pulse.rc "$bg_pid"
-  local rc; rc=$(cat pump_pulse.rc)
-  if [ "$rc" != 0 ] || grep -qiE '^(error|.*fatal)|timestep too small|failed!' pump_pulse.log; then
-    echo "loop.sh: the pump's pulsed run failed (see $SIGNOFF_DIR/pump_pulse.log)" >&2
-    grep -iE 'error|fatal|timestep|failed' pump_pulse.log | head -5 >&2; exit 1
-  fi
-  grep -E '^[a-z_][a-z0-9_]* = ' pump_pulse.log | sed 's/^/pump_/' > pump_figures.txt
-  [ -s pump_figures.txt ] || { echo "loop.sh: the pump's pulsed run printed no figure" >&2; exit 1; }
-  if grep -vqE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt; then
-    echo "loop.sh: the pump's pulsed run printed a figure with no number:" >&2
-    grep -vE ' = [-+]?[0-9.]+([eE][-+]?[0-9]+)?$' pump_figures.txt | head -3 >&2; exit 1
-  fi
-  cat pump_figures.txt >> "$out"
-  fig sim_minutes_pump "$(minutes $(( $(stat -c %Y pump_pulse.rc) - t_pump0 )))"
 }
 model_collect() {  # waits for the model's parameters; fails when they failed
   waitfile model.rc "$bg2_pid"
@@ -386,9 +352,10 @@ ring_nodeset() {  # nodeset_ring.sp from that run's operating point, once
   spice_op ring_op.sp || return 1
   raw2nodeset ring_op.raw > nodeset_ring.sp
 }
+ring_last=""  # the recipe that last converged: tried first (neighbouring bands converge alike)
 ring_run() {  # NAME BAND VTUNE: 16 ns from a kick, the PFD off, the divider running
   local name=$1 r rc
-  for r in A D B E C; do
+  for r in $(first_once $ring_last A D B E C); do
     if [ "$r" = B ] && ! ring_nodeset; then continue; fi
     ring_deck "$name" "$2" "$3" "$r" run > "$name.sp"
     rc=0; spice_op "$name.sp" || rc=$?
@@ -398,6 +365,7 @@ ring_run() {  # NAME BAND VTUNE: 16 ns from a kick, the PFD off, the divider run
   done
   [ "$rc" = 0 ] || { echo "loop.sh: $name: no operating point with any recipe" >&2; exit 1; }
   [ -n "$ring_ok" ] || ring_ok="$2 $3 $r"
+  ring_last=$r
   # frequency from the clk edges from 8 to 16 ns, and the mean tail current over whole cycles
   "$meas" edges "$name.txt" 1 "$half" rise > "$name.e"
   local e0 e1; e0=$(awk '$1 >= 8e-9 { print; exit }' "$name.e"); e1=$(awk '$1 <= 16e-9 { t = $1 } END { print t }' "$name.e")
@@ -416,6 +384,12 @@ probe() {  # F = f(band $1, 0.80 V) in MHz, one run a band
 }
 : > ring.txt
 band=0
+if [ -n "${LOOP_BAND:-}" ]; then
+  # design runs only (make r10-loop): the band override, no search; the target must still lie
+  # within 0.65 to 0.95 V in that band (the fit below)
+  band=$LOOP_BAND
+  echo "loop.sh: LOOP_BAND: band $band, no band search" >&2
+else
 for bit in 8 4 2 1; do
   try=$((band + bit)); probe "$try"
   if awk "BEGIN { exit !($F >= $ftg) }"; then band=$try; fi
@@ -423,6 +397,7 @@ done
 if [ "$band" -lt 15 ]; then
   probe "$band"; f0=$F; probe $((band + 1)); f1=$F
   if awk "BEGIN { exit !($ftg - $f1 < $f0 - $ftg) }"; then band=$((band + 1)); fi
+fi
 fi
 probe "$band"
 # the fit's points: 0.70, 0.80 (the probe), 0.90 and 0.75 or 0.85 on the side of the target
@@ -483,6 +458,7 @@ cin_deck() {  # RECIPE
 solve v2i_cin "A D C E" cin_deck
 cin=$(logval v2i_cin.log cin)
 echo "v2i input capacitance at $vt V: $cin F" >> ring.txt
+echo "$band" > band_in_use.txt
 fig band "$band"
 fig vtune_preset_v "$vt"
 fig kvco_per_f "$kappa"
@@ -535,6 +511,15 @@ cpinst=$(awk '/^X/ && $NF == "cp" { print tolower($1); n++ } END { if (n != 1) e
 [ -n "$cpnodes" ] || echo "loop.sh: the pump in the cells has no cap_cmim node: only the filter's voltages carry over to run (b)" >&2
 snap="$n_vctrl $n_vc1 $n_vtune"
 for n in $cpnodes; do snap="$snap $cpinst.$n"; done
+# the servo's output vbp and the replica node x, recorded through run (a): the pump pulsing in lock
+# (architecture, Pump: both within 10 mV of their DC values while pulsing); nets of the cell's netlist
+servo=""
+for n in vbp x; do
+  awk -v n="$n" '/^\.subckt cp /{ inside = 1; next } inside && /^\.ends/ { exit }
+    inside && /^[XxMm]/ { for (i = 2; i < NF; i++) if ($i == n) f = 1 } END { exit !f }' "$SIGNOFF_NETLIST" \
+    && servo="$servo $cpinst.$n"
+done
+[ "$(echo $servo | wc -w)" = 2 ] || echo "loop.sh: note: the pump in the cells has no nets vbp and x: no servo figures from run (a)" >&2
 
 run_a_deck() {  # RECIPE TR0 TEN TSTOP: reference edges from TR0 (none if TR0 = 0), PFD on at TEN
   local tr0=$2 ten=$3 tstop=$4
@@ -563,7 +548,7 @@ run_a_deck() {  # RECIPE TR0 TEN TSTOP: reference edges from TR0 (none if TR0 = 
   echo ".ic v(xpll.$n_vctrl)=$vt v(xpll.$n_vc1)=$vt v(xpll.$n_vtune)=$vt v(xpll.xosc.th)=0"
   optline "$1" "$opts_a"
   ctl_head
-  echo -n "save v(ref) v(fb) v(xpll.xosc.th)"; for n in $snap; do echo -n " v(xpll.$n)"; done; echo
+  echo -n "save v(ref) v(fb) v(xpll.xosc.th)"; for n in $snap $servo; do echo -n " v(xpll.$n)"; done; echo
   if [ "$tr0" = 0 ]; then
     echo "tran 20p $tstop 0 ${LOOP_TMAX_A:-100p}"
     echo "meas tran fb1 when v(fb)=$half rise=1"
@@ -606,6 +591,15 @@ while go > 0
   end
   let drift = abs(s2 - s1)/10
   echo "check_a $&k $&mx $&drift"
+  * a run that started 0.5 ns off its reference edge and is still over 5 ns off after 25 compared
+  * edges did not start from the preset (a transient operating point, which spice_op refuses):
+  * it ends here rather than after all its cycles
+  if k = 25
+    if mx > 5e-9
+      echo "far_off_a $&mx"
+      let go = 0
+    end
+  end
   if mx <= 0.3e-9
     if drift < 5e-12
       let locked = 1
@@ -634,7 +628,8 @@ CTL
     for n in $snap; do
       echo "let snapv = v(xpll.$n)[nl]"; echo "echo snap xpll.$n \$&snapv"
     done
-    echo "wrdata run_a.txt v(ref) v(fb) v(xpll.xosc.th) v(xpll.$n_vctrl) v(xpll.$n_vtune)"
+    echo -n "wrdata run_a.txt v(ref) v(fb) v(xpll.xosc.th) v(xpll.$n_vctrl) v(xpll.$n_vtune)"
+    for n in $servo; do echo -n " v(xpll.$n)"; done; echo
   fi
   echo "echo deck_end"
   echo ".endc"; echo ".end"
@@ -645,7 +640,8 @@ solve run_a_cal "A D C" run_a_deck 0 0 8e-9
 fb1a=$(logval run_a_cal.log fb1_cal)
 tr0=$(fcalc "$fb1a + $tfb_a - 0.5e-9")
 tstop_a=$(fcalc "$tr0 + ($kmax + 1)*$tref")
-solve run_a "A D C" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
+# the calibration run's deck is run (a)'s up to the PFD's enable: its converged recipe goes first
+solve run_a "$(first_once $solved A D C)" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
 cycles_a=$(logval run_a.log cycles_a)
 t1a=$(logval run_a.log t_end_a)
 "$meas" edges run_a.txt 1 "$half" rise > ref_a.e
@@ -674,12 +670,24 @@ fig offset_drift_ps_a "$(get lock_a.txt offset_drift_ps)"
 fig phase_error_start_ps_a "$e_start"
 fig cycles_a "$cycles_a"
 fig vtune_settled_v "$vts"
+# the servo in lock: vbp and x, their change over the last 20 reference cycles and their span over
+# the whole run from the PFD's enable (mV)
+if [ "$(echo $servo | wc -w)" = 2 ]; then
+  awk -v w0="$w0a" -v w1="$t1a" -v ten="$(fcalc "$fb1a + 3e-9")" 'NF >= 14 && $1 >= ten {
+      for (c = 0; c < 2; c++) { v = (c == 0) ? $12 : $14
+        if (!(c in lo) || v < lo[c]) lo[c] = v; if (!(c in hi) || v > hi[c]) hi[c] = v
+        if ($1 <= w0) a[c] = v; if ($1 <= w1) b[c] = v } }
+    END { if (!(0 in a) || !(0 in b)) exit 1
+          printf "servo_vbp_v_a = %.6f\nservo_vbp_drift20_mv_a = %.4f\nservo_vbp_span_mv_a = %.4f\n", b[0], (b[0] - a[0]) * 1e3, (hi[0] - lo[0]) * 1e3
+          printf "servo_x_drift20_mv_a = %.4f\nservo_x_span_mv_a = %.4f\n", (b[1] - a[1]) * 1e3, (hi[1] - lo[1]) * 1e3 }' run_a.txt >> "$out" \
+    || { echo "loop.sh: run (a) recorded no servo voltages" >&2; exit 1; }
+fi
 fig sim_minutes_a "$(minutes $spice_s)"
 progress "a: settling run done (locked_a $locked_a after $cycles_a cycles), $(minutes $spice_s) min of ngspice"
 
 # ---- b. transistors, started in lock --------------------------------------------------------
 if [[ "$skip" == *" b "* ]]; then
-  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; pump_collect; model_collect; cat "$out"; exit 0
+  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; model_collect; cat "$out"; exit 0
 fi
 t0=$(date +%s); spice_s=0
 progress "b: the transistor run (every block, started in lock) starts"
@@ -803,25 +811,21 @@ fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
 fig sim_minutes_b "$(minutes $spice_s)"
 progress "b: transistor run done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $spice_s) min of ngspice"
 
-progress "0: waiting for the background jobs (the pump's pulsed run and the model's parameters)"
-pump_collect
+progress "0: waiting for the background job (the model's parameters)"
 model_collect
 progress "0: background job done"
 
 # ---- m. the model against run (b)'s step ---------------------------------------------------------
-# parameters: step 0's, with the ring's frequencies in the band in use at 0.70, 0.80 and 0.90 V from
-# step 1 (in place, at the loop deck's time step) and the pump's net charge a cycle from the pulsed
-# run at 0.80 V (2 us at the loop's current) where it printed one
+# parameters: step 0's (the band in use alone), with the ring's frequencies at 0.70, 0.80 and 0.90 V
+# from step 1 (in place, at the loop deck's time step)
 progress "m: the model's comparison starts"
 t0=$(date +%s)
 read -r -a fp <<< "$(echo "$pts")"      # "v MHz A" triples of step 1
-qn=""; [ -s pump_figures.txt ] && qn=$(awk -F' = ' '$1 == "pump_qnet_fc_v0800" { printf "%.6e", $2 * 1e-15 }' pump_figures.txt)
-awk -v b="ring_f_b$band" -v pts="$pts" -v qn="$qn" '
+awk -v b="ring_f_b$band" -v pts="$pts" '
   BEGIN { n = split(pts, q, " "); for (i = 1; i + 2 <= n; i += 3) f[sprintf("%.3f", q[i])] = q[i + 1] * 1e6 }
   $1 == "ring_v" { for (i = 3; i <= NF; i++) v[i] = sprintf("%.3f", $i) }
   $1 == b { for (i = 3; i <= NF; i++) if (v[i] in f) { $i = sprintf("%.9e", f[v[i]]); r++ }
             print; print "# " b ": " r " window points from the loop bench step 1 (in place)"; next }
-  $1 == "pump_qnet_c" && qn != "" { print "pump_qnet_c = " qn; print "# pump_qnet_c from the loop bench step 0 (2 us pulsed run, 0.80 V)"; next }
   { print }
   END { if (r != 3) { print "loop.sh: " r " of 0.70, 0.80, 0.90 V replaced in " b > "/dev/stderr"; exit 1 } }'   model/params.txt > params_cmp.txt || { echo "loop.sh: no comparison parameters" >&2; exit 1; }
 # the first stepped edge: the reference moves at 10.75 reference periods after t0b

@@ -10,9 +10,10 @@
 #          loads of blocks/pll.sp on their nets), one transient a band with vtune stepped through
 #          the grid below through 100 ohm; each point held 6 ns to settle (the tail line's time
 #          constant is about 1 ns; 6 ns leave about 1 % of a step) and then read over four periods
-#          or more (the mean period of the clk rising edges). Two bands at a time. Bands run from
-#          the slowest (15, 14) up, each timed from the band two below it: the hold from its
-#          periods, the longest time step from 1.35 x its frequency at 0.90 V, so that every
+#          or more (the mean period of the clk rising edges). PARAMS_J chains at a time, the
+#          bands dealt out slowest first, each band timed from the one before it in its chain
+#          (the first from an anchor run of band 15 at 0.80 V): the hold from its periods, the
+#          longest time step from 1.35 x its frequency at 0.90 V, so that every
 #          window point gets 50 steps a cycle or more (the check prints the least); above 0.90 V
 #          the steps a cycle fall to about 35 in band 0.
 #   tail   tail_v, tail_i_a: DC sweep of vtune, 0 V to vdd in 25 mV, of the ring's tail line as
@@ -28,7 +29,7 @@
 #          and DN high, at the PFD's outputs), then fb's period 20 ps longer than ref's (6 ns)
 #          so that the phase error sweeps -1.0 to +1.0 ns: the window's edges are the phase
 #          errors where out_of_window, read before each next ref edge, changes. Short: the
-#          pump's 2 us pulsed run (benches/pump_pulse.sp) is the loop bench's.
+#          pump's 2 us pulsed run (benches/pump_pulse.sp) is a design run (make pump-pulse).
 #   div    div_latency_s: the divider at N x 50 MHz (clk through 50 ohm, 100 ps edges), fb loaded
 #          by the PFD and its route; rst released in clk's low phase: the first fb rising edge
 #          (the only one in the run) less the last clk edge that sampled rst high, less N clk
@@ -43,10 +44,11 @@
 #          held 20 mV below the tap: each gate's resistance (preset_r_ohm is gate B's, vtap to
 #          C1, which sets the preset's settling; gate A's is printed beside it).
 # Environment: SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD, SIGNOFF_TEMP; PARAMS_N (divide
-# ratio for the divider's run, default 20); PARAMS_J (ngspice processes at a time: 2, or 1 when
-# the loop bench runs this beside its own steps); PARAMS_STEPS (design runs only: a subset of
-# "ring tail pump pulse div lf preset"). Prints its figures ("name = number") on stdout and its
-# progress on stderr; exits non-zero when a run or a reading fails.
+# ratio for the divider's run, default 20); PARAMS_J (ngspice processes at a time, 1 to 4: 4 in
+# the bench model, 1 when the loop bench runs this beside its own steps); PARAMS_BANDS (the ring
+# table's bands, default all sixteen; the loop bench's comparison gives the band in use alone, and
+# the file then says ring_bands); PARAMS_STEPS (design runs only: a subset of "ring tail pump
+# pulse div lf preset"). Prints its figures ("name = number") on stdout and its progress on stderr; exits non-zero when a run or a reading fails.
 set -euo pipefail
 out=${1:?params.sh OUT}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
@@ -58,9 +60,12 @@ for f in "$meas" "$tailfeed"; do [ -e "$f" ] || { echo "params.sh: $f is missing
 grep -qE '^Vdi +vdd +sdi +0' "$tailfeed" || { echo "params.sh: benches/tailfeed.sp has no ammeter Vdi in the diode's source" >&2; exit 1; }
 vdd=$SIGNOFF_VDD
 nd=${PARAMS_N:-20}
-pj=${PARAMS_J:-2}        # ngspice processes at a time, 1 or 2 (the ring's two chains, the pulse's two runs)
-case $pj in 1|2) ;; *) echo "params.sh: PARAMS_J must be 1 or 2" >&2; exit 2 ;; esac
+pj=${PARAMS_J:-2}        # ngspice processes at a time, 1 to 4 (the ring's chains; the pulse's two runs at 2 or more)
+case $pj in 1|2|3|4) ;; *) echo "params.sh: PARAMS_J must be 1 to 4" >&2; exit 2 ;; esac
 steps=" ${PARAMS_STEPS:-ring tail pump pulse div lf preset} "
+bands=${PARAMS_BANDS:-$(seq -s ' ' 0 15)}
+for b in $bands; do [[ "$b" =~ ^([0-9]|1[0-5])$ ]] || { echo "params.sh: PARAMS_BANDS: '$b' is not a band (0 to 15)" >&2; exit 2; }; done
+nbands=$(echo $bands | wc -w)
 fcalc() { awk "BEGIN { printf \"%.10g\", $1 }"; }
 half=$(fcalc "$vdd/2")
 say() { echo "params.sh: $*" >&2; }
@@ -171,6 +176,11 @@ ring_deck() {  # BAND POINTS HOLDS TMAX RECIPE: POINTS and HOLDS (s) one a point
   echo "tran 20p TEND 0 $tmax"
   echo "wrdata $6.txt v(clk)"; echo "echo deck_end"; echo ".endc"; echo ".end"
 }
+# solver recipes in turn, the one that last converged in this chain first: neighbouring bands
+# converge alike, and a refused recipe costs its whole run (its transient runs on from ngspice's
+# transient start before run() refuses it: 24 of them at ff_cold with the fixed order)
+last_r=""
+recipes() { echo "$last_r A D C E" | awk '{ for (i = 1; i <= NF; i++) if (!s[$i]++) printf "%s ", $i }'; }
 # one run: NAME BAND POINTS EST(file "v f") NSTEPS -> NAME.f ("v f steps-a-cycle"); the points'
 # hold: settle + 4.2 periods at 0.9 x the estimate (at least 6.5 ns); the longest step: NSTEPS a
 # cycle at 1.03 x the estimate of the fastest point of the window (0.90 V) or of run L (0.60 V)
@@ -183,11 +193,11 @@ ring_run() {
               printf "%.4e", 1 / (n * 1.03 * $2) }' "$est")
     [ -n "$tmax" ] && [ "$(echo $holds | wc -w)" = "$(echo $pts | wc -w)" ] || { say "$name: no estimate"; return 1; }
     ok=0
-    for r in A D C E; do
+    for r in $(recipes); do
       ring_deck "$b" "$pts" "$holds" "$tmax" "$r" "$name" > "$name.sp"
       tend=$(awk '$1 == "*" && $2 == "end" { print $3 }' "$name.sp")
       sed -i "s/ TEND / $tend /" "$name.sp"
-      if run "$name.sp"; then ok=1; break; fi
+      if run "$name.sp"; then ok=1; last_r=$r; break; fi
       grep -qiE 'could not be simulated|singular|gmin|source stepping|transient op' "$name.log" || return 1
       say "$name: no operating point with recipe $r, next recipe"
     done
@@ -223,13 +233,13 @@ ring_chain() {  # BANDS... slowest first; the first estimated from the anchor (b
   done
 }
 if [[ "$steps" == *" ring "* ]]; then
-  t0=$(date +%s); spice_s=0; say "ring table: anchor, then 16 bands ($pj ngspice process(es)) ..."
+  t0=$(date +%s); spice_s=0; say "ring table: anchor, then $nbands band(s) ($pj ngspice process(es)) ..."
   # anchor: band 15 at 0.80 V, 25 ns from the kick (read from 12 ns); the estimate of every
   # other point follows the tail current, f ~ I^0.82 (the v2i's note: d ln f / d ln I)
   ok=0
   for r in A D C E; do
     ring_deck 15 0.8 anchor 20e-12 "$r" ring_anchor | sed "s/ TEND / 25e-9 /" > ring_anchor.sp
-    if run ring_anchor.sp; then ok=1; break; fi
+    if run ring_anchor.sp; then ok=1; last_r=$r; break; fi
     grep -qiE 'could not be simulated|singular|gmin|source stepping|transient op' ring_anchor.log || exit 1
     say "ring_anchor: no operating point with recipe $r, next recipe"
   done
@@ -242,24 +252,26 @@ if [[ "$steps" == *" ring "* ]]; then
     { for (i = 1; i <= NF; i++) { v = $i + 0; for (k = 1; k < n - 1 && tv[k] < v; k++); 
         r = (v - tv[k-1]) / (tv[k] - tv[k-1]); it = ti[k-1] + r * (ti[k] - ti[k-1])
         printf "%s %.6e\n", $i, fa * (it / i08) ^ 0.82 } }' > ring_anchor.est
-  rc1=0; rc2=0
-  if [ "$pj" = 2 ]; then
-    ring_chain 15 13 11 9 7 5 3 1 > ring_chain_odd.log 2>&1 & p1=$!
-    ring_chain 14 12 10 8 6 4 2 0 > ring_chain_even.log 2>&1 || rc2=$?
-    wait $p1 || rc1=$?
-  else
-    ring_chain 15 13 11 9 7 5 3 1 > ring_chain_odd.log 2>&1 || rc1=$?
-    [ "$rc1" = 0 ] && { ring_chain 14 12 10 8 6 4 2 0 > ring_chain_even.log 2>&1 || rc2=$?; }
-  fi
-  cat ring_chain_odd.log ring_chain_even.log >&2
-  [ "$rc1" = 0 ] && [ "$rc2" = 0 ] || { say "the ring table failed"; exit 1; }
+  # PJ chains, each from its slowest band up: the bands, slowest first, dealt out in turn
+  nch=$(( pj < nbands ? pj : nbands ))
+  pids=(); rcr=0
+  for c in $(seq 0 $((nch - 1))); do
+    ch=$(echo $bands | tr ' ' '\n' | sort -rn | awk -v c="$c" -v n="$nch" '(NR - 1) % n == c' | tr '\n' ' ')
+    if [ "$nch" = 1 ]; then ring_chain $ch > "ring_chain_$c.log" 2>&1 || rcr=1
+    else ring_chain $ch > "ring_chain_$c.log" 2>&1 & pids+=($!); fi
+  done
+  for p in "${pids[@]}"; do wait "$p" || rcr=1; done
+  cat ring_chain_*.log >&2
+  [ "$rcr" = 0 ] || { say "the ring table failed"; exit 1; }
   key ring_v "$grid"
-  for b in $(seq 0 15); do key "ring_f_b$b" "$(awk '{ printf "%s ", $2 }' "ring_b$b.f")"; done
+  [ "$nbands" = 16 ] || key ring_bands "$bands"
+  for b in $bands; do key "ring_f_b$b" "$(awk '{ printf "%s ", $2 }' "ring_b$b.f")"; done
   # least steps a cycle at the window points (0.70 to 0.90 V); the window's corners
-  fig ring_steps_per_cycle_min "$(cat ring_b?.f ring_b??.f | awk '$1 >= 0.69 && $1 <= 0.91 { if (m == "" || $3 < m) m = $3 } END { print m }')"
-  fig ring_steps_per_cycle_min_outside "$(cat ring_b?.f ring_b??.f | awk '$1 < 0.69 || $1 > 0.91 { if (m == "" || $3 < m) m = $3 } END { print m }')"
-  fig ring_b0_v0900_mhz "$(awk '$1 == 0.9 { printf "%.3f", $2 / 1e6 }' ring_b0.f)"
-  fig ring_b15_v0700_mhz "$(awk '$1 == 0.7 { printf "%.3f", $2 / 1e6 }' ring_b15.f)"
+  bf=$(for b in $bands; do echo "ring_b$b.f"; done)
+  fig ring_steps_per_cycle_min "$(cat $bf | awk '$1 >= 0.69 && $1 <= 0.91 { if (m == "" || $3 < m) m = $3 } END { print m }')"
+  fig ring_steps_per_cycle_min_outside "$(cat $bf | awk '$1 < 0.69 || $1 > 0.91 { if (m == "" || $3 < m) m = $3 } END { print m }')"
+  [ ! -f ring_b0.f ] || fig ring_b0_v0900_mhz "$(awk '$1 == 0.9 { printf "%.3f", $2 / 1e6 }' ring_b0.f)"
+  [ ! -f ring_b15.f ] || fig ring_b15_v0700_mhz "$(awk '$1 == 0.7 { printf "%.3f", $2 / 1e6 }' ring_b15.f)"
   rows=$(cat ring_b*_[lh].txt | wc -l)
   fig ring_time_points "$rows"
   fig sim_minutes_params_ring "$(fcalc "($(date +%s) - $t0)/60")"
@@ -383,7 +395,7 @@ if [[ "$steps" == *" pulse "* ]]; then
     echo "wrdata win.txt v(oow)"
     echo "echo deck_end"; echo ".endc"; echo ".end"; } > win.sp
   rcw=0
-  if [ "$pj" = 2 ]; then ( run win.sp ) & pw=$!; run lock.sp; wait $pw || rcw=$?
+  if [ "$pj" -ge 2 ]; then ( run win.sp ) & pw=$!; run lock.sp; wait $pw || rcw=$?
   else run lock.sp; run win.sp || rcw=$?; fi
   [ "$rcw" = 0 ] || { say "pulse: the window run failed"; exit 1; }
   qn=$(logval lock.log qnet_c)
