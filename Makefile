@@ -39,6 +39,14 @@ N ?= 20
 loop: meas model-build
 	@bash benches/loop/sim_follow.sh loop $(CORNER) $(N) build/loop/so_$(CORNER)$(if $(filter-out 20,$(N)),_n$(N))
 
+# design review R10: the whole loop with vtune near the pump's headroom limit at ss_hot (125 C,
+# 1.14 V): band 2 by override at N = 18 (900 MHz) locks near 0.88 V there (the bench model's ss_hot
+# ring table: band 2 runs 809 MHz at 0.80 V and 919 MHz at 0.90 V); figures in
+# doc/results/loop-n18-b2-ss_hot.txt
+.PHONY: r10-loop
+r10-loop: meas model-build
+	@LOOP_BAND=2 bash benches/loop/sim_follow.sh loop ss_hot 18 build/loop/so_r10_ss_hot
+
 # the model bench at one corner (default tt): every block measured by short runs at the corner
 # (benches/loop/params.sh), the noise lines, the model's sweep (benches/loop.sh model)
 .PHONY: model
@@ -64,6 +72,12 @@ behav: meas
 # design benches outside signoff, at $(CORNER); results in doc/results/
 hdr:
 	bash benches/corner.sh $(CORNER) build/hdr
+
+# the v2i's transconductance over the window as the loop drives it (benches/v2i_gm.sp), the spread
+# behind the bandwidth rows (design review F9)
+.PHONY: v2i-gm
+v2i-gm:
+	bash benches/run_deck.sh $@ $(CORNER)
 
 preset-settle outbuf-glitch pump-recovery: meas
 	bash benches/run_deck.sh $@ $(CORNER)
