@@ -20,7 +20,7 @@ concrete cases by hand and by short runs of its own).
      - run: the search ends in cal_fail only past the end band's reach (thresholds 56 and 73 counts from kappa 1.35 /V over 0.10 V, rtl/sc_band_search.sv); the logic bench's band-0 counts 58 and 62 pick band 0 and lock at 0.869 and 0.822 V (model); the bench model: lock 10.8 to 11.36 us and vtune at lock 0.740 to 0.839 V at tt, ss_hot and ff_cold (the CI run, model on the schematic's parameters)
    * - R2 bandwidth is the closed-loop -3 dB, not the crossover
      - the model's sweep prints the crossover (fc_min_mhz, fc_max_mhz) and the closed-loop -3 dB bandwidth (bw_min_mhz, bw_max_mhz) apart; model test on a second-order loop (zeta 0.707: f3dB = 2.058 fn) that fails if the crossover is returned
-     - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); the rows bandwidth_min and bandwidth_max miss at ss_hot (1.497 MHz) and ff_cold (5.91 MHz) (model bench design runs; pending)
+     - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); bandwidth 1.722 (ss_hot) to 4.681 MHz (ff_cold), phase margin 55.02 deg least (ff_cold) (the CI runs on fcf4807 and 1ebd750, bench model, model), with each window point's Kvco taken at lock (kappa N fref; model test "window point"); the earlier sweep, with the band table's slope off N fref, read 1.497 to 5.91 MHz
    * - R3 ring frequency follows temperature through the bias
      - rows range_low_edges, range_high_edges, band_overlap_edges, ring_drift (osc bench, signoff); Icp mirrored from the ring's tail line (blocks/cp.sp, iref)
      - run: edges rows met where run; ring_drift 2.7% at tt, 5.3% at ss_hot: missed (pending: surfclock:spec:ring_drift)
@@ -37,14 +37,14 @@ concrete cases by hand and by short runs of its own).
      - divider reset aligns the first fb (loop bench); divider counts at 1.25 x the ring's highest frequency (make divcount); pump recovery after 5 us at 0.05 V (make pump-recovery); the model's pump and ring tables over 0 V to vdd; logic-bench case with the reference removed for 10 us
      - run: divider and pump as before (pump-recovery at the ring's own current: pending cp_review); the model bench's tables span 0 V to vdd; reference removed: lol 0.85 us after it stops, relock 10.66 us after it returns with auto_restart (logic bench, model)
    * - R8 model comparison on frequency offsets
-     - the loop bench settles, takes a 1 ns reference step, and compares the model (parameters measured in the same run, the ring's band in use taken at the loop deck's step) on the response relative to each one's settled offset (model_error_pct); model tests: ring table x1.001 and loop gain x1.3 against the model itself
-     - run: model_error_pct 14.72 % at tt, 16.89 % at ss_hot, 11.11 % at ff_cold (limit 20 %; the CI run, loop bench against the model), 15.72 % at N = 10, tt (make loop N=10); x1.001 reads 0.055 %; x1.3 reads 14.05 %, under the 20 % expected (listed miss in signoff/pending: the limit is reached near x1.45 on this loop)
+     - the loop bench settles, takes a 1 ns reference step, and compares the model (parameters measured in the same run, the ring's table in the band in use alone, its window points taken at the loop deck's step) on the response relative to each one's settled offset (model_error_pct); model tests: ring table x1.001 and loop gain x1.3 against the model itself
+     - run: model_error_pct 14.64 % at tt, 16.90 % at ss_hot, 11.12 % at ff_cold (limit 20 %; the CI run, loop bench against the model), 15.72 % at N = 10, tt (make loop N=10); x1.001 reads 0.055 %; x1.3 reads 14.05 %, under the 20 % expected (listed miss in signoff/pending: the limit is reached near x1.45 on this loop)
    * - R9 jitter budget understated the bias
      - benches/loop/noise.sh (make noise; called by the bench model at every corner): the ring's impulse sensitivity function from 32 kicks, .noise at 12 held points of the cycle and of the tail line's sources (v2i, fixed share, bias, tail diode), the pump in lock; the model takes each through the loop and integrates 10 kHz to 25 MHz
      - run (an estimate): 10.84 ps at tt, 13.00 ps at ss_hot (ring 9.31, R3 5.71, fixed share 4.35, R1 3.81), 8.28 ps at ff_cold (noise design runs); the fixed share's filter takes the bias's L(1 MHz) from -82.6 to -106.0 dBc/Hz at ss_hot; doc/plots/phase_noise_ss_hot.png
    * - R10 pump headroom at 125 C
      - pump_mismatch_low_supply (pump bench at 1.14 V, -40 and 125 C); a whole-loop run with vtune at 0.88 to 0.90 V at ss_hot
-     - run: mismatch 0.017% at tt 125 C 1.14 V, UP source + switch 0.24 V at ss_hot 0.90 V (pump bench); the whole-loop run with vtune near 0.90 V at ss_hot is not run yet (pending r10_loop)
+     - run: mismatch 0.017% at tt 125 C 1.14 V, UP source + switch 0.24 V at ss_hot 0.90 V (pump bench); the whole loop at ss_hot with band 2 by override at N = 18 settles at vtune 0.882 V and locks: static phase error 22.1 ps, spur -68.1 dBc, the servo's vbp moves 0.49 mV and x 0.29 mV over the last 20 reference cycles, run (b) counts 18 clk cycles per fb and corrects the 0.2 ns offset (198 to -47 ps in ten cycles), model agreement 17.1 % (make r10-loop, loop bench design run, schematic; doc/results/loop-n18-b2-ss_hot.txt)
    * - R11 preset settles through R1
      - preset bench with the real filter from 0 V (make preset-settle)
      - run: vc1 within 0.09% at tt, 0.48% at ss_hot, 0.01% at ff_cold 0.5 us after closing (preset design runs, schematic)
@@ -58,14 +58,14 @@ concrete cases by hand and by short runs of its own).
      - logic-bench case at a 1 MHz reference (and tb/seq_check.sv at 1 MHz and 100 kHz)
      - run: ends in cal_fail at band 15 with the count saturated at 255; no restart, lol or lock over 1000 more reference cycles (logic bench, model)
    * - F1 the servo rails in lock (switch-gate charge into vlp)
-     - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse; a step of the loop bench at every corner): qnet_fc, dvbp_mv, dx_mv
+     - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse, design runs): qnet_fc, dvbp_mv, dx_mv; in CI, the loop bench's run (a) at every corner (the pump pulsing in the loop until lock): the servo's vbp and the replica node x, their span over the run and their change over its last 20 cycles (servo_vbp_span_mv_a, servo_vbp_drift20_mv_a, servo_x_span_mv_a, servo_x_drift20_mv_a)
      - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 1.2 mV and x within 0.5 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pulsed runs of the loop bench, schematic); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run at the ring's own current (benches/tailfeed.sp); its worst qnet over the window
      - met at the ring's own current: qnet -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to -0.037 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; make pump-pulse design runs, schematic, with the UP source's drain drop lengthened, Ra 338u to 440u); at 12 uA a unit before: -0.026 to +0.141 fC; crossings not rerun (pending cp_crossings)
    * - F3 the pump bench cannot see F1 or F2
-     - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaces it, once a corner, in the loop bench
-     - done
+     - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaced it, once a corner, in the loop bench, and was then taken out of the loop bench for CI's budget (about 12 core-minutes a corner): in CI the pump is seen switching in run (a) (the servo figures above, static phase error and spur) and in the bench model's pulsed step (net charge a cycle over 4 cycles in lock at 0.80 V, pump_qnet_fc)
+     - done; the 2 us run at three vctrl points is a design run (make pump-pulse), not a CI run
    * - F4 the PFD bench's load is not the pump
      - benches/pfd.sp with the pump (blocks/cp.sp, fed from the ring's tail line, benches/tailfeed.sp), filter and pwin as its load; reset width and skews at tt, ss_hot, ff_cold (doc/results/pfd-CORNER.txt)
      - run, budgets met with the PFD that clears from its latched states: reset pulse 195.0/199.8 ps at tt, 247.3/240.5 ps at ss_hot, 154.3/161.7 ps at ff_cold (UP/DN; budget 150 to 250), rise skew -3.7, +7.7, -6.4 ps, fall skew +1.1, +0.8, +1.0 ps (budget 10) (pfd design runs, schematic); x_ss_cold 249.6/253.4 ps (pending cp_crossings)
@@ -80,10 +80,10 @@ concrete cases by hand and by short runs of its own).
      - done
    * - F8 power-down stops only the bias
      - make pd (benches/pd.sh): the whole PLL from a power-up, the loop at 1.0 GHz from the preset, the logic's pd order, pd, bypass 0 and 1, wake-up; tt at 27 and 125 C, ss_hot, ff_cold; the v2i cuts both shares and clamps the ring's tail line in pd (blocks/v2i.sp)
-     - fixed in the circuit: supply in pd 4.60 / 5.86 / 4.77 uA at tt / ss_hot / ff_cold (budget 10 uA at tt), 62.9 uA at tt 125 C; clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; ring running within 1 % 369 to 580 ns after pd falls, bias 349 to 714 ns, fixed share 384 to 720 ns (pd design runs, schematic); open (pending pd_divider): the divider's settled state in pd (an operating point reads 21 uA at tt), for which the logic now raises div_rst with the pd order's first step
+     - fixed in the circuit: supply in pd 4.79 / 5.09 uA at tt / ff_cold and 7.73 uA at tt 125 C with div_rst raised by the pd order (62.9 uA at 125 C before it), 5.86 uA at ss_hot from the run before (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; ring running within 1 % 369 to 580 ns after pd falls, bias 349 to 714 ns, fixed share 384 to 720 ns (pd design runs, schematic); open (pending pd_divider): the divider's settled state in pd: with div_rst raised its operating point still reads 20.9 uA at tt and 152.6 uA at ff_cold (its dynamic nodes' DC levels)
    * - F9 the pump proven at a current the loop never gives it
      - benches/tailfeed.sp (bias, v2i at vtune 0.80 V or 0, the ring's tail diode with the stage tails' gates) feeds the pump, pulsed, loop-stability, recovery and PFD benches, the signoff bench pump (cells cp, lf, bias, v2i: its mismatch run samples them too) and the model bench's pump tables; the model scales Icp by the ring's tail current at the present vtune
-     - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5)
+     - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5). The note's loop-gain spread: the v2i's transconductance runs 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt); bandwidth 1.722 to 4.681 MHz at the three corners (the CI runs on fcf4807 and 1ebd750, bench model, model); the model was not run at the crossings
    * - F10 the PFD holds both outputs high when the inputs' high phases do not overlap
      - make pfd-sweep (benches/pfd_sweep.sh): phase error 0 to +-19 ns in 1 ns steps, reference duty 30, 50, 70 %, fb high 8 and 10 ns (N = 10 and 20), the pump as load; the pfd bench at three corners; the model's PFD clears from its latched states (model tests)
      - fixed in the circuit: the clear's timer starts from both flip-flops' latched states and re-arms from the clear; the longest time both outputs are high equals the zero-error pulse at every step (196.4 / 241.1 / 157.3 ps at tt / ss_hot / ff_cold; the earlier block held both high 19.95 ns of every cycle at -14 to -8 ns, 30 %, N = 10). Open (pending pfd_blind): UP less DN is monotone over +-18 ns (tt, ff_cold) and +-17 ns (ss_hot), not +-19 ns (pfd sweep design runs, schematic)

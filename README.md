@@ -34,7 +34,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of fcf4807, the same figures on 1ebd750, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -53,19 +53,19 @@ parameters that the bench model measures on the schematic at that corner.
 | mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0091 (ff_cold, 125 °C, 1.14 V) | 0.0005 to 0.0091 | pump bench, schematic | met |
 | mismatch run, every sample | <= 5 % | 1.5709 (tt, sample 20) | 0.0000 to 1.5709 | pump bench, schematic, fixed seed (bias and v2i sampled too) | met |
 | servo gain at the low supply | >= 20 dB | 28.251 (ff_cold, 125 °C, 1.14 V) | 28.251 to 32.341 | pump bench, schematic | met |
-| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.4971 (ss_hot) | 1.4971 to 2.9906 | bench model, model | missed (pending) |
-| bandwidth, most | <= 5 MHz | 5.9118 (ff_cold) | 2.8766 to 5.9118 | bench model, model | missed (pending) |
-| phase margin with the sampling delay | >= 50° | 50.977 (ff_cold) | 50.977 to 58.404 | bench model, model | met |
-| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.847 (ss_hot) | 8.0711 to 14.847 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
-| vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74038 (ss_hot) | 0.74038 to 0.77005 | bench model, model with the Verilated logic | met |
-| vtune at lock, most | <= 0.90 V | 0.83908 (ss_hot) | 0.81961 to 0.83908 | bench model, model with the Verilated logic | met |
-| lock from reset, band search included, worst over N | <= 15 us | 11.36 (ss_hot) | 10.8 to 11.36 | bench model, model with the Verilated logic | met |
+| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7216 (ss_hot) | 1.7216 to 3.8607 | bench model, model | met |
+| bandwidth, most | <= 5 MHz | 4.6811 (ff_cold) | 2.3361 to 4.6811 | bench model, model | met |
+| phase margin with the sampling delay | >= 50° | 55.022 (ff_cold) | 55.022 to 60.271 | bench model, model | met |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.815 (ss_hot) | 8.0711 to 14.815 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
+| vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74028 (ss_hot) | 0.74028 to 0.77006 | bench model, model with the Verilated logic | met |
+| vtune at lock, most | <= 0.90 V | 0.83924 (ss_hot) | 0.8196 to 0.83924 | bench model, model with the Verilated logic | met |
+| lock from reset, band search included, worst over N | <= 15 us | 11.38 (ss_hot) | 10.84 to 11.38 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 19.701 (ss_hot) | 0.23 to 19.701 | loop bench (a), behavioural oscillator | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.546 (tt) | -71.731 to -62.546 | loop bench (a), behavioural oscillator | met |
+| static phase error | <= 80 ps | 19.701 (ss_hot) | 0.42636 to 19.701 | loop bench (a), behavioural oscillator | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.653 (ff_cold) | -71.731 to -62.653 | loop bench (a), behavioural oscillator | met |
 | power at 1.0 GHz | <= 9 mW | 3.4798 (tt) | tt only | loop bench (b), schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | 16.89 (ss_hot) | 11.109 to 16.89 | loop bench (b) against the model | met |
+| model against transistors on a 1 ns step | <= 20 % | 16.897 (ss_hot) | 11.119 to 16.897 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (17 cases, 321 checks; directed check 62) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
@@ -77,11 +77,25 @@ lock counter counting while the PFD is off (tests/faults/lock_closed_from_pd.pat
 bench.
 
 The loop bench's transistor run (b) counts 20 clk cycles per fb at every corner and corrects a
-0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.0 to -5.0 ps
-off its settled value at tt, from 199.8 to -33.3 ps at ss_hot and from 201.6 to 5.2 ps at ff_cold
-(the CI run). At N = 10 (500 MHz, band 10) at tt the loop locks with 6.6 ps of static phase error,
+0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.2 to -5.1 ps
+off its settled value at tt, from 199.8 to -33.3 ps at ss_hot and from 201.6 to 5.5 ps at ff_cold
+(the CI run). Its settling run (a) prints the pump's servo as it pulses in the loop: the servo's
+output vbp moves 0.05 / 0.37 / 0.01 mV and the replica node x 0.13 / 0.04 / 0.04 mV over the last
+20 reference cycles at tt / ss_hot / ff_cold (budget 10 mV; over the whole run from a 0.5 ns offset
+vbp spans 7.2 / 14.5 / 4.9 mV as vctrl moves) (the CI run, loop bench (a)).
+
+The bandwidth rows are the model's closed-loop -3 dB bandwidth at each window point (0.70, 0.80,
+0.90 V) of the band that the search picks for each N, with the loop locked there: the output at N
+fref, so Kvco = kappa N fref with kappa = (df/dv)/f of the band's table at that vtune (architecture,
+Loop). An earlier sweep took the table's own slope there, 13 % off N fref at the window's ends, and
+read 1.497 to 5.91 MHz (doc/failures.md). The v2i's transconductance still spreads 0.36 mS (ss_hot,
+0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt), which is what
+leaves 6 % of margin to bandwidth_max at ff_cold. At N = 10 (500 MHz, band 10) at tt the loop locks with 6.6 ps of static phase error,
 -68.3 dBc of spur, 3.32 mW and 15.7 % against the model (make loop N=10, design run;
-doc/results/loop-n10-tt.txt). The whole transistor settle (make loop-full) in
+doc/results/loop-n10-tt.txt). With vtune near the pump's headroom limit at ss_hot (band 2 by
+override at N = 18, vtune settled at 0.882 V; design review R10) it locks with 22.1 ps of static
+phase error and -68.1 dBc of spur, and agrees with the model within 17.1 % (make r10-loop, design
+run; doc/results/loop-n18-b2-ss_hot.txt). The whole transistor settle (make loop-full) in
 doc/results/loop-full-tt.txt is from the PFD and pump before the present ones and was not rerun.
 
 The pump in lock, fed from the ring's own tail line (benches/tailfeed.sp: the bias, the v2i at
@@ -106,11 +120,14 @@ not the +-19 ns asked (pending pfd_blind). Reset pulse 195.0/199.8, 247.3/240.5,
 (UP/DN) and skews within 7.7 ps with the pump as its load (pfd bench, design runs).
 
 Power-down (make pd, every analog block of blocks/pll.sp, the loop running at 1.0 GHz, then the
-logic's pd order; design runs, schematic; doc/results/pd-CORNER.txt): supply current in pd
-4.60 uA at tt (budget 10 uA), 5.86 uA at ss_hot, 4.77 uA at ff_cold and 62.9 uA at tt, 125 C; clk_out
-held low, and the reference at clk_out with bypass set; after pd falls the bias is back in 349 to
-714 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 369 to 580 ns. The divider's
-settled state in pd is open (pending pd_divider). The preset tap comes from a bandgap in the bias:
+logic's pd order, div_rst raised with its first step; design runs, schematic;
+doc/results/pd-CORNER.txt): supply current 0.6 to 1.0 us into pd 4.79 uA at tt (budget 10 uA),
+5.09 uA at ff_cold and 7.73 uA at tt, 125 C (62.9 uA there before the divider was held in reset);
+5.86 uA at ss_hot (a run before that change, not rerun); clk_out held low, and the reference at
+clk_out with bypass set; after pd falls the bias is back in 349 to 714 ns, the fixed share in 384
+to 720 ns and the ring within 1 % in 352 to 580 ns. Open (pending pd_divider): the divider's
+settled operating point in pd still reads 20.9 uA at tt and 152.6 uA at ff_cold with div_rst
+raised, the level its dynamic nodes may leak to in a long power-down. The preset tap comes from a bandgap in the bias:
 0.795 to 0.809 V over the corners, 1.14 to 1.26 V and -40 to 125 C (bias design runs).
 
 Start-up from reset (the model with the Verilated logic, `make model-plots PARAMS=tests/cases/logic/tt.params`,
@@ -138,20 +155,26 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
     make test        # the tests: measurement unit tests, the model's tests, then signoff run on
                      # each configuration
 
-The loop bench takes 17.1 / 16.7 / 23.2 minutes at tt / ss_hot / ff_cold on three cores (the CI
-run): the pump's pulsed run (about 10 minutes on its own core) and the model's parameters (one
-ngspice at a time, the ring table most of it) beside the ring's band search and fit, the settling
-run and the transistor run (0.67 us of the whole deck, about 9 minutes), then the model's
-comparison (seconds). It prints each step as it starts and ends with its minutes, and exits 0 when
-every row it judges printed. The bench model takes 7.7 / 7.0 / 9.1 minutes (the CI run). `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
+The loop bench takes 11.7 / 12.1 / 12.5 minutes at tt / ss_hot / ff_cold (the CI run on fcf4807): the ring's
+band search and fit (half a minute), the settling run (2 minutes) and the transistor run (0.67 us
+of the whole deck, about 10 minutes), then the model's comparison (seconds); beside the last two,
+one ngspice process at a lower CPU priority measures the model's parameters with the ring table in
+the band in use alone (about 3 minutes). The pump's 2 us pulsed run is a design run (`make
+pump-pulse`), not a step of the bench. It prints each step as it starts and ends with its minutes,
+and exits 0 when every row it judges printed. The bench model takes 5.1 / 4.8 / 5.5 minutes (that CI
+run, four ngspice processes at a lower CPU priority beside the loop benches), 3 min 38 s at ff_cold
+alone (make model, design run), and the logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
 one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
 the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
 cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
 ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of
-this design took 37 min 25 s on 8 cores and 185.6 core-minutes, over both (pending ci_budget): the
-spec runs took 28.5 minutes (the loop bench at ff_cold 23.2 minutes, its parameters' ring table
-beside it) and the fault runs 8.8 minutes after them, of which the bench model's three corners
-(7 to 9 core-minutes each) under the filter fault are most.
+fcf4807 took 24 min 40 s on 8 cores and 123.7 core-minutes: signoff runs the osc and pump benches
+first (about 6 minutes), then the bench model, the loop bench and the logic bench (the loop bench at
+ff_cold the longest, 12.5 minutes), then the faults (6.6 minutes, the bench model's three corners
+under the filter fault the longest). A second one on 1ebd750 (the same benches) took 28 min 27 s
+and 140.4 core-minutes, every run in it 12 to 15 % slower (the loop bench 13.3 / 13.4 / 14.3
+minutes, the faults 8.1): inside the budget, with 1.5 minutes to spare. Every figure of the two
+runs is the same.
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
 and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
@@ -159,7 +182,8 @@ only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that fai
 signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prints signoff/pending.
 
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
-`make pump-pulse` (the pump in lock), `make behav` (behavioural closure and block swaps),
+`make pump-pulse` (the pump in lock), `make r10-loop` (the loop bench at ss_hot with vtune near
+0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
 `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down
 and wake-up of the whole PLL), `make pfd-sweep` (the PFD over +-19 ns of phase error and 30 to 70 %

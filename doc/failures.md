@@ -1279,3 +1279,59 @@ Cause: the divider's deck had one solver recipe.
 Fix: it tries 10 Gohm on every node, then ngspice's default order; the second converged, and the
 set at -40 C was written (tests/cases/logic/tt_m40.params); the logic bench's two drift cases then
 pass (make logic).
+
+## 2026-12-23 bandwidth read 1.5 to 5.9 MHz: the window points off lock
+Seen: bandwidth_min 1.497 MHz at ss_hot and bandwidth_max 5.91 MHz at ff_cold, and at tt alone
+2.43 to 4.35 MHz across the window at N = 10 (model bench, CI run on the schematic's parameters).
+Cause: the model's sweep took Kvco at each window point (0.70, 0.80, 0.90 V) as the band table's
+slope there, where the table runs at f_band(vtune), 13 % below or above N fref; a loop locked at
+that vtune runs at N fref, so its Kvco is kappa(vtune) N fref (architecture, Loop: Kvco/N = kappa
+fref). Icp x Kvco then carried the table's own frequency ratio across the window (1.36 at tt) on
+top of the v2i's gm (1.21 at tt: 0.549 to 0.667 mS from 0.70 to 0.90 V, make v2i-gm
+at tt, design run).
+Fix: the sweep takes Kvco = kappa N fref with kappa = (df/dv)/f of the band's table at the window
+point (model/sweep.cpp; model test "window point"). On the same parameter files: 1.718 to 2.350 MHz
+at ss_hot, 3.860 to 4.680 MHz at ff_cold (sweep of the CI run's parameter sets, model), 2.733 to
+3.666 MHz at tt (make model, model); phase margin 60.2, 55.0 and 56.9 deg. The v2i is unchanged:
+its gm still spreads 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V), which leaves
+bandwidth_max 6 % of margin at ff_cold.
+
+## 2026-12-23 run (a) ran 150 cycles from a wrong start before its recipe was refused
+Seen: at ff_cold run (a)'s first recipe found no operating point, fell back to ngspice's
+transient start, and the run went on for all 150 reference cycles (6.6 minutes) with fb 15 ns off
+its reference edge, before the bench refused the run for that start and the next recipe locked in
+45 cycles (1.7 minutes) (make loop CORNER=ff_cold, design run, schematic).
+Cause: the run's lock checks only looked for lock; nothing ended a run that never came near it.
+Fix: run (a) ends at its first check (25 compared edges) when fb is still over 5 ns off (it starts
+0.5 ns off), so a wrong start costs 25 cycles; the refusal and the next recipe are as before
+(benches/loop.sh).
+
+## 2026-12-23 CI over its budget: 37 min 25 s and 185.6 core-minutes
+Seen: a .ci/run on a fresh clone took 37 min 25 s on 8 cores and 185.6 core-minutes (budget 30
+minutes and 150); signoff ran the osc and pump runs first (5.3 minutes), then the loop bench at
+ff_cold 23.2 minutes, then the fault runs 8.8 minutes.
+Cause: the loop bench ran the pump's 2 us pulsed run at three vctrl points (about 12 minutes a
+corner on its own core) and the bench model's whole 16-band ring table beside its own steps,
+although its comparison reads one band; run (a) at ff_cold ran 150 cycles from a refused start
+(above); the bench model's ring chains retried refused solver recipes band after band (24 runs at
+ff_cold, each a whole run), on two processes.
+Fix: the loop bench's parameters hold the band in use alone (ring_bands), the pulsed run is a
+design run (make pump-pulse), run (a) ends early from a far-off start and takes its calibration
+run's recipe first, the ring chains take the last converged recipe first and run on four
+processes, and the bench model's runs and the loop bench's background job yield the CPU to the
+loop bench's own steps (nice). A .ci/run on a fresh clone of 542eefe: 27 min 43 s and 133.2
+core-minutes, ci: PASS; the loop bench 12.2 / 12.3 / 13.1 minutes at tt / ss_hot / ff_cold, the
+bench model's ring table at ff_cold 3.9 minutes before and 1.1 after (make model, design runs).
+
+## 2026-12-23 the divider in pd: its reset does not settle its dynamic nodes
+Seen: with div_rst raised by the pd order (and held in the pd bench's operating-point deck), the
+divider's settled operating point in pd still draws 20.91 uA at tt and 152.58 uA at ff_cold
+(1.13 uA at tt, 125 C), while the transient 0.6 to 1.0 us into pd reads 0.004 / 0.005 uA; the
+same transient at tt, 125 C fell from 62.9 to 7.73 uA for the whole PLL with the reset raised (make
+pd at tt and ff_cold, design runs, schematic).
+Cause (not yet confirmed by a run of the divider alone): the reset holds the TSPC stages' static
+outputs, not their dynamic nodes, which keep the levels that leakage gives them once clk stops;
+the operating point is that long-time limit, where a node near mid-supply lets its next stage
+conduct.
+Fix: none yet (pending pd_divider); the divider needs its dynamic nodes pulled to a rail by the
+reset (blocks/div.sp).
