@@ -20,7 +20,7 @@ concrete cases by hand and by short runs of its own).
      - run: the search ends in cal_fail only past the end band's reach (thresholds 56 and 73 counts from kappa 1.35 /V over 0.10 V, rtl/sc_band_search.sv); the logic bench's band-0 counts 58 and 62 pick band 0 and lock at 0.869 and 0.822 V (model); the bench model: lock 10.8 to 11.36 us and vtune at lock 0.740 to 0.839 V at tt, ss_hot and ff_cold (the CI run, model on the schematic's parameters)
    * - R2 bandwidth is the closed-loop -3 dB, not the crossover
      - the model's sweep prints the crossover (fc_min_mhz, fc_max_mhz) and the closed-loop -3 dB bandwidth (bw_min_mhz, bw_max_mhz) apart; model test on a second-order loop (zeta 0.707: f3dB = 2.058 fn) that fails if the crossover is returned
-     - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); bandwidth 1.722 (ss_hot) to 4.681 MHz (ff_cold), phase margin 55.02 deg least (ff_cold) (the CI runs on fcf4807 and 1ebd750, bench model, model), with each window point's Kvco taken at lock (kappa N fref; model test "window point"); the earlier sweep, with the band table's slope off N fref, read 1.497 to 5.91 MHz
+     - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); bandwidth 1.722 (ss_hot) to 4.681 MHz (ff_cold), phase margin 55.02 deg least (ff_cold) (the CI run on d8aad3e, bench model, model), with each window point's Kvco taken at lock (kappa N fref; model test "window point"); the earlier sweep, with the band table's slope off N fref, read 1.497 to 5.91 MHz
    * - R3 ring frequency follows temperature through the bias
      - rows range_low_edges, range_high_edges, band_overlap_edges, ring_drift (osc bench, signoff); Icp mirrored from the ring's tail line (blocks/cp.sp, iref)
      - run: edges rows met where run; ring_drift 2.7% at tt, 5.3% at ss_hot: missed (pending: surfclock:spec:ring_drift)
@@ -83,7 +83,7 @@ concrete cases by hand and by short runs of its own).
      - fixed in the circuit: supply in pd 4.79 / 5.09 uA at tt / ff_cold and 7.73 uA at tt 125 C with div_rst raised by the pd order (62.9 uA at 125 C before it), 5.86 uA at ss_hot from the run before (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; ring running within 1 % 369 to 580 ns after pd falls, bias 349 to 714 ns, fixed share 384 to 720 ns (pd design runs, schematic); open (pending pd_divider): the divider's settled state in pd: with div_rst raised its operating point still reads 20.9 uA at tt and 152.6 uA at ff_cold (its dynamic nodes' DC levels)
    * - F9 the pump proven at a current the loop never gives it
      - benches/tailfeed.sp (bias, v2i at vtune 0.80 V or 0, the ring's tail diode with the stage tails' gates) feeds the pump, pulsed, loop-stability, recovery and PFD benches, the signoff bench pump (cells cp, lf, bias, v2i: its mismatch run samples them too) and the model bench's pump tables; the model scales Icp by the ring's tail current at the present vtune
-     - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5). The note's loop-gain spread: the v2i's transconductance runs 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt); bandwidth 1.722 to 4.681 MHz at the three corners (the CI runs on fcf4807 and 1ebd750, bench model, model); the model was not run at the crossings
+     - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5). The note's loop-gain spread: the v2i's transconductance runs 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt); bandwidth 1.722 to 4.681 MHz at the three corners (the CI run on d8aad3e, bench model, model); the model was not run at the crossings
    * - F10 the PFD holds both outputs high when the inputs' high phases do not overlap
      - make pfd-sweep (benches/pfd_sweep.sh): phase error 0 to +-19 ns in 1 ns steps, reference duty 30, 50, 70 %, fb high 8 and 10 ns (N = 10 and 20), the pump as load; the pfd bench at three corners; the model's PFD clears from its latched states (model tests)
      - fixed in the circuit: the clear's timer starts from both flip-flops' latched states and re-arms from the clear; the longest time both outputs are high equals the zero-error pulse at every step (196.4 / 241.1 / 157.3 ps at tt / ss_hot / ff_cold; the earlier block held both high 19.95 ns of every cycle at -14 to -8 ns, 30 %, N = 10). Open (pending pfd_blind): UP less DN is monotone over +-18 ns (tt, ff_cold) and +-17 ns (ss_hot), not +-19 ns (pfd sweep design runs, schematic)

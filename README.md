@@ -34,7 +34,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of fcf4807, the same figures on 1ebd750, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of d8aad3e, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -155,7 +155,7 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
     make test        # the tests: measurement unit tests, the model's tests, then signoff run on
                      # each configuration
 
-The loop bench takes 11.7 / 12.1 / 12.5 minutes at tt / ss_hot / ff_cold (the CI run on fcf4807): the ring's
+The loop bench takes 11.5 / 11.4 / 12.4 minutes at tt / ss_hot / ff_cold (the CI run on d8aad3e): the ring's
 band search and fit (half a minute), the settling run (2 minutes) and the transistor run (0.67 us
 of the whole deck, about 10 minutes), then the model's comparison (seconds); beside the last two,
 one ngspice process at a lower CPU priority measures the model's parameters with the ring table in
@@ -168,13 +168,11 @@ one core at tt in its design run). The osc bench loads the d2s with the gates th
 the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
 cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
 ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of
-fcf4807 took 24 min 40 s on 8 cores and 123.7 core-minutes: signoff runs the osc and pump benches
-first (about 6 minutes), then the bench model, the loop bench and the logic bench (the loop bench at
-ff_cold the longest, 12.5 minutes), then the faults (6.6 minutes, the bench model's three corners
-under the filter fault the longest). A second one on 1ebd750 (the same benches) took 28 min 27 s
-and 140.4 core-minutes, every run in it 12 to 15 % slower (the loop bench 13.3 / 13.4 / 14.3
-minutes, the faults 8.1): inside the budget, with 1.5 minutes to spare. Every figure of the two
-runs is the same.
+d8aad3e took 27 min 14 s on 8 cores and 134.9 core-minutes: signoff runs the osc and pump benches
+first, then the bench model, the loop bench and the logic bench (the spec runs 19 minutes in all,
+the loop bench at ff_cold the longest, 12.4 minutes), then the faults (8.1 minutes, the bench
+model's three corners under the filter fault the longest): inside the budget, with 2.8 minutes to
+spare. Earlier CI runs of the same benches took 24 min 40 s to 28 min 27 s.
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
 and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:

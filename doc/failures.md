@@ -1319,8 +1319,8 @@ Fix: the loop bench's parameters hold the band in use alone (ring_bands), the pu
 design run (make pump-pulse), run (a) ends early from a far-off start and takes its calibration
 run's recipe first, the ring chains take the last converged recipe first and run on four
 processes, and the bench model's runs and the loop bench's background job yield the CPU to the
-loop bench's own steps (nice). A .ci/run on a fresh clone of 542eefe: 27 min 43 s and 133.2
-core-minutes, ci: PASS; the loop bench 12.2 / 12.3 / 13.1 minutes at tt / ss_hot / ff_cold, the
+loop bench's own steps (nice). A .ci/run on a fresh clone of d8aad3e: 27 min 14 s and 134.9
+core-minutes, ci: PASS; the loop bench 11.5 / 11.4 / 12.4 minutes at tt / ss_hot / ff_cold, the
 bench model's ring table at ff_cold 3.9 minutes before and 1.1 after (make model, design runs).
 
 ## 2026-12-23 the divider in pd: its reset does not settle its dynamic nodes
