@@ -23,7 +23,7 @@ concrete cases by hand and by short runs of its own).
      - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); bandwidth 1.722 (ss_hot) to 4.681 MHz (ff_cold), phase margin 55.02 deg least (ff_cold) (the CI run on d8aad3e, bench model, model), with each window point's Kvco taken at lock (kappa N fref; model test "window point"); the earlier sweep, with the band table's slope off N fref, read 1.497 to 5.91 MHz
    * - R3 ring frequency follows temperature through the bias
      - rows range_low_edges, range_high_edges, band_overlap_edges, ring_drift (osc bench, signoff); Icp mirrored from the ring's tail line (blocks/cp.sp, iref)
-     - run: edges rows met where run; ring_drift 2.7% at tt, 5.3% at ss_hot: missed (pending: surfclock:spec:ring_drift)
+     - run: edges rows met; ring_drift 3.27 % at tt, 6.48 % at ss_hot, 6.45 % at ff_cold (the CI run on d8aad3e, osc bench, schematic): missed after three recorded attempts (pending: surfclock:spec:ring_drift)
    * - R4 no room in the window for drift after calibration
      - logic-bench cases r4_drift_n20 and r4_drift_n10: calibrated on the model bench's parameter set at tt, -40 C, then the ring table moved to the set at 125 C (tests/cases/logic/)
      - run: both cases pass (make logic, model); ring_drift as R3
@@ -59,12 +59,12 @@ concrete cases by hand and by short runs of its own).
      - run: ends in cal_fail at band 15 with the count saturated at 255; no restart, lol or lock over 1000 more reference cycles (logic bench, model)
    * - F1 the servo rails in lock (switch-gate charge into vlp)
      - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse, design runs): qnet_fc, dvbp_mv, dx_mv; in CI, the loop bench's run (a) at every corner (the pump pulsing in the loop until lock): the servo's vbp and the replica node x, their span over the run and their change over its last 20 cycles (servo_vbp_span_mv_a, servo_vbp_drift20_mv_a, servo_x_span_mv_a, servo_x_drift20_mv_a)
-     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 1.2 mV and x within 0.5 mV of their DC values after 2 us at tt, ss_hot and ff_cold (pulsed runs of the loop bench, schematic); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
+     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 2.9 mV and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (make pump-pulse design runs, schematic); in the loop, vbp moves 0.05 / 0.37 / 0.01 mV over run (a)'s last 20 reference cycles (the CI run on d8aad3e); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run at the ring's own current (benches/tailfeed.sp); its worst qnet over the window
      - met at the ring's own current: qnet -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to -0.037 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; make pump-pulse design runs, schematic, with the UP source's drain drop lengthened, Ra 338u to 440u); at 12 uA a unit before: -0.026 to +0.141 fC; crossings not rerun (pending cp_crossings)
    * - F3 the pump bench cannot see F1 or F2
-     - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaced it, once a corner, in the loop bench, and was then taken out of the loop bench for CI's budget (about 12 core-minutes a corner): in CI the pump is seen switching in run (a) (the servo figures above, static phase error and spur) and in the bench model's pulsed step (net charge a cycle over 4 cycles in lock at 0.80 V, pump_qnet_fc)
+     - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaced it, once a corner, in the loop bench, and was then taken out of the loop bench for CI's budget (about 12 core-minutes a corner): in CI the pump is seen switching in run (a) (the servo figures above, static phase error and spur) and in the bench model's pulsed step (net charge a cycle over the last five of 20 cycles at zero phase error, vctrl 0.80 V, pump_qnet_fc: -0.127 fC at tt in the CI run on d8aad3e)
      - done; the 2 us run at three vctrl points is a design run (make pump-pulse), not a CI run
    * - F4 the PFD bench's load is not the pump
      - benches/pfd.sp with the pump (blocks/cp.sp, fed from the ring's tail line, benches/tailfeed.sp), filter and pwin as its load; reset width and skews at tt, ss_hot, ff_cold (doc/results/pfd-CORNER.txt)
