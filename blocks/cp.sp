@@ -43,7 +43,7 @@
 * 50 MHz at tt (37.4 uW at ss_hot, 65.3 uW at ff_cold; pulsed bench, pump_uw).
 * Junctions: ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u) per finger (m repeats the unit); the UP
 * source's two fingers share their drain, and each switch pair shares its source.
-* Wire loads Cw*: 0.2 fF per um of route, length assumed in each comment (estimate until drawn).
+* Drawn: layout/cp.py (the wire loads that stood here as estimates are now the extraction's).
 
 .subckt cp up upb dn dnb vctrl iref vdd vss
 
@@ -315,73 +315,4 @@ XCc   nz x cap_cmim w=27u l=27u
 * 60.3 at x_ss_bcs; unity gain 0.42 to 3.5 MHz over corners and both vtune (pump_loops design runs)
 XRz   vbp nz vss rppd w=0.5u l=186u b=0
 
-*** wire loads (estimates, 0.2 fF/um) ------------------------------------------------------
-* vbn: reference diode to 9 mirror devices, 60 um
-Cwvbn vbn vss 12f
-* vbp: servo output to 5 UP gates, 40 um
-Cwvbp vbp vss 8f
-* x: replica to servo input and cc, 20 um
-Cwx x vss 4f
-* nup, ndn: source to its two switches, 10 um each; vdm: four dump switches and its amplifier, 30 um
-Cwnup nup vss 2f
-Cwndn ndn vss 2f
-Cwvdm vdm vss 6f
-* nupr, ndnr: replica source to switch, 5 um each
-Cwnupr nupr vss 1f
-Cwndnr ndnr vss 1f
-* switch gates, driver to switch, 10 um each
-Cwgsu gsu vss 2f
-Cwgsud gsud vss 2f
-Cwgsn gsn vss 2f
-Cwgsnd gsnd vss 2f
-* drivers' rails, 30 um each; references 10 um
-Cwvlp vlp vss 6f
-Cwvhn vhn vss 6f
-Cwvlr vlr vss 2f
-Cwvhr vhr vss 2f
-* delayed copies and series nodes, 5 um each
-Cwupd upd vss 1f
-Cwupbd upbd vss 1f
-Cwdnd dnd vss 1f
-Cwdnbd dnbd vss 1f
-Cwpu1 pu1 vss 0.5f
-Cwpu2 pu2 vss 0.5f
-Cwpd3 pd3 vss 0.5f
-Cwpd4 pd4 vss 0.5f
-* bias internals, 5 um each
-Cwma ma vss 1f
-Cwmb mb vss 1f
-* amplifier internals: 10 um each; nz 5 um
-Cwna na vss 2f
-Cws s vss 2f
-Cwnz nz vss 1f
-Cwrd rd vss 2f
-Cwrdb rdb vss 2f
-Cwrt rt vss 2f
-Cwhd hd vss 2f
-Cwhdb hdb vss 2f
-Cwht ht vss 2f
-Cwmd md vss 2f
-Cwmdb mdb vss 2f
-Cwmt mt vss 2f
-* vdm hold's new nodes: mn and the stacks 10 um, series and resistor nodes 5 um
-Cwmn mn vss 2f
-Cwvbfp vbfp vss 2f
-Cwvbfn vbfn vss 2f
-Cwbp1 bp1 vss 2f
-Cwbn1 bn1 vss 2f
-Cwmt2 mt2 vss 1f
-Cwfk fk vss 1f
-Cwmz mz vss 1f
-Cwmnz mnz vss 1f
-Cwrdz rdz vss 1f
-Cwhdz hdz vss 1f
-* ports inside the block: vctrl 20 um (two switches, servo and dump amplifier inputs), iref 30 um,
-* PFD inputs 15 um (drivers and delay copies)
-Cwvctrl vctrl vss 4f
-Cwiref iref vss 6f
-Cwup up vss 3f
-Cwupb upb vss 3f
-Cwdn dn vss 3f
-Cwdnb dnb vss 3f
 .ends cp
