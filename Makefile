@@ -9,7 +9,27 @@ SIM = signoff sim signoff/surfclock.toml
 .PHONY: all meas unit test signoff loop osc pump behav preset-settle divcount outbuf-glitch \
         pump-recovery hdr clean
 
-all: meas model-build
+all: meas model-build layout pex
+
+# the pump's layout: layout/cp.py places the kit's PCells (KLayout, technology sg13g2) and writes
+# build/layout/cp.gds (never committed); signoff/cp.toml checks it (DRC, LVS, extraction, its row)
+PDK_ROOT ?= /opt/pdk
+KLAYOUT = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+.PHONY: layout layout-png
+layout: build/layout/cp.gds
+build/layout/cp.gds: layout/cp.py blocks/cp.sp
+	$(KLAYOUT) -rd out=$@ -r layout/cp.py
+
+# the pump's netlist that signoff simulates (extracted = ... in signoff/cp.toml and surfclock.toml):
+# signoff's extraction less the rppd bodies' own capacitance (layout/pex.sh)
+.PHONY: pex
+pex: build/extracted/cp_pex.spice
+build/extracted/cp_pex.spice: build/layout/cp.gds blocks/cp.sp layout/pex.sh
+	bash layout/pex.sh
+
+# doc/plots/cp_layout.png from build/layout/cp.gds (layout/png.py)
+layout-png: build/layout/cp.gds
+	$(KLAYOUT) -rd gds=build/layout/cp.gds -rd png=doc/plots/cp_layout.png -r layout/png.py
 
 include meas/meas.mk
 
@@ -24,7 +44,7 @@ unit: build/meas/meas_tests
 	build/meas/meas_tests
 
 # signoff on each configuration in signoff/; only SIGNOFF PASS is signed off
-signoff: meas
+signoff: meas layout pex
 	@rc=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
@@ -97,9 +117,14 @@ pump-loops:
 
 # the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V, iref from the ring's tail
 # line at vtune 0.80 V (benches/pump_pulse.sp, benches/tailfeed.sp)
-.PHONY: pump-pulse
+.PHONY: pump-pulse pump-pulse-extracted
 pump-pulse:
 	bash benches/run_deck.sh $@ $(CORNER)
+
+# the same on the drawn pump: its extracted netlist (make pex) in place of blocks/cp.sp
+# (doc/results/pump-pulse-extracted-$(CORNER).txt)
+pump-pulse-extracted: pex
+	CP_NETLIST=build/extracted/cp_pex.spice bash benches/run_deck.sh pump-pulse $(CORNER)
 
 # the PFD's UP and DN duty over +-19 ns of phase error at reference duty 30, 50, 70 % and fb high
 # 8 and 10 ns (N = 10, 20), the pump as its load (benches/pfd_sweep.sh; design review F10); fails

@@ -176,30 +176,31 @@ def ring(r, y0):
     return out, conts, (x0 + 0.2, yb + 0.2)
 
 
-# The rows, bottom to top.  Matched groups carry a dummy at each end.
-N0 = [dummy("XMdn", "vss"), "XMdn.1", "XMdn.2", "XMnr", "XMdnr", "XMdn.3", "XMdn.4",
-      dummy("XMdn", "vss")]
-N1 = ["XMt", "XMht", "XMhs", "XMnsk", "XMndc", "XMfk", "XMfk2", "XMbps", "XMmt.1", "XMmt.2",
+# The rows, bottom to top, each in two halves about the trunk column ("|").  Matched groups carry
+# a dummy at each end.  Rows whose nets meet (sources, switches, drivers) are neighbours.
+N1 = ["XMndc", "XMfk", "XMfk2", "XMbps", "XMnsk", "XMht", "|", "XMhs", "XMmt.1", "XMmt.2",
       "XMmt2.1", "XMmt2.2"]
+P1 = ["XMmsh", "XMbp1", "XMshp", "XMra", "XMrb", "|", "XMpr", "XMpsc", "XMrt", "XMpu", "XMpb",
+      "XMbns"]
 N2 = [dummy("XM1", "vss"), half("XM1", "a"), half("XM2", "a"), half("XM2", "b"), half("XM1", "b"),
-      dummy("XM1", "vss"), "XMma", "XMmb", "XMrn1", "XMrn2", "XMsh", "XMha", "XMhb", "XMmsn",
-      "XMfn", "XMbn1", "XMbn2"]
-N3 = ["XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "XMsn.3", "XMsnd.3", "XMsnd.4", "XMsn.4", "XMsnr",
-      "XMnsc", "XMd3a", "XMd3n", "XMd3m", "XMd4a", "XMd4n", "XMd4m", "XMd1m", "XMd2m",
-      "XMb1n", "XMb2n", "XMb3n", "XMb4n", "XMb5n", "XMb6n", "XMb7n", "XMb8n",
-      "XMe1n", "XMe2n", "XMe3n", "XMe4n"]
-P0 = [dummy("XMup", "vdd"), "XMup.1", "XMup.2", "XMupr", "XMup.3", "XMup.4", dummy("XMup", "vdd"),
-      dummy("XM3", "vdd"), half("XM3", "a"), half("XM4", "a"), half("XM4", "b"), half("XM3", "b"),
-      dummy("XM3", "vdd"), "XMmp2.1", "XMmp1", "XMmp2.2", "XMhp1", "XMhp2"]
-P1 = ["XMmsh", "XMbp1", "XMshp", "XMra", "XMrb", "XMpr", "XMpsc", "XMrt", "XMpu", "XMpb", "XMbns"]
-P2 = ["XMsu.1", "XMsud.1", "XMsud.2", "XMsu.2", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4", "XMsur",
-      "XMd1p", "XMd1q", "XMd2p", "XMd2q", "XMd3p", "XMd4p",
-      "XMb1p", "XMb2p", "XMb3p", "XMb4p", "XMb5p", "XMb6p", "XMb7p", "XMb8p",
-      "XMe1p", "XMe2p", "XMe3p", "XMe4p"]
-PW = ["XMd1n", "XMd2n", "XMfp", "XMbp2"]
-RES = ["XRrz", "XRhz", "XRmn", "XRa", "XRmz", "XRz"]
-C0 = ["XCrc", "XCvl.1", "XCvl.2", "XCvr", "XCvhr"]
-C1 = ["XCvh", "XCdm", "XCc", "XChc", "XCmc", "XCmn"]
+      dummy("XM1", "vss"), "XMt", "|", "XMma", "XMmb", "XMrn1", "XMrn2", "XMsh", "XMha", "XMhb",
+      "XMmsn", "XMfn", "XMbn1", "XMbn2"]
+N0 = [dummy("XMdn", "vss"), "XMdn.1", "XMdn.2", "XMnr", "XMdnr", "XMdn.3", "XMdn.4",
+      dummy("XMdn", "vss"), "|"]
+N3 = ["XMb5n", "XMb6n", "XMb7n", "XMb8n", "XMe3n", "XMe4n", "XMd3a", "XMd3n", "XMd3m", "XMd4a",
+      "XMd4n", "XMd4m", "XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "|", "XMsn.3", "XMsnd.3",
+      "XMsnd.4", "XMsn.4", "XMsnr", "XMnsc", "XMd1m", "XMd2m", "XMb1n", "XMb2n", "XMb3n", "XMb4n",
+      "XMe1n", "XMe2n"]
+P2 = ["XMb5p", "XMb6p", "XMb7p", "XMb8p", "XMe3p", "XMe4p", "XMd3p", "XMd4p", "XMsu.1",
+      "XMsud.1", "XMsud.2", "XMsu.2", "|", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4", "XMsur",
+      "XMd1p", "XMd1q", "XMd2p", "XMd2q", "XMb1p", "XMb2p", "XMb3p", "XMb4p", "XMe1p", "XMe2p"]
+P0 = [dummy("XM3", "vdd"), half("XM3", "a"), half("XM4", "a"), half("XM4", "b"), half("XM3", "b"),
+      dummy("XM3", "vdd"), "XMhp1", "XMhp2", "|", dummy("XMup", "vdd"), "XMup.1", "XMup.2", "XMupr",
+      "XMup.3", "XMup.4", dummy("XMup", "vdd"), "XMmp2.1", "XMmp1", "XMmp2.2"]
+PW = ["XMfp", "XMbp2", "|", "XMd1n", "XMd2n"]
+RES = ["XRrz", "XRhz", "XRa", "|", "XRmn", "XRmz", "XRz"]
+C0 = ["XCrc", "XCvr", "XCvhr", "|", "XCvl.1", "XCvl.2"]
+C1 = ["XCvh", "XCc", "XCmn", "|", "XCdm", "XChc", "XCmc"]
 
 def new_row_cell(name):
     global top
@@ -254,62 +255,85 @@ def row_of_mim(name, items):
     r["x1"], r["ytop"] = x, yt
     return r
 
-# every row in a cell of its own at y = 0, placed below
-specs = [("N0", "n", N0), ("N1", "n", N1), ("N2", "n", N2), ("N3", "n", N3), ("P0", "p", P0),
-         ("P1", "p", P1), ("P2", "p", P2), ("PW", "w", PW), ("R", "r", RES), ("C0", "c", C0),
+# every half row in a cell of its own at y = 0; rows stacked below with their channels between
+specs = [("N1", "n", N1), ("P1", "p", P1), ("N2", "n", N2), ("N0", "n", N0), ("N3", "n", N3),
+         ("P2", "p", P2), ("P0", "p", P0), ("PW", "w", PW), ("R", "r", RES), ("C0", "c", C0),
          ("C1", "c", C1)]
 ROOTCELL = top
-for name, kind, items in specs:
-    c = new_row_cell(name)
-    if kind in "npw":
-        r = row_of_mos(name, kind, items)
-        shapes, conts, tap = ring(r, 0)
-        for s in shapes:
-            box(*s)
-        for (cx, cy) in conts:
-            cbox("Cont", cx, cy, 0.16, 0.16)
-        via("V1", tap[0], tap[1])
-        TERM.append((len(ROWS) - 1, tap[0], tap[1], "vss" if kind in "nw" else "vdd", "down"))
-        r["ybot"] = -2.4
-        r["ytop"] += 1.6
-    elif kind == "r":
-        r = row_of_res(name, items)
-        r["ybot"] = -1.2
-    else:
-        r = row_of_mim(name, items)
-        r["ybot"] = -3.5
-        r["ytop"] += 0.8
-    r["cell"] = c
+for ri, (name, kind, items) in enumerate(specs):
+    cut = items.index("|")
+    for side, part in (("L", items[:cut]), ("R", items[cut + 1:])):
+        if not part:
+            continue
+        c = new_row_cell(name + side)
+        if kind in "npw":
+            r = row_of_mos(name + side, kind, part)
+            shapes, conts, tap = ring(r, 0)
+            for s in shapes:
+                box(*s)
+            for (cx, cy) in conts:
+                cbox("Cont", cx, cy, 0.16, 0.16)
+            via("V1", tap[0], tap[1])
+            TERM.append((len(ROWS) - 1, tap[0], tap[1], "vss" if kind in "nw" else "vdd", "down"))
+            r["ybot"] = -2.4
+            r["ytop"] += 1.6
+        elif kind == "r":
+            r = row_of_res(name + side, part)
+            r["ybot"] = -1.2
+        else:
+            r = row_of_mim(name + side, part)
+            r["ybot"] = -3.5
+            r["ytop"] += 0.8
+        r["cell"], r["ri"], r["side"] = c, ri, side
 top = ROOTCELL
+NR = len(specs)
 
-# --- channels and rows stacked ---------------------------------------------------------------
-PITCH = 0.6
+# --- channels, rows and the trunk column -------------------------------------------------------
+PITCH = 0.8     # track pitch: 0.52 um between tracks, for less coupling between nets
+TPITCH = 0.8    # trunk pitch
 chan_nets = {}
-for (ri, x, y, net, d) in TERM:
-    ci = ri if d == "down" else ri + 1
+for (hi, x, y, net, d) in TERM:
+    ci = ROWS[hi]["ri"] + (0 if d == "down" else 1)
     chan_nets.setdefault(ci, set()).add(net)
+count = {}
+for ci in chan_nets:
+    for n in chan_nets[ci]:
+        count[n] = count.get(n, 0) + 1
+trunk_nets = [n for n in count if count[n] > 1 or n in PORTS]
+
+XC = max(r["x1"] for r in ROWS if r["side"] == "L") + 1.0
+XR = XC + TPITCH * len(trunk_nets) + 2.0
+for r in ROWS:
+    r["dx"] = XC - r["x1"] if r["side"] == "L" else XR
+# trunks in the order of their terminals' mean x, so that tracks stay short
+mean = {}
+for (hi, x, y, net, d) in TERM:
+    mean.setdefault(net, []).append(x + ROWS[hi]["dx"])
+trunk_nets.sort(key=lambda n: sum(mean[n]) / len(mean[n]))
+TX = {n: XC + 1.0 + TPITCH * k for k, n in enumerate(trunk_nets)}
 
 y = 0.0
 CH = {}
-for ri, r in enumerate(ROWS):
-    nets = sorted(chan_nets.get(ri, []))
-    h = 1.0 + PITCH * len(nets)
+for ri in range(NR + 1):
+    nets = sorted(chan_nets.get(ri, []), key=lambda n: sum(mean[n]) / len(mean[n]))
     CH[ri] = {n: y + 0.6 + PITCH * k for k, n in enumerate(nets)}
-    y += h
-    r["y"] = y - r["ybot"]
-    y = r["y"] + r["ytop"]
-nets = sorted(chan_nets.get(len(ROWS), []))
-CH[len(ROWS)] = {n: y + 0.6 + PITCH * k for k, n in enumerate(nets)}
-ytop_all = y + 1.0 + PITCH * len(nets)
+    y += 1.0 + PITCH * len(nets)
+    halves = [r for r in ROWS if r["ri"] == ri]
+    if halves:
+        yb = min(r["ybot"] for r in halves)
+        for r in halves:
+            r["y"] = y - yb
+        y = y - yb + max(r["ytop"] for r in halves)
+ytop_all = y
 
 for r in ROWS:
-    top.insert(pya.DCellInstArray(r["cell"].cell_index(), pya.DTrans(0, r["y"])))
+    top.insert(pya.DCellInstArray(r["cell"].cell_index(), pya.DTrans(r["dx"], r["y"])))
 
 # stubs: Metal2 down to the track with Via2, Metal4 up to the track with Via3
 span = {}
-for (ri, x, y0, net, d) in TERM:
-    ya = ROWS[ri]["y"] + y0
-    ci = ri if d == "down" else ri + 1
+for (hi, x0, y0, net, d) in TERM:
+    x, ya = ROWS[hi]["dx"] + x0, ROWS[hi]["y"] + y0
+    ci = ROWS[hi]["ri"] + (0 if d == "down" else 1)
     yt = CH[ci][net]
     if d == "down":
         box("M2", x - WIRE / 2, yt - 0.15, x + WIRE / 2, ya + 0.15)
@@ -320,18 +344,12 @@ for (ri, x, y0, net, d) in TERM:
     s = span.setdefault((ci, net), [x, x])
     s[0], s[1] = min(s[0], x), max(s[1], x)
 
-# trunks for nets in more than one channel, and for the ports
-count = {}
-for (ci, net) in span:
-    count[net] = count.get(net, 0) + 1
-trunk_nets = sorted(n for n in count if count[n] > 1 or n in PORTS)
-XT = max(r["x1"] for r in ROWS) + 2.0
-TX = {n: XT + 0.8 * k for k, n in enumerate(trunk_nets)}
+# tracks (Metal3) from their stubs to the net's trunk; trunks (Metal4) over the channels they join
 for (ci, net), (xa, xb) in span.items():
     yt = CH[ci][net]
     if net in TX:
-        xb = TX[net]
-        via("V3", xb, yt)
+        xa, xb = min(xa, TX[net]), max(xb, TX[net])
+        via("V3", TX[net], yt)
     box("M3", xa - 0.2, yt - WIRE / 2, xb + 0.2, yt + WIRE / 2)
 for net in trunk_nets:
     ys = [CH[ci][n] for (ci, n) in span if n == net]
@@ -347,4 +365,4 @@ ly.write(OUT)
 bb = top.dbbox()
 print("cp: %.1f x %.1f um, %d terminals, %d trunks -> %s" % (bb.width(), bb.height(), len(TERM), len(trunk_nets), OUT))
 for r in ROWS:
-    print("  row %-3s x %.1f  y %.1f .. %.1f" % (r["name"], r["x1"], r["y"] + r["ybot"], r["y"] + r["ytop"]))
+    print("  row %-4s x %6.1f .. %6.1f  y %6.1f .. %6.1f" % (r["name"], r["dx"], r["dx"] + r["x1"], r["y"] + r["ybot"], r["y"] + r["ytop"]))
