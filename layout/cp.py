@@ -2,22 +2,23 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/layout/cp.gds -r layout/cp.py
 # The devices are the kit's PCells (SG13_dev), with their sizes and connections read from the
 # schematic; this script only places them and draws the wires. Floor plan, bottom to top:
-#   N0  the 6u/12u DN-unit sources: main x4, replica, reference diode, common centroid, dummies
 #   N1  the other 12u-long mirror devices (tails, sinks)
-#   N2  the servo's input pair (ABBA, halves, dummies), the hold and regulator amplifiers
-#   N3  DN switches (main and dump interleaved), drivers, buffers, delayed copies
-#   P0  the 16u/2u UP sources (main x4 about the replica, dummies), the servo's mirror (ABBA)
 #   P1  the hold's shunts and stacks, regulator PMOS, bias copies
-#   P2  UP switches (main and dump interleaved), drivers, buffers, delayed copies
-#   PW  the PMOS whose n-well is not vdd, each in its own well with its own tap
+#   N2  the servo's input pair (ABBA, halves, dummies), the hold and regulator amplifiers
+#   N0  the 6u/12u DN-unit sources: main x4, replica, reference diode, common centroid, dummies
+#   S   the switch row: left the DN path, right the UP path, each with its buffers, delayed
+#       copies, drivers and steering pairs (main and dump interleaved) in one row, the PMOS in
+#       n-well islands with their own taps, so that the path's nets stay in one channel
+#   P0  the 16u/2u UP sources (main x4 about the replica, dummies), the servo's mirror (ABBA)
+#   PW  the PMOS of the hold whose n-well is not vdd, each in its own well with its own tap
 #   R   the six rppd resistors, each one PCell serpentine
 #   C0, C1  the MIM capacitors
-# Each device row sits in a guard ring (p+ to vss under NMOS, n+ to vdd in the PMOS rows' well).
-# Wiring is one fixed pattern: a row's source/drain stripes and bottom terminals drop on Metal2
-# into the channel below the row, its gates (and top terminals) rise on Metal4 into the channel
-# above; a channel holds one Metal3 track per net that reaches it; a net found in more than one
-# channel, and every port, has one Metal4 trunk in the column right of the rows. Ports are
-# labelled on their trunks (Metal4) in the top cell.
+# Each device row sits in a guard ring (p+ to vss, or n+ to vdd in the PMOS rows' well).
+# Wiring is one fixed pattern: every terminal of a row drops into the channel below the row,
+# source/drain stripes (and resistor and capacitor terminals) on Metal2, gates on Metal4; a
+# channel holds one Metal3 track per net that reaches it; a net found in more than one channel,
+# and every port, has one Metal4 trunk in the column between the rows' halves. Ports are labelled
+# on their trunks (Metal4) in the top cell.
 import os
 import re
 import pya
@@ -98,7 +99,8 @@ def mos(row, key, x, w=None, nets=None):
     stripes = sorted(cell_shapes(c, "M1"), key=lambda q: q.left)
     fingers = sorted(cell_shapes(c, "GatPoly"), key=lambda q: q.left)
     ytop = max([q.top for q in act] + [q.top for q in stripes])
-    # gate: a poly bar over the fingers' upper ends, one contact, stacked vias to Metal4 rising
+    # gate: a poly bar over the fingers' upper ends, one contact, stacked vias to Metal4, which
+    # falls over the device to the channel below
     gx = (fingers[0].left + fingers[-1].right) / 2 + x
     gy = ytop + 0.42
     for f in fingers:
@@ -108,7 +110,7 @@ def mos(row, key, x, w=None, nets=None):
     cbox("Cont", gx, gy, 0.16, 0.16)
     cbox("M1", gx, gy, 0.36, 0.36)
     stack(gx, gy, 1, 4)
-    TERM.append((row, gx, gy, g, "up"))
+    TERM.append((row, gx, gy, g, "gate"))
     # source/drain stripes, S D S ...: Metal1 down to a via pad under the device, Metal2 falls
     for i, q in enumerate(stripes):
         sx = (q.left + q.right) / 2 + x
@@ -117,32 +119,51 @@ def mos(row, key, x, w=None, nets=None):
         TERM.append((row, sx, -0.45, s if i % 2 == 0 else dn, "down"))
     return x + max(q.right for q in act), ytop + 0.62, pmos, b
 
+def tap_strip(x, net):
+    """an n+ tap in an n-well island at x (0.5 um wide, 1 um tall), to net"""
+    box("Activ", x + 0.3, 0.0, x + 0.8, 1.0)
+    for k in range(2):
+        cbox("Cont", x + 0.55, 0.25 + 0.5 * k, 0.16, 0.16)
+    box("M1", x + 0.4, -0.66, x + 0.7, 0.9)
+    via("V1", x + 0.55, -0.45)
+    TERM.append((len(ROWS) - 1, x + 0.55, -0.45, net, "down"))
+
 def row_of_mos(name, kind, items, gap=0.9):
-    """kind 'n' (ptap ring to vss), 'p' (n-well, ntap ring to vdd) or 'w' (each PMOS in a well
-    of its own with a tap to its body net, in a ptap ring)"""
+    """kind 'n' (ptap ring to vss), 'p' (n-well, ntap ring to vdd), 'w' (each PMOS in a well
+    of its own with a tap to its body net, in a ptap ring) or 'm' (NMOS and PMOS: each run of PMOS
+    with one body net in an n-well island with its tap, in a ptap ring)"""
     r = {"name": name, "kind": kind, "x0": 0.0}
     ROWS.append(r)
     x, ytop = 2.6, 0.0
+    island = None      # [x0, body, ytop] of the open n-well island
+    def close(island, xr):
+        box("NWell", island[0] - 0.4, -0.9, xr + 0.5, island[2] + 0.2)
+    xr_last = x
     for it in items:
-        if kind == "w":
-            # own well: tap strip at the left, the device right of it
-            b = DEV[it]["nets"][3]
-            x0 = x
-            box("Activ", x + 0.3, 0.0, x + 0.8, 1.0)
-            for k in range(2):
-                cbox("Cont", x + 0.55, 0.25 + 0.5 * k, 0.16, 0.16)
-            box("M1", x + 0.4, -0.66, x + 0.7, 0.9)
-            via("V1", x + 0.55, -0.45)
-            TERM.append((len(ROWS) - 1, x + 0.55, -0.45, b, "down"))
-            xr, yt, _, _ = mos(len(ROWS) - 1, it, x + 1.5)
-            box("NWell", x0 - 0.4, -1.0, xr + 0.5, yt + 0.2)
-            x, ytop = xr + 3.0, max(ytop, yt)
-            continue
+        key = it[0] if isinstance(it, tuple) else it
+        d = DEV[key.split(".")[0].split(":")[0]]
+        pm = d["model"] == "sg13_lv_pmos"
+        body = (it[2] if isinstance(it, tuple) and it[2] else d["nets"])[3]
+        if kind in "wm":
+            if island and (not pm or island[1] != body or kind == "w"):
+                close(island, xr_last)
+                island = None
+                x = xr_last + (1.5 if not pm else 2.6)
+            if pm and not island:
+                island = [x, body, 0.0]
+                tap_strip(x, body)
+                x += 1.5
         if isinstance(it, tuple):        # (key, w, nets) for halves and dummies
             xr, yt, _, _ = mos(len(ROWS) - 1, it[0], x, it[1], it[2])
         else:
             xr, yt, _, _ = mos(len(ROWS) - 1, it, x)
+        if island:
+            island[2] = max(island[2], yt)
+        xr_last = xr
         x, ytop = xr + gap, max(ytop, yt)
+    if island:
+        close(island, xr_last)
+        x = xr_last + 0.5 + gap
     r["x1"], r["ytop"] = x - gap + 2.0, ytop
     return r
 
@@ -156,13 +177,13 @@ def half(key, ab):
 
 def ring(r, y0):
     """guard ring about a device row, shifted with it: p+ to vss, or n+ in the n-well to vdd"""
-    x0, x1, yb, yt = r["x0"] + 0.6, r["x1"] - 0.6, -1.7, r["ytop"] + 0.9
+    x0, x1, yb, yt = r["x0"] + 0.6, r["x1"] - 0.6, -1.7, r["ytop"] + 1.2
     out = []
     for (a, b2, c, d) in ((x0, yb, x1, yb + 0.4), (x0, yt - 0.4, x1, yt), (x0, yb, x0 + 0.4, yt),
                           (x1 - 0.4, yb, x1, yt)):
         out.append(("Activ", a, b2, c, d))
         out.append(("M1", a, b2, c, d))
-        if r["kind"] in "nw":
+        if r["kind"] in "nwm":
             out.append(("pSD", a - 0.2, b2 - 0.2, c + 0.2, d + 0.2))
     conts = []
     n = int((x1 - x0 - 0.4) / 0.5)
@@ -184,20 +205,19 @@ P1 = ["XMmsh", "XMbp1", "XMshp", "XMra", "XMrb", "|", "XMpr", "XMpsc", "XMrt", "
       "XMbns"]
 N2 = [dummy("XM1", "vss"), half("XM1", "a"), half("XM2", "a"), half("XM2", "b"), half("XM1", "b"),
       dummy("XM1", "vss"), "XMt", "|", "XMma", "XMmb", "XMrn1", "XMrn2", "XMsh", "XMha", "XMhb",
-      "XMmsn", "XMfn", "XMbn1", "XMbn2"]
+      "XMmsn", "XMfn", "XMbn1", "XMbn2", "XMnsc"]
 N0 = [dummy("XMdn", "vss"), "XMdn.1", "XMdn.2", "XMnr", "XMdnr", "XMdn.3", "XMdn.4",
       dummy("XMdn", "vss"), "|"]
-N3 = ["XMb5n", "XMb6n", "XMb7n", "XMb8n", "XMe3n", "XMe4n", "XMd3a", "XMd3n", "XMd3m", "XMd4a",
-      "XMd4n", "XMd4m", "XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "|", "XMsn.3", "XMsnd.3",
-      "XMsnd.4", "XMsn.4", "XMsnr", "XMnsc", "XMd1m", "XMd2m", "XMb1n", "XMb2n", "XMb3n", "XMb4n",
-      "XMe1n", "XMe2n"]
-P2 = ["XMb5p", "XMb6p", "XMb7p", "XMb8p", "XMe3p", "XMe4p", "XMd3p", "XMd4p", "XMsu.1",
-      "XMsud.1", "XMsud.2", "XMsu.2", "|", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4", "XMsur",
-      "XMd1p", "XMd1q", "XMd2p", "XMd2q", "XMb1p", "XMb2p", "XMb3p", "XMb4p", "XMe1p", "XMe2p"]
+S = ["XMsnr", "XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "XMsn.3", "XMsnd.3", "XMsnd.4", "XMsn.4",
+     "XMd3a", "XMd3n", "XMd3m", "XMd4a", "XMd4n", "XMd4m", "XMd3p", "XMd4p", "XMe3n", "XMe4n",
+     "XMb5n", "XMb6n", "XMb7n", "XMb8n", "XMe3p", "XMe4p", "XMb5p", "XMb6p", "XMb7p", "XMb8p", "|",
+     "XMb1p", "XMb2p", "XMb3p", "XMb4p", "XMe1p", "XMe2p", "XMb1n", "XMb2n", "XMb3n", "XMb4n",
+     "XMe1n", "XMe2n", "XMd1m", "XMd2m", "XMd1p", "XMd1q", "XMd2p", "XMd2q", "XMd1n", "XMd2n",
+     "XMsu.1", "XMsud.1", "XMsud.2", "XMsu.2", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4", "XMsur"]
 P0 = [dummy("XM3", "vdd"), half("XM3", "a"), half("XM4", "a"), half("XM4", "b"), half("XM3", "b"),
       dummy("XM3", "vdd"), "XMhp1", "XMhp2", "|", dummy("XMup", "vdd"), "XMup.1", "XMup.2", "XMupr",
       "XMup.3", "XMup.4", dummy("XMup", "vdd"), "XMmp2.1", "XMmp1", "XMmp2.2"]
-PW = ["XMfp", "XMbp2", "|", "XMd1n", "XMd2n"]
+PW = ["XMfp", "XMbp2", "|"]
 RES = ["XRrz", "XRhz", "XRa", "|", "XRmn", "XRmz", "XRz"]
 C0 = ["XCrc", "XCvr", "XCvhr", "|", "XCvl.1", "XCvl.2"]
 C1 = ["XCvh", "XCc", "XCmn", "|", "XCdm", "XChc", "XCmc"]
@@ -256,9 +276,8 @@ def row_of_mim(name, items):
     return r
 
 # every half row in a cell of its own at y = 0; rows stacked below with their channels between
-specs = [("N1", "n", N1), ("P1", "p", P1), ("N2", "n", N2), ("N0", "n", N0), ("N3", "n", N3),
-         ("P2", "p", P2), ("P0", "p", P0), ("PW", "w", PW), ("R", "r", RES), ("C0", "c", C0),
-         ("C1", "c", C1)]
+specs = [("N1", "n", N1), ("P1", "p", P1), ("N2", "n", N2), ("N0", "n", N0), ("S", "m", S),
+         ("P0", "p", P0), ("PW", "w", PW), ("R", "r", RES), ("C0", "c", C0), ("C1", "c", C1)]
 ROOTCELL = top
 for ri, (name, kind, items) in enumerate(specs):
     cut = items.index("|")
@@ -266,7 +285,7 @@ for ri, (name, kind, items) in enumerate(specs):
         if not part:
             continue
         c = new_row_cell(name + side)
-        if kind in "npw":
+        if kind in "npwm":
             r = row_of_mos(name + side, kind, part)
             shapes, conts, tap = ring(r, 0)
             for s in shapes:
@@ -274,9 +293,9 @@ for ri, (name, kind, items) in enumerate(specs):
             for (cx, cy) in conts:
                 cbox("Cont", cx, cy, 0.16, 0.16)
             via("V1", tap[0], tap[1])
-            TERM.append((len(ROWS) - 1, tap[0], tap[1], "vss" if kind in "nw" else "vdd", "down"))
+            TERM.append((len(ROWS) - 1, tap[0], tap[1], "vss" if kind in "nwm" else "vdd", "down"))
             r["ybot"] = -2.4
-            r["ytop"] += 1.6
+            r["ytop"] += 1.9
         elif kind == "r":
             r = row_of_res(name + side, part)
             r["ybot"] = -1.2
@@ -293,7 +312,7 @@ PITCH = 0.8     # track pitch: 0.52 um between tracks, for less coupling between
 TPITCH = 0.8    # trunk pitch
 chan_nets = {}
 for (hi, x, y, net, d) in TERM:
-    ci = ROWS[hi]["ri"] + (0 if d == "down" else 1)
+    ci = ROWS[hi]["ri"] + (1 if d == "up" else 0)
     chan_nets.setdefault(ci, set()).add(net)
 count = {}
 for ci in chan_nets:
@@ -312,12 +331,33 @@ for (hi, x, y, net, d) in TERM:
 trunk_nets.sort(key=lambda n: sum(mean[n]) / len(mean[n]))
 TX = {n: XC + 1.0 + TPITCH * k for k, n in enumerate(trunk_nets)}
 
+# each channel's tracks: a net's track runs from its stubs to its trunk; nets whose runs do not
+# overlap share a track (first fit, in order), the nets with a trunk on the lower tracks and the
+# nets local to the row on the upper ones, next to the row, so that their stubs stay short
+span = {}
+for (hi, x0, y0, net, d) in TERM:
+    x = ROWS[hi]["dx"] + x0
+    ci = ROWS[hi]["ri"] + (1 if d == "up" else 0)
+    sp = span.setdefault((ci, net), [x, x])
+    sp[0], sp[1] = min(sp[0], x), max(sp[1], x)
+for (ci, net), sp in span.items():
+    if net in TX:
+        sp[0], sp[1] = min(sp[0], TX[net]), max(sp[1], TX[net])
 y = 0.0
 CH = {}
 for ri in range(NR + 1):
-    nets = sorted(chan_nets.get(ri, []), key=lambda n: sum(mean[n]) / len(mean[n]))
-    CH[ri] = {n: y + 0.6 + PITCH * k for k, n in enumerate(nets)}
-    y += 1.0 + PITCH * len(nets)
+    nets = sorted(chan_nets.get(ri, []), key=lambda n: (n not in TX, span[(ri, n)][0]))
+    tracks, where = [], {}
+    for n in nets:
+        a, b = span[(ri, n)]
+        for k, t in enumerate(tracks):
+            if t[0] == (n in TX) and all(b + 1.0 < u or a - 1.0 > v for (u, v) in t[1]):
+                t[1].append((a, b)); where[n] = k
+                break
+        else:
+            tracks.append([n in TX, [(a, b)]]); where[n] = len(tracks) - 1
+    CH[ri] = {n: y + 0.6 + PITCH * where[n] for n in nets}
+    y += 1.0 + PITCH * len(tracks)
     halves = [r for r in ROWS if r["ri"] == ri]
     if halves:
         yb = min(r["ybot"] for r in halves)
@@ -329,33 +369,31 @@ ytop_all = y
 for r in ROWS:
     top.insert(pya.DCellInstArray(r["cell"].cell_index(), pya.DTrans(r["dx"], r["y"])))
 
-# stubs: Metal2 down to the track with Via2, Metal4 up to the track with Via3
-span = {}
+# stubs: Metal2 down to the track with Via2, gates on Metal4 down to it with Via3 (and a resistor's
+# top terminal, if any, on Metal4 up into the channel above)
 for (hi, x0, y0, net, d) in TERM:
     x, ya = ROWS[hi]["dx"] + x0, ROWS[hi]["y"] + y0
-    ci = ROWS[hi]["ri"] + (0 if d == "down" else 1)
+    ci = ROWS[hi]["ri"] + (1 if d == "up" else 0)
     yt = CH[ci][net]
     if d == "down":
         box("M2", x - WIRE / 2, yt - 0.15, x + WIRE / 2, ya + 0.15)
         via("V2", x, yt)
     else:
-        box("M4", x - WIRE / 2, ya - 0.15, x + WIRE / 2, yt + 0.15)
+        box("M4", x - WIRE / 2, min(ya, yt) - 0.15, x + WIRE / 2, max(ya, yt) + 0.15)
         via("V3", x, yt)
-    s = span.setdefault((ci, net), [x, x])
-    s[0], s[1] = min(s[0], x), max(s[1], x)
 
 # tracks (Metal3) from their stubs to the net's trunk; trunks (Metal4) over the channels they join
 for (ci, net), (xa, xb) in span.items():
     yt = CH[ci][net]
     if net in TX:
-        xa, xb = min(xa, TX[net]), max(xb, TX[net])
         via("V3", TX[net], yt)
     box("M3", xa - 0.2, yt - WIRE / 2, xb + 0.2, yt + WIRE / 2)
 for net in trunk_nets:
     ys = [CH[ci][n] for (ci, n) in span if n == net]
     ya, yb = min(ys) - 0.2, max(ys) + 0.2
     if net in PORTS:
-        yb = ytop_all + 1.0
+        # the port's label and pin at the top of its own trunk
+        yb += 1.0
         cbox("M4pin", TX[net], yb - 0.5, WIRE, 1.0)
         top.shapes(L["M4txt"]).insert(pya.DText(net, pya.DTrans(pya.DVector(TX[net], yb - 0.5))))
     box("M4", TX[net] - WIRE / 2, ya, TX[net] + WIRE / 2, yb)

@@ -10,8 +10,13 @@
 # name, which carries a corner of it); the script fails otherwise, or if no netlist is made.
 set -euo pipefail
 mkdir -p build/extracted
-signoff extract signoff/cp.toml cp
+# signoff extract hands back the configured netlist (extracted = ...) where one is named, so
+# Magic's is asked for through a copy of signoff/cp.toml without that key
+grep -v '^extracted *=' signoff/cp.toml > build/extracted/cp_magic.toml
+rm -f build/extracted/cp.spice
+signoff extract build/extracted/cp_magic.toml cp
 src=build/extracted/cp.spice out=build/extracted/cp_pex.spice
+grep -q 'extracted by Magic' "$src" || { echo "pex.sh: $src is not Magic's extraction" >&2; exit 1; }
 [ -s "$src" ] || { echo "pex.sh: signoff extract wrote no $src" >&2; exit 1; }
 # the rppd bodies' lower-left corners in the layout (um), from the GDS: layer PolyRes (128/0)
 py=$(mktemp --suffix=.py)
