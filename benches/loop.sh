@@ -68,7 +68,7 @@
 # Lock rule (pllmeas lock): the last 20 reference edges, every fb within 0.3 ns and the mean
 # offset of the second ten within 5 ps of the first ten's.
 # Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a), behavioural oscillator
-# and divider), power_mw (run (b), schematic), model_error_pct (m, model against schematic). Printed, unjudged: band, vtune_preset_v,
+# and divider), power_mw (run (b), transistors), model_error_pct (m, model against run (b)). Printed, unjudged: band, vtune_preset_v,
 # vtune_settled_v, cycles_a (reference cycles run (a) ran), the run figures with suffixes _a and
 # _b, and the simulation minutes of each step (wall time of its ngspice runs on one core).
 # Controls that the logic will drive are levels through 200 ohm (pd and bypass, static, directly);
@@ -142,6 +142,8 @@ spice_op() {
   ngspice -b "$deck" > "$log" 2>&1 || true
   spice_s=$((spice_s + $(date +%s) - t0))
   if grep -qiE 'operating point could not be simulated|transient op started' "$log"; then return 2; fi
+  # a transient that stopped on its time step, where the caller allows one more try (STEP_RETRY)
+  if [ -n "${STEP_RETRY:-}" ] && grep -qi 'timestep too small' "$log" && grep -qi 'tran:' "$log"; then return 3; fi
   if grep -qiE '^(error|.*fatal)|timestep too small|no such vector|failed!' "$log" ||
      ! grep -q '^deck_end' "$log"; then
     echo "loop.sh: ngspice reported an error on $deck (see $SIGNOFF_DIR/$log)" >&2
@@ -159,6 +161,8 @@ spice_op() {
 #      switches, A to D failed on singular matrices (PFD and pwin nodes), B sat over 5 minutes in
 #      the transient operating point, and E converged by source stepping (818 MHz at 0.80 V, as
 #      the model bench's table)
+#   G<X> as X with gear integration in place of trap: run (a) (below); a run with trap whose
+#      transient stops on its time step is run once more as G<X> (STEP_RETRY)
 # A run whose operating point came from ngspice's last resort (a transient from zero, 10 us by
 # default: minutes of a ring) counts as failed (spice_op): that start leaves the v2i's 2 ms
 # fixed-share filter empty. Recipes A, B and D bound it to 2 ns (the optran command, whose first
@@ -166,7 +170,9 @@ spice_op() {
 # (b)'s operating point at ff_cold sat over 20 minutes in C's unbounded transient start, where E
 # converged by source stepping in 41 s: run (b) tries E before C); E leaves ngspice's default (with
 # the command, E failed at band 4, tt, where it converges without it)
-optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]
+optline() {  # RECIPE BASE_OPTIONS [NODESETFILE]; a recipe G<X> is X with gear integration
+  integ=trap
+  case $1 in G?) integ=gear; set -- "${1#G}" "${@:2}" ;; esac
   case $1 in
     A) echo ".options $2"; oflags="0 0 1" ;;
     B) echo ".include $3"; echo ".options ${2/noopiter /}"; oflags="1 0 1" ;;
@@ -187,6 +193,15 @@ solve() {
     rc=0; spice_op "$name.sp" || rc=$?
     [ "$rc" = 0 ] && { solved=$r; return 0; }
     mv "$name.log" "$name.$r.log"
+    if [ "$rc" = 3 ] && [ "${r#G}" = "$r" ]; then
+      # the transient stopped on its time step: the same recipe once more with gear integration
+      echo "loop.sh: note: $name: the transient stopped on its time step with recipe $r; again with gear" >&2
+      "$gen" "G$r" "$@" > "$name.sp"
+      rc=0; STEP_RETRY= spice_op "$name.sp" || rc=$?
+      [ "$rc" = 0 ] && { solved=$r; return 0; }
+      mv "$name.log" "$name.G$r.log"
+      continue
+    fi
     echo "loop.sh: note: $name: no operating point with recipe $r" >&2
   done
   echo "loop.sh: $name: no operating point with any recipe ($recipes)" >&2; exit 1
@@ -268,8 +283,9 @@ controls() {  # band
 ports="ref clk_out pd pfd_en preset_en b0 b1 b2 b3 n0 n1 n2 n3 n4 div_rst out_en bypass"
 ports="$ports out_of_window fb vdd 0"
 ctl_head() {
-  echo ".control"; echo "set num_threads=1"; echo "set numdgt=12"; echo "option method=trap"
+  echo ".control"; echo "set num_threads=1"; echo "set numdgt=12"; echo "option method=${integ:-trap}"
   [ -z "$oflags" ] || echo "optran $oflags 100p 2n 0"
+  integ=trap
 }
 
 # ---- 0. the model's parameters (background) ----------------------------------------------------
@@ -641,7 +657,9 @@ fb1a=$(logval run_a_cal.log fb1_cal)
 tr0=$(fcalc "$fb1a + $tfb_a - 0.5e-9")
 tstop_a=$(fcalc "$tr0 + ($kmax + 1)*$tref")
 # the calibration run's deck is run (a)'s up to the PFD's enable: its converged recipe goes first
-solve run_a "$(first_once $solved A D C)" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
+# with gear integration (recipes G<X>): with trap its transient stopped on its time step at ff_cold
+# with the drawn pump (1.005 us, the bias's start-up PNP), and gear ran the whole run in 2.7 minutes
+STEP_RETRY=1 solve run_a "$(first_once G$solved GA GD GC A)" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
 cycles_a=$(logval run_a.log cycles_a)
 t1a=$(logval run_a.log t_end_a)
 "$meas" edges run_a.txt 1 "$half" rise > ref_a.e

@@ -11,8 +11,9 @@ clog=$out/spec/$bench/$corner/command.log
 # a band override (LOOP_BAND, design runs) names the file and its header too
 bo=${LOOP_BAND:+-b$LOOP_BAND}
 res=doc/results/$bench$([ "$n" = 20 ] || echo "-n$n")$bo-$corner.txt
-if [ "$bench" = model ]; then what="model, its parameters from short runs of the schematic at the corner"
-else what="schematic (run a with the oscillator and divider behavioural, run b every block); model_error_pct: model against run b"; fi
+# the pump is drawn: signoff simulates its extracted netlist (signoff/surfclock.toml, cell cp)
+if [ "$bench" = model ]; then what="model, its parameters from short runs at the corner (the pump extracted, the other blocks schematic)"
+else what="the pump extracted, the other blocks schematic (run a with the oscillator and divider behavioural, run b every block); model_error_pct: model against run b"; fi
 mkdir -p doc/results
 { echo "# $bench bench at $corner, N = $n: $what"
   echo "# written by benches/loop/results.sh (make $bench CORNER=$corner$([ "$n" = 20 ] || echo " N=$n")${LOOP_BAND:+, LOOP_BAND=$LOOP_BAND}) from signoff sim on $(date -u +%Y-%m-%d), $((secs / 60)) min $((secs % 60)) s"

@@ -7,8 +7,9 @@ held equal by one servo amplifier, a third-order passive filter, a resistor-dege
 stage and a three-stage differential ring with a 4-bit capacitor band bank, and a TSPC divider.
 It ships as SPICE blocks of kit devices, SystemVerilog start-up logic and registers, and a C++ loop
 model; supply 1.14 to 1.26 V, -40 to 125 °C. The logic (rtl/, register map in doc/registers.md)
-and the model (model/) are built; the logic's OpenROAD flow and the drawn pump are not yet (see
-signoff/pending).
+and the model (model/) are built, and the charge pump with its servo amplifier is drawn
+(layout/cp.py) and simulated from its extraction in every bench that holds it; the logic's
+OpenROAD flow is not yet (see signoff/pending).
 
 ```
                        pd  pfd_en  preset_en   band[3:0]   N, div_rst   bypass, out_en
@@ -174,13 +175,15 @@ the loop bench at ff_cold the longest, 12.4 minutes), then the faults (8.1 minut
 model's three corners under the filter fault the longest): inside the budget, with 2.8 minutes to
 spare. Earlier CI runs of the same benches took 24 min 40 s to 28 min 27 s.
 
-`make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make
-and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
+`make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make,
+KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prints signoff/pending.
 
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
-`make pump-pulse` (the pump in lock), `make r10-loop` (the loop bench at ss_hot with vtune near
+`make layout` (the pump's GDS, build/layout/cp.gds), `make pex` (its netlist for simulation,
+build/extracted/cp_pex.spice), `make layout-png` (doc/plots/cp_layout.png),
+`make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make r10-loop` (the loop bench at ss_hot with vtune near
 0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
 `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down
@@ -204,7 +207,10 @@ crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
                  reset test
     model/       the C++ loop model (event-driven, with the Verilated logic; small-signal; noise),
                  its parameter file (model/params.md) and tests
-    signoff/     surfclock.toml, the locked surfclock.limits.toml, pending
+    layout/      cp.py (the pump's layout, a klayout.db script on the kit's PCells), pex.sh (its
+                 netlist for simulation), png.py (its picture)
+    signoff/     surfclock.toml and cp.toml (the drawn pump: DRC, LVS, its row), the locked
+                 surfclock.limits.toml and cp.limits.toml, pending
     doc/         failures.md, design_review.rst (review table), results/ (written by the make
                  targets), plots/
     tests/cases/ inputs written here (model/, logic/: the model bench's parameter sets, each naming

@@ -1335,3 +1335,84 @@ the operating point is that long-time limit, where a node near mid-supply lets i
 conduct.
 Fix: none yet (pending pd_divider); the divider needs its dynamic nodes pulled to a rail by the
 reset (blocks/div.sp).
+
+## 2026-12-23 drawn pump: the kit's DRC found a poly notch at the narrow switch copy
+Seen: the first layout/cp.py gave two DRC errors, Gat.e (GatPoly area under 0.09 um2) and Gat.b
+(GatPoly notch under 0.18 um), at XMnsc (w 0.2u, l 0.13u) (signoff run signoff/cp.toml --only
+drc, extracted view of the first drawing).
+Cause: under 0.30 um of width the PCell draws the diffusion wider at its contacts and the gate's
+end 0.18 um above the diffusion's top edge, not above the widened part; the script's gate bar
+started above the widened part and left a gap and a small poly island.
+Fix: each finger's poly is drawn on from its own end up into the gate bar. The kit's DRC then
+reads no violation (same run).
+
+## 2026-12-23 drawn pump: the serpentine resistors 4.5 % long in LVS
+Seen: LVS read XRa at l = 459.98 um against 440 um, and the five others 4.3 to 4.7 % long
+(signoff run signoff/cp.toml --only lvs).
+Cause: the rppd PCell's l is one stripe's length, and every bend adds 2 w + ps = 1.18 um to the
+length that the extraction reads (a 17-bend XRa: 20 um).
+Fix: each stripe is (l - 1.18 (stripes - 1)) / stripes long; LVS matches every resistor (same run).
+The kit's rppd model takes 0.73 um a bend (2 weff / kappa + ps), so the netlist that signoff
+simulates (the PCell's stripe and bends) reads 1.7 to 2.9 % under the schematic's resistance,
+inside the resistor corners' +-10 %; not changed.
+
+## 2026-12-23 drawn pump: 5.6 pF of wiring, 62 to 180 fF on the switch gates
+Seen: the first drawing's extraction held 5.6 pF of wiring capacitance: gsu 182 fF and gsud 186 fF
+on the UP switch gates (the schematic's estimate was 2 fF a gate node, next to its ~45 fF of
+gate), x 152 fF, nup 142 fF, upi 302 fF (signoff run signoff/cp.toml --only pex).
+Cause: every track ran to one trunk column right of the widest row (the 12u-long mirror row, 166
+um), so a net's tracks ran up to 180 um, at 0.6 um pitch beside other tracks; the switch rows,
+their drivers and the sources sat four rows apart.
+Fix: the rows are split in halves about a central trunk column, trunks ordered by their
+terminals' mean x, tracks at 0.8 um pitch, and the sources, switches and drivers in neighbouring
+rows: 2.31 pF in all, gsu 62 fF, gsud 63 fF, x 83 fF, nup 74 fF, upi 58 fF (same check, the
+drawing now committed). Figures of the loop with this drawing: doc/results/cp-extracted.md.
+
+## 2026-12-23 drawn pump: static phase error 130 to 285 ps, lock lost
+Seen: with the second drawing (2.08 pF of wiring in the simulated netlist) the loop bench read a
+static phase error of 198 ps at tt, 285 ps at ss_hot and 130 ps at ff_cold (limit 80 ps; 6.6 /
+19.7 / 0.4 ps on the schematic in the CI run on d8aad3e), spurs of -56 / -60 / -51 dBc, and run
+(b) did not correct its 0.2 ns offset (correction_ok 0), so the lock rows failed (make loop at the
+three corners, design runs, extracted pump). The pulsed bench at zero phase error read a net charge
+of -0.0003 / +0.017 / -0.0025 fC a cycle (make pump-pulse-extracted, design runs, that drawing),
+against -0.18 / +0.23 / -0.04 fC on the schematic, and 39 uW against 49 uW at tt: at the PFD's
+200 ps reset pulse the switches hardly turned at all.
+Cause: the UP and DN paths (input buffers, delayed copies, drivers, switch gates) were spread over
+three rows and both halves, so each of their nets ran tracks in two or three channels and a trunk:
+upi 58 fF, upx1 34 fF, gsu 62 fF, gsn 45 fF against the schematic's estimates of 1 to 3 fF, on
+buffers of 0.5u/1u and 1.5u/3u. The switches then opened a time after the PFD's edges that differed
+between UP and DN, a dead zone whose two sides the loop balanced at that offset.
+Fix: every terminal of a row drops into the channel below it (gates on Metal4), the UP and DN paths
+each sit in one row with their PMOS in n-well islands, and nets whose runs do not overlap share a
+track: upi 18 fF, upx1 10 fF, gsu 25 fF, gsn 19 fF, 1.47 pF of wiring in the simulated netlist
+(signoff run signoff/cp.toml, pex). The loop bench then reads the figures in
+doc/results/cp-extracted.md.
+
+## 2026-12-23 floating resistor bodies stopped the operating point
+Seen: with the extracted pump in the loop's configuration the pump bench's operating point failed
+at tt, -40 C, 1.14 V ("timestep too small", rows pump_mismatch_low_supply and servo_gain not
+measured; signoff sim signoff/surfclock.toml pump --corner tt, design run); with a 1 Tohm shunt
+on every node (rshunt) that run passed but the model bench's PFD-and-pump run at ff_cold lost its
+operating point (gmin and source stepping failed; make loop CORNER=ff_cold, design run, stopped).
+Cause: the extraction gives each rppd's body a node of its own that holds only capacitance (232
+fF on six nodes, 70 fF of it on XRrz's body to the substrate), tied to ground by signoff through
+1e15 ohm: nodes with no DC path. The kit's rppd model already carries its body's capacitance
+(r3_cmc areas and perimeters to its bn terminal), so those capacitors count it twice.
+Fix: the netlist that signoff simulates is the extraction less the rppd bodies' capacitance
+(layout/pex.sh, `make pex`, `extracted = ...` in both configurations; 2.08 of Magic's 2.31 pF
+kept then, 1.47 of 1.70 pF with the drawing now committed); no shunt. The pump bench then passed
+at tt, -40 C, 1.14 V (signoff sim signoff/surfclock.toml pump --corner tt), and the model's
+parameters at ff_cold ran cleanly, the PFD-and-pump run included (make loop CORNER=ff_cold,
+design run, extracted pump).
+
+## 2026-12-23 loop bench at ff_cold: run (a) stopped on its time step
+Seen: with the drawn pump, run (a) at ff_cold stopped at 1.005 us, "timestep too small" in the
+bias's start-up PNP (q.xpll.xbias.xq1), and the loop rows were not measured (make loop
+CORNER=ff_cold, design run, trap integration).
+Cause: not found; the PNP's step failure came with the drawn pump's netlist, and the same deck on
+the schematic had run through (the CI run on d8aad3e).
+Fix: run (a) uses gear integration (benches/loop.sh, recipes G<X>), and a trap run of it that stops
+on its time step would be run once more with gear. With gear, run (a) read 15.4 / 50.1 / 0.9 ps
+of static phase error at tt / ss_hot / ff_cold against 14.9 / 56.3 / (stopped) ps with trap, in
+4.0 / 3.8 / 3.6 minutes against 3.2 / 2.6 minutes (make loop at the three corners, design runs,
+extracted pump).
