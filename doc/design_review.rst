@@ -59,10 +59,10 @@ concrete cases by hand and by short runs of its own).
      - run: ends in cal_fail at band 15 with the count saturated at 255; no restart, lol or lock over 1000 more reference cycles (logic bench, model)
    * - F1 the servo rails in lock (switch-gate charge into vlp)
      - the pump's pulsed run (benches/pump_pulse.sp: the PFD driving the pump at zero phase error, 2 us at vctrl 0.70, 0.80, 0.90 V; make pump-pulse, design runs): qnet_fc, dvbp_mv, dx_mv; in CI, the loop bench's run (a) at every corner (the pump pulsing in the loop until lock): the servo's vbp and the replica node x, their span over the run and their change over its last 20 cycles (servo_vbp_span_mv_a, servo_vbp_drift20_mv_a, servo_x_span_mv_a, servo_x_drift20_mv_a)
-     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 2.9 mV and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (make pump-pulse design runs, schematic); in the loop, vbp moves 0.05 / 0.37 / 0.01 mV over run (a)'s last 20 reference cycles (the CI run on d8aad3e); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
+     - fixed in the circuit: the drivers' rails vlp and vhn held by shunt regulators with 4.8 and 2.4 pF of MIM, the dump node held at vctrl from both sides; vbp within 2.9 mV and x within 0.6 mV of their DC values after 2 us at tt, ss_hot and ff_cold (make pump-pulse design runs, schematic); in the loop, vbp moves 0.05 / 0.37 / 0.01 mV over run (a)'s last 20 reference cycles (the CI run on d8aad3e); on the drawn pump vbp within 2.93 mV and x within 0.91 mV after 2 us (make pump-pulse-extracted, design runs, extracted) and vbp 0.06 / 0.35 / 0.01 mV over run (a)'s last 20 cycles (make loop, design runs, extracted pump; doc/results/cp-extracted.md); the new circuit's review: P2 to P4 met, P1 (its rest) and P5 open (below)
    * - F2 the DN switch's on level sags; net charge a sum of 1 to 2 fC transients
      - the same pulsed run at the ring's own current (benches/tailfeed.sp); its worst qnet over the window
-     - met at the ring's own current: qnet -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to -0.037 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; make pump-pulse design runs, schematic, with the UP source's drain drop lengthened, Ra 338u to 440u); at 12 uA a unit before: -0.026 to +0.141 fC; crossings not rerun (pending cp_crossings)
+     - met at the ring's own current: qnet -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to -0.037 fC at ff_cold over 0.70 to 0.90 V (budget 0.3 fC; make pump-pulse design runs, schematic, with the UP source's drain drop lengthened, Ra 338u to 440u); at 12 uA a unit before: -0.026 to +0.141 fC; on the drawn pump +0.034 to +0.042 / +0.060 to +0.061 / +0.008 to +0.023 fC at tt / ss_hot / ff_cold (make pump-pulse-extracted, design runs, extracted); crossings not rerun (pending cp_crossings)
    * - F3 the pump bench cannot see F1 or F2
      - the 200 ns transient removed from the DC pump deck (signoff repeats it for 30 samples); the pulsed run above replaced it, once a corner, in the loop bench, and was then taken out of the loop bench for CI's budget (about 12 core-minutes a corner): in CI the pump is seen switching in run (a) (the servo figures above, static phase error and spur) and in the bench model's pulsed step (net charge a cycle over the last five of 20 cycles at zero phase error, vctrl 0.80 V, pump_qnet_fc: -0.127 fC at tt in the CI run on d8aad3e)
      - done; the 2 us run at three vctrl points is a design run (make pump-pulse), not a CI run

@@ -27,7 +27,8 @@ OpenROAD flow is not yet (see signoff/pending).
 ## Results
 
 Every figure below is from the schematic (transistors and kit passives, junction areas, estimated
-wire loads) unless it says behavioural. Each names its run: "design run" is the bench run outside
+wire loads) unless it says behavioural or extracted; the pump is drawn, and every bench that holds
+it simulates its extraction (the drawn pump, below). Each names its run: "design run" is the bench run outside
 signoff at that corner (`bash benches/run_deck.sh NAME CORNER`, its figures in doc/results/), "loop
 bench" is benches/loop.sh run as signoff runs it at that corner, with (a) its settling run (PFD,
 pump, filter, preset, bias and pwin as transistors; oscillator and divider behavioural, fitted to
@@ -112,6 +113,20 @@ output vbp and the replica node x within 2.9 and 0.6 mV of their DC values after
 Still open (pending cp_review): the servo's return within 1 us after vctrl comes back from a rail
 (0.96 / 1.42 / 0.67 us), the dump node's recovery and the first cycle after a long DN-alone stretch
 (about -1 fC).
+
+The drawn pump (layout/cp.py, doc/plots/cp_layout.png): the kit's PCells placed in rows inside
+guard rings, the matched groups (the UP and DN sources about their replicas, the servo's input
+pair and mirror as ABBA halves) with dummies at their ends, and the UP and DN paths (buffers,
+delayed copies, drivers, steering pairs) each in one row; 63664 um2, zero DRC errors in the kit's
+KLayout deck, an LVS match, 1466 fF of wiring capacitance in the netlist that signoff simulates
+(Magic's extraction, capacitance only, less the rppd bodies' own; 1698 fF with them) and UP/DN
+mismatch 0.0058 % worst (row pump_mismatch_drawn) (signoff run signoff/cp.toml, extracted). The
+layout fault, the UP replica's drain drawn to nup (tests/faults/cp_replica_drain_on_nup.patch), is
+caught by LVS in the same run. Schematic against extracted at each corner (mismatch, servo gain,
+net charge a cycle, static phase error, spur, lock): doc/results/cp-extracted.md (design runs);
+the static phase error grows to 15.4 / 50.1 / 0.9 ps at tt / ss_hot / ff_cold (6.6 / 19.7 / 0.4 on
+the schematic) and the pump's supply in lock to 52.6 uW at tt, over its 50 uW budget (pending
+cp_power).
 
 The PFD clears from both flip-flops' latched states (design review F10): over +-19 ns of phase
 error, 30 to 70 % reference duty and fb's high time at N = 10 and 20, no step holds both outputs
