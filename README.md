@@ -36,7 +36,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of d8aad3e, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of bb81dde, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -51,26 +51,30 @@ parameters that the bench model measures on the schematic at that corner.
 | range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2049.2 | osc bench, schematic | met |
 | overlap at the temperature and supply ends | >= 10 % | 41.157 (ss_hot, 125 °C, 1.26 V) | 41.157 to 63.584 | osc bench, schematic | met |
 | ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.4815 (ss_hot) | 3.273 to 6.4815 | osc bench, schematic | missed after three attempts (pending) |
-| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0063 (ss_hot) | 0.0002 to 0.0063 | pump bench (tail fed from the ring's line), schematic | met |
-| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0091 (ff_cold, 125 °C, 1.14 V) | 0.0005 to 0.0091 | pump bench, schematic | met |
-| mismatch run, every sample | <= 5 % | 1.5709 (tt, sample 20) | 0.0000 to 1.5709 | pump bench, schematic, fixed seed (bias and v2i sampled too) | met |
-| servo gain at the low supply | >= 20 dB | 28.251 (ff_cold, 125 °C, 1.14 V) | 28.251 to 32.341 | pump bench, schematic | met |
-| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7216 (ss_hot) | 1.7216 to 3.8607 | bench model, model | met |
-| bandwidth, most | <= 5 MHz | 4.6811 (ff_cold) | 2.3361 to 4.6811 | bench model, model | met |
-| phase margin with the sampling delay | >= 50° | 55.022 (ff_cold) | 55.022 to 60.271 | bench model, model | met |
-| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.815 (ss_hot) | 8.0711 to 14.815 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
+| UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0058 (ss_hot) | 0.0003 to 0.0058 | pump bench (tail fed from the ring's line), extracted pump | met |
+| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0005 to 0.0089 | pump bench, extracted pump | met |
+| mismatch run, every sample | <= 5 % | 1.6859 (tt, sample 25) | 0.0040 to 1.6859 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
+| servo gain at the low supply | >= 20 dB | 28.359 (ff_cold, 125 °C, 1.14 V) | 28.359 to 32.919 | pump bench, extracted pump | met |
+| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7271 (ss_hot) | 1.7271 to 3.8655 | bench model, model | met |
+| bandwidth, most | <= 5 MHz | 4.6736 (ff_cold) | 2.3421 to 4.6736 | bench model, model | met |
+| phase margin with the sampling delay | >= 50° | 54.521 (ff_cold) | 54.521 to 59.902 | bench model, model | met |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.864 (ss_hot) | 8.1158 to 14.864 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
 | vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74028 (ss_hot) | 0.74028 to 0.77006 | bench model, model with the Verilated logic | met |
 | vtune at lock, most | <= 0.90 V | 0.83924 (ss_hot) | 0.8196 to 0.83924 | bench model, model with the Verilated logic | met |
-| lock from reset, band search included, worst over N | <= 15 us | 11.38 (ss_hot) | 10.84 to 11.38 | bench model, model with the Verilated logic | met |
+| lock from reset, band search included, worst over N | <= 15 us | 11.36 (ss_hot) | 10.84 to 11.36 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 19.701 (ss_hot) | 0.42636 to 19.701 | loop bench (a), behavioural oscillator | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -62.653 (ff_cold) | -71.731 to -62.653 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4798 (tt) | tt only | loop bench (b), schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | 16.897 (ss_hot) | 11.119 to 16.897 | loop bench (b) against the model | met |
+| static phase error | <= 80 ps | 50.087 (ss_hot) | 0.94831 to 50.087 | loop bench (a), behavioural oscillator, extracted pump | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -65.688 (ff_cold) | -70.206 to -65.688 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.4861 (tt) | tt only | loop bench (b), extracted pump | met |
+| model against transistors on a 1 ns step | <= 20 % | 11.792 (ss_hot) | 10.731 to 11.792 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (17 cases, 321 checks; directed check 62) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
+
+In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
+pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
+27 min 34 s on 8 cores and 133.3 core-minutes (ci: PASS).
 
 The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
 the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
