@@ -52,7 +52,7 @@ parameters that the bench model measures on the schematic at that corner.
 | overlap at the temperature and supply ends | >= 10 % | 41.157 (ss_hot, 125 °C, 1.26 V) | 41.157 to 63.584 | osc bench, schematic | met |
 | ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.4815 (ss_hot) | 3.273 to 6.4815 | osc bench, schematic | missed after three attempts (pending) |
 | UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0058 (ss_hot) | 0.0003 to 0.0058 | pump bench (tail fed from the ring's line), extracted pump | met |
-| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0005 to 0.0089 | pump bench, extracted pump | met |
+| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0002 to 0.0089 | pump bench, extracted pump | met |
 | mismatch run, every sample | <= 5 % | 1.6859 (tt, sample 25) | 0.0040 to 1.6859 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
 | servo gain at the low supply | >= 20 dB | 28.359 (ff_cold, 125 °C, 1.14 V) | 28.359 to 32.919 | pump bench, extracted pump | met |
 | bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7271 (ss_hot) | 1.7271 to 3.8655 | bench model, model | met |
