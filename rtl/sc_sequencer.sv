@@ -8,8 +8,21 @@
 //           rises and the preset opens: the divider's first fb comes N clk periods after that
 //           edge, one reference period at the target, so the first phase error is small (R7).
 //   CLOSED  closed loop: lock from the lock detector; out_en rises with lock. Loss of lock
-//           (4 cycles out of the window, or the watchdog's trip) sets lol and restarts the
-//           sequence with auto_restart, or parks the loop in HOLD without it.
+//           (4 cycles out of the window, the watchdog's trip, or the acquisition limit below)
+//           sets lol and restarts the sequence with auto_restart, or parks the loop in HOLD
+//           without it.
+//           Acquisition limit (design review F12): acq counts the reference cycles in CLOSED
+//           while lock is low; it is zero outside CLOSED (so it clears on every entry) and
+//           whenever lock is high. Its ACQ_CYCLES-th cycle (512 = 10.24 us at 50 MHz, about
+//           four times the 113 to 115 cycles a start takes from closing to lock: 64 clean
+//           cycles, the lock detector's 3 of qualification and the acquisition) is a loss of
+//           lock. So a loop closed on a band that cannot reach N fref (a search misled by a
+//           reference gap, a band override out of reach, a drift past the band's edge before
+//           the first lock) never stays closed without lock and without a flag. With
+//           auto_restart and a band override that can never lock, every pass (wait, the
+//           override loaded, the limit) sets lol again, every 589 reference cycles
+//           (75 + 2 + 512), until the override is changed (the register map says so); out_en
+//           stays low throughout.
 //   HOLD    preset closed, PFD off, divider running, until a restart.
 //   FAIL    the search's cal_fail: as HOLD, until a restart (never restarts by itself).
 //   PDENTER on CTRL.pd: preset closed, pfd_en and out_en cleared and div_rst raised first
@@ -27,6 +40,7 @@ module sc_sequencer #(
   parameter int         WAIT_CYCLES   = 75,
   parameter int         DIVRST_CYCLES = 2,
   parameter int         PD_DELAY      = 4,
+  parameter int         ACQ_CYCLES    = 512,   // closed-loop cycles without lock: loss of lock
   parameter logic [4:0] N_RESET       = 5'd20
 ) (
   input  logic       clk,              // reference
@@ -53,14 +67,17 @@ module sc_sequencer #(
   } state_t;
 
   localparam int TW = $clog2(WAIT_CYCLES + 1);
+  localparam int AW = $clog2(ACQ_CYCLES + 1);
 
   state_t        state;
   logic [TW-1:0] cnt;
+  logic [AW-1:0] acq;       // reference cycles in CLOSED with lock low (the acquisition limit)
   logic          trip_d;
-  logic          wd_event, loss, en_byp, in_pd;
+  logic          wd_event, acq_out, loss, en_byp, in_pd;
 
   assign wd_event = trip_s && !trip_d;
-  assign loss     = (state == S_CLOSED) && (lol_event || wd_event);
+  assign acq_out  = (state == S_CLOSED) && !lock && (acq == AW'(ACQ_CYCLES - 1));
+  assign loss     = (state == S_CLOSED) && (lol_event || wd_event || acq_out);
   assign en_byp   = reg_bypass && bypass;  // bypass requested and its pin already up
   assign in_pd    = (state == S_PDENTER) || (state == S_PD);
 
@@ -68,6 +85,7 @@ module sc_sequencer #(
     if (!rst_n) begin
       state     <= S_WAIT;
       cnt       <= '0;
+      acq       <= '0;
       trip_d    <= 1'b0;
       s_start   <= 1'b0;
       s_abort   <= 1'b0;
@@ -84,6 +102,9 @@ module sc_sequencer #(
       lol_set   <= 1'b0;
     end else begin
       trip_d  <= trip_s;
+      // counts in CLOSED while lock is low; zero in every other state and with lock (a loss
+      // leaves CLOSED on the same edge, so acq never passes ACQ_CYCLES - 1)
+      acq     <= (state == S_CLOSED && !lock && !acq_out) ? acq + 1'b1 : '0;
       s_start <= 1'b0;
       s_abort <= 1'b0;
       s_load  <= 1'b0;

@@ -12,6 +12,8 @@
 // then drops lock and out_en, shows lol, closes the preset and turns the PFD off on its own, so
 // that vctrl waits at the preset rather than at a rail (review R7). When the reference returns,
 // the sequencer sees the trip, sets the sticky lol and restarts (auto_restart) or parks.
+// A closed loop that has not locked within ACQ_CYCLES reference cycles is a loss of lock too
+// (sc_sequencer.sv, design review F12): lol, then the same restart or park.
 `timescale 1ns / 1ps
 module surfclock_logic #(
   parameter int WAIT_CYCLES   = 75,   // reference cycles with the preset closed before the search
@@ -22,6 +24,7 @@ module surfclock_logic #(
   parameter int LOCK_CYCLES   = 64,   // consecutive clean closed-loop cycles for lock
   parameter int LOL_CYCLES    = 4,    // consecutive cycles out of the window for loss of lock
   parameter int WD_LIMIT      = 32,   // fb cycles without the reference: loss of lock
+  parameter int ACQ_CYCLES    = 512,  // closed-loop cycles without lock: loss of lock (review F12)
   parameter int PD_DELAY      = 4,    // reference cycles from opening the loop to the pd pin
   parameter int DIVRST_CYCLES = 2     // reference cycles of div_rst before the aligned release
 ) (
@@ -103,7 +106,8 @@ module surfclock_logic #(
     .lock(lock_q), .lol_event(lol_event));
 
   sc_sequencer #(
-    .WAIT_CYCLES(WAIT_CYCLES), .DIVRST_CYCLES(DIVRST_CYCLES), .PD_DELAY(PD_DELAY)
+    .WAIT_CYCLES(WAIT_CYCLES), .DIVRST_CYCLES(DIVRST_CYCLES), .PD_DELAY(PD_DELAY),
+    .ACQ_CYCLES(ACQ_CYCLES)
   ) u_seq (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .reg_pd(reg_pd), .reg_bypass(reg_bypass), .reg_ovr_en(reg_ovr_en),

@@ -38,6 +38,22 @@
 //                                     then moved to the 125 C set's in 50 steps over 100 us
 //                                     (design review R4): locked at N fref at the end (after a
 //                                     lol only by auto_restart's relock), vtune within 0.93 V
+//   ref_gap_search_w1, _w1_no_auto    design review F12: the reference removed 2.0 to 4.0 us after
+//   ref_gap_search_w3, _w3_no_auto    reset, in the search's first window (band 8 on trial), or
+//                                     4.9 to 6.9 us, in its third (band 2 at N = 20); the
+//                                     watchdog's starved flag saturates that window's count. The
+//                                     band a clean start keeps must lock on the first closing with
+//                                     no lol; another band must end in lol by the acquisition limit
+//                                     (512 closed-loop cycles), then a restart and lock within 30 us
+//                                     of the reference's return (auto_restart), or the loop parked
+//                                     open until CTRL.restart, then lock (without it)
+//   band_ovr_unreachable, _no_auto    design review F12: band 15 by override at N = 20 (out of
+//                                     reach): lol by the limit on every closing; with auto_restart
+//                                     a restart on the override, which sets lol again; without it
+//                                     parked until CTRL.restart (the same again); band_ovr_en
+//                                     cleared: a search and lock within 30 us of the clear
+//   (each of these: lol sticky until written 1, out_en low until lock, and never a closed loop
+//   without lock for more than 512 reference edges)
 // and in every case, at every reference edge (design reviews R5, R6):
 //   lock never while the PFD is off or the preset closed, nor before 64 closed-loop cycles; lol
 //   rises only from closed loop; lock and lol never rise in cal_fail; out_en only with lock or
@@ -77,6 +93,8 @@ constexpr double kMinPulse = 0.4e-9;     // s: the output stage's shortest pulse
 constexpr double kFoutMax = 1.0e9 * 1.01;  // Hz: the top of the output range, 1 % for the loop's ripple
 constexpr double kDead = 5.7e-9;         // s: the stage's stopped-clk detector at tt (blocks/outbuf.sp)
 constexpr double kStep = 2e-9;           // s: the bench's sampling step (every edge's effect seen alone)
+constexpr long kAcqCycles = 512;        // closed-loop reference cycles without lock: loss of lock (architecture,
+                                         // Logic; design review F12)
 constexpr unsigned kCtrl = 0x0, kNdiv = 0x4, kBand = 0x8, kStatus = 0xC;
 constexpr unsigned kPd = 1, kBypass = 2, kOvr = 4, kAuto = 8, kRestart = 16;
 
@@ -167,6 +185,8 @@ public:
     long lol_rises() const { return lol_rises_; }
     long restarts() const { return restarts_; }   // cal_done or pfd_en taken down by a restart
     long band_changes() const { return band_changes_; }
+    // the longest run of reference edges with the loop closed (PFD on, preset open) and lock low
+    long closed_unlocked_max() const { return closed_nolock_max_; }
     double min_pulse() const { return os_.min_pulse(); }
     double min_period() const { return os_.min_period(); }
 
@@ -250,6 +270,8 @@ private:
         if (o.lol && !last_.lol) ++lol_rises_;
         if ((last_.cal_done && !o.cal_done) || (last_.pfd_en && !o.pfd_en)) ++restarts_;
         if (o.band != last_.band) ++band_changes_;
+        closed_nolock_ = (o.pfd_en && !o.preset_en && !o.lock) ? closed_nolock_ + 1 : 0;
+        closed_nolock_max_ = std::max(closed_nolock_max_, closed_nolock_);
     }
 
     sc::Loop loop_;
@@ -261,6 +283,7 @@ private:
     bool os_clk_ = false;
     long ref_seen_ = 0, r5_bad_ = 0, calfail_bad_ = 0, r6_bad_ = 0, pd_bad_ = 0, lol_rises_ = 0;
     long restarts_ = 0, band_changes_ = 0, closed_run_ = 0, r5_lol_bad_ = 0;
+    long closed_nolock_ = 0, closed_nolock_max_ = 0;
     bool pfd_en_2_ = false;  // pfd_en two reference edges back
 };
 
@@ -615,6 +638,216 @@ void ref_loss(Case& c, bool autor) {
     invariants(c, s);
 }
 
+// ---- design review F12: the acquisition limit --------------------------------------------------------
+// One closing of the loop (the loop open, then pfd_en up with the preset open, within wait_close_s),
+// watched to the first of lock or a lol rise (the acquisition limit's loss of lock), at most
+// kAcqCycles + 20 reference cycles; vtune and the ring's frequency where the watch ends.
+struct Closing {
+    double t_closed = -1, t_end = -1;  // the loop closed; lock or lol rose (-1: never)
+    bool locked = false, lol = false, out_en = false;  // at the end; out_en: ever high on the way
+    int band = -1;                     // the band it closed on
+    long cycles = -1;                  // reference cycles from closing to the end
+    double vtune = 0, f_ring = 0;      // where the watch ended
+};
+
+Closing watch_closing(Sim& s, double wait_close_s) {
+    Closing k;
+    const auto closed = [&] { return s.pins().pfd_en && !s.pins().preset_en; };
+    const double end = s.t() + wait_close_s;
+    if (s.wait_for([&] { return !closed(); }, wait_close_s) < 0) return k;
+    k.t_closed = s.wait_for(closed, std::max(0.0, end - s.t()));
+    if (k.t_closed < 0) return k;
+    k.band = s.pins().band;
+    const long l0 = s.lol_rises();
+    k.t_end = s.wait_for([&] {
+        if (s.pins().out_en) k.out_en = true;
+        return s.pins().lock || s.lol_rises() > l0;
+    }, (kAcqCycles + 20) * s.tref());
+    k.vtune = s.loop().state().vtune;
+    k.f_ring = s.loop().state().f_out;
+    if (k.t_end < 0) return k;
+    k.locked = s.pins().lock;
+    k.lol = s.lol_rises() > l0;
+    k.cycles = std::lround((k.t_end - k.t_closed) / s.tref());
+    return k;
+}
+
+std::string closing_note(const Closing& k, double t0) {
+    if (k.t_closed < 0) return "the loop never closed";
+    return "closed on band " + std::to_string(k.band) + " at " + us(k.t_closed - t0) + ", then " +
+           (k.t_end < 0 ? "neither lock nor lol in " + std::to_string(kAcqCycles + 20) + " reference cycles"
+                        : (k.locked ? "lock" : "lol") + std::string(" after ") + std::to_string(k.cycles) + " reference cycles") +
+           " (vtune " + f2s("%.3f V", k.vtune) + ", ring " + mhz(k.f_ring) + ")";
+}
+
+// the checks of a closing that cannot lock: lol by the limit, out_en low, the loop opened with it
+void check_limit_lol(Case& c, Sim& s, const Closing& k, const std::string& which) {
+    c.check(k.t_end > 0 && k.lol && !k.locked && k.cycles <= kAcqCycles + 4,
+            which + ": lol within " + std::to_string(kAcqCycles) + " closed-loop cycles (+4 for the flops), no lock (" +
+            (k.t_end > 0 ? std::to_string(k.cycles) + " cycles, " + (k.locked ? "lock" : "lol") : std::string("neither")) + ")");
+    c.check(!k.out_en && !s.pins().out_en, which + ": out_en low through the closed loop and at lol");
+    c.check(!s.pins().pfd_en && s.pins().preset_en && !s.pins().lock, which + ": the loop opened with lol (PFD off, preset closed, no lock)");
+}
+
+// parked after a loss without auto_restart: nothing moves for `cycles` reference cycles
+void check_parked(Case& c, Sim& s, long cycles, const std::string& which) {
+    const long r0 = s.restarts(), b0 = s.band_changes(), l0 = s.lol_rises();
+    long closings = 0;
+    bool was_closed = false;
+    const double te = s.t() + cycles * s.tref();
+    while (s.t() < te) {
+        s.run_to(std::min(te, s.t() + 20e-9));
+        const bool closed = s.pins().pfd_en && !s.pins().preset_en;
+        if (closed && !was_closed) ++closings;
+        was_closed = closed;
+    }
+    const auto& o = s.pins();
+    c.check(s.restarts() == r0 && s.band_changes() == b0 && closings == 0 && s.lol_rises() == l0,
+            which + ": parked " + std::to_string(cycles) + " reference cycles: no restart, no closing, the band held");
+    c.check(!o.pfd_en && o.preset_en && !o.lock && !o.out_en && o.lol, which + ": loop open (PFD off, preset closed), no lock, no out_en, lol held");
+}
+
+// lol sticky in lock until written 1
+void check_lol_sticky(Case& c, Sim& s) {
+    const unsigned st = s.read(kStatus);
+    char sts[16];
+    std::snprintf(sts, sizeof sts, "0x%02x", st & 0x1F);
+    c.check((st & 0x0F) == 0x07, "STATUS reads lock, lol and cal_done in lock (" + std::string(sts) + ")");
+    s.write(kStatus, 2);
+    const unsigned st2 = s.read(kStatus);
+    c.check(!s.pins().lol && (st2 & 0x0F) == 0x05 && s.pins().lock, "lol cleared by writing 1, lock held");
+}
+
+// the reference removed for 2 us during the band search (design review F12's case: from 2.0 us
+// after reset, in the first window, band 8 on trial; or from 4.9 us, in the third, band 2 on trial
+// at N = 20). The watchdog's starved flag saturates that window's count, so the trial counts as at
+// or above the target. A band a clean start keeps must then lock with no lol; any other band that
+// cannot lock must end in lol by the acquisition limit, then a restart (auto_restart) or parked until
+// CTRL.restart; either way lock at N fref within 30 us of the reference's return.
+void ref_gap_search(Case& c, double t_off, bool autor) {
+    int k0 = 0;
+    const int b0 = band_for(20, k0);
+    Sim s(*g_tt);
+    if (!autor) s.run_to(3 * s.tref()), s.write(kCtrl, 0);
+    s.run_to(t_off);
+    const int b_gap = s.pins().band;
+    c.check(!s.pins().cal_done && s.pins().preset_en && !s.pins().pfd_en, "searching when the reference is removed (band " +
+            std::to_string(b_gap) + " on trial)");
+    s.loop().set_reference(false);
+    s.run_to(t_off + 2e-6);
+    const double ton = s.t();
+    s.loop().set_reference(true);
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const bool cal_fail = s.pins().cal_fail;
+    const Closing k = watch_closing(s, 20 * s.tref());  // BAND is read after it (a read takes three edges)
+    const unsigned bd = td > 0 ? s.read(kBand) : 0;
+    const int band = k.band, cnt = int((bd >> 8) & 0xFF);
+    const bool right = td > 0 && same_search(band, cnt, b0, k0);
+    c.note("reference removed " + us(t_off) + " to " + us(ton) + " after reset (band " + std::to_string(b_gap) +
+           " on trial); the search kept band " + std::to_string(band) + ", count " + std::to_string(cnt) +
+           " (a clean start: band " + std::to_string(b0) + ", count " + std::to_string(k0) + ")");
+    c.note("first closing: " + closing_note(k, 0));
+    c.check(td > 0 && !cal_fail, "the search ends without cal_fail");
+    c.check(k.t_closed > 0, "the loop closes after the search");
+    if (right) {
+        c.check(k.locked && !k.lol && s.lol_rises() == 0, "the clean start's band: lock on the first closing, no lol");
+        locked_checks(c, s, 20, ton, "the reference's return");
+        c.check(!(s.read(kStatus) & 2), "STATUS: no lol");
+    } else {
+        check_limit_lol(c, s, k, "a band that cannot lock");
+        const double tlol = s.t();
+        if (autor) {
+            const double tl = await_lock(s, 20e-6);
+            c.note("restart at lol (auto_restart): lock " + (tl > 0 ? us(tl - tlol) : std::string("never")) + " after lol, " +
+                   (tl > 0 ? us(tl - ton) : std::string("never")) + " after the reference's return");
+            c.check(s.restarts() > 0 && tl > 0, "auto_restart: a restart at lol, then lock");
+            c.check(tl > 0 && tl - ton <= 30e-6, "lock within 30 us of the reference's return (" +
+                    (tl > 0 ? us(tl - ton) : std::string("never")) + ")");
+            locked_checks(c, s, 20, tlol, "the restart at lol");
+        } else {
+            check_parked(c, s, kAcqCycles + 100, "without auto_restart");
+            const double tw = s.t();
+            s.write(kCtrl, kRestart);
+            const double tl = await_lock(s, 20e-6);
+            c.note("CTRL.restart " + us(tw - tlol) + " after lol: lock " + (tl > 0 ? us(tl - tw) : std::string("never")) + " after it");
+            c.check(tl > 0, "CTRL.restart: lock");
+            locked_checks(c, s, 20, tw, "CTRL.restart");
+        }
+        c.check(same_search(s.pins().band, int((s.read(kBand) >> 8) & 0xFF), b0, k0), "the restart's search keeps the clean start's band (" +
+                std::to_string(s.pins().band) + ")");
+        check_lol_sticky(c, s);
+    }
+    c.check(s.closed_unlocked_max() <= kAcqCycles, "never a closed loop without lock longer than the limit (longest " +
+            std::to_string(s.closed_unlocked_max()) + " reference cycles, limit " + std::to_string(kAcqCycles) + ")");
+    invariants(c, s);
+}
+
+// a band override that cannot reach N fref (band 15 at N = 20 on the tt set: 944 MHz at vdd is band
+// 8's, so band 15 is far below 1 GHz anywhere): every closing ends in lol by the acquisition limit.
+// With auto_restart the sequence restarts and closes on the override again, each pass setting lol
+// again (cleared between passes here to see it); without it, parked until CTRL.restart (which closes
+// on the override again) or the override's clear. Clearing band_ovr_en restarts with a search: lock
+// within 30 us of the clear.
+void ovr_unreachable(Case& c, bool autor) {
+    const unsigned au = autor ? kAuto : 0;
+    Sim s(*g_tt);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    s.run_to(s.t() + 1e-6);
+    const int b0 = s.pins().band;
+    const int k0 = int((s.read(kBand) >> 8) & 0xFF);
+    s.write(kBand, 15);
+    s.write(kCtrl, au);
+    const long r0 = s.restarts();
+    const double tw = s.t();
+    s.write(kCtrl, au | kOvr);
+    c.check(await_restart(s, r0), "band_ovr_en set with band 15: restart");
+    const Closing k1 = watch_closing(s, 100 * s.tref());
+    c.note("override 15: " + closing_note(k1, tw) + " (from the CTRL write)");
+    c.check(k1.t_closed > 0 && k1.band == 15, "the loop closes on band 15");
+    check_limit_lol(c, s, k1, "first pass");
+    Closing k2;
+    if (autor) {
+        s.write(kStatus, 2);  // clear lol, to see the next pass set it again
+        c.check(!s.pins().lol, "lol cleared by writing 1");
+        k2 = watch_closing(s, 100 * s.tref());
+        const long period = k2.t_closed > 0 ? std::lround((k2.t_closed - k1.t_closed) / s.tref()) : -1;
+        c.note("auto_restart: closed again " + std::to_string(period) + " reference cycles after the first closing; " + closing_note(k2, tw));
+        c.check(k2.t_closed > 0 && k2.band == 15 && period <= 75 + 2 + kAcqCycles + 10,
+                "auto_restart: a restart with the override, closed on band 15 again within 600 cycles (" + std::to_string(period) + ")");
+        check_limit_lol(c, s, k2, "second pass");
+        c.check(s.pins().lol, "each pass sets lol (set again after its clear)");
+    } else {
+        check_parked(c, s, 1000, "first pass, without auto_restart");
+        s.write(kStatus, 2);  // clear lol, to see the next pass set it again
+        c.check(!s.pins().lol, "lol cleared by writing 1");
+        s.write(kCtrl, kOvr | kRestart);
+        k2 = watch_closing(s, 100 * s.tref());
+        c.note("CTRL.restart with the override held: " + closing_note(k2, tw));
+        c.check(k2.t_closed > 0 && k2.band == 15, "CTRL.restart: the loop closes on band 15 again");
+        check_limit_lol(c, s, k2, "CTRL.restart's pass");
+        c.check(s.pins().lol, "each pass sets lol (set again after its clear)");
+        check_parked(c, s, 200, "CTRL.restart's pass, without auto_restart");
+    }
+    // the override cleared: a restart with a search
+    // (with auto_restart the sequence is already in its wait here: the clear restarts it there)
+    const double tc = s.t();
+    s.write(kCtrl, au);
+    const double tl = await_lock(s, 30e-6);
+    const unsigned bd = s.read(kBand);
+    const int kc = int((bd >> 8) & 0xFF);
+    c.note("override cleared: lock " + (tl > 0 ? us(tl - tc) : std::string("never")) + " after, band " +
+           std::to_string(s.pins().band) + ", count " + std::to_string(kc));
+    c.check(tl > 0 && tl - tc <= 30e-6, "lock within 30 us of the override's clear");
+    c.check(kc > 0 && same_search(s.pins().band, kc, b0, k0),
+            "a search ran (BAND's count nonzero) and kept the clean start's band (" + std::to_string(s.pins().band) + ", " +
+            std::to_string(b0) + " from reset)");
+    locked_checks(c, s, 20, tc, "the override's clear");
+    check_lol_sticky(c, s);
+    c.check(s.closed_unlocked_max() <= kAcqCycles, "never a closed loop without lock longer than the limit (longest " +
+            std::to_string(s.closed_unlocked_max()) + " reference cycles, limit " + std::to_string(kAcqCycles) + ")");
+    invariants(c, s);
+}
+
 void r1_band0(Case& c, int count) {
     Sim s(*g_tt);
     const double f0 = ring_at_preset(*g_tt, 0), scale = count / 64.0 * 20 * g_tt->fref / f0;
@@ -727,6 +960,12 @@ int main(int argc, char** argv) {
         {"r1_band0_count_62", [](Case& c) { r1_band0(c, 62); }},
         {"r4_drift_n20", [](Case& c) { r4_drift(c, 20); }},
         {"r4_drift_n10", [](Case& c) { r4_drift(c, 10); }},
+        {"ref_gap_search_w1", [](Case& c) { ref_gap_search(c, 2.0e-6, true); }},
+        {"ref_gap_search_w1_no_auto", [](Case& c) { ref_gap_search(c, 2.0e-6, false); }},
+        {"ref_gap_search_w3", [](Case& c) { ref_gap_search(c, 4.9e-6, true); }},
+        {"ref_gap_search_w3_no_auto", [](Case& c) { ref_gap_search(c, 4.9e-6, false); }},
+        {"band_ovr_unreachable", [](Case& c) { ovr_unreachable(c, true); }},
+        {"band_ovr_unreachable_no_auto", [](Case& c) { ovr_unreachable(c, false); }},
     };
     int checks = 0, failures = 0, failed_cases = 0;
     std::vector<std::string> only(argv + 4, argv + argc);  // design runs: some cases alone

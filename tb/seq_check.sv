@@ -4,7 +4,9 @@
 // five windows, the band kept, div_rst released with pfd_en, lock after 64 clean cycles, lol on
 // 4 bad cycles (3 do not), R1's band-0 counts, band 15's, a 1 MHz reference (second review S3), a
 // reference that stops in lock, power-down with and without bypass, N writes, band override,
-// APB errors. Prints each failed check, then "N passed, N failed"; exits non-zero on a failure.
+// APB errors, the acquisition limit (design review F12: lol 512 closed-loop cycles after a closing
+// that cannot lock, then a restart or parked). Prints each failed check, then "N passed, N failed";
+// exits non-zero on a failure.
 // Run: iverilog -g2012 -o build/logic/seq_check.vvp rtl/*.sv tb/seq_check.sv &&
 //      vvp -n build/logic/seq_check.vvp
 //
@@ -284,7 +286,41 @@ module seq_check;
     `WAIT_FOR(lock, 700, n)
     check(n > 0 && band == 4'd6, "override off: search again, band 6, lock");
 
-    // ==== 8. 1 MHz reference: cal_fail, never an endless restart (S3) =============================
+    // ==== 8. acquisition limit (design review F12): a closed loop that never locks ==================
+    // out_of_window held high from before the closing, so lock can never rise: at 512 closed-loop
+    // reference cycles lol, then a restart (auto_restart) that closes again and sets lol again;
+    // without auto_restart the loop is parked open until CTRL.restart
+    apb_write(4'hC, 32'h2);            // lol clear
+    out_of_window = 1'b1;
+    apb_restart(4'h0, 32'h18);         // restart, auto_restart
+    `WAIT_FOR(pfd_en, 700, n)
+    check(n > 0, "limit: the loop closes");
+    t0 = $realtime;
+    `WAIT_FOR(lol, 600, n)
+    m = int'(($realtime - t0) / t_ref);
+    $display("acquisition limit: lol %0d reference cycles after the loop closed", m);
+    check(n > 0 && m >= 512 && m <= 514, $sformatf("limit: lol 512 to 514 cycles after closing (%0d)", m));
+    check(!lock && !out_en && preset_en && !pfd_en, "limit: no lock, no out_en, the loop opened with lol");
+    apb_write(4'hC, 32'h2);
+    `WAIT_FOR(pfd_en, 700, n)
+    check(n > 0 && !lol, "limit, auto_restart: a restart closes the loop again (lol cleared)");
+    `WAIT_FOR(lol, 600, n)
+    check(n > 0 && !pfd_en && preset_en, "limit, auto_restart: lol again on the next pass");
+    apb_write(4'h0, 32'h10);           // restart without auto_restart
+    `WAIT_FOR(pfd_en, 700, n)
+    check(n > 0, "limit, no auto_restart: the loop closes");
+    `WAIT_FOR(!pfd_en, 600, n)
+    m = lol_rises;
+    cycles(600);
+    check(n > 0 && lol && !lock && !out_en && !pfd_en && preset_en && cal_done && lol_rises == m,
+          "limit, no auto_restart: lol, parked open 600 cycles (no restart)");
+    out_of_window = 1'b0;
+    apb_restart(4'h0, 32'h18);         // CTRL.restart (auto_restart back on)
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0 && lol, "limit: CTRL.restart with the window clear: lock, lol sticky");
+    apb_write(4'hC, 32'h2);
+
+    // ==== 9. 1 MHz reference: cal_fail, never an endless restart (S3) =============================
     t_ref = 1000.0;
     apb_restart(4'h4, 32'd20);
     `WAIT_FOR(cal_done, 600, n)

@@ -13,14 +13,14 @@ self-clearing.
 |---|---|---|---|---|---|---|
 | 0x0 | CTRL | pd | 0 | RW | 0 | power-down. 1: the loop opens (PFD off, preset closed, output gate off unless bypass), and 4 reference cycles later the `pd` pin cuts the bias, both v2i shares and the ring; the divider is held. 0: the `pd` pin falls and the start-up sequence runs |
 | 0x0 | CTRL | bypass | 1 | RW | 0 | 1: the output stage passes the reference (also during power-down and the start-up sequence); the `bypass` pin rises one cycle before `out_en` may rise on it, and falls one cycle after `out_en` has fallen (at once when locked) |
-| 0x0 | CTRL | band_ovr_en | 2 | RW | 0 | 1: no band search; the start-up sequence uses BAND's override band. A write that changes this bit restarts the sequence |
-| 0x0 | CTRL | auto_restart | 3 | RW | 1 | 1: a loss of lock restarts the sequence (band search included). 0: a loss of lock parks the loop open (preset closed, PFD off) until a restart |
+| 0x0 | CTRL | band_ovr_en | 2 | RW | 0 | 1: no band search; the start-up sequence uses BAND's override band. A write that changes this bit restarts the sequence (clearing it: a restart with a search). An override band that cannot reach N x 50 MHz never locks: each closing ends in lol at the acquisition limit (below) |
+| 0x0 | CTRL | auto_restart | 3 | RW | 1 | 1: a loss of lock (the acquisition limit's included) restarts the sequence (band search included, unless band_ovr_en). 0: a loss of lock parks the loop open (preset closed, PFD off) until a restart |
 | 0x0 | CTRL | restart | 4 | W, SC | 0 | write 1: restart the start-up sequence (ignored during power-down) |
 | 0x4 | NDIV | n | 4:0 | RW | 20 | divide ratio N, 10 to 20 (output N x 50 MHz). A write of a value (the whole 32-bit word) from 10 to 20 restarts the sequence, which takes N to the `ndiv` pins; a write outside 10 to 20 is ignored and sets STATUS.n_err |
 | 0x8 | BAND | band | 3:0 | W: override, R: in use | 0 (override), 8 (in use) | write: the override band, used when band_ovr_en = 1 (a write with band_ovr_en = 1 restarts the sequence). Read: the band on the `band` pins (0 fastest), the search's trial during a search |
 | 0x8 | BAND | count | 15:8 | RO | 0 | fb edges the search counted on the band in use over 64 reference cycles (64 on target; 255 saturated; 0 when the override set the band) |
 | 0xC | STATUS | lock | 0 | RO | 0 | 64 consecutive closed-loop reference cycles inside the phase window; 0 whenever the loop is open |
-| 0xC | STATUS | lol | 1 | W1C | 0 | sticky loss of lock: after lock, 4 consecutive reference cycles out of the window, or in closed loop no reference for 32 fb cycles. A new loss wins over a clear in the same cycle |
+| 0xC | STATUS | lol | 1 | W1C | 0 | sticky loss of lock: after lock, 4 consecutive reference cycles out of the window; or in closed loop no reference for 32 fb cycles; or not acquired in time: the loop closed for 512 reference cycles (10.24 us) without lock (the acquisition limit). A new loss wins over a clear in the same cycle |
 | 0xC | STATUS | cal_done | 2 | RO | 0 | the band is set: the search has ended (with or without cal_fail) or the override band was loaded; cleared by each restart and by pd |
 | 0xC | STATUS | cal_fail | 3 | RO | 0 | the search ended at an end band that cannot reach the target inside the 0.70 to 0.90 V window (band 0 counting below 56, band 15 above 73); the loop stays open until a restart |
 | 0xC | STATUS | n_err | 4 | W1C | 0 | a write to NDIV outside 10 to 20 was ignored |
@@ -43,11 +43,13 @@ falling, or a loss of lock with auto_restart). Times in reference cycles of 20 n
 | divider reset | 2 | div_rst 1 |
 | one reference edge | | div_rst 0, pfd_en 1, preset_en 0 together |
 | acquisition, then lock: 64 clean cycles (after 3 of qualification) | 67 or more | lock 1, out_en 1 |
+| or, without lock, the acquisition limit | 512 | lol 1 (one cycle later); the loop opens; a restart (auto_restart) or parked |
 
 In the directed check (tb/seq_check.sv, Icarus and Verilator, stand-in oscillator locked at once
 when the loop closes) the search ended 419 reference cycles after the reset's release (8.4 us)
 and lock rose 67 cycles after pfd_en; with band_ovr_en, pfd_en rose 81 cycles after the CTRL
-write. The lock time of the whole PLL is the model's figure.
+write. With out_of_window held high (lock impossible) the lol pin rose 513 cycles after pfd_en
+(Icarus run of the directed check, RTL). The lock time of the whole PLL is the model's figure.
 
 The search keeps the band whose count is nearest 64: the SAR finds b*, the highest band
 counting 64 or more (the count falls as the band rises), and the fifth window reads b* again; b*
@@ -59,6 +61,27 @@ any band reads every window above 73 (a window saturates at 255; where fb's 8-bi
 within one reference cycle, the watchdog's starved flag, 32 fb cycles without a reference round
 trip, saturates it) and ends in cal_fail at band 15; cal_fail never restarts by itself, and the
 watchdog is armed only in closed loop (second review S3).
+
+### Acquisition limit (lol: not acquired in time)
+
+The sequencer counts the reference cycles that the loop is closed (pfd_en 1, preset open) with
+lock low; the count is zero whenever the loop is not closed (so every closing starts it afresh) and
+whenever lock is high. Its 512th cycle, 10.24 us at 50 MHz, is a loss of lock like the two others:
+lol is set, the loop opens (PFD off, preset closed), and the sequence restarts (auto_restart) or
+parks open until a restart. A start takes 113 to 115 reference cycles from the closing to lock
+(2.3 us; logic bench, model with the Verilated logic, tt set, N = 20; the model bench's slowest
+lock from reset, 11.36 us at ss_hot, is about 148 cycles after a closing at 8.4 us), so the
+limit never ends a normal start. It ends a loop closed on a band that cannot reach N x 50 MHz,
+which would otherwise stay closed with vtune at a rail, lock and lol 0 and the output gate shut:
+a search misled by a reference gap (the gap saturates that window's count), a band override out
+of reach, or a drift past the band's edge before the first lock. After a restart at the limit the search runs again (unless band_ovr_en).
+
+With auto_restart and an override band that can never lock, the restarts keep trying: each pass
+(75 cycles of wait, 2 of divider reset, 512 closed) sets lol again, about every 589 reference
+cycles (11.8 us), until band_ovr_en or BAND is written (a write of 1 to lol clears it until the
+next pass). The output gate stays shut throughout. Without auto_restart the loop parks open after
+one pass; CTRL.restart tries the override band again, and clearing band_ovr_en restarts with a
+search.
 
 ## Programming sequence for a change of N
 
@@ -72,7 +95,8 @@ watchdog is armed only in closed loop (second review S3).
 3. Poll STATUS until cal_done = 1. If cal_fail = 1, the band range does not reach N x 50 MHz at
    this corner: the loop stays open; write a new N or CTRL.restart.
 4. Poll STATUS until lock = 1 (`out_en` rises with it and the output runs at N x 50 MHz).
-   The specification's lock time from reset is 15 us at most.
+   The specification's lock time from reset is 15 us at most. A loop that has not locked 512
+   reference cycles after closing sets lol and restarts (or parks without auto_restart).
 5. If bypass was set in step 1, clear it: with lock the output stage hands over from the
    reference to the PLL's clock in the clock's low phase.
 6. Write 1 to STATUS.lol if it was set before the change (a loss of lock during the change sets
