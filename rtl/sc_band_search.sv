@@ -21,15 +21,40 @@
 //   watchdog's "no reference round trip for 32 fb cycles") saturates the window too, so a
 //   reference too slow for any band reads every band fast and ends in cal_fail at band 15
 //   (second review S3), never in a wrapped, small count.
+//   A window that the reference left is counted again (design review F12's case). The
+//   reference domain stops with the reference, so a window that the reference leaves for a
+//   while resumes when it returns, and the gap's fb edges (or, for a gap of 32 fb cycles or
+//   more, starved_s's saturation from the return on) read its trial as at or above the target:
+//   2 us in the second window kept band 4 at N = 20 where a clean start keeps 2, and the loop
+//   locked at vtune 0.929 V, outside the window, with no flag. So a window decides nothing
+//   when, at any counting cycle, starved_s was up or one reference cycle brought more than
+//   FB_STEP_MAX fb edges (fb's 250 MHz limit gives at most 5 in 20 ns: more means that the
+//   reference paused, a gap too short for the watchdog): the same trial band is counted once
+//   more (same step), after SETTLE_REPEAT cycles of settling. If the repeat is hit too, the
+//   reference is too slow (S3): the repeat's count decides, and slow holds to the end of the
+//   search, so later windows hit decide at once (a reference too slow for every band takes six
+//   windows, 96 cycles more, to cal_fail at band 15, and never loops). A search without a gap
+//   (every normal start) takes the same five windows of SETTLE + WINDOW cycles as before.
+//   SETTLE_REPEAT = 32: after the return starved_s stays up for the echo's round trip, two
+//   reference edges into the reference domain, three fb edges back and through starved's flop,
+//   then two reference edges of starved_s's synchroniser: 4 reference + 3 fb cycles, at most
+//   4 + 15 = 19 reference cycles with fb at 10 MHz (the range's low end, about 215 MHz, at
+//   N = 20; 16 in an Icarus run of this logic with fb at 10 MHz, 6 at 29 MHz). A gap that ends
+//   in a window's last cycles then leaves starved_s up in the repeat's settling, not in its
+//   count (with 4 instead, a 2 us gap from 2.92 us after reset, in the first window's last
+//   cycles, kept band 8 at N = 20 and ended in lol: design run of the model with the Verilated
+//   logic, tt set, 2 us gaps starting every 20 ns of the search; with 32 every start kept 2).
 `timescale 1ns / 1ps
 module sc_band_search #(
-  parameter int FBW        = 8,   // width of fb's Gray count
-  parameter int CW         = 8,   // window count, saturating at 255
-  parameter int SETTLE     = 4,   // reference cycles after each band change
-  parameter int WINDOW     = 64,  // reference cycles counted
-  parameter int TARGET     = 64,  // count at the target frequency (= WINDOW)
-  parameter int BAND0_MIN  = 56,  // least band-0 count that locks: ceil(64 exp(-0.135))
-  parameter int BAND15_MAX = 73   // greatest band-15 count that locks: floor(64 exp(0.135))
+  parameter int FBW           = 8,   // width of fb's Gray count
+  parameter int CW            = 8,   // window count, saturating at 255
+  parameter int SETTLE        = 4,   // reference cycles after each band change
+  parameter int SETTLE_REPEAT = 32,  // before a repeat: starved_s falls after a gap (above)
+  parameter int FB_STEP_MAX   = 7,   // most fb edges in one reference cycle without a gap (above)
+  parameter int WINDOW        = 64,  // reference cycles counted
+  parameter int TARGET        = 64,  // count at the target frequency (= WINDOW)
+  parameter int BAND0_MIN     = 56,  // least band-0 count that locks: ceil(64 exp(-0.135))
+  parameter int BAND15_MAX    = 73   // greatest band-15 count that locks: floor(64 exp(0.135))
 ) (
   input  logic           clk,        // reference
   input  logic           rst_n,
@@ -57,6 +82,9 @@ module sc_band_search #(
   logic [3:0]     result;   // b*: SAR result so far
   logic [CW-1:0]  c_up;     // count of b*+1 (the last trial below TARGET)
   logic           up_valid;
+  logic           gap_w;    // the reference left this window so far (starved_s, or a step)
+  logic           rpt;      // this window repeats one that the reference left (same band, step)
+  logic           slow;     // a repeat was left too: the reference is too slow (S3)
 
   function automatic logic [FBW-1:0] gray2bin(input logic [FBW-1:0] g);
     logic [FBW-1:0] b;
@@ -78,11 +106,14 @@ module sc_band_search #(
   assign sum      = PW'(acc) + PW'(delta);
   assign acc_next = (starved_s || sum > PW'(CMAX)) ? CMAX : sum[CW-1:0];
 
-  // decisions at the end of a window
-  logic       last, keep, take_up;
+  // decisions at the end of a window; a window that the reference left decides nothing
+  // (counted again), unless it is the repeat or the reference has proved too slow
+  logic       last, keep, take_up, gap_win, redo;
   logic [3:0] result_n, chosen;
   logic [CW-1:0] c_chosen;
   assign last     = (phase == COUNTING) && (cyc == 7'(WINDOW - 1));
+  assign gap_win  = gap_w || starved_s || (delta > FBW'(FB_STEP_MAX));
+  assign redo     = gap_win && !rpt && !slow;
   assign keep     = (acc_next >= CW'(TARGET));                 // trial at or above the target
   assign result_n = keep ? band : result;
   assign take_up  = up_valid && (off_target(c_up) < off_target(acc_next));  // step 4: acc_next counts b*
@@ -99,6 +130,9 @@ module sc_band_search #(
       result   <= '0;
       c_up     <= '0;
       up_valid <= 1'b0;
+      gap_w    <= 1'b0;
+      rpt      <= 1'b0;
+      slow     <= 1'b0;
       band     <= 4'd8;
       done     <= 1'b0;
       fail     <= 1'b0;
@@ -112,6 +146,8 @@ module sc_band_search #(
         cyc      <= '0;
         result   <= '0;
         up_valid <= 1'b0;
+        rpt      <= 1'b0;
+        slow     <= 1'b0;
         band     <= 4'b1000;
         fail     <= 1'b0;
         count    <= '0;
@@ -127,18 +163,24 @@ module sc_band_search #(
           IDLE: ;
           SETTLING: begin
             cyc <= cyc + 1'b1;
-            if (cyc == 7'(SETTLE - 1)) begin
+            if (cyc == (rpt ? 7'(SETTLE_REPEAT - 1) : 7'(SETTLE - 1))) begin
               phase <= COUNTING;
               cyc   <= '0;
               acc   <= '0;
+              gap_w <= 1'b0;
             end
           end
           COUNTING: begin
-            acc <= acc_next;
-            cyc <= cyc + 1'b1;
+            acc   <= acc_next;
+            cyc   <= cyc + 1'b1;
+            gap_w <= gap_win;
             if (last) begin
               cyc <= '0;
-              if (step != 3'd4) begin
+              rpt <= redo;
+              if (rpt && gap_win) slow <= 1'b1;  // hit twice: too slow, decide from now on
+              if (redo) begin
+                phase <= SETTLING;  // the same band and step, counted again
+              end else if (step != 3'd4) begin
                 result <= result_n;
                 if (!keep) begin
                   c_up     <= acc_next;
@@ -154,7 +196,7 @@ module sc_band_search #(
                 fail  <= (chosen == 4'd0  && c_chosen < CW'(BAND0_MIN)) ||
                          (chosen == 4'd15 && c_chosen > CW'(BAND15_MAX));
                 done  <= 1'b1;
-                        phase <= IDLE;
+                phase <= IDLE;
               end
             end
           end

@@ -38,22 +38,26 @@
 //                                     then moved to the 125 C set's in 50 steps over 100 us
 //                                     (design review R4): locked at N fref at the end (after a
 //                                     lol only by auto_restart's relock), vtune within 0.93 V
-//   ref_gap_search_w1, _w1_no_auto    design review F12: the reference removed 2.0 to 4.0 us after
-//   ref_gap_search_w3, _w3_no_auto    reset, in the search's first window (band 8 on trial), or
-//                                     4.9 to 6.9 us, in its third (band 2 at N = 20); the
-//                                     watchdog's starved flag saturates that window's count. The
-//                                     band a clean start keeps must lock on the first closing with
-//                                     no lol; another band must end in lol by the acquisition limit
-//                                     (512 closed-loop cycles), then a restart and lock within 30 us
-//                                     of the reference's return (auto_restart), or the loop parked
-//                                     open until CTRL.restart, then lock (without it)
+//   ref_gap_search_w1, _w1_no_auto    design review F12: the reference removed for 2 us during the
+//   ref_gap_search_w2, _w2_no_auto    search, from 2.0 us after reset (its first window, band 8 on
+//   ref_gap_search_w3, _w3_no_auto    trial), 3.3 us (second, band 4 at N = 20) or 4.9 us (third,
+//                                     band 2); the watchdog's starved flag saturates that window's
+//                                     count. The search counts that window again (six windows, 96
+//                                     reference cycles more than a clean start's), keeps the clean
+//                                     start's band or its neighbour, and the loop locks on the first
+//                                     closing inside 0.70 to 0.90 V, with no lol, within 15 us of
+//                                     the reference's return
+//   ref_gap_short_w2                  the same with a 0.4 us gap from 3.3 us, under the watchdog's
+//                                     32 fb cycles: the gap's fb edges, more in one reference cycle
+//                                     than fb can bring, mark the window (a search without the
+//                                     repeat kept band 4 here, locked at vtune 0.929 V)
 //   band_ovr_unreachable, _no_auto    design review F12: band 15 by override at N = 20 (out of
 //                                     reach): lol by the limit on every closing; with auto_restart
 //                                     a restart on the override, which sets lol again; without it
 //                                     parked until CTRL.restart (the same again); band_ovr_en
 //                                     cleared: a search and lock within 30 us of the clear
-//   (each of these: lol sticky until written 1, out_en low until lock, and never a closed loop
-//   without lock for more than 512 reference edges)
+//   (each of the F12 cases: never a closed loop without lock for more than 512 reference edges;
+//   the override's: lol sticky until written 1, out_en low until lock)
 // and in every case, at every reference edge (design reviews R5, R6):
 //   lock never while the PFD is off or the preset closed, nor before 64 closed-loop cycles; lol
 //   rises only from closed loop; lock and lol never rise in cal_fail; out_en only with lock or
@@ -93,6 +97,8 @@ constexpr double kMinPulse = 0.4e-9;     // s: the output stage's shortest pulse
 constexpr double kFoutMax = 1.0e9 * 1.01;  // Hz: the top of the output range, 1 % for the loop's ripple
 constexpr double kDead = 5.7e-9;         // s: the stage's stopped-clk detector at tt (blocks/outbuf.sp)
 constexpr double kStep = 2e-9;           // s: the bench's sampling step (every edge's effect seen alone)
+constexpr long kRepeatCycles = 32 + 64;  // a window of the band search counted again after a reference gap:
+                                         // settling and counting (sc_band_search.sv, design review F12)
 constexpr long kAcqCycles = 512;        // closed-loop reference cycles without lock: loss of lock (architecture,
                                          // Logic; design review F12)
 constexpr unsigned kCtrl = 0x0, kNdiv = 0x4, kBand = 0x8, kStatus = 0xC;
@@ -718,15 +724,31 @@ void check_lol_sticky(Case& c, Sim& s) {
     c.check(!s.pins().lol && (st2 & 0x0F) == 0x05 && s.pins().lock, "lol cleared by writing 1, lock held");
 }
 
-// the reference removed for 2 us during the band search (design review F12's case: from 2.0 us
-// after reset, in the first window, band 8 on trial; or from 4.9 us, in the third, band 2 on trial
-// at N = 20). The watchdog's starved flag saturates that window's count, so the trial counts as at
-// or above the target. A band a clean start keeps must then lock with no lol; any other band that
-// cannot lock must end in lol by the acquisition limit, then a restart (auto_restart) or parked until
-// CTRL.restart; either way lock at N fref within 30 us of the reference's return.
-void ref_gap_search(Case& c, double t_off, bool autor) {
+// a clean start from reset, with auto_restart as given (CTRL written 3 reference cycles after the
+// reset without it, as the gap cases do): the band it keeps, BAND's count, the reference edges from
+// reset to cal_done
+int clean_search(bool autor, int& count, long& edges) {
+    Sim s(*g_tt);
+    if (!autor) s.run_to(3 * s.tref()), s.write(kCtrl, 0);
+    s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    edges = s.pins().cal_done ? s.ref_edges_seen() : -1;
+    count = s.pins().cal_done ? int((s.read(kBand) >> 8) & 0xFF) : -1;
+    return s.pins().cal_done ? s.pins().band : -1;
+}
+
+// the reference removed for len (2 us) during the band search (design review F12's case), from t_off
+// after reset: 2.0 us falls in the search's first window (band 8 on trial), 3.3 us in its second
+// (band 4 at N = 20), 4.9 us in its third (band 2). The reference domain stops with the reference,
+// so the window it left resumes when it returns, with the gap's fb edges in it; a gap of 32 fb
+// cycles or more also raises the watchdog's starved flag, which saturates that window's count.
+// What a PLL user expects: the search counts that window again on the same trial band (six windows
+// where a clean start takes five: the repeat's 32 + 64 reference cycles more), keeps the band a
+// clean start keeps (or its neighbour, locked inside the window), and the loop locks on its first
+// closing with no lol, vtune at lock inside 0.70 to 0.90 V, within 15 us of the reference's return.
+void ref_gap_search(Case& c, double t_off, bool autor, double len = 2e-6) {
     int k0 = 0;
-    const int b0 = band_for(20, k0);
+    long e0 = 0;
+    const int b0 = clean_search(autor, k0, e0);
     Sim s(*g_tt);
     if (!autor) s.run_to(3 * s.tref()), s.write(kCtrl, 0);
     s.run_to(t_off);
@@ -734,49 +756,34 @@ void ref_gap_search(Case& c, double t_off, bool autor) {
     c.check(!s.pins().cal_done && s.pins().preset_en && !s.pins().pfd_en, "searching when the reference is removed (band " +
             std::to_string(b_gap) + " on trial)");
     s.loop().set_reference(false);
-    s.run_to(t_off + 2e-6);
+    s.run_to(t_off + len);
     const double ton = s.t();
     s.loop().set_reference(true);
     const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const long e = td > 0 ? s.ref_edges_seen() : -1;
     const bool cal_fail = s.pins().cal_fail;
     const Closing k = watch_closing(s, 20 * s.tref());  // BAND is read after it (a read takes three edges)
     const unsigned bd = td > 0 ? s.read(kBand) : 0;
     const int band = k.band, cnt = int((bd >> 8) & 0xFF);
-    const bool right = td > 0 && same_search(band, cnt, b0, k0);
+    // the search's windows: a clean start's five, and one more for each repeat (32 + 64 reference
+    // edges) it took beyond a clean start's (no reference edge arrives in the gap, so the logic
+    // sees the same edges)
+    const long extra = (e >= 0 && e0 >= 0) ? e - e0 : -1;
+    const long windows = extra >= 0 && extra % kRepeatCycles == 0 ? 5 + extra / kRepeatCycles : -1;
     c.note("reference removed " + us(t_off) + " to " + us(ton) + " after reset (band " + std::to_string(b_gap) +
            " on trial); the search kept band " + std::to_string(band) + ", count " + std::to_string(cnt) +
            " (a clean start: band " + std::to_string(b0) + ", count " + std::to_string(k0) + ")");
+    c.note("search windows: " + (windows > 0 ? std::to_string(windows) : std::string("not a whole number")) + " (cal_done " +
+           std::to_string(e) + " reference edges after reset, a clean start's " + std::to_string(e0) + ": five windows)");
     c.note("first closing: " + closing_note(k, 0));
     c.check(td > 0 && !cal_fail, "the search ends without cal_fail");
-    c.check(k.t_closed > 0, "the loop closes after the search");
-    if (right) {
-        c.check(k.locked && !k.lol && s.lol_rises() == 0, "the clean start's band: lock on the first closing, no lol");
-        locked_checks(c, s, 20, ton, "the reference's return");
-        c.check(!(s.read(kStatus) & 2), "STATUS: no lol");
-    } else {
-        check_limit_lol(c, s, k, "a band that cannot lock");
-        const double tlol = s.t();
-        if (autor) {
-            const double tl = await_lock(s, 20e-6);
-            c.note("restart at lol (auto_restart): lock " + (tl > 0 ? us(tl - tlol) : std::string("never")) + " after lol, " +
-                   (tl > 0 ? us(tl - ton) : std::string("never")) + " after the reference's return");
-            c.check(s.restarts() > 0 && tl > 0, "auto_restart: a restart at lol, then lock");
-            c.check(tl > 0 && tl - ton <= 30e-6, "lock within 30 us of the reference's return (" +
-                    (tl > 0 ? us(tl - ton) : std::string("never")) + ")");
-            locked_checks(c, s, 20, tlol, "the restart at lol");
-        } else {
-            check_parked(c, s, kAcqCycles + 100, "without auto_restart");
-            const double tw = s.t();
-            s.write(kCtrl, kRestart);
-            const double tl = await_lock(s, 20e-6);
-            c.note("CTRL.restart " + us(tw - tlol) + " after lol: lock " + (tl > 0 ? us(tl - tw) : std::string("never")) + " after it");
-            c.check(tl > 0, "CTRL.restart: lock");
-            locked_checks(c, s, 20, tw, "CTRL.restart");
-        }
-        c.check(same_search(s.pins().band, int((s.read(kBand) >> 8) & 0xFF), b0, k0), "the restart's search keeps the clean start's band (" +
-                std::to_string(s.pins().band) + ")");
-        check_lol_sticky(c, s);
-    }
+    c.check(windows == 6, "the search counts the window the reference left again: six windows, 96 reference cycles more than a clean start (" +
+            (windows > 0 ? std::to_string(windows) + " windows" : std::to_string(extra) + " edges more") + ")");
+    c.check(td > 0 && std::abs(band - b0) <= 1, "the band a clean start keeps, or its neighbour (band " + std::to_string(band) +
+            ", a clean start's " + std::to_string(b0) + ")");
+    c.check(k.t_closed > 0 && k.locked && !k.lol && s.lol_rises() == 0, "lock on the first closing, no lol");
+    locked_checks(c, s, 20, ton, "the reference's return");
+    c.check(!(s.read(kStatus) & 2), "STATUS: no lol");
     c.check(s.closed_unlocked_max() <= kAcqCycles, "never a closed loop without lock longer than the limit (longest " +
             std::to_string(s.closed_unlocked_max()) + " reference cycles, limit " + std::to_string(kAcqCycles) + ")");
     invariants(c, s);
@@ -962,8 +969,11 @@ int main(int argc, char** argv) {
         {"r4_drift_n10", [](Case& c) { r4_drift(c, 10); }},
         {"ref_gap_search_w1", [](Case& c) { ref_gap_search(c, 2.0e-6, true); }},
         {"ref_gap_search_w1_no_auto", [](Case& c) { ref_gap_search(c, 2.0e-6, false); }},
+        {"ref_gap_search_w2", [](Case& c) { ref_gap_search(c, 3.3e-6, true); }},
+        {"ref_gap_search_w2_no_auto", [](Case& c) { ref_gap_search(c, 3.3e-6, false); }},
         {"ref_gap_search_w3", [](Case& c) { ref_gap_search(c, 4.9e-6, true); }},
         {"ref_gap_search_w3_no_auto", [](Case& c) { ref_gap_search(c, 4.9e-6, false); }},
+        {"ref_gap_short_w2", [](Case& c) { ref_gap_search(c, 3.3e-6, true, 0.4e-6); }},
         {"band_ovr_unreachable", [](Case& c) { ovr_unreachable(c, true); }},
         {"band_ovr_unreachable_no_auto", [](Case& c) { ovr_unreachable(c, false); }},
     };

@@ -5,8 +5,9 @@
 // 4 bad cycles (3 do not), R1's band-0 counts, band 15's, a 1 MHz reference (second review S3), a
 // reference that stops in lock, power-down with and without bypass, N writes, band override,
 // APB errors, the acquisition limit (design review F12: lol 512 closed-loop cycles after a closing
-// that cannot lock, then a restart or parked). Prints each failed check, then "N passed, N failed";
-// exits non-zero on a failure.
+// that cannot lock, then a restart or parked), a reference gap in the search (design review F12's
+// case: the window counted again). Prints each failed check, then "N passed, N failed"; exits
+// non-zero on a failure.
 // Run: iverilog -g2012 -o build/logic/seq_check.vvp rtl/*.sv tb/seq_check.sv &&
 //      vvp -n build/logic/seq_check.vvp
 //
@@ -126,7 +127,11 @@ module seq_check;
   always @(posedge pfd_en)    t_pfd_rise    = $realtime;
   always @(negedge preset_en) t_preset_fall = $realtime;
 
-  int n, m;
+  // reference edges (none while the reference is stopped)
+  int ref_edges = 0;
+  always @(posedge ref_clk) ref_edges++;
+
+  int n, m, m0;
   logic [31:0] rd;
   logic        err;
   realtime     t0;
@@ -320,7 +325,48 @@ module seq_check;
     check(n > 0 && lol, "limit: CTRL.restart with the window clear: lock, lol sticky");
     apb_write(4'hC, 32'h2);
 
-    // ==== 9. 1 MHz reference: cal_fail, never an endless restart (S3) =============================
+    // ==== 9. a reference gap in the search (design review F12's case) ===============================
+    // at N = 20, a clean restart's search, in reference edges from the restart to cal_done; then the
+    // reference stopped 30 cycles into the second window (band 4 on trial, fb 47 MHz) for 2 us
+    // (starved) and for 0.4 us (19 fb cycles, under the watchdog's 32: the gap's fb edges mark the
+    // window): the search counts that window again, 32 + 64 edges more, and keeps band 3 as the clean
+    // search does
+    apb_restart(4'h4, 32'd20);
+    m0 = ref_edges;
+    `WAIT_FOR(cal_done, 700, n)
+    m0 = ref_edges - m0;
+    check(n > 0 && band == 4'd3, $sformatf("gap: a clean restart's search keeps band 3 (%0d)", band));
+    $display("reference gap: a clean restart's search ends %0d reference edges after the restart", m0);
+    `WAIT_FOR(lock, 200, n)
+    apb_restart(4'h0, 32'h18);
+    m = ref_edges;
+    cycles(75 + 68 + 30);
+    check(!cal_done && band == 4'd4, $sformatf("gap: band 4 on trial when the reference stops (%0d)", band));
+    ref_run = 1'b0;
+    #(2000.0);
+    ref_run = 1'b1;
+    `WAIT_FOR(cal_done, 700, n)
+    m = ref_edges - m;
+    $display("reference gap of 2 us in the second window: the search ends %0d reference edges after the restart", m);
+    check(n > 0 && m == m0 + 96 && band == 4'd3 && !cal_fail,
+          $sformatf("gap of 2 us: the window counted again (%0d edges, %0d more) and band 3 kept (%0d)", m, m - m0, band));
+    `WAIT_FOR(lock, 200, n)
+    check(n > 0, "gap of 2 us: lock after the search");
+    apb_restart(4'h0, 32'h18);
+    m = ref_edges;
+    cycles(75 + 68 + 30);
+    ref_run = 1'b0;
+    #(400.0);
+    ref_run = 1'b1;
+    `WAIT_FOR(cal_done, 700, n)
+    m = ref_edges - m;
+    check(n > 0 && m == m0 + 96 && band == 4'd3 && !cal_fail,
+          $sformatf("gap of 0.4 us: the window counted again (%0d edges, %0d more) and band 3 kept (%0d)", m, m - m0, band));
+    `WAIT_FOR(lock, 200, n)
+    check(n > 0 && !lol, "gap of 0.4 us: lock after the search, no lol");
+    apb_write(4'hC, 32'h2);            // lol from the 2 us gap's closed-loop trip, if any
+
+    // ==== 10. 1 MHz reference: cal_fail, never an endless restart (S3) ============================
     t_ref = 1000.0;
     apb_restart(4'h4, 32'd20);
     `WAIT_FOR(cal_done, 600, n)

@@ -39,7 +39,7 @@ falling, or a loss of lock with auto_restart). Times in reference cycles of 20 n
 |---|---|---|
 | reset release into the reference domain | 2 | preset_en 1, pfd_en 0, out_en 0 (or bypass), div_rst 1 then 0 |
 | wait: bias start-up and the preset's settling (also the v2i's fixed-share filter, shorted by preset_en) | 75 | preset_en 1, pfd_en 0, divider running |
-| band search: four SAR windows (bands 8, then 4 or 12, ...) and one neighbour check, each 4 of settling and 64 counting fb | 5 x 68 = 340 | band the trial; preset_en 1 |
+| band search: four SAR windows (bands 8, then 4 or 12, ...) and one neighbour check, each 4 of settling and 64 counting fb; a window that the reference left is counted again after 32 of settling (below) | 5 x 68 = 340 (+ 96 a repeat) | band the trial; preset_en 1 |
 | divider reset | 2 | div_rst 1 |
 | one reference edge | | div_rst 0, pfd_en 1, preset_en 0 together |
 | acquisition, then lock: 64 clean cycles (after 3 of qualification) | 67 or more | lock 1, out_en 1 |
@@ -48,8 +48,10 @@ falling, or a loss of lock with auto_restart). Times in reference cycles of 20 n
 In the directed check (tb/seq_check.sv, Icarus and Verilator, stand-in oscillator locked at once
 when the loop closes) the search ended 419 reference cycles after the reset's release (8.4 us)
 and lock rose 67 cycles after pfd_en; with band_ovr_en, pfd_en rose 81 cycles after the CTRL
-write. With out_of_window held high (lock impossible) the lol pin rose 513 cycles after pfd_en
-(Icarus run of the directed check, RTL). The lock time of the whole PLL is the model's figure.
+write. With out_of_window held high (lock impossible) the lol pin rose 513 cycles after pfd_en;
+with the reference stopped for 2 us or 0.4 us in the second window the search ended 96 cycles
+later than without (513 against 417 reference edges after a restart), on the same band (Icarus
+run of the directed check, RTL). The lock time of the whole PLL is the model's figure.
 
 The search keeps the band whose count is nearest 64: the SAR finds b*, the highest band
 counting 64 or more (the count falls as the band rises), and the fifth window reads b* again; b*
@@ -61,6 +63,12 @@ any band reads every window above 73 (a window saturates at 255; where fb's 8-bi
 within one reference cycle, the watchdog's starved flag, 32 fb cycles without a reference round
 trip, saturates it) and ends in cal_fail at band 15; cal_fail never restarts by itself, and the
 watchdog is armed only in closed loop (second review S3).
+The search repeats a window that the reference left (design review F12's case): a window in
+which the watchdog's starved flag was up, or one reference cycle brought more than 7 fb edges (a
+gap too short for the watchdog), decides nothing and is counted again on the same trial band after
+32 cycles of settling (96 cycles); a reference still too slow is caught again on the repeat, whose
+count then decides, and later windows of that search decide at once (a 1 MHz reference: cal_fail
+at band 15 517 reference cycles after reset, against 421 for a search without a gap; logic bench).
 
 ### Acquisition limit (lol: not acquired in time)
 
@@ -73,8 +81,8 @@ parks open until a restart. A start takes 113 to 115 reference cycles from the c
 lock from reset, 11.36 us at ss_hot, is about 148 cycles after a closing at 8.4 us), so the
 limit never ends a normal start. It ends a loop closed on a band that cannot reach N x 50 MHz,
 which would otherwise stay closed with vtune at a rail, lock and lol 0 and the output gate shut:
-a search misled by a reference gap (the gap saturates that window's count), a band override out
-of reach, or a drift past the band's edge before the first lock. After a restart at the limit the search runs again (unless band_ovr_en).
+a search misled by a reference gap that its repeat cannot catch (a second gap inside the repeated
+window), a band override out of reach, or a drift past the band's edge before the first lock. After a restart at the limit the search runs again (unless band_ovr_en).
 
 With auto_restart and an override band that can never lock, the restarts keep trying: each pass
 (75 cycles of wait, 2 of divider reset, 512 closed) sets lol again, about every 589 reference
