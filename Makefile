@@ -21,7 +21,10 @@ build/layout/cp.gds: layout/cp.py blocks/cp.sp
 	$(KLAYOUT) -rd out=$@ -r layout/cp.py
 
 # the pump's netlist that signoff simulates (extracted = ... in signoff/cp.toml and surfclock.toml):
-# signoff's extraction less the rppd bodies' own capacitance (layout/pex.sh)
+# signoff's extraction less the rppd bodies' own capacitance (layout/pex.sh). Every target that
+# simulates the pump through signoff's configuration (loop, r10-loop, model, pump, signoff,
+# pump-pulse-extracted) has it as a prerequisite, so a fresh clone draws and extracts the pump
+# first, and again whenever layout/cp.py or blocks/cp.sp is newer than the netlist
 .PHONY: pex
 pex: build/extracted/cp_pex.spice
 build/extracted/cp_pex.spice: build/layout/cp.gds blocks/cp.sp layout/pex.sh
@@ -56,7 +59,7 @@ test: unit model-test signoff
 # (benches/loop.sh). benches/loop/sim_follow.sh shows the bench's progress while it runs (signoff
 # keeps it in the run folder's command.log) and exits 0 when every row of the bench printed
 N ?= 20
-loop: meas model-build
+loop: meas model-build pex
 	@bash benches/loop/sim_follow.sh loop $(CORNER) $(N) build/loop/so_$(CORNER)$(if $(filter-out 20,$(N)),_n$(N))
 
 # design review R10: the whole loop with vtune near the pump's headroom limit at ss_hot (125 C,
@@ -64,13 +67,13 @@ loop: meas model-build
 # ring table: band 2 runs 809 MHz at 0.80 V and 919 MHz at 0.90 V); figures in
 # doc/results/loop-n18-b2-ss_hot.txt
 .PHONY: r10-loop
-r10-loop: meas model-build
+r10-loop: meas model-build pex
 	@LOOP_BAND=2 bash benches/loop/sim_follow.sh loop ss_hot 18 build/loop/so_r10_ss_hot
 
 # the model bench at one corner (default tt): every block measured by short runs at the corner
 # (benches/loop/params.sh), the noise lines, the model's sweep (benches/loop.sh model)
 .PHONY: model
-model: meas model-build
+model: meas model-build pex
 	@bash benches/loop/sim_follow.sh model $(CORNER) 20 build/loop/so_model_$(CORNER)
 
 # the whole loop settled on transistors alone (about 29 min of one core at tt, over an hour at
@@ -82,7 +85,7 @@ loop-full: meas
 osc:
 	$(SIM) osc --corner $(CORNER)
 
-pump:
+pump: pex
 	$(SIM) pump --corner $(CORNER)
 
 # behavioural closure of the plan's loop (benches/behav/)
