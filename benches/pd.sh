@@ -18,10 +18,12 @@
 #   k = 55       pd = 1 (three reference cycles later)
 #   pd + 1.0 us  bypass = 1 (the reference should reach clk_out), pd + 1.3 us bypass = 0
 #   pd + 1.5 us  pd = 0 with the preset still closed (settle = 1): the wake-up, 1.2 us of it
-# A second deck takes the operating point in pd (pd = 1, preset closed, reference at 0 V): the
-# supply current with every node settled on leakage (an estimate: the dynamic nodes of the
-# divider and flip-flops have no defined DC level); the transient's window is 0.6 to 1.0 us after
-# pd, with the reference running.
+# A second deck takes the operating point in pd (pd = 1, preset closed, reference at 0 V, div_rst
+# = 1): the supply current with every node settled on leakage, the limit of a long power-down.
+# The divider's dynamic (TSPC) nodes have a DC level there only because its reset holds each at
+# a rail (blocks/div.sp); without the holds they leaked to mid-supply and this figure read 20.9 uA
+# at tt (make pd, design run, schematic). The transient's window is 0.6 to 1.0 us after pd, with
+# the reference running.
 # Runs at the corner's temperature, and at tt again at 125 C (same process and supply), the two
 # on two cores. Figures (name = number) in doc/results/pd-CORNER.txt; the
 # 125 C run's names end in _125c. Exits non-zero when a simulation or a measurement fails.

@@ -20,12 +20,18 @@
 *     the state just after an fb edge (F = 1, c = Q, tc = 0, mc = n0), with mask = 1 so that
 *     this virtual edge does not reach fb. The ck2 flops are dynamic (TSPC), so the
 *     force also keeps their state however long rst is held.
+*     The clk-rate flops (S, FF1, FF2) are dynamic too, and in power-down clk stops, high
+*     or low: while rst = 1, six hold devices on rst / rstb (none on clk) keep each of their
+*     nodes that drives a gate at the rail of the frozen state (S: rsb low and its n2 high;
+*     FF1: x1 and f1n1 high; FF2: q2b low and f2n2 high); their other nodes are static in
+*     reset whichever level clk stops at. rst sets rs at once (S's output held low), so rs
+*     is asserted asynchronously and released on clk as before.
 *     On release the first fb rising edge comes exactly N clk periods after the last
 *     clk edge that sampled rst high, plus the clk-to-fb delay.
 *
 * Sizes: L = 0.13 um everywhere (speed). Aims: counts right at 2.0 GHz (ss_hot) and
 * 2.8 GHz (ff_cold). The prescaler's loop is sized for speed; the ck2 domain has two
-* clk periods or more a cycle and uses 0.3u to 0.8u NMOS. 235 devices, of which
+* clk periods or more a cycle and uses 0.3u to 0.8u NMOS. 245 devices, of which
 * about 40 switch at the clk rate.
 * Junctions: one finger, ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u) on every device.
 * Wire loads: Cw* at 0.2 fF per um of route, the length assumed beside each; nodes
@@ -115,16 +121,47 @@ Cwn1 n1 vss 0.4f
 Cwn2 n2 vss 0.4f
 .ends div_tspc
 
+* div_tspc with its two gate-driving dynamic nodes held while r = 1 (rb = not r): the
+* synchroniser S, whose d is r itself (rst), so the holds agree with what it samples.
+* With clk stopped low, qb floats (stage 3 off) and leaked up to 0.77 / 0.90 / 1.14 V at
+* ff_cold / tt / tt 125 C, which lost the reset (rs fell); with clk stopped high, n2 floats
+* (precharge off, n1 = 0) and leaked to 0.71 to 0.84 V, with stage 3 conducting 5.7 uA at
+* ff_cold (the divider alone in reset, N = 20, operating points, design runs, schematic). n1 is
+* static (d = r).
+.subckt div_tspc_r d ck r rb qb vdd vss wn=0.4u wp=0.6u
+XMp1 a d vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMp2 n1 ck a vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMn1 n1 d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
+XMp3 n2 ck vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMn2 n2 n1 b vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 ad={2*wn*0.29e-6} as={2*wn*0.29e-6} pd={2*(2*wn+0.29e-6)} ps={2*(2*wn+0.29e-6)}
+XMn3 b ck vss vss sg13_lv_nmos w={2*wn} l=0.13u ng=1 ad={2*wn*0.29e-6} as={2*wn*0.29e-6} pd={2*(2*wn+0.29e-6)} ps={2*(2*wn+0.29e-6)}
+XMp4 qb n2 vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMn4 qb ck c vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
+XMn5 c n2 vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
+* qb = 0 (= not d) while r = 1: NMOS to vss, the level the flop itself gives; minimum 0.3u, it
+* only outweighs leakage (nA) and, when r rises with clk high and qb high, loses to the 0.8u
+* PMOS until clk falls or samples r (it sets rs within a clk cycle, not faster: not timed)
+XMhq qb r vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* n2 = 1 while r = 1: PMOS to vdd, the precharge level (n1 = 0 never discharges it); gate rb
+* so that it lets go one inverter after r falls, before S can sample r low; minimum 0.3u
+XMhn n2 rb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+Cwn1 n1 vss 0.4f
+Cwn2 n2 vss 0.4f
+.ends div_tspc_r
+
 * ---- the divider --------------------------------------------------------------------
 
 .subckt div clk n0 n1 n2 n3 n4 rst fb vdd vss
 
 * -- reset input and its clk-rate synchroniser S ------------------------------------
-* rstb gates fb asynchronously (fb low at once, even with clk stopped); slow input, min size
+* rstb gates fb asynchronously (fb low at once, even with clk stopped) and the reset holds;
+* slow input, min size
 Xirst rst rstb vdd vss div_inv wn=0.3u wp=0.6u
-Cwrstb rstb vss 2f
-* S: rsb = not rst, taken at clk; it drives one inverter only, so it settles early
-XS rst clk rsb vdd vss div_tspc wn=0.5u wp=0.8u
+* rstb routes to the output NOR and, for the holds, to S, FF1 and FF2: about 25 um
+Cwrstb rstb vss 5f
+* S: rsb = not rst, taken at clk; it drives one inverter only, so it settles early.
+* While rst = 1 its rsb is held low and its n2 high (div_tspc_r): rs stays 1 in power-down
+XS rst clk rst rstb rsb vdd vss div_tspc_r wn=0.5u wp=0.8u
 Cwrsb rsb vss 0.6f
 * rs must reach FF2 and mcb within one clk period of release (357 ps at 2.8 GHz):
 * 1.0u/2.0u drives the route (about 40 um) and eight gates, about 14 fF
@@ -181,6 +218,32 @@ XN2g n2f f2n2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.
 Cwf2n1 f2n1 vss 0.4f
 Cwf2n2 f2n2 vss 0.4f
 Cwq2b q2b vss 1f
+
+* -- reset holds of the prescaler's dynamic nodes (rst = 1): the frozen state (Q1, Q2) = (0, 1)
+* at a rail whether clk stops high or low. Each floats in one clk phase while frozen; the levels
+* it leaked to are from the divider alone in reset, N = 20, clk held at 0 or vdd (operating
+* points at tt, ss_hot, ff_cold and tt 125 C, design runs, schematic).
+* Gates on rst / rstb, so they let go as rst falls, a clk period or more before FF1 or FF2 first
+* moves (rs falls after S's edge, FF1 toggles at the next). Minimum devices (0.3u): each only
+* outweighs leakage (nA against some 20 uA on), and on the clk-rate nodes x1 and f1n1 the
+* smallest adds the least (about 0.3 fF each of junction and overlap, an estimate, against about
+* 6 and 4 fF there): clk-to-fb grew 1.4 / 0.9 / 0.6 ps at ss_hot / tt / ff_cold, and at ss_hot
+* the divider still counts to 2.8 GHz and misses at 2.9 GHz as before (the divcount deck, design
+* runs, schematic; 2.8 and 2.9 GHz are beyond the make target's FCLK).
+* x1 = 1 (Q1 = 0): floats while clk is low (stage 3 off); leaked to 0.75 to 1.0 V, so the q1
+* inverter conducted (12 uA at ff_cold) and ck2 was no longer a firm low. PMOS to vdd
+XHx1 x1 rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* f1n1 = 1 (= not D, D = x1.(q2b + mcb) = 0 frozen): floats while clk is high (its clk PMOS off,
+* q2b = mcb = 0 cut the pull-down); leaked to 0.66 to 0.84 V. PMOS to vdd. With it held, f1n2 is
+* driven in both phases (precharged with clk low, discharged through XN1d/XN1e with clk high)
+XHf1 f1n1 rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* q2b = 0 (Q2 = 1): floats while clk is low; leaked to 0.79 to 1.11 V into FF1's stage 1
+* (XP1b, XN1b), whose pull-up and pull-down then both conducted (13 uA at ff_cold). NMOS to vss
+XHq2 q2b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* f2n2 = 1 (f2n1 = 0, held by rs through XN2b): floats while clk is high (precharge off,
+* evaluate off); leaked to 0.80 to 1.11 V, and FF2's stage 3 conducted 4.1 uA at ff_cold.
+* PMOS to vdd, the precharge level
+XHf2 f2n2 rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * mcb = not(mc + rs): divide by 3 in the swallow cycle, frozen while rs = 1
 Xmcb mc rs mcb vdd vss div_nor2 wn=0.3u wp=0.9u
