@@ -3,7 +3,8 @@ Design review table
 
 Each finding of the plan's review (the design review of the plan, findings R1 to R11), of its
 second review (cases S1 to S3), of the review of the first loop on transistors (findings F1 to
-F7) and of the review of the corners (findings F8 to F11), with the test or run that covers it in this project and its status now. "Open" names the
+F7), of the review of the corners (findings F8 to F11) and of the review of the logic, the model and
+the drawn pump (findings F12 and F13, and its note on the static phase error), with the test or run that covers it in this project and its status now. "Open" names the
 part that will carry the test and its key in signoff/pending. Findings P1 to P6 are those of the
 review of the redesigned pump (a fresh reviewer with the requirements and the new circuit, working
 concrete cases by hand and by short runs of its own).
@@ -80,7 +81,7 @@ concrete cases by hand and by short runs of its own).
      - done
    * - F8 power-down stops only the bias
      - make pd (benches/pd.sh): the whole PLL from a power-up, the loop at 1.0 GHz from the preset, the logic's pd order, pd, bypass 0 and 1, wake-up; tt at 27 and 125 C, ss_hot, ff_cold; the v2i cuts both shares and clamps the ring's tail line in pd (blocks/v2i.sp)
-     - fixed in the circuit: supply in pd 4.79 / 5.09 uA at tt / ff_cold and 7.73 uA at tt 125 C with div_rst raised by the pd order (62.9 uA at 125 C before it), 5.86 uA at ss_hot from the run before (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; ring running within 1 % 369 to 580 ns after pd falls, bias 349 to 714 ns, fixed share 384 to 720 ns (pd design runs, schematic); open (pending pd_divider): the divider's settled state in pd: with div_rst raised its operating point still reads 20.9 uA at tt and 152.6 uA at ff_cold (its dynamic nodes' DC levels)
+     - fixed in the circuit: supply in pd over 0.6 to 1.0 us after pd 4.80 / 5.73 / 6.07 uA at tt / ss_hot / ff_cold and 7.39 uA at tt 125 C, and at the settled operating point in pd (div_rst raised, the limit of a long power-down) 0.046 / 0.61 / 0.029 / 1.99 uA, with the divider's reset holding its TSPC flops' gate-driving nodes at a rail (20.95 uA settled at tt and 152.6 at ff_cold before the holds) (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; after pd falls the bias is back in 349 to 715 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 352 to 610 ns (make pd design runs, schematic); divcount still passes at 1.25 x the ring's highest frequency at the three corners (make divcount design runs, schematic); pd at the crossings and ff_cold at 125 C not run
    * - F9 the pump proven at a current the loop never gives it
      - benches/tailfeed.sp (bias, v2i at vtune 0.80 V or 0, the ring's tail diode with the stage tails' gates) feeds the pump, pulsed, loop-stability, recovery and PFD benches, the signoff bench pump (cells cp, lf, bias, v2i: its mismatch run samples them too) and the model bench's pump tables; the model scales Icp by the ring's tail current at the present vtune
      - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5). The note's loop-gain spread: the v2i's transconductance runs 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt); bandwidth 1.722 to 4.681 MHz at the three corners (the CI run on d8aad3e, bench model, model); the model was not run at the crossings
@@ -89,7 +90,10 @@ concrete cases by hand and by short runs of its own).
      - fixed in the circuit: the clear's timer starts from both flip-flops' latched states and re-arms from the clear; the longest time both outputs are high equals the zero-error pulse at every step (196.4 / 241.1 / 157.3 ps at tt / ss_hot / ff_cold; the earlier block held both high 19.95 ns of every cycle at -14 to -8 ns, 30 %, N = 10). Open (pending pfd_blind): UP less DN is monotone over +-18 ns (tt, ff_cold) and +-17 ns (ss_hot), not +-19 ns (pfd sweep design runs, schematic)
    * - F11 the divider held in reset through the search that counts it
      - the sequencer runs the divider through the wait and the search and resets it, then releases it on one reference edge with pfd_en rising and the preset opening (rtl/sc_sequencer.sv); tb/seq_check.sv and the logic bench
-     - run: 62 directed checks and the logic bench's 17 cases pass (make logic)
+     - run: the directed check (81 checks) and the logic bench's 26 cases pass (bash tb/logic.sh, model with the Verilated logic, tt sets)
+   * - F12 a loop that never acquires stays closed for good, with no flag
+     - logic bench (tb/logic_bench.cpp, model with the Verilated logic, tt set): the reference removed during the search's first, second (2 us and 0.4 us) and third windows, and a band override that cannot reach N fref (band 15 at N = 20), each with auto_restart on and off; the directed check's sections 8 (the limit) and 9 (the search's repeat) in Icarus
+     - fixed in the logic: 512 closed-loop reference cycles without lock is a loss of lock (lol, a restart with auto_restart, parked in HOLD without it; rtl/sc_sequencer.sv), and the band search counts a window again when the reference left it (the watchdog's starved flag, or more than 7 fb edges in one reference cycle; rtl/sc_band_search.sv). On the RTL before the fix the first-window gap kept band 8 with vtune at 1.200 V and no flag, and the second-window gap locked at 0.929 V with no flag; now every gap case locks on the clean start's band (2) inside the window on the first closing, and the unreachable override sets lol after 513 cycles and restarts (or parks until CTRL.restart), then locks 10.7 us after the override's clear (bash tb/logic.sh: 26 cases, 525 checks, 0 failures; directed check 81 passed). A normal start is unchanged (surfclock_model sweep on tests/cases/logic/tt.params identical before and after, model). Not run: the gap cases on the ss_hot and ff_cold parameter sets; a second gap inside a repeated window
    * - P1 the dump node vdm is held from one side only: with DN alone it runs to vdd (UP source left with 9 mV), and on the return the pump gives +4.3, +2.6, +1.8 ... fC for about 13 cycles (18 fC in all)
      - review run of the pump after 300 ns of DN alone (tt, vctrl 0.80 V, schematic); to be repeated by the pump's pulsed run with a DN-leading start
      - partly fixed in the circuit: vdm held from both sides by a floating class-AB control (Monticelli's: the PMOS and NMOS shunts' gates tied by a floating pair biased from a diode stack at each rail, crossover current set by ratio). vdm - vctrl over idle, UP alone, DN alone and both at 0.70 to 0.90 V: -3.3 to +2.8 mV at tt, within 5.6 mV at ss_hot and x_ss_bcs, 2.5 mV at ff_cold, x_ss_cold and x_ff_wcs, 8.1 mV at x_ff_hot (operating-point design runs, schematic). make pump-recovery now runs 300 ns of DN alone and then UP and DN pulsing: first cycle -0.91 / -0.99 / -1.03 fC, sum over 20 cycles -2.3 / -2.5 / -1.7 fC at tt / ss_hot / ff_cold (was +9.2 fC and +37.9 fC at tt in the same bench). Open (pending cp_review): the first cycle against 0.3 fC (it couples through the hold amplifier's input gate)

@@ -1329,12 +1329,21 @@ divider's settled operating point in pd still draws 20.91 uA at tt and 152.58 uA
 (1.13 uA at tt, 125 C), while the transient 0.6 to 1.0 us into pd reads 0.004 / 0.005 uA; the
 same transient at tt, 125 C fell from 62.9 to 7.73 uA for the whole PLL with the reset raised (make
 pd at tt and ff_cold, design runs, schematic).
-Cause (not yet confirmed by a run of the divider alone): the reset holds the TSPC stages' static
-outputs, not their dynamic nodes, which keep the levels that leakage gives them once clk stops;
-the operating point is that long-time limit, where a node near mid-supply lets its next stage
-conduct.
-Fix: none yet (pending pd_divider); the divider needs its dynamic nodes pulled to a rail by the
-reset (blocks/div.sp).
+Cause (confirmed: the divider alone in reset, N = 20, clk held at 0 and at vdd, operating points
+at tt, ss_hot, ff_cold and tt 125 C, design runs, schematic): the clk-rate flops S, FF1 and FF2 are
+TSPC, and with clk stopped each has a node that drives gates and floats. With clk low (as in pd),
+S's output rsb leaked to 0.77 / 0.90 / 1.14 V (ff_cold / tt / tt 125 C) and turned rs low: the
+reset itself was lost, the ck2 flops' forced outputs went to about 0.75 V, and their gates
+conducted (152.66 uA at ff_cold, 20.91 at tt); FF1's x1 (0.75 to 1.0 V) and FF2's q2b (0.79 to
+1.11 V) added the q1 inverter and FF1's stage 1. With clk high, S's n2 (0.71 to 0.84 V), FF1's
+f1n1 and FF2's f2n2 (0.80 to 1.11 V) floated (9.82 uA at ff_cold).
+Fix: six minimum hold devices on rst / rstb (none on clk) keep rsb and q2b low and S's n2, x1,
+f1n1 and f2n2 high while rst = 1 (blocks/div.sp; rs now asserts at once and is released on clk as
+before). The divider alone in reset now draws 0.0035 / 0.020 / 0.0047 / 0.12 uA at tt / ss_hot /
+ff_cold / tt 125 C at either clk level; make pd's settled operating point is 0.046 / 0.61 / 0.029 /
+1.99 uA for the whole PLL (divider 0.0035 / 0.020 / 0.0047 / 0.12); divcount passes at FCLK at
+the three corners (clk-to-fb +0.6 to +1.4 ps; at ss_hot both versions count to 2.8 GHz and miss
+at 2.9 GHz) (design runs, schematic).
 
 ## 2026-12-23 drawn pump: the kit's DRC found a poly notch at the narrow switch copy
 Seen: the first layout/cp.py gave two DRC errors, Gat.e (GatPoly area under 0.09 um2) and Gat.b
@@ -1416,3 +1425,35 @@ on its time step would be run once more with gear. With gear, run (a) read 15.4 
 of static phase error at tt / ss_hot / ff_cold against 14.9 / 56.3 / (stopped) ps with trap, in
 4.0 / 3.8 / 3.6 minutes against 3.2 / 2.6 minutes (make loop at the three corners, design runs,
 extracted pump).
+
+## 2026-12-23 a loop that never acquires stays closed with no flag (design review F12)
+Seen: reference removed 2.0 to 4.0 us after reset (the search's first window, band 8): the search
+kept band 8 (count 37; a clean start keeps band 2, count 66), the loop closed at 10.48 us, vtune
+went to 1.200 V with the ring at 944.2 MHz, and lock, lol and cal_fail stayed 0 with out_en low
+to the end of the run. The same with band 15 by override at N = 20 (vtune 1.200 V, ring 616.1 MHz).
+Cause: the watchdog's starved flag saturates the window's count, so the trial reads as fast enough;
+the band kept is not an end band, so no cal_fail; lol needs lock first and the watchdog trips only
+on a reference missing now, so nothing left the closed-loop state.
+Fix: an acquisition limit in the sequencer: 512 reference cycles (10.24 us) closed without lock is
+a loss of lock: lol, a restart with auto_restart, parked without it (rtl/sc_sequencer.sv). With it
+alone, the first-window gap gave lol 513 cycles after the closing and lock 27.34 us after the
+reference's return; with the search's repeat below it locks on the first closing.
+Run: logic bench (model with the Verilated logic, tt set), cases ref_gap_search_w1 and
+band_ovr_unreachable with their no_auto versions, on the RTL before and after the fix.
+
+## 2026-12-23 band search kept a slow band after a reference gap and locked outside the window
+Seen: model with the Verilated logic, tt set, N = 20 (logic bench, ref_gap_search_w2): the
+reference removed 3.3 to 5.3 us after reset, in the search's second window; the search kept band 4
+(a clean start keeps 2) and the loop locked at vtune 0.929 V, outside 0.70 to 0.90 V and at the
+pump's 0.93 V edge, with no flag (the acquisition limit cannot see a loop that locks). A 0.4 us
+gap there did the same; gaps in windows 4 or 5 kept band 3 (0.856 V).
+Cause: the reference domain stops with the reference, so the window resumes when it returns with
+the gap's fb edges in it, and the watchdog's starved flag (meant for a reference too slow for every
+band, second review S3) saturates it: a one-off gap reads as "band fast enough".
+Fix: rtl/sc_band_search.sv counts such a window again (starved flag seen, or more than 7 fb edges
+in one reference cycle), on the same band after 32 cycles of settling; a repeat hit again means
+too slow (S3 kept: cal_fail at band 15, no loop). Normal starts unchanged (model sweep identical).
+Run: bash tb/logic.sh (26 cases, 525 checks, 0 failures; directed check 81 passed, 0 failed); make
+model-build model-test; surfclock_model sweep on tests/cases/logic/tt.params before and after:
+identical output. A gap sweep (gap starts every 20 ns from 1.56 to 8.38 us, 0.05 to 10 us long, N
+= 20, 15, 10, tt set, a design run) locked inside the window on the first closing at every start.
