@@ -36,7 +36,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of bb81dde, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of 2fe6793, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -64,17 +64,24 @@ parameters that the bench model measures on the schematic at that corner.
 | lock from reset, band search included, worst over N | <= 15 us | 11.36 (ss_hot) | 10.84 to 11.36 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 50.087 (ss_hot) | 0.94831 to 50.087 | loop bench (a), behavioural oscillator, extracted pump | met |
+| static phase error | <= 80 ps | 50.087 (ss_hot) | 0.94831 to 50.087 | loop bench (a) at its stop rule, behavioural oscillator, extracted pump (settled: 32.1 ps at ss_hot, design run; pending spe_settled) | met |
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -65.688 (ff_cold) | -70.206 to -65.688 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4861 (tt) | tt only | loop bench (b), extracted pump | met |
-| model against transistors on a 1 ns step | <= 20 % | 11.792 (ss_hot) | 10.731 to 11.792 | loop bench (b) against the model | met |
-| logic bench failures | 0 | 0 | 0 (17 cases, 321 checks; directed check 62) | logic bench, model with the Verilated logic | met |
+| power at 1.0 GHz | <= 9 mW | 3.4872 (tt) | tt only | loop bench (b), extracted pump | met |
+| model against transistors on a 1 ns step | <= 20 % | 11.777 (ss_hot) | 10.661 to 11.777 | loop bench (b) against the model | met |
+| logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
-27 min 34 s on 8 cores and 133.3 core-minutes (ci: PASS).
+36 min 35 s on 8 cores and 171.0 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
+25 of 31 with the six misses pending, faults 3 of 3): over the budget of 30 minutes and 150
+core-minutes (pending ci_budget). Where the time went: spec 26.2 minutes (the osc bench's 15 runs
+about 3 minutes each, so the loop bench started 6.5 minutes in; the loop bench 19.4 / 18.2 / 19.6
+minutes at tt / ss_hot / ff_cold, run (a) 5.75 / 5.43 / 5.1 and run (b) 13.2 / 12.3 / 13.8), faults
+9.7 minutes (the bench model at three corners under the filter fault the longest). The same
+benches took 27 min 34 s and 133.3 core-minutes on bb81dde; every step of this run took about 40 %
+longer.
 
 The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
 the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
@@ -141,13 +148,15 @@ not the +-19 ns asked (pending pfd_blind). Reset pulse 195.0/199.8, 247.3/240.5,
 
 Power-down (make pd, every analog block of blocks/pll.sp, the loop running at 1.0 GHz, then the
 logic's pd order, div_rst raised with its first step; design runs, schematic;
-doc/results/pd-CORNER.txt): supply current 0.6 to 1.0 us into pd 4.79 uA at tt (budget 10 uA),
-5.09 uA at ff_cold and 7.73 uA at tt, 125 C (62.9 uA there before the divider was held in reset);
-5.86 uA at ss_hot (a run before that change, not rerun); clk_out held low, and the reference at
-clk_out with bypass set; after pd falls the bias is back in 349 to 714 ns, the fixed share in 384
-to 720 ns and the ring within 1 % in 352 to 580 ns. Open (pending pd_divider): the divider's
-settled operating point in pd still reads 20.9 uA at tt and 152.6 uA at ff_cold with div_rst
-raised, the level its dynamic nodes may leak to in a long power-down. The preset tap comes from a bandgap in the bias:
+doc/results/pd-CORNER.txt): supply current 0.6 to 1.0 us into pd 4.80 / 5.73 / 6.07 uA at tt /
+ss_hot / ff_cold and 7.39 uA at tt, 125 C (budget 10 uA at tt), mostly the PFD, pump and output
+stage with the reference still running; at the settled operating point in pd (div_rst raised, the
+limit of a long power-down) 0.046 / 0.61 / 0.029 / 1.99 uA, the divider's reset holding its TSPC
+flops' gate-driving nodes at a rail (20.95 uA at tt and 152.6 uA at ff_cold before those holds);
+clk_out held low, and the reference at clk_out with bypass set; after pd falls the bias is back in
+349 to 715 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 352 to 610 ns. The
+divider still counts right at 1.25 x the ring's highest frequency at the three corners (make
+divcount, design runs, schematic). The preset tap comes from a bandgap in the bias:
 0.795 to 0.809 V over the corners, 1.14 to 1.26 V and -40 to 125 C (bias design runs).
 
 Start-up from reset (the model with the Verilated logic, `make model-plots PARAMS=tests/cases/logic/tt.params`,
@@ -159,6 +168,27 @@ the model bench's tt parameter set; model):
 | 1.5 to about 8.4 us | band search, preset closed: five windows of 4 + 64 reference cycles (bands 8, 4, 2, 3, then 2 kept; the trace's band changes at 2.96, 4.32, 5.68 and 7.04 us) | 6.8 us |
 | about 8.4 us | divider reset, then released on one reference edge with pfd_en rising and the preset opening | 2 cycles |
 | to 10.70 us | acquisition and 64 closed-loop cycles inside the phase window: lock rises at 10.70 us, then out_en | about 2.3 us |
+
+A loop that has not locked 512 reference cycles (10.24 us) after it closed is a loss of lock: lol
+is set and the sequence restarts with auto_restart, or parks until CTRL.restart without it
+(design review F12; doc/registers.md). The band search counts again a window that the reference
+left (the watchdog's starved flag, or more than 7 fb edges in one reference cycle), so a reference
+gap during the search no longer leaves a band that locks outside the window or never locks; a
+normal start takes the same windows and lock time as before (the model's sweep on the tt set,
+identical output). The logic bench's gap cases (first, second and third windows) lock on the clean
+start's band on the first closing, and a band override that cannot reach N fref sets lol and
+restarts or parks (bash tb/logic.sh, model with the Verilated logic, tt set).
+
+The static phase error that the loop bench prints is run (a)'s at its stop rule (the last 20
+reference edges, halves of ten within 5 ps), which stops in the tail: carried on to 600 cycles at
+ss_hot the offset settles at 32.1 ps, not 50.1; at tt 5.05 ps, not 15.4; at ff_cold +5.05 ps, not
+-0.95 (benches/loop/spe.sh long, design runs, extracted pump, behavioural oscillator and divider).
+At ss_hot the settled figure splits into the ref and fb paths to the PFD's flip-flops (-5.7 ps),
+the pump's +0.047 fC a cycle at zero offset (-23.7 ps, because near lock the drawn pump moves only
+17 to 27 % of Icp per picosecond of offset), the preset's leakage into the filter (-3.0 ps), and
++0.2 ps left (doc/results/spe-ss_hot.md). A stop rule that reads the settled figure within 0.8 ps
+costs about 4 minutes of the loop bench at each corner, which CI's budget does not hold; it is not
+in the bench (pending spe_settled, cp_gain_near_lock).
 
 The lock transient is doc/plots/lock_tt.png; lock times and bandwidths for each N at each corner are
 in doc/results/model-CORNER.txt (make model).

@@ -1457,3 +1457,21 @@ Run: bash tb/logic.sh (26 cases, 525 checks, 0 failures; directed check 81 passe
 model-build model-test; surfclock_model sweep on tests/cases/logic/tt.params before and after:
 identical output. A gap sweep (gap starts every 20 ns from 1.56 to 8.38 us, 0.05 to 10 us long, N
 = 20, 15, 10, tt set, a design run) locked inside the window on the first closing at every start.
+
+## 2026-12-23 run (a)'s stop rule reads an unsettled static phase error
+Seen: loop bench run (a), drawn pump: 50.09 ps at ss_hot after 75 cycles, where the offset
+settles to 32.1 ps (run (a) carried on to 600 cycles, benches/loop/spe.sh long); 15.38 against
+5.05 ps at tt, -0.95 against +5.05 ps at ff_cold (design runs, extracted pump, behavioural
+oscillator and divider; doc/results/spe-ss_hot.md).
+Cause: the rule (last 20 edges, halves of ten within 5 ps) stops in the tail; near lock the drawn
+pump moves 17 to 27 % of Icp per ps of offset (pulsed runs at 0 to -45 ps, ss_hot, extracted), so
+the last picoseconds settle over 100 cycles and more, and no exponential fitted to the cycles that
+the rule runs gives the end (7.6 to 9.3 ps off at ss_hot).
+Fix tried, not kept: a settling rule (every fb of the last 40 edges within 0.3 ns, the mean of the
+last 20 within 1.25 ps of the 20 before, up to 300 cycles; edges read by one trig/targ meas, since
+meas keeps 7 digits) stops within 0.8 ps of the settled figure at cycles 180 / 140 / 110 (ss_hot /
+tt / ff_cold, replayed on the long runs); the loop bench at ss_hot with it read 32.82 ps with run
+(a) at 180 cycles, 10.9 minutes against 5.3 on the same machine (design run). That is about 4
+more minutes of the loop bench at each corner and 10 core-minutes, which CI's budget does not
+hold, so benches/loop.sh keeps the earlier rule (pending spe_settled). The cure for both the
+figure and the time is the pump's gain near lock (pending cp_gain_near_lock).
