@@ -212,3 +212,16 @@ noise: build/model/surfclock_model
 
 clean:
 	rm -rf build
+
+# the pump and its filter with UP and DN driven together for OVERLAP (default 250p) every 20 ns
+# for 2 us, vctrl at VLIST mV (default 800; e.g. VLIST=700,800,900), iref from the ring's tail
+# line (benches/pump_overlap.sp through benches/pump_overlap.sh; design review F13): the net
+# charge a cycle over the PFD's whole reset budget, 150 to 250 ps. Results in
+# doc/results/pump-overlap[-extracted]-$(OVERLAP)-$(CORNER).txt; pump-pulse stays the PFD-driven run
+OVERLAP ?= 250p
+VLIST ?= 800
+.PHONY: pump-overlap pump-overlap-extracted
+pump-overlap:
+	VLIST=$(VLIST) bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+pump-overlap-extracted: pex
+	VLIST=$(VLIST) CP_NETLIST=build/extracted/cp_pex.spice bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
