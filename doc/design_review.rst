@@ -95,8 +95,8 @@ concrete cases by hand and by short runs of its own).
      - logic bench (tb/logic_bench.cpp, model with the Verilated logic, tt set): the reference removed during the search's first, second (2 us and 0.4 us) and third windows, and a band override that cannot reach N fref (band 15 at N = 20), each with auto_restart on and off; the directed check's sections 8 (the limit) and 9 (the search's repeat) in Icarus
      - fixed in the logic: 512 closed-loop reference cycles without lock is a loss of lock (lol, a restart with auto_restart, parked in HOLD without it; rtl/sc_sequencer.sv), and the band search counts a window again when the reference left it (the watchdog's starved flag, or more than 7 fb edges in one reference cycle; rtl/sc_band_search.sv). On the RTL before the fix the first-window gap kept band 8 with vtune at 1.200 V and no flag, and the second-window gap locked at 0.929 V with no flag; now every gap case locks on the clean start's band (2) inside the window on the first closing, and the unreachable override sets lol after 513 cycles and restarts (or parks until CTRL.restart), then locks 10.7 us after the override's clear (bash tb/logic.sh: 26 cases, 525 checks, 0 failures; directed check 81 passed). A normal start is unchanged (surfclock_model sweep on tests/cases/logic/tt.params identical before and after, model). Not run: the gap cases on the ss_hot and ff_cold parameter sets; a second gap inside a repeated window
    * - F13 the drawn pump's balance holds only for short overlaps of UP and DN
-     - to be: the pump's pulsed bench with the overlap as a parameter (150, 200, 250 ps) at tt, ss_hot and ff_cold, schematic and drawn, within 0.3 fC a cycle
-     - open (pending cp_overlap): not mended; the figures are the review's (+1.58 / +0.33 / +0.09 fC a cycle at ff_cold / tt / ss_hot with 250 ps, drawn). Related, from the static phase error's study: near lock the drawn pump moves only 17 to 27 % of Icp per ps of offset at ss_hot (pending cp_gain_near_lock)
+     - make pump-overlap and pump-overlap-extracted (benches/pump_overlap.sh: UP and DN together for 150, 200, 250 ps every 20 ns for 2 us, vctrl 0.80 V, iref from the ring's tail line) at tt, ss_hot and ff_cold, schematic and drawn
+     - open (pending cp_overlap): reproduced, not mended: drawn +0.05 / +0.76 / +1.58 fC a cycle at ff_cold for 150 / 200 / 250 ps, +0.32 at tt with 250 ps; the schematic within -0.07 to +0.26 fC (design runs). Related, from the static phase error's study: near lock the drawn pump moves only 17 to 27 % of Icp per ps of offset at ss_hot (pending cp_gain_near_lock)
    * - note: static phase error at ss_hot, 50.1 ps against about 7 ps from the pump's net charge
      - benches/loop/spe.sh (design runs at ss_hot, tt and ff_cold, extracted pump, behavioural oscillator and divider): run (a) carried to 600 cycles; the pump pulsed at 0, 15, 29, 45 ps of offset; DC leakage on the filter's nodes; the ref and fb paths to the PFD's flip-flops; doc/results/spe-ss_hot.md
      - run: settled 32.1 ps at ss_hot (5.05 at tt, +5.05 at ff_cold); the 5 ps stop rule stopped 18.0 ps short (10.3 at tt, 6.0 at ff_cold). Split at ss_hot: paths -5.7 ps, the pump's +0.047 fC at zero offset -23.7 ps (its charge follows the offset at 17 to 27 % of Icp within 30 ps of lock), the preset's leakage -3.0 ps, +0.2 ps left. Open (pending spe_settled): a stop rule within 0.8 ps of the settled figure costs about 4 minutes of the loop bench at each corner, over CI's budget, and is not in the bench; the row still reads the earlier rule's figure
