@@ -35,27 +35,53 @@
 #      voltages (vctrl, C1 and vtune at vtune_preset_v). A first short run of the same deck with
 #      the PFD off finds fb's first edge; the reference is then placed so that the next fb edge,
 #      the first compared, lands 0.5 ns behind its reference edge. The run stops every 5
-#      reference cycles from cycle 25 and checks the lock rule below (ngspice measures in the
-#      deck), up to 150 cycles; the figures then come from pllmeas on the whole run. Maximum
-#      step 100 ps (d_osc and the reference's corners add their own time points; at tt 20 ps
-#      gave the same figures within 1 ps). Figures: locked, static_phase_error_ps, ref_spur_dbc;
+#      reference cycles from cycle 25 and checks the two rules below (ngspice measures in the
+#      deck). At the first check that meets the lock rule (or the settling rule, should that
+#      hold first) the deck writes the fork: the voltages of the filter's nodes, vtune and the
+#      pump's capacitor nodes (fork_a_snap.txt), ref and fb so far (fork_a.txt), then the marker
+#      fork_a.ready; the script waits for the marker, takes the offset at the fork from pllmeas
+#      lock over the last 20 edges and starts run (b) from it, while run (a) carries on until the
+#      settling rule holds, up to 300 cycles (a run that met neither rule forks at its end, and
+#      run (b) starts from there, as before the fork; one whose deck ends without the marker
+#      fails the bench). Its figures then come from pllmeas on the whole run, at its end: locked_a
+#      (the settling rule), static_phase_error_ps, mean_offset_ps_a, ref_spur_dbc; and at the
+#      fork: cycles_fork, locked_fork (the lock rule), static_phase_error_fork_ps,
+#      mean_offset_fork_ps, vtune_fork_v. Maximum step 100 ps (d_osc and the reference's corners
+#      add their own time points; at tt 20 ps gave the same figures within 1 ps). Run (a) runs in
+#      the background through its solver recipes; should a recipe fail after its fork, run (b)
+#      runs again from the fork of the recipe that ran run (a) through;
 #   b. run (b), transistors: every block (blocks/pll.sp on the cells), started from run (a)'s
-#      final voltages on the filter and on the pump's capacitor nodes (held for the operating
-#      point, which starts from a first one with the filter's alone), the ring kicked, the divider
-#      released at 10 ns and the PFD off; once the first fb edge is seen, the reference is placed
-#      so that the second fb edge lands 0.2 ns behind run (a)'s settled offset and the PFD is
-#      enabled: ten reference cycles (count_ok: N clk edges in every fb cycle; correction_ok: vctrl
-#      moves the right way on the first compare and the deviation from the settled offset has
-#      halved by the eleventh edge), power_mw over those ten cycles, then the reference steps by
-#      1 ns and 0.4 us of its response is recorded (step_response.txt: "t_ref offset" lines of
-#      pllmeas phase --list, from the first compared edge);
-#   m. the model against run (b)'s step (surfclock_model compare, --start-offset-ns 0.2: the model
-#      starts as run (b) does): the parameters of step 0's background runs, with the ring's
-#      frequencies in the band in use at 0.70, 0.80 and 0.90 V taken from step 1 (in place, at the
-#      loop deck's time step: design review R8). Figure: model_error_pct.
+#      voltages at the fork on the filter and on the pump's capacitor nodes (held for the
+#      operating point, which starts from a first one with the filter's alone), the ring kicked,
+#      the divider released at 10 ns and the PFD off; once the first fb edge is seen, the
+#      reference is placed so that the second fb edge, the first compared, lands 0.2 ns behind
+#      run (a)'s offset at the fork and the PFD is enabled. Two runs from that one operating
+#      point, side by side (one ngspice process each), identical up to the first compared edge:
+#      b1: ten reference cycles, then it stops (count_ok: N clk edges in every fb cycle;
+#        correction_ok: vctrl moves the right way on the first compare and the deviation from the
+#        offset at the fork has halved by the eleventh edge; power_mw over those ten cycles);
+#      b2: the reference steps by 1 ns one cycle after the start (its edges from the second
+#        compared one on come 1 ns later), and 0.4 us of the response is recorded
+#        (step_response.txt: "t_ref offset" lines of pllmeas phase --list, from the first
+#        compared edge: one edge before the step, 20 after it).
+#      Until both runs were one, the step waited for the ten cycles of b1's 0.2 ns correction
+#      (the step at the eleventh compared edge); the stimulus is the same in form (a 0.2 ns start
+#      deviation and a 1 ns step, from the same start), the step now lands one cycle after the
+#      start, on a loop still correcting its 0.2 ns, and the model gets the same. On that
+#      stimulus model_error_pct read 7.5 / 8.5 / 10.1 % at tt / ss_hot / ff_cold, against 11.2 /
+#      11.8 / 10.7 % with the step after the ten cycles (design runs, extracted pump);
+#   m. the model against b2's step (surfclock_model compare, --start-offset-ns 0.2 and
+#      --step-edge 1: the model starts as b2 does, its reference moved 0.2 ns at the first
+#      recorded edge and by the 1 ns step after it; each response measured from its first edge):
+#      the parameters of step 0's background runs, with the ring's frequencies in the band in use
+#      at 0.70, 0.80 and 0.90 V taken from step 1 (in place, at the loop deck's time step: design
+#      review R8). Figure: model_error_pct.
 # Progress: each step's start and end, with its minutes, on stderr (signoff keeps it in the run
-# folder's command.log; make loop and make model show that file while the bench runs).
-# `locked` = 1 only when run (a) locked and run (b) shows the count and the correction.
+# folder's command.log; make loop and make model show that file while the bench runs): the fork,
+# b's operating point, b1, b2 and the end of run (a)'s continuation each with the minutes from the
+# bench's start. The bench runs four ngspice processes at most (run (a)'s continuation, b1, b2
+# and step 0's background job), three of them at full priority.
+# `locked` = 1 only when run (a) settled (locked_a) and run (b) shows the count and the correction.
 # Behavioural parts (run (a) only; benches/loop/osc_fit.sp): v2i as the fitted tail current
 # (cubic in vtune through the four points) sunk from the ring's real tail diode (27 units of
 # sg13_lv_pmos 4u/0.5u, so that the pump mirrors Icp from it as in the circuit, with the stage
@@ -65,12 +91,39 @@
 # chain, taken from the cells (benches/loop/fb_chain.awk); an analog integral of
 # f(vtune) - 1 GHz gives the output's phase for the spur. The output stage is left out of run (a)
 # (it loads ref by a few fF only).
-# Lock rule (pllmeas lock): the last 20 reference edges, every fb within 0.3 ns and the mean
-# offset of the second ten within 5 ps of the first ten's.
-# Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a), behavioural oscillator
-# and divider), power_mw (run (b), transistors), model_error_pct (m, model against run (b)). Printed, unjudged: band, vtune_preset_v,
-# vtune_settled_v, cycles_a (reference cycles run (a) ran), the run figures with suffixes _a and
-# _b, and the simulation minutes of each step (wall time of its ngspice runs on one core).
+# Lock rule (the fork; pllmeas lock --cycles 20 --drift 5e-12): the last 20 reference edges, every
+# fb within 0.3 ns and the mean offset of the second ten within 5 ps of the first ten's.
+# Settling rule (run (a)'s stop and locked_a; pllmeas lock --cycles 40 --drift 1.25e-12): the last
+# 40 reference edges, every fb within 0.3 ns and the mean offset of the last 20 within 1.25 ps of
+# the 20 before. static_phase_error_ps is |mean offset| of the last 20 at run (a)'s end (pllmeas
+# lock --cycles 20; mean_offset_ps_a with its sign); a run that ends at 300 cycles unsettled
+# still prints it, with locked_a = 0 and locked = 0. The deck reads each offset as one meas
+# trig/targ difference: meas keeps a result to 7 digits, so two crossing times read apart lose up
+# to 0.5 ps each from 1 us on. The lock rule alone stopped the drawn pump's run at 75 cycles with
+# 50.1 ps at ss_hot and 15.4 at tt, where the offset settles to 32.1 and 5.0 ps (run (a) carried
+# on to 600 and 195 cycles, benches/loop/spe.sh long, design runs; doc/results/spe-ss_hot.md):
+# near lock the drawn pump moves 17 to 27 % of Icp a picosecond of offset at ss_hot, and the last
+# picoseconds settle over 100 cycles and more; at ff_cold it read -0.95 ps where the offset
+# settles to +5.05. The settling rule stops within 0.8 ps of the settled figure at the three
+# corners (the same runs, the rule replayed on their offsets), at cycle 180 (ss_hot), 140 (tt)
+# and 110 (ff_cold); run (a) to the settling rule at ss_hot took 10.9 minutes of ngspice against
+# 5.3 to the lock rule (design run, on the same shared machine), which the fork hides behind
+# run (b): with the fork and the split run (b), the bench took 13.3 / 11.6 / 11.5 minutes at
+# tt / ss_hot / ff_cold (run (a) 9.0 / 10.1 / 5.9 minutes to 140 / 180 / 105 cycles, forked at
+# 4.4 / 4.3 / 3.7 minutes, cycles 75 / 75 / 65; run (b) 8.5 / 6.9 / 7.2, of which b1 5.0 / 4.0 /
+# 3.8 and b2 8.2 / 6.8 / 7.0 side by side), against 17.0 minutes at tt with the lock rule's stop
+# and run (b) in one (run (a) 5.4, run (b) 11.1) (design runs, signoff sim, extracted pump, on a
+# shared machine with a load of 4 to 10); static_phase_error_ps 5.72 / 32.82 / 4.44 ps at the
+# settled end, 15.38 / 50.09 / 0.95 at the fork.
+# Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a) at its end, behavioural
+# oscillator and divider), power_mw (b1, transistors), model_error_pct (m, model against b2).
+# Printed, unjudged: band, vtune_preset_v, vtune_settled_v, cycles_a (reference cycles run (a)
+# ran), the fork's figures, the run figures with suffixes _a, _b and _b2, start_gap_ps_b (b2's
+# start less b1's: 0 when they start alike), and the minutes of each step: sim_minutes_ring,
+# sim_minutes_a (ngspice time of run (a), on one core), sim_minutes_a_fork (from run (a)'s start
+# to its fork), sim_minutes_a_wall (to its end), sim_minutes_b_op, sim_minutes_b1 and
+# sim_minutes_b2 (ngspice time of each), sim_minutes_b (step b's wall time: the operating point
+# and the longer of b1 and b2), sim_minutes (the whole bench).
 # Controls that the logic will drive are levels through 200 ohm (pd and bypass, static, directly);
 # the reference enters through 50 ohm with 100 ps edges; the supply through 0.5 ohm. Exits non-zero when a simulation or a
 # measurement fails, or N is outside 10 to 20 (before any simulation).
@@ -292,9 +345,9 @@ ctl_head() {
 # One background job beside steps a and b (it shares nothing with them): the model's parameters
 # without noise lines (params_run, one ngspice process at a time: params.sh with PARAMS_J=1), its
 # ring table in the band in use alone (PARAMS_BANDS: the comparison runs in that band), so it
-# starts once step 1 has written band_in_use.txt. The bench runs two ngspice processes at most. The
-# job leaves its exit status in model.rc; model_collect waits for it, and a failure still fails
-# the bench. (The pump's 2 us pulsed run, benches/pump_pulse.sp, is a design run, make pump-pulse:
+# starts once step 1 has written band_in_use.txt. The bench runs four ngspice processes at most
+# (this job's, run (a)'s continuation, b1 and b2). The job leaves its exit status in model.rc;
+# model_collect waits for it, and a failure still fails the bench. (The pump's 2 us pulsed run, benches/pump_pulse.sp, is a design run, make pump-pulse:
 # run (a) below is the pump pulsing in lock at the corner, with its static phase error and spur.)
 rm -f model.rc band_in_use.txt
 (
@@ -306,7 +359,7 @@ bg2_pid=$!
 # on exit, the background job's process tree is ended; the bench's own exit status stands (a kill
 # of a job that has already ended must not turn a clean exit into a failure under set -e)
 killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
-trap 'rc=$?; for p in ${bg2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
+trap 'rc=$?; for p in ${bg2_pid:-} ${a_pid:-} ${b1_pid:-} ${b2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
 progress "0: the model's parameters wait in the background for the band in use"
 waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
   while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
@@ -484,9 +537,9 @@ fig n_div "$nd"
 progress "1: ring done (band $band, vtune $vt V), $(minutes $spice_s) min of ngspice"
 
 # ---- a. settling run: behavioural oscillator and divider ------------------------------------
-t0=$(date +%s); spice_s=0
+t0=$(date +%s); t0a=$t0; spice_s=0
 progress "a: the settling run (behavioural oscillator and divider) starts"
-kmax=${LOOP_KMAX:-150}      # most reference cycles run (a) may run
+kmax=${LOOP_KMAX:-300}      # most reference cycles run (a) may run
 kfirst=25                   # first check after 25 compared edges
 ip=108                      # d_osc's first rising edge at 4 ns (0.2 of its cycle)
 pll_variant pll_a "Xv2i|Xring|Xd2s|Xdiv|Xout" "" "" \
@@ -537,6 +590,21 @@ for n in vbp x; do
 done
 [ "$(echo $servo | wc -w)" = 2 ] || echo "loop.sh: note: the pump in the cells has no nets vbp and x: no servo figures from run (a)" >&2
 
+# the fork's lines of run (a)'s deck (RECIPE INDENT): the snapshot that run (b) starts from (the
+# filter's and the pump's capacitor nodes, vtune) into fork_a_snap.txt, ref and fb so far into
+# fork_a.txt, then fork_a.ready ("fork RECIPE K T_FORK LOCKED_BY_THE_SETTLING_RULE") last: the
+# script waits for that file. The run then carries on
+fork_lines() {
+  local n i=$2
+  echo "${i}let nl = length(time) - 1"
+  echo "${i}echo \"recipe $1\" > fork_a_snap.txt"
+  for n in $snap; do
+    echo "${i}let snapv = v(xpll.$n)[nl]"; echo "${i}echo \"snap xpll.$n \$&snapv\" >> fork_a_snap.txt"
+  done
+  echo "${i}wrdata fork_a.txt v(ref) v(fb)"
+  echo "${i}echo \"fork $1 \$&k \$&tnext \$&locked\" > fork_a.ready"
+  echo "${i}echo \"fork_a \$&k \$&tnext\""
+}
 run_a_deck() {  # RECIPE TR0 TEN TSTOP: reference edges from TR0 (none if TR0 = 0), PFD on at TEN
   local tr0=$2 ten=$3 tstop=$4
   echo "* run (a): loop settling with behavioural oscillator and divider (loop bench)"
@@ -579,9 +647,16 @@ run_a_deck() {  # RECIPE TR0 TEN TSTOP: reference edges from TR0 (none if TR0 = 
     echo "tran 20p $tstop 0 ${LOOP_TMAX_A:-100p}"
     cat <<'CTL'
 let locked = 0
+let forked = 0
+let lockwin = 0.3e-9
+let lockdrift = 5e-12
 let go = 1
 while go > 0
-  * offsets of the last 20 reference edges before the stop (fb: first rise after ref - 10 ns)
+  * offsets of the last 20 reference edges before the stop (fb: first rise after ref - 10 ns),
+  * each one trig/targ difference: meas keeps a result to 7 digits, so two crossing times read
+  * apart lose up to 0.5 ps each from 1 us on (the settling rule's run stopped at 1.25 ps by this
+  * deck's count where pllmeas read 1.29 ps); the difference keeps the simulator's points. A
+  * measurement that finds no edge leaves ee = 1 s: outside the window
   let j = 0
   let s1 = 0
   let s2 = 0
@@ -589,12 +664,10 @@ while go > 0
   while j < 20
     let tk = tr0 + (k - 20 + j)*tref
     let tf = tk - 5e-9
-    let rr = -1
-    meas tran rr when v(ref)=$&hv rise=1 from=$&tf
-    let tf = tk - 10e-9
-    let ff = -1
-    meas tran ff when v(fb)=$&hv rise=1 from=$&tf
-    let e = ff - rr
+    let tg = tk - 10e-9
+    let ee = 1
+    meas tran ee trig v(ref) val=$&hv td=$&tf rise=1 targ v(fb) val=$&hv td=$&tg rise=1
+    let e = ee
     if j < 10
       let s1 = s1 + e
     else
@@ -606,7 +679,29 @@ while go > 0
     let j = j + 1
   end
   let drift = abs(s2 - s1)/10
-  echo "check_a $&k $&mx $&drift"
+  * the 20 edges before those (from 40 compared edges on): the settling rule compares the means
+  * of the last 20 and of the 20 before
+  let drift40 = 1
+  let mx40 = mx
+  if k >= 40
+    let j = 0
+    let s0 = 0
+    while j < 20
+      let tk = tr0 + (k - 40 + j)*tref
+      let tf = tk - 5e-9
+      let tg = tk - 10e-9
+      let ee = 1
+      meas tran ee trig v(ref) val=$&hv td=$&tf rise=1 targ v(fb) val=$&hv td=$&tg rise=1
+      let e = ee
+      let s0 = s0 + e
+      if abs(e) > mx40
+        let mx40 = abs(e)
+      end
+      let j = j + 1
+    end
+    let drift40 = abs(s1 + s2 - s0)/20
+  end
+  echo "check_a $&k $&mx $&drift $&drift40"
   * a run that started 0.5 ns off its reference edge and is still over 5 ns off after 25 compared
   * edges did not start from the preset (a transient operating point, which spice_op refuses):
   * it ends here rather than after all its cycles
@@ -616,10 +711,27 @@ while go > 0
       let go = 0
     end
   end
-  if mx <= 0.3e-9
-    if drift < 5e-12
+  * the settling rule: the stop
+  if mx40 <= 0.3e-9
+    if drift40 < 1.25e-12
       let locked = 1
       let go = 0
+    end
+  end
+  * the fork for run (b): at the first check that meets the lock rule (the last 20 edges within
+  * lockwin, the halves of ten within lockdrift), or the settling rule if that holds first
+  if forked = 0
+    let fk = locked
+    if mx <= lockwin
+      if drift < lockdrift
+        let fk = 1
+      end
+    end
+    if fk > 0
+CTL
+    fork_lines "$1" "      "
+    cat <<'CTL'
+      let forked = 1
     end
   end
   if go > 0
@@ -635,6 +747,13 @@ CTL
       resume
     end
   end
+end
+* a run that never met either rule forks at its end: run (b) then starts from there, as it did
+* before the fork (locked_a is 0 and the bench's locked with it)
+if forked = 0
+CTL
+    fork_lines "$1" "  "
+    cat <<'CTL'
 end
 echo "cycles_a $&k"
 echo "locked_in_deck $&locked"
@@ -659,72 +778,74 @@ tstop_a=$(fcalc "$tr0 + ($kmax + 1)*$tref")
 # the calibration run's deck is run (a)'s up to the PFD's enable: its converged recipe goes first
 # with gear integration (recipes G<X>): with trap its transient stopped on its time step at ff_cold
 # with the drawn pump (1.005 us, the bias's start-up PNP), and gear ran the whole run in 2.7 minutes
-STEP_RETRY=1 solve run_a "$(first_once G$solved GA GD GC A)" run_a_deck "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
-cycles_a=$(logval run_a.log cycles_a)
-t1a=$(logval run_a.log t_end_a)
-"$meas" edges run_a.txt 1 "$half" rise > ref_a.e
-"$meas" edges run_a.txt 2 "$half" rise > fb_a.e
-"$meas" lock ref_a.e fb_a.e "$t1a" --cycles 20 --window 0.3e-9 --drift 5e-12 > lock_a.txt
-"$meas" phase ref_a.e fb_a.e 0 "$t1a" --list > phase_a.txt
-# the output's edges from its phase (nd fref t + th, in cycles), over the last 20 cycles
-w0a=$(fcalc "$t1a - 20*$tref")
-awk -v w0="$w0a" -v w1="$t1a" -v fo="$ftg" 'NF >= 6 && $1 >= w0 - 2e-9 && $1 <= w1 + 1e-9 {
-    t = $1; p = fo * 1e6 * t + $6
-    if (n++) for (c = int(pp) + 1; c <= p; c++) printf "%.15e\n", tp + (c - pp) / (p - pp) * (t - tp)
-    tp = t; pp = p }' run_a.txt > out_a.e
-"$meas" spur out_a.e 50e6 "$w0a" "$t1a" > spur_a.txt
-locked_a=$(get lock_a.txt locked)
-spe=$(get lock_a.txt static_phase_error_ps)
-s_ps=$(get lock_a.txt mean_offset_ps)
-spur=$(get spur_a.txt ref_spur_dbc)
-e_start=$(awk -v t="$tr0" '$1 > t - 1e-9 { printf "%.3f", $2 * 1e12; exit }' phase_a.txt)
-vts=$(awk -v n="xpll.$n_vtune" '$1 == "snap" && $2 == n { print $3 }' run_a.log)
-[ -n "$vts" ] && [ -n "$e_start" ] || { echo "loop.sh: run (a) left no settled vtune or start offset" >&2; exit 1; }
-fig locked_a "$locked_a"
-fig static_phase_error_ps "$spe"
-fig ref_spur_dbc "$spur"
-fig mean_offset_ps_a "$s_ps"
-fig offset_drift_ps_a "$(get lock_a.txt offset_drift_ps)"
-fig phase_error_start_ps_a "$e_start"
-fig cycles_a "$cycles_a"
-fig vtune_settled_v "$vts"
-# the servo in lock: vbp and x, their change over the last 20 reference cycles and their span over
-# the whole run from the PFD's enable (mV)
-if [ "$(echo $servo | wc -w)" = 2 ]; then
-  awk -v w0="$w0a" -v w1="$t1a" -v ten="$(fcalc "$fb1a + 3e-9")" 'NF >= 14 && $1 >= ten {
-      for (c = 0; c < 2; c++) { v = (c == 0) ? $12 : $14
-        if (!(c in lo) || v < lo[c]) lo[c] = v; if (!(c in hi) || v > hi[c]) hi[c] = v
-        if ($1 <= w0) a[c] = v; if ($1 <= w1) b[c] = v } }
-    END { if (!(0 in a) || !(0 in b)) exit 1
-          printf "servo_vbp_v_a = %.6f\nservo_vbp_drift20_mv_a = %.4f\nservo_vbp_span_mv_a = %.4f\n", b[0], (b[0] - a[0]) * 1e3, (hi[0] - lo[0]) * 1e3
-          printf "servo_x_drift20_mv_a = %.4f\nservo_x_span_mv_a = %.4f\n", (b[1] - a[1]) * 1e3, (hi[1] - lo[1]) * 1e3 }' run_a.txt >> "$out" \
-    || { echo "loop.sh: run (a) recorded no servo voltages" >&2; exit 1; }
-fi
-fig sim_minutes_a "$(minutes $spice_s)"
-progress "a: settling run done (locked_a $locked_a after $cycles_a cycles), $(minutes $spice_s) min of ngspice"
+# Run (a) runs in the background (its recipes in turn, as solve tries them); the script waits for
+# the fork's files (fork_a.ready), measures the fork and starts run (b) from it while run (a)
+# carries on to the settling rule. A recipe that fails after its fork has its fork's files removed
+# by the next recipe's deck; should run (b) have started from them, it runs again from the fork of
+# the recipe that ran run (a) through (below)
+run_a_gen() { rm -f fork_a.ready fork_a.txt fork_a_snap.txt; run_a_deck "$@"; }
+rm -f run_a.rc run_a.end run_a.recipe run_a.secs fork_a.ready fork_a.txt fork_a_snap.txt
+a_recipes=$(first_once G$solved GA GD GC A)
+(
+  rc=0
+  ( STEP_RETRY=1 solve run_a "$a_recipes" run_a_gen "$tr0" "$(fcalc "$fb1a + 3e-9")" "$tstop_a"
+    echo "$solved" > run_a.recipe; echo "$spice_s" > run_a.secs ) || rc=$?
+  date +%s > run_a.end; echo "$rc" > run_a.rc
+) &
+a_pid=$!
+a_failed() {  # run (a)'s background job ended with a failure (its own message is on stderr)
+  [ -s run_a.rc ] && [ "$(cat run_a.rc)" != 0 ]
+}
+fork_ok() { [ -s fork_a.ready ] && awk 'NF == 5 { f = 1 } END { exit !f }' fork_a.ready; }
+while ! fork_ok; do
+  if ! kill -0 "$a_pid" 2>/dev/null; then
+    fork_ok && break
+    a_failed && { echo "loop.sh: run (a) failed before its fork" >&2; exit 1; }
+    echo "loop.sh: run (a) ended without the fork's files (fork_a.ready, fork_a_snap.txt, fork_a.txt)" >&2; exit 1
+  fi
+  sleep 2
+done
+a_fork_wall=$(( $(date +%s) - t0a ))
+# the fork: run (b)'s start (fork/snap.txt) and the lock rule's figures at the fork (fork/lock.txt,
+# pllmeas on ref and fb up to the fork); sets fork_recipe, cycles_fork, t_fork, s_ps
+fork_read() {
+  local r2
+  rm -rf fork; mkdir fork
+  cp fork_a.ready fork/ready.txt && cp fork_a_snap.txt fork/snap.txt && cp fork_a.txt fork/run.txt \
+    || { echo "loop.sh: the fork's files went away while read (run (a)'s recipe failed after its fork?)" >&2; exit 1; }
+  read -r _ fork_recipe cycles_fork t_fork _ < fork/ready.txt
+  r2=$(awk '$1 == "recipe" { print $2 }' fork/snap.txt)
+  [ "$r2" = "$fork_recipe" ] || { echo "loop.sh: the fork's snapshot ($r2) and its marker ($fork_recipe) come from different recipes" >&2; exit 1; }
+  "$meas" edges fork/run.txt 1 "$half" rise > fork/ref.e
+  "$meas" edges fork/run.txt 2 "$half" rise > fork/fb.e
+  "$meas" lock fork/ref.e fork/fb.e "$t_fork" --cycles 20 --window 0.3e-9 --drift 5e-12 > fork/lock.txt
+  s_ps=$(get fork/lock.txt mean_offset_ps)
+  awk -v n="xpll.$n_vtune" '$1 == "snap" && $2 == n { f = 1 } END { exit !f }' fork/snap.txt \
+    || { echo "loop.sh: the fork's snapshot holds no vtune" >&2; exit 1; }
+}
+fork_read
+progress "a: fork at cycle $cycles_fork (recipe $fork_recipe, offset $s_ps ps), $(minutes $a_fork_wall) min; run (a) carries on to the settling rule beside run (b)"
 
 # ---- b. transistors, started in lock --------------------------------------------------------
-if [[ "$skip" == *" b "* ]]; then
-  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; model_collect; cat "$out"; exit 0
-fi
-t0=$(date +%s); spice_s=0
-progress "b: the transistor run (every block, started in lock) starts"
+# Two runs side by side from the same start (the same operating point, the same reference
+# placement): b1 the ten reference cycles, b2 the 1 ns step one cycle after the start
 trst=10e-9
 tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
-run_b_deck() {  # RECIPE MODE: op (the operating point with the filter's voltages alone) or run
-  echo "* run (b): every block on transistors, started from run (a)'s settled voltages (loop bench)"
+run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's voltages alone), or run b1 or b2
+  echo "* run (b): every block on transistors, started from run (a)'s voltages at the fork (loop bench)${3:+, part $3}"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
   echo ".include $pll"
   echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
   echo "Xpll $ports pll"
   echo "Cload clk_out 0 100f"
-  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; edges
-  # after the tenth cycle (from 10.75 tref, in the low phase) 1 ns later: the step
+  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; in b2
+  # the edges after the first compared one (from 0.75 tref, in the low phase) 1 ns later: the step
   echo "Vtph tph 0 1"
   echo ".func refu(t) {t/$tref - floor(t/$tref)}"
   echo ".func refd(u) {u < 0.25 ? u : (u < 0.75 ? 0.5 - u : u - 1)}"
-  echo ".func reft(t) {t > 10.75*$tref ? t - 1e-9 : t}"
+  if [ "${3:-}" = b2 ]; then echo ".func reft(t) {t > 0.75*$tref ? t - 1e-9 : t}"
+  else echo ".func reft(t) {t}"; fi
   echo "Bref ref_s 0 V = (time - v(tph) < -0.25*$tref) ? 0 : $vdd*min(1, max(0, 0.5 + refd(refu(reft(time - v(tph))))*$tref/100e-12))"
   echo "Rref ref_s ref 50"
   echo "Vten ten 0 1"
@@ -736,14 +857,14 @@ run_b_deck() {  # RECIPE MODE: op (the operating point with the filter's voltage
   echo -n ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
   if [ "$2" = op ]; then
     awk -v f="xpll.$n_vctrl xpll.$n_vc1 xpll.$n_vtune" 'BEGIN { split(f, a, " "); for (i in a) keep[a[i]] = 1 }
-      $1 == "snap" && keep[$2] { printf " v(%s)=%s", $2, $3 }' run_a.log; echo
+      $1 == "snap" && keep[$2] { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
     optline "$1" "$opts"
     ctl_head
     echo "set filetype=ascii"
     echo "tran 20p 20p 0 20p"
     echo "write run_b_op.raw all"
   else
-    awk '$1 == "snap" { printf " v(%s)=%s", $2, $3 }' run_a.log; echo
+    awk '$1 == "snap" { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
     optline "$1" "$opts" nodeset_b.sp
     ctl_head
     echo "save v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
@@ -760,9 +881,11 @@ meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
 let tclk = (c9 - c1)/8
 CTL
     echo "let t0b = fb1 + $nd*tclk - ($s_ps*1e-12 + 0.2e-9)"
+    echo "let tenb = fb1 + 3e-9"
+    # b1: the eleventh compared edge and half a cycle; b2: the first stepped edge and 0.4 us
+    if [ "$3" = b2 ]; then echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
+    else echo "let tend = t0b + 10.5*tref"; fi
     cat <<'CTL'
-let tenb = fb1 + 3e-9
-let tend = t0b + 11*tref + 1e-9 + 0.4e-6
 alter vtph dc = $&t0b
 alter vten dc = $&tenb
 delete all
@@ -773,26 +896,132 @@ echo "tclk_b $&tclk"
 echo "t0_b $&t0b"
 echo "t_end_b $&tend"
 CTL
-    echo "wrdata run_b.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+    echo "wrdata run_$3.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
   fi
   echo "echo deck_end"
   echo ".endc"; echo ".end"
 }
-# the operating point with only the filter's voltages held gives every node's starting guess;
-# with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
-# Newton from that guess (recipe B) instead
-solve run_b_op "A D E C" run_b_deck op
-raw2nodeset run_b_op.raw > nodeset_b.sp
 run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
-solve run_b "B A D E C" run_b_gen run
-t0b=$(logval run_b.log t0_b); t1b=$(logval run_b.log t_end_b); tclk=$(logval run_b.log tclk_b)
-"$meas" edges run_b.txt 1 "$half" rise > ref_b.e
-"$meas" edges run_b.txt 2 "$half" rise > fb_b.e
-"$meas" edges run_b.txt 3 "$half" rise > clk_b.e
+# the whole of run (b) from the fork in fork/: its operating point, then b1 and b2 side by side,
+# each in the background (its recipes in turn); run (a)'s failure ends the bench meanwhile
+run_b_all() {
+  local p rc tb
+  t0=$(date +%s); spice_s=0
+  progress "b: the transistor runs (every block, started at run (a)'s fork) start: the operating point"
+  # the operating point with only the filter's voltages held gives every node's starting guess;
+  # with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
+  # Newton from that guess (recipe B) instead
+  solve run_b_op "A D E C" run_b_deck op
+  raw2nodeset run_b_op.raw > nodeset_b.sp
+  b_op_s=$spice_s
+  progress "b: operating point done, $(minutes $spice_s) min of ngspice; b1 (ten cycles) and b2 (the 1 ns step) start side by side"
+  rm -f run_b1.rc run_b2.rc run_b1.secs run_b2.secs
+  for p in b1 b2; do
+    (
+      rc=0; tb=$(date +%s)
+      ( spice_s=0; solve "run_$p" "B A D E C" run_b_gen run "$p"; echo "$spice_s" > "run_$p.secs" ) || rc=$?
+      echo "$rc" > "run_$p.rc"
+      progress "$p: ended ($rc), $(minutes $(( $(date +%s) - tb ))) min"
+    ) &
+    eval "${p}_pid=\$!"
+  done
+  while kill -0 "$b1_pid" 2>/dev/null || kill -0 "$b2_pid" 2>/dev/null; do
+    a_failed && { echo "loop.sh: run (a) failed after its fork: run (b) ended" >&2; exit 1; }
+    sleep 2
+  done
+  wait "$b1_pid" 2>/dev/null || true; wait "$b2_pid" 2>/dev/null || true; b1_pid=""; b2_pid=""
+  for p in b1 b2; do
+    [ "$(cat "run_$p.rc" 2>/dev/null)" = 0 ] || { echo "loop.sh: run (b), part $p, failed (see $SIGNOFF_DIR/run_$p.log)" >&2; exit 1; }
+  done
+  b_wall=$(( $(date +%s) - t0 ))
+}
+if [[ "$skip" != *" b "* ]]; then run_b_all; fi
+
+# ---- a. run (a)'s end: the settled figures -----------------------------------------------------
+progress "a: waiting for run (a) to settle"
+while kill -0 "$a_pid" 2>/dev/null; do sleep 2; done
+wait "$a_pid" 2>/dev/null || true; a_pid=""
+[ "$(cat run_a.rc 2>/dev/null)" = 0 ] || { echo "loop.sh: run (a) failed" >&2; exit 1; }
+a_wall=$(( $(cat run_a.end) - t0a ))
+spice_s=$(cat run_a.secs); a_recipe=$(cat run_a.recipe)
+if [ "$a_recipe" != "$fork_recipe" ]; then
+  # the recipe that forked failed afterwards: run (b) again from the standing run's fork
+  echo "loop.sh: note: run (a)'s recipe $fork_recipe failed after its fork; run (b) again from recipe $a_recipe's fork" >&2
+  fork_ok || { echo "loop.sh: run (a) ended without the fork's files" >&2; exit 1; }
+  fork_read
+  [[ "$skip" == *" b "* ]] || run_b_all
+fi
+cycles_a=$(logval run_a.log cycles_a)
+t1a=$(logval run_a.log t_end_a)
+"$meas" edges run_a.txt 1 "$half" rise > ref_a.e
+"$meas" edges run_a.txt 2 "$half" rise > fb_a.e
+# the settling rule (locked_a) over the last 40 edges; the figures from the last 20
+"$meas" lock ref_a.e fb_a.e "$t1a" --cycles 40 --window 0.3e-9 --drift 1.25e-12 > settle_a.txt
+"$meas" lock ref_a.e fb_a.e "$t1a" --cycles 20 --window 0.3e-9 --drift 5e-12 > lock_a.txt
+"$meas" phase ref_a.e fb_a.e 0 "$t1a" --list > phase_a.txt
+# the output's edges from its phase (nd fref t + th, in cycles), over the last 20 cycles
+w0a=$(fcalc "$t1a - 20*$tref")
+awk -v w0="$w0a" -v w1="$t1a" -v fo="$ftg" 'NF >= 6 && $1 >= w0 - 2e-9 && $1 <= w1 + 1e-9 {
+    t = $1; p = fo * 1e6 * t + $6
+    if (n++) for (c = int(pp) + 1; c <= p; c++) printf "%.15e\n", tp + (c - pp) / (p - pp) * (t - tp)
+    tp = t; pp = p }' run_a.txt > out_a.e
+"$meas" spur out_a.e 50e6 "$w0a" "$t1a" > spur_a.txt
+locked_a=$(get settle_a.txt locked)
+spe=$(get lock_a.txt static_phase_error_ps)
+s_ps_a=$(get lock_a.txt mean_offset_ps)
+spur=$(get spur_a.txt ref_spur_dbc)
+e_start=$(awk -v t="$tr0" '$1 > t - 1e-9 { printf "%.3f", $2 * 1e12; exit }' phase_a.txt)
+vts=$(awk -v n="xpll.$n_vtune" '$1 == "snap" && $2 == n { print $3 }' run_a.log)
+vtf=$(awk -v n="xpll.$n_vtune" '$1 == "snap" && $2 == n { print $3 }' fork/snap.txt)
+[ -n "$vts" ] && [ -n "$e_start" ] || { echo "loop.sh: run (a) left no settled vtune or start offset" >&2; exit 1; }
+fig locked_a "$locked_a"
+fig static_phase_error_ps "$spe"
+fig ref_spur_dbc "$spur"
+fig mean_offset_ps_a "$s_ps_a"
+fig offset_drift_ps_a "$(get lock_a.txt offset_drift_ps)"
+fig offset_drift40_ps_a "$(get settle_a.txt offset_drift_ps)"
+fig phase_error_start_ps_a "$e_start"
+fig cycles_a "$cycles_a"
+fig vtune_settled_v "$vts"
+# the fork (run (b)'s start): the lock rule's figures there (pllmeas on the run up to the fork)
+fig cycles_fork "$cycles_fork"
+fig locked_fork "$(get fork/lock.txt locked)"
+fig static_phase_error_fork_ps "$(get fork/lock.txt static_phase_error_ps)"
+fig mean_offset_fork_ps "$s_ps"
+fig offset_drift_fork_ps "$(get fork/lock.txt offset_drift_ps)"
+fig vtune_fork_v "$vtf"
+# the servo in lock: vbp and x, their change over the last 20 reference cycles and their span over
+# the whole run from the PFD's enable (mV)
+if [ "$(echo $servo | wc -w)" = 2 ]; then
+  awk -v w0="$w0a" -v w1="$t1a" -v ten="$(fcalc "$fb1a + 3e-9")" 'NF >= 14 && $1 >= ten {
+      for (c = 0; c < 2; c++) { v = (c == 0) ? $12 : $14
+        if (!(c in lo) || v < lo[c]) lo[c] = v; if (!(c in hi) || v > hi[c]) hi[c] = v
+        if ($1 <= w0) a[c] = v; if ($1 <= w1) b[c] = v } }
+    END { if (!(0 in a) || !(0 in b)) exit 1
+          printf "servo_vbp_v_a = %.6f\nservo_vbp_drift20_mv_a = %.4f\nservo_vbp_span_mv_a = %.4f\n", b[0], (b[0] - a[0]) * 1e3, (hi[0] - lo[0]) * 1e3
+          printf "servo_x_drift20_mv_a = %.4f\nservo_x_span_mv_a = %.4f\n", (b[1] - a[1]) * 1e3, (hi[1] - lo[1]) * 1e3 }' run_a.txt >> "$out" \
+    || { echo "loop.sh: run (a) recorded no servo voltages" >&2; exit 1; }
+fi
+fig sim_minutes_a "$(minutes $spice_s)"
+fig sim_minutes_a_fork "$(minutes $a_fork_wall)"
+fig sim_minutes_a_wall "$(minutes $a_wall)"
+progress "a: settling run done (locked_a $locked_a after $cycles_a cycles, static phase error $spe ps; at the fork, cycle $cycles_fork: $(get fork/lock.txt static_phase_error_ps) ps), $(minutes $spice_s) min of ngspice; $(minutes $a_wall) min from its start, its continuation $(minutes $(( a_wall - a_fork_wall ))) min after the fork"
+if [[ "$skip" == *" b "* ]]; then
+  echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; model_collect; cat "$out"; exit 0
+fi
+
+# ---- b's figures: b1 (ten cycles) and b2 (the step) ----------------------------------------------
+t0b=$(logval run_b1.log t0_b); tclk=$(logval run_b1.log tclk_b)
+t0b2=$(logval run_b2.log t0_b); t1b=$(logval run_b2.log t_end_b)
+"$meas" edges run_b1.txt 1 "$half" rise > ref_b.e
+"$meas" edges run_b1.txt 2 "$half" rise > fb_b.e
+"$meas" edges run_b1.txt 3 "$half" rise > clk_b.e
+"$meas" edges run_b2.txt 1 "$half" rise > ref_b2.e
+"$meas" edges run_b2.txt 2 "$half" rise > fb_b2.e
 w1=$(fcalc "$t0b + 10*$tref")
 "$meas" phase ref_b.e fb_b.e "$(fcalc "$t0b - $tref/2")" "$(fcalc "$w1 + $tref/2")" --list > cycles_b.txt
-"$meas" phase ref_b.e fb_b.e "$(fcalc "$t0b - $tref/2")" "$t1b" --list > step_response.txt
-"$meas" power run_b.txt 4 "$vdd" "$t0b" "$w1" > power_b.txt
+"$meas" phase ref_b2.e fb_b2.e "$(fcalc "$t0b2 - $tref/2")" "$t1b" --list > step_response.txt
+"$meas" power run_b1.txt 4 "$vdd" "$t0b" "$w1" > power_b.txt
 pw=$(get power_b.txt power_mw)
 [ "$(wc -l < cycles_b.txt)" -eq 11 ] || { echo "loop.sh: run (b) has $(wc -l < cycles_b.txt) compared edges in ten cycles, not 11" >&2; exit 1; }
 # clk edges in each fb cycle (between the fb edges paired with the eleven reference edges)
@@ -803,12 +1032,12 @@ read -r cmin cmax <<< "$(awk 'NR == FNR { c[++nc] = $1; next } { f[++nf] = $1 + 
         print mn, mx }' clk_b.e cycles_b.txt)"
 count_ok=$(awk -v a="$cmin" -v b="$cmax" -v nd="$nd" 'BEGIN { print (a == nd && b == nd) ? 1 : 0 }')
 # correction: vctrl across the first compare against the first deviation's sign, and the
-# deviation from run (a)'s settled offset halved by the eleventh edge
+# deviation from run (a)'s offset at the fork halved by the eleventh edge
 d0=$(awk -v s="$s_ps" 'NR == 1 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
 d10=$(awk -v s="$s_ps" 'NR == 11 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
-vat() {  # vctrl (column 10 of run_b.txt) at time $1, linear between samples
+vat() {  # vctrl (column 10 of run_b1.txt) at time $1, linear between samples
   awk -v t="$1" '$1 >= t { if (n) printf "%.9g", pv + ($10 - pv) * (t - pt) / ($1 - pt); else printf "%.9g", $10
-                           f = 1; exit } { pt = $1; pv = $10; n = 1 } END { if (!f) exit 1 }' run_b.txt \
+                           f = 1; exit } { pt = $1; pv = $10; n = 1 } END { if (!f) exit 1 }' run_b1.txt \
     || { echo "loop.sh: no vctrl at $1 s in run (b)" >&2; exit 1; }; }
 dv1=$(fcalc "($(vat "$(fcalc "$t0b + $tref - 1e-9")") - $(vat "$(fcalc "$t0b - 1e-9")"))*1e3")
 correction_ok=$(awk -v d0="$d0" -v d10="$d10" -v dv="$dv1" 'BEGIN {
@@ -825,15 +1054,21 @@ fig deviation_first_ps_b "$d0"
 fig deviation_last_ps_b "$d10"
 fig dvctrl_first_mv_b "$dv1"
 fig ring_inplace_mhz_b "$(fcalc "1e-6/$tclk")"
-fig step_time_ns_b "$(fcalc "($t0b + 11*$tref + 1e-9)*1e9")"
-fig sim_minutes_b "$(minutes $spice_s)"
-progress "b: transistor run done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $spice_s) min of ngspice"
+# b1 and b2 start alike (the same operating point and reference placement): their t0 apart, ps
+fig start_gap_ps_b "$(fcalc "($t0b2 - $t0b)*1e12")"
+fig offset_first_ps_b2 "$(awk 'NR == 1 { printf "%.3f", $2 * 1e12 }' step_response.txt)"
+fig step_time_ns_b "$(fcalc "($t0b2 + $tref + 1e-9)*1e9")"
+fig sim_minutes_b_op "$(minutes $b_op_s)"
+fig sim_minutes_b1 "$(minutes "$(cat run_b1.secs)")"
+fig sim_minutes_b2 "$(minutes "$(cat run_b2.secs)")"
+fig sim_minutes_b "$(minutes $b_wall)"
+progress "b: transistor runs done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $b_wall) min (operating point $(minutes $b_op_s), b1 $(minutes "$(cat run_b1.secs)"), b2 $(minutes "$(cat run_b2.secs)") min of ngspice)"
 
 progress "0: waiting for the background job (the model's parameters)"
 model_collect
 progress "0: background job done"
 
-# ---- m. the model against run (b)'s step ---------------------------------------------------------
+# ---- m. the model against b2's step --------------------------------------------------------------
 # parameters: step 0's (the band in use alone), with the ring's frequencies at 0.70, 0.80 and 0.90 V
 # from step 1 (in place, at the loop deck's time step)
 progress "m: the model's comparison starts"
@@ -846,8 +1081,9 @@ awk -v b="ring_f_b$band" -v pts="$pts" '
             print; print "# " b ": " r " window points from the loop bench step 1 (in place)"; next }
   { print }
   END { if (r != 3) { print "loop.sh: " r " of 0.70, 0.80, 0.90 V replaced in " b > "/dev/stderr"; exit 1 } }'   model/params.txt > params_cmp.txt || { echo "loop.sh: no comparison parameters" >&2; exit 1; }
-# the first stepped edge: the reference moves at 10.75 reference periods after t0b
-kstep=$(awk -v t="$(fcalc "$t0b + 10.75*$tref")" '$1 < t { k++ } END { print k + 0 }' step_response.txt)
+# the first stepped edge: b2's reference moves at 0.75 reference periods after its t0 (one edge
+# before the step: K = 1)
+kstep=$(awk -v t="$(fcalc "$t0b2 + 0.75*$tref")" '$1 < t { k++ } END { print k + 0 }' step_response.txt)
 rc=0; "$model_bin" compare params_cmp.txt step_response.txt --band "$band" --n "$nd" --step-edge "$kstep"   --start-offset-ns 0.2 > model_compare.txt 2> model_compare.err || rc=$?
 if [ "$rc" != 0 ]; then echo "loop.sh: surfclock_model compare failed ($rc):" >&2; cat model_compare.err >&2; exit 1; fi
 grep '^#' model_compare.txt >&2 || true

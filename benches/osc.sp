@@ -7,7 +7,16 @@
 * drift_pct (largest change of any band at 0.80 V between -40 and 125 C at the header's process and
 * supply). Not judged: f_b<BB>_v<mV> at the three window points, kvco_f_b<BB> at 0.80 V,
 * i_unit_ua_b<BB> (the pump's mirror unit on itail) and p_osc_mw_b<BB> (the group bias + v2i + ring
-* supply) at 0.80 V, drift_signed_pct_b<BB>, and the bench's own checks (last lines).
+* supply) at 0.80 V, drift_signed_pct_b<BB>, and the bench's own checks (last lines). A run at
+* no corner's own condition (see Conditions) prints neither the 0.80 V figures nor the drift ones.
+* Conditions: the drift row is read at each corner's own process, temperature and supply (tt 27 C
+* 1.20 V, ss_hot 125 C 1.14 V, ff_cold -40 C 1.26 V; the process told by the resistor corner's
+* sheet resistance that the header's corner library sets, rsh_rppd 260 / 286 / 234 ohm/sq), the
+* range and overlap rows there and at the temperature and supply ends, where they read the 0.70
+* and 0.90 V points alone. So a run at any other condition (10 of the 12 ends: tt's four, three of
+* ss_hot's and of ff_cold's; the other two are their corner's own condition) runs the 0.70 and
+* 0.90 V points and no drift transients: about 45 % of an own run's time. ngspice -D
+* osc_every_point=1 runs every point anywhere (a design run at a crossing: DECK_ARGS).
 * No operating point: each temperature is one transient from uic with .ic, in this order:
 *   A. start-up (1 us or more): the bench clamp (XMhold) holds the tail line at vdd, so the ring is
 *      stopped and the time steps are long, while the bias starts and the fixed share's filter
@@ -31,12 +40,36 @@
 *   the devices uncharged ended in 'timestep too small' at tt, 125 C), and phase A brings the bias
 *   up as at power-up.
 * Time steps: eight isolated sine sources (Vp1..Vp8, phases 22.5 deg apart, into 1 pF each; no
-* connection to the circuit) pace the integrator at about 56 steps a ring cycle, their frequency
+* connection to the circuit) pace the integrator, aimed at 56 steps a ring cycle, their frequency
 * set from the expected ring frequency at each point and corrected from the last point's count;
-* each point's steps a cycle are counted over the periods it reads (>= 50 required, else the point
-* is read again with faster pacing).
+* each point's steps a cycle are counted over the last two periods it reads (>= 50 required, else
+* the point is read again with faster pacing). The count is not that of the aim: the sines bind
+* above about 8 of their periods a ring cycle (7 to 8 steps each), below it mostly the ring's own
+* step control sets about 42 steps a cycle; read counts run 50 to 110, mean 69, and about one
+* point in four is read again (tt, design run, schematic).
+* Run time (tt, one core, schematic): 182 to 200 s for 80 points, the points 90 % of it (about
+* 2 s each: 9.7 ring cycles from the step to the last period read, 22 % of the steps rejected at
+* the ring's edges, 3.6 Newton iterations a step, the kit's device evaluations 92 % of the
+* analysis); start-ups 2 %, releases 7 %, clamps 0.5 %. Pacing kept in the sines' range (12
+* rereads against 21) left the Newton iterations of the header's 48 points at 154.9k against
+* 153.9k, and the ring on its own steps costs 0.19 s a cycle against 0.21 paced (band 8 at
+* 0.80 V): the step count is not where the time can go. The runs at no corner's own condition
+* (Conditions) take 56 to 72 s against 147 to 166 s before (tt's four ends and ss_hot's at -40 C
+* 1.26 V, one core each; 104.7k Newton iterations against 230.0k at tt, 125 C, 1.26 V and 109.5k
+* against 254.9k at ss_hot, -40 C, 1.26 V): their 0.70 V points unchanged to the last digit, their
+* 0.90 V points within the bench's own spread below (up to 0.38 %; fmax up to 0.13 %,
+* overlap_min_pct within 0.09 points). Runs at a corner's own condition print the same figures to
+* the last digit as before (tt, ss_hot, ff_cold); on this shared machine one such run took 146 s
+* and 181 s. Spread: ngspice keeps a meas result to 7 digits, so each edge time read at 1
+* to 3 us is rounded to 1 ps (up to 0.04 % of a four-period reading at 1.5 GHz), and where the
+* settling test passes moves with it: a 1 % change of the pacing's start (5.3 to 5.35) moves 18
+* of the 48 frequencies by more than 0.05 %, the largest 0.38 %; against a reference read to
+* 0.004 % agreement (about 100 steps a cycle, up to 94 cycles a point) the bench's figures lie
+* within 0.26 % (mean 0.065 %, fmax 0.21 % low, drift_pct 3.273 against 3.162) (tt, design runs,
+* schematic).
 * Temperatures: the header's, then -40 and 125 C (a run whose header is at -40 or 125 C reuses its
-* own 0.80 V points for that end). The header's vdd and process throughout.
+* own 0.80 V points for that end), at a corner's own condition only. The header's vdd and process
+* throughout.
 * Bench-only parts: XMhold (sg13_lv_pmos 40u/0.5u; off it leaks < 0.05 uA at ff 125 C into a line
 * of ~330 uA), Btp (reads the temperature), the rppd probe, Vp1..Vp8, and the clk load (the
 * divider's and output stage's gates on clk). The bias, v2i, ring and d2s are the IP's cells.
@@ -139,6 +172,9 @@ Cp8 p8 0 1p
 * outputs load the d2s unequally, so the released ring starts in its differential mode).
 .ic v(vtune)=0.7
 .csparam vddc={vdd}
+* the resistor corner's sheet resistance (rppd: 260 typ, 286 wcs, 234 bcs ohm/sq, set by the header's
+* corner library): with the temperature and supply it tells a corner's own condition (see "own")
+.csparam rshc={rsh_rppd}
 
 .control
 set num_threads=1
@@ -161,6 +197,11 @@ let okd = vector(32) * 0
 let spcd = vector(32) * 0
 let irt = vector(3) * 0
 let thdr = 0
+let own = 1
+let every = 0
+if $?osc_every_point
+  let every = 1
+end
 let gfoff = 0
 let spcmin = 1000
 let cycmax = 0
@@ -223,6 +264,9 @@ let dbg2 = 0
 
 while tr < 3
   let dorun = 1
+  if tr > 0 and own = 0
+    let dorun = 0
+  end
   if tr = 1
     if abs(thdr + 40) < 0.5
       let dorun = 0
@@ -293,6 +337,23 @@ while tr < 3
     let irt[tr] = -gb
     if tr = 0
       let thdr = ga
+      * own: the header is a corner's own process, temperature and supply (tt 27 C 1.20 V, ss_hot
+      * 125 C 1.14 V, ff_cold -40 C 1.26 V, each with its resistor corner), where the drift row is
+      * read; elsewhere (the temperature and supply ends of the range and overlap rows) only the
+      * 0.70 and 0.90 V window points run
+      let own = every
+      if abs(rshc - 260) < 1 and abs(thdr - 27) < 0.5 and abs(vddc - 1.2) < 0.005
+        let own = 1
+      end
+      if abs(rshc - 286) < 1 and abs(thdr - 125) < 0.5 and abs(vddc - 1.14) < 0.005
+        let own = 1
+      end
+      if abs(rshc - 234) < 1 and abs(thdr + 40) < 0.5 and abs(vddc - 1.26) < 0.005
+        let own = 1
+      end
+      if own = 0
+        echo "osc: not a corner's own temperature and supply: window points 0.70 and 0.90 V only, no drift runs"
+      end
     end
     * ---- B: freeze the fixed share, release the ring with vtune held through 100 ohm
     alter vset dc = 0
@@ -326,7 +387,7 @@ while tr < 3
     let wrel = 12n
     * ---- C: the points
     if tr = 0
-      let njob = 48
+      let njob = 32 + 16 * own
     else
       let njob = 16
     end
@@ -335,8 +396,8 @@ while tr < 3
     let kvprev = 0
     while jj < njob
       if tr = 0
-        let kvn = floor(jj / 16)
-        let bnow = jj - 16 * kvn
+        let bnow = jj - 16 * floor(jj / 16)
+        let kvn = floor(jj / 16) * (2 - own)
       else
         let kvn = 1
         let bnow = jj
@@ -566,7 +627,7 @@ end
 
 setplot const
 * a run whose header sits at a drift end takes that end's 0.80 V points from its own table
-if abs(thdr + 40) < 0.5
+if abs(thdr + 40) < 0.5 and own = 1
   let b = 0
   while b < nb
     let fdr[b] = ftab[16 + b]
@@ -575,7 +636,7 @@ if abs(thdr + 40) < 0.5
   end
   let irt[1] = irt[0]
 end
-if abs(thdr - 125) < 0.5
+if abs(thdr - 125) < 0.5 and own = 1
   let b = 0
   while b < nb
     let fdr[16 + b] = ftab[16 + b]
@@ -601,7 +662,9 @@ while b < nb
       let fm = ftab[idx] / 1e6
       echo "f_b{$bs}_v0{$&mv} = $&fm"
     else
-      echo "osc: no frequency at band $&b, vtune $&mv mV"
+      if own = 1 or k <> 1
+        echo "osc: no frequency at band $&b, vtune $&mv mV"
+      end
     end
     let k = k + 1
   end
@@ -648,7 +711,9 @@ if okov = 1
   echo "overlap_min_pct = $&ovmin"
 end
 * temperature check: the probe's current must differ by more than 1 % between the two ends
-let okdr = 1
+* (a run at no corner's own condition has no drift runs and prints neither)
+let okdr = own
+if own = 1
 let tchk = 0
 if irt[1] > 0 and irt[2] > 0
   let tchk = (irt[1] - irt[2]) / irt[2] * 100
@@ -685,6 +750,7 @@ while b < nb
 end
 if okdr = 1
   echo "drift_pct = $&drmax"
+end
 end
 * ---- the bench's own checks
 echo "header_temp_c = $&thdr"

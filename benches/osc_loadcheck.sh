@@ -48,7 +48,9 @@ awk -v f="$dir/cells.load" '
 grep -q '^Xdiv ' "$dir/cells/run.sp" || { echo "osc_loadcheck.sh: the bench's clk load markers were not found" >&2; exit 1; }
 sed -i 's/(gates) at/(cells) at/' "$dir/cells/run.sp"
 
-run() { local t0=$SECONDS; ( cd "$dir/$1" && ngspice -b run.sp > run.log 2>&1 ); echo $((SECONDS - t0)) > "$dir/$1/seconds"; }
+# every window point at any corner (the bench runs the 0.80 V points at a corner's own condition
+# alone unless osc_every_point is set)
+run() { local t0=$SECONDS; ( cd "$dir/$1" && ngspice -b -D osc_every_point=1 run.sp > run.log 2>&1 ); echo $((SECONDS - t0)) > "$dir/$1/seconds"; }
 run gates & p1=$!
 run cells & p2=$!
 wait $p1 || { echo "osc_loadcheck.sh: ngspice failed, see $dir/gates/run.log" >&2; exit 1; }
