@@ -217,11 +217,14 @@ clean:
 # for 2 us, vctrl at VLIST mV (default 800; e.g. VLIST=700,800,900), iref from the ring's tail
 # line (benches/pump_overlap.sp through benches/pump_overlap.sh; design review F13): the net
 # charge a cycle over the PFD's whole reset budget, 150 to 250 ps. Results in
-# doc/results/pump-overlap[-extracted]-$(OVERLAP)-$(CORNER).txt; pump-pulse stays the PFD-driven run
+# doc/results/pump-overlap[-extracted]-$(OVERLAP)-$(CORNER).txt; pump-pulse stays the PFD-driven run.
+# SKEW (e.g. 15p) starts UP that much before DN (its pulse that much longer): the gain near lock is
+# (Q(SKEW) - Q(0)) / SKEW (results ...-$(OVERLAP)-s$(SKEW)-$(CORNER).txt)
 OVERLAP ?= 250p
 VLIST ?= 800
+SKEW ?=
 .PHONY: pump-overlap pump-overlap-extracted
 pump-overlap:
-	VLIST=$(VLIST) bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+	VLIST=$(VLIST) SKEW=$(SKEW) bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
 pump-overlap-extracted: pex
-	VLIST=$(VLIST) CP_NETLIST=build/extracted/cp_pex.spice bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+	VLIST=$(VLIST) SKEW=$(SKEW) CP_NETLIST=build/extracted/cp_pex.spice bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)

@@ -6,6 +6,9 @@
 * Parameters (ngspice -D): overlap  the time UP and DN are both high, at 50 % of vdd (default 250p)
 *                         vlist    vctrl points in mV, comma-separated (default 800; e.g. 700,800,900)
 *                         probe    1: keep the pump's inner nodes and write them to the raw file probe-v<mV>
+*                         skew     UP rises this much before DN (default 0): UP is high overlap + skew,
+*                                  DN overlap, both fall together, so (Q(skew) - Q(0)) / skew is the
+*                                  pump's gain near lock (Icp for an ideal pump; design review F13)
 * Circuit: up, upb, dn and dnb from pulse sources with 100 ps edges, each through 700 ohm (the PFD's
 * last inverter, 2.5u/5u, at half swing: 0.6 V / 0.83 to 0.96 mA at tt) with 3 fF of route; up and
 * dn rise together at 5.3 ns + k 20 ns (upb and dnb their complements, aligned), 50 MHz; vctrl held
@@ -20,6 +23,7 @@
 *   dvbp_mv, dx_mv  the servo output vbp and the replica node x at 2 us against the DC point
 *   icp_ua (per point only); itail_unit_ua, the ring's unit current the pump ran at (DC point)
 *   overlap_ps  UP's and DN's common high time at 50 % of vdd in the last cycle at the first point
+*   skew_ps     UP's rise before DN's at 50 % of vdd in that cycle (0 unless skew is set)
 *   pump_uw  the pump's supply power (its own supply pin, Vcpdd) averaged over 1.8 to 2.0 us
 * Not judged by any row. About 3 to 4 min a vctrl point on one core.
 * Numerics as in the pulsed bench: gear, trtol=1, 250 ps longest step, a breakpoint every 12.5 ps
@@ -106,6 +110,11 @@ end
 if $?vlist = 0
   set vlist = 800
 end
+* skew: UP starts skew earlier and is skew longer (tu0, twu below)
+let skv = 0
+if $?skew
+  let skv = $skew
+end
 * vlist "700,800,900" -> the words 700 800 900
 set vpts = ( )
 set rest = "$vlist,"
@@ -122,6 +131,10 @@ op
 let pv = @vup[pulse]
 let tw = pv[5]
 set s_tw = "$&tw"
+let tu0 = 5.3e-9 - skv
+let twu = tw + skv
+set s_tu0 = "$&tu0"
+set s_twu = "$&twu"
 let vddv0 = v(vdds)
 set vddv = "$&vddv0"
 let iunit = i(v.xtf.vdi)/27*1e6
@@ -135,8 +148,8 @@ set s_wp = 0
 set s_first = 1
 if $?probe
   save i(vam) i(vcpdd) vdd up dn upb dnb xcp.vbp xcp.x xcp.vdm xcp.vlp xcp.vhn xcp.nup xcp.ndn
-  + xcp.gsu xcp.gsud xcp.gsn xcp.gsnd xcp.upi xcp.upbi xcp.dni xcp.dnbi xcp.upd xcp.upbd xcp.dnd
-  + xcp.dnbd xcp.pu1 xcp.pu2 xcp.pd3 xcp.pd4 xcp.md xcp.mn xcp.rd xcp.hd
+  + xcp.gsu xcp.gsud xcp.gsn xcp.gsnd xcp.upi xcp.upbi xcp.dni xcp.dnbi xcp.upx1 xcp.upbx1
+  + xcp.dnx1 xcp.dnbx1 xcp.md xcp.mn xcp.rd xcp.hd
 else
   save i(vam) i(vcpdd) vdd xcp.vbp xcp.x up dn
 end
@@ -162,8 +175,8 @@ foreach mv $vpts
   set s_icp = "$&icp"
   destroy all
   * --- 100 reference cycles of the overlap from the DC point ---
-  alter @vup[pulse] = [ 0 $vddv 5.3n 100p 100p $s_tw 20n ]
-  alter @vupb[pulse] = [ $vddv 0 5.3n 100p 100p $s_tw 20n ]
+  alter @vup[pulse] = [ 0 $vddv $s_tu0 100p 100p $s_twu 20n ]
+  alter @vupb[pulse] = [ $vddv 0 $s_tu0 100p 100p $s_twu 20n ]
   alter @vdn[pulse] = [ 0 $vddv 5.3n 100p 100p $s_tw 20n ]
   alter @vdnb[pulse] = [ $vddv 0 5.3n 100p 100p $s_tw 20n ]
   tran 5p 2.0u 0 250p
@@ -214,6 +227,8 @@ foreach mv $vpts
       end
       let ovp = (tb - ta)*1e12
       set s_ov = "$&ovp"
+      let skp = (tdr - tur)*1e12
+      set s_sk = "$&skp"
       set s_first = 0
     end
     if $?probe
@@ -242,6 +257,7 @@ if $s_fail eq 0
   echo "dx_mv = $s_wx"
   echo "pump_uw = $s_wp"
   echo "overlap_ps = $s_ov"
+  echo "skew_ps = $s_sk"
 else
   echo "error: an overlap run failed; no worst-case figures"
 end

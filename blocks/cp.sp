@@ -20,27 +20,40 @@
 * from switch copies (vlr, vhr) and held by shunt regulators that carry the drivers' switching
 * charge (two gate swings a reference cycle, about 2 uA into vlp and 2 uA out of vhn at 50 MHz)
 * with the rails' MIMs taking each edge's charge (about 5 mV a pulse on vlp).
-* Drivers: each PFD output enters through two inverters (the PFD sees ~1.5 um of gate; with the
-* drivers on its outputs the later one at zero phase error did not finish its swing at ss_hot).
-* The switch that turns on is pulled hard to its on level at once; the switch that turns off lets
-* go through a series pair whose second gate is a delayed copy (one slow inverter on the
-* complementary buffer output), so the pair makes before it breaks (the UP source, with about
-* 0.1 V of Vds, loses charge whenever nup rises). Both edges of a pair are mirror images (on at
-* X_b falling, off at X falling), so each charge window follows the PFD's pulse.
-* Switching is the one dynamic cost, ~19 uW at 50 MHz at tt: the buffers charging the drivers'
-* gates (about 2/3 of it), the delayed copies, and the switch gates' charge through the rails.
+* Drivers: each PFD output enters through two inverters (the PFD sees 3 um of gate an output),
+* then one driver inverter a switch gate, between vdd and vlp (UP) or vss and vhn (DN). The main
+* switch's driver takes the PFD output, the dump switch's the PFD's complement, through the same
+* buffers and the same driver: on each edge of the pulse one switch turns on and the other off at
+* the same moment, each pulse's charge window is the pulse's own width, and the UP and DN windows
+* differ only by the small difference of their drivers' delays (design review F13). The gates
+* cross within ~10 ps, too short for nup or ndn to move the sources off their operating point
+* (nup moves 14 mV, ndn 55 mV over a pulse at ss_hot; overlap trials, schematic). The earlier
+* drivers let the switch that turns off go through a series pair gated by a delayed copy (make
+* before break): ~215 ps an edge at ss_hot, as long as the PFD's reset pulse itself, so that the
+* charge was a nonlinear function of the pulse's width (design review F13).
+* Switching is the one dynamic cost at 50 MHz: the buffers charging the drivers' gates (most of
+* it) and the switch gates' charge through the rails.
 * Servo: NMOS pair in strong inversion (long L sets its gm), one tail, PMOS mirror load;
 * Miller cap cc with nulling resistor rz from its output vbp to x: the output carries the
 * dominant pole, x the second (split by cc): unity gain 0.76 to 3.5 MHz at vtune 0.80 V and 0.42
 * to 1.05 MHz at vtune = 0, >= 65.8 deg at tt, ss_hot, ff_cold (pump_loops design runs); out of
 * saturation (vctrl at a rail) back within 0.96 / 1.42 / 0.67 us at tt / ss_hot / ff_cold
 * (pump_recovery design runs; 1 us is the target, open at ss_hot).
+* UP and DN together for 150 / 200 / 250 ps every 20 ns (overlap bench, vctrl 0.80 V, design runs):
+* net charge a cycle -0.024 / -0.122 / -0.157 fC at tt, +0.059 / -0.012 / -0.125 at ss_hot,
+* +0.015 / -0.033 / -0.048 at ff_cold on the schematic; +0.051 / +0.029 / -0.059, +0.014 / +0.190 /
+* +0.206 and +0.083 / -0.016 / +0.013 drawn (extracted) (budget 0.3 fC). Near lock (UP 15 and 30 ps
+* longer than DN at 200 ps) the net charge moves 1.06 to 1.13 x Icp a ps on the schematic and 1.06
+* to 1.46 x Icp drawn at tt, ss_hot, ff_cold (the earlier drivers: 0.17 to 0.27 x Icp drawn).
 * In lock (pulsed bench, the PFD at zero phase error, 2 us, 0.70 to 0.90 V, iref from the ring's
-* tail line): net charge -0.180 to -0.139 fC a cycle at tt, +0.154 to +0.231 at ss_hot, -0.038 to
-* -0.037 at ff_cold (budget 0.3 fC); vbp within 2.9 mV and x within 0.6 mV of their DC values.
+* tail line): net charge -0.453 to -0.434 fC a cycle at tt, -0.359 to -0.345 at ss_hot, -0.309 to
+* -0.306 at ff_cold on the schematic (budget 0.3 fC: missed; the earlier drivers gave -0.180 to
+* +0.231); drawn, at 0.80 V, -0.044 / +0.208 / -0.060 fC at tt / ss_hot / ff_cold (design runs);
+* vbp within 3.6 mV and x within 0.9 mV of their DC values (schematic).
 * Supply (idle, tt): 12 uA main + 3 replica + 2.25 servo + 3 reference + 1.8 switch copies + 4.9
-* regulators and the dump node's hold = 25 uA (30.5 uW idle, pump bench); 49.4 uW in lock at
-* 50 MHz at tt (37.4 uW at ss_hot, 65.3 uW at ff_cold; pulsed bench, pump_uw).
+* regulators and the dump node's hold = 25 uA (30.5 uW idle, pump bench); 49.5 uW in lock at
+* 50 MHz at tt (38.3 uW at ss_hot, 64.9 uW at ff_cold; pulsed bench, pump_uw, schematic); drawn
+* 55.8 uW at tt (pulsed bench at 0.80 V, extracted): over the architecture's 50 uW.
 * Junctions: ad = as = W x 0.29u, pd = ps = 2 (W + 0.29u) per finger (m repeats the unit); the UP
 * source's two fingers share their drain, and each switch pair shares its source.
 * Drawn: layout/cp.py (the wire loads that stood here as estimates are now the extraction's).
@@ -200,27 +213,30 @@ XRmn  mn mnz vss rppd w=0.5u l=600u b=0
 * 1.9 pF on vdm for the dump switches' gate kicks
 XCdm  vdm vss cap_cmim w=36u l=36u
 
-*** input buffers: two inverters on each PFD output, alike for up/upb and for dn/dnb, so the PFD
-* sees ~2 um of gate an output and the drivers get sharp edges. UP's second stages 1.5u/3u (were
-* 3u/6u: 2.6 uW at 50 MHz); the switch gates reach within 25 mV of their on level no later than
-* with the wider stage (pulsed trials, tt, ss_hot, ff_cold). DN's stay 2u/4u: halved, they moved
-* the balance by +0.25 fC at ss_hot
-XMb1n upx1 up vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMb1p upx1 up vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb2n upi upx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMb2p upi upx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMb3n upbx1 upb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMb3p upbx1 upb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb4n upbi upbx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMb4p upbi upbx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMb5n dnx1 dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMb5p dnx1 dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb6n dni dnx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMb6p dni dnx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-XMb7n dnbx1 dnb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMb7p dnbx1 dnb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMb8n dnbi dnbx1 vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.435p as=0.435p pd=3.58u ps=3.58u
-XMb8p dnbi dnbx1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+*** input buffers: two inverters on each PFD output, alike for up/upb and for dn/dnb, tapered
+* ~3x a stage to the drivers' ~20 um of gate: first 1u/2u (the PFD sees 3 um), second 3u/6u.
+* With 0.5u/1u and 1.5u/3u a 150 ps overlap at ss_hot left the PFD's pulse 74 ps wide at upi (a
+* runt: the DN gates never reached mid-swing) and the pulse at the gates grew 1.4 ps a ps of the
+* PFD's width, so that near lock the pump moved 1.5 to 3.2 x Icp a ps of skew; with the second
+* stage alone 3u/6u the 0.5u/1u first stage (9 um of load) kept that; with both: up to the
+* switch gates 159 ps at ss_hot (was 200), and 30 ps of skew moves the gates' pulse 32 ps
+* (overlap trials cut to 0.4 us, ss_hot, 200 ps, schematic)
+XMb1n upx1 up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMb1p upx1 up vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb2n upi upx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb2p upi upx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XMb3n upbx1 upb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMb3p upbx1 upb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb4n upbi upbx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb4p upbi upbx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XMb5n dnx1 dn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMb5p dnx1 dn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb6n dni dnx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb6p dni dnx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
+XMb7n dnbx1 dnb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMb7p dnbx1 dnb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMb8n dnbi dnbx1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMb8p dnbi dnbx1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 ad=0.87p as=1.74p pd=6.58u ps=13.16u
 
 *** main UP: source, steering pair, drivers ------------------------------------------------
 * UP unit 16u/2u (W/L 8, moderate inversion), two fingers sharing the drain: at 0.90 V, 1.14 V,
@@ -231,20 +247,18 @@ XMup  nup vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 m=4 ad=2.32p as=4.64p pd=16.5
 * of 4u/0.26u (the drivers' speed and the rail's charge); 0.5 um2 keeps main/replica sigma ~0.6%
 XMsu  vctrl gsu nup vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 ad=1.16p as=0.58p pd=8.58u ps=4.29u
 XMsud vdm gsud nup vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=4 ad=1.16p as=0.58p pd=8.58u ps=4.29u
-* gsu on (low, vlp) when upi = 1. Pull-down to vlp: PMOS 10u with its well on gsu (no body effect:
-* gsu is always its highest terminal) and NMOS 10u in parallel: the PMOS carries the fast
-* corners (vlp high), the NMOS the slow ones (vlp low, ss -40 C); together ~0.6 to 3 mS near vlp,
-* the ~45 fF gate node settles within a PFD pulse. 8u each (were 10u: less gate on upi and upbi;
-* the gate node within 25 mV of vlp ~200 ps after up at tt, 282 ps at ss_hot, 137 ps at ff_cold,
-* as with 10u and the wider buffers). Their gate overlaps on upi and upbi cancel
-* each other's kick. Pull-up: 4u PMOS at gsu (gate upi, lets go at once) in series with 4u PMOS
-* gated by the delayed copy upd
-XMd1p gsu upi pu1 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd1q pu1 upd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* gsu on (low, vlp) when upi = 1; gsud, the dump's, is the same inverter on upbi. Pull-down to
+* vlp: PMOS 8u with its well on the gate node (no body effect: it is always its highest terminal)
+* and NMOS 8u in parallel: the PMOS carries the fast corners (vlp high), the NMOS the slow ones
+* (vlp low, ss -40 C); their gate overlaps on upi and upbi cancel each other's kick. Pull-up: one
+* 4u PMOS from vdd on the same input, so each gate starts to let go as the other starts to pull
+* in; at ss_hot, 200 ps, gsu falls 36 ps after upi and gsud rises 46 ps after upbi (the main
+* switch on 9 ps before the dump is half off: nup moves 14 mV; overlap trial, schematic). Was a 4u
+* pair in series with the second gated by a delayed copy: gsud rose 160 ps after gsu fell
+XMd1p gsu upi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd1n gsu upbi vlp gsu sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd1m gsu upi vlp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd2p gsud upbi pu2 vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMd2q pu2 upbd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMd2p gsud upbi vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd2n gsud upi vlp gsud sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd2m gsud upbi vlp vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
@@ -261,30 +275,19 @@ XMsnd vdm gsnd ndn vss sg13_lv_nmos w=1u l=0.13u ng=1 m=4 ad=0.29p as=0.29p pd=2
 * width sets the UP/DN balance that the drivers leave: 6u -0.41, 12u -0.25, 20u -0.08 fC (tt) and
 * -0.46, -0.19, +0.11 fC (ss_hot) at 0.80 V with the first drivers; 14u with the present ones
 * (lighter UP buffers, one-inverter delays, the class-AB dump node): -0.04 fC at tt, 0.80 V
-* (1 us pulsed trial), about +0.07 fC a 2u step. Pull-down: 2u NMOS at gsn (gate dnbi, lets go at once)
-* in series with 2u NMOS gated by the delayed copy dnbd
+* (1 us pulsed trial), about +0.07 fC a 2u step (those trials with the earlier drivers). With the
+* present drivers 20u and 30u moved the schematic's pulsed net charge at 0.80 V by +0.11 and +0.26
+* fC at tt (-0.44 to -0.34 and -0.19) but the 150 ps overlap's by +0.33 fC at tt and ss_hot (30u:
+* +0.31 and +0.39, over the budget) (pulsed and overlap trials, schematic); kept at 14u. Pull-down:
+* one 2u NMOS from vss on the complementary input (gate dnbi; gsnd's on dni), as the UP pull-up:
+* at ss_hot, 200 ps, gsn rises 27 ps after dni and gsnd falls 27 ps after dnbi (overlap trial,
+* schematic). Was 2u in series with 2u gated by a delayed copy
 XMd3p gsn dnbi vhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd3a gsn dni vhn vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.03p as=4.06p pd=14.58u ps=29.16u
-XMd3n gsn dnbi pd3 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMd3m pd3 dnbd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMd3n gsn dnbi vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMd4p gsnd dni vhn vdd sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMd4a gsnd dnbi vhn vss sg13_lv_nmos w=14u l=0.13u ng=2 ad=2.03p as=4.06p pd=14.58u ps=29.16u
-XMd4n gsnd dni pd4 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XMd4m pd4 dnd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-
-*** delayed copies of the PFD outputs: one inverter each on the complementary buffer output ---
-* upd = not upbi, upbd = not upi, dnd = not dnbi, dnbd = not dni: each follows its own signal by
-* one inverter after the buffers (two minimum inverters in series a copy before: half the nodes,
-* 3.9 -> 2.7 uW at 50 MHz). L 0.4u (not 0.13u) gives back the ~40 ps of the two-inverter chain,
-* which holds off the letting-go switch until the other one's gate has arrived (make before break)
-XMe1n upd upbi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe1p upd upbi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe2n upbd upi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe2p upbd upi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe3n dnd dnbi vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe3p dnd dnbi vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMe4n dnbd dni vss vss sg13_lv_nmos w=0.5u l=0.4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMe4p dnbd dni vdd vdd sg13_lv_pmos w=1u l=0.4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMd4n gsnd dni vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 *** replica at 1/4: one unit of each, switches held on at the drivers' on levels -----------
 XMupr nupr vbp vdd vdd sg13_lv_pmos w=16u l=2u ng=2 ad=2.32p as=4.64p pd=16.58u ps=33.16u

@@ -96,10 +96,10 @@ concrete cases by hand and by short runs of its own).
      - fixed in the logic: 512 closed-loop reference cycles without lock is a loss of lock (lol, a restart with auto_restart, parked in HOLD without it; rtl/sc_sequencer.sv), and the band search counts a window again when the reference left it (the watchdog's starved flag, or more than 7 fb edges in one reference cycle; rtl/sc_band_search.sv). On the RTL before the fix the first-window gap kept band 8 with vtune at 1.200 V and no flag, and the second-window gap locked at 0.929 V with no flag; now every gap case locks on the clean start's band (2) inside the window on the first closing, and the unreachable override sets lol after 513 cycles and restarts (or parks until CTRL.restart), then locks 10.7 us after the override's clear (bash tb/logic.sh: 26 cases, 525 checks, 0 failures; directed check 81 passed). A normal start is unchanged (surfclock_model sweep on tests/cases/logic/tt.params identical before and after, model). Not run: the gap cases on the ss_hot and ff_cold parameter sets; a second gap inside a repeated window
    * - F13 the drawn pump's balance holds only for short overlaps of UP and DN
      - make pump-overlap and pump-overlap-extracted (benches/pump_overlap.sh: UP and DN together for 150, 200, 250 ps every 20 ns for 2 us, vctrl 0.80 V, iref from the ring's tail line) at tt, ss_hot and ff_cold, schematic and drawn
-     - open (pending cp_overlap): reproduced, not mended: drawn +0.05 / +0.76 / +1.58 fC a cycle at ff_cold for 150 / 200 / 250 ps, +0.32 at tt with 250 ps; the schematic within -0.07 to +0.26 fC (design runs). Related, from the static phase error's study: near lock the drawn pump moves only 17 to 27 % of Icp per ps of offset at ss_hot (pending cp_gain_near_lock)
+     - fixed in the circuit and the drawing: each switch gate is one inverter on the PFD output or its complement (the series pair and delayed copy removed), the input buffers tapered 1u/2u then 3u/6u, the steering pairs drawn next to the trunk (blocks/cp.sp, layout/cp.py). Net charge a cycle for 150 / 200 / 250 ps at vctrl 0.80 V: schematic -0.024 / -0.122 / -0.157 fC at tt, +0.059 / -0.012 / -0.125 at ss_hot, +0.015 / -0.033 / -0.048 at ff_cold; drawn +0.051 / +0.029 / -0.059, +0.014 / +0.190 / +0.206, +0.083 / -0.016 / +0.013 (budget 0.3 fC; the earlier drawing +1.58 at ff_cold, 250 ps); at 0.70 / 0.90 V, ff_cold, 250 ps: -0.045 / -0.053 schematic, -0.004 / +0.034 drawn. Near lock (UP 15 and 30 ps longer at 200 ps) the net charge moves 1.06 to 1.13 x Icp a ps on the schematic and 1.06 to 1.46 x Icp drawn (was 0.17 to 0.27 drawn at ss_hot) (design runs; doc/results/cp-extracted.md). signoff run signoff/cp.toml: SIGNOFF PASS (DRC, LVS, pump_mismatch_drawn 0.0058 %). Left open: the schematic's net charge in lock -0.31 to -0.45 fC, drawn -0.08 to +0.22 fC (pending cp_pulsed_sch), and the drawn pump's 55.9 uW at tt (pending cp_power)
    * - note: static phase error at ss_hot, 50.1 ps against about 7 ps from the pump's net charge
      - benches/loop/spe.sh (design runs at ss_hot, tt and ff_cold, extracted pump, behavioural oscillator and divider): run (a) carried to 600 cycles; the pump pulsed at 0, 15, 29, 45 ps of offset; DC leakage on the filter's nodes; the ref and fb paths to the PFD's flip-flops; doc/results/spe-ss_hot.md
-     - run: settled 32.1 ps at ss_hot (5.05 at tt, +5.05 at ff_cold); the 5 ps stop rule stopped 18.0 ps short (10.3 at tt, 6.0 at ff_cold). Split at ss_hot: paths -5.7 ps, the pump's +0.047 fC at zero offset -23.7 ps (its charge follows the offset at 17 to 27 % of Icp within 30 ps of lock), the preset's leakage -3.0 ps, +0.2 ps left. Open (pending spe_settled): a stop rule within 0.8 ps of the settled figure costs about 4 minutes of the loop bench at each corner, over CI's budget, and is not in the bench; the row still reads the earlier rule's figure
+     - run: settled 32.1 ps at ss_hot (5.05 at tt, +5.05 at ff_cold) with the earlier drivers; the 5 ps stop rule stopped 18.0 ps short (10.3 at tt, 6.0 at ff_cold). Split at ss_hot (earlier drivers): paths -5.7 ps, the pump's +0.047 fC at zero offset -23.7 ps (its charge followed the offset at 17 to 27 % of Icp within 30 ps of lock), the preset's leakage -3.0 ps, +0.2 ps left. Fixed in the bench: run (a) now runs on past the lock rule to a settling rule (the mean of the last 20 edges within 1.25 ps of the 20 before, up to 300 cycles) beside run (b), which forks from it at the lock rule, so the row's figure is the settled one (benches/loop.sh). With F13's drivers the loop bench at ss_hot reads 14.7 ps settled (-29.1 ps at the fork), spur -74.9 dBc, model 8.1 % (signoff sim, design run, extracted pump; doc/results/loop-ss_hot.txt); the split by source was not rerun with these drivers
    * - P1 the dump node vdm is held from one side only: with DN alone it runs to vdd (UP source left with 9 mV), and on the return the pump gives +4.3, +2.6, +1.8 ... fC for about 13 cycles (18 fC in all)
      - review run of the pump after 300 ns of DN alone (tt, vctrl 0.80 V, schematic); to be repeated by the pump's pulsed run with a DN-leading start
      - partly fixed in the circuit: vdm held from both sides by a floating class-AB control (Monticelli's: the PMOS and NMOS shunts' gates tied by a floating pair biased from a diode stack at each rail, crossover current set by ratio). vdm - vctrl over idle, UP alone, DN alone and both at 0.70 to 0.90 V: -3.3 to +2.8 mV at tt, within 5.6 mV at ss_hot and x_ss_bcs, 2.5 mV at ff_cold, x_ss_cold and x_ff_wcs, 8.1 mV at x_ff_hot (operating-point design runs, schematic). make pump-recovery now runs 300 ns of DN alone and then UP and DN pulsing: first cycle -0.91 / -0.99 / -1.03 fC, sum over 20 cycles -2.3 / -2.5 / -1.7 fC at tt / ss_hot / ff_cold (was +9.2 fC and +37.9 fC at tt in the same bench). Open (pending cp_review): the first cycle against 0.3 fC (it couples through the hold amplifier's input gate)

@@ -6,8 +6,9 @@
 #   P1  the hold's shunts and stacks, regulator PMOS, bias copies
 #   N2  the servo's input pair (ABBA, halves, dummies), the hold and regulator amplifiers
 #   N0  the 6u/12u DN-unit sources: main x4, replica, reference diode, common centroid, dummies
-#   S   the switch row: left the DN path, right the UP path, each with its buffers, delayed
-#       copies, drivers and steering pairs (main and dump interleaved) in one row, the PMOS in
+#   S   the switch row: left the DN path, right the UP path, each with its buffers, drivers
+#       and steering pairs (main and dump interleaved) in one row, the steering pairs next to
+#       the trunk column (short nup, ndn, vctrl and vdm tracks), the PMOS in
 #       n-well islands with their own taps, so that the path's nets stay in one channel
 #   P0  the 16u/2u UP sources (main x4 about the replica, dummies), the servo's mirror (ABBA)
 #   PW  the PMOS of the hold whose n-well is not vdd, each in its own well with its own tap
@@ -208,12 +209,12 @@ N2 = [dummy("XM1", "vss"), half("XM1", "a"), half("XM2", "a"), half("XM2", "b"),
       "XMmsn", "XMfn", "XMbn1", "XMbn2", "XMnsc"]
 N0 = [dummy("XMdn", "vss"), "XMdn.1", "XMdn.2", "XMnr", "XMdnr", "XMdn.3", "XMdn.4",
       dummy("XMdn", "vss"), "|"]
-S = ["XMsnr", "XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "XMsn.3", "XMsnd.3", "XMsnd.4", "XMsn.4",
-     "XMd3a", "XMd3n", "XMd3m", "XMd4a", "XMd4n", "XMd4m", "XMd3p", "XMd4p", "XMe3n", "XMe4n",
-     "XMb5n", "XMb6n", "XMb7n", "XMb8n", "XMe3p", "XMe4p", "XMb5p", "XMb6p", "XMb7p", "XMb8p", "|",
-     "XMb1p", "XMb2p", "XMb3p", "XMb4p", "XMe1p", "XMe2p", "XMb1n", "XMb2n", "XMb3n", "XMb4n",
-     "XMe1n", "XMe2n", "XMd1m", "XMd2m", "XMd1p", "XMd1q", "XMd2p", "XMd2q", "XMd1n", "XMd2n",
-     "XMsu.1", "XMsud.1", "XMsud.2", "XMsu.2", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4", "XMsur"]
+S = ["XMb5n", "XMb6n", "XMb7n", "XMb8n", "XMb5p", "XMb6p", "XMb7p", "XMb8p",
+     "XMd3p", "XMd4p", "XMd3n", "XMd4n", "XMd3a", "XMd4a",
+     "XMsn.1", "XMsnd.1", "XMsnd.2", "XMsn.2", "XMsn.3", "XMsnd.3", "XMsnd.4", "XMsn.4", "XMsnr", "|",
+     "XMsur", "XMsu.1", "XMsud.1", "XMsud.2", "XMsu.2", "XMsu.3", "XMsud.3", "XMsud.4", "XMsu.4",
+     "XMd1n", "XMd2n", "XMd1p", "XMd2p", "XMd1m", "XMd2m",
+     "XMb1n", "XMb2n", "XMb3n", "XMb4n", "XMb1p", "XMb2p", "XMb3p", "XMb4p"]
 P0 = [dummy("XM3", "vdd"), half("XM3", "a"), half("XM4", "a"), half("XM4", "b"), half("XM3", "b"),
       dummy("XM3", "vdd"), "XMhp1", "XMhp2", "|", dummy("XMup", "vdd"), "XMup.1", "XMup.2", "XMupr",
       "XMup.3", "XMup.4", dummy("XMup", "vdd"), "XMmp2.1", "XMmp1", "XMmp2.2"]

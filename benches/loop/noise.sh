@@ -5,6 +5,19 @@
 # model bench in its run folder with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR
 # set; it works in $SIGNOFF_DIR/noise and writes its figures ("name = number") to
 # $SIGNOFF_DIR/noise/noise_figures.txt. Exits non-zero when a run or a reading fails.
+# In two parts in the bench model: its ngspice runs (steps 0 to 3 and 4 below) need the ring table
+# and the tap alone, its reduction the pump's duty in lock (pfd_reset_s) too. So params.sh (with
+# PARAMS_J of 2 or more and all sixteen bands) starts `noise.sh --runs` once its ring table is
+# whole, beside its pump, pulse, div and lf steps, in the same folder $SIGNOFF_DIR/noise, and
+# waits for it; --runs leaves the runs' outputs there and their record, noise_runs.txt, beside the
+# parameter file (band, vtune, settings, folders and the parameter lines they were made from).
+# This script on that parameter file then finds the record, checks that it names this folder,
+# these settings and the same lines of the file, and reduces those outputs without running
+# ngspice; without a record it makes the runs itself first. params.sh removes the record when it
+# starts, so a record is only ever that of the bench run that wrote the parameter file. In
+# the bench model at tt (LOOP_PARAMS_J=2, schematic, extracted pump; design run of signoff sim) the
+# runs took 90 to 172 s of its 197 s beside params.sh's short steps (the ISF transient 75 s, the
+# ring's .noise 5 s), and the reduction under a second after params.sh.
 #
 # An estimate from simulated sensitivities and device noise, schematic: ngspice has no periodic
 # noise analysis and its devices are silent in transient, so the oscillator's phase noise comes
@@ -260,7 +273,14 @@ if [ "${1:-}" = --design ]; then
   exit 0
 fi
 
-params=${1:?usage: noise.sh PARAMS}
+# --runs PARAMS: the ngspice runs alone (steps 0 to 4, the ring's .noise the last) and the ISF's
+# reading, on PARAMS that hold the ring table and the tap (params.sh's copy of those keys, no
+# pfd_reset_s yet); they stay in $SIGNOFF_DIR/noise with the first figures (band, vtune_v, the
+# runs' seconds), and their record goes to noise_runs.txt in PARAMS's folder. Nothing is appended
+# to a parameter file.
+mode=all
+if [ "${1:-}" = --runs ]; then mode=runs; shift; fi
+params=${1:?usage: noise.sh [--runs] PARAMS}
 [ -f "$params" ] || { echo "noise.sh: no parameter file $params" >&2; exit 1; }
 params=$(cd "$(dirname "$params")" && pwd)/$(basename "$params")
 : "${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}" "${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}"
@@ -282,7 +302,7 @@ t_all=$(date +%s)
 say() { echo "noise.sh: $*" >&2; }
 die() { say "$*"; exit 1; }
 fcalc() { awk "BEGIN { printf \"%.10g\", $1 }"; }
-figs=noise_figures.txt; : > "$figs"
+figs=noise_figures.txt
 fig() { [ -n "$2" ] || die "no value for the figure $1"; echo "$1 = $2" >> "$figs"; }
 
 # a value of the parameter file ("key = v1 v2 ..."); exit 1 when the key is absent
@@ -291,12 +311,20 @@ pget() { awk -v k="$1" '{ sub(/#.*/, "") } $1 == k && $2 == "=" { $1 = ""; $2 = 
 for k in noise_f noise_vco_ring noise_vco_v2i noise_vco_fixed noise_vco_bias noise_cp_a2hz; do
   if pget "$k" > /dev/null; then die "$params already has $k"; fi
 done
-treset=$(pget pfd_reset_s) || die "$params has no pfd_reset_s (the pump's duty in lock)"
+[ "$mode" = runs ] || treset=$(pget pfd_reset_s) || die "$params has no pfd_reset_s (the pump's duty in lock)"
+# the record of the early runs (--runs) beside the parameter file: with one there, this run reduces
+# the runs it names (checked below) and runs no ngspice
+record=$(dirname "$params")/noise_runs.txt
+if [ "$mode" = all ] && [ -f "$record" ]; then mode=reduce; fi
+# the parameter lines that the runs are made from (step 0: the band and vtune of 1.0 GHz)
+run_inputs() { grep -E '^(ring_v|ring_bands|ring_f_b[0-9]+|vtap_v) = ' "$params" || true; }
 
-# ngspice run that must end cleanly: exit status, no error in its log, the end marker
+# ngspice run that must end cleanly: exit status, no error in its log, the end marker; at most
+# PARAMS_J at a time when params.sh starts this script (its slots, benches/loop/slots.sh)
+. "$here/slots.sh"
 run() {  # DECK
   local log=${1%.sp}.log
-  ngspice -b "$1" > "$log" 2>&1 || true
+  spice "$1" "$log"
   if grep -qiE '^(error|.*fatal)|timestep too small|no such vector|failed!|could not be simulated|aborted' "$log" ||
      ! grep -q '^deck_end' "$log"; then
     say "ngspice failed on $1 (see $work/$log)"
@@ -305,6 +333,12 @@ run() {  # DECK
 }
 logval() { awk -v n="$2" '$1 == n { print $2; f = 1 } END { if (!f) exit 1 }' "$1" || die "$2 missing from $1"; }
 
+isfv() { awk -v k="$1" '$1 == k { print $2; f = 1 } END { if (!f) exit 1 }' noise_isf_out.txt || die "$1 missing from the ISF reading"; }
+held_files=$(for m in $(seq 0 $((nph - 1))); do echo "noise_held_$m.raw"; done)
+
+# ==== the runs (steps 0 to 4), unless the early runs' record names them ============================
+if [ "$mode" != reduce ]; then
+: > "$figs"
 # the ring cell with its stage outputs and virtual supplies as ports (ring_k), from the cells
 awk -v extra="s1p s1n s2p s2n vs1 vs2 vs3" '
   /^\.subckt ring / { sub(/^\.subckt ring /, ".subckt ring_k "); buf = $0; hdr = 1; next }
@@ -482,7 +516,6 @@ awk -v tm="$tm" -v td0="$td0" -v td1="$td1" -v per="$per" -v tv="$tv" -v n="$nha
 
 # ---- ISF: kicks to h(x); f, I and df/dI; the stage delays; the held points ----------------------
 isf_read "$nph" noise_plan.txt noise_isf.txt > noise_isf_out.txt || die "the ISF transient's reading failed (noise_isf.txt)"
-isfv() { awk -v k="$1" '$1 == k { print $2; f = 1 } END { if (!f) exit 1 }' noise_isf_out.txt || die "$1 missing from the ISF reading"; }
 f0=$(isfv f0); dfdi=$(isfv dfdi); spcmin=$(isfv spc_min)
 awk -v s="$spcmin" -v r="$spc" 'BEGIN { exit !(s >= 0.9 * r) }' || die "only $spcmin steps in a cycle (asked $spc)"
 awk -v d="$dfdi" 'BEGIN { exit !(d > 0) }' || die "df/dI_tail is not positive ($dfdi Hz/A)"
@@ -530,6 +563,33 @@ isf_weights "$nph" "$d2" "$d3" noise_isf_out.txt > noise_weights.txt || die "too
 t2=$(date +%s)
 run noise_held.sp || die "the ring's .noise failed"
 fig sim_s_held "$(( $(date +%s) - t2 ))"
+if [ "$mode" = runs ]; then
+  { echo "# the noise lines' ngspice runs (benches/loop/noise.sh --runs) for the parameter file beside this"
+    echo "# record, made in the folder below from the lines below; noise.sh on that file reduces them"
+    echo "work $work"; echo "band $band"; echo "vtune $vt"; echo "settings $nk $nph $spc $dq"
+    echo "header $hdr"; echo "cells $cells"; echo "wall_s $(( $(date +%s) - t_all ))"
+    run_inputs | sed 's/^/input /'; } > "$record.tmp"
+  mv "$record.tmp" "$record"
+  say "runs done (--runs: their outputs in $work, their record $record; nothing appended)"; exit 0
+fi
+t_runs=0
+else
+# ==== the reduction of the early runs: the record must name this folder, these settings and the
+# same lines of the parameter file, and every output must be there ====================================
+recv() { awk -v k="$1" '$1 == k { $1 = ""; sub(/^ /, ""); print; f = 1 } END { if (!f) exit 1 }' "$record" || die "$record has no $1"; }
+[ "$(recv work)" = "$work" ] || die "the early noise runs of $record are in $(recv work), not in this run's folder $work"
+[ "$(recv settings)" = "$nk $nph $spc $dq" ] || die "the early noise runs of $record were made with settings $(recv settings), not $nk $nph $spc $dq"
+[ "$(recv header)" = "$hdr" ] && [ "$(recv cells)" = "$cells" ] || die "the early noise runs of $record were made on another header or netlist"
+diff <(run_inputs) <(sed -n 's/^input //p' "$record") > /dev/null \
+  || die "the early noise runs of $record were made from other ring or tap lines than those of $params"
+band=$(recv band); vt=$(recv vtune); t_runs=$(recv wall_s)
+for f in ring_devs.txt noise_isf_out.txt noise_weights.txt $held_files noise_line.raw noise_line_unf.raw noise_cp_on.raw noise_cp_off.raw; do
+  [ -s "$f" ] || die "the early noise runs left no $f in $work"
+done
+grep -q '^band = ' "$figs" || die "the early noise runs left no figures in $work/$figs"
+f0=$(isfv f0); dfdi=$(isfv dfdi); spcmin=$(isfv spc_min); d2=$(isfv delay2)
+say "band $band, vtune $vt V; the runs made early (record $record, log $work/noise_runs.log): their reduction"
+fi
 
 # ---- reduction: the .noise outputs (ascii rawfiles, per-device densities in V/sqrt(Hz)) to the
 # sources' L(f) on the grid, and the pump's S(f) ------------------------------------------------
@@ -550,7 +610,6 @@ rawlib='
   function owner(i,   nm, k) { nm = name[i]; if (!total[i]) for (k = length(nm); k > 9; k--) if (substr(nm, k, 1) == "_" && (substr(nm, 1, k - 1) in idx)) { nm = substr(nm, 1, k - 1); k = length(nm) + 1; if (total[idx[nm]]) return idx[nm] }
     return i }
 '
-held_files=$(for m in $(seq 0 $((nph - 1))); do echo "noise_held_$m.raw"; done)
 awk -v nph="$nph" -v f0="$f0" -v dfdi="$dfdi" "$rawlib"'
   FILENAME == "ring_devs.txt" { dD[$1] = $2; dS[$1] = $3; next }
   FILENAME == "noise_weights.txt" { if ($1 == "w") for (k = 1; k <= 9; k++) W8[$2, k] = $(k + 2); next }
@@ -655,7 +714,8 @@ for f in 1e5 1e6; do
 done
 fig cp_duty "$(fcalc "$treset*$fref")"
 fig ring_devices "$(awk '$1 == "ring_devices" { print $2 }' noise_table.txt)"
-fig sim_s_total "$(( $(date +%s) - t_all ))"
+# wall seconds of the runs and the reduction (two parts when the runs were made early: their record's)
+fig sim_s_total "$(( $(date +%s) - t_all + t_runs ))"
 # the waveform and rawfiles (about 70 MB a run) go once every figure is read, unless NOISE_KEEP=1
 [ "${NOISE_KEEP:-0}" = 1 ] || rm -f noise_isf.txt noise_held_*.raw noise_line.raw noise_line_unf.raw noise_cp_on.raw \
   noise_cp_off.raw noise_probe_*.txt

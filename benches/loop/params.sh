@@ -49,6 +49,24 @@
 # table's bands, default all sixteen; the loop bench's comparison gives the band in use alone, and
 # the file then says ring_bands); PARAMS_STEPS (design runs only: a subset of "ring tail pump
 # pulse div lf preset"). Prints its figures ("name = number") on stdout and its progress on stderr; exits non-zero when a run or a reading fails.
+#
+# Order: with PARAMS_J = 1 the steps run one after another in the order above (the loop bench's
+# background job: the band in use alone, no noise lines). With 2 or more (the bench model) at most
+# PARAMS_J ngspice processes run at a time (slots, benches/loop/slots.sh): tail, preset and the
+# ring's anchor first (one process: the anchor's estimate needs the tail, the noise lines the tap);
+# then the ring's chains, one a slot; the short steps (the pulse's two runs, div, pump, lf) on
+# PARAMS_J - 1 workers that take the slots as the chains end; once the table is whole, the noise
+# lines' ngspice runs (benches/loop/noise.sh --runs: they need the ring table and the tap alone) on
+# the slot that the workers leave, in the bench run's own noise folder $SIGNOFF_DIR/noise; this
+# script waits for them before it writes the parameter file, and the noise.sh run that the bench
+# model makes next finds them there and only reduces them. Why: the critical path is the ring
+# table and then the noise lines' ISF transient; the short steps fit beside the ISF run. In the
+# bench model at tt (LOOP_PARAMS_J=2, schematic, extracted pump; design run of signoff sim, 199 s
+# wall, 365 s CPU, against 285 s and 420 s for the steps one after another): tail, preset and
+# anchor 0 to 4 s, the chains 4 to 90 s, the ISF run 90 to 165 s and the ring's .noise to 172 s
+# beside the workers' steps 90 to 192 s, the parameter file at 197 s. PARAMS_NOISE_EARLY=0 leaves
+# the noise runs to noise.sh (as PARAMS_J = 1 and a table of fewer bands do). Each step writes its
+# own part of the parameter file and of the figures, so both read the same in either order.
 set -euo pipefail
 out=${1:?params.sh OUT}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}"
@@ -70,12 +88,15 @@ fcalc() { awk "BEGIN { printf \"%.10g\", $1 }"; }
 half=$(fcalc "$vdd/2")
 say() { echo "params.sh: $*" >&2; }
 t_all=$(date +%s); spice_s=0
+# the slots: at most PARAMS_J ngspice processes at a time (benches/loop/slots.sh)
+. "$here/slots.sh"
+unset SLOTS_DIR SLOT_HOLD
 
 # ngspice run that must end cleanly (exit status, no error in its log, the end marker)
 run() {  # DECK
-  local deck=$1 log=${1%.sp}.log t0; t0=$(date +%s)
-  ngspice -b "$deck" > "$log" 2>&1 || true
-  spice_s=$((spice_s + $(date +%s) - t0))
+  local deck=$1 log=${1%.sp}.log
+  spice "$deck" "$log"
+  spice_s=$((spice_s + SPICE_S))
   if grep -qiE '^(error|.*fatal)|timestep too small|no such vector|failed!|could not be simulated|transient op started' "$log" ||
      ! grep -q '^deck_end' "$log"; then
     # its log is not echoed: signoff reads an ngspice error line in the bench's output as a failed
@@ -99,17 +120,15 @@ head_lines() {
 # is a failure (run() above), so that the next solver recipe is tried. Its first three entries set
 # the first iteration, gmin stepping and source stepping (OPTRAN, default 1 1 1)
 ctl() { echo ".control"; echo "set num_threads=1"; echo "set numdgt=12"; echo "optran ${OPTRAN:-1 1 1} 100p 2n 0"; }
-: > "$out.tmp"
-key() { echo "$1 = $2" >> "$out.tmp"; }
-figs=figures_params.txt; : > "$figs"
-fig() { echo "$1 = $2" >> "$figs"; }
-
-echo "# surf-clock loop model parameters at corner ${SIGNOFF_CORNER:-?} (schematic), written by" >> "$out.tmp"
-echo "# benches/loop/params.sh from short ngspice runs of the cells on $(date -u +%Y-%m-%d)" >> "$out.tmp"
-key vdd "$vdd"; key temp "$SIGNOFF_TEMP"; key fref 50e6
+# each step writes its keys and figures to its own pair of files (sec NAME), put together in the
+# steps' order at the end, so that the file reads the same whichever step ends first
+sec() { kf=params_$1.keys; ff=params_$1.figs; : > "$kf"; : > "$ff"; }
+key() { echo "$1 = $2" >> "$kf"; }
+fig() { echo "$1 = $2" >> "$ff"; }
 
 # ---- tail: the ring's tail current against vtune (DC) -----------------------------------------
-if [[ "$steps" == *" tail "* || "$steps" == *" ring "* ]]; then
+step_tail() {
+  sec tail
   t0=$(date +%s); spice_s=0; say "tail current (DC) ..."
   { head_lines "tail current against vtune"
     echo ".include $tailfeed"
@@ -129,7 +148,7 @@ if [[ "$steps" == *" tail "* || "$steps" == *" ring "* ]]; then
   key tail_i_a "$(awk '{ printf "%s ", $2 }' tail.tab)"
   fig tail_ua_v0800 "$(awk '$1 + 0 == 0.8 { printf "%.3f", $2 * 1e6 }' tail.tab)"
   fig sim_minutes_params_tail "$(fcalc "$spice_s/60")"
-fi
+}
 
 # ---- ring: the band table ---------------------------------------------------------------------
 grid="0 0.45 0.6 0.7 0.8 0.9 1.0 $vdd"
@@ -232,8 +251,11 @@ ring_chain() {  # BANDS... slowest first; the first estimated from the anchor (b
     prev=$b
   done
 }
-if [[ "$steps" == *" ring "* ]]; then
-  t0=$(date +%s); spice_s=0; say "ring table: anchor, then $nbands band(s) ($pj ngspice process(es)) ..."
+# the ring table in three parts: the anchor (with the estimate it gives), the chains (beside other
+# steps when PARAMS_J is 2 or more, each chain holding one slot), then the keys
+step_ring_anchor() {
+  sec ring
+  t_ring=$(date +%s); spice_s=0; say "ring table: anchor, then $nbands band(s) ($pj ngspice process(es)) ..."
   # anchor: band 15 at 0.80 V, 25 ns from the kick (read from 12 ns); the estimate of every
   # other point follows the tail current, f ~ I^0.82 (the v2i's note: d ln f / d ln I)
   ok=0
@@ -252,15 +274,28 @@ if [[ "$steps" == *" ring "* ]]; then
     { for (i = 1; i <= NF; i++) { v = $i + 0; for (k = 1; k < n - 1 && tv[k] < v; k++); 
         r = (v - tv[k-1]) / (tv[k] - tv[k-1]); it = ti[k-1] + r * (ti[k] - ti[k-1])
         printf "%s %.6e\n", $i, fa * (it / i08) ^ 0.82 } }' > ring_anchor.est
-  # PJ chains, each from its slowest band up: the bands, slowest first, dealt out in turn
+}
+# PJ chains, each from its slowest band up: the bands, slowest first, dealt out in turn; with two
+# or more, each chain runs in the background on its own slot (taken here, before any other step
+# can take it), and ring_pids holds them
+ring_chains() {
+  local c ch
   nch=$(( pj < nbands ? pj : nbands ))
-  pids=(); rcr=0
+  ring_pids=(); rcr=0
   for c in $(seq 0 $((nch - 1))); do
     ch=$(echo $bands | tr ' ' '\n' | sort -rn | awk -v c="$c" -v n="$nch" '(NR - 1) % n == c' | tr '\n' ' ')
     if [ "$nch" = 1 ]; then ring_chain $ch > "ring_chain_$c.log" 2>&1 || rcr=1
-    else ring_chain $ch > "ring_chain_$c.log" 2>&1 & pids+=($!); fi
+    else
+      slot_take "$c"
+      ( SLOT_HOLD=1; ring_chain $ch ) > "ring_chain_$c.log" 2>&1 & ring_pids+=($!)
+      slot_close
+    fi
   done
-  for p in "${pids[@]}"; do wait "$p" || rcr=1; done
+}
+step_ring_keys() {
+  local p
+  kf=params_ring.keys; ff=params_ring.figs
+  for p in "${ring_pids[@]}"; do wait "$p" || rcr=1; done
   cat ring_chain_*.log >&2
   [ "$rcr" = 0 ] || { say "the ring table failed"; exit 1; }
   key ring_v "$grid"
@@ -274,9 +309,9 @@ if [[ "$steps" == *" ring "* ]]; then
   [ ! -f ring_b15.f ] || fig ring_b15_v0700_mhz "$(awk '$1 == 0.7 { printf "%.3f", $2 / 1e6 }' ring_b15.f)"
   rows=$(cat ring_b*_[lh].txt | wc -l)
   fig ring_time_points "$rows"
-  fig sim_minutes_params_ring "$(fcalc "($(date +%s) - $t0)/60")"
-  say "ring table done ($(fcalc "($(date +%s) - $t0)/60") min wall, $pj process(es), $rows time points)"
-fi
+  fig sim_minutes_params_ring "$(fcalc "($(date +%s) - $t_ring)/60")"
+  say "ring table done ($(fcalc "($(date +%s) - $t_ring)/60") min wall, $pj process(es), $rows time points)"
+}
 
 # common lines: the tail line as the loop drives it (vtune_tf at 0.80 V), the PFD-to-pump routes
 feed_lines() {
@@ -292,7 +327,8 @@ pump_in_lines() {  # the pump's inputs as DC levels through 50 ohm (idle: both o
 }
 
 # ---- pump: Iup(v), Idn(v) at the loop's current ------------------------------------------------
-if [[ "$steps" == *" pump "* ]]; then
+step_pump() {
+  sec pump
   t0=$(date +%s); spice_s=0; say "pump currents (DC) ..."
   { head_lines "pump: UP alone and DN alone over vctrl 0 V to vdd, iref from the tail line"
     feed_lines; pump_in_lines
@@ -325,7 +361,7 @@ if [[ "$steps" == *" pump "* ]]; then
   fig pump_idn_ua_v0800 "$(awk '$1 + 0 == 0.8 { printf "%.4f", $3 * 1e6 }' pump.tab)"
   fig pump_tail_ua "$(fcalc "$(logval pump.log pump_tail)*1e6")"
   fig sim_minutes_params_pump "$(fcalc "$spice_s/60")"
-fi
+}
 
 # ---- pulse: the PFD driving the pump and pwin: net charge, reset width, window ---------------
 pfd_lines() {  # SOURCES-FILE: ref and fb from the file's lines, the PFD, pwin, the pump on vctrl
@@ -352,13 +388,19 @@ clocks() {  # "t_ref t_fb high" lines on stdin -> the two PWL sources and "* ten
             printf ")\n" }
           printf "* tend %.6e\n", r[n - 1] + 2 * w[n - 1] }'
 }
-if [[ "$steps" == *" pulse "* ]]; then
-  t0=$(date +%s); spice_s=0; say "PFD, pump and pwin: in lock, and the phase sweep (two runs) ..."
-  # run 1, in lock: k1 reference cycles at zero phase error (edges at 5 ns + k 20 ns); the net
-  # charge a cycle over the last kq (gear, trtol 1, 250 ps longest step and a breakpoint every
-  # 25 ps from 0.3 to 3.3 ns after each of those edges, as benches/pump_pulse.sp); the reset
-  # pulse over the same cycles
-  k1=12; kq=4; t1=5e-9; per=20e-9
+# run 1, in lock: k1 reference cycles at zero phase error (edges at 5 ns + k 20 ns); the net
+# charge a cycle over the last kq (gear, trtol 1, 250 ps longest step and a breakpoint every
+# 25 ps from 0.3 to 3.3 ns after each of those edges, as benches/pump_pulse.sp); the reset
+# pulse over the same cycles
+k1=12; kq=4; t1=5e-9; per=20e-9
+# run 2, the window: period 5 ns, the phase error stepped each cycle from -1.0 to -0.2 ns
+# and from +0.2 to +1.0 ns in 40 ps (two cycles at zero error first); out_of_window read
+# 0.1 ns before the next cycle's first edge
+tp=5e-9; t2=5e-9
+# the two runs are steps of their own (beside each other and the ring table when PARAMS_J allows);
+# step_pulse reads them
+step_lock() {
+  spice_s=0; say "PFD, pump and pwin: in lock (run 1 of 2) ..."
   awk -v k1="$k1" -v t1="$t1" -v per="$per" 'BEGIN { for (k = 0; k < k1; k++) print t1 + k * per, t1 + k * per, per / 2 }' | clocks > lock_src.txt
   { head_lines "PFD -> pump and pwin in lock (zero phase error), iref from the tail line"
     pfd_lines lock_src.txt
@@ -376,10 +418,11 @@ if [[ "$steps" == *" pulse "* ]]; then
     echo "echo qnet_c \$&q"
     echo "wrdata lock.txt v(up) v(dn)"
     echo "echo deck_end"; echo ".endc"; echo ".end"; } > lock.sp
-  # run 2, the window: period 5 ns, the phase error stepped each cycle from -1.0 to -0.2 ns
-  # and from +0.2 to +1.0 ns in 40 ps (two cycles at zero error first); out_of_window read
-  # 0.1 ns before the next cycle's first edge
-  tp=5e-9; t2=5e-9
+  run lock.sp || { say "pulse: the run in lock failed"; exit 1; }
+  echo "$spice_s" > pulse_lock.s
+}
+step_win() {
+  spice_s=0; say "PFD, pump and pwin: the phase sweep (run 2 of 2) ..."
   awk -v tp="$tp" -v t2="$t2" 'BEGIN { n = 0; e[n++] = 0; e[n++] = 0
       for (x = -1.0e-9; x <= -0.2e-9 + 1e-15; x += 40e-12) e[n++] = x
       for (x = 0.2e-9; x <= 1.0e-9 + 1e-15; x += 40e-12) e[n++] = x
@@ -394,10 +437,11 @@ if [[ "$steps" == *" pulse "* ]]; then
     echo "tran 5p $(awk '$2 == "tend" { print $3 }' win_src.txt) 0 50p"
     echo "wrdata win.txt v(oow)"
     echo "echo deck_end"; echo ".endc"; echo ".end"; } > win.sp
-  rcw=0
-  if [ "$pj" -ge 2 ]; then ( run win.sp ) & pw=$!; run lock.sp; wait $pw || rcw=$?
-  else run lock.sp; run win.sp || rcw=$?; fi
-  [ "$rcw" = 0 ] || { say "pulse: the window run failed"; exit 1; }
+  run win.sp || { say "pulse: the window run failed"; exit 1; }
+  echo "$spice_s" > pulse_win.s
+}
+step_pulse() {
+  sec pulse
   qn=$(logval lock.log qnet_c)
   # reset width: both UP and DN high (at half of each output's swing), min(fall) - max(rise) in
   # each of the last kq cycles, averaged
@@ -440,11 +484,12 @@ if [[ "$steps" == *" pulse "* ]]; then
   fig pfd_reset_ps "$(fcalc "$rw*1e12")"
   fig pwin_edge_lo_ns "$(fcalc "$wlo*1e9")"
   fig pwin_edge_hi_ns "$(fcalc "$whi*1e9")"
-  fig sim_minutes_params_pulse "$(fcalc "$spice_s/60")"
-fi
+  fig sim_minutes_params_pulse "$(fcalc "($(cat pulse_lock.s) + $(cat pulse_win.s))/60")"
+}
 
 # ---- div: the divider's latency at N x 50 MHz --------------------------------------------------
-if [[ "$steps" == *" div "* ]]; then
+step_div() {
+  sec div
   t0=$(date +%s); spice_s=0; say "divider latency at N = $nd ..."
   tc=$(fcalc "1/($nd*50e6)"); trel=$(fcalc "1e-9 + 8.75*$tc")
   # solver recipes for its operating point, in turn (source stepping met a singular matrix at tt,
@@ -479,10 +524,11 @@ if [[ "$steps" == *" div "* ]]; then
   key div_latency_s "$lat"
   fig div_latency_ps "$(fcalc "$lat*1e12")"
   fig sim_minutes_params_div "$(fcalc "$spice_s/60")"
-fi
+}
 
 # ---- lf: the filter's values in place (1 MHz AC) ---------------------------------------------
-if [[ "$steps" == *" lf "* ]]; then
+step_lf() {
+  sec lf
   t0=$(date +%s); spice_s=0; say "loop filter (AC) ..."
   { head_lines "loop filter in place: each port driven alone at 1 MHz"
     echo ".include $tailfeed"
@@ -518,10 +564,11 @@ if [[ "$steps" == *" lf "* ]]; then
   # vctrl's conductance less 1/R1 and 1/R3: the idle pump's output conductance at 1 MHz (printed)
   fig pump_g_out_ns "$(fcalc "($g2 - 1/$(logval lf.log lf_r1) - 1/$(logval lf.log lf_r3))*1e9")"
   fig sim_minutes_params_lf "$(fcalc "$spice_s/60")"
-fi
+}
 
 # ---- preset: the tap and the switches ----------------------------------------------------------
-if [[ "$steps" == *" preset "* ]]; then
+step_preset() {
+  sec preset
   t0=$(date +%s); spice_s=0; say "bias tap and preset switches (DC) ..."
   { head_lines "bias tap and preset switches"
     echo "Xbias vdd 0 0 ifix vtap bias"
@@ -552,8 +599,88 @@ if [[ "$steps" == *" preset "* ]]; then
   fig preset_ra_ohm "$(logval preset.log pre_ra)"
   fig preset_rb_ohm "$(logval preset.log pre_rb)"
   fig sim_minutes_params_preset "$(fcalc "$spice_s/60")"
+}
+
+# ---- the steps: in the file's order with one process; beside each other with two or more --------
+want() { [[ "$steps" == *" $1 "* ]]; }
+rm -f params_*.keys params_*.figs pulse_lock.s pulse_win.s
+# the record of the noise lines' early runs (benches/loop/noise.sh --runs) beside the parameter
+# file: this run's alone, written below when they end cleanly, never one of an earlier run
+odir=$(cd "$(dirname "$out")" && pwd)
+rm -f "$odir/noise_runs.txt" "$odir/noise_runs_params.txt"
+sec head
+echo "# surf-clock loop model parameters at corner ${SIGNOFF_CORNER:-?} (schematic), written by" >> "$kf"
+echo "# benches/loop/params.sh from short ngspice runs of the cells on $(date -u +%Y-%m-%d)" >> "$kf"
+key vdd "$vdd"; key temp "$SIGNOFF_TEMP"; key fref 50e6
+if [ "$pj" = 1 ]; then
+  if want tail || want ring; then step_tail; fi
+  if want ring; then step_ring_anchor; ring_chains; step_ring_keys; fi
+  if want pump; then step_pump; fi
+  if want pulse; then step_lock; step_win; step_pulse; fi
+  if want div; then step_div; fi
+  if want lf; then step_lf; fi
+  if want preset; then step_preset; fi
+else
+  # PARAMS_J slots (benches/loop/slots.sh): the tail, the tap and the ring's anchor first (one
+  # process; the anchor needs the tail, the noise lines the tap), then the ring's chains on a slot
+  # each; the short steps on PARAMS_J - 1 workers in the background, which take the slots that the
+  # chains give up as they end; once the table is whole, the noise lines' runs start on the slot
+  # that the workers leave (below)
+  export SLOTS_DIR=$PWD/params_slots SLOTS_N=$pj
+  rm -rf "$SLOTS_DIR"; mkdir -p "$SLOTS_DIR"
+  declare -A bgpid=()
+  killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
+  trap 'rc=$?; for p in "${bgpid[@]}" "${ring_pids[@]}"; do killtree "$p"; done; exit $rc' EXIT
+  # a worker: its steps one after another, each in its own subshell (a step's exit ends it alone)
+  worker() { local st; for st in "$@"; do ( "step_$st" ) & wait $! || { say "step $st failed"; return 1; }; done; }
+  ring_pids=()
+  if want tail || want ring; then step_tail; fi
+  if want preset; then step_preset; fi
+  if want ring; then step_ring_anchor; ring_chains; fi
+  # the short steps, longest first (the pulse's two runs, div, pump, lf: about 65 s of one core at
+  # tt), dealt out in turn to PARAMS_J - 1 workers: never more than PARAMS_J - 1 slots, so that one
+  # is free for the noise lines' long ISF run when the last chain ends
+  short=""; for st in win lock div pump lf; do
+    case $st in win|lock) want pulse && short+="$st " || true ;; *) want "$st" && short+="$st " || true ;; esac; done
+  nw=$((pj - 1))
+  for w in $(seq 0 $((nw - 1))); do
+    mine=$(echo $short | tr ' ' '\n' | awk -v w="$w" -v n="$nw" '(NR - 1) % n == w' | tr '\n' ' ')
+    [ -z "$mine" ] || { worker $mine & bgpid[w$w]=$!; }
+  done
+  if want ring; then step_ring_keys; fi
+  # the noise lines' ngspice runs (benches/loop/noise.sh --runs) need the ring table and the tap
+  # alone: started here on a copy of those keys (noise_runs_params.txt), in the bench run's own
+  # noise folder ($SIGNOFF_DIR/noise, where noise.sh works), they leave their outputs there and
+  # their record in noise_runs.txt beside it; the noise.sh run on the parameter file that follows
+  # this script in the same bench run finds that record and reduces those outputs. Only for the
+  # whole table (the noise lines need all sixteen bands); PARAMS_NOISE_EARLY=0 leaves them out
+  if want ring && want preset && [ "$nbands" = 16 ] && [ -n "${SIGNOFF_DIR:-}" ] && [ "${PARAMS_NOISE_EARLY:-1}" != 0 ]; then
+    cat params_head.keys params_ring.keys params_preset.keys > "$odir/noise_runs_params.txt"
+    say "noise lines' runs start beside the other steps (benches/loop/noise.sh --runs in $SIGNOFF_DIR/noise, log noise_runs.log there)"
+    mkdir -p "$SIGNOFF_DIR/noise"
+    bash "$here/noise.sh" --runs "$odir/noise_runs_params.txt" > "$SIGNOFF_DIR/noise/noise_runs.log" 2>&1 &
+    bgpid[noise]=$!
+  fi
+  rcb=0
+  for w in $(seq 0 $((nw - 1))); do
+    [ -n "${bgpid[w$w]:-}" ] || continue
+    wait "${bgpid[w$w]}" || rcb=1
+  done
+  [ "$rcb" = 0 ] || exit 1
+  if want pulse; then step_pulse; fi
+  if [ -n "${bgpid[noise]:-}" ]; then
+    # a failed noise run fails this script, as it fails the noise.sh run that would make it
+    wait "${bgpid[noise]}" || { say "the noise lines' runs failed (benches/loop/noise.sh --runs; see $SIGNOFF_DIR/noise/noise_runs.log)"
+      tail -3 "$SIGNOFF_DIR/noise/noise_runs.log" >&2; exit 1; }
+    [ -s "$odir/noise_runs.txt" ] || { say "the noise lines' runs left no record ($odir/noise_runs.txt)"; exit 1; }
+    say "noise lines' runs done"
+  fi
+  bgpid=(); ring_pids=()
 fi
 
-fig sim_minutes_params "$(fcalc "($(date +%s) - $t_all)/60")"
+{ for st in head tail ring pump pulse div lf preset; do [ ! -f "params_$st.keys" ] || cat "params_$st.keys"; done; } > "$out.tmp"
+figs=figures_params.txt
+{ for st in tail ring pump pulse div lf preset; do [ ! -f "params_$st.figs" ] || cat "params_$st.figs"; done
+  echo "sim_minutes_params = $(fcalc "($(date +%s) - $t_all)/60")"; } > "$figs"
 mv "$out.tmp" "$out"
 cat "$figs"

@@ -114,30 +114,38 @@ doc/results/loop-full-tt.txt is from the PFD and pump before the present ones an
 The pump in lock, fed from the ring's own tail line (benches/tailfeed.sp: the bias, the v2i at
 vtune 0.80 V and the ring's tail diode; 12.05 / 9.33 / 15.44 uA a mirror unit at tt / ss_hot /
 ff_cold), the PFD driving it at zero phase error, 2 us at vctrl 0.70, 0.80 and 0.90 V
-(benches/pump_pulse.sp, make pump-pulse, design runs, schematic; doc/results/pump-pulse-CORNER.txt):
-net charge a reference cycle -0.180 to -0.139 fC at tt, +0.154 to +0.231 fC at ss_hot, -0.038 to
--0.037 fC at ff_cold (budget |Q| <= 0.3 fC: met; at the bench's earlier ideal 12 uA a unit and the
-pump before its change the ss_hot figure read +0.37 to +0.44 fC at the ring's current); the servo's
-output vbp and the replica node x within 2.9 and 0.6 mV of their DC values after 2 us (budget
-10 mV); the pump's supply in lock 49.37 uW at tt (budget 50 uW). Its local loops keep at least
-61.7 deg of phase margin at vtune 0.80 V and 0 (make pump-loops at the three corners, design runs).
+(benches/pump_pulse.sp, make pump-pulse and pump-pulse-extracted, design runs;
+doc/results/pump-pulse[-extracted]-CORNER.txt): net charge a reference cycle on the drawn pump
+-0.059 to -0.025 fC at tt, +0.200 to +0.222 fC at ss_hot, -0.075 to -0.039 fC at ff_cold (budget
+|Q| <= 0.3 fC: met, extracted); on its schematic -0.453 to -0.434, -0.359 to -0.345 and -0.309 to
+-0.306 fC (missed, pending cp_pulsed_sch); the servo's output vbp and the replica node x within 5.0
+and 1.2 mV of their DC values after 2 us (budget 10 mV, extracted); the pump's supply in lock 55.9
+/ 44.3 / 71.5 uW drawn (49.5 / 38.3 / 64.9 uW schematic) against its 50 uW budget at tt (pending
+cp_power). Its local loops keep at least 61.7 deg of phase margin at vtune 0.80 V and 0 (make
+pump-loops at the three corners, design runs, schematic, the drivers before the change below).
 Still open (pending cp_review): the servo's return within 1 us after vctrl comes back from a rail
 (0.96 / 1.42 / 0.67 us), the dump node's recovery and the first cycle after a long DN-alone stretch
 (about -1 fC).
 
+UP and DN together for the PFD's whole reset budget (design review F13; make pump-overlap and
+pump-overlap-extracted OVERLAP=150p|200p|250p, benches/pump_overlap.sp: both pulsed every 20 ns for
+2 us, vctrl 0.80 V, the ring's own current; design runs): the drawn pump's net charge a cycle stays
+within 0.21 fC at 150, 200 and 250 ps at tt, ss_hot and ff_cold, its schematic within 0.16 fC
+(budget 0.3 fC); the earlier drivers' drawing gave +1.58 fC at ff_cold, 250 ps. Each switch gate is
+now one inverter on the PFD output or its complement, so each charge window is the pulse's own
+width; near lock (UP 15 or 30 ps longer, SKEW=15p) the drawn pump's net charge moves 1.06 to 1.46 x
+Icp a picosecond (0.17 to 0.27 before) (doc/results/cp-extracted.md).
+
 The drawn pump (layout/cp.py, doc/plots/cp_layout.png): the kit's PCells placed in rows inside
 guard rings, the matched groups (the UP and DN sources about their replicas, the servo's input
 pair and mirror as ABBA halves) with dummies at their ends, and the UP and DN paths (buffers,
-delayed copies, drivers, steering pairs) each in one row; 63664 um2, zero DRC errors in the kit's
-KLayout deck, an LVS match, 1466 fF of wiring capacitance in the netlist that signoff simulates
-(Magic's extraction, capacitance only, less the rppd bodies' own; 1698 fF with them) and UP/DN
-mismatch 0.0058 % worst (row pump_mismatch_drawn) (signoff run signoff/cp.toml, extracted). The
-layout fault, the UP replica's drain drawn to nup (tests/faults/cp_replica_drain_on_nup.patch), is
-caught by LVS in the same run. Schematic against extracted at each corner (mismatch, servo gain,
-net charge a cycle, static phase error, spur, lock): doc/results/cp-extracted.md (design runs);
-the static phase error grows to 15.4 / 50.1 / 0.9 ps at tt / ss_hot / ff_cold (6.6 / 19.7 / 0.4 on
-the schematic) and the pump's supply in lock to 52.6 uW at tt, over its 50 uW budget (pending
-cp_power).
+drivers, steering pairs) each in one row, the steering pairs next to the trunk; 63473 um2, zero DRC
+errors in the kit's KLayout deck, an LVS match of 98 devices and 8 ports, 1118 fF of wiring
+capacitance in the netlist that signoff simulates (Magic's extraction, capacitance only, less the
+rppd bodies' own; 1351 fF with them) and UP/DN mismatch 0.0058 % worst (row pump_mismatch_drawn)
+(signoff run signoff/cp.toml, SIGNOFF PASS, extracted). The layout fault, the UP replica's drain
+drawn to nup (tests/faults/cp_replica_drain_on_nup.patch), is caught by LVS in the same run.
+Schematic against extracted at each corner: doc/results/cp-extracted.md (design runs).
 
 The PFD clears from both flip-flops' latched states (design review F10): over +-19 ns of phase
 error, 30 to 70 % reference duty and fb's high time at N = 10 and 20, no step holds both outputs
@@ -232,7 +240,7 @@ signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prin
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
 `make layout` (the pump's GDS, build/layout/cp.gds), `make pex` (its netlist for simulation,
 build/extracted/cp_pex.spice), `make layout-png` (doc/plots/cp_layout.png),
-`make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make r10-loop` (the loop bench at ss_hot with vtune near
+`make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make pump-overlap` and `make pump-overlap-extracted` (UP and DN together for OVERLAP, SKEW), `make r10-loop` (the loop bench at ss_hot with vtune near
 0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
 `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down

@@ -1475,3 +1475,57 @@ tt / ff_cold, replayed on the long runs); the loop bench at ss_hot with it read 
 more minutes of the loop bench at each corner and 10 core-minutes, which CI's budget does not
 hold, so benches/loop.sh keeps the earlier rule (pending spe_settled). The cure for both the
 figure and the time is the pump's gain near lock (pending cp_gain_near_lock).
+Fix kept: the loop bench reshaped so that the settling rule costs little wall time: run (b) forks
+from run (a) at the lock rule as two parts side by side (b1 ten cycles, b2 the step), and run (a)
+goes on to the settling rule beside them (benches/loop.sh); 13.3 / 11.6 / 11.5 minutes at tt /
+ss_hot / ff_cold (design runs). The pump's gain near lock was mended with design review F13's
+drivers: 14.7 ps settled at ss_hot (loop bench design run, extracted pump).
+
+## 2026-12-24 drawn pump: net charge grows with the overlap of UP and DN (design review F13)
+Seen: UP and DN driven together every 20 ns for 2 us, vctrl 0.80 V, the ring's own current: the
+drawn pump gave +0.05 / +0.76 / +1.58 fC a cycle at ff_cold for 150 / 200 / 250 ps of overlap
+(+0.32 at tt with 250 ps), its schematic -0.07 to +0.26 fC; near lock the drawing moved only 17 to
+27 % of Icp a ps of skew at ss_hot (make pump-overlap[-extracted], benches/loop/spe.sh pulse).
+Cause: the drivers let the switch that turns off go through a series pair gated by a delayed copy
+(make before break): about 215 ps an edge at ss_hot, as long as the PFD's reset pulse, so the charge
+window was a nonlinear function of the pulse's width, and the drawing's wiring on the delayed
+copies and the switch gates moved that function further; the input buffers (0.5u/1u, 1.5u/3u)
+turned a 150 ps overlap at ss_hot into a 74 ps runt at the drivers.
+Fix: each switch gate one inverter on the PFD output or its complement (no series pair, no
+delayed copy), the input buffers tapered 1u/2u then 3u/6u; the switch row redrawn with the steering
+pairs next to the trunk (blocks/cp.sp, layout/cp.py). Now within 0.21 fC at 150 to 250 ps at tt,
+ss_hot and ff_cold, schematic and drawn, and 1.06 to 1.46 x Icp a ps near lock (drawn); the static
+phase error at ss_hot settles at 14.7 ps (was 32.8). Left: the schematic's net charge in lock
+-0.31 to -0.45 fC (drawn -0.08 to +0.22) and 55.9 uW at tt drawn (pending cp_pulsed_sch, cp_power).
+Run: make pump-overlap[-extracted] OVERLAP=150p,200p,250p (SKEW=15p, 30p) CORNER=tt, ss_hot,
+ff_cold; make pump-pulse[-extracted]; signoff run signoff/cp.toml (SIGNOFF PASS); loop bench at
+ss_hot (signoff sim, design runs; doc/results/cp-extracted.md, doc/results/loop-ss_hot.txt).
+
+## 2026-12-24 params.sh rewritten under running benches
+Seen: a loop bench run and a model bench run stopped with a bash syntax error in
+benches/loop/params.sh at 00:25, while that script was being edited.
+Cause: bash reads a script as it runs it; a file rewritten in place under a running bench gives
+that bench the new text from the old offset.
+Fix: a script that a bench may be running is replaced by writing a new file and renaming it over
+the old one (mv), never edited in place.
+Run: the two design runs (loop bench at tt, bench model), rerun.
+
+## 2026-12-24 bench model: a run cache against the rule that benches share no results
+Seen: an attempt to shorten the bench model kept its ngspice results between runs in build/cache
+(benches/loop/runcache.sh), so that a rerun (the phase-margin fault's three corners) read them.
+Cause: the aim was CI time; the notes' rule is that benches share no results and write no cache: a
+fault's rerun must simulate its own patched copy.
+Fix: the cache removed; the time is won inside one run instead: params.sh runs its steps on
+PARAMS_J slots (benches/loop/slots.sh), the ring table's chains first and the noise lines' runs
+beside the short steps, in the bench run's own folder.
+Run: signoff sim signoff/surfclock.toml model --corner tt --samples 0 with LOOP_PARAMS_J=2
+(design run, 3 min 40 s on a machine loaded with eight other ngspice runs; every row met).
+
+## 2026-12-24 osc bench figures spread beyond 0.05 %
+Seen: against a reference read to 0.004 % agreement the osc bench's frequencies lie within 0.26 %
+at tt (drift_pct 3.273 against 3.162 %), and a 1 % change of the pacing's start moved 18 of 48
+frequencies by more than 0.05 % (tt, design runs, schematic).
+Cause: meas keeps 7 digits, so each edge time read at 1 to 3 us is rounded to 1 ps, and the point
+where the three-average settling test passes moves with it.
+Fix: none yet (pending osc_spread); the drift row's misses are larger than this spread.
+Run: osc bench design runs at tt with the reference settings (benches/osc.sp, its header).

@@ -1,18 +1,60 @@
 # The pump: schematic against its drawing
 
-The drawn pump (layout/cp.py) against its schematic (blocks/cp.sp). "Schematic" figures are from
-the CI run on a fresh clone of d8aad3e (the pump's schematic with its estimated wire loads, before
-it was drawn) and, for the pulsed run, from `make pump-pulse` (design runs,
-doc/results/pump-pulse-CORNER.txt). "Extracted" figures are design runs of the drawing now
-committed, with the pump simulated from build/extracted/cp_pex.spice (`make pex`: signoff's
-extraction, capacitance only, less the rppd bodies' own capacitance; 1466 fF of wiring) and every
-other block from its schematic: `signoff sim signoff/surfclock.toml pump --corner C --samples 0`
-(pump bench), `make pump-pulse-extracted CORNER=C` (doc/results/pump-pulse-extracted-C.txt) and
-`make loop CORNER=C` (doc/results/loop-C.txt, run (a) with gear integration).
+The drawn pump (layout/cp.py) against its schematic (blocks/cp.sp), with the switch drivers of
+design review F13 (each switch gate one inverter on the PFD output or its complement; no series
+pair, no delayed copy). "Schematic" is blocks/cp.sp; "extracted" is build/extracted/cp_pex.spice
+(`make layout pex`: signoff's extraction, capacitance only, less the rppd bodies' own capacitance),
+with every other block from its schematic. Runs (design runs, 2026-12-24): the overlap bench
+(`make pump-overlap[-extracted] OVERLAP=O CORNER=C [SKEW=S]`, doc/results/pump-overlap[-extracted]-O[-sS]-C.txt),
+the pulsed bench (`make pump-pulse[-extracted] CORNER=C`, doc/results/pump-pulse[-extracted]-C.txt)
+and the pump bench on the drawing (`signoff sim signoff/surfclock.toml pump --corner C --samples 0`;
+it simulates the configured extraction, so it has no schematic column here).
 
-Drawn cell: 63664 um2 (signoff run signoff/cp.toml, the cell's area), zero DRC errors in the kit's
-KLayout deck, LVS match of 110 devices and 8 ports, row pump_mismatch_drawn 0.0058 % worst
-(ss_hot; limit 5 %) (the same run, extracted).
+Drawn cell: 63473 um2, zero DRC errors in the kit's KLayout deck, LVS match of 98 devices and
+8 ports, 1351 fF of wiring in signoff's extraction (1118 fF in the netlist simulated, less the
+rppd bodies' 232.5 fF), row pump_mismatch_drawn 0.0058 % worst (ss_hot; limit 5 %) and the layout
+fault caught by LVS (signoff run signoff/cp.toml: SIGNOFF PASS, extracted). The switch row holds
+the steering pairs next to the trunk column, the drivers and buffers outward from them.
+
+| figure | corner | schematic | extracted |
+|---|---|---|---|
+| net charge a cycle, UP and DN together 150 / 200 / 250 ps, vctrl 0.80 V (overlap bench; budget 0.3 fC) | tt | -0.024 / -0.122 / -0.157 fC | +0.051 / +0.029 / -0.059 fC |
+| | ss_hot | +0.059 / -0.012 / -0.125 fC | +0.014 / +0.190 / +0.206 fC |
+| | ff_cold | +0.015 / -0.033 / -0.048 fC | +0.083 / -0.016 / +0.013 fC |
+| the same at 250 ps, vctrl 0.70 / 0.90 V (doc/results/pump-overlap[-extracted]-250p-v700_900-ff_cold.txt) | ff_cold | -0.045 / -0.053 fC | -0.004 / +0.034 fC |
+| gain near lock, (Q(skew) - Q(0)) / skew / Icp at 200 ps, skew 15 / 30 ps (target >= 0.8) | tt | 1.11 / 1.11 | 1.06 / 1.06 |
+| | ss_hot | 1.13 / 1.11 | 1.46 / 1.36 |
+| | ff_cold | 1.06 / 1.07 | 1.18 / 1.20 |
+| net charge a cycle in lock, 0.70 to 0.90 V (pulsed bench; budget 0.3 fC) | tt | -0.453 to -0.434 fC | -0.059 to -0.025 fC |
+| | ss_hot | -0.359 to -0.345 fC | +0.200 to +0.222 fC |
+| | ff_cold | -0.309 to -0.306 fC | -0.075 to -0.039 fC |
+| servo vbp and node x after 2 us of pulses, most (budget 10 mV) | tt | 0.45 / 0.26 mV | 0.63 / 0.34 mV |
+| | ss_hot | 3.53 / 0.83 mV | 4.97 / 1.14 mV |
+| | ff_cold | 0.12 / 0.12 mV | 0.15 / 0.29 mV |
+| pump's supply in lock, most over 0.70 to 0.90 V (pulsed bench; budget 50 uW) | tt | 49.5 uW | 55.9 uW |
+| | ss_hot | 38.3 uW | 44.3 uW |
+| | ff_cold | 64.9 uW | 71.5 uW |
+| PFD reset pulse UP / DN with the pump as its load (pulsed bench, 0.80 V) | tt | 196 / 198 ps | 200 / 201 ps |
+| | ss_hot | 244 / 242 ps | 262 / 257 ps |
+| | ff_cold | 156 / 158 ps | 157 / 157 ps |
+| UP/DN mismatch, worst over 0.70 to 0.90 V (pump bench) | tt / ss_hot / ff_cold | not run | 0.0017 / 0.0058 / 0.0004 % |
+| mismatch at 1.14 V, -40 and 125 °C, worst | tt / ss_hot / ff_cold | not run | 0.0073 / 0.0058 / 0.0086 % |
+| servo gain at 1.14 V, least (limit 20 dB) | tt / ss_hot / ff_cold | not run | 28.68 / 28.83 / 28.36 dB |
+
+Over 150 to 250 ps the drawing's charge a cycle stays within 0.21 fC at every corner (the earlier
+drivers' drawing: +1.58 fC at ff_cold, 250 ps). The schematic's pulsed net charge misses its
+budget at every corner (-0.31 to -0.45 fC) while the drawing's holds (-0.08 to +0.22 fC): the two
+differ by +0.25 to +0.56 fC, the drawing's wiring on the buffer, driver, nup and ndn nets; a DN
+driver NMOS of 30u (from 14u) centres the schematic's pulsed figure (-0.19 / -0.07 / -0.10 fC at
+0.80 V) but puts its 150 ps overlap at +0.31 / +0.39 fC at tt / ss_hot (trials, schematic), so it
+was not taken. The drawing's near-lock gain exceeds Icp at ss_hot (1.46 at 15 ps): the gates'
+pulse there grows faster than the PFD's (the nup and ndn nodes, about 50 fF of wiring each, settle
+over ~200 ps at ss_hot's current). The pump's supply in lock rose with the wider buffers and
+their wiring: 55.9 uW at tt drawn (was 52.6), over the architecture's 50 uW (pending cp_power).
+The loop rows below (static phase error, spur, lock, run (b), model) are the earlier drivers' and
+were not rerun with the present ones.
+
+## The earlier drivers (series pair and delayed copy), as drawn before design review F13
 
 | figure | corner | schematic | extracted |
 |---|---|---|---|

@@ -153,9 +153,12 @@ does not settle prints none. Its deck counts each edge's offset as one trig/targ
 ngspice's meas keeps a result to 7 digits, so two crossing times read apart lost up to 0.5 ps each
 at 3 us; a first run of the rule stopped by the deck's count at cycle 170 where pllmeas then read
 1.29 ps of drift, and printed no figure (the run was stopped; the deck's count and pllmeas then
-agreed: 1.29146 ps at cycle 170 in the run below). **The rule is not in benches/loop.sh**: its cost
-(below) does not fit CI's budget, so the loop bench keeps the earlier rule and its row still reads
-the earlier rule's figure (signoff/pending, spe_settled).
+agreed: 1.29146 ps at cycle 170 in the run below). At first the rule was not taken into
+benches/loop.sh, as its cost (below) did not fit CI's budget. It now is: run (b) forks from run (a)
+at the lock rule and runs beside it, and run (a) goes on to this rule, so the row reads the settled
+figure. Everything on this page is of the pump's earlier drivers (before design review F13's
+change); with the present ones the loop bench at ss_hot reads 14.7 ps (signoff sim, design run,
+extracted pump; doc/results/loop-ss_hot.txt), and the split by source was not rerun.
 
 The loop bench at ss_hot with the rule (benches/loop.sh with the rule in a working copy, not kept; `LOOP_N=20 signoff sim signoff/surfclock.toml loop --corner
 ss_hot --samples 0 -j 1 --out build/loop/so_rule2_ss_hot`, the command of `make loop
