@@ -657,48 +657,46 @@ while go > 0
   * apart lose up to 0.5 ps each from 1 us on (the settling rule's run stopped at 1.25 ps by this
   * deck's count where pllmeas read 1.29 ps); the difference keeps the simulator's points. A
   * measurement that finds no edge leaves ee = 1 s: outside the window
-  let j = 0
+  * Edges j = 0 to 39 are the last 40 (from 40 compared edges on; the last 20 alone before that):
+  * s0 sums the first 20, s1 and s2 the halves of ten of the last 20; mx is the largest of the
+  * last 20, mx40 of all read. The lock rule compares s1 and s2, the settling rule the means of
+  * the last 20 and of the 20 before
+  let j = 20
+  if k >= 40
+    let j = 0
+  end
+  let s0 = 0
   let s1 = 0
   let s2 = 0
   let mx = 0
-  while j < 20
-    let tk = tr0 + (k - 20 + j)*tref
+  let mx40 = 0
+  while j < 40
+    let tk = tr0 + (k - 40 + j)*tref
     let tf = tk - 5e-9
     let tg = tk - 10e-9
     let ee = 1
     meas tran ee trig v(ref) val=$&hv td=$&tf rise=1 targ v(fb) val=$&hv td=$&tg rise=1
     let e = ee
-    if j < 10
-      let s1 = s1 + e
+    if j < 20
+      let s0 = s0 + e
     else
-      let s2 = s2 + e
+      if j < 30
+        let s1 = s1 + e
+      else
+        let s2 = s2 + e
+      end
+      if abs(e) > mx
+        let mx = abs(e)
+      end
     end
-    if abs(e) > mx
-      let mx = abs(e)
+    if abs(e) > mx40
+      let mx40 = abs(e)
     end
     let j = j + 1
   end
   let drift = abs(s2 - s1)/10
-  * the 20 edges before those (from 40 compared edges on): the settling rule compares the means
-  * of the last 20 and of the 20 before
   let drift40 = 1
-  let mx40 = mx
   if k >= 40
-    let j = 0
-    let s0 = 0
-    while j < 20
-      let tk = tr0 + (k - 40 + j)*tref
-      let tf = tk - 5e-9
-      let tg = tk - 10e-9
-      let ee = 1
-      meas tran ee trig v(ref) val=$&hv td=$&tf rise=1 targ v(fb) val=$&hv td=$&tg rise=1
-      let e = ee
-      let s0 = s0 + e
-      if abs(e) > mx40
-        let mx40 = abs(e)
-      end
-      let j = j + 1
-    end
     let drift40 = abs(s1 + s2 - s0)/20
   end
   echo "check_a $&k $&mx $&drift $&drift40"

@@ -187,16 +187,18 @@ identical output). The logic bench's gap cases (first, second and third windows)
 start's band on the first closing, and a band override that cannot reach N fref sets lol and
 restarts or parks (bash tb/logic.sh, model with the Verilated logic, tt set).
 
-The static phase error that the loop bench prints is run (a)'s at its stop rule (the last 20
-reference edges, halves of ten within 5 ps), which stops in the tail: carried on to 600 cycles at
-ss_hot the offset settles at 32.1 ps, not 50.1; at tt 5.05 ps, not 15.4; at ff_cold +5.05 ps, not
--0.95 (benches/loop/spe.sh long, design runs, extracted pump, behavioural oscillator and divider).
-At ss_hot the settled figure splits into the ref and fb paths to the PFD's flip-flops (-5.7 ps),
-the pump's +0.047 fC a cycle at zero offset (-23.7 ps, because near lock the drawn pump moves only
-17 to 27 % of Icp per picosecond of offset), the preset's leakage into the filter (-3.0 ps), and
-+0.2 ps left (doc/results/spe-ss_hot.md). A stop rule that reads the settled figure within 0.8 ps
-costs about 4 minutes of the loop bench at each corner, which CI's budget does not hold; it is not
-in the bench (pending spe_settled, cp_gain_near_lock).
+The static phase error that the loop bench prints is the settled one: run (a) forks run (b) at
+the lock rule (the last 20 reference edges, halves of ten within 5 ps) and runs on beside it until
+the settling rule holds (every fb of the last 40 edges within 0.3 ns and the mean offset of the
+last 20 within 1.25 ps of the 20 before, up to 300 cycles), and the row reads the mean of the last
+20. With the pump's present drivers: 1.02 / 14.68 / 8.60 ps at tt / ss_hot / ff_cold, run (a)
+stopping at 125 / 145 / 105 cycles (-9.4 / -29.1 / +2.2 ps at the fork) (loop bench design runs,
+extracted pump; doc/results/loop-CORNER.txt). The earlier rule had stopped in the tail of the
+filter's zero: with the earlier drivers 50.1 ps at ss_hot against 32.1 settled, which split into
+the ref and fb paths to the PFD's flip-flops (-5.7 ps), the pump's +0.047 fC a cycle at zero offset
+(-23.7 ps: near lock that pump moved only 17 to 27 % of Icp per picosecond of offset), the preset's
+leakage into the filter (-3.0 ps) and +0.2 ps left (doc/results/spe-ss_hot.md, benches/loop/spe.sh
+design runs; not rerun with the present drivers, whose gain near lock is 1.06 to 1.46 x Icp).
 
 The lock transient is doc/plots/lock_tt.png; lock times and bandwidths for each N at each corner are
 in doc/results/model-CORNER.txt (make model).
