@@ -119,15 +119,26 @@ pump-loops:
 	bash benches/run_deck.sh $@ $(CORNER)
 
 # the pump driven by the PFD in lock, 2 us at vctrl 0.70, 0.80, 0.90 V, iref from the ring's tail
-# line at vtune 0.80 V (benches/pump_pulse.sp, benches/tailfeed.sp)
+# line at vtune 0.80 V (benches/pump_pulse.sp, benches/tailfeed.sp). With OVERLAP given (make
+# pump-pulse OVERLAP=250p, and VLIST, SKEW) both take UP and DN together for OVERLAP in place of
+# the PFD: the overlap bench below (pump-overlap, pump-overlap-extracted)
 .PHONY: pump-pulse pump-pulse-extracted
+pump_overlap_given := $(filter command line environment,$(origin OVERLAP))
 pump-pulse:
+ifneq ($(pump_overlap_given),)
+	VLIST=$(VLIST) SKEW=$(SKEW) bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+else
 	bash benches/run_deck.sh $@ $(CORNER)
+endif
 
 # the same on the drawn pump: its extracted netlist (make pex) in place of blocks/cp.sp
 # (doc/results/pump-pulse-extracted-$(CORNER).txt)
 pump-pulse-extracted: pex
+ifneq ($(pump_overlap_given),)
+	VLIST=$(VLIST) SKEW=$(SKEW) CP_NETLIST=build/extracted/cp_pex.spice bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+else
 	CP_NETLIST=build/extracted/cp_pex.spice bash benches/run_deck.sh pump-pulse $(CORNER)
+endif
 
 # the PFD's UP and DN duty over +-19 ns of phase error at reference duty 30, 50, 70 % and fb high
 # 8 and 10 ns (N = 10, 20), the pump as its load (benches/pfd_sweep.sh; design review F10); fails

@@ -36,7 +36,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of 2fe6793, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of 553dd81, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -49,39 +49,45 @@ parameters that the bench model measures on the schematic at that corner.
 | adjacent-band overlap | >= 10 % | 43.749 (ss_hot) | 43.749 to 61.9 | osc bench, schematic | met |
 | range low end at the temperature and supply ends | <= 500 MHz | 461.68 (ff_cold, 125 °C, 1.26 V) | 214.86 to 461.68 | osc bench, schematic | met |
 | range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2049.2 | osc bench, schematic | met |
-| overlap at the temperature and supply ends | >= 10 % | 41.157 (ss_hot, 125 °C, 1.26 V) | 41.157 to 63.584 | osc bench, schematic | met |
+| overlap at the temperature and supply ends | >= 10 % | 41.298 (ss_hot, 125 °C, 1.26 V) | 41.298 to 63.469 | osc bench, schematic (the ends off a corner's own condition run the 0.70 and 0.90 V points alone) | met |
 | ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.4815 (ss_hot) | 3.273 to 6.4815 | osc bench, schematic | missed after three attempts (pending) |
 | UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0058 (ss_hot) | 0.0003 to 0.0058 | pump bench (tail fed from the ring's line), extracted pump | met |
-| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0089 (ff_cold, 125 °C, 1.14 V) | 0.0002 to 0.0089 | pump bench, extracted pump | met |
-| mismatch run, every sample | <= 5 % | 1.6859 (tt, sample 25) | 0.0040 to 1.6859 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
-| servo gain at the low supply | >= 20 dB | 28.359 (ff_cold, 125 °C, 1.14 V) | 28.359 to 32.919 | pump bench, extracted pump | met |
-| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7271 (ss_hot) | 1.7271 to 3.8655 | bench model, model | met |
-| bandwidth, most | <= 5 MHz | 4.6736 (ff_cold) | 2.3421 to 4.6736 | bench model, model | met |
-| phase margin with the sampling delay | >= 50° | 54.521 (ff_cold) | 54.521 to 59.902 | bench model, model | met |
-| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.864 (ss_hot) | 8.1158 to 14.864 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
+| mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0086 (ff_cold, 125 °C, 1.14 V) | 0.0001 to 0.0086 | pump bench, extracted pump | met |
+| mismatch run, every sample | <= 5 % | 2.2442 (tt, sample 6) | 0.0023 to 2.2442 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
+| servo gain at the low supply | >= 20 dB | 28.358 (ff_cold, 125 °C, 1.14 V) | 28.358 to 32.919 | pump bench, extracted pump | met |
+| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7262 (ss_hot) | 1.7262 to 3.8648 | bench model, model | met |
+| bandwidth, most | <= 5 MHz | 4.6751 (ff_cold) | 2.3412 to 4.6751 | bench model, model | met |
+| phase margin with the sampling delay | >= 50° | 54.608 (ff_cold) | 54.608 to 59.96 | bench model, model | met |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.856 (ss_hot) | 8.1056 to 14.856 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
 | vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74028 (ss_hot) | 0.74028 to 0.77006 | bench model, model with the Verilated logic | met |
-| vtune at lock, most | <= 0.90 V | 0.83924 (ss_hot) | 0.8196 to 0.83924 | bench model, model with the Verilated logic | met |
-| lock from reset, band search included, worst over N | <= 15 us | 11.36 (ss_hot) | 10.84 to 11.36 | bench model, model with the Verilated logic | met |
+| vtune at lock, most | <= 0.90 V | 0.83925 (ss_hot) | 0.8196 to 0.83925 | bench model, model with the Verilated logic | met |
+| lock from reset, band search included, worst over N | <= 15 us | 11.4 (ss_hot) | 10.84 to 11.4 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 50.087 (ss_hot) | 0.94831 to 50.087 | loop bench (a) at its stop rule, behavioural oscillator, extracted pump (settled: 32.1 ps at ss_hot, design run; pending spe_settled) | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -65.688 (ff_cold) | -70.206 to -65.688 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4872 (tt) | tt only | loop bench (b), extracted pump | met |
-| model against transistors on a 1 ns step | <= 20 % | 11.777 (ss_hot) | 10.661 to 11.777 | loop bench (b) against the model | met |
+| static phase error | <= 80 ps | 14.682 (ss_hot) | 1.0239 to 14.682 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.868 (ff_cold) | -74.905 to -71.868 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.4903 (tt) | tt only | loop bench (b), extracted pump | met |
+| model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
-36 min 35 s on 8 cores and 171.0 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
-25 of 31 with the six misses pending, faults 3 of 3): over the budget of 30 minutes and 150
-core-minutes (pending ci_budget). Where the time went: spec 26.2 minutes (the osc bench's 15 runs
-about 3 minutes each, so the loop bench started 6.5 minutes in; the loop bench 19.4 / 18.2 / 19.6
-minutes at tt / ss_hot / ff_cold, run (a) 5.75 / 5.43 / 5.1 and run (b) 13.2 / 12.3 / 13.8), faults
-9.7 minutes (the bench model at three corners under the filter fault the longest). The same
-benches took 27 min 34 s and 133.3 core-minutes on bb81dde; every step of this run took about 40 %
-longer.
+24 min 35 s on 8 cores and 153.9 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
+25 of 31 with the six misses pending, faults 3 of 3): inside the 30 minutes and within the 26 that
+leave room for the flow, but over the budget of 150 core-minutes and the 140 that leave that room
+(pending ci_budget). Where the time went: spec 18.5 minutes (1107 s), faults 5.6 minutes (336 s),
+the build and the unit, model and pump-drawing checks the rest. In the spec the osc bench's 15
+runs take 67 to 200 s each (about 27 core-minutes: the three corners' runs 162 to 200 s, the two
+ends that are a corner's own condition, ss_hot at 125 °C and 1.14 V and ff_cold at -40 °C and
+1.26 V, 167 and 152 s with every point, the other ten ends with the 0.70 and 0.90 V points alone
+67 to 81 s); the loop bench 14.3 / 13.8 / 14.1 minutes at tt / ss_hot /
+ff_cold (the ring 0.5 / 0.35 / 0.7, run (a) 8.9 / 10.0 / 7.8 with its fork at 4.1 to 4.7 minutes,
+b1 5.4 / 5.2 / 5.6 and b2 9.3 / 8.9 / 9.3 minutes from the fork; about 24 minutes of ngspice a
+corner beside the model's parameters in the background), the bench model 7.4 / 6.8 / 8.3 minutes
+(its steps on four slots); in the faults the bench model again at three corners under the filter
+fault. The earlier CI run on a fresh clone of 2fe6793 took 36 min 35 s and 171.0 core-minutes.
 
 The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
 the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
@@ -90,12 +96,12 @@ lock counter counting while the PFD is off (tests/faults/lock_closed_from_pd.pat
 bench.
 
 The loop bench's transistor run (b) counts 20 clk cycles per fb at every corner and corrects a
-0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.2 to -5.1 ps
-off its settled value at tt, from 199.8 to -33.3 ps at ss_hot and from 201.6 to 5.5 ps at ff_cold
-(the CI run). Its settling run (a) prints the pump's servo as it pulses in the loop: the servo's
-output vbp moves 0.05 / 0.37 / 0.01 mV and the replica node x 0.13 / 0.04 / 0.04 mV over the last
-20 reference cycles at tt / ss_hot / ff_cold (budget 10 mV; over the whole run from a 0.5 ns offset
-vbp spans 7.2 / 14.5 / 4.9 mV as vctrl moves) (the CI run, loop bench (a)).
+0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.7 to -13.2 ps
+off its settled value at tt, from 200.0 to -4.2 ps at ss_hot and from 200.9 to 2.4 ps at ff_cold
+(the CI run, b1). Its settling run (a) prints the pump's servo as it pulses in the loop: the
+servo's output vbp moves 0.07 / 0.34 / 0.01 mV and the replica node x 0.02 / 0.11 / 0.004 mV over
+the last 20 reference cycles at tt / ss_hot / ff_cold (budget 10 mV; over the whole run from a 0.5
+ns offset vbp spans 6.5 / 18.7 / 3.3 mV as vctrl moves) (the CI run, loop bench (a)).
 
 The bandwidth rows are the model's closed-loop -3 dB bandwidth at each window point (0.70, 0.80,
 0.90 V) of the band that the search picks for each N, with the loop locked there: the output at N
@@ -215,24 +221,26 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
     make test        # the tests: measurement unit tests, the model's tests, then signoff run on
                      # each configuration
 
-The loop bench takes 11.5 / 11.4 / 12.4 minutes at tt / ss_hot / ff_cold (the CI run on d8aad3e): the ring's
-band search and fit (half a minute), the settling run (2 minutes) and the transistor run (0.67 us
-of the whole deck, about 10 minutes), then the model's comparison (seconds); beside the last two,
-one ngspice process at a lower CPU priority measures the model's parameters with the ring table in
-the band in use alone (about 3 minutes). The pump's 2 us pulsed run is a design run (`make
-pump-pulse`), not a step of the bench. It prints each step as it starts and ends with its minutes,
-and exits 0 when every row it judges printed. The bench model takes 5.1 / 4.8 / 5.5 minutes (that CI
-run, four ngspice processes at a lower CPU priority beside the loop benches), 3 min 38 s at ff_cold
-alone (make model, design run), and the logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on transistors alone (78 minutes of
-one core at tt in its design run). The osc bench loads the d2s with the gates that clk drives in
-the divider and the output stage; `make osc-loadcheck` runs its window points against the whole
-cells in their place (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of everything `make test`
-ran); its budget is 30 minutes on 8 cores and 150 core-minutes. A .ci/run on a fresh clone of
-d8aad3e took 27 min 14 s on 8 cores and 134.9 core-minutes: signoff runs the osc and pump benches
-first, then the bench model, the loop bench and the logic bench (the spec runs 19 minutes in all,
-the loop bench at ff_cold the longest, 12.4 minutes), then the faults (8.1 minutes, the bench
-model's three corners under the filter fault the longest): inside the budget, with 2.8 minutes to
-spare. Earlier CI runs of the same benches took 24 min 40 s to 28 min 27 s.
+The loop bench takes 11.4 / 12.2 / 11.4 minutes at tt / ss_hot / ff_cold alone on the machine
+(make loop, design runs) and 14.3 / 13.8 / 14.1 in CI beside the other benches: the ring's band
+search and fit (half a minute), the settling run (a) up to the lock rule (about 4 minutes), then
+three ngspice runs side by side: run (a) on to the settling rule, and run (b) from run (a)'s fork
+as b1 (ten reference cycles from a 0.2 ns offset: the count, the correction, the power) and b2 (the
+1 ns step one cycle after the start, about 7 to 9 minutes, the bench's longest path); then the
+model's comparison (seconds). Beside them one ngspice process at a lower CPU priority measures the
+model's parameters with the ring table in the band in use alone (about 3 minutes). It prints each
+step as it starts and ends with its minutes, and exits 0 when every row it judges printed. The
+pump's 2 us pulsed run is a design run (`make pump-pulse`), not a step of the bench. The bench
+model runs its parameter steps on four slots (benches/loop/slots.sh: the ring table's chains first,
+then the short steps and the noise lines' runs beside each other, in the bench run's own folder):
+2 min 8 s at ss_hot alone (design run), 6.8 to 8.3 minutes in CI beside the loop benches; the
+logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on transistors alone
+(78 minutes of one core at tt in its design run, with the PFD and pump before the present ones).
+The osc bench loads the d2s with the gates that clk drives in the divider and the output stage;
+`make osc-loadcheck` runs its window points against the whole cells in their place
+(doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of
+everything `make test` ran); its budget is 30 minutes on 8 cores and 150 core-minutes, and with the
+flow's bench still to come the rest must end within 26 minutes and 140 core-minutes (the split above).
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make,
 KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
@@ -242,7 +250,7 @@ signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prin
 Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_cold),
 `make layout` (the pump's GDS, build/layout/cp.gds), `make pex` (its netlist for simulation,
 build/extracted/cp_pex.spice), `make layout-png` (doc/plots/cp_layout.png),
-`make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make pump-overlap` and `make pump-overlap-extracted` (UP and DN together for OVERLAP, SKEW), `make r10-loop` (the loop bench at ss_hot with vtune near
+`make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make pump-overlap` and `make pump-overlap-extracted` (UP and DN together for OVERLAP, SKEW; also `make pump-pulse[-extracted] OVERLAP=250p`), `make r10-loop` (the loop bench at ss_hot with vtune near
 0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
 `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down

@@ -51,8 +51,11 @@ was not taken. The drawing's near-lock gain exceeds Icp at ss_hot (1.46 at 15 ps
 pulse there grows faster than the PFD's (the nup and ndn nodes, about 50 fF of wiring each, settle
 over ~200 ps at ss_hot's current). The pump's supply in lock rose with the wider buffers and
 their wiring: 55.9 uW at tt drawn (was 52.6), over the architecture's 50 uW (pending cp_power).
-The loop rows below (static phase error, spur, lock, run (b), model) are the earlier drivers' and
-were not rerun with the present ones.
+With the present drivers the loop bench (extracted pump, `make loop CORNER=C`, design runs;
+doc/results/loop-C.txt) locks at every corner: static phase error 1.02 / 14.68 / 8.60 ps settled at
+tt / ss_hot / ff_cold, spur -72.64 / -74.91 / -71.87 dBc, power 3.490 / 2.925 / 4.699 mW, the
+model within 7.14 / 8.06 / 8.51 % of run (b); CI on a fresh clone of 553dd81 read the same. The
+loop rows in the table below are the earlier drivers'.
 
 ## The earlier drivers (series pair and delayed copy), as drawn before design review F13
 
