@@ -55,21 +55,23 @@
 #      operating point, which starts from a first one with the filter's alone), the ring kicked,
 #      the divider released at 10 ns and the PFD off; once the first fb edge is seen, the
 #      reference is placed so that the second fb edge, the first compared, lands 0.2 ns behind
-#      run (a)'s offset at the fork and the PFD is enabled. Two runs from that one operating
-#      point, side by side (one ngspice process each), identical up to the first compared edge:
-#      b1: ten reference cycles, then it stops (count_ok: N clk edges in every fb cycle;
-#        correction_ok: vctrl moves the right way on the first compare and the deviation from the
-#        offset at the fork has halved by the eleventh edge; power_mw over those ten cycles);
-#      b2: the reference steps by 1 ns one cycle after the start (its edges from the second
-#        compared one on come 1 ns later), and 0.4 us of the response is recorded
-#        (step_response.txt: "t_ref offset" lines of pllmeas phase --list, from the first
-#        compared edge: one edge before the step, 20 after it).
-#      Until both runs were one, the step waited for the ten cycles of b1's 0.2 ns correction
-#      (the step at the eleventh compared edge); the stimulus is the same in form (a 0.2 ns start
-#      deviation and a 1 ns step, from the same start), the step now lands one cycle after the
-#      start, on a loop still correcting its 0.2 ns, and the model gets the same. On that
-#      stimulus model_error_pct read 7.5 / 8.5 / 10.1 % at tt / ss_hot / ff_cold, against 11.2 /
-#      11.8 / 10.7 % with the step after the ten cycles (design runs, extracted pump);
+#      run (a)'s offset at the fork and the PFD is enabled. One run (one ngspice process) from
+#      that operating point: the reference steps by 1 ns one cycle after the start (its edges
+#      from the second compared one on come 1 ns later), and 0.4 us of the response is recorded
+#      (step_response.txt: "t_ref offset" lines of pllmeas phase --list, from the first compared
+#      edge: one edge before the step, 20 after it). Its ten reference cycles after the step show
+#      the count and the correction (count_ok: N clk edges in every fb cycle of the run;
+#      correction_ok: vctrl moves the right way on the first compare, from the 0.2 ns start, and
+#      on the first stepped compare, and the deviation from the offset at the fork has halved ten
+#      edges after the step), and power_mw is the supply's over its last ten reference cycles.
+#      The count and the correction were read from a run of their own before (b1: ten cycles
+#      from the 0.2 ns start, beside this one, from the same start; its power over those ten
+#      cycles): 5.2 to 5.6 minutes of ngspice a corner in CI. Earlier still both were one run,
+#      the step after b1's ten cycles; the stimulus is the same in form (a 0.2 ns start deviation
+#      and a 1 ns step, from the same start), the step lands one cycle after the start, on a loop
+#      still correcting its 0.2 ns, and the model gets the same. On that stimulus model_error_pct
+#      read 7.5 / 8.5 / 10.1 % at tt / ss_hot / ff_cold, against 11.2 / 11.8 / 10.7 % with the
+#      step after the ten cycles (design runs, extracted pump);
 #   m. the model against b2's step (surfclock_model compare, --start-offset-ns 0.2 and
 #      --step-edge 1: the model starts as b2 does, its reference moved 0.2 ns at the first
 #      recorded edge and by the 1 ns step after it; each response measured from its first edge):
@@ -78,9 +80,9 @@
 #      review R8). Figure: model_error_pct.
 # Progress: each step's start and end, with its minutes, on stderr (signoff keeps it in the run
 # folder's command.log; make loop and make model show that file while the bench runs): the fork,
-# b's operating point, b1, b2 and the end of run (a)'s continuation each with the minutes from the
-# bench's start. The bench runs four ngspice processes at most (run (a)'s continuation, b1, b2
-# and step 0's background job), three of them at full priority.
+# b's operating point, run (b) and the end of run (a)'s continuation each with the minutes from the
+# bench's start. The bench runs three ngspice processes at most (run (a)'s continuation, run (b)
+# and step 0's background job), two of them at full priority.
 # `locked` = 1 only when run (a) settled (locked_a) and run (b) shows the count and the correction.
 # Behavioural parts (run (a) only; benches/loop/osc_fit.sp): v2i as the fitted tail current
 # (cubic in vtune through the four points) sunk from the ring's real tail diode (27 units of
@@ -111,19 +113,18 @@
 # run (b): with the fork and the split run (b), the bench took 13.3 / 11.6 / 11.5 minutes at
 # tt / ss_hot / ff_cold (run (a) 9.0 / 10.1 / 5.9 minutes to 140 / 180 / 105 cycles, forked at
 # 4.4 / 4.3 / 3.7 minutes, cycles 75 / 75 / 65; run (b) 8.5 / 6.9 / 7.2, of which b1 5.0 / 4.0 /
-# 3.8 and b2 8.2 / 6.8 / 7.0 side by side), against 17.0 minutes at tt with the lock rule's stop
+# 3.8 and b2 8.2 / 6.8 / 7.0 side by side, before b1 went), against 17.0 minutes at tt with the lock rule's stop
 # and run (b) in one (run (a) 5.4, run (b) 11.1) (design runs, signoff sim, extracted pump, on a
 # shared machine with a load of 4 to 10); static_phase_error_ps 5.72 / 32.82 / 4.44 ps at the
 # settled end, 15.38 / 50.09 / 0.95 at the fork.
 # Judged figures: locked, static_phase_error_ps and ref_spur_dbc (run (a) at its end, behavioural
-# oscillator and divider), power_mw (b1, transistors), model_error_pct (m, model against b2).
+# oscillator and divider), power_mw (b, transistors), model_error_pct (m, model against b).
 # Printed, unjudged: band, vtune_preset_v, vtune_settled_v, cycles_a (reference cycles run (a)
-# ran), the fork's figures, the run figures with suffixes _a, _b and _b2, start_gap_ps_b (b2's
-# start less b1's: 0 when they start alike), and the minutes of each step: sim_minutes_ring,
-# sim_minutes_a (ngspice time of run (a), on one core), sim_minutes_a_fork (from run (a)'s start
-# to its fork), sim_minutes_a_wall (to its end), sim_minutes_b_op, sim_minutes_b1 and
-# sim_minutes_b2 (ngspice time of each), sim_minutes_b (step b's wall time: the operating point
-# and the longer of b1 and b2), sim_minutes (the whole bench).
+# ran), the fork's figures, the run figures with suffixes _a and _b, and the minutes of each
+# step: sim_minutes_ring, sim_minutes_a (ngspice time of run (a), on one core),
+# sim_minutes_a_fork (from run (a)'s start to its fork), sim_minutes_a_wall (to its end),
+# sim_minutes_b_op, sim_minutes_b2 (ngspice time of each), sim_minutes_b (step b's wall time:
+# the operating point and the run), sim_minutes (the whole bench).
 # Controls that the logic will drive are levels through 200 ohm (pd and bypass, static, directly);
 # the reference enters through 50 ohm with 100 ps edges; the supply through 0.5 ohm. Exits non-zero when a simulation or a
 # measurement fails, or N is outside 10 to 20 (before any simulation).
@@ -345,8 +346,8 @@ ctl_head() {
 # One background job beside steps a and b (it shares nothing with them): the model's parameters
 # without noise lines (params_run, one ngspice process at a time: params.sh with PARAMS_J=1), its
 # ring table in the band in use alone (PARAMS_BANDS: the comparison runs in that band), so it
-# starts once step 1 has written band_in_use.txt. The bench runs four ngspice processes at most
-# (this job's, run (a)'s continuation, b1 and b2). The job leaves its exit status in model.rc;
+# starts once step 1 has written band_in_use.txt. The bench runs three ngspice processes at most
+# (this job's, run (a)'s continuation and run (b)). The job leaves its exit status in model.rc;
 # model_collect waits for it, and a failure still fails the bench. (The pump's 2 us pulsed run, benches/pump_pulse.sp, is a design run, make pump-pulse:
 # run (a) below is the pump pulsing in lock at the corner, with its static phase error and spur.)
 rm -f model.rc band_in_use.txt
@@ -359,7 +360,7 @@ bg2_pid=$!
 # on exit, the background job's process tree is ended; the bench's own exit status stands (a kill
 # of a job that has already ended must not turn a clean exit into a failure under set -e)
 killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
-trap 'rc=$?; for p in ${bg2_pid:-} ${a_pid:-} ${b1_pid:-} ${b2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
+trap 'rc=$?; for p in ${bg2_pid:-} ${a_pid:-} ${b2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
 progress "0: the model's parameters wait in the background for the band in use"
 waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
   while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
@@ -825,11 +826,11 @@ fork_read
 progress "a: fork at cycle $cycles_fork (recipe $fork_recipe, offset $s_ps ps), $(minutes $a_fork_wall) min; run (a) carries on to the settling rule beside run (b)"
 
 # ---- b. transistors, started in lock --------------------------------------------------------
-# Two runs side by side from the same start (the same operating point, the same reference
-# placement): b1 the ten reference cycles, b2 the 1 ns step one cycle after the start
+# One run from the fork's operating point: the 1 ns step one cycle after the start, 0.4 us of its
+# response (its part name b2, its files run_b2.*)
 trst=10e-9
 tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
-run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's voltages alone), or run b1 or b2
+run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's voltages alone), or run b2
   echo "* run (b): every block on transistors, started from run (a)'s voltages at the fork (loop bench)${3:+, part $3}"
   echo ".include $SIGNOFF_HEADER"
   echo ".include $SIGNOFF_NETLIST"
@@ -837,8 +838,9 @@ run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's 
   echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
   echo "Xpll $ports pll"
   echo "Cload clk_out 0 100f"
-  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; in b2
-  # the edges after the first compared one (from 0.75 tref, in the low phase) 1 ns later: the step
+  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; in the
+  # run the edges after the first compared one (from 0.75 tref, in the low phase) 1 ns later: the
+  # step (the operating point has no edge yet)
   echo "Vtph tph 0 1"
   echo ".func refu(t) {t/$tref - floor(t/$tref)}"
   echo ".func refd(u) {u < 0.25 ? u : (u < 0.75 ? 0.5 - u : u - 1)}"
@@ -880,9 +882,8 @@ let tclk = (c9 - c1)/8
 CTL
     echo "let t0b = fb1 + $nd*tclk - ($s_ps*1e-12 + 0.2e-9)"
     echo "let tenb = fb1 + 3e-9"
-    # b1: the eleventh compared edge and half a cycle; b2: the first stepped edge and 0.4 us
-    if [ "$3" = b2 ]; then echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
-    else echo "let tend = t0b + 10.5*tref"; fi
+    # the first stepped edge and 0.4 us
+    echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
     cat <<'CTL'
 alter vtph dc = $&t0b
 alter vten dc = $&tenb
@@ -900,21 +901,21 @@ CTL
   echo ".endc"; echo ".end"
 }
 run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
-# the whole of run (b) from the fork in fork/: its operating point, then b1 and b2 side by side,
-# each in the background (its recipes in turn); run (a)'s failure ends the bench meanwhile
+# the whole of run (b) from the fork in fork/: its operating point, then the run in the
+# background (its recipes in turn); run (a)'s failure ends the bench meanwhile
 run_b_all() {
   local p rc tb
   t0=$(date +%s); spice_s=0
-  progress "b: the transistor runs (every block, started at run (a)'s fork) start: the operating point"
+  progress "b: the transistor run (every block, started at run (a)'s fork) starts: the operating point"
   # the operating point with only the filter's voltages held gives every node's starting guess;
   # with the pump's nodes held too, source stepping from zero failed at ff_cold, so run (b) starts
   # Newton from that guess (recipe B) instead
   solve run_b_op "A D E C" run_b_deck op
   raw2nodeset run_b_op.raw > nodeset_b.sp
   b_op_s=$spice_s
-  progress "b: operating point done, $(minutes $spice_s) min of ngspice; b1 (ten cycles) and b2 (the 1 ns step) start side by side"
-  rm -f run_b1.rc run_b2.rc run_b1.secs run_b2.secs
-  for p in b1 b2; do
+  progress "b: operating point done, $(minutes $spice_s) min of ngspice; the run (the 1 ns step, part b2) starts"
+  rm -f run_b2.rc run_b2.secs
+  for p in b2; do
     (
       rc=0; tb=$(date +%s)
       ( spice_s=0; solve "run_$p" "B A D E C" run_b_gen run "$p"; echo "$spice_s" > "run_$p.secs" ) || rc=$?
@@ -923,12 +924,12 @@ run_b_all() {
     ) &
     eval "${p}_pid=\$!"
   done
-  while kill -0 "$b1_pid" 2>/dev/null || kill -0 "$b2_pid" 2>/dev/null; do
+  while kill -0 "$b2_pid" 2>/dev/null; do
     a_failed && { echo "loop.sh: run (a) failed after its fork: run (b) ended" >&2; exit 1; }
     sleep 2
   done
-  wait "$b1_pid" 2>/dev/null || true; wait "$b2_pid" 2>/dev/null || true; b1_pid=""; b2_pid=""
-  for p in b1 b2; do
+  wait "$b2_pid" 2>/dev/null || true; b2_pid=""
+  for p in b2; do
     [ "$(cat "run_$p.rc" 2>/dev/null)" = 0 ] || { echo "loop.sh: run (b), part $p, failed (see $SIGNOFF_DIR/run_$p.log)" >&2; exit 1; }
   done
   b_wall=$(( $(date +%s) - t0 ))
@@ -1008,65 +1009,70 @@ if [[ "$skip" == *" b "* ]]; then
   echo "loop.sh: LOOP_SKIP: run (b) left out, no locked, power_mw or model_error_pct" >&2; model_collect; cat "$out"; exit 0
 fi
 
-# ---- b's figures: b1 (ten cycles) and b2 (the step) ----------------------------------------------
-t0b=$(logval run_b1.log t0_b); tclk=$(logval run_b1.log tclk_b)
-t0b2=$(logval run_b2.log t0_b); t1b=$(logval run_b2.log t_end_b)
-"$meas" edges run_b1.txt 1 "$half" rise > ref_b.e
-"$meas" edges run_b1.txt 2 "$half" rise > fb_b.e
-"$meas" edges run_b1.txt 3 "$half" rise > clk_b.e
+# ---- b's figures: the count, the correction and the power from the stepped run -------------------
+t0b=$(logval run_b2.log t0_b); tclk=$(logval run_b2.log tclk_b); t1b=$(logval run_b2.log t_end_b)
 "$meas" edges run_b2.txt 1 "$half" rise > ref_b2.e
 "$meas" edges run_b2.txt 2 "$half" rise > fb_b2.e
-w1=$(fcalc "$t0b + 10*$tref")
-"$meas" phase ref_b.e fb_b.e "$(fcalc "$t0b - $tref/2")" "$(fcalc "$w1 + $tref/2")" --list > cycles_b.txt
-"$meas" phase ref_b2.e fb_b2.e "$(fcalc "$t0b2 - $tref/2")" "$t1b" --list > step_response.txt
-"$meas" power run_b1.txt 4 "$vdd" "$t0b" "$w1" > power_b.txt
+"$meas" edges run_b2.txt 3 "$half" rise > clk_b.e
+"$meas" phase ref_b2.e fb_b2.e "$(fcalc "$t0b - $tref/2")" "$t1b" --list > step_response.txt
+# the first stepped edge: the reference moves at 0.75 reference periods after t0 (one edge before
+# the step: kstep = 1); ten edges after it, the correction's check
+kstep=$(awk -v t="$(fcalc "$t0b + 0.75*$tref")" '$1 < t { k++ } END { print k + 0 }' step_response.txt)
+nsr=$(wc -l < step_response.txt)
+[ "$kstep" = 1 ] && [ "$nsr" -ge 21 ] || { echo "loop.sh: run (b) has $nsr compared edges, $kstep before the step (21 and 1 expected)" >&2; exit 1; }
+# power over the run's last ten reference cycles: the step's response moves the offset by about
+# 30 ps over them at tt (the ring within 0.02 % of N fref; ten cycles from b1's start read 0.09 %
+# more power at tt, design runs)
+w1=$(awk -v n="$nsr" 'NR == n { printf "%.15e", $1 }' step_response.txt)
+"$meas" power run_b2.txt 4 "$vdd" "$(fcalc "$w1 - 10*$tref")" "$w1" > power_b.txt
 pw=$(get power_b.txt power_mw)
-[ "$(wc -l < cycles_b.txt)" -eq 11 ] || { echo "loop.sh: run (b) has $(wc -l < cycles_b.txt) compared edges in ten cycles, not 11" >&2; exit 1; }
-# clk edges in each fb cycle (between the fb edges paired with the eleven reference edges)
+# clk edges in each fb cycle (between the fb edges paired with the reference edges), every cycle
 read -r cmin cmax <<< "$(awk 'NR == FNR { c[++nc] = $1; next } { f[++nf] = $1 + $2 }
   END { mn = 1e9; mx = -1
         for (k = 1; k < nf; k++) { n = 0; for (i = 1; i <= nc; i++) if (c[i] > f[k] - 0.5e-9 && c[i] <= f[k+1] - 0.5e-9) n++
                                    if (n < mn) mn = n; if (n > mx) mx = n }
-        print mn, mx }' clk_b.e cycles_b.txt)"
+        print mn, mx }' clk_b.e step_response.txt)"
 count_ok=$(awk -v a="$cmin" -v b="$cmax" -v nd="$nd" 'BEGIN { print (a == nd && b == nd) ? 1 : 0 }')
-# correction: vctrl across the first compare against the first deviation's sign, and the
-# deviation from run (a)'s offset at the fork halved by the eleventh edge
-d0=$(awk -v s="$s_ps" 'NR == 1 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
-d10=$(awk -v s="$s_ps" 'NR == 11 { printf "%.3f", $2 * 1e12 - s }' cycles_b.txt)
-vat() {  # vctrl (column 10 of run_b1.txt) at time $1, linear between samples
+# correction: vctrl across the first compare against the first deviation's sign (the 0.2 ns
+# start), the same across the first stepped compare, and the deviation from run (a)'s offset at
+# the fork ten edges after the step less than half of the step's first
+dev() { awk -v s="$s_ps" -v k="$1" 'NR == k { printf "%.3f", $2 * 1e12 - s }' step_response.txt; }
+d0=$(dev 1); ds=$(dev $((kstep + 1))); d10=$(dev $((kstep + 11)))
+vat() {  # vctrl (column 10 of run_b2.txt) at time $1, linear between samples
   awk -v t="$1" '$1 >= t { if (n) printf "%.9g", pv + ($10 - pv) * (t - pt) / ($1 - pt); else printf "%.9g", $10
-                           f = 1; exit } { pt = $1; pv = $10; n = 1 } END { if (!f) exit 1 }' run_b1.txt \
+                           f = 1; exit } { pt = $1; pv = $10; n = 1 } END { if (!f) exit 1 }' run_b2.txt \
     || { echo "loop.sh: no vctrl at $1 s in run (b)" >&2; exit 1; }; }
+# a compare's window: from 1 ns before its earlier edge (ref or fb) to 1 ns before the next one's
+tcmp() { awk -v k="$1" 'NR == k { t = $1 + ($2 < 0 ? $2 : 0); printf "%.15e", t - 1e-9 }' step_response.txt; }
 dv1=$(fcalc "($(vat "$(fcalc "$t0b + $tref - 1e-9")") - $(vat "$(fcalc "$t0b - 1e-9")"))*1e3")
-correction_ok=$(awk -v d0="$d0" -v d10="$d10" -v dv="$dv1" 'BEGIN {
-  a = d0 < 0 ? -d0 : d0; b = d10 < 0 ? -d10 : d10
-  print ((d0 > 0 && dv > 0 || d0 < 0 && dv < 0) && b < a / 2) ? 1 : 0 }')
+dvs=$(fcalc "($(vat "$(tcmp $((kstep + 2)))") - $(vat "$(tcmp $((kstep + 1)))"))*1e3")
+correction_ok=$(awk -v d0="$d0" -v ds="$ds" -v d10="$d10" -v dv="$dv1" -v dvs="$dvs" 'BEGIN {
+  a = ds < 0 ? -ds : ds; b = d10 < 0 ? -d10 : d10
+  print ((d0 > 0 && dv > 0 || d0 < 0 && dv < 0) && (ds > 0 && dvs > 0 || ds < 0 && dvs < 0) && b < a / 2) ? 1 : 0 }')
 fig power_mw "$pw"
 fig count_ok "$count_ok"
 fig clk_per_fb_min_b "$cmin"
 fig clk_per_fb_max_b "$cmax"
 fig correction_ok "$correction_ok"
-fig offset_first_ps_b "$(awk 'NR == 1 { printf "%.3f", $2 * 1e12 }' cycles_b.txt)"
-fig offset_last_ps_b "$(awk 'NR == 11 { printf "%.3f", $2 * 1e12 }' cycles_b.txt)"
+fig offset_first_ps_b "$(awk 'NR == 1 { printf "%.3f", $2 * 1e12 }' step_response.txt)"
+fig offset_last_ps_b "$(awk -v n="$nsr" 'NR == n { printf "%.3f", $2 * 1e12 }' step_response.txt)"
 fig deviation_first_ps_b "$d0"
-fig deviation_last_ps_b "$d10"
+fig deviation_step_ps_b "$ds"
+fig deviation_step10_ps_b "$d10"
 fig dvctrl_first_mv_b "$dv1"
+fig dvctrl_step_mv_b "$dvs"
 fig ring_inplace_mhz_b "$(fcalc "1e-6/$tclk")"
-# b1 and b2 start alike (the same operating point and reference placement): their t0 apart, ps
-fig start_gap_ps_b "$(fcalc "($t0b2 - $t0b)*1e12")"
-fig offset_first_ps_b2 "$(awk 'NR == 1 { printf "%.3f", $2 * 1e12 }' step_response.txt)"
-fig step_time_ns_b "$(fcalc "($t0b2 + $tref + 1e-9)*1e9")"
+fig step_time_ns_b "$(fcalc "($t0b + $tref + 1e-9)*1e9")"
 fig sim_minutes_b_op "$(minutes $b_op_s)"
-fig sim_minutes_b1 "$(minutes "$(cat run_b1.secs)")"
 fig sim_minutes_b2 "$(minutes "$(cat run_b2.secs)")"
 fig sim_minutes_b "$(minutes $b_wall)"
-progress "b: transistor runs done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $b_wall) min (operating point $(minutes $b_op_s), b1 $(minutes "$(cat run_b1.secs)"), b2 $(minutes "$(cat run_b2.secs)") min of ngspice)"
+progress "b: transistor run done (count_ok $count_ok, correction_ok $correction_ok), $(minutes $b_wall) min (operating point $(minutes $b_op_s), the run $(minutes "$(cat run_b2.secs)") min of ngspice)"
 
 progress "0: waiting for the background job (the model's parameters)"
 model_collect
 progress "0: background job done"
 
-# ---- m. the model against b2's step --------------------------------------------------------------
+# ---- m. the model against run (b)'s step --------------------------------------------------------------
 # parameters: step 0's (the band in use alone), with the ring's frequencies at 0.70, 0.80 and 0.90 V
 # from step 1 (in place, at the loop deck's time step)
 progress "m: the model's comparison starts"
@@ -1079,9 +1085,7 @@ awk -v b="ring_f_b$band" -v pts="$pts" '
             print; print "# " b ": " r " window points from the loop bench step 1 (in place)"; next }
   { print }
   END { if (r != 3) { print "loop.sh: " r " of 0.70, 0.80, 0.90 V replaced in " b > "/dev/stderr"; exit 1 } }'   model/params.txt > params_cmp.txt || { echo "loop.sh: no comparison parameters" >&2; exit 1; }
-# the first stepped edge: b2's reference moves at 0.75 reference periods after its t0 (one edge
-# before the step: K = 1)
-kstep=$(awk -v t="$(fcalc "$t0b2 + 0.75*$tref")" '$1 < t { k++ } END { print k + 0 }' step_response.txt)
+# the first stepped edge: kstep, from b's figures above
 rc=0; "$model_bin" compare params_cmp.txt step_response.txt --band "$band" --n "$nd" --step-edge "$kstep"   --start-offset-ns 0.2 > model_compare.txt 2> model_compare.err || rc=$?
 if [ "$rc" != 0 ]; then echo "loop.sh: surfclock_model compare failed ($rc):" >&2; cat model_compare.err >&2; exit 1; fi
 grep '^#' model_compare.txt >&2 || true

@@ -224,10 +224,13 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
 The loop bench takes 11.4 / 12.2 / 11.4 minutes at tt / ss_hot / ff_cold alone on the machine
 (make loop, design runs) and 14.3 / 13.8 / 14.1 in CI beside the other benches: the ring's band
 search and fit (half a minute), the settling run (a) up to the lock rule (about 4 minutes), then
-three ngspice runs side by side: run (a) on to the settling rule, and run (b) from run (a)'s fork
-as b1 (ten reference cycles from a 0.2 ns offset: the count, the correction, the power) and b2 (the
-1 ns step one cycle after the start, about 7 to 9 minutes, the bench's longest path); then the
-model's comparison (seconds). Beside them one ngspice process at a lower CPU priority measures the
+two ngspice runs side by side: run (a) on to the settling rule, and run (b) from run (a)'s fork
+(every block on transistors, from a 0.2 ns offset, the 1 ns step one cycle after the start and
+0.4 us of its response, about 7 to 9 minutes, the bench's longest path: the count in every fb
+cycle, the correction's sign on the first compare and on the first stepped one and the step's
+deviation halved within ten edges, the power over its last ten cycles); then the model's
+comparison (seconds). The count, correction and power had a ten-cycle run of their own beside
+it (b1), 5.2 to 5.6 minutes of ngspice a corner in CI. Beside them one ngspice process at a lower CPU priority measures the
 model's parameters with the ring table in the band in use alone (about 3 minutes). It prints each
 step as it starts and ends with its minutes, and exits 0 when every row it judges printed. The
 pump's 2 us pulsed run is a design run (`make pump-pulse`), not a step of the bench. The bench
