@@ -36,7 +36,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of 553dd81, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of 280988a, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -66,7 +66,7 @@ parameters that the bench model measures on the schematic at that corner.
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
 | static phase error | <= 80 ps | 14.682 (ss_hot) | 1.0239 to 14.682 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.868 (ff_cold) | -74.905 to -71.868 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4903 (tt) | tt only | loop bench (b), extracted pump | met |
+| power at 1.0 GHz | <= 9 mW | 3.4871 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
 | model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
@@ -74,20 +74,20 @@ parameters that the bench model measures on the schematic at that corner.
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
-24 min 35 s on 8 cores and 153.9 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
-25 of 31 with the six misses pending, faults 3 of 3): inside the 30 minutes and within the 26 that
-leave room for the flow, but over the budget of 150 core-minutes and the 140 that leave that room
-(pending ci_budget). Where the time went: spec 18.5 minutes (1107 s), faults 5.6 minutes (336 s),
-the build and the unit, model and pump-drawing checks the rest. In the spec the osc bench's 15
-runs take 67 to 200 s each (about 27 core-minutes: the three corners' runs 162 to 200 s, the two
-ends that are a corner's own condition, ss_hot at 125 °C and 1.14 V and ff_cold at -40 °C and
-1.26 V, 167 and 152 s with every point, the other ten ends with the 0.70 and 0.90 V points alone
-67 to 81 s); the loop bench 14.3 / 13.8 / 14.1 minutes at tt / ss_hot /
-ff_cold (the ring 0.5 / 0.35 / 0.7, run (a) 8.9 / 10.0 / 7.8 with its fork at 4.1 to 4.7 minutes,
-b1 5.4 / 5.2 / 5.6 and b2 9.3 / 8.9 / 9.3 minutes from the fork; about 24 minutes of ngspice a
-corner beside the model's parameters in the background), the bench model 7.4 / 6.8 / 8.3 minutes
-(its steps on four slots); in the faults the bench model again at three corners under the filter
-fault. The earlier CI run on a fresh clone of 2fe6793 took 36 min 35 s and 171.0 core-minutes.
+23 min 2 s on 8 cores and 135.0 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
+25 of 31 with the six misses pending, faults 3 of 3): within the 26 minutes and 140 core-minutes
+that leave the flow its room in the budget of 30 minutes and 150 core-minutes. Where the time
+went: spec 17.2 minutes (1034 s), faults 5.4 minutes (321 s), the build and the unit, model and
+pump-drawing checks the rest. In the spec the osc bench's 15 runs take 63 to 174 s each (about 24
+core-minutes: the three corners' runs and the two ends that are a corner's own condition, ss_hot
+at 125 °C and 1.14 V and ff_cold at -40 °C and 1.26 V, with every point; the other ten ends with
+the 0.70 and 0.90 V points alone); the loop bench 12.9 / 13.2 / 13.3 minutes at tt / ss_hot /
+ff_cold (the ring 0.55 / 0.42 / 0.68, run (a) 8.0 / 8.9 / 7.3 with its fork at 3.8 to 4.5 minutes,
+run (b) 8.1 / 8.2 / 8.5 minutes from the fork, beside the model's parameters in the background),
+the bench model 5.7 / 5.3 / 5.9 minutes (its steps on four slots); in the faults the bench model
+again at three corners under the filter fault. Earlier CI runs on fresh clones: 553dd81, with a
+ten-cycle run b1 beside run (b), 24 min 35 s and 153.9 core-minutes; 2fe6793 36 min 35 s and
+171.0.
 
 The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
 the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
@@ -95,13 +95,15 @@ the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mism
 lock counter counting while the PFD is off (tests/faults/lock_closed_from_pd.patch) by the logic
 bench.
 
-The loop bench's transistor run (b) counts 20 clk cycles per fb at every corner and corrects a
-0.2 ns offset with the right sign: in ten reference cycles the phase moves from 203.7 to -13.2 ps
-off its settled value at tt, from 200.0 to -4.2 ps at ss_hot and from 200.9 to 2.4 ps at ff_cold
-(the CI run, b1). Its settling run (a) prints the pump's servo as it pulses in the loop: the
-servo's output vbp moves 0.07 / 0.34 / 0.01 mV and the replica node x 0.02 / 0.11 / 0.004 mV over
-the last 20 reference cycles at tt / ss_hot / ff_cold (budget 10 mV; over the whole run from a 0.5
-ns offset vbp spans 6.5 / 18.7 / 3.3 mV as vctrl moves) (the CI run, loop bench (a)).
+The loop bench's transistor run (b) counts 20 clk cycles in every fb cycle at every corner and
+corrects with the right sign: from the 0.2 ns start (203.7 / 200.0 / 200.9 ps off the fork's
+offset at tt / ss_hot / ff_cold) vctrl moves the right way on the first compare, and the 1 ns
+step's deviation (-816.0 / -815.5 / -827.5 ps on the first stepped edge) is 114.2 / 35.1 /
+124.4 ps ten edges later (the CI run). Its settling run (a) prints the pump's servo as it pulses
+in the loop: the servo's output vbp moves 0.07 / 0.34 / 0.01 mV and the replica node x 0.02 /
+0.11 / 0.004 mV over the last 20 reference cycles at tt / ss_hot / ff_cold (budget 10 mV; over the
+whole run from a 0.5 ns offset vbp spans 6.5 / 18.7 / 3.3 mV as vctrl moves) (the CI run, loop
+bench (a)).
 
 The bandwidth rows are the model's closed-loop -3 dB bandwidth at each window point (0.70, 0.80,
 0.90 V) of the band that the search picks for each N, with the loop locked there: the output at N
@@ -222,7 +224,7 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
                      # each configuration
 
 The loop bench takes 11.4 / 12.2 / 11.4 minutes at tt / ss_hot / ff_cold alone on the machine
-(make loop, design runs) and 14.3 / 13.8 / 14.1 in CI beside the other benches: the ring's band
+(make loop, design runs, with b1) and 12.9 / 13.2 / 13.3 in CI beside the other benches: the ring's band
 search and fit (half a minute), the settling run (a) up to the lock rule (about 4 minutes), then
 two ngspice runs side by side: run (a) on to the settling rule, and run (b) from run (a)'s fork
 (every block on transistors, from a 0.2 ns offset, the 1 ns step one cycle after the start and
@@ -230,20 +232,20 @@ two ngspice runs side by side: run (a) on to the settling rule, and run (b) from
 cycle, the correction's sign on the first compare and on the first stepped one and the step's
 deviation halved within ten edges, the power over its last ten cycles); then the model's
 comparison (seconds). The count, correction and power had a ten-cycle run of their own beside
-it (b1), 5.2 to 5.6 minutes of ngspice a corner in CI. Beside them one ngspice process at a lower CPU priority measures the
+it (b1), 5.2 to 5.6 minutes of ngspice a corner in CI (the CI run on 553dd81). Beside them one ngspice process at a lower CPU priority measures the
 model's parameters with the ring table in the band in use alone (about 3 minutes). It prints each
 step as it starts and ends with its minutes, and exits 0 when every row it judges printed. The
 pump's 2 us pulsed run is a design run (`make pump-pulse`), not a step of the bench. The bench
 model runs its parameter steps on four slots (benches/loop/slots.sh: the ring table's chains first,
 then the short steps and the noise lines' runs beside each other, in the bench run's own folder):
-2 min 8 s at ss_hot alone (design run), 6.8 to 8.3 minutes in CI beside the loop benches; the
+2 min 8 s at ss_hot alone (design run), 5.3 to 5.9 minutes in CI beside the loop benches; the
 logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on transistors alone
 (78 minutes of one core at tt in its design run, with the PFD and pump before the present ones).
 The osc bench loads the d2s with the gates that clk drives in the divider and the output stage;
 `make osc-loadcheck` runs its window points against the whole cells in their place
 (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of
 everything `make test` ran); its budget is 30 minutes on 8 cores and 150 core-minutes, and with the
-flow's bench still to come the rest must end within 26 minutes and 140 core-minutes (the split above).
+flow's bench still to come the rest ends within 26 minutes and 140 core-minutes (the split above).
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make,
 KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:

@@ -1529,3 +1529,15 @@ Cause: meas keeps 7 digits, so each edge time read at 1 to 3 us is rounded to 1 
 where the three-average settling test passes moves with it.
 Fix: none yet (pending osc_spread); the drift row's misses are larger than this spread.
 Run: osc bench design runs at tt with the reference settings (benches/osc.sp, its header).
+
+## 2026-12-24 CI at 153.9 core-minutes, over its 150 and the 140 that leave the flow room
+Seen: .ci/run on a fresh clone of 553dd81: 24 min 35 s (inside 26) but 153.9 core-minutes.
+Cause: the loop bench ran about 24 minutes of ngspice a corner: run (a) to its settling rule, and
+from its fork two transistor runs side by side, b1 (ten cycles from the 0.2 ns start: count,
+correction, power; 5.2 to 5.6 minutes) and b2 (the 1 ns step one cycle after the same start,
+0.4 us); b2 alone was the bench's longest path, so b1 cost core-minutes and no wall time.
+Fix: one transistor run (the former b2): the count over every fb cycle, the correction's sign on
+the first compare and on the first stepped one with the step's deviation halved in ten edges, the
+power over its last ten cycles (benches/loop.sh). At ss_hot the same static phase error, spur and
+model figures, power 2.9211 against 2.9249 mW (design run).
+Run: .ci/run on a fresh clone of 280988a: 23 min 2 s and 135.0 core-minutes, ci: PASS.
