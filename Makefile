@@ -126,7 +126,7 @@ pump-loops:
 pump_overlap_given := $(filter command line environment,$(origin OVERLAP))
 pump-pulse:
 ifneq ($(pump_overlap_given),)
-	VLIST=$(VLIST) SKEW=$(SKEW) bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+	@$(MAKE) --no-print-directory pump-overlap
 else
 	bash benches/run_deck.sh $@ $(CORNER)
 endif
@@ -135,7 +135,7 @@ endif
 # (doc/results/pump-pulse-extracted-$(CORNER).txt)
 pump-pulse-extracted: pex
 ifneq ($(pump_overlap_given),)
-	VLIST=$(VLIST) SKEW=$(SKEW) CP_NETLIST=build/extracted/cp_pex.spice bash benches/pump_overlap.sh $(OVERLAP) $(CORNER)
+	@$(MAKE) --no-print-directory pump-overlap-extracted
 else
 	CP_NETLIST=build/extracted/cp_pex.spice bash benches/run_deck.sh pump-pulse $(CORNER)
 endif

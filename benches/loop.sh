@@ -904,7 +904,6 @@ run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
 # the whole of run (b) from the fork in fork/: its operating point, then the run in the
 # background (its recipes in turn); run (a)'s failure ends the bench meanwhile
 run_b_all() {
-  local p rc tb
   t0=$(date +%s); spice_s=0
   progress "b: the transistor run (every block, started at run (a)'s fork) starts: the operating point"
   # the operating point with only the filter's voltages held gives every node's starting guess;
@@ -915,23 +914,19 @@ run_b_all() {
   b_op_s=$spice_s
   progress "b: operating point done, $(minutes $spice_s) min of ngspice; the run (the 1 ns step, part b2) starts"
   rm -f run_b2.rc run_b2.secs
-  for p in b2; do
-    (
-      rc=0; tb=$(date +%s)
-      ( spice_s=0; solve "run_$p" "B A D E C" run_b_gen run "$p"; echo "$spice_s" > "run_$p.secs" ) || rc=$?
-      echo "$rc" > "run_$p.rc"
-      progress "$p: ended ($rc), $(minutes $(( $(date +%s) - tb ))) min"
-    ) &
-    eval "${p}_pid=\$!"
-  done
+  (
+    rc=0; tb=$(date +%s)
+    ( spice_s=0; solve run_b2 "B A D E C" run_b_gen run b2; echo "$spice_s" > run_b2.secs ) || rc=$?
+    echo "$rc" > run_b2.rc
+    progress "b2: ended ($rc), $(minutes $(( $(date +%s) - tb ))) min"
+  ) &
+  b2_pid=$!
   while kill -0 "$b2_pid" 2>/dev/null; do
     a_failed && { echo "loop.sh: run (a) failed after its fork: run (b) ended" >&2; exit 1; }
     sleep 2
   done
   wait "$b2_pid" 2>/dev/null || true; b2_pid=""
-  for p in b2; do
-    [ "$(cat "run_$p.rc" 2>/dev/null)" = 0 ] || { echo "loop.sh: run (b), part $p, failed (see $SIGNOFF_DIR/run_$p.log)" >&2; exit 1; }
-  done
+  [ "$(cat run_b2.rc 2>/dev/null)" = 0 ] || { echo "loop.sh: run (b) failed (see $SIGNOFF_DIR/run_b2.log)" >&2; exit 1; }
   b_wall=$(( $(date +%s) - t0 ))
 }
 if [[ "$skip" != *" b "* ]]; then run_b_all; fi

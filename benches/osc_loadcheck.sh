@@ -48,8 +48,8 @@ awk -v f="$dir/cells.load" '
 grep -q '^Xdiv ' "$dir/cells/run.sp" || { echo "osc_loadcheck.sh: the bench's clk load markers were not found" >&2; exit 1; }
 sed -i 's/(gates) at/(cells) at/' "$dir/cells/run.sp"
 
-# every window point at any corner (the bench runs the 0.80 V points at a corner's own condition
-# alone unless osc_every_point is set)
+# every window point at any corner (the bench runs its 0.80 V points only at a corner's own
+# condition unless osc_every_point is set)
 run() { local t0=$SECONDS; ( cd "$dir/$1" && ngspice -b -D osc_every_point=1 run.sp > run.log 2>&1 ); echo $((SECONDS - t0)) > "$dir/$1/seconds"; }
 run gates & p1=$!
 run cells & p2=$!

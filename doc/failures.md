@@ -1541,3 +1541,12 @@ the first compare and on the first stepped one with the step's deviation halved 
 power over its last ten cycles (benches/loop.sh). At ss_hot the same static phase error, spur and
 model figures, power 2.9211 against 2.9249 mW (design run).
 Run: .ci/run on a fresh clone of 280988a: 23 min 2 s and 135.0 core-minutes, ci: PASS.
+
+## 2026-12-24 the layout fault's patch applied only with fuzz after the switch row changed
+Seen: tests/faults/cp_replica_drain_on_nup.patch still named the removed delayed-copy devices in
+its context lines once the switch row of layout/cp.py was redrawn; patch -p1 found its place by
+fuzz (signoff run signoff/cp.toml: the fault still caught by LVS).
+Cause: the patch's context is the list S beside the line it changes.
+Fix: the patch made again against the present layout/cp.py; patch --dry-run applies it with no
+fuzz or offset.
+Run: patch -p1 --dry-run on a copy of the tree; signoff run signoff/cp.toml in CI (faults 1 of 1).
