@@ -76,8 +76,12 @@ In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
 23 min 2 s on 8 cores and 135.0 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
 25 of 31 with the six misses pending, faults 3 of 3): within the 26 minutes and 140 core-minutes
-that leave the flow its room in the budget of 30 minutes and 150 core-minutes. Where the time
-went: spec 17.2 minutes (1034 s), faults 5.4 minutes (321 s), the build and the unit, model and
+that leave the flow its room in the budget of 30 minutes and 150 core-minutes. A second CI run on
+a fresh clone of 13ddd52 (the same benches: only a make target's recipe, a comment and the run
+(b) launch's shell written anew) printed the same table and took 26 min 9 s and 149.4
+core-minutes: every step 5 to 15 % slower (the osc bench's runs 1647 s against 1441 s in all), so
+the room for the flow is not held from run to run (pending ci_budget). Where the time went, in the
+first: spec 17.2 minutes (1034 s), faults 5.4 minutes (321 s), the build and the unit, model and
 pump-drawing checks the rest. In the spec the osc bench's 15 runs take 63 to 174 s each (about 24
 core-minutes: the three corners' runs and the two ends that are a corner's own condition, ss_hot
 at 125 °C and 1.14 V and ff_cold at -40 °C and 1.26 V, with every point; the other ten ends with
@@ -85,7 +89,8 @@ the 0.70 and 0.90 V points alone); the loop bench 12.9 / 13.2 / 13.3 minutes at 
 ff_cold (the ring 0.55 / 0.42 / 0.68, run (a) 8.0 / 8.9 / 7.3 with its fork at 3.8 to 4.5 minutes,
 run (b) 8.1 / 8.2 / 8.5 minutes from the fork, beside the model's parameters in the background),
 the bench model 5.7 / 5.3 / 5.9 minutes (its steps on four slots); in the faults the bench model
-again at three corners under the filter fault. Earlier CI runs on fresh clones: 553dd81, with a
+again at three corners under the filter fault (the second run: spec 1141 s, faults 394 s, the
+loop bench 14.3 / 13.7 / 14.6 minutes). Earlier CI runs on fresh clones: 553dd81, with a
 ten-cycle run b1 beside run (b), 24 min 35 s and 153.9 core-minutes; 2fe6793 36 min 35 s and
 171.0.
 
