@@ -1541,6 +1541,9 @@ the first compare and on the first stepped one with the step's deviation halved 
 power over its last ten cycles (benches/loop.sh). At ss_hot the same static phase error, spur and
 model figures, power 2.9211 against 2.9249 mW (design run).
 Run: .ci/run on a fresh clone of 280988a: 23 min 2 s and 135.0 core-minutes, ci: PASS.
+Then: a second run on a fresh clone of 13ddd52 (the same benches, the same table) took 26 min 9 s
+and 149.4 core-minutes, every step 5 to 15 % slower: the 26 and 140 are not held from run to run
+(pending ci_budget).
 
 ## 2026-12-24 the layout fault's patch applied only with fuzz after the switch row changed
 Seen: tests/faults/cp_replica_drain_on_nup.patch still named the removed delayed-copy devices in
