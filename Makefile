@@ -34,6 +34,13 @@ build/extracted/cp_pex.spice: build/layout/cp.gds blocks/cp.sp layout/pex.sh
 layout-png: build/layout/cp.gds
 	$(KLAYOUT) -rd gds=build/layout/cp.gds -rd png=doc/plots/cp_layout.png -r layout/png.py
 
+# doc/results/area-estimate.txt: each block's area estimated from its devices (the kit's PCells at
+# the schematic's sizes) at the drawn pump's density (layout/area_estimate.py); the pump's own
+# drawn area beside it
+.PHONY: area
+area: build/layout/cp.gds
+	$(KLAYOUT) -rd out=doc/results/area-estimate.txt -r layout/area_estimate.py
+
 include meas/meas.mk
 
 # the C++ loop model (model/model.mk): `make model-build` builds build/model/surfclock_model and
@@ -199,6 +206,33 @@ include tb/logic.mk
 logic-build: build/logic/bench/logic_bench
 logic:
 	bash tb/logic.sh
+
+# doc/results/modes-tt.txt: the logic bench's cases with the times and frequencies that each saw
+# (its `saw:` lines: lock at N = 10, 15, 20, band override, bypass, pd and back, N changed in lock,
+# cal_fail, the reference lost), from one run of tb/logic.sh (model with the Verilated logic)
+.PHONY: modes
+modes:
+	mkdir -p build/modes
+	bash tb/logic.sh > build/modes/logic.txt
+	{ echo "# the logic bench's cases and what each saw: tb/logic.sh (make logic), model with the Verilated"; \
+	  echo "# logic on tests/cases/logic/tt.params (-40 C and 125 C sets for the drift cases); written by make modes"; \
+	  echo "# on $$(date -u +%Y-%m-%d); each case's checks are in the bench's own output"; \
+	  grep -E '^(case |  saw: |# [0-9]+ cases|# directed)' build/modes/logic.txt; \
+	  grep -E '^[a-z_]+ = [0-9]+$$' build/modes/logic.txt; } > doc/results/modes-tt.txt
+	@grep -q '^failures = 0$$' doc/results/modes-tt.txt || { echo "make modes: the logic bench failed"; exit 1; }
+
+# the logic's OpenROAD flow (signoff bench `flow`, flow/flow.sh): the kit's stock flow (ORFS) on
+# IHP SG13G2 with flow/config.mk and flow/constraint.sdc in build/flow, then the routed slack at
+# the slow and fast corners, the router's violations, the flow's time and the layout's areas
+.PHONY: flow flow-png
+flow:
+	bash flow/flow.sh
+
+# doc/plots/logic_layout.png from the flow's routed GDS (make flow first), by layout/png.py
+FLOW_GDS := build/flow/results/ihp-sg13g2/surfclock_logic/base/6_final.gds
+flow-png:
+	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
+	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=doc/plots/logic_layout.png -rd texts=0 -rd width=500 -r layout/png.py
 
 # the jitter estimate's noise at $(CORNER) (design run, schematic): the self-test of its readings,
 # then benches/loop/noise.sh on a copy of NOISE_PARAMS (the model bench's parameter file, or by

@@ -24,6 +24,10 @@
 # a rail (blocks/div.sp); without the holds they leaked to mid-supply and this figure read 20.9 uA
 # at tt (make pd, design run, schematic). The transient's window is 0.6 to 1.0 us after pd, with
 # the reference running.
+# The same meters give each block's average supply current in the run before the logic's pd order
+# (i_run_<block>_ua, over i_run's window: the last five reference cycles before k = 52, the loop
+# 140 to 240 ns after its release from the preset) and their sum (i_run_blocks_sum_ma, against
+# i_run_ma).
 # Runs at the corner's temperature, and at tt again at 125 C (same process and supply), the two
 # on two cores. Figures (name = number) in doc/results/pd-CORNER.txt; the
 # 125 C run's names end in _125c. Exits non-zero when a simulation or a measurement fails.
@@ -129,6 +133,13 @@ meas tran i_pd avg i(vdd) from=$(fcalc "$t_pd + 0.6e-6") to=$(fcalc "$t_pd + 1.0
 * in pd with bypass = 1: the output stage drives the reference into 100 fF
 meas tran i_pd_byp avg i(vdd) from=$(fcalc "$t_b1 + 0.1e-6") to=$(fcalc "$t_b1 + 0.3e-6")
 $(for b in $blocks; do l=$(echo "$b" | tr 'A-Z' 'a-z'); echo "meas tran ib_$l avg i(v.xpll.vm_$l) from=$(fcalc "$t_pd + 0.6e-6") to=$(fcalc "$t_pd + 1.0e-6")"; echo "let y = 1e6 * ib_$l"; echo "echo \"FIG i_pd_${l#x}_ua = \$&y\""; done)
+* running, block by block over the same window as i_run (the loop 140 to 240 ns after its release
+* from the preset, near lock: not the settled lock of the loop bench's power row), and their sum
+* against i_run (every instance on vdd has its meter: the sum is the supply current)
+let irsum = 0
+$(for b in $blocks; do l=$(echo "$b" | tr 'A-Z' 'a-z'); echo "meas tran ir_$l avg i(v.xpll.vm_$l) from=$(fcalc "$t_off - 1e-9 - 5*$tref") to=$(fcalc "$t_off - 1e-9")"; echo "let irsum = irsum + ir_$l"; echo "let y = 1e6 * ir_$l"; echo "echo \"FIG i_run_${l#x}_ua = \$&y\""; done)
+let y = 1e3 * irsum
+echo "FIG i_run_blocks_sum_ma = \$&y"
 meas tran clkout_max max v(clk_out) from=$(fcalc "$t_pd + 0.1e-6") to=$(fcalc "$t_b1")
 meas tran clkout_hi max v(clk_out) from=$(fcalc "$t_b1 + 0.1e-6") to=$(fcalc "$t_b0")
 meas tran itail_pd find v(xpll.itail) at=$(fcalc "$t_w - 1e-9")

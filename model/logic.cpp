@@ -2,6 +2,7 @@
 #include "logic.hpp"
 
 #include "Vsurfclock_logic.h"
+#include "Vsurfclock_logic___024root.h"  // the flops that probe() reads (Verilator's root class)
 #include "verilated.h"
 
 namespace sc {
@@ -61,6 +62,20 @@ LogicOut Logic::out() const {
     o.pready = t.pready;
     o.pslverr = t.pslverr;
     return o;
+}
+
+// the flops by their names in Verilator's root class (surfclock_logic__DOT__<instance>__DOT__<flop>)
+LogicProbe Logic::probe() const {
+    const auto* r = impl_->top.rootp;
+    LogicProbe p;
+    p.rst_n = impl_->top.rst_n;
+    p.rst_ref_n = r->surfclock_logic__DOT__rst_ref_n;
+    p.seq_state = r->surfclock_logic__DOT__u_seq__DOT__state & 0x7;
+    p.search_phase = r->surfclock_logic__DOT__u_search__DOT__phase & 0x3;
+    p.search_step = r->surfclock_logic__DOT__u_search__DOT__step & 0x7;
+    p.search_count = r->surfclock_logic__DOT__u_search__DOT__acc & 0xFF;
+    p.search_rpt = r->surfclock_logic__DOT__u_search__DOT__rpt;
+    return p;
 }
 
 }  // namespace sc

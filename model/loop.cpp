@@ -126,7 +126,8 @@ void Loop::on_ref_rise() {
             read_logic();
         }
         if (trace_) {
-            trace_->push_back({t_, filter_.vtune(), filter_.vctrl(), vco_.f(filter_.vtune()), lout_.lock, vco_.band()});
+            trace_->push_back({t_, filter_.vtune(), filter_.vctrl(), vco_.f(filter_.vtune()), lout_.lock, vco_.band(),
+                               lout_, logic_probe()});
         }
     }
     next_fall_ = next_rise_ + tref_ / 2;
@@ -274,6 +275,7 @@ void Loop::set_rst_n(bool v) {
 }
 
 LogicOut Loop::logic_out() const { return lout_; }
+LogicProbe Loop::logic_probe() const { return logic_ ? logic_->probe() : LogicProbe{}; }
 
 void Loop::set_controls(const Controls& c) {
     if (logic_) throw std::logic_error("set_controls: the logic drives the controls");

@@ -48,10 +48,12 @@ struct LoopState {
     Controls ctl;
 };
 
-struct TracePoint {  // one a reference edge
+struct TracePoint {  // one a reference edge, after the logic has taken it
     double t, vtune, vctrl, f_out;
     bool lock;
     int band;
+    LogicOut pins;      // every pin of the logic (default without the logic)
+    LogicProbe probe;   // the sequencer's and the search's flops (default without the logic)
 };
 
 class Loop {
@@ -80,6 +82,7 @@ public:
     bool apb_idle() const { return apb_q_.empty() && apb_phase_ == 0; }
     void set_rst_n(bool v);
     LogicOut logic_out() const;
+    LogicProbe logic_probe() const;   // flops besides the pins (with_logic only; default without)
 
     // without the logic
     void set_controls(const Controls& c);

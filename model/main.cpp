@@ -182,11 +182,18 @@ int do_run(const sc::Params& p, const std::map<std::string, std::string>& o) {
     if (o.count("trace")) {
         std::ofstream out(o.at("trace"));
         if (!out) throw std::runtime_error(o.at("trace") + ": cannot write the trace");
-        out << "# surfclock_model run " << p.source << " --n " << n << ": model; one line a reference edge\n";
-        out << "# t_s vtune_v vctrl_v f_out_hz lock band\n";
-        char buf[160];
+        out << "# surfclock_model run " << p.source << " --n " << n << ": model with the Verilated logic; one line a "
+               "reference edge, after the logic has taken it (pins, then flops of the sequencer and the search)\n";
+        out << "# t_s vtune_v vctrl_v f_out_hz lock band pd pfd_en preset_en div_rst out_en bypass lol cal_done cal_fail "
+               "ndiv rst_n rst_ref_n seq_state search_phase search_step search_count search_rpt\n";
+        char buf[256];
         for (const auto& t : tr) {
-            std::snprintf(buf, sizeof buf, "%.9e %.6f %.6f %.6e %d %d\n", t.t, t.vtune, t.vctrl, t.f_out, t.lock ? 1 : 0, t.band);
+            const sc::LogicOut& o = t.pins;
+            const sc::LogicProbe& q = t.probe;
+            std::snprintf(buf, sizeof buf, "%.9e %.6f %.6f %.6e %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d %d\n",
+                          t.t, t.vtune, t.vctrl, t.f_out, t.lock ? 1 : 0, t.band, o.pd, o.pfd_en, o.preset_en, o.div_rst,
+                          o.out_en, o.bypass, o.lol, o.cal_done, o.cal_fail, o.ndiv, q.rst_n, q.rst_ref_n, q.seq_state,
+                          q.search_phase, q.search_step, q.search_count, q.search_rpt);
             out << buf;
         }
         if (!out) throw std::runtime_error(o.at("trace") + ": write failed");

@@ -60,6 +60,22 @@ model-plots: build/model/surfclock_model
 	python3 model/plot_model.py lock build/model/lock_$(or $(CORNER),tt).txt doc/plots/lock_$(or $(CORNER),tt).png "$(PARAMS), N = 20, model"
 	python3 model/plot_model.py noise build/model/noise_$(or $(CORNER),tt).txt doc/plots/noise_$(or $(CORNER),tt).png "$(PARAMS), model estimate"
 
+# the start-up from reset as a timed sequence (model with the Verilated logic; the logic bench's tt
+# set, N = 20): `surfclock_model run --trace` (the pins and the sequencer's and search's flops a
+# reference edge), then model/startup.py writes the events' table and figures to
+# doc/results/startup-tt.txt and model/plot_model.py the plot doc/plots/startup_tt.png
+STARTUP_PARAMS := tests/cases/logic/tt.params
+.PHONY: startup
+startup: build/model/surfclock_model
+	mkdir -p build/startup
+	build/model/surfclock_model run $(STARTUP_PARAMS) --n 20 --trace build/startup/trace_tt.txt > build/startup/run_tt.txt
+	python3 model/startup.py build/startup/trace_tt.txt build/startup/run_tt.txt \
+	  "build/model/surfclock_model run $(STARTUP_PARAMS) --n 20 --trace build/startup/trace_tt.txt" > build/startup/startup-tt.txt
+	cp build/startup/startup-tt.txt doc/results/startup-tt.txt
+	python3 model/plot_model.py startup build/startup/trace_tt.txt doc/plots/startup_tt.png \
+	  "tt, N = 20, model with the Verilated logic (make startup)"
+	@cat doc/results/startup-tt.txt
+
 ifneq ($(notdir $(firstword $(MAKEFILE_LIST))),model.mk)
 .DEFAULT_GOAL := $(model_goal)
 endif

@@ -6,6 +6,9 @@
                                             lock shown as a bar under the time axis
   plot_model.py noise TABLE OUT.png LABEL   output phase noise by source from `surfclock_model noise`
                                             (its `# f_hz total <src>...` table), dBc/Hz against offset
+  plot_model.py startup TRACE OUT.png LABEL the start-up from reset (make startup): output frequency,
+                                            vtune, the band and the logic's pins against time, from
+                                            reset to 2 us after out_en rises
 
 LABEL names the run that made the data (parameter file, corner, "model"). Fails when a file is
 missing or garbled or `convert` is missing.
@@ -98,16 +101,36 @@ def read_rows(path, ncols):
     return rows
 
 
-def render(draw, out):
+def read_trace(path):
+    """The columns of a `surfclock_model run --trace` file by name (its `# t_s ...` header line)."""
+    names = None
+    try:
+        for line in open(path):
+            if line.startswith("# t_s "):
+                names = line[1:].split()
+                break
+    except OSError as e:
+        fail(str(e))
+    if not names:
+        fail(f"{path}: no '# t_s ...' header line")
+    for need in ("t_s", "vtune_v", "vctrl_v", "f_out_hz", "lock"):
+        if need not in names:
+            fail(f"{path}: no column {need} in its header")
+    rows = read_rows(path, len(names))
+    return {n: [r[k] for r in rows] for k, n in enumerate(names)}
+
+
+def render(draw, out, w=W, h=H):
     if not shutil.which("convert"):
         fail("ImageMagick's convert is missing")
-    subprocess.run(["convert", "-size", f"{W}x{H}", "xc:white", *draw, "-strip", "-colors", "64", "PNG8:" + out],
+    subprocess.run(["convert", "-size", f"{w}x{h}", "xc:white", *draw, "-strip", "-colors", "64", "PNG8:" + out],
                    check=True)
     print(f"plot_model.py: wrote {out}")
 
 
 def plot_lock(trace, out, label):
-    rows = read_rows(trace, 6)  # t vtune vctrl f_out lock band
+    c = read_trace(trace)
+    rows = list(zip(c["t_s"], c["vtune_v"], c["vctrl_v"], c["f_out_hz"], c["lock"]))  # t vtune vctrl f_out lock
     t = [r[0] * 1e6 for r in rows]
     f = [r[3] * 1e-6 for r in rows]
     v = [r[1] for r in rows]
@@ -166,10 +189,102 @@ def plot_noise(table, out, label):
     render(draw, out)
 
 
+def segments(t, x):
+    """(start, end) spans where x is high, on the trace's own edges."""
+    segs, start = [], None
+    for ti, xi in zip(t, x):
+        if xi > 0.5 and start is None:
+            start = ti
+        if xi < 0.5 and start is not None:
+            segs.append((start, ti))
+            start = None
+    if start is not None:
+        segs.append((start, t[-1]))
+    return segs
+
+
+def plot_startup(trace, out, label):
+    c = read_trace(trace)
+    pins = ["rst_ref_n", "preset_en", "div_rst", "pfd_en", "cal_done", "lock", "out_en"]
+    for need in ["band", "search_phase", "search_count"] + pins:
+        if need not in c:
+            fail(f"{trace}: no column {need} (a trace of surfclock_model run with the logic's pins)")
+    t_all = [x * 1e6 for x in c["t_s"]]
+    oe = [ti for ti, x in zip(t_all, c["out_en"]) if x > 0.5]
+    if not oe:
+        fail(f"{trace}: out_en never rises: no start-up to plot")
+    t_end = math.ceil(oe[0] + 2.0)
+    keep = [i for i, ti in enumerate(t_all) if ti <= t_end]
+    t = [t_all[i] for i in keep]
+    col = {k: [v[i] for i in keep] for k, v in c.items()}
+    f = [x * 1e-6 for x in col["f_out_hz"]]
+    v = col["vtune_v"]
+    b = col["band"]
+    w, h = 720, 700
+    x0, x1 = 110, 690
+    xt = nice_ticks(0, t_end, 8)
+    draw = []
+    # the search's counting windows, shaded behind the three analog panels
+    counting = segments(t, [1 if p == 2 else 0 for p in col["search_phase"]])
+    p1 = Panel(x0, x1, 210, 50, 0, t_end, 0, 1200)
+    p2 = Panel(x0, x1, 350, 230, 0, t_end, 0, 1.2)
+    p3 = Panel(x0, x1, 470, 370, 0, t_end, 0, 15)
+    draw += ["-stroke", "none", "-fill", "#eeeeff"]
+    for a, e in counting:
+        for p in (p1, p2, p3):
+            xa, _ = p.px(a, 0)
+            xb, _ = p.px(e, 0)
+            draw += ["-draw", f"rectangle {xa:.1f},{p.y1} {xb:.1f},{p.y0}"]
+    p1.frame(draw, xt, [0, 200, 400, 600, 800, 1000, 1200], lambda x: f"{x:g}", lambda y: f"{y:g}", "f_out (MHz)")
+    # each window's band and count (the count read after its last cycle)
+    for a, e in counting:
+        i = t.index(e)
+        xa, _ = p1.px(a, 0)
+        draw += ["-stroke", "none", "-fill", "#333366", "-font", FONT, "-pointsize", "10",
+                 "-draw", f"text {xa + 3:.0f},{p1.y0 - 6} 'b{b[i - 1]:.0f}: {col['search_count'][i]:.0f}'"]
+    p1.line(draw, [0, t_end], [1000, 1000], "#88aa88", 1)
+    p1.line(draw, t, f, "#0044cc")
+    p2.frame(draw, xt, [0, 0.4, 0.8, 1.2], lambda x: f"{x:g}", lambda y: f"{y:.1f}", "vtune (V)")
+    for y in (0.7, 0.9):
+        p2.line(draw, [0, t_end], [y, y], "#88aa88", 1)
+    p2.line(draw, t, v, "#cc0000")
+    p3.frame(draw, xt, [0, 4, 8, 12, 15], lambda x: f"{x:g}", lambda y: f"{y:g}", "band")
+    # the band as steps
+    bx, by = [t[0]], [b[0]]
+    for i in range(1, len(t)):
+        if b[i] != b[i - 1]:
+            bx += [t[i], t[i]]
+            by += [b[i - 1], b[i]]
+    bx.append(t[-1]), by.append(b[-1])
+    p3.line(draw, bx, by, "#008800")
+    # the logic's pins as bars, one a row
+    y = 490
+    draw += ["-stroke", "black", "-strokewidth", "1", "-fill", "none",
+             "-draw", f"rectangle {x0},{y - 4} {x1},{y + 14 * len(pins) + 2}"]
+    for k, name in enumerate(pins):
+        yy = y + 14 * k
+        draw += ["-stroke", "none", "-fill", "#aa6600"]
+        for a, e in segments(t, col[name]):
+            xa, _ = p3.px(a, 0)
+            xb, _ = p3.px(e, 0)
+            draw += ["-draw", f"rectangle {xa:.1f},{yy} {max(xb, xa + 1):.1f},{yy + 9}"]
+        draw += ["-fill", "black", "-font", FONT, "-pointsize", "11", "-draw", f"text 20,{yy + 9} '{name}'"]
+    yb = y + 14 * len(pins) + 2
+    draw += ["-stroke", "none", "-fill", "black", "-font", FONT, "-pointsize", "11"]
+    for x in xt:
+        a, _ = p3.px(x, 0)
+        draw += ["-draw", f"text {a - 8:.0f},{yb + 15} '{x:g}'"]
+    draw += ["-draw", f"text {(x0 + x1) // 2 - 60},{yb + 32} 't (us from reset)'",
+             "-fill", "#6666aa", "-draw", f"text {x0},{yb + 50} 'shaded: the windows in which the band search counts fb (64 reference cycles each)'",
+             "-fill", "black", "-pointsize", "12", "-draw", f"text {x0},30 'start-up from reset: {label}'"]
+    render(draw, out, w, h)
+
+
 def main():
-    if len(sys.argv) != 5 or sys.argv[1] not in ("lock", "noise"):
+    kinds = {"lock": plot_lock, "noise": plot_noise, "startup": plot_startup}
+    if len(sys.argv) != 5 or sys.argv[1] not in kinds:
         sys.exit(__doc__)
-    (plot_lock if sys.argv[1] == "lock" else plot_noise)(sys.argv[2], sys.argv[3], sys.argv[4])
+    kinds[sys.argv[1]](sys.argv[2], sys.argv[3], sys.argv[4])
 
 
 if __name__ == "__main__":

@@ -65,6 +65,8 @@
 //   open; and at the
 //   output stage (tb/outstage.hpp, the rules of blocks/outbuf.sp on the model's ring clock and
 //   the reference): no pulse under 0.4 ns and no period shorter than 1 GHz's less 1 %.
+// Some cases also print measured times for the record (the bypass hand-over, the relock from the
+// pd pin's fall, cal_done's time with cal_fail); no check reads them.
 // Prints each case's result, then `checks = N` and `failures = N`. A case that stops (an exception
 // from the model, a missing -40 C or 125 C set for the drift cases) is a failed check that says
 // why. Exit status 0 when the bench ran (the figure is judged by signoff), 1 when it could not (the
@@ -304,6 +306,8 @@ const sc::Params* g_hot = nullptr;
 std::string g_sets_err;  // why the -40 C or 125 C set could not be read
 
 std::string us(double t_s) { return f2s("%.2f us", t_s * 1e6); }
+// a time after t0 in ns (a measured time printed for the record; "never" when it did not happen)
+std::string ns_after(double t, double t0) { return t < 0 ? std::string("never") : f2s("%.0f ns", (t - t0) * 1e9); }
 std::string mhz(double f) { return f2s("%.1f MHz", f * 1e-6); }
 
 // the invariants held at every reference edge of the case (design reviews R5, R6), and the output
@@ -421,10 +425,23 @@ void bypass(Case& c) {
     const double fref = 1 / s.tref();
     c.check(await_lock(s, 30e-6) > 0, "lock from reset");
     s.run_to(s.t() + 1e-6);
+    // the hand-over times below are read on the bench's 2 ns steps, from the write's start
+    const double tw_on = s.t();
     s.write(kCtrl, kAuto | kBypass);
-    s.run_to(s.t() + 0.5e-6);
+    double t_byp = -1, t_clk_off = -1, t_ref_on = -1;
+    const auto handover_on = [&] {
+        if (t_byp < 0 && s.pins().bypass) t_byp = s.t();
+        if (t_clk_off < 0 && !s.stage().clk_passes()) t_clk_off = s.t();
+        if (t_ref_on < 0 && s.stage().ref_passes()) t_ref_on = s.t();
+        return t_byp >= 0 && t_clk_off >= 0 && t_ref_on >= 0;
+    };
+    const double t_on_end = s.t() + 0.5e-6;
+    s.wait_for(handover_on, 0.5e-6);  // watched on the case's own 0.5 us wait, then the rest of it
+    s.run_to(t_on_end);
     double vt, fo;
     s.measure(2e-6, vt, fo);
+    c.note("bypass set in lock: the bypass pin rose " + ns_after(t_byp, tw_on) + ", the ring off clk_out " + ns_after(t_clk_off, tw_on) +
+           ", the reference at clk_out " + ns_after(t_ref_on, tw_on) + " after the CTRL write's start");
     c.note("bypass in lock: clk_out " + mhz(fo));
     c.check(s.pins().bypass && s.pins().out_en && s.stage().ref_passes() && !s.stage().clk_passes(), "bypass in lock: the reference passes, the ring does not");
     c.check(fout_near(fo, fref, 2e-6), "clk_out at the reference: " + mhz(fo));
@@ -443,9 +460,21 @@ void bypass(Case& c) {
     c.check(std::fabs(f_search - fref) <= 1e-3 * fref + 1 / (s.t() - tr), "clk_out the reference through the search (" + mhz(f_search) + ")");
     c.check(tl > 0 && s.pins().out_en && s.pins().bypass, "lock at N = 16 with bypass held");
     // bypass cleared in lock: the ring's clock takes over
+    const double tw_off = s.t();
     s.write(kCtrl, kAuto);
-    s.run_to(s.t() + 0.5e-6);
+    double t_nobyp = -1, t_ref_off = -1, t_clk_on = -1;
+    const auto handover_off = [&] {
+        if (t_nobyp < 0 && !s.pins().bypass) t_nobyp = s.t();
+        if (t_ref_off < 0 && !s.stage().ref_passes()) t_ref_off = s.t();
+        if (t_clk_on < 0 && s.stage().clk_passes()) t_clk_on = s.t();
+        return t_nobyp >= 0 && t_ref_off >= 0 && t_clk_on >= 0;
+    };
+    const double t_off_end = s.t() + 0.5e-6;
+    s.wait_for(handover_off, 0.5e-6);
+    s.run_to(t_off_end);
     s.measure(2e-6, vt, fo);
+    c.note("bypass cleared in lock: the bypass pin falls " + ns_after(t_nobyp, tw_off) + ", the reference off clk_out " +
+           ns_after(t_ref_off, tw_off) + ", the ring at clk_out " + ns_after(t_clk_on, tw_off) + " after the CTRL write's start");
     c.note("bypass cleared in lock: clk_out " + mhz(fo));
     c.check(!s.pins().bypass && s.stage().clk_passes() && !s.stage().ref_passes(), "bypass cleared: the ring passes, the reference does not");
     c.check(fout_near(fo, 16 * fref, 2e-6), "clk_out at 16 fref: " + mhz(fo));
@@ -477,10 +506,14 @@ void power_down(Case& c) {
     // back
     const double tw = s.t();
     s.write(kCtrl, kAuto);
-    c.check(s.wait_for([&] { return !s.pins().pd; }, 3 * s.tref()) > 0 && s.pins().preset_en && !s.pins().pfd_en,
+    const double t_pd_fell = s.wait_for([&] { return !s.pins().pd; }, 3 * s.tref());
+    c.check(t_pd_fell > 0 && s.pins().preset_en && !s.pins().pfd_en,
             "pd cleared: the pd pin falls and the sequence starts with the preset closed");
     c.check(await_lock(s, 20e-6) > 0, "relock after pd");
+    const double t_relock = s.loop().last_lock_rise();
     locked_checks(c, s, 20, tw, "pd cleared");
+    c.note("the pd pin fell " + ns_after(t_pd_fell, tw) + " after the CTRL write's start (read on 2 ns steps); lock " +
+           (t_pd_fell > 0 && t_relock > t_pd_fell ? us(t_relock - t_pd_fell) + " after the pd pin fell" : std::string("never after it")));
     // pd with bypass: the reference at the output through the power-down
     s.write(kCtrl, kAuto | kBypass);
     s.run_to(s.t() + 0.5e-6);
@@ -592,11 +625,14 @@ void cal_fail_ref(Case& c, double fref, const std::string& what, int end_band) {
     Sim s(*g_tt);
     s.set_fref(fref);
     const double td = s.wait_for([&] { return s.pins().cal_done; }, 600 * s.tref());
+    const bool fail_at_done = s.pins().cal_fail;  // cal_fail as cal_done rose
     const unsigned bd = td > 0 ? s.read(kBand) : 0;
     const int cnt = (bd >> 8) & 0xFF;
     c.note(what + ": search ended " + (td > 0 ? f2s("%.0f", td / s.tref()) + " reference cycles after reset" : std::string("never")) +
            ", band " + std::to_string(s.pins().band) + ", count " + std::to_string(cnt) +
            ", cal_fail " + std::to_string(s.pins().cal_fail));
+    c.note(td > 0 ? "cal_done " + std::string(fail_at_done ? "with cal_fail " : "without cal_fail ") + us(td) +
+                    " after reset (read on 2 ns steps)" : std::string("cal_done never rose"));
     c.check(td > 0 && s.pins().cal_fail && s.pins().band == end_band, "cal_fail at band " + std::to_string(end_band));
     if (end_band == 15) c.check(cnt > 73, "band 15's count above 73 (it cannot reach the target)");
     else c.check(cnt < 56, "band 0's count below 56 (it cannot reach the target)");

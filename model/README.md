@@ -21,7 +21,7 @@ each corner; the model holds no circuit value of its own.
 | filter.hpp/.cpp | R1 C1, C2, R3 C3 and the preset, advanced exactly between events (modal exponential) |
 | vco.hpp | f(vtune, band) of 16 bands, Kvco, the tail current; moved or scaled while running |
 | divider.hpp | /N on the output phase, latency, reset and its aligned release (blocks/div.sp header) |
-| logic.hpp/.cpp | the Verilated surfclock_logic (generated into build/model/vlogic/, never committed) |
+| logic.hpp/.cpp | the Verilated surfclock_logic (generated into build/model/vlogic/, never committed); its pins, and a few flops read for the start-up trace |
 | loop.hpp/.cpp | the event loop and the API below |
 | lock.hpp/.cpp | a start-up from reset and its lock time |
 | smallsignal.hpp/.cpp | G(s): crossover, phase margin, closed-loop -3 dB bandwidth (not the crossover, R2) |
@@ -30,7 +30,8 @@ each corner; the model holds no circuit value of its own.
 | sweep.hpp/.cpp | the rows: N = 10 to 20, the window, worst picks |
 | main.cpp | the command line |
 | tests.cpp | model_tests |
-| plot_model.py | the lock-transient and phase-noise plots (ImageMagick's convert) |
+| plot_model.py | the lock-transient, phase-noise and start-up plots (ImageMagick's convert) |
+| startup.py | the start-up from reset as a timed sequence, from a `run --trace` file (make startup) |
 
 ## Build and test
 
@@ -84,8 +85,21 @@ the same top (an empty list fails: the model does not run without the logic).
 - `run`: one start-up from reset; prints lock_us, band, vtune_lock_v, cal_fail, lol; `--ring-from`
   takes the ring's and tail's tables from another parameter file from T2 on (a drift after
   calibration, design review R4: lock at one temperature's tables, then the other's); `--trace` writes
-  `t_s vtune_v vctrl_v f_out_hz lock band`, one line a reference edge, for the lock-transient plot:
-  `python3 model/plot_model.py lock TRACE OUT.png LABEL`.
+  one line a reference edge, after the logic has taken it: `t_s vtune_v vctrl_v f_out_hz lock band`,
+  then every pin of the logic (`pd pfd_en preset_en div_rst out_en bypass lol cal_done cal_fail
+  ndiv`), the reset input and a few of its flops (`rst_n rst_ref_n seq_state search_phase
+  search_step search_count search_rpt`: the sequencer's state, the band search's phase, step,
+  window count and repeat flag; the RTL's enumerations, model/logic.hpp). The header line names the
+  columns. The lock-transient plot: `python3 model/plot_model.py lock TRACE OUT.png LABEL`; the
+  start-up's plot and its timed sequence: `make startup` (below).
+
+## Start-up timing (make startup)
+
+`make startup` runs `surfclock_model run tests/cases/logic/tt.params --n 20 --trace ...` (the logic
+bench's tt set) and writes doc/results/startup-tt.txt (model/startup.py: each step of the sequence
+at its reference edge, in us and in reference cycles, with the search's windows, bands and counts,
+and the run's figures checked against the trace) and doc/plots/startup_tt.png (output frequency,
+vtune, the band and the logic's pins against time; `plot_model.py startup`).
 
 ## API (model/loop.hpp, namespace sc) for benches that close their loops around the model
 
@@ -95,6 +109,7 @@ the same top (an empty list fails: the model does not run without the logic).
     loop.apb_write(0x4, 12);         // queued; carried out on the next reference edges (setup, access)
     uint32_t s = loop.apb_read(0xC); // advances time until the read completes (throws without a reference)
     sc::LogicOut o = loop.logic_out();   // pd pfd_en preset_en div_rst out_en bypass lock lol cal_done cal_fail band ndiv
+    sc::LogicProbe q = loop.logic_probe(); // rst_n rst_ref_n and the sequencer's and search's flops (not pins)
     sc::LoopState st = loop.state();     // t vc1 vctrl vtune f_out phi up dn out_of_window fb, and the controls
     loop.set_reference(false);       // remove the reference (edges stop on their grid); true restores it
     loop.set_fref(49.9e6);           // the reference's period from the next edge
@@ -105,7 +120,7 @@ the same top (an empty list fails: the model does not run without the logic).
     loop.set_rst_n(false);           // drive the reset by hand (ends the automatic release)
     loop.ref_edges(); loop.fb_edges();   // rising edges as delivered to the PFD
     loop.last_lock_rise(); loop.last_freq_miss();   // the lock monitor
-    loop.set_trace(&vector_of_TracePoint);          // one point a reference edge
+    loop.set_trace(&vector_of_TracePoint);          // one point a reference edge (with the pins and the probe)
 
 Without the logic (`sc::Loop loop(p, false)`), `set_controls(sc::Controls{...})` holds pd, pfd_en,
 preset_en, div_rst, band and N by hand, and `set_filter(vc1, vctrl, vtune)` sets a start. Link
