@@ -228,11 +228,13 @@ modes:
 flow:
 	bash flow/flow.sh
 
-# doc/plots/logic_layout.png from the flow's routed GDS (make flow first), by layout/png.py
+# doc/plots/logic_layout.png from the flow's routed GDS (make flow first), by layout/png.py, then
+# cut to 32 colours (ImageMagick) to keep the committed picture small
 FLOW_GDS := build/flow/results/ihp-sg13g2/surfclock_logic/base/6_final.gds
 flow-png:
 	@test -s $(FLOW_GDS) || { echo "no $(FLOW_GDS): run make flow first"; exit 1; }
-	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=doc/plots/logic_layout.png -rd texts=0 -rd width=500 -r layout/png.py
+	$(KLAYOUT) -rd gds=$(FLOW_GDS) -rd png=build/flow/logic_layout.png -rd texts=0 -rd width=400 -r layout/png.py
+	convert build/flow/logic_layout.png -colors 32 PNG8:doc/plots/logic_layout.png
 
 # the jitter estimate's noise at $(CORNER) (design run, schematic): the self-test of its readings,
 # then benches/loop/noise.sh on a copy of NOISE_PARAMS (the model bench's parameter file, or by

@@ -10,6 +10,8 @@
 #   drc_violations      violations left after detailed routing (the router's report)
 #   flow_wall_min, flow_cpu_min   the flow's time (CPU: every process that it ran)
 #   cell_count, core_area_um2, die_area_um2, utilisation_pct   the routed layout, fillers aside
+#   logic_power_typ_uw, logic_leakage_typ_uw   the logic's power in lock at typ (1.20 V, 25 C), fb
+#       at 50 MHz, OpenSTA's default input activity (an estimate; the session's report_power)
 # Exits 1 when a tool is missing, the flow fails, or a report or figure is missing or unread.
 # Cores: the lesser of nproc and 4 (NUM_CORES overrides).
 set -uo pipefail
@@ -75,6 +77,23 @@ foreach line $lines {
   }
 }
 if {$bad} { puts "flow.sh: $bad drivers without extracted parasitics at $c"; exit 1 }
+if {$c eq "typ"} {
+  # power only (no slack at typ): the logic in lock, fb at N fref / N = 50 MHz beside the 50 MHz
+  # reference (the SDC's 4 ns for fb is the band search's bound, not its rate in lock); OpenSTA's
+  # default activity on the inputs; the routed parasitics as above
+  create_clock -name fb -period 20 [get_ports fb]
+  set_propagated_clock [all_clocks]
+  sta::redirect_string_begin
+  report_power
+  set rp [sta::redirect_string_end]
+  if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $rp -> pi ps pl pt]} {
+    puts "flow.sh: no Total line in report_power"; exit 1
+  }
+  puts [format "logic_power_typ_uw = %.1f" [expr {$pt * 1e6}]]
+  puts [format "logic_leakage_typ_uw = %.3f" [expr {$pl * 1e6}]]
+  puts $rp
+  exit 0
+}
 foreach {side name} {max setup min hold} {
   set s [sta::worst_slack -$side]
   if {abs($s) > 1e6} { puts "flow.sh: no $name path at $c"; exit 1 }
@@ -103,10 +122,11 @@ EOF
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 figs=$work/figures.txt
 : > "$figs"
-for c in slow fast; do
+for c in slow fast typ; do
   case $c in
     slow) l=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) l=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    typ)  l=$lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
   esac
   [ -f "$l" ] || die "$l is missing"
   RES=$res LIB=$l SDC=$root/flow/constraint.sdc CORNER=$c \
@@ -132,7 +152,8 @@ awk -v a="$c0" -v b="$c1" 'BEGIN { printf "flow_cpu_min = %.2f\n", (b - a) / 60 
 
 # every figure once, each a number
 for n in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns drc_violations \
-         flow_wall_min flow_cpu_min cell_count core_area_um2 die_area_um2 utilisation_pct; do
+         flow_wall_min flow_cpu_min cell_count core_area_um2 die_area_um2 utilisation_pct \
+         logic_power_typ_uw logic_leakage_typ_uw; do
   [ "$(grep -cE "^$n = -?[0-9]+(\.[0-9]+)?$" "$figs")" = 1 ] || die "figure $n is missing or unread ($figs)"
 done
 echo "flow_cores = $cores"

@@ -7,9 +7,10 @@ held equal by one servo amplifier, a third-order passive filter, a resistor-dege
 stage and a three-stage differential ring with a 4-bit capacitor band bank, and a TSPC divider.
 It ships as SPICE blocks of kit devices, SystemVerilog start-up logic and registers, and a C++ loop
 model; supply 1.14 to 1.26 V, -40 to 125 °C. The logic (rtl/, register map in doc/registers.md)
-and the model (model/) are built, and the charge pump with its servo amplifier is drawn
-(layout/cp.py) and simulated from its extraction in every bench that holds it; the logic's
-OpenROAD flow is not yet (see signoff/pending).
+is hardened through the kit's stock OpenROAD flow (flow/), the model (model/) is built, and the
+charge pump with its servo amplifier is drawn (layout/cp.py) and simulated from its extraction in
+every bench that holds it. The datasheet is doc/datasheet.md; the start-up timing and each mode,
+with their runs, are in doc/startup.md.
 
 ```
                        pd  pfd_en  preset_en   band[3:0]   N, div_rst   bypass, out_en
@@ -70,7 +71,7 @@ parameters that the bench model measures on the schematic at that corner.
 | model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
-| flow slack and routing | >= 0 ns, 0 | | | flow | not built (pending) |
+@@FLOWROWS@@
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
@@ -180,8 +181,9 @@ divider still counts right at 1.25 x the ring's highest frequency at the three c
 divcount, design runs, schematic). The preset tap comes from a bandgap in the bias:
 0.795 to 0.809 V over the corners, 1.14 to 1.26 V and -40 to 125 C (bias design runs).
 
-Start-up from reset (the model with the Verilated logic, `make model-plots PARAMS=tests/cases/logic/tt.params`,
-the model bench's tt parameter set; model):
+Start-up from reset (the model with the Verilated logic, `make startup`, the model bench's tt
+parameter set, N = 20; model; each step at its reference edge in doc/results/startup-tt.txt, and
+every mode with its run in doc/startup.md):
 
 | from reset | what | time |
 |---|---|---|
@@ -227,6 +229,8 @@ impulse sensitivity function and .noise, make noise CORNER=ss_hot), doc/plots/tu
                      # its progress, printing its figures (make loop N=10 CORNER=ss_hot)
     make test        # the tests: measurement unit tests, the model's tests, then signoff run on
                      # each configuration
+    make flow        # the logic through the kit's stock OpenROAD flow (flow/flow.sh), then its
+                     # routed slack at the slow and fast corners and the router's violations
 
 The loop bench takes 11.4 / 12.2 / 11.4 minutes at tt / ss_hot / ff_cold alone on the machine
 (make loop, design runs, with b1) and 12.9 / 13.2 / 13.3 in CI beside the other benches: the ring's band
@@ -253,7 +257,8 @@ everything `make test` ran); its budget is 30 minutes on 8 cores and 150 core-mi
 flow's bench still to come the rest ends within 26 minutes and 140 core-minutes (the split above).
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make,
-KLayout, Magic, netgen and the IHP SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
+KLayout, Magic, netgen, Yosys, OpenROAD, the stock OpenROAD flow under $FLOW_HOME and the IHP
+SG13G2 kit under $PDK_ROOT). The last line that `signoff run` prints is its verdict:
 only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed stands in
 signoff/pending. CI (`.ci/run`) installs what it uses, runs `make test` and prints signoff/pending.
 
@@ -269,7 +274,10 @@ reference duty) (design benches, results in doc/results/), `make model` (the ben
 CORNER: block runs, noise lines and the model's sweep), `make noise` (the jitter estimate and
 its plot), `make logic` (the logic bench around the model, the directed check and the Icarus reset
 test), `make lint`, `make reset-test`, `make model-build`, `make model-test`, `make unit`
-(measurement tests alone). The design benches also run at the
+(measurement tests alone), `make startup` (the start-up from reset as a timed sequence and its
+plot, model), `make modes` (the logic bench's record of each mode, doc/results/modes-tt.txt),
+`make flow-png` (doc/plots/logic_layout.png from the flow's GDS), `make area` (each block's
+area estimated from its devices, doc/results/area-estimate.txt). The design benches also run at the
 crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
 
 ## Layout of the repository
@@ -285,10 +293,13 @@ crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
     model/       the C++ loop model (event-driven, with the Verilated logic; small-signal; noise),
                  its parameter file (model/params.md) and tests
     layout/      cp.py (the pump's layout, a klayout.db script on the kit's PCells), pex.sh (its
-                 netlist for simulation), png.py (its picture)
+                 netlist for simulation), png.py (a layout's picture), area_estimate.py (the
+                 blocks' areas from their devices)
+    flow/        the logic's OpenROAD flow: config.mk, constraint.sdc, flow.sh (bench flow)
     signoff/     surfclock.toml and cp.toml (the drawn pump: DRC, LVS, its row), the locked
                  surfclock.limits.toml and cp.limits.toml, pending
-    doc/         failures.md, design_review.rst (review table), results/ (written by the make
-                 targets), plots/
+    doc/         datasheet.md, registers.md (the register map), startup.md (start-up timing and
+                 modes), failures.md, design_review.rst (review table), results/ (written by the
+                 make targets), plots/
     tests/cases/ inputs written here (model/, logic/: the model bench's parameter sets, each naming
                  its run); tests/faults/ the planted bugs of the [[fault]] entries

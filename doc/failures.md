@@ -1553,3 +1553,25 @@ Cause: the patch's context is the list S beside the line it changes.
 Fix: the patch made again against the present layout/cp.py; patch --dry-run applies it with no
 fuzz or offset.
 Run: patch -p1 --dry-run on a copy of the tree; signoff run signoff/cp.toml in CI (faults 1 of 1).
+
+## 2026-12-24 the flow's CPU time read 0.00 minutes
+Seen: flow/flow.sh printed flow_cpu_min = 0.00 after a flow of 2.3 minutes on 4 cores (the shell's
+own `time` around it: 3 min 41 s user, 18 s system).
+Cause: the script read `times` inside a command substitution; that subshell's children are none,
+so both readings were its own and equal.
+Fix: `times` is read in the script's own shell (cpu_now), whose waited-for children include the
+flow's make and every tool below it.
+Run: signoff sim signoff/surfclock.toml flow (design run): flow_wall_min 2.98, flow_cpu_min 3.03
+on one core.
+
+## 2026-12-24 the start-up trace's flops made public in a Verilator configuration file
+Seen: with the sequencer's and the band search's flops marked public in a Verilator configuration
+file for the start-up trace, the logic bench stopped with an exception thrown from
+VerilatedMutex::lock when one model was destroyed while a second was alive (Verilator 5.046).
+Cause: the public flops gave each Verilated model scopes of its own, registered and removed in
+Verilator's shared tables.
+Fix: the trace reads those flops from Verilator's root class under their hierarchical names
+(Logic::probe, model/logic.cpp), with no configuration file; a renamed or removed flop fails the
+model's build there.
+Run: make model-test (61 passed, 1 failed: the listed miss R8) and make logic (26 cases, 525
+checks, 0 failed), design runs.

@@ -1,0 +1,111 @@
+# surf-clock start-up timing and modes
+
+How the PLL starts from reset, and what each of its modes does, with the run that measured each
+figure. Most figures come from the loop model with the Verilated logic (the C++ model of
+model/ around rtl/*.sv, on the parameter set that the model bench measures on the schematic at
+tt: tests/cases/logic/tt.params) and say "model"; the current drawn in power-down and the
+wake-up come from the transistors (every analog block's schematic, benches/pd.sh) and say
+"schematic". The registers and the programming sequences are in the [register map](registers.md).
+
+## From reset to lock (N = 20, tt)
+
+From `make startup` (model with the Verilated logic, tests/cases/logic/tt.params, N = 20; its
+table is doc/results/startup-tt.txt, written by model/startup.py from the model's trace). Edge k
+is the k-th reference edge after reset (20 ns each); the band search counts fb (the divided ring)
+on each trial band for 64 reference cycles and looks for 64 counts (N fref).
+
+| step | edge | t (us) | band | what happens |
+|---|---|---|---|---|
+| rst_n released | 2 | 0.04 | 8 | preset_en 1 (vctrl and C1 at the 0.80 V tap), pfd_en 0, out_en 0, div_rst 1 |
+| reference domain out of reset | 4 | 0.08 | 8 | two synchroniser flops |
+| div_rst falls | 5 | 0.10 | 8 | the divider runs through the wait; the preset holds vtune at 0.80 V |
+| end of the wait | 79 | 1.58 | 8 | 75 cycles for the bias and the preset to settle; the search starts |
+| window 1 (SAR bit 3) | 80 to 148 | 1.60 to 2.96 | 8 | 4 cycles settling, 64 counting: 37 counts (< 64: too slow) |
+| window 2 (bit 2) | 148 to 216 | 2.96 to 4.32 | 4 | 52 counts (< 64) |
+| window 3 (bit 1) | 216 to 284 | 4.32 to 5.68 | 2 | 66 counts (>= 64: bit kept) |
+| window 4 (bit 0) | 284 to 352 | 5.68 to 7.04 | 3 | 59 counts (< 64) |
+| window 5 (the neighbour check) | 352 to 420 | 7.04 to 8.40 | 2 | band 2 read again: 66 against band 3's 59; band 2 is nearer 64 and kept |
+| cal_done, div_rst rises | 421 | 8.42 | 2 | the band is set |
+| the loop closes | 423 | 8.46 | 2 | div_rst falls, pfd_en rises, preset_en falls on one reference edge (the divider's aligned release) |
+| lock | 535 | 10.70 | 2 | 64 clean cycles after 3 of qualification: 112 cycles from the closing |
+| out_en | 536 | 10.72 | 2 | the PLL's 1000.0 MHz at clk_out |
+
+![start-up](plots/startup_tt.png)
+
+The plot (doc/plots/startup_tt.png, `make startup`, model) shows the output frequency with each
+search window's band and count, vtune, the band and the logic's pins. The model's lock time from
+reset over N = 10 to 20 and the three corners is the specification's lock row: 10.84 to 11.4 us
+(bench model in the CI run, model; limit 15 us). The model starts with the bias already running;
+the bias's own start-up from the supply is the schematic's (doc/failures.md and the bias bench)
+and fits inside the 75-cycle wait (the pd bench below: the bias back within 0.5 to 0.7 us).
+
+## Modes
+
+Each mode is a case of the logic bench (`make logic`, tb/logic.sh: the Verilated RTL in the loop
+model on tests/cases/logic/tt.params, the -40 C and 125 C sets for the drift cases; model). The
+figures below are what each case saw, recorded in doc/results/modes-tt.txt (`make modes`, one run
+of the bench, 26 cases, 525 checks, 0 failed); each case's checks (lock held, output within 0.1 %
+of N fref, vtune in the window, the output stage's rules) are in the bench itself. Power-down's
+current and the wake-up are the pd bench's (`make pd CORNER=tt`, doc/results/pd-tt.txt,
+schematic).
+
+| mode | how it is entered | what was measured | run | from |
+|---|---|---|---|---|
+| normal lock, N = 20 | reset | lock 10.70 us after reset, band 2, vtune 0.779 V, clk_out 1000.0 MHz | logic bench, start_n20 | model |
+| normal lock, N = 15 | NDIV = 15 written 3 cycles after reset | lock 10.32 us after the write, band 5, vtune 0.811 V, 750.0 MHz | logic bench, start_n15 | model |
+| normal lock, N = 10 | NDIV = 10 written 3 cycles after reset | lock 9.80 us after the write, band 10, vtune 0.800 V, 500.0 MHz | logic bench, start_n10 | model |
+| band override | BAND = 2, then CTRL.band_ovr_en | the loop closed 81 reference cycles after the CTRL write (no search); lock 3.86 us after it at band 2; BAND = 3 written with the override held: lock 4.20 us after, vtune 0.856 V; the override cleared: a search and lock 10.68 us after | logic bench, band_override | model |
+| band override out of reach | BAND = 15 with the override, N = 20 | closed on band 15, lol 513 reference cycles later (vtune 1.075 V, ring 550.8 MHz); with auto_restart it tries again every 589 cycles; the override cleared: lock 10.72 us after at band 2 | logic bench, band_ovr_unreachable | model |
+| reference bypass, set in lock | CTRL.bypass | the bypass pin rose 80 ns after the write's start, the ring's clock left clk_out at 82 ns, the reference reached it at 110 ns; clk_out 50.0 MHz | logic bench, bypass | model |
+| bypass through a restart | CTRL.bypass held, NDIV = 16 | clk_out 50.0 MHz until lock at 10.50 us | logic bench, bypass | model |
+| bypass cleared in lock | CTRL.bypass = 0 | the reference left clk_out 110 ns after the write's start, the ring's clock reached it at 112 ns; 800.0 MHz | logic bench, bypass | model |
+| power-down | CTRL.pd | the loop opens and out_en falls, then the pd pin 4 reference cycles later | logic bench, pd | model |
+| current drawn while down | the pd pin high | 5.47 uA from the supply 0.6 to 1.0 us after the pd pin rose, the reference running (7.48 uA at 125 C; limit 10 uA at tt); 0.046 uA at the settled operating point; 14.6 uA with bypass; clk_out held low (no edge) | pd bench, tt | schematic |
+| power-down and back | CTRL.pd = 0 | the pd pin fell 80 ns after the write's start; lock 10.64 us after it (10.72 us after the write), band 2, 1000.0 MHz | logic bench, pd | model |
+| wake-up of the analog blocks | the pd pin falls | the ring's first clock 148 ns after the pd pin fell; the bias back 495 ns, the preset tap 399 ns, the v2i's fixed share 543 ns, the ring within 1 % 470 ns after it (593 / 360 / 611 / 470 ns at 125 C): inside the 75-cycle (1.5 us) wait before the search | pd bench, tt | schematic |
+| power-down with bypass | CTRL.pd and bypass | clk_out 50.0 MHz (the reference) throughout | logic bench, pd | model |
+| N changed while locked | NDIV = 12 written in lock at N = 20 | within two reference edges the loop opens, the preset closes, lock and out_en fall; lock 10.58 us after the write at band 7, 600.0 MHz; no lol | logic bench, n_write_mid_lock | model |
+| a reference too slow (cal_fail) | reference 13.4 MHz, N = 20 | the search ends on band 15 with 90 counts (above 73): cal_fail with cal_done 31.38 us after reset (421 reference cycles); the loop stays open | logic bench, cal_fail_slow_ref | model |
+| a reference too fast (cal_fail) | reference 87.5 MHz, N = 20 | band 0 with 50 counts (below 56): cal_fail 4.81 us after reset | logic bench, cal_fail_fast_ref | model |
+| a reference far too slow | reference 1 MHz | band 15 saturated at 255 counts: cal_fail 517.00 us after reset (one window repeated) | logic bench, ref_1mhz | model |
+| the reference lost (lol) | the reference stopped in lock | lol 0.85 us later (the fb-clocked watchdog: 32 fb cycles without a reference); lock 10.66 us after the reference's return (auto_restart) | logic bench, ref_loss | model |
+| the reference lost, no auto_restart | as above, CTRL.auto_restart = 0 | lol 0.88 us later; the loop parks open; lock 10.70 us after CTRL.restart | logic bench, ref_loss_no_auto | model |
+| the reference lost during the search | 2 us gaps in windows 1 to 3 | the window is counted again (six windows); band 2 kept, as from a clean start | logic bench, ref_gap_search_* | model |
+| temperature drift in lock | -40 C tables, then 125 C | band 2 held at N = 20: vtune 0.779 V to 0.770 V, no lol; band 10 at N = 10: 0.801 to 0.782 V | logic bench, r4_drift_n20, r4_drift_n10 | model |
+
+## Power by block
+
+The analog blocks' supply current, block by block, from the pd bench's run before power-down
+(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-24; schematic, every analog block of
+blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
+from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
+The blocks' sum is the supply current (2.897 mA both ways). The power row itself is the loop
+bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run).
+
+| block | current (uA) | power (mW) | share |
+|---|---|---|---|
+| ring (its tail current, which the v2i and the fixed share set) | 2110 | 2.532 | 72.8 % |
+| output stage (clk_out into 100 fF) | 235.5 | 0.283 | 8.1 % |
+| bias (beta multiplier, bandgap, preset tap) | 204.4 | 0.245 | 7.1 % |
+| d2s | 138.4 | 0.166 | 4.8 % |
+| divider | 118.9 | 0.143 | 4.1 % |
+| pfd | 46.1 | 0.055 | 1.6 % |
+| charge pump with its servo (schematic) | 36.5 | 0.044 | 1.3 % |
+| pwin | 6.9 | 0.008 | 0.2 % |
+| v2i, preset switches (the v2i's current is drawn through the ring's tail and counted there) | 0.001 | 0.000 | 0 % |
+| all analog blocks | 2897 | 3.476 | |
+| logic (an estimate) | | 0.911 | |
+
+The logic's figure is the OpenROAD flow's report_power on the routed layout at typ (1.20 V, 25 C)
+with fb at 50 MHz, as in lock, and OpenSTA's default input activity (flow bench, flow/flow.sh,
+logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): an estimate, not a
+simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
+
+Power-down (pd bench, tt, schematic): 5.47 uA from the supply 0.6 to 1.0 us after the pd pin
+rises with the reference still running (7.48 uA at 125 C; limit 10 uA at tt), mostly the PFD, the
+pump and the output stage on the reference's edges; 0.046 uA at the settled operating point in pd
+(2.00 uA at 125 C); 14.6 uA with bypass set (the output stage drives the reference into 100 fF).
+These are the analog blocks' figures. The logic is not powered down: its reference-clocked flops
+(registers, sequencer, lock detector) keep running on ref_clk, and only the fb domain stops with
+the divider; its power in pd is not estimated separately (0.911 mW with both clocks, 0.26 uW of it
+leakage, flow estimate).
