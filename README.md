@@ -37,7 +37,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of 280988a, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -71,18 +71,25 @@ parameters that the bench model measures on the schematic at that corner.
 | model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
 | logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
-@@FLOWROWS@@
+| setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.2145 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |
+| hold slack, slow corner | >= 0 ns | 0.205 | the flow's one run | flow bench | met |
+| setup slack, fast corner (1.32 V, -40 °C), 5 % derate | >= 0 ns | 3.2064 | the flow's one run | flow bench | met |
+| hold slack, fast corner | >= 0 ns | 0.0575 | the flow's one run | flow bench | met |
+| violations after detailed routing | 0 | 0 | the flow's one run | flow bench | met |
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
-23 min 2 s on 8 cores and 135.0 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
-25 of 31 with the six misses pending, faults 3 of 3): within the 26 minutes and 140 core-minutes
-that leave the flow its room in the budget of 30 minutes and 150 core-minutes. A second CI run on
-a fresh clone of 13ddd52 (the same benches: only a make target's recipe, a comment and the run
-(b) launch's shell written anew) printed the same table and took 26 min 9 s and 149.4
-core-minutes: every step 5 to 15 % slower (the osc bench's runs 1647 s against 1441 s in all), so
-the room for the flow is not held from run to run (pending ci_budget). Where the time went, in the
-first: spec 17.2 minutes (1034 s), faults 5.4 minutes (321 s), the build and the unit, model and
+18 min 50 s on 8 cores and 111.9 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
+30 of 31 with ring_drift pending, faults 3 of 3), the flow's bench included: 4.69 minutes on one
+core and 4.04 core-minutes (its own flow_wall_min and flow_cpu_min), beside the loop benches.
+Within the budget of 30 minutes and 150 core-minutes; but the same benches without the flow took
+23 min 2 s and 135.0 core-minutes on a fresh clone of 280988a and 26 min 9 s and 149.4 on one of
+13ddd52 (the same table each time; every step 5 to 15 % slower in the second), so the time moves
+by a quarter from run to run and a run at 13ddd52's pace would pass 150 with the flow (pending
+ci_budget). Where the time went in a06c648's run: spec 14.5 minutes (870 s), faults 3.9 minutes
+(235 s), the loop bench 11.0 / 10.8 / 11.0 minutes at tt / ss_hot / ff_cold (run (b) 6.2 to 6.5
+minutes of ngspice), the bench model 6.1 / 5.8 / 6.3 minutes. In 280988a's run: spec 17.2 minutes
+(1034 s), faults 5.4 minutes (321 s), the build and the unit, model and
 pump-drawing checks the rest. In the spec the osc bench's 15 runs take 63 to 174 s each (about 24
 core-minutes: the three corners' runs and the two ends that are a corner's own condition, ss_hot
 at 125 °C and 1.14 V and ff_cold at -40 °C and 1.26 V, with every point; the other ten ends with
@@ -94,6 +101,14 @@ again at three corners under the filter fault (the second run: spec 1141 s, faul
 loop bench 14.3 / 13.7 / 14.6 minutes). Earlier CI runs on fresh clones: 553dd81, with a
 ten-cycle run b1 beside run (b), 24 min 35 s and 153.9 core-minutes; 2fe6793 36 min 35 s and
 171.0.
+
+The logic through the stock OpenROAD flow (flow bench in the same CI run; flow/config.mk with
+CORNERS = slow fast and their Liberty, flow/constraint.sdc with its 5 % derate, ref_clk at 20 ns
+and fb at 4 ns): 1322 cells on a 212 x 212 um die (core 30,714 um2, 67.8 % used), no violation
+after detailed routing; each corner timed again in an OpenROAD session of its own on the routed
+layout with the flow's extraction and only that corner's Liberty. Its power in lock at typ with fb
+at 50 MHz is 0.911 mW (report_power with OpenSTA's default activity, an estimate). The picture is
+doc/plots/logic_layout.png (`make flow-png`).
 
 The faults, each a patch applied to a copy in the same CI run, are caught (signoff faults, 3 of 3):
 the servo's inputs swapped (tests/faults/servo_inputs_swapped.patch) by the mismatch row, R1 drawn
@@ -253,8 +268,10 @@ logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on
 The osc bench loads the d2s with the gates that clk drives in the divider and the output stage;
 `make osc-loadcheck` runs its window points against the whole cells in their place
 (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of
-everything `make test` ran); its budget is 30 minutes on 8 cores and 150 core-minutes, and with the
-flow's bench still to come the rest ends within 26 minutes and 140 core-minutes (the split above).
+everything `make test` ran, the flow's included); its budget is 30 minutes on 8 cores and 150
+core-minutes (the split above). The flow (`make flow`, flow/flow.sh: the stock flow from synthesis
+to the routed GDS, then one OpenROAD session a corner) takes 2.4 minutes on 4 cores alone and 4.7
+minutes on the one core that signoff gives it in CI.
 
 `make test` needs `signoff`, the project's sign-off tool, on the PATH (with ngspice, g++, make,
 KLayout, Magic, netgen, Yosys, OpenROAD, the stock OpenROAD flow under $FLOW_HOME and the IHP

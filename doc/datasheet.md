@@ -83,7 +83,7 @@ Registers, their fields, reset values and access, and the programming sequence f
 
 ## Results
 
-The table is the CI run's (the run on a fresh clone of @@CI_COMMIT@@, @@CI_DATE@@; signoff's
+The table is the CI run's (the run on a fresh clone of a06c648, 2026-12-24, 18 min 50 s; signoff's
 build/signoff/surfclock/spec/table.md). "Worst" is the figure nearest the limit and where it fell.
 What a figure comes from: "schematic" is every block from its SPICE schematic; "extracted pump"
 means the drawn pump's extracted netlist with the other blocks schematic (every bench that holds
@@ -118,7 +118,11 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | model against transistors on a 1 ns step | <= 20 % | 8.51 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
 | logic bench failures | 0 | 0 (26 cases, 525 checks) | logic bench: RTL Verilated around the model; directed check in Icarus | RTL | met |
 | unknown outputs after reset | 0 | 0 | Icarus reset test | RTL | met |
-@@FLOWROWS@@
+| logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.2145 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
+| logic: hold slack, slow corner | >= 0 ns | 0.205 ns | flow bench | routed layout | met |
+| logic: setup slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 3.2064 ns | flow bench | routed layout | met |
+| logic: hold slack, fast corner | >= 0 ns | 0.0575 ns | flow bench | routed layout | met |
+| logic: violations after detailed routing | 0 | 0 | flow bench | routed layout | met |
 
 Stretch rows gate nothing: the reference spur is met (-71.9 dBc against -35), the jitter stretch
 (12 ps) is missed (14.86 ps at ss_hot). The ring's drift over temperature is missed after three
@@ -147,7 +151,7 @@ Other measured figures (design runs, not rows):
 | ![startup](plots/startup_tt.png) | start-up sequence: vtune, output frequency, band and the logic's pins | make startup, model with the Verilated logic (doc/startup.md) |
 | ![phase noise](plots/phase_noise_ss_hot.png) | output phase noise by source at ss_hot, closed loop | make noise CORNER=ss_hot, model (an estimate from the ring's ISF and .noise) |
 | ![pump layout](plots/cp_layout.png) | the drawn charge pump | make layout-png |
-| ![logic layout](plots/logic_layout.png) | the logic after the OpenROAD flow | make flow |
+| ![logic layout](plots/logic_layout.png) | the logic after the OpenROAD flow (212 x 212 um) | make flow, then make flow-png; routed layout |
 
 ## Start-up timing and modes
 
@@ -187,7 +191,7 @@ logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): 
 simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
 
 Power-down (pd bench, tt, schematic): 5.47 uA from the supply 0.6 to 1.0 us after the pd pin
-rises with the reference still running (7.48 uA at 125 C; limit 10 uA at tt), mostly the PFD, the
+rises with the reference still running (7.48 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
 pump and the output stage on the reference's edges; 0.046 uA at the settled operating point in pd
 (2.00 uA at 125 C); 14.6 uA with bypass set (the output stage drives the reference into 100 fF).
 These are the analog blocks' figures. The logic is not powered down: its reference-clocked flops
@@ -207,7 +211,7 @@ drawing's.
 | block | area (um2) | from |
 |---|---|---|
 | charge pump with its servo amplifier (cp) | 63,473 | drawn: layout/cp.py's cell (make layout) |
-| logic (surfclock_logic) | 44,936 (212 x 212 um die; 30,714 um2 core, 1322 cells, 67.8 % used) | drawn: the OpenROAD flow's routed layout (flow bench, @@FLOWRUN@@), the core inside the power ring's 17.5 um margin |
+| logic (surfclock_logic) | 44,936 (212 x 212 um die; 30,714 um2 core, 1322 cells, 67.8 % used) | drawn: the OpenROAD flow's routed layout (flow bench, CI run of a06c648), the core inside the power ring's 17.5 um margin |
 | loop filter (lf) | 35,614 | estimate: 31,725 um2 of MIM (C1 44 pF) |
 | ring with its band bank | 24,504 | estimate |
 | bias and preset tap | 19,283 | estimate |
@@ -227,13 +231,18 @@ ring's drift over temperature (three attempts; out of reach for this ring), the 
 (its supply in lock 55.9 uW drawn against 50 uW; its schematic's net charge in lock), the
 oscillator gain's spread against the plan, the PFD's monotone range (+-18 ns against +-19 ns), the
 pump's recovery after a long one-sided stretch, the crossings' design runs of the pump's earlier
-drivers, and the CI's time budget. The jitter row has little margin at ss_hot (14.86 ps against
-15 ps).
+drivers, the model's self-test at a loop gain of x1.3 (a listed miss), the osc bench's own
+accuracy, and the CI's time from run to run. The jitter row has little margin at ss_hot (14.86 ps
+against 15 ps), and the logic's hold slack at the fast corner is 0.0575 ns (the flow repairs hold
+to 0.05 ns).
 
 ## Deliverables
 
 SPICE subcircuits of kit devices (blocks/), the pump's layout script (layout/cp.py; its GDS is
 built, never shipped in the repository), the logic's RTL (rtl/) and its OpenROAD configuration
 (flow/), the C++ loop model (model/), the benches (benches/, tb/) and the sign-off configuration
-(signoff/). `make test` builds and checks everything; only SIGNOFF PASS from `signoff` is signed
-off.
+(signoff/). The GDS of the pump and of the logic are built (make layout, make flow), never
+committed. `make test` builds and checks everything; only SIGNOFF PASS from `signoff` is signed
+off. The CI run of a06c648 ended SIGNOFF PASS for the drawn pump (signoff/cp.toml) and SIGNOFF
+OPEN for the PLL (signoff/surfclock.toml: 30 of 31 rows met, the ring's drift pending): the PLL is
+not signed off.

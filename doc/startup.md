@@ -35,9 +35,10 @@ on each trial band for 64 reference cycles and looks for 64 counts (N fref).
 The plot (doc/plots/startup_tt.png, `make startup`, model) shows the output frequency with each
 search window's band and count, vtune, the band and the logic's pins. The model's lock time from
 reset over N = 10 to 20 and the three corners is the specification's lock row: 10.84 to 11.4 us
-(bench model in the CI run, model; limit 15 us). The model starts with the bias already running;
-the bias's own start-up from the supply is the schematic's (doc/failures.md and the bias bench)
-and fits inside the 75-cycle wait (the pd bench below: the bias back within 0.5 to 0.7 us).
+(bench model in the CI run, model; limit 15 us). The model starts with the bias already running
+and the ring at its band's frequency; on the transistors the bias comes back within 0.35 to 0.72 us
+of the pd pin's fall (the pd bench, below, and its runs at ss_hot and ff_cold), inside the 75-cycle
+(1.5 us) wait.
 
 ## Modes
 
@@ -60,7 +61,7 @@ schematic).
 | bypass through a restart | CTRL.bypass held, NDIV = 16 | clk_out 50.0 MHz until lock at 10.50 us | logic bench, bypass | model |
 | bypass cleared in lock | CTRL.bypass = 0 | the reference left clk_out 110 ns after the write's start, the ring's clock reached it at 112 ns; 800.0 MHz | logic bench, bypass | model |
 | power-down | CTRL.pd | the loop opens and out_en falls, then the pd pin 4 reference cycles later | logic bench, pd | model |
-| current drawn while down | the pd pin high | 5.47 uA from the supply 0.6 to 1.0 us after the pd pin rose, the reference running (7.48 uA at 125 C; limit 10 uA at tt); 0.046 uA at the settled operating point; 14.6 uA with bypass; clk_out held low (no edge) | pd bench, tt | schematic |
+| current drawn while down | the pd pin high | 5.47 uA from the supply 0.6 to 1.0 us after the pd pin rose, the reference running (7.48 uA at 125 C; the architecture's budget 10 uA at tt); 0.046 uA at the settled operating point; 14.6 uA with bypass; clk_out held low (no edge) | pd bench, tt | schematic |
 | power-down and back | CTRL.pd = 0 | the pd pin fell 80 ns after the write's start; lock 10.64 us after it (10.72 us after the write), band 2, 1000.0 MHz | logic bench, pd | model |
 | wake-up of the analog blocks | the pd pin falls | the ring's first clock 148 ns after the pd pin fell; the bias back 495 ns, the preset tap 399 ns, the v2i's fixed share 543 ns, the ring within 1 % 470 ns after it (593 / 360 / 611 / 470 ns at 125 C): inside the 75-cycle (1.5 us) wait before the search | pd bench, tt | schematic |
 | power-down with bypass | CTRL.pd and bypass | clk_out 50.0 MHz (the reference) throughout | logic bench, pd | model |
@@ -102,7 +103,7 @@ logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): 
 simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
 
 Power-down (pd bench, tt, schematic): 5.47 uA from the supply 0.6 to 1.0 us after the pd pin
-rises with the reference still running (7.48 uA at 125 C; limit 10 uA at tt), mostly the PFD, the
+rises with the reference still running (7.48 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
 pump and the output stage on the reference's edges; 0.046 uA at the settled operating point in pd
 (2.00 uA at 125 C); 14.6 uA with bypass set (the output stage drives the reference into 100 fF).
 These are the analog blocks' figures. The logic is not powered down: its reference-clocked flops
