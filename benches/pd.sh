@@ -52,6 +52,19 @@ awk '/^X/ && / vdd vss / { n = $1; sub(/ vdd vss /, " vdd_" n " vss "); print; m
 vdd=$(awk -F= '/^\.param vdd=/ { print $2 }' "$rundir/$corner.spice")
 [ -n "$vdd" ] || { echo "pd.sh: no vdd in the header" >&2; exit 1; }
 fcalc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+# each block's average supply current over FROM to TO from its own meter (v.xpll.vm_<block>),
+# printed as FIG <FIG>_<block>_ua; with SUM, also added to that ngspice vector:
+#   block_avg VEC_PREFIX FIG FROM TO [SUM]
+block_avg() {
+  local b l
+  for b in $blocks; do
+    l=$(echo "$b" | tr 'A-Z' 'a-z')
+    echo "meas tran $1_$l avg i(v.xpll.vm_$l) from=$3 to=$4"
+    [ -n "${5:-}" ] && echo "let $5 = $5 + $1_$l"
+    echo "let y = 1e6 * $1_$l"
+    echo "echo \"FIG $2_${l#x}_ua = \$&y\""
+  done
+}
 
 # band nearest 1.0 GHz at the 0.80 V preset, from the osc bench's design runs
 # (doc/results/osc-CORNER.txt, f at 0.80 V)
@@ -132,12 +145,12 @@ meas tran i_run avg i(vdd) from=$(fcalc "$t_off - 1e-9 - 5*$tref") to=$(fcalc "$
 meas tran i_pd avg i(vdd) from=$(fcalc "$t_pd + 0.6e-6") to=$(fcalc "$t_pd + 1.0e-6")
 * in pd with bypass = 1: the output stage drives the reference into 100 fF
 meas tran i_pd_byp avg i(vdd) from=$(fcalc "$t_b1 + 0.1e-6") to=$(fcalc "$t_b1 + 0.3e-6")
-$(for b in $blocks; do l=$(echo "$b" | tr 'A-Z' 'a-z'); echo "meas tran ib_$l avg i(v.xpll.vm_$l) from=$(fcalc "$t_pd + 0.6e-6") to=$(fcalc "$t_pd + 1.0e-6")"; echo "let y = 1e6 * ib_$l"; echo "echo \"FIG i_pd_${l#x}_ua = \$&y\""; done)
+$(block_avg ib i_pd "$(fcalc "$t_pd + 0.6e-6")" "$(fcalc "$t_pd + 1.0e-6")")
 * running, block by block over the same window as i_run (the loop 140 to 240 ns after its release
 * from the preset, near lock: not the settled lock of the loop bench's power row), and their sum
 * against i_run (every instance on vdd has its meter: the sum is the supply current)
 let irsum = 0
-$(for b in $blocks; do l=$(echo "$b" | tr 'A-Z' 'a-z'); echo "meas tran ir_$l avg i(v.xpll.vm_$l) from=$(fcalc "$t_off - 1e-9 - 5*$tref") to=$(fcalc "$t_off - 1e-9")"; echo "let irsum = irsum + ir_$l"; echo "let y = 1e6 * ir_$l"; echo "echo \"FIG i_run_${l#x}_ua = \$&y\""; done)
+$(block_avg ir i_run "$(fcalc "$t_off - 1e-9 - 5*$tref")" "$(fcalc "$t_off - 1e-9")" irsum)
 let y = 1e3 * irsum
 echo "FIG i_run_blocks_sum_ma = \$&y"
 meas tran clkout_max max v(clk_out) from=$(fcalc "$t_pd + 0.1e-6") to=$(fcalc "$t_b1")
