@@ -111,13 +111,13 @@ concrete cases by hand and by short runs of its own).
      - met: PMOS shunt 48u in 8u fingers with P1's class-AB hold: UP alone at 0.90 V -3.0 mV at tt, -5.7 mV at ss_hot (operating-point design runs, schematic)
    * - P4 the three added loops (vdm, vlp, vhn) have 38 to 56 deg of phase margin over corners (39 deg at ff_cold)
      - make pump-loops at vtune 0.80 V and 0 (the ring's own current from benches/tailfeed.sp: 12.05 / 9.33 / 15.44 uA a unit at 0.80 V, 4.3 to 4.9 uA at 0)
-     - met: at the ring's current at vtune = 0 the unchanged pump read 45.2 deg (vlp), 45.6 (vhn), 53.3 (servo); with the servo's nulling resistor 96 k, vlp's Miller MIM 2.6 pF with 562 k and vhn's 1.0 pF, the least margin is 61.7 deg (vhn, ss_hot, vtune = 0) and 66.9 deg at vtune 0.80 V (pump-loops design runs, schematic); crossings not rerun
+     - met: at the ring's current at vtune = 0 the unchanged pump read 45.2 deg (vlp), 45.6 (vhn), 53.3 (servo); with the servo's nulling resistor 96 k, vlp's Miller MIM 2.6 pF with 562 k and vhn's 1.0 pF, the least margin is 61.7 deg (vhn, ss_hot, vtune = 0) and 66.9 deg at vtune 0.80 V (pump-loops design runs, schematic); crossings not rerun; ss_hot rerun with the pump's present drivers (design review F13): least 62.0 deg (vhn, vtune = 0), 67.2 deg in the window (vdm) (make pump-loops CORNER=ss_hot, design run, 2026-12-24)
    * - P5 vdm back within 5 mV only 1.58 us after vctrl returns from 0.05 V (the servo in 0.46 us)
      - make pump-recovery at the ring's own current, vtune 0.80 V and 0
      - open (pending cp_review): the servo back within 1 % 0.96 / 1.42 / 0.67 us at tt / ss_hot / ff_cold (0.90 us at ss_hot with the servo's earlier 32 k nulling resistor, which left 53 deg at vtune = 0); vdm 166 / 228 mV off vctrl 1 us after the return at ss_hot (UP / DN alone) (pump-recovery design runs, schematic)
    * - P6 the architecture's pump section does not name the dump node and the rail regulators
      - reading of the pump against the specification's "The IP" and the architecture's "Charge pump and servo": one servo amplifier still sets UP against DN (the vdm offset moves about 0.03 fC a cycle, hand estimate)
-     - open: the plan's text is the project's lead's; the datasheet will name the loops
+     - the datasheet names the four loops with their margins and runs (doc/datasheet.md, "Charge pump: its local loops"); the architecture's text is the project's lead's and still does not name them (open there)
 
 Second review of the plan (cases S1 to S3)
 ------------------------------------------
