@@ -138,7 +138,7 @@ Other measured figures (design runs, not rows):
 | PFD reset pulse | 196 / 241 / 157 ps at tt / ss_hot / ff_cold | make pfd-sweep | schematic |
 | pump net charge a cycle in lock | -0.06 to +0.22 fC (budget 0.3 fC) | make pump-pulse-extracted, three corners | extracted pump |
 | servo amplifier gain | 28.4 dB least, at the low supply | pump bench, CI run | extracted pump |
-| jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22) | model on schematic parameters (estimate) |
+| jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers; the CI run's 14.86 ps is the present design's) | model on schematic parameters (estimate) |
 | preset tap | 0.795 to 0.809 V over corners, supply and temperature | bias design runs | schematic |
 | divider | counts right at 1.25 x the ring's highest frequency | make divcount, three corners | schematic |
 
@@ -147,9 +147,9 @@ Other measured figures (design runs, not rows):
 | plot | what | run |
 |---|---|---|
 | ![tuning](plots/tuning_tt.png) | tuning curves: the 16 bands over vtune at tt | osc bench design run (make plots; doc/results/osc-tt.txt), schematic |
-| ![lock](plots/lock_tt.png) | lock transient from reset, N = 20, tt | model with the Verilated logic on the tt parameter set |
+| ![lock](plots/lock_tt.png) | lock transient from reset, N = 20, tt | make model-plots PARAMS=tests/cases/logic/tt.params (2026-12-23), model with the Verilated logic |
 | ![startup](plots/startup_tt.png) | start-up sequence: vtune, output frequency, band and the logic's pins | make startup, model with the Verilated logic (doc/startup.md) |
-| ![phase noise](plots/phase_noise_ss_hot.png) | output phase noise by source at ss_hot, closed loop | make noise CORNER=ss_hot, model (an estimate from the ring's ISF and .noise) |
+| ![phase noise](plots/phase_noise_ss_hot.png) | output phase noise by source at ss_hot, closed loop | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers), model (an estimate from the ring's ISF and .noise) |
 | ![pump layout](plots/cp_layout.png) | the drawn charge pump | make layout-png |
 | ![logic layout](plots/logic_layout.png) | the logic after the OpenROAD flow (212 x 212 um) | make flow, then make flow-png; routed layout |
 
