@@ -53,8 +53,10 @@ over ~200 ps at ss_hot's current). The pump's supply in lock rose with the wider
 their wiring: 55.9 uW at tt drawn (was 52.6), over the architecture's 50 uW (pending cp_power).
 With the present drivers the loop bench (extracted pump, `make loop CORNER=C`, design runs;
 doc/results/loop-C.txt) locks at every corner: static phase error 1.02 / 14.68 / 8.60 ps settled at
-tt / ss_hot / ff_cold, spur -72.64 / -74.91 / -71.87 dBc, power 3.490 / 2.925 / 4.699 mW, the
-model within 7.14 / 8.06 / 8.51 % of run (b); CI on a fresh clone of 553dd81 read the same. The
+tt / ss_hot / ff_cold, spur -72.64 / -74.91 / -71.87 dBc, power 3.487 / 2.921 / 4.696 mW over
+run (b)'s last ten cycles (3.490 / 2.925 / 4.699 mW over the ten cycles of the earlier separate
+run b1), the model within 7.14 / 8.06 / 8.51 % of run (b); the CI runs on fresh clones of 553dd81
+and a06c648 read the same rows. The
 loop rows in the table below are the earlier drivers'.
 
 ## The earlier drivers (series pair and delayed copy), as drawn before design review F13
