@@ -81,12 +81,14 @@ In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC
 pump_mismatch_drawn (0.0058 % at ss_hot) and the layout fault caught by LVS. The whole run took
 18 min 50 s on 8 cores and 111.9 core-minutes (ci: PASS, signoff/surfclock.toml SIGNOFF OPEN, spec
 30 of 31 with ring_drift pending, faults 3 of 3), the flow's bench included: 4.69 minutes on one
-core and 4.04 core-minutes (its own flow_wall_min and flow_cpu_min), beside the loop benches.
-Within the budget of 30 minutes and 150 core-minutes; but the same benches without the flow took
-23 min 2 s and 135.0 core-minutes on a fresh clone of 280988a and 26 min 9 s and 149.4 on one of
-13ddd52 (the same table each time; every step 5 to 15 % slower in the second), so the time moves
-by a quarter from run to run and a run at 13ddd52's pace would pass 150 with the flow (pending
-ci_budget). Where the time went in a06c648's run: spec 14.5 minutes (870 s), faults 3.9 minutes
+core and 4.04 core-minutes (its own flow_wall_min and flow_cpu_min), beside the loop benches. A
+second run on a fresh clone of 7adbaa3 (documents, the pd bench's deck written by one function
+with the same lines, and the start-up table's columns changed) printed the same figures in every
+row and took 16 min 44 s and 103.6 core-minutes (the flow 3.97 minutes, 3.48 core-minutes):
+within the budget of 30 minutes and 150 core-minutes. The same benches without the flow had taken
+23 min 2 s and 135.0 core-minutes on 280988a and 26 min 9 s and 149.4 on 13ddd52, so the time
+moves by a third from run to run on this machine; a run at 13ddd52's pace would come near 150 with
+the flow (no pending row: both runs with the flow met the budget). Where the time went in a06c648's run: spec 14.5 minutes (870 s), faults 3.9 minutes
 (235 s), the loop bench 11.0 / 10.8 / 11.0 minutes at tt / ss_hot / ff_cold (run (b) 6.2 to 6.5
 minutes of ngspice), the bench model 6.1 / 5.8 / 6.3 minutes. In 280988a's run: spec 17.2 minutes
 (1034 s), faults 5.4 minutes (321 s), the build and the unit, model and

@@ -83,7 +83,7 @@ Registers, their fields, reset values and access, and the programming sequence f
 
 ## Results
 
-The table is the CI run's (the run on a fresh clone of a06c648, 2026-12-24, 18 min 50 s; signoff's
+The table is the CI run's (the run on a fresh clone of a06c648, 2026-12-24, 18 min 50 s; a second run on 7adbaa3 printed the same figures; signoff's
 build/signoff/surfclock/spec/table.md). "Worst" is the figure nearest the limit and where it fell.
 What a figure comes from: "schematic" is every block from its SPICE schematic; "extracted pump"
 means the drawn pump's extracted netlist with the other blocks schematic (every bench that holds
@@ -250,8 +250,8 @@ ring's drift over temperature (three attempts; out of reach for this ring), the 
 (its supply in lock 55.9 uW drawn against 50 uW; its schematic's net charge in lock), the
 oscillator gain's spread against the plan, the PFD's monotone range (+-18 ns against +-19 ns), the
 pump's recovery after a long one-sided stretch, the crossings' design runs of the pump's earlier
-drivers, the model's self-test at a loop gain of x1.3 (a listed miss), the osc bench's own
-accuracy, and the CI's time from run to run. The jitter row has little margin at ss_hot (14.86 ps
+drivers, the model's self-test at a loop gain of x1.3 (a listed miss) and the osc bench's own
+accuracy. The jitter row has little margin at ss_hot (14.86 ps
 against 15 ps), and the logic's hold slack at the fast corner is 0.0575 ns (the flow repairs hold
 to 0.05 ns).
 

@@ -1543,7 +1543,10 @@ model figures, power 2.9211 against 2.9249 mW (design run).
 Run: .ci/run on a fresh clone of 280988a: 23 min 2 s and 135.0 core-minutes, ci: PASS.
 Then: a second run on a fresh clone of 13ddd52 (the same benches, the same table) took 26 min 9 s
 and 149.4 core-minutes, every step 5 to 15 % slower: the 26 and 140 are not held from run to run
-(pending ci_budget).
+(pending ci_budget then).
+Later: with the flow's bench, .ci/run on fresh clones of a06c648 and 7adbaa3 took 18 min 50 s /
+111.9 core-minutes and 16 min 44 s / 103.6 core-minutes (the same table): within the budget;
+ci_budget left pending.
 
 ## 2026-12-24 the layout fault's patch applied only with fuzz after the switch row changed
 Seen: tests/faults/cp_replica_drain_on_nup.patch still named the removed delayed-copy devices in
