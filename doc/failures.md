@@ -1546,7 +1546,7 @@ and 149.4 core-minutes, every step 5 to 15 % slower: the 26 and 140 are not held
 (pending ci_budget then).
 Later: with the flow's bench, .ci/run on fresh clones of a06c648 and 7adbaa3 took 18 min 50 s /
 111.9 core-minutes and 16 min 44 s / 103.6 core-minutes (the same table): within the budget;
-ci_budget left pending.
+ci_budget removed from pending.
 
 ## 2026-12-24 the layout fault's patch applied only with fuzz after the switch row changed
 Seen: tests/faults/cp_replica_drain_on_nup.patch still named the removed delayed-copy devices in
