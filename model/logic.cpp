@@ -75,6 +75,10 @@ LogicProbe Logic::probe() const {
     p.search_step = r->surfclock_logic__DOT__u_search__DOT__step & 0x7;
     p.search_count = r->surfclock_logic__DOT__u_search__DOT__acc & 0xFF;
     p.search_rpt = r->surfclock_logic__DOT__u_search__DOT__rpt;
+    p.core_clk_en = r->surfclock_logic__DOT__u_cg_core__DOT__en_l;
+    p.regs_clk_en = r->surfclock_logic__DOT__u_cg_regs__DOT__en_l;
+    p.seq_cnt = r->surfclock_logic__DOT__u_seq__DOT__cnt;
+    p.lock_good = r->surfclock_logic__DOT__u_lock__DOT__good;
     return p;
 }
 

@@ -32,6 +32,12 @@ struct LogicProbe {
     int search_step = 0;      // 0 to 3 the SAR's bits 3 to 0, 4 the neighbour check
     int search_count = 0;     // the window's count so far (after its last cycle: the window's count)
     bool search_rpt = false;  // the window repeats one that the reference left
+    // the clock gates' latched enables (design review F15): read after a reference edge, whether
+    // that edge reached the gated flops (sc_clock_gate.sv's simulation form)
+    bool core_clk_en = false; // gclk_core: sequencer, search, lock detector, synchronisers
+    bool regs_clk_en = false; // gclk_regs: the register file
+    int seq_cnt = 0;          // sc_sequencer's cycle counter
+    int lock_good = 0;        // sc_lock_detect's count of clean cycles
 };
 
 struct ApbIn {

@@ -6,10 +6,20 @@
 //   starved: LIMIT fb cycles without a round trip (no reference, or one slower than about
 //            fb / (LIMIT - 3)). The band search saturates its window count on it (second review
 //            S3: a reference too slow for any band ends in cal_fail).
-//   trip:    starved while armed (closed loop, after the search): sticky, four-phase handshake
-//            with the reference domain (set here, seen there, trip_ack_s back, cleared here;
-//            not set again until trip_ack_s has fallen). Stays set while the reference is
-//            absent, since only the reference domain can acknowledge it.
+//   stop:    in lock (locked_s), out_of_window on two consecutive fb edges (owin_s, through two
+//            fb flops; design review F14): the reference stopped, or an edge of it missed, or
+//            the loop slipped. A missing reference edge leaves DN on from the fb edge before it,
+//            so pwin's flag rises within its window time (about 0.75 ns) and holds, and the ring
+//            slows at once. In lock pwin's flag changes within a window time after the edges and
+//            is read about a reference period later, so these flops sample it clear of its
+//            changes. The trip then falls about three fb cycles after the first fb edge with no
+//            reference edge before it (two of the synchroniser, one to see a second sample),
+//            where the window's own rule in the reference domain (4 cycles after two flops) took
+//            about six and the 32-cycle limit below 0.85 us.
+//   trip:    starved while armed (closed loop, after the search), or stop: sticky, four-phase
+//            handshake with the reference domain (set here, seen there, trip_ack_s back,
+//            cleared here; not set again until trip_ack_s has fallen). Stays set while the
+//            reference is absent, since only the reference domain can acknowledge it.
 // Every output is a flop (each crosses into the reference domain or drives a pin).
 `timescale 1ns / 1ps
 module sc_ref_watchdog #(
@@ -20,6 +30,8 @@ module sc_ref_watchdog #(
   input  logic echo_ack_s,  // echo_req returned by the reference domain, synchronised here
   input  logic armed_s,     // closed loop (reference domain), synchronised here
   input  logic trip_ack_s,  // the reference domain's acknowledgment of trip, synchronised here
+  input  logic locked_s,    // the lock pin's source (lock with the loop closed), synchronised here
+  input  logic owin_s,      // pwin's out_of_window, synchronised here
   output logic echo_req,
   output logic starved,
   output logic trip
@@ -29,8 +41,11 @@ module sc_ref_watchdog #(
 
   logic [CW-1:0] cnt;       // fb cycles since the last round trip, saturating at LIMIT
   logic          echo_done;
+  logic          owin_d;    // owin_s at the last fb edge
+  logic          stop;
 
   assign echo_done = (echo_ack_s == echo_req);
+  assign stop      = locked_s && owin_s && owin_d;
 
   always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) begin
@@ -38,7 +53,9 @@ module sc_ref_watchdog #(
       cnt      <= '0;
       starved  <= 1'b0;
       trip     <= 1'b0;
+      owin_d   <= 1'b0;
     end else begin
+      owin_d <= owin_s;
       if (echo_done) begin
         echo_req <= ~echo_req;
         cnt      <= '0;
@@ -49,7 +66,7 @@ module sc_ref_watchdog #(
       end
       if (trip) begin
         if (trip_ack_s) trip <= 1'b0;
-      end else if (armed_s && !trip_ack_s && starved) begin
+      end else if (armed_s && !trip_ack_s && (starved || stop)) begin
         trip <= 1'b1;
       end
     end

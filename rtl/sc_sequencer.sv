@@ -11,6 +11,14 @@
 //           (4 cycles out of the window, the watchdog's trip, or the acquisition limit below)
 //           sets lol and restarts the sequence with auto_restart, or parks the loop in HOLD
 //           without it.
+//           Band check (design review F14): a loss from lock (lock still high on the loss's
+//           edge: a reference gap or stop, or 4 cycles out of the window) with auto_restart and
+//           no band override restarts with the band in use: WAIT of RECHECK_WAIT cycles (25 =
+//           0.5 us, the preset's 1 % settling, from its bench; the bias runs), then SEARCH as
+//           one window on that band (sc_band_search.sv's check); if it counts within half a band
+//           step of the target, DIVRST and CLOSED on it, else the whole search follows at once.
+//           About 2.8 us from the loss to lock when the band still counts right, against
+//           about 11 us for a whole restart.
 //           Acquisition limit (design review F12): acq counts the reference cycles in CLOSED
 //           while lock is low; it is zero outside CLOSED (so it clears on every entry) and
 //           whenever lock is high. Its ACQ_CYCLES-th cycle (512 = 10.24 us at 50 MHz, about
@@ -22,7 +30,9 @@
 //           auto_restart and a band override that can never lock, every pass (wait, the
 //           override loaded, the limit) sets lol again, every 589 reference cycles
 //           (75 + 2 + 512), until the override is changed (the register map says so); out_en
-//           stays low throughout.
+//           stays low throughout. A searched end band (0 or 15) that reaches the limit cannot
+//           reach N fref (design review F16: the ring weaker than the search's thresholds
+//           allow): cal_fail and FAIL, with or without auto_restart, never a lol every pass.
 //   HOLD    preset closed, PFD off, divider running, until a restart.
 //   FAIL    the search's cal_fail: as HOLD, until a restart (never restarts by itself).
 //   PDENTER on CTRL.pd: preset closed, pfd_en and out_en cleared and div_rst raised first
@@ -41,6 +51,7 @@ module sc_sequencer #(
   parameter int         DIVRST_CYCLES = 2,
   parameter int         PD_DELAY      = 4,
   parameter int         ACQ_CYCLES    = 512,   // closed-loop cycles without lock: loss of lock
+  parameter int         RECHECK_WAIT  = 25,    // cycles at the preset before a band check
   parameter logic [4:0] N_RESET       = 5'd20
 ) (
   input  logic       clk,              // reference
@@ -54,8 +65,9 @@ module sc_sequencer #(
   input  logic       lol_event,
   input  logic       trip_s,           // the watchdog's trip, synchronised
   // band search
-  input  logic       s_done, s_fail,
-  output logic       s_start, s_abort, s_load,
+  input  logic       s_done, s_fail, s_near,
+  input  logic       band_end,         // the band in use is 0 or 15
+  output logic       s_start, s_abort, s_load, s_check,
   // pins
   output logic       pd, pfd_en, preset_en, div_rst, out_en, bypass,
   output logic [4:0] ndiv,
@@ -73,13 +85,18 @@ module sc_sequencer #(
   logic [TW-1:0] cnt;
   logic [AW-1:0] acq;       // reference cycles in CLOSED with lock low (the acquisition limit)
   logic          trip_d;
-  logic          wd_event, acq_out, loss, en_byp, in_pd;
+  logic          chk;       // this sequence is a band check's (RECHECK_WAIT, one window)
+  logic          wd_event, acq_out, loss, en_byp, in_pd, end_fail, recheck;
 
   assign wd_event = trip_s && !trip_d;
   assign acq_out  = (state == S_CLOSED) && !lock && (acq == AW'(ACQ_CYCLES - 1));
   assign loss     = (state == S_CLOSED) && (lol_event || wd_event || acq_out);
   assign en_byp   = reg_bypass && bypass;  // bypass requested and its pin already up
   assign in_pd    = (state == S_PDENTER) || (state == S_PD);
+  // a searched end band that reached the acquisition limit cannot reach N fref
+  assign end_fail = acq_out && band_end && !reg_ovr_en;
+  // a loss from lock keeps the band in use when a band check finds it still right
+  assign recheck  = lock && !reg_ovr_en;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -87,9 +104,11 @@ module sc_sequencer #(
       cnt       <= '0;
       acq       <= '0;
       trip_d    <= 1'b0;
+      chk       <= 1'b0;
       s_start   <= 1'b0;
       s_abort   <= 1'b0;
       s_load    <= 1'b0;
+      s_check   <= 1'b0;
       pd        <= 1'b0;
       pfd_en    <= 1'b0;
       preset_en <= 1'b1;
@@ -108,7 +127,8 @@ module sc_sequencer #(
       s_start <= 1'b0;
       s_abort <= 1'b0;
       s_load  <= 1'b0;
-      lol_set <= loss;
+      s_check <= 1'b0;
+      lol_set <= loss && !end_fail;
       bypass  <= reg_bypass || (bypass && out_en && !lock);
       out_en  <= en_byp;  // every state but CLOSED; CLOSED adds lock below
 
@@ -122,11 +142,19 @@ module sc_sequencer #(
                             // then holds its dynamic stages statically through pd
         cal_done  <= 1'b0;
         cal_fail  <= 1'b0;
+        chk       <= 1'b0;
         s_abort   <= 1'b1;
+      end else if (end_fail) begin
+        // the searched end band cannot reach N fref: cal_fail, as the search's own
+        state     <= S_FAIL;
+        pfd_en    <= 1'b0;
+        preset_en <= 1'b1;
+        cal_fail  <= 1'b1;
       end else if ((!in_pd && restart_req) || (state == S_PDENTER && !reg_pd) ||
                    (state == S_PD && !reg_pd) || (loss && reg_auto_restart)) begin
-        // restart the start-up sequence
+        // restart the start-up sequence (after a loss from lock: the band check's)
         state     <= S_WAIT;
+        chk       <= loss && !restart_req && recheck;
         cnt       <= '0;
         pd        <= 1'b0;
         pfd_en    <= 1'b0;
@@ -141,7 +169,11 @@ module sc_sequencer #(
           S_WAIT: begin
             div_rst <= 1'b0;
             cnt     <= cnt + 1'b1;
-            if (cnt == TW'(WAIT_CYCLES - 1)) begin
+            if (chk && cnt == TW'(RECHECK_WAIT - 1)) begin
+              cnt     <= '0;
+              s_check <= 1'b1;
+              state   <= S_SEARCH;
+            end else if (!chk && cnt == TW'(WAIT_CYCLES - 1)) begin
               cnt <= '0;
               if (reg_ovr_en) begin
                 s_load   <= 1'b1;
@@ -155,7 +187,18 @@ module sc_sequencer #(
             end
           end
           S_SEARCH: begin
-            if (s_done) begin
+            if (s_done && chk) begin
+              // the band check: close on the band in use, or search them all
+              chk <= 1'b0;
+              if (s_near) begin
+                cal_done <= 1'b1;
+                cnt      <= '0;
+                div_rst  <= 1'b1;
+                state    <= S_DIVRST;
+              end else begin
+                s_start <= 1'b1;
+              end
+            end else if (s_done) begin
               cal_done <= 1'b1;
               if (s_fail) begin
                 cal_fail <= 1'b1;

@@ -3,7 +3,7 @@
 # as they stand in this tree (so that a patched RTL is what runs):
 #   1. the self-checking bench around the C++ loop model (tb/logic_bench.cpp; tb/logic.mk Verilates
 #      rtl/*.sv afresh and builds it with the model's sources into build/logic/bench/), on the model
-#      bench's parameter sets at tt, -40 C and 125 C (tests/cases/logic/);
+#      bench's parameter sets at tt, tt at -40 C and 125 C, and ss_hot (tests/cases/logic/);
 #   2. the directed sequence check in Icarus (tb/seq_check.sv, stand-in oscillator);
 #   3. the Icarus reset test (tb/reset_test.sv).
 # Prints the bench's cases, then its figures:
@@ -13,17 +13,17 @@
 #   unknown_outputs = N     output bits X or Z after reset (row logic_reset)
 # Exit 0 when all three ran to their summary lines (signoff judges the figures); 1 when a build
 # failed or a run stopped without its summary line. Work files in $SIGNOFF_DIR (default
-# build/logic/bench/run). LOGIC_PARAMS="TT COLD HOT" names other parameter sets (design runs).
+# build/logic/bench/run). LOGIC_PARAMS="TT COLD HOT SS_HOT" names other parameter sets (design runs).
 set -uo pipefail
 cd "$(dirname "${BASH_SOURCE[0]}")/.." || exit 1
 out=${SIGNOFF_DIR:-build/logic/bench/run}
 mkdir -p "$out" build/logic/bench || exit 1
-read -r -a params <<< "${LOGIC_PARAMS:-tests/cases/logic/tt.params tests/cases/logic/tt_m40.params tests/cases/logic/tt_125.params}"
+read -r -a params <<< "${LOGIC_PARAMS:-tests/cases/logic/tt.params tests/cases/logic/tt_m40.params tests/cases/logic/tt_125.params tests/cases/logic/ss_hot.params}"
 rtl=(rtl/*.sv)
 die() { echo "logic.sh: $*" >&2; exit 1; }
-[ ${#params[@]} = 3 ] || die "three parameter sets are needed (tt, -40 C, 125 C)"
-# the tt set and the sources must be there; the -40 C and 125 C sets serve the drift cases alone,
-# which fail (and say why) without them
+[ ${#params[@]} = 4 ] || die "four parameter sets are needed (tt, -40 C, 125 C, ss_hot)"
+# the tt set and the sources must be there; the other sets serve the cases that name them, which
+# fail (and say why) without them
 for f in "${params[0]}" "${rtl[@]}" tb/logic_bench.cpp tb/seq_check.sv tb/reset_test.sv; do
   [ -f "$f" ] || die "$f is missing"
 done

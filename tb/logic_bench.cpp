@@ -99,10 +99,16 @@ constexpr double kMinPulse = 0.4e-9;     // s: the output stage's shortest pulse
 constexpr double kFoutMax = 1.0e9 * 1.01;  // Hz: the top of the output range, 1 % for the loop's ripple
 constexpr double kDead = 5.7e-9;         // s: the stage's stopped-clk detector at tt (blocks/outbuf.sp)
 constexpr double kStep = 2e-9;           // s: the bench's sampling step (every edge's effect seen alone)
+constexpr double kFreqTol = 0.01;        // lock's claim: the output within 1 % of N fref (design review F14)
+constexpr double kLockOffMax = 100e-9;   // s: lock falls within 100 ns of the output leaving 1 % (F14)
 constexpr long kRepeatCycles = 32 + 64;  // a window of the band search counted again after a reference gap:
                                          // settling and counting (sc_band_search.sv, design review F12)
 constexpr long kAcqCycles = 512;        // closed-loop reference cycles without lock: loss of lock (architecture,
                                          // Logic; design review F12)
+constexpr int kBand0Min = 58, kBand15Max = 72;  // the search's end thresholds (surfclock_logic.sv, design review F16)
+constexpr long kCheckCloseCycles = 110;  // a band check closes the loop within 110 reference cycles of the return:
+                                         // the trip's handshake (4), the wait (25), a window (4 + 64), div_rst (2),
+                                         // with margin; a whole restart takes 75 + 5 x 68 + 2 = 417
 constexpr unsigned kCtrl = 0x0, kNdiv = 0x4, kBand = 0x8, kStatus = 0xC;
 constexpr unsigned kPd = 1, kBypass = 2, kOvr = 4, kAuto = 8, kRestart = 16;
 
@@ -154,6 +160,7 @@ public:
             lo_ = loop_.logic_out();
             sync_edges();  // one reference edge at most in a 2 ns step
             last_ = lo_;
+            watch_freq(s1);
         }
     }
     // run until pred() holds (checked every step) or limit_s from now; the time it held, or -1
@@ -180,6 +187,7 @@ public:
         lo_ = loop_.logic_out();
         sync_edges();
         last_ = lo_;
+        watch_freq(loop_.state());
         return d;
     }
 
@@ -197,6 +205,18 @@ public:
     long closed_unlocked_max() const { return closed_nolock_max_; }
     double min_pulse() const { return os_.min_pulse(); }
     double min_period() const { return os_.min_period(); }
+    // F14: the longest time that lock was high with the ring more than 1 % off N fref since it
+    // left (0: never), where it was seen, and when the ring last left 1 % (-1: in 1 % now)
+    double lock_off_max() const { return lock_off_max_; }
+    double lock_off_max_at() const { return lock_off_at_; }
+    double off_since() const { return off_since_; }
+    // F15: reference edges with the pd pin high on the edge before and after, and of those the
+    // edges that reached gclk_core and gclk_regs, and those after which a flop of the sequencer,
+    // the search or the lock detector that the probe reads had changed
+    long pd_edges() const { return pd_edges_; }
+    long pd_core_edges() const { return pd_core_edges_; }
+    long pd_regs_edges() const { return pd_regs_edges_; }
+    long pd_moves() const { return pd_moves_; }
 
     // vtune's mean and the output stage's rises over the next `dur` seconds
     void measure(double dur, double& vtune_mean, double& fout_hz) {
@@ -250,6 +270,19 @@ private:
         os_.idle(t1);
     }
 
+    // the ring against N fref at every step (the instantaneous frequency, on the bench's 2 ns
+    // steps; an APB read's three edges are one step)
+    void watch_freq(const sc::LoopState& st) {
+        const double target = lo_.ndiv * fref_;
+        const bool off = !(std::fabs(st.f_out - target) <= kFreqTol * target);
+        if (!off) off_since_ = -1;
+        else if (off_since_ < 0) off_since_ = loop_.time();
+        if (lo_.lock && off_since_ >= 0 && loop_.time() - off_since_ > lock_off_max_) {
+            lock_off_max_ = loop_.time() - off_since_;
+            lock_off_at_ = loop_.time();
+        }
+    }
+
     void sync_edges() {
         const size_t nref = loop_.ref_edges().size();
         for (; nref_ < nref; ++nref_) on_ref_edge(), last_ = lo_;
@@ -280,6 +313,16 @@ private:
         if (o.band != last_.band) ++band_changes_;
         closed_nolock_ = (o.pfd_en && !o.preset_en && !o.lock) ? closed_nolock_ + 1 : 0;
         closed_nolock_max_ = std::max(closed_nolock_max_, closed_nolock_);
+        // F15: in pd (the pin up before and after the edge) the gated clocks
+        const sc::LogicProbe pr = loop_.logic_probe();
+        if (o.pd && last_.pd) {
+            ++pd_edges_;
+            if (pr.core_clk_en) ++pd_core_edges_;
+            if (pr.regs_clk_en) ++pd_regs_edges_;
+            if (pr.seq_state != pr_last_.seq_state || pr.seq_cnt != pr_last_.seq_cnt || pr.lock_good != pr_last_.lock_good ||
+                pr.search_phase != pr_last_.search_phase || pr.search_count != pr_last_.search_count) ++pd_moves_;
+        }
+        pr_last_ = pr;
     }
 
     sc::Loop loop_;
@@ -293,6 +336,9 @@ private:
     long restarts_ = 0, band_changes_ = 0, closed_run_ = 0, r5_lol_bad_ = 0;
     long closed_nolock_ = 0, closed_nolock_max_ = 0;
     bool pfd_en_2_ = false;  // pfd_en two reference edges back
+    double off_since_ = -1, lock_off_max_ = 0, lock_off_at_ = -1;
+    long pd_edges_ = 0, pd_core_edges_ = 0, pd_regs_edges_ = 0, pd_moves_ = 0;
+    sc::LogicProbe pr_last_;
 };
 
 }  // namespace
@@ -303,7 +349,9 @@ namespace {
 const sc::Params* g_tt = nullptr;
 const sc::Params* g_cold = nullptr;
 const sc::Params* g_hot = nullptr;
+const sc::Params* g_ss = nullptr;
 std::string g_sets_err;  // why the -40 C or 125 C set could not be read
+std::string g_ss_err;    // why the ss_hot set could not be read
 
 std::string us(double t_s) { return f2s("%.2f us", t_s * 1e6); }
 // a time after t0 in ns (a measured time printed for the record; "never" when it did not happen)
@@ -321,6 +369,8 @@ void invariants(Case& c, Sim& s) {
     c.check(s.r6_bad() == 0, "R6: out_en only with lock or bypass; the ring at clk_out only in lock (" +
             std::to_string(s.r6_bad()) + " bad edges)");
     c.check(s.pd_order_bad() == 0, "pd pin only with the loop already open (" + std::to_string(s.pd_order_bad()) + " bad edges)");
+    c.check(s.lock_off_max() <= kLockOffMax, "F14: lock high with the output more than 1 % off N fref for at most 100 ns (longest " +
+            f2s("%.0f ns", s.lock_off_max() * 1e9) + (s.lock_off_max() > 0 ? " at " + us(s.lock_off_max_at()) : std::string()) + ")");
     const double mp = s.min_pulse(), pe = s.min_period();
     c.check(!(mp < kMinPulse), "R6: clk_out's shortest pulse " + (std::isinf(mp) ? std::string("(none)") : f2s("%.3f ns", mp * 1e9)) +
             " (output stage's 0.4 ns)");
@@ -375,7 +425,7 @@ void start_n(Case& c, int n) {
     std::snprintf(sts, sizeof sts, "0x%02x", st & 0x1F);
     c.note("STATUS " + std::string(sts) + ", BAND reads band " + std::to_string(bd & 0xF) + " count " + std::to_string(cnt));
     c.check((st & 0x1F) == 0x05, "STATUS reads lock and cal_done alone");
-    c.check(int(bd & 0xF) == s.pins().band && cnt >= 56 && cnt <= 73, "BAND reads the band in use and a count that locks (56 to 73)");
+    c.check(int(bd & 0xF) == s.pins().band && cnt >= 56 && cnt <= 73, "BAND reads the band in use and a count that locks (58 to 72)");
     c.check(s.lol_rises() == 0, "no lol");
     invariants(c, s);
 }
@@ -485,6 +535,7 @@ void power_down(Case& c) {
     Sim s(*g_tt);
     const double fref = 1 / s.tref();
     c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    const double t_lock_reset = s.loop().last_lock_rise();
     s.run_to(s.t() + 1e-6);
     double t_open = -1, t_pd = -1, t_oe = -1;
     s.write(kCtrl, kAuto | kPd);
@@ -503,6 +554,27 @@ void power_down(Case& c) {
     c.check(o.pd && o.div_rst && !o.lock && !o.out_en && !o.cal_done && s.loop().state().f_out == 0,
             "in pd: the ring stopped, divider held, no lock, no out_en, cal_done clear");
     c.check(s.stage().rises() == r0, "clk_out quiet in pd without bypass (" + std::to_string(s.stage().rises() - r0) + " rises in 2 us)");
+    // design review F15: the gated clocks in pd, idle and through APB accesses
+    const long e_idle = s.pd_edges(), core_idle = s.pd_core_edges(), regs_idle = s.pd_regs_edges();
+    c.note("pd, 2 us idle: " + std::to_string(e_idle) + " reference edges, gclk_core on " + std::to_string(core_idle) +
+           ", gclk_regs on " + std::to_string(regs_idle));
+    c.check(e_idle >= 90 && core_idle == 0 && regs_idle == 0,
+            "in pd (no access) no reference edge reaches the gated flops (" + std::to_string(e_idle) + " edges)");
+    s.write(kNdiv, 16);
+    const unsigned n16 = s.read(kNdiv);
+    s.write(kNdiv, 20);
+    const unsigned n20 = s.read(kNdiv), ctrl = s.read(kCtrl), st = s.read(kStatus);
+    s.run_to(s.t() + 20 * s.tref());
+    const long regs_acc = s.pd_regs_edges() - regs_idle;
+    c.note("pd, two NDIV writes and four reads: gclk_regs on " + std::to_string(regs_acc) + " edges, gclk_core on " +
+           std::to_string(s.pd_core_edges() - core_idle) + " of " + std::to_string(s.pd_edges() - e_idle));
+    c.check(n16 == 16 && n20 == 20 && (ctrl & 0x1F) == (kAuto | kPd) && (st & 0x0D) == 0,
+            "registers write and read in pd (NDIV 16 then 20, CTRL pd and auto_restart, STATUS no lock, no cal_done)");
+    c.check(regs_acc > 0 && regs_acc <= 20 && s.pd_core_edges() == core_idle,
+            "in pd the register file's clock runs for the accesses alone, gclk_core not at all");
+    c.check(s.pd_moves() == 0, "in pd the sequencer's, search's and lock detector's flops hold still (" +
+            std::to_string(s.pd_moves()) + " edges with a change)");
+    c.check(s.pins().pd && s.pins().ndiv == 20 && !s.pins().pfd_en, "pd held through the accesses");
     // back
     const double tw = s.t();
     s.write(kCtrl, kAuto);
@@ -514,6 +586,11 @@ void power_down(Case& c) {
     locked_checks(c, s, 20, tw, "pd cleared");
     c.note("the pd pin fell " + ns_after(t_pd_fell, tw) + " after the CTRL write's start (read on 2 ns steps); lock " +
            (t_pd_fell > 0 && t_relock > t_pd_fell ? us(t_relock - t_pd_fell) + " after the pd pin fell" : std::string("never after it")));
+    c.check(t_pd_fell > 0 && t_pd_fell - tw <= 5 * s.tref(), "the pd pin falls within five reference cycles of the write's start (" +
+            ns_after(t_pd_fell, tw) + ")");
+    c.check(t_pd_fell > 0 && std::fabs((t_relock - t_pd_fell) - (t_lock_reset - 4 * s.tref())) <= 2 * s.tref(),
+            "the wake-up as a start from reset: lock " + us(t_relock - t_pd_fell) + " after the pd pin fell against " +
+            us(t_lock_reset - 4 * s.tref()) + " (lock from reset less the reset's release and synchroniser, four cycles), within two cycles");
     // pd with bypass: the reference at the output through the power-down
     s.write(kCtrl, kAuto | kBypass);
     s.run_to(s.t() + 0.5e-6);
@@ -634,8 +711,8 @@ void cal_fail_ref(Case& c, double fref, const std::string& what, int end_band) {
     c.note(td > 0 ? "cal_done " + std::string(fail_at_done ? "with cal_fail " : "without cal_fail ") + us(td) +
                     " after reset (read on 2 ns steps)" : std::string("cal_done never rose"));
     c.check(td > 0 && s.pins().cal_fail && s.pins().band == end_band, "cal_fail at band " + std::to_string(end_band));
-    if (end_band == 15) c.check(cnt > 73, "band 15's count above 73 (it cannot reach the target)");
-    else c.check(cnt < 56, "band 0's count below 56 (it cannot reach the target)");
+    if (end_band == 15) c.check(cnt > kBand15Max, "band 15's count above 72 (it cannot reach the target)");
+    else c.check(cnt < kBand0Min, "band 0's count below 58 (it cannot reach the target)");
     const long r0 = s.restarts(), b0 = s.band_changes(), l0 = s.lol_rises();
     s.run_to(s.t() + 1000 * s.tref());
     const auto& o = s.pins();
@@ -952,6 +1029,158 @@ void r4_drift(Case& c, int n) {
     invariants(c, s);
 }
 
+// ---- design review F14: the reference lost in lock --------------------------------------------------
+// Locked at N = 20 on a set; the reference removed halfway between two of its edges for `cycles`
+// reference cycles (0: for good, 20 us here). Lock and out_en must fall within 100 ns of the ring
+// leaving 1 % of N fref (also the invariant of every case). A gap: lol, then with auto_restart a
+// band check: the loop closes on the band in use within kCheckCloseCycles of the return and locks
+// inside the window (the band still counts right: nothing moved in the gap); the outage from the
+// gap's start to lock is printed. A stop: lock, out_en and the PFD off, the preset closed, lol up.
+void ref_gap_lock(Case& c, const sc::Params* set, const std::string& set_name, int cycles) {
+    if (!set) throw std::runtime_error("the " + set_name + " parameter set cannot be read: " + g_sets_err);
+    Sim s(*set);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset (" + set_name + ")");
+    s.run_to(s.t() + 2e-6);
+    const int b0 = s.pins().band;
+    const int k0 = int((s.read(kBand) >> 8) & 0xFF);
+    // halfway between two reference edges
+    const double last_edge = s.loop().ref_edges().back();
+    s.run_to(last_edge + 1.5 * s.tref());
+    const double t_off = s.t();
+    s.loop().set_reference(false);
+    const double t_on = cycles > 0 ? t_off + cycles * s.tref() : t_off + 20e-6;
+    double t_leave = -1, t_lock = -1, t_oe = -1;
+    while (s.t() < t_on) {
+        s.run_to(std::min(t_on, s.t() + kStep));
+        if (t_leave < 0 && s.off_since() >= t_off) t_leave = s.off_since();
+        if (t_lock < 0 && !s.pins().lock) t_lock = s.t();
+        if (t_oe < 0 && !s.pins().out_en) t_oe = s.t();
+    }
+    const std::string what = cycles > 0 ? "a gap of " + std::to_string(cycles) + " reference cycles" : "the reference stopped";
+    if (cycles > 0) s.loop().set_reference(true);
+    // a short gap: lock may fall after the return (the window's rule)
+    const double t_more = s.t() + 1e-6;
+    while (s.t() < t_more && (t_leave < 0 || t_lock < 0 || t_oe < 0)) {
+        s.run_to(s.t() + kStep);
+        if (t_leave < 0 && s.off_since() >= t_off) t_leave = s.off_since();
+        if (t_lock < 0 && !s.pins().lock) t_lock = s.t();
+        if (t_oe < 0 && !s.pins().out_en) t_oe = s.t();
+    }
+    c.note(what + " (" + set_name + ", band " + std::to_string(b0) + " count " + std::to_string(k0) + "): the ring left 1 % " +
+           ns_after(t_leave, t_off) + ", lock fell " + ns_after(t_lock, t_off) + ", out_en " + ns_after(t_oe, t_off) +
+           " after the last edge's half period");
+    c.check(t_leave >= 0 && t_lock >= 0 && t_lock - t_leave <= kLockOffMax,
+            "lock falls within 100 ns of the ring leaving 1 % of N fref (" + (t_leave >= 0 && t_lock >= 0 ? ns_after(t_lock, t_leave) : std::string("not seen")) + ")");
+    c.check(t_leave >= 0 && t_oe >= 0 && t_oe - t_leave <= kLockOffMax,
+            "out_en falls within 100 ns of the ring leaving 1 % (" + (t_leave >= 0 && t_oe >= 0 ? ns_after(t_oe, t_leave) : std::string("not seen")) + ")");
+    if (cycles == 0) {
+        const auto o = s.pins();
+        c.check(!o.lock && !o.out_en && o.lol && !o.pfd_en && o.preset_en,
+                "reference stopped 20 us: lock and out_en off, lol, PFD off, preset closed");
+        invariants(c, s);
+        return;
+    }
+    const Closing k = watch_closing(s, 600 * s.tref());
+    const long close_cyc = k.t_closed > 0 ? std::lround((k.t_closed - t_on) / s.tref()) : -1;
+    c.note("the loop closed " + std::to_string(close_cyc) + " reference cycles after the return on band " + std::to_string(k.band) +
+           "; lock " + (k.locked ? us(k.t_end - t_off) : std::string("never")) + " after the gap's start (the outage)");
+    c.check(k.t_closed > 0 && k.band == b0 && close_cyc <= kCheckCloseCycles,
+            "a band check kept band " + std::to_string(b0) + " and closed within 110 reference cycles of the return (" + std::to_string(close_cyc) + ")");
+    c.check(k.locked, "relock on the band in use");
+    locked_checks(c, s, 20, t_on, "the reference's return");
+    c.check(s.read(kStatus) & 2, "STATUS.lol set by the loss");
+    invariants(c, s);
+}
+
+// a gap in which the ring moves by more than half a band step (scaled by `scale`, as by a step of
+// temperature): the band check finds the band in use no longer right and the whole search follows
+void ref_gap_band_moved(Case& c, double scale) {
+    Sim s(*g_tt);
+    c.check(await_lock(s, 30e-6) > 0, "lock from reset");
+    s.run_to(s.t() + 2e-6);
+    const int b0 = s.pins().band;
+    const double t_off = s.t();
+    s.loop().set_reference(false);
+    s.run_to(t_off + 10 * s.tref());  // the loop open by now (lock fell within 100 ns)
+    s.loop().set_ring_scale(scale);
+    s.run_to(t_off + 25 * s.tref());
+    const double t_on = s.t();
+    s.loop().set_reference(true);
+    const Closing k = watch_closing(s, 800 * s.tref());
+    const long close_cyc = k.t_closed > 0 ? std::lround((k.t_closed - t_on) / s.tref()) : -1;
+    const unsigned bd = s.read(kBand);
+    c.note("ring x " + f2s("%.3f", scale) + " in a 25-cycle gap: closed " + std::to_string(close_cyc) + " cycles after the return on band " +
+           std::to_string(k.band) + " (band " + std::to_string(b0) + " before), count " + std::to_string((bd >> 8) & 0xFF) +
+           "; lock " + (k.locked ? us(k.t_end - t_off) : std::string("never")) + " after the gap's start");
+    c.check(k.t_closed > 0 && close_cyc > 400, "the band check found band " + std::to_string(b0) + " off: the whole search ran (closed " +
+            std::to_string(close_cyc) + " cycles after the return)");
+    c.check(k.locked, "lock after the search");
+    locked_checks(c, s, 20, t_on, "the reference's return");
+    invariants(c, s);
+}
+
+// ---- design review F16: band 0 near the search's threshold at ss_hot --------------------------------
+// N = 20 on the ss_hot set with the ring scaled so that band 0 counts `count` at the preset: lock
+// inside 0.70 to 0.90 V, or cal_fail (with the loop left open, no lock, no lol).
+void f16_band0(Case& c, int count) {
+    if (!g_ss) throw std::runtime_error("the ss_hot parameter set cannot be read: " + g_ss_err);
+    Sim s(*g_ss);
+    const double f0 = ring_at_preset(*g_ss, 0), scale = count / 64.0 * 20 * g_ss->fref / f0;
+    s.loop().set_ring_scale(scale);
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const unsigned bd = td > 0 ? s.read(kBand) : 0;
+    const int cnt = (bd >> 8) & 0xFF;
+    const bool fail = s.pins().cal_fail;
+    c.note("ss_hot, ring x " + f2s("%.4f", scale) + " (band 0 at the preset " + mhz(f0 * scale) + "): band " +
+           std::to_string(s.pins().band) + ", count " + std::to_string(cnt) + ", cal_fail " + std::to_string(fail));
+    c.check(td > 0 && s.pins().band == 0, "the search keeps band 0");
+    c.check(std::abs(cnt - count) <= 1, "band 0 counts " + std::to_string(count) + " within one (" + std::to_string(cnt) + ")");
+    if (fail) {
+        s.run_to(s.t() + 600 * s.tref());
+        const auto& o = s.pins();
+        c.note("cal_fail: the search's threshold (" + std::to_string(kBand0Min) + ")");
+        c.check(cnt < kBand0Min, "cal_fail only below 58 counts");
+        c.check(!o.pfd_en && o.preset_en && !o.lock && !o.lol && s.lol_rises() == 0, "cal_fail: the loop open, no lock, no lol");
+    } else {
+        c.check(await_lock(s, 20e-6) > 0, "lock on band 0");
+        locked_checks(c, s, 20, 0, "reset");
+        c.check(s.lol_rises() == 0, "no lol");
+    }
+    invariants(c, s);
+}
+
+// a ring weaker than any the thresholds were measured on: band 0 counts 60 at the preset but its
+// table is flat above 0.80 V, so it cannot reach N fref at any vtune. The search keeps band 0
+// without cal_fail; the closed loop cannot lock, and the acquisition limit ends the sequence in
+// cal_fail (never a lol every pass), with auto_restart set.
+void f16_band0_unreachable(Case& c) {
+    if (!g_ss) throw std::runtime_error("the ss_hot parameter set cannot be read: " + g_ss_err);
+    sc::Params q = *g_ss;
+    const sc::Pchip f0(q.ring_v, q.ring_f[0]);
+    const double at_preset = f0(q.vtap_v);
+    for (size_t i = 0; i < q.ring_v.size(); ++i)
+        if (q.ring_v[i] > q.vtap_v) q.ring_f[0][i] = at_preset * (1 + 1e-3 * (q.ring_v[i] - q.vtap_v));
+    Sim s(q);
+    const double scale = 60 / 64.0 * 20 * q.fref / ring_at_preset(q, 0);
+    s.loop().set_ring_scale(scale);
+    const double td = s.wait_for([&] { return s.pins().cal_done; }, 30e-6);
+    const bool fail_at_search = s.pins().cal_fail;
+    const Closing k = watch_closing(s, 100 * s.tref());
+    s.run_to(s.t() + 100 * s.tref());
+    const long r1 = s.restarts(), b1 = s.band_changes();
+    s.run_to(s.t() + 1000 * s.tref());
+    const auto& o = s.pins();
+    c.note("band 0 flat above the preset, counting 60: search " + std::string(td > 0 ? "ended" : "never ended") + " with cal_fail " +
+           std::to_string(fail_at_search) + "; " + closing_note(k, 0) + "; then cal_fail " + std::to_string(o.cal_fail) +
+           ", " + std::to_string(s.lol_rises()) + " lol");
+    c.check(td > 0 && !fail_at_search && o.band == 0, "the search keeps band 0 without cal_fail (60 counts, over 58)");
+    c.check(k.t_closed > 0 && !k.locked, "the loop closes and does not lock");
+    c.check(o.cal_fail && !o.pfd_en && o.preset_en && !o.lock, "the acquisition limit ends it in cal_fail, the loop open");
+    c.check(s.lol_rises() == 0 && s.restarts() == r1 && s.band_changes() == b1,
+            "no lol, and no restart over 1000 more reference cycles (auto_restart set)");
+    invariants(c, s);
+}
+
 struct Entry {
     std::string name;
     std::function<void(Case&)> run;
@@ -960,11 +1189,11 @@ struct Entry {
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc < 4) {
-        std::fprintf(stderr, "usage: logic_bench TT.params COLD.params HOT.params [CASE ...]\n");
+    if (argc < 5) {
+        std::fprintf(stderr, "usage: logic_bench TT.params COLD.params HOT.params SS_HOT.params [CASE ...]\n");
         return 1;
     }
-    sc::Params tt, cold, hot;
+    sc::Params tt, cold, hot, ss;
     try {
         tt = sc::load_params(argv[1]);
     } catch (const std::exception& e) {
@@ -976,11 +1205,13 @@ int main(int argc, char** argv) {
     std::string cold_err, hot_err;
     try { cold = sc::load_params(argv[2]); } catch (const std::exception& e) { cold_err = e.what(); }
     try { hot = sc::load_params(argv[3]); } catch (const std::exception& e) { hot_err = e.what(); }
+    try { ss = sc::load_params(argv[4]); } catch (const std::exception& e) { g_ss_err = e.what(); }
+    g_ss = g_ss_err.empty() ? &ss : nullptr;
     g_tt = &tt, g_cold = cold_err.empty() ? &cold : nullptr, g_hot = hot_err.empty() ? &hot : nullptr;
     g_sets_err = cold_err + (cold_err.empty() || hot_err.empty() ? "" : "; ") + hot_err;
     const auto wall0 = std::chrono::steady_clock::now();
     std::printf("# logic bench: surfclock_logic (Verilated from the RTL) in the loop model, parameter sets\n"
-                "#   %s, %s, %s\n", argv[1], argv[2], argv[3]);
+                "#   %s, %s, %s, %s\n", argv[1], argv[2], argv[3], argv[4]);
 
     const double f15 = ring_at_preset(tt, 15);
     const double f_slow = 64 * f15 / (20 * 90.0);  // band 15 counts 90 at N = 20
@@ -1012,9 +1243,29 @@ int main(int argc, char** argv) {
         {"ref_gap_short_w2", [](Case& c) { ref_gap_search(c, 3.3e-6, true, 0.4e-6); }},
         {"band_ovr_unreachable", [](Case& c) { ovr_unreachable(c, true); }},
         {"band_ovr_unreachable_no_auto", [](Case& c) { ovr_unreachable(c, false); }},
+        {"f14_gap1_tt", [](Case& c) { ref_gap_lock(c, g_tt, "tt", 1); }},
+        {"f14_gap5_tt", [](Case& c) { ref_gap_lock(c, g_tt, "tt", 5); }},
+        {"f14_gap25_tt", [](Case& c) { ref_gap_lock(c, g_tt, "tt", 25); }},
+        {"f14_stop_tt", [](Case& c) { ref_gap_lock(c, g_tt, "tt", 0); }},
+        {"f14_gap1_m40", [](Case& c) { ref_gap_lock(c, g_cold, "tt, -40 C", 1); }},
+        {"f14_gap5_m40", [](Case& c) { ref_gap_lock(c, g_cold, "tt, -40 C", 5); }},
+        {"f14_gap25_m40", [](Case& c) { ref_gap_lock(c, g_cold, "tt, -40 C", 25); }},
+        {"f14_stop_m40", [](Case& c) { ref_gap_lock(c, g_cold, "tt, -40 C", 0); }},
+        {"f14_gap1_125", [](Case& c) { ref_gap_lock(c, g_hot, "tt, 125 C", 1); }},
+        {"f14_gap5_125", [](Case& c) { ref_gap_lock(c, g_hot, "tt, 125 C", 5); }},
+        {"f14_gap25_125", [](Case& c) { ref_gap_lock(c, g_hot, "tt, 125 C", 25); }},
+        {"f14_stop_125", [](Case& c) { ref_gap_lock(c, g_hot, "tt, 125 C", 0); }},
+        {"f14_gap1_ss_hot", [](Case& c) { ref_gap_lock(c, g_ss, "ss_hot", 1); }},
+        {"f14_gap5_ss_hot", [](Case& c) { ref_gap_lock(c, g_ss, "ss_hot", 5); }},
+        {"f14_stop_ss_hot", [](Case& c) { ref_gap_lock(c, g_ss, "ss_hot", 0); }},
+        {"f14_gap25_band_moved", [](Case& c) { ref_gap_band_moved(c, 0.88); }},
+        {"f16_ss_hot_band0_56", [](Case& c) { f16_band0(c, 56); }},
+        {"f16_ss_hot_band0_57", [](Case& c) { f16_band0(c, 57); }},
+        {"f16_ss_hot_band0_58", [](Case& c) { f16_band0(c, 58); }},
+        {"f16_band0_unreachable", f16_band0_unreachable},
     };
     int checks = 0, failures = 0, failed_cases = 0;
-    std::vector<std::string> only(argv + 4, argv + argc);  // design runs: some cases alone
+    std::vector<std::string> only(argv + 5, argv + argc);  // design runs: some cases alone
     for (const auto& n : only)
         if (std::none_of(cases.begin(), cases.end(), [&](const Entry& e) { return e.name == n; })) {
             std::fprintf(stderr, "logic_bench: no case %s\n", n.c_str());

@@ -2,7 +2,9 @@
 // Not the self-checking bench that closes the loop around the C++ model: here fb comes from a
 // stand-in oscillator (below) and out_of_window is set by the cases. Cases: reset, the wait,
 // five windows, the band kept, div_rst released with pfd_en, lock after 64 clean cycles, lol on
-// 4 bad cycles (3 do not), R1's band-0 counts, band 15's, a 1 MHz reference (second review S3), a
+// two bad cycles in lock (one does not; design review F14: the fb domain's rule) and the band check
+// that relocks on the band in use, lol on 4 bad cycles with fb stopped (the reference domain's
+// rule), R1's band-0 counts, band 15's, a 1 MHz reference (second review S3), a
 // reference that stops in lock, power-down with and without bypass, N writes, band override,
 // APB errors, the acquisition limit (design review F12: lol 512 closed-loop cycles after a closing
 // that cannot lock, then a restart or parked), a reference gap in the search (design review F12's
@@ -13,7 +15,7 @@
 //
 // Stand-in oscillator (bench only): ring frequency at the preset f(band) = F0 r^band, fb = f/N;
 // with the loop closed (pfd_en and the preset open) fb runs at the reference's nominal 50 MHz, as
-// locked; it runs whether the reference runs or not.
+// locked; it runs whether the reference runs or not, and stops while fb_run is clear.
 `timescale 1ns / 1ps
 module seq_check;
   // ---- DUT -----------------------------------------------------------------------------------
@@ -47,9 +49,10 @@ module seq_check;
     return 1.0e3 * real'(ndiv) / f / 2.0;
   endfunction
 
+  bit fb_run = 1'b1;
   always begin
     #(fb_half_ns());
-    fb = ~fb;
+    if (fb_run) fb = ~fb;
   end
 
   // ---- checks ----------------------------------------------------------------------------------
@@ -172,22 +175,41 @@ module seq_check;
     check(rd[3:0] == 4'd3 && (rd[15:8] == 8'd65 || rd[15:8] == 8'd66),
           $sformatf("BAND reads 3, count 65 or 66 (65.5): %h", rd));
 
-    // ==== 2. three bad cycles keep lock; four drop it, lol, restart ============================
+    // ==== 2. in lock one bad cycle keeps lock; two drop it at once, lol, band check ===============
     @(posedge ref_clk); #2 out_of_window = 1'b1;
-    cycles(3); #2 out_of_window = 1'b0;
+    cycles(1); #2 out_of_window = 1'b0;
     cycles(8);
-    check(lock && !lol && out_en, "three cycles out of the window: still locked");
+    check(lock && !lol && out_en, "one cycle out of the window: still locked");
     @(posedge ref_clk); #2 out_of_window = 1'b1;
-    cycles(4); #2 out_of_window = 1'b0;
+    t0 = $realtime;
+    `WAIT_FOR(!lock, 8, n)
+    m = int'(($realtime - t0) / t_ref);
+    check(n >= 0 && m <= 5, $sformatf("two cycles out of the window in lock: lock falls %0d cycles after (the fb domain's stop)", m));
+    check(!out_en && preset_en && !pfd_en, "stop: out_en, PFD off, preset closed");
+    cycles(3); #2 out_of_window = 1'b0;
     `WAIT_FOR(lol, 6, n)
-    check(n >= 0, "four cycles out of the window: lol");
-    cycles(1);
-    check(!lock && !out_en && preset_en && !pfd_en, "lol: lock, out_en, PFD off, preset closed");
+    check(n >= 0, "stop: lol");
+    t0 = $realtime;
     `WAIT_FOR(lock, 700, n)
-    check(n > 0 && lol, "auto_restart: relock, lol stays");
+    m = int'(($realtime - t0) / t_ref);
+    check(n > 0 && lol && band == 4'd3, $sformatf("auto_restart: a band check keeps band 3 and relocks %0d cycles after lol (under 250), lol stays", m));
+    check(m < 250, $sformatf("the band check's relock took %0d cycles (a whole restart: over 480)", m));
     apb_write(4'hC, 32'h2);  // clear lol
     cycles(1);
     check(!lol, "lol cleared by writing 1");
+    // the reference domain's rule, where the fb domain cannot see: fb stopped in lock
+    cycles(20);
+    check(lock, "locked again before fb stops");
+    @(posedge ref_clk); #2 out_of_window = 1'b1; fb_run = 1'b0;
+    cycles(3);
+    check(lock, "fb stopped, three cycles out of the window: still locked (the reference domain's four)");
+    `WAIT_FOR(lol, 6, n)
+    check(n >= 0 && !lock && !out_en, "fb stopped, four cycles out of the window: lol, lock and out_en off");
+    #2 out_of_window = 1'b0; fb_run = 1'b1;
+    `WAIT_FOR(lock, 700, n)
+    check(n > 0, "relock after fb returns");
+    apb_write(4'hC, 32'h2);
+    cycles(1);
 
     // ==== 3. band 0 at 58 counts must lock (R1); at 50 it is cal_fail ============================
     f0_mhz = 906.25; ratio = 0.9209;  // band 0 counts 64 x 906.25 / 1000 = 58
