@@ -36,7 +36,10 @@ SIGNOFF_DIR=$rundir
 SIGNOFF_VDD=$(awk -F= '/^\.param vdd=/ { print $2 }' "$SIGNOFF_HEADER")
 [ -n "$SIGNOFF_VDD" ] || { echo "loop_full.sh: no vdd in $SIGNOFF_HEADER" >&2; exit 1; }
 res=$root/doc/results/loop-full-$corner.txt
-stamp="# loop-full at $corner: whole loop settled on transistors (schematic), one run; written by benches/loop_full.sh on $(date -u +%Y-%m-%d)"
+# the blocks as this run read them: the tree's commit, and whether blocks/ differed from it
+blocks_at="commit $(git -C "$root" rev-parse --short HEAD 2>/dev/null || echo unknown)"
+[ -z "$(git -C "$root" status --porcelain -- blocks/ 2>/dev/null)" ] || blocks_at="$blocks_at with blocks/ changed from it"
+stamp="# loop-full at $corner: whole loop settled on transistors (schematic), one run; every block as in blocks/ at $blocks_at; written by benches/loop_full.sh on $(date -u +%Y-%m-%d)"
 # a failed run is recorded too
 trap 'rc=$?; if [ $rc -ne 0 ]; then { echo "$stamp"; echo "# failed (exit $rc); see build/loop_full/$corner"; } > "$res"; fi' EXIT
 main() {

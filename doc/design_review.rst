@@ -4,7 +4,8 @@ Design review table
 Each finding of the plan's review (the design review of the plan, findings R1 to R11), of its
 second review (cases S1 to S3), of the review of the first loop on transistors (findings F1 to
 F7), of the review of the corners (findings F8 to F11) and of the review of the logic, the model and
-the drawn pump (findings F12 and F13, and its note on the static phase error), with the test or run that covers it in this project and its status now. "Open" names the
+the drawn pump (findings F12 and F13, and its note on the static phase error) and of the review of
+the flow and the integration package (findings F14 to F17), with the test or run that covers it in this project and its status now. "Open" names the
 part that will carry the test and its key in signoff/pending. Findings P1 to P6 are those of the
 review of the redesigned pump (a fresh reviewer with the requirements and the new circuit, working
 concrete cases by hand and by short runs of its own).
@@ -97,6 +98,18 @@ concrete cases by hand and by short runs of its own).
    * - F13 the drawn pump's balance holds only for short overlaps of UP and DN
      - make pump-overlap and pump-overlap-extracted (benches/pump_overlap.sh: UP and DN together for 150, 200, 250 ps every 20 ns for 2 us, vctrl 0.80 V, iref from the ring's tail line) at tt, ss_hot and ff_cold, schematic and drawn
      - fixed in the circuit and the drawing: each switch gate is one inverter on the PFD output or its complement (the series pair and delayed copy removed), the input buffers tapered 1u/2u then 3u/6u, the steering pairs drawn next to the trunk (blocks/cp.sp, layout/cp.py). Net charge a cycle for 150 / 200 / 250 ps at vctrl 0.80 V: schematic -0.024 / -0.122 / -0.157 fC at tt, +0.059 / -0.012 / -0.125 at ss_hot, +0.015 / -0.033 / -0.048 at ff_cold; drawn +0.051 / +0.029 / -0.059, +0.014 / +0.190 / +0.206, +0.083 / -0.016 / +0.013 (budget 0.3 fC; the earlier drawing +1.58 at ff_cold, 250 ps); at 0.70 / 0.90 V, ff_cold, 250 ps: -0.045 / -0.053 schematic, -0.004 / +0.034 drawn. Near lock (UP 15 and 30 ps longer at 200 ps) the net charge moves 1.06 to 1.13 x Icp a ps on the schematic and 1.06 to 1.46 x Icp drawn (was 0.17 to 0.27 drawn at ss_hot) (design runs; doc/results/cp-extracted.md). signoff run signoff/cp.toml: SIGNOFF PASS (DRC, LVS, pump_mismatch_drawn 0.0058 %). Left open: the schematic's net charge in lock -0.31 to -0.45 fC, drawn -0.08 to +0.22 fC (pending cp_pulsed_sch), and the drawn pump's 55.9 uW at tt (pending cp_power)
+   * - F14 after the reference stops, lock and the output gate stay up for up to 1 us while the output falls 19 to 44 %
+     - logic bench (tb/logic_bench.cpp, model with the Verilated logic): gaps of 1, 5 and 25 reference cycles and a stopped reference in lock at N = 20 on the tt, tt -40 C and tt 125 C sets, gaps of 1 and 5 and a stop on the ss_hot set, a 25-cycle gap with the ring 12 % slower on return; in every case of the bench, lock never high with the output more than 1 % off N fref for longer than 100 ns; the directed check's section 2 (Icarus)
+     - fixed in the logic: in lock, out_of_window on two consecutive fb edges trips the fb-clocked watchdog (rtl/sc_ref_watchdog.sv), so lock, out_en and the PFD fall and the preset closes without the reference; lock fell 84 to 90 ns after the output left 1 % on the tt sets and 82 ns on ss_hot (was 0.85 us, and 0.12 us for a one-cycle gap by the window rule alone). After a loss from lock the sequence checks the band in use (one window after 25 cycles at the preset) and closes on it when it counts within half a band step of 64: outage 4.3 to 5.0 us (was about 11 us); the case whose ring moved runs the whole search (11.7 us). bash tb/logic.sh: 46 cases, 897 checks, 0 failures; directed check 87 passed (run of 2026-12-24)
+   * - F15 power-down leaves the logic clocked
+     - logic bench's pd case: no reference edge reaches the gated clocks in 2 us of pd, the register file's clock runs only for accesses (two NDIV writes and four reads in pd), the flops hold still, the wake-up and the lock after it as from reset; the flow bench's power in pd
+     - fixed in the logic: the reference domain on two clock gates of the kit's cell (sg13g2_lgcp_1, rtl/sc_clock_gate.sv), gclk_core stopped in pd, gclk_regs only with psel in pd; the flow timed them (flow bench). The logic's power in pd and the whole IP's current in pd: see the datasheet and signoff/pending (logic_pd_power)
+   * - F16 the band search's end thresholds assume a gain that the ring no longer has at ss_hot
+     - benches/band_thresholds.py on the osc bench's design runs (three corners, four crossings); logic bench cases on the ss_hot set (model bench's set, tests/cases/logic/ss_hot.params) with band 0 counting 56, 57 and 58, and band 0 flat above the preset counting 60
+     - fixed in the logic: BAND0_MIN 58 and BAND15_MAX 72 from the least measured ratios (1.1079 at x_ss_bcs, 0.8816 at x_ff_hot); 56 and 57 end in cal_fail, 58 locks at vtune 0.876 V; a searched end band that reaches the acquisition limit ends in cal_fail, not in a lol every pass. Open: the temperature and supply ends, which the osc bench runs at 0.70 and 0.90 V alone, are not in the derivation (pending band_thresholds_ends)
+   * - F17 a locked loop that drifts out of the window stays locked, with no flag
+     - the vtune window monitor and drift cases at -40 C and 125 C at ss and ff (the oscillator's second cut)
+     - open (pending vtune_monitor)
    * - note: static phase error at ss_hot, 50.1 ps against about 7 ps from the pump's net charge
      - benches/loop/spe.sh (design runs at ss_hot, tt and ff_cold, extracted pump, behavioural oscillator and divider): run (a) carried to 600 cycles; the pump pulsed at 0, 15, 29, 45 ps of offset; DC leakage on the filter's nodes; the ref and fb paths to the PFD's flip-flops; doc/results/spe-ss_hot.md
      - run: settled 32.1 ps at ss_hot (5.05 at tt, +5.05 at ff_cold) with the earlier drivers; the 5 ps stop rule stopped 18.0 ps short (10.3 at tt, 6.0 at ff_cold). Split at ss_hot (earlier drivers): paths -5.7 ps, the pump's +0.047 fC at zero offset -23.7 ps (its charge followed the offset at 17 to 27 % of Icp within 30 ps of lock), the preset's leakage -3.0 ps, +0.2 ps left. Fixed in the bench: run (a) now runs on past the lock rule to a settling rule (the mean of the last 20 edges within 1.25 ps of the 20 before, up to 300 cycles) beside run (b), which forks from it at the lock rule, so the row's figure is the settled one (benches/loop.sh). With F13's drivers the loop bench at ss_hot reads 14.7 ps settled (-29.1 ps at the fork), spur -74.9 dBc, model 8.1 % (signoff sim, design run, extracted pump; doc/results/loop-ss_hot.txt); the split by source was not rerun with these drivers

@@ -69,7 +69,7 @@ parameters that the bench model measures on the schematic at that corner.
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.868 (ff_cold) | -74.905 to -71.868 | loop bench (a), behavioural oscillator | met |
 | power at 1.0 GHz | <= 9 mW | 3.4871 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
 | model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
-| logic bench failures | 0 | 0 | 0 (26 cases, 525 checks; directed check 81) | logic bench, model with the Verilated logic | met |
+| logic bench failures | 0 | 0 | 0 (46 cases, 897 checks; directed check 87) | logic bench, model with the Verilated logic (design run of 2026-12-24 on the present RTL; the table's other rows are a06c648's CI run) | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.2145 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |
 | hold slack, slow corner | >= 0 ns | 0.205 | the flow's one run | flow bench | met |
@@ -139,8 +139,11 @@ leaves 6 % of margin to bandwidth_max at ff_cold. At N = 10 (500 MHz, band 10) a
 doc/results/loop-n10-tt.txt). With vtune near the pump's headroom limit at ss_hot (band 2 by
 override at N = 18, vtune settled at 0.882 V; design review R10) it locks with 22.1 ps of static
 phase error and -68.1 dBc of spur, and agrees with the model within 17.1 % (make r10-loop, design
-run; doc/results/loop-n18-b2-ss_hot.txt). The whole transistor settle (make loop-full) in
-doc/results/loop-full-tt.txt is from the PFD and pump before the present ones and was not rerun.
+run; doc/results/loop-n18-b2-ss_hot.txt). The whole transistor settle (make loop-full,
+design run of 2026-12-24 on the blocks of d5f794c, 43 minutes of one core; doc/results/loop-full-tt.txt)
+locks with 13.8 ps of static phase error (still rising 0.2 ps a cycle at its step), -90.8 dBc of
+spur and 3.477 mW; ten edges after the 1 ns step it reads +118.5 ps against the loop bench's
++114.2.
 
 The pump in lock, fed from the ring's own tail line (benches/tailfeed.sp: the bias, the v2i at
 vtune 0.80 V and the ring's tail diode; 12.05 / 9.33 / 15.44 uA a mirror unit at tt / ss_hot /
@@ -268,7 +271,7 @@ model runs its parameter steps on four slots (benches/loop/slots.sh: the ring ta
 then the short steps and the noise lines' runs beside each other, in the bench run's own folder):
 2 min 8 s at ss_hot alone (design run), 5.3 to 5.9 minutes in CI beside the loop benches; the
 logic bench under a minute. `make loop-full CORNER=tt` settles the whole loop on transistors alone
-(78 minutes of one core at tt in its design run, with the PFD and pump before the present ones).
+(43 minutes of one core at tt in its design run of 2026-12-24).
 The osc bench loads the d2s with the gates that clk drives in the divider and the output stage;
 `make osc-loadcheck` runs its window points against the whole cells in their place
 (doc/results/osc-loadcheck-tt.txt). CI prints its time and its core-minutes (the CPU time of

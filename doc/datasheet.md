@@ -116,7 +116,7 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.87 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
 | power at 1.0 GHz, every analog block | <= 9 mW | 3.487 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
 | model against transistors on a 1 ns step | <= 20 % | 8.51 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
-| logic bench failures | 0 | 0 (26 cases, 525 checks) | logic bench: RTL Verilated around the model; directed check in Icarus | RTL | met |
+| logic bench failures | 0 | 0 (46 cases, 897 checks) | logic bench: RTL Verilated around the model; directed check in Icarus (design run of 2026-12-24) | RTL | met |
 | unknown outputs after reset | 0 | 0 | Icarus reset test | RTL | met |
 | logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.2145 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
 | logic: hold slack, slow corner | >= 0 ns | 0.205 ns | flow bench | routed layout | met |
@@ -126,9 +126,13 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 
 Stretch rows gate nothing: the reference spur is met (-71.9 dBc against -35), the jitter stretch
 (12 ps) is missed (14.86 ps at ss_hot). The ring's drift over temperature is missed after three
-recorded attempts and stays pending with its best figure (doc/failures.md, "ring drift"): a band
-chosen at one temperature may leave the window at the other end of the range; the logic's
-acquisition limit then restarts the sequence with a new search (auto_restart, the default).
+recorded attempts and stays pending with its best figure (doc/attempts/ring_drift_1.md to _3.md):
+a band chosen at one temperature may leave the window at the other end of the range. The logic's
+acquisition limit counts only while lock is low, so nothing flags a locked loop whose vtune has
+drifted out of the window (design review F17; pending vtune_monitor). A lost or missed reference
+edge, or a slip, drops lock and out_en within 100 ns of the output leaving 1 % of N fref, and the
+loop relocks on the band in use after a band check, 4.3 to 5.0 us from the loss (logic bench,
+model with the Verilated logic; the register map's "Loss of the reference").
 
 Other measured figures (design runs, not rows):
 
@@ -209,14 +213,21 @@ with fb at 50 MHz, as in lock, and OpenSTA's default input activity (flow bench,
 logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): an estimate, not a
 simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
 
-Power-down (pd bench, tt, schematic): 5.47 uA from the supply 0.6 to 1.0 us after the pd pin
-rises with the reference still running (7.48 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
-pump and the output stage on the reference's edges; 0.046 uA at the settled operating point in pd
-(2.00 uA at 125 C); 14.6 uA with bypass set (the output stage drives the reference into 100 fF).
-These are the analog blocks' figures. The logic is not powered down: its reference-clocked flops
-(registers, sequencer, lock detector) keep running on ref_clk, and only the fb domain stops with
-the divider; its power in pd is not estimated separately (0.911 mW with both clocks, 0.26 uW of it
-leakage, flow estimate).
+Power-down (pd bench, schematic, design runs of 2026-12-24): supply current 0.6 to 1.0 us after
+the pd pin rises with the reference running: 5.47 uA at tt (7.48 uA at 125 C), 5.93 uA at ss_hot,
+12.96 uA at ff_cold, against the architecture's 10 uA at tt. The PFD, pump and output stage on the
+reference's edges draw 4.6 to 5.0 uA of it at every corner; the d2s draws 0.74 uA at tt and
+8.22 uA at ff_cold when the ring stops with one output left high, until that node leaks down
+within about 0.1 ms (pending pd_ff_cold). Settled in pd: 0.046 uA at tt (2.00 uA at 125 C),
+0.61 uA at ss_hot, 0.029 uA at ff_cold. With bypass set: 14.6 / 14.1 / 16.9 uA (the output stage
+drives the reference into 100 fF). Wake-up: bias settled in 495 / 715 / 349 ns, first clock 148 /
+179 / 125 ns, ring settled 470 / 587 / 361 ns (tt / ss_hot / ff_cold).
+These are the analog blocks' figures. The logic's reference domain stops in pd: its flops run on
+two clock gates of the kit's cell, and in pd no reference edge reaches them but the register
+file's during an APB access (logic bench, pd case); the fb domain stops with the divider. Its
+power in pd is not yet estimated (pending logic_pd_power), so the whole IP's current in pd is not
+given; in lock the flow's estimate is 0.911 mW with both clocks (before the clock gates; flow
+bench of the CI run of a06c648, 0.26 uW of it leakage).
 
 ## Area
 

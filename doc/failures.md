@@ -1578,3 +1578,26 @@ Fix: the trace reads those flops from Verilator's root class under their hierarc
 model's build there.
 Run: make model-test (61 passed, 1 failed: the listed miss R8) and make logic (26 cases, 525
 checks, 0 failed), design runs.
+
+## 2026-12-24 lock and out_en up for 0.85 us after the reference stopped (design review F14)
+Seen: N = 20 in lock, tt set: the reference stops; DN holds from the next fb edge, the ring falls
+19 to 44 %, and lock stayed high 0.85 us (the fb watchdog's 32 cycles); a one-cycle gap kept lock
+118 to 132 ns after the ring left 1 % of N fref by the reference domain's window rule (4 cycles
+after two flops) (logic bench, model with the Verilated logic, tt, -40 C and 125 C sets).
+Cause: the reference domain stops with the reference, and the fb domain had only the 32-cycle
+echo watchdog. A first fix, a 2-bit Gray count of reference edges read in the fb domain (two fb
+cycles without a change), caught multi-cycle gaps in 66 ns but not a one-cycle gap (118 ns).
+Fix: in lock, out_of_window on two consecutive fb edges trips the watchdog (rtl/sc_ref_watchdog.sv):
+lock fell 82 to 90 ns after the ring left 1 % on every gap and stop case; after the return a band
+check of the band in use relocks in 4.3 to 5.0 us. Run: bash tb/logic.sh (46 cases, 897 checks,
+0 failures; directed check 87 passed), 2026-12-24.
+
+## 2026-12-24 power-down at ff_cold over the 10 uA set at tt
+Seen: 12.96 uA in the pd window at ff_cold, 8.22 uA of it the d2s (5.47 uA at tt, 0.74 uA the
+d2s) (make pd CORNER=ff_cold, schematic).
+Cause: the stopped ring leaves one output at its last stage's virtual supply (about 0.45 V at
+ff_cold), which biases the d2s's input device through its diode load and mirror into the keeper,
+and lifts the internal node near the first inverter's threshold; which output is left high
+depends on the ring's phase at pd, and it leaks down within about 0.1 ms.
+Fix: not made (pending pd_ff_cold); proposed a minimum NMOS on the d2s's input gated by pd.
+Run: make pd CORNER=ff_cold and CORNER=tt with the d2s's nodes saved, 2026-12-24.

@@ -14,20 +14,47 @@ self-clearing.
 | 0x0 | CTRL | pd | 0 | RW | 0 | power-down. 1: the loop opens (PFD off, preset closed, output gate off unless bypass), and 4 reference cycles later the `pd` pin cuts the bias, both v2i shares and the ring; the divider is held. 0: the `pd` pin falls and the start-up sequence runs |
 | 0x0 | CTRL | bypass | 1 | RW | 0 | 1: the output stage passes the reference (also during power-down and the start-up sequence); the `bypass` pin rises one cycle before `out_en` may rise on it, and falls one cycle after `out_en` has fallen (at once when locked) |
 | 0x0 | CTRL | band_ovr_en | 2 | RW | 0 | 1: no band search; the start-up sequence uses BAND's override band. A write that changes this bit restarts the sequence (clearing it: a restart with a search). An override band that cannot reach N x 50 MHz never locks: each closing ends in lol at the acquisition limit (below) |
-| 0x0 | CTRL | auto_restart | 3 | RW | 1 | 1: a loss of lock (the acquisition limit's included) restarts the sequence (band search included, unless band_ovr_en). 0: a loss of lock parks the loop open (preset closed, PFD off) until a restart |
+| 0x0 | CTRL | auto_restart | 3 | RW | 1 | 1: a loss of lock restarts the sequence: a loss from lock (a reference gap or stop, a slip) with a band check of the band in use (below), any other (the acquisition limit) with the whole search (unless band_ovr_en). 0: a loss of lock parks the loop open (preset closed, PFD off) until a restart |
 | 0x0 | CTRL | restart | 4 | W, SC | 0 | write 1: restart the start-up sequence (ignored during power-down) |
 | 0x4 | NDIV | n | 4:0 | RW | 20 | divide ratio N, 10 to 20 (output N x 50 MHz). A write of a value (the whole 32-bit word) from 10 to 20 restarts the sequence, which takes N to the `ndiv` pins; a write outside 10 to 20 is ignored and sets STATUS.n_err |
 | 0x8 | BAND | band | 3:0 | W: override, R: in use | 0 (override), 8 (in use) | write: the override band, used when band_ovr_en = 1 (a write with band_ovr_en = 1 restarts the sequence). Read: the band on the `band` pins (0 fastest), the search's trial during a search |
 | 0x8 | BAND | count | 15:8 | RO | 0 | fb edges the search counted on the band in use over 64 reference cycles (64 on target; 255 saturated; 0 when the override set the band) |
 | 0xC | STATUS | lock | 0 | RO | 0 | 64 consecutive closed-loop reference cycles inside the phase window; 0 whenever the loop is open |
-| 0xC | STATUS | lol | 1 | W1C | 0 | sticky loss of lock: after lock, 4 consecutive reference cycles out of the window; or in closed loop no reference for 32 fb cycles; or not acquired in time: the loop closed for 512 reference cycles (10.24 us) without lock (the acquisition limit). A new loss wins over a clear in the same cycle |
+| 0xC | STATUS | lol | 1 | W1C | 0 | sticky loss of lock: in lock, out_of_window on two consecutive fb edges (the fb domain, which sees a stopped reference, design review F14), or 4 consecutive reference cycles out of the window (the reference domain, which also sees fb stop); in closed loop before lock, no reference for 32 fb cycles; or not acquired in time: the loop closed for 512 reference cycles (10.24 us) without lock (the acquisition limit). A new loss wins over a clear in the same cycle |
 | 0xC | STATUS | cal_done | 2 | RO | 0 | the band is set: the search has ended (with or without cal_fail) or the override band was loaded; cleared by each restart and by pd |
-| 0xC | STATUS | cal_fail | 3 | RO | 0 | the search ended at an end band that cannot reach the target inside the 0.70 to 0.90 V window (band 0 counting below 56, band 15 above 73); the loop stays open until a restart |
+| 0xC | STATUS | cal_fail | 3 | RO | 0 | the search ended at an end band that cannot reach the target inside the 0.70 to 0.90 V window (band 0 counting below 58, band 15 above 72), or a searched end band closed and reached the acquisition limit (it cannot reach N x 50 MHz); the loop stays open until a restart |
 | 0xC | STATUS | n_err | 4 | W1C | 0 | a write to NDIV outside 10 to 20 was ignored |
 
 The status bits `lock`, `lol`, `cal_done` and `cal_fail` are also pins. The `lock` pin is 0 and the
-`lol` pin 1 while the fb-clocked watchdog holds its trip (the reference has stopped); STATUS,
-clocked by the reference, shows the loss once the reference is back.
+`lol` pin 1 while the fb-clocked watchdog holds its trip (the reference has stopped or missed an
+edge, or the loop slipped); STATUS, clocked by the reference, shows the loss once the reference
+is back.
+
+### Loss of the reference (design review F14)
+
+In lock, out_of_window on two consecutive fb edges trips the fb-clocked watchdog: lock and out_en
+fall, the PFD turns off and the preset closes at once, without the reference. A missing reference
+edge leaves DN on and slows the ring by 19 to 44 % within a reference cycle; lock fell 84 to 90 ns
+after the output left 1 % of N fref on the tt, -40 C and 125 C sets and 82 ns on the ss_hot set,
+for gaps of 1, 5 and 25 reference cycles and a stopped reference (logic bench, model with the
+Verilated logic, cases f14_*; every case of the bench also checks that lock is never high with the
+output more than 1 % off N fref for longer than 100 ns). When the reference returns the sequence
+sets lol and, with auto_restart and no band override, checks the band in use: 25 cycles at the
+preset, then one window on that band. If its count lies within half a band step of 64 (the counts
+below, from the least step measured between it and each neighbour) or within one of the count the
+last search read on it, the loop closes on it; otherwise the whole search runs. The outage, from
+the gap's start to lock (same bench):
+
+| case | band check | loop closed after the return | outage |
+|---|---|---|---|
+| gap of 1 reference cycle (tt; -40 C; 125 C; ss_hot) | kept | 103 cycles | 4.31; 4.31; 4.55; 4.99 us |
+| gap of 5 cycles (tt; -40 C; 125 C; ss_hot) | kept | 100 cycles | 4.33; 4.33; 4.55; 5.03 us |
+| gap of 25 cycles (tt; -40 C; 125 C) | kept | 100 cycles | 4.75; 4.73; 4.97 us |
+| gap of 25 cycles with the ring 12 % slower on return (tt) | not near: whole search | 442 cycles | 11.66 us |
+| reference stopped (every set) | | | until the reference returns |
+| without auto_restart | | parked open until CTRL.restart | |
+
+A whole restart (CTRL.restart, or the band check not near) takes about 11 us as from reset.
 
 ## Start-up sequence
 
@@ -56,10 +83,19 @@ run of the directed check, RTL). The lock time of the whole PLL is the model's f
 The search keeps the band whose count is nearest 64: the SAR finds b*, the highest band
 counting 64 or more (the count falls as the band rises), and the fifth window reads b* again; b*
 or b* + 1 (read during the SAR) is kept, whichever is nearer 64. The kept band fails only at the
-ends: kappa >= 1.35 /V moves the ring by exp(+-0.135) over the 0.10 V from the preset to the
-window's edge, so band 0 locks from 64 exp(-0.135) = 55.9 counts up and band 15 up to 64
-exp(0.135) = 73.2 counts (parameters BAND0_MIN = 56, BAND15_MAX = 73). A reference too slow for
-any band reads every window above 73 (a window saturates at 255; where fb's 8-bit count could wrap
+ends (design review F16): band 0 locks from 64 / r0 counts up, with r0 = 1.1079 the least band-0
+f(0.90) / f(0.80) that the osc bench measured (x_ss_bcs), and band 15 up to 64 / r15 counts, with
+r15 = 0.8816 its greatest f(0.70) / f(0.80) (x_ff_hot): BAND0_MIN = ceil(57.77) = 58 and
+BAND15_MAX = floor(72.59) = 72 (benches/band_thresholds.py on the osc bench's design runs,
+schematic, at the three corners and the four crossings; the temperature and supply ends, which
+the bench runs at 0.70 and 0.90 V alone, are not in it). On the ss_hot set with band 0 counting
+56 and 57 the search ends in cal_fail, at 58 the loop locks at vtune 0.876 V (logic bench, cases
+f16_ss_hot_band0_*). A searched end band that closes and cannot lock (a ring weaker than the
+thresholds allow) ends in cal_fail at the acquisition limit, never in a lol every pass (case
+f16_band0_unreachable). The band check's counts (a band is near 64 from CHECK_LO to CHECK_HI):
+58 to 67 for band 0, 61 to 67 for bands 1 to 3, 61 to 66 for band 4, 62 to 66 for 5 to 9, 62 to 65
+for 10, 63 to 65 for 11 to 14, 63 to 72 for band 15 (the same script). A reference too slow for
+any band reads every window above 72 (a window saturates at 255; where fb's 8-bit count could wrap
 within one reference cycle, the watchdog's starved flag, 32 fb cycles without a reference round
 trip, saturates it) and ends in cal_fail at band 15; cal_fail never restarts by itself, and the
 watchdog is armed only in closed loop (second review S3).
@@ -116,9 +152,15 @@ search and closes the loop 81 reference cycles after the write.
 
 ## Clock domains (for integration and the flow)
 
-- ref_clk: registers, sequencer, band search, lock detector (everything on APB).
-- fb: an 8-bit Gray counter of fb edges and the reference watchdog (33 flops); constrained at
+- ref_clk: registers, sequencer, band search, lock detector (everything on APB), on two clock
+  gates of the kit's cell (sg13g2_lgcp_1; design review F15). gclk_core (sequencer, search, lock
+  detector, synchronisers, reset synchroniser) stops in power-down while CTRL.pd is set; a write of
+  pd = 0 wakes it on the next edge. gclk_regs (the register file) runs outside power-down and, in
+  it, only while psel is high or a restart request waits to be cleared: registers read and write in
+  pd. In the logic bench's pd case no reference edge reached either gated clock over 2 us of pd
+  without an access, and gclk_regs ran on 16 edges for two writes and four reads.
+- fb: an 8-bit Gray counter of fb edges and the reference watchdog (38 flops); constrained at
   4 ns. Crossings: two-flop synchronisers both ways; the Gray count's eight bits need a max-delay
   constraint of one fb period between the fb flops and the first reference flops.
-- out_of_window: asynchronous level from pwin, synchronised into ref_clk.
+- out_of_window: asynchronous level from pwin, synchronised into ref_clk and into fb.
 - rst_n: asserted asynchronously in both domains, released on each domain's own clock.
