@@ -12,6 +12,11 @@
 #   cell_count, core_area_um2, die_area_um2, utilisation_pct   the routed layout, fillers aside
 #   logic_power_typ_uw, logic_leakage_typ_uw   the logic's power in lock at typ (1.20 V, 25 C), fb
 #       at 50 MHz, OpenSTA's default input activity (an estimate; the session's report_power)
+#   logic_power_pd_typ_uw   the logic's power in power-down at typ (design review F15), activities
+#       set per clock (an estimate): fb stopped (its clock removed: the divider is held in pd), the
+#       two clock gates shut (their clock arcs disabled, so ref_clk stops at them: in pd their
+#       enables are low, rtl/surfclock_logic.sv), every input quiet (no APB access), ref_clk at
+#       50 MHz up to the gates; the session's report_power, with the largest instances
 # Exits 1 when a tool is missing, the flow fails, or a report or figure is missing or unread.
 # Cores: the lesser of nproc and 4 (NUM_CORES overrides).
 set -uo pipefail
@@ -77,6 +82,26 @@ foreach line $lines {
   }
 }
 if {$bad} { puts "flow.sh: $bad drivers without extracted parasitics at $c"; exit 1 }
+if {$c eq "pd"} {
+  delete_clock [get_clocks fb]
+  set n 0
+  foreach inst [$block getInsts] {
+    if {[[$inst getMaster] getName] eq "sg13g2_lgcp_1"} { set_disable_timing [get_cells [$inst getName]]; incr n }
+  }
+  if {$n != 2} { puts "flow.sh: $n clock gates in the layout (2 expected)"; exit 1 }
+  set_propagated_clock [all_clocks]
+  set_power_activity -global -activity 0 -duty 0
+  sta::redirect_string_begin
+  report_power
+  set rp [sta::redirect_string_end]
+  if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $rp -> pi ps pl pt]} {
+    puts "flow.sh: no Total line in report_power (pd)"; exit 1
+  }
+  puts [format "logic_power_pd_typ_uw = %.2f" [expr {$pt * 1e6}]]
+  puts $rp
+  report_power -instances [get_cells *]
+  exit 0
+}
 if {$c eq "typ"} {
   # power only (no slack at typ): the logic in lock, fb at N fref / N = 50 MHz beside the 50 MHz
   # reference (the SDC's 4 ns for fb is the band search's bound, not its rate in lock); OpenSTA's
@@ -122,11 +147,11 @@ EOF
 lib=$FLOW_HOME/platforms/ihp-sg13g2/lib
 figs=$work/figures.txt
 : > "$figs"
-for c in slow fast typ; do
+for c in slow fast typ pd; do
   case $c in
     slow) l=$lib/sg13g2_stdcell_slow_1p08V_125C.lib ;;
     fast) l=$lib/sg13g2_stdcell_fast_1p32V_m40C.lib ;;
-    typ)  l=$lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
+    typ|pd) l=$lib/sg13g2_stdcell_typ_1p20V_25C.lib ;;
   esac
   [ -f "$l" ] || die "$l is missing"
   RES=$res LIB=$l SDC=$root/flow/constraint.sdc CORNER=$c \
@@ -153,7 +178,7 @@ awk -v a="$c0" -v b="$c1" 'BEGIN { printf "flow_cpu_min = %.2f\n", (b - a) / 60 
 # every figure once, each a number
 for n in setup_slack_slow_ns hold_slack_slow_ns setup_slack_fast_ns hold_slack_fast_ns drc_violations \
          flow_wall_min flow_cpu_min cell_count core_area_um2 die_area_um2 utilisation_pct \
-         logic_power_typ_uw logic_leakage_typ_uw; do
+         logic_power_typ_uw logic_leakage_typ_uw logic_power_pd_typ_uw; do
   [ "$(grep -cE "^$n = -?[0-9]+(\.[0-9]+)?$" "$figs")" = 1 ] || die "figure $n is missing or unread ($figs)"
 done
 echo "flow_cores = $cores"

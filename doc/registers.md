@@ -112,8 +112,9 @@ The sequencer counts the reference cycles that the loop is closed (pfd_en 1, pre
 lock low; the count is zero whenever the loop is not closed (so every closing starts it afresh) and
 whenever lock is high. Its 512th cycle, 10.24 us at 50 MHz, is a loss of lock like the two others:
 lol is set, the loop opens (PFD off, preset closed), and the sequence restarts (auto_restart) or
-parks open until a restart. A start takes 113 to 115 reference cycles from the closing to lock
-(2.3 us; logic bench, model with the Verilated logic, tt set, N = 20; the model bench's slowest
+parks open until a restart. A start takes 112 to 113 reference cycles from the closing to lock
+(2.3 us; logic bench's ref_gap_search cases and start-up trace, make modes and make startup of
+2026-12-24, model with the Verilated logic, tt set, N = 20; the model bench's slowest
 lock from reset, 11.36 us at ss_hot, is about 148 cycles after a closing at 8.4 us), so the
 limit never ends a normal start. It ends a loop closed on a band that cannot reach N x 50 MHz,
 which would otherwise stay closed with vtune at a rail, lock and lol 0 and the output gate shut:

@@ -35,7 +35,8 @@ on each trial band for 64 reference cycles and looks for 64 counts (N fref).
 The plot (doc/plots/startup_tt.png, `make startup`, model) shows the output frequency with each
 search window's band and count, vtune, the band and the logic's pins. The model's lock time from
 reset over N = 10 to 20 and the three corners is the specification's lock row: 10.84 to 11.4 us
-(bench model in the CI run, model; limit 15 us). The model starts with the bias already running
+(bench model in the CI run of a06c648, model: 10.84 us the least, 11.4 us at ss_hot; limit 15 us);
+the 10.70 us of the table is this trace's (N = 20, tt set, `make startup`). The model starts with the bias already running
 and the ring at its band's frequency; on the transistors the bias comes back within 0.35 to 0.72 us
 of the pd pin's fall (the pd bench, below, and its runs at ss_hot and ff_cold), inside the 75-cycle
 (1.5 us) wait.
@@ -69,8 +70,9 @@ schematic).
 | a reference too slow (cal_fail) | reference 13.4 MHz, N = 20 | the search ends on band 15 with 90 counts (above 73): cal_fail with cal_done 31.38 us after reset (421 reference cycles); the loop stays open | logic bench, cal_fail_slow_ref | model |
 | a reference too fast (cal_fail) | reference 87.5 MHz, N = 20 | band 0 with 50 counts (below 56): cal_fail 4.81 us after reset | logic bench, cal_fail_fast_ref | model |
 | a reference far too slow | reference 1 MHz | band 15 saturated at 255 counts: cal_fail 517.00 us after reset (one window repeated) | logic bench, ref_1mhz | model |
-| the reference lost (lol) | the reference stopped in lock | lol 0.85 us later (the fb-clocked watchdog: 32 fb cycles without a reference); lock 10.66 us after the reference's return (auto_restart) | logic bench, ref_loss | model |
-| the reference lost, no auto_restart | as above, CTRL.auto_restart = 0 | lol 0.88 us later; the loop parks open; lock 10.70 us after CTRL.restart | logic bench, ref_loss_no_auto | model |
+| the reference lost (lol) | the reference stopped in lock | lol 0.11 us later (the fb-clocked watchdog: out_of_window on two consecutive fb edges in lock, design review F14); lock 4.22 us after the reference's return (auto_restart: a band check keeps band 2) | logic bench, ref_loss (2026-12-24) | model |
+| the reference lost, no auto_restart | as above, CTRL.auto_restart = 0 | lol 0.11 us later; the loop parks open; lock 10.70 us after CTRL.restart | logic bench, ref_loss_no_auto (2026-12-24) | model |
+| reference gaps of 1, 5 and 25 cycles, a stop | in lock, tt, -40 C, 125 C and ss_hot sets | lock and out_en fall 82 to 90 ns after the output leaves 1 % of N fref; relock on the band in use 4.3 to 5.0 us after the gap's start; the register map's "Loss of the reference" | logic bench, f14_* (2026-12-24) | model |
 | the reference lost during the search | 2 us gaps in windows 1 to 3 | the window is counted again (six windows); band 2 kept, as from a clean start | logic bench, ref_gap_search_* | model |
 | temperature drift in lock | -40 C tables, then 125 C | band 2 held at N = 20: vtune 0.779 V to 0.770 V, no lol; band 10 at N = 10: 0.801 to 0.782 V | logic bench, r4_drift_n20, r4_drift_n10 | model |
 
