@@ -171,19 +171,20 @@ N changed while locked; a reference too slow; the reference lost) are in
 The pump (blocks/cp.sp, drawn by layout/cp.py) holds four loops of its own beside the PLL's. Phase
 margins from `make pump-loops` (design runs, schematic, the ring's own current; each loop broken at
 its amplifier's input): the least over tt, ss_hot and ff_cold, over vtune 0.70 to 0.90 V and at
-vtune = 0 (vctrl at the rail). ss_hot was run on 2026-12-24 with the pump's present drivers; tt
-and ff_cold on 2026-12-22 with its earlier drivers (not rerun); the crossings not rerun.
+vtune = 0 (vctrl at the rail). All three corners run on 2026-12-24 with the pump's present
+drivers; the crossings too (least 60.5 deg, servo, x_ss_bcs, vtune = 0; x_ss_cold with a .nodeset
+start, pending cp_crossings).
 
 | loop | node | what it holds | margin, 0.70 to 0.90 V | margin at vtune = 0 |
 |---|---|---|---|---|
 | servo amplifier | vbp (the UP sources' gate), replica node x | x at vctrl, so that UP equals DN | 93.4 deg (ss_hot) | 66.0 deg (ss_hot) |
 | dump-node amplifier (class AB) | vdm, where both dump switches meet | vdm at vctrl: the sources see one drain voltage whichever switch is on | 67.2 deg (ss_hot) | 63.5 deg (ss_hot) |
-| shunt regulator, UP rail | vlp | the UP switch gates' low level, from a switch copy | 68.9 deg (ff_cold) | 70.5 deg (ss_hot) |
-| shunt regulator, DN rail | vhn | the DN switch gates' high level, from a switch copy | 71.8 deg (ff_cold) | 62.0 deg (ss_hot) |
+| shunt regulator, UP rail | vlp | the UP switch gates' low level, from a switch copy | 69.6 deg (ff_cold) | 70.5 deg (ss_hot) |
+| shunt regulator, DN rail | vhn | the DN switch gates' high level, from a switch copy | 72.6 deg (ff_cold) | 62.0 deg (ss_hot) |
 
 Out of saturation (vctrl driven to 0.05 V and back), the servo is back within 1 % in 0.96 / 1.42 /
-0.67 us at tt / ss_hot / ff_cold (make pump-recovery, design runs, schematic, with the pump's
-earlier drivers): the 1 us target is missed at ss_hot (pending cp_review).
+0.67 us at tt / ss_hot / ff_cold (make pump-recovery, design runs of 2026-12-24, schematic, the
+pump's present drivers): the 1 us target is missed at ss_hot (pending cp_review).
 
 ## Power
 

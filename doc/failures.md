@@ -1601,3 +1601,12 @@ and lifts the internal node near the first inverter's threshold; which output is
 depends on the ring's phase at pd, and it leaks down within about 0.1 ms.
 Fix: not made (pending pd_ff_cold); proposed a minimum NMOS on the d2s's input gated by pd.
 Run: make pd CORNER=ff_cold and CORNER=tt with the d2s's nodes saved, 2026-12-24.
+
+## 2026-12-24 x_ss_cold: the pump benches' operating point fails from zero
+Seen: make pump-pulse and pump-pulse-extracted stop at vctrl 0.70 V, and make pump-loops loses 2 of
+75 points (trouble in the bias's pnpMPA at -40 C); the 2 us runs stop on a time step there too.
+Cause: numerical; the same bias converges at 0.80 and 0.90 V.
+Fix (the runs only): .nodeset from the deck's own 0.80 V operating point, in copies outside the
+tree; points that converge both ways read the same. The drawn pump then gives -0.90 fC a cycle in
+lock at x_ss_cold (-80.9 ps at its Icp; pending cp_crossings). The benches themselves are not
+changed yet. Run: design runs at x_ss_cold, 2026-12-24 (doc/results/pump-*-x_ss_cold.txt).
