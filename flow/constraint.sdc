@@ -6,8 +6,13 @@ current_design surfclock_logic
 # ---- clocks ---------------------------------------------------------------------------------------
 # the reference, 50 MHz: registers, APB, sequencer, band search, lock detector
 create_clock -name ref_clk -period 20 [get_ports ref_clk]
-# fb, the divided clock: the Gray counter, the reference watchdog and their synchronisers (33
-# flops), held to 4 ns (250 MHz, the fb limit that the logic's counters are designed for)
+# fb, the divided clock: the Gray counter, the reference watchdog and their synchronisers (38
+# flops), held to 4 ns (250 MHz, the fb limit that the logic's counters are designed for). The
+# fastest fb is the band search's: band 0 at the preset at ff_cold, about 1787 MHz (osc bench,
+# ff_cold, schematic, 2026-12-22, at the tap's 0.807 V) over N = 10, 178.7 MHz (5.6 ns). In
+# closed loop fb is N fref / N = 50 MHz with the loop's ripple (loop bench run (b)); the loop
+# closes from the search's band at the preset, at most 73/64 of fref (57 MHz) after a search, and
+# near 178.7 MHz only with band 0 set by hand at N = 10, falling from there: inside 4 ns.
 create_clock -name fb -period 4 [get_ports fb]
 # jitter of the two clocks and margin for the tree beyond the derate
 set_clock_uncertainty -setup 0.1 [all_clocks]
@@ -54,10 +59,11 @@ set_max_delay 4 -from $async_in
 # (the Gray bound below then vanished), so each crossing carries its own exception instead.
 # fb -> ref_clk: the Gray count's eight bits (each must reach its first reference flop within
 # one fb period of the others, so that a sample is off by at most one count), the watchdog's
-# request, starved and trip; ref_clk -> fb: armed, the echo and the trip's acknowledgment.
+# request, starved and trip; ref_clk -> fb: armed, locked, the echo and the trip's acknowledgment;
+# out_of_window (pwin) into both (the port's own bound above).
 # Data delay alone (no clock latency), at most one fb period; no hold relation across.
 set fb_to_ref [get_pins {u_sy_gray.meta*/D u_sy_echo_ref.meta*/D u_sy_starved.meta*/D u_sy_trip.meta*/D}]
-set ref_to_fb [get_pins {u_sy_echo_fb.meta*/D u_sy_armed_fb.meta*/D u_sy_ack_fb.meta*/D}]
+set ref_to_fb [get_pins {u_sy_echo_fb.meta*/D u_sy_armed_fb.meta*/D u_sy_lock_fb.meta*/D u_sy_ack_fb.meta*/D}]
 set_max_delay 4 -ignore_clock_latency -from [get_clocks fb] -to $fb_to_ref
 set_false_path -hold -from [get_clocks fb] -to $fb_to_ref
 set_max_delay 4 -ignore_clock_latency -from [get_clocks ref_clk] -to $ref_to_fb

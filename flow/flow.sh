@@ -82,6 +82,17 @@ foreach line $lines {
   }
 }
 if {$bad} { puts "flow.sh: $bad drivers without extracted parasitics at $c"; exit 1 }
+# report_power's Total line (total and leakage, W); the report itself goes to the log
+proc power_total {what} {
+  sta::redirect_string_begin
+  report_power
+  set rp [sta::redirect_string_end]
+  if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $rp -> pi ps pl pt]} {
+    puts "flow.sh: no Total line in report_power ($what)"; exit 1
+  }
+  puts $rp
+  return [list $pt $pl]
+}
 if {$c eq "pd"} {
   delete_clock [get_clocks fb]
   set n 0
@@ -91,14 +102,8 @@ if {$c eq "pd"} {
   if {$n != 2} { puts "flow.sh: $n clock gates in the layout (2 expected)"; exit 1 }
   set_propagated_clock [all_clocks]
   set_power_activity -global -activity 0 -duty 0
-  sta::redirect_string_begin
-  report_power
-  set rp [sta::redirect_string_end]
-  if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $rp -> pi ps pl pt]} {
-    puts "flow.sh: no Total line in report_power (pd)"; exit 1
-  }
+  lassign [power_total pd] pt pl
   puts [format "logic_power_pd_typ_uw = %.2f" [expr {$pt * 1e6}]]
-  puts $rp
   report_power -instances [get_cells *]
   exit 0
 }
@@ -108,15 +113,9 @@ if {$c eq "typ"} {
   # default activity on the inputs; the routed parasitics as above
   create_clock -name fb -period 20 [get_ports fb]
   set_propagated_clock [all_clocks]
-  sta::redirect_string_begin
-  report_power
-  set rp [sta::redirect_string_end]
-  if {![regexp -line {^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $rp -> pi ps pl pt]} {
-    puts "flow.sh: no Total line in report_power"; exit 1
-  }
+  lassign [power_total typ] pt pl
   puts [format "logic_power_typ_uw = %.1f" [expr {$pt * 1e6}]]
   puts [format "logic_leakage_typ_uw = %.3f" [expr {$pl * 1e6}]]
-  puts $rp
   exit 0
 }
 foreach {side name} {max setup min hold} {

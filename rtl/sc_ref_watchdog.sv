@@ -30,7 +30,7 @@ module sc_ref_watchdog #(
   input  logic echo_ack_s,  // echo_req returned by the reference domain, synchronised here
   input  logic armed_s,     // closed loop (reference domain), synchronised here
   input  logic trip_ack_s,  // the reference domain's acknowledgment of trip, synchronised here
-  input  logic locked_s,    // the lock pin's source (lock with the loop closed), synchronised here
+  input  logic locked_s,    // the lock detector's lock flop, synchronised here
   input  logic owin_s,      // pwin's out_of_window, synchronised here
   output logic echo_req,
   output logic starved,

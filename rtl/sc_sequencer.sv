@@ -17,8 +17,8 @@
 //           0.5 us, the preset's 1 % settling, from its bench; the bias runs), then SEARCH as
 //           one window on that band (sc_band_search.sv's check); if it counts within half a band
 //           step of the target, DIVRST and CLOSED on it, else the whole search follows at once.
-//           About 2.8 us from the loss to lock when the band still counts right, against
-//           about 11 us for a whole restart.
+//           4.3 to 5.0 us from a reference gap's start to lock when the band still counts
+//           right (logic bench, f14_* cases), against about 11 us for a whole restart.
 //           Acquisition limit (design review F12): acq counts the reference cycles in CLOSED
 //           while lock is low; it is zero outside CLOSED (so it clears on every entry) and
 //           whenever lock is high. Its ACQ_CYCLES-th cycle (512 = 10.24 us at 50 MHz, about

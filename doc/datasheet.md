@@ -139,7 +139,9 @@ Other measured figures (design runs, not rows):
 | quantity | figure | run | from |
 |---|---|---|---|
 | charge pump current Icp | 9.9 / 12.1 / 14.5 uA at vtune 0.70 / 0.80 / 0.90 V, N = 10, tt | bench model, CI run | extracted pump |
-| PFD reset pulse | 196 / 241 / 157 ps at tt / ss_hot / ff_cold | make pfd-sweep | schematic |
+| PFD reset pulse (UP / DN width, zero phase error) | 195.3/200.0 tt, 246.4/239.8 ss_hot, 154.5/161.9 ff_cold; crossings 239.6/232.4 x_ss_bcs, 160.6/161.4 x_ff_hot, 214.5/221.5 x_ff_wcs (schematic pump as load); driving the drawn pump 264.9/255.8 ss_hot (the worst), 261.1/252.9 x_ss_bcs | PFD bench (benches/pfd.sp), design runs of 2026-12-24 | schematic PFD; schematic or extracted pump |
+| UP and DN both high (what the pump sees) | 241.2 / 253.0 ps at ss_hot (schematic / drawn pump) | the model bench's pulse step, design runs of 2026-12-24 | schematic PFD |
+| pump net charge, UP and DN together 150 to 290 ps (the worst pulse plus 25 ps) | -0.176 to +0.059 fC schematic, -0.070 to +0.206 fC drawn, tt / ss_hot / ff_cold, 0.80 V (budget 0.3 fC) | make pump-overlap[-extracted] OVERLAP=150p to 290p, design runs of 2026-12-23 and 2026-12-24 | schematic and extracted pump |
 | pump net charge a cycle in lock | -0.06 to +0.22 fC (budget 0.3 fC) | make pump-pulse-extracted, three corners | extracted pump |
 | servo amplifier gain | 28.4 dB least, at the low supply | pump bench, CI run | extracted pump |
 | jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers; the CI run's 14.86 ps is the present design's) | model on schematic parameters (estimate) |

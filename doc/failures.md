@@ -1610,3 +1610,20 @@ Fix (the runs only): .nodeset from the deck's own 0.80 V operating point, in cop
 tree; points that converge both ways read the same. The drawn pump then gives -0.90 fC a cycle in
 lock at x_ss_cold (-80.9 ps at its Icp; pending cp_crossings). The benches themselves are not
 changed yet. Run: design runs at x_ss_cold, 2026-12-24 (doc/results/pump-*-x_ss_cold.txt).
+
+## 2026-12-24 PFD rise skew over 10 ps when it drives the drawn pump
+Seen: UP/DN rise skew +14.64 ps at ss_hot and +13.74 ps at x_ss_bcs, UP 264.88 / DN 255.80 ps
+(PFD bench with the drawn pump as load, design runs; +7.45 / +7.97 ps with the schematic pump).
+Cause: the drawn pump's dn and dnb inputs couple by 3.70 fF (up to upb 0.77 fF), and dn carries
+10.68 fF of wiring against up's 9.67 fF (build/extracted/cp_pex.spice); DN rises later, and at
+ss_hot the clear waits for the later output, so the pulse also grows by 18 ps.
+Fix: not made (pending pfd_skew_drawn); dn and dnb routed apart or shielded in the pump's drawing.
+The pump's overlap bench at the worst pulse plus 25 ps (290 ps) stays within 0.18 fC.
+Run: bash benches/run_deck.sh pfd CORNER and copies with the extracted pump, 2026-12-24.
+
+## 2026-12-24 PFD bench: no operating point at x_ss_cold
+Seen: every point empty, run_deck.sh fails (PFD bench, x_ss_cold, schematic).
+Cause: from a zero start gmin and source stepping fail in the bias's pnpMPA (the tail line).
+Fix: not in the bench yet; a copy with .options rshunt=1e12 (as the model bench's pulse step)
+reads 249.71 / 253.49 ps (schematic pump) and 249.09 / 252.93 ps (drawn).
+Run: design runs at x_ss_cold, 2026-12-24.
