@@ -37,7 +37,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The latest CI run, on a fresh clone of 82d864b, printed ci: PASS in 28 min 14 s and 171.9 core-minutes (over the 150 budget: pending ci_budget), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 30 of 31 (ring_drift, recorded out of reach) and faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table below is still a06c648's run, but for the logic bench's row. The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
