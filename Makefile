@@ -161,6 +161,14 @@ pfd-sweep:
 osc-loadcheck:
 	bash benches/osc_loadcheck.sh $(CORNER)
 
+# the bias with the blocks it drives (preset, loop filter, v2i) powered up from 0 V by supply ramps
+# of 10 ns to 1 ms at $(CORNER) (benches/bias_ramp.sp, also signoff's bench bias_ramp); the preset
+# tap 1.5 us after the supply is up, in doc/results/bias-ramp-$(CORNER).txt. The corners of
+# benches/corner.sh, x_ss_lo among them
+.PHONY: bias bias-ramp
+bias bias-ramp:
+	bash benches/run_deck.sh $@ $(CORNER)
+
 # power-down and wake-up of the whole analog PLL at $(CORNER) (benches/pd.sh; design review F8):
 # supply current in pd, clk_out with bypass 0 and 1, wake-up times; at tt and ff_cold also at
 # 125 C; figures in doc/results/pd-$(CORNER).txt

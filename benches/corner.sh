@@ -7,6 +7,7 @@
 #   x_ff_hot   ff devices at 125 C and 1.14 V (res/cap bcs)
 #   x_ss_bcs   ss devices with res/cap bcs (125 C, 1.14 V)
 #   x_ff_wcs   ff devices with res/cap wcs (-40 C, 1.26 V)
+#   x_ss_lo    ss devices at -40 C and 1.14 V (res/cap wcs): the slow, cold, low-supply end
 set -euo pipefail
 corner=${1:?corner}; dir=${2:?folder}
 : "${PDK_ROOT:?PDK_ROOT is not set}"
@@ -18,6 +19,7 @@ case $corner in
   x_ff_hot)  mos=ff; rc=bcs; temp=125; vdd=1.14 ;;
   x_ss_bcs)  mos=ss; rc=bcs; temp=125; vdd=1.14 ;;
   x_ff_wcs)  mos=ff; rc=wcs; temp=-40; vdd=1.26 ;;
+  x_ss_lo)   mos=ss; rc=wcs; temp=-40; vdd=1.14 ;;
   *) echo "corner.sh: unknown corner $corner" >&2; exit 1 ;;
 esac
 m=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
