@@ -5,13 +5,14 @@
 * preset_en high through 1 kohm, as the logic drives them out of reset; preset_en follows the supply.
 * Supply: an ideal source ramped linearly from 0 V to vdd in tramp, through 0.2 ohm; the transient
 * starts with every node at 0 V (uic, no operating point).
-* Runs: tramp = 10 ns (the other benches' ramp), 1 us, 10 us, 100 us and 1 ms, each read
-* 1.5 us after the supply is up (the 75-cycle wait after rst_n at 50 MHz: the earliest the search
-* can read the preset).
+* Runs: tramp = 10 ns (the other benches ramp in 50 to 100 ns), 1 us, 10 us, 100 us and 1 ms,
+* each read 1.5 us after the supply is up (the 75-cycle wait after rst_n at 50 MHz: the earliest
+* the search can read the preset).
 * Prints (judged): vtap_v, the tap at that time, once for each ramp. Not judged, at that time:
 * vtap_v_r<ramp>, vtune_v_r<ramp> (the preset holds vtune there), itail_ua_r<ramp> (the v2i's
 * shares); and t_tap_us_r<ramp>, the last time point, from the supply's arrival, at which vtap was
 * outside 0.75 to 0.85 V.
+* signoff's bench bias_ramp (row preset_after_ramp); make bias-ramp (design runs, benches/corner.sh).
 .include ../blocks/bias.sp
 .include ../blocks/preset.sp
 .include ../blocks/lf.sp
@@ -48,8 +49,9 @@ foreach tr 10n 1u 10u 100u 1m
   reset
   let tup = tr
   let tend = tr + 1.5u
-  * steps no longer than a two-hundredth of the ramp (so that it is followed), or 1 ns
-  let tmax = tr / 200
+  * steps no longer than a thousandth of the ramp, or 1 ns (at a two-hundredth, the start-up
+  * at ss, 1.14 V, -40 C stopped on a time step in the bandgap's PNP 45 us into the 100 us ramp)
+  let tmax = tr / 1000
   if tmax < 1n
     let tmax = 1n
   end

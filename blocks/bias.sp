@@ -107,10 +107,26 @@ XMa3 o1 o1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.5
 XMa4 vgb o1 vdd vdd sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMat t1 ng vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XCc1 vdd vgb cap_cmim w=25.8u l=25.8u
-* start-up: with a below ~0.4 V, Msn is off, Msp (a trickle from the core) holds s high and Mst
-* pulls the bandgap's gate line down; running, a at Vbe turns Msn hard on and s sits at 0 V
-XMsp s pg vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
-XMsn s a vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* start-up: the bandgap can also rest with both PNPs off (a = b = I x R1 for any small I, so A1,
+* its pair below its common-mode range, sees no error). A comparator on the PTAT drop across R2
+* (b - bq = VT ln8, 42 to 74 mV running, zero with the PNPs off) holds the start-up on until
+* the PNPs conduct, at any supply: o falls, s rises and Mst pulls the bandgap's gate line down.
+* Running, o sits within 0.15 V of vdd and s at 0 V.
+* pair: Mc2 twice Mc1, so that it trips at b - bq = n VT ln2 (15 to 25 mV, weak inversion at
+* ~0.6 uA a side), a third of the running drop; 4u/1u and 8u/1u keep its random offset to ~2 mV
+XMc1 c1 b tc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMc2 o bq tc vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
+* tail: a quarter of M1 (~1.2 uA at tt)
+XMct tc ng vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* mirror load: the core's PMOS unit
+XMc3 c1 c1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMc4 o c1 vdd vdd sg13_lv_pmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* Mcd: ~0.1 uA from the core (a fortieth of M1's W/L): with b and bq near 0 V, as on leaving
+* pd, the pair carries nothing and Mcd pulls o down, so the start-up acts
+XMcd o ng vss vss sg13_lv_nmos w=0.3u l=6u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* inverter o -> s: minimum logic sizes; o sits near vdd running (no static current)
+XMsp s o vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMsn s o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMst vgb s vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * A2: holds sn (t0 x 4/5) at vref; NMOS pair, tail from ng; loads one finger-fifth of Mh (1u/0.2u
 * at 2.5 uA against Mh's 5u fingers at ~11 uA); Miller capacitor from Mh's gate to t0
@@ -134,10 +150,11 @@ XRb1 vtap r1 vss rppd w=2u l=11.86u b=0
 XRb2 r1 r2 vss rppd w=2u l=11.86u b=0
 XRb3 r2 r3 vss rppd w=2u l=11.86u b=0
 XRb4 r3 vss vss rppd w=2u l=11.86u b=0
-* power-down: both gate lines to vdd, the start-up node to vss (the tails stop with ng)
+* power-down: both gate lines to vdd, the comparator's output to vdd (s at 0 V, Mst off, no
+* current through the inverter; the tails stop with ng)
 XMq1 vgb pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMq2 vgh pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMq3 s pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMq3 o pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
 * --- wire loads (estimate, 0.2 fF per um of route; assumed length beside each)
 * pg 40 um, ng 30 um, ns 10 um, x 10 um, pdb 20 um, pg3 30 um, na 15 um, nb 15 um
@@ -153,11 +170,13 @@ Cw12 nb vss 3f
 Cw6 t0 vss 4f
 Cw7 vtap vss 6f
 Cw9 ib_fix vss 4f
-* tap: a, b 10 um, vgb 20 um (three copies and A1), vref 10 um, vgh 20 um (A2 to Mh), sn 10 um
+* tap: a, b 10 um, vgb 20 um (three copies and A1), vref 10 um, vgh 20 um (A2 to Mh), sn 10 um,
+* o 10 um
 Cw13 a vss 2f
 Cw14 b vss 2f
 Cw15 vgb vss 4f
 Cw16 vref vss 2f
 Cw17 vgh vss 4f
 Cw18 sn vss 2f
+Cw19 o vss 2f
 .ends bias

@@ -110,6 +110,9 @@ concrete cases by hand and by short runs of its own).
    * - F17 a locked loop that drifts out of the window stays locked, with no flag
      - the vtune window monitor and drift cases at -40 C and 125 C at ss and ff (the oscillator's second cut)
      - open (pending vtune_monitor)
+   * - note: a slow supply ramp leaves the bandgap's PNPs off
+     - bias_ramp bench: ramps of 10 ns to 1 ms (row preset_after_ramp)
+     - fixed: the start-up holds until R2's PTAT drop shows the PNPs conducting; met at three corners, five crossings
    * - note: the PFD's reset pulse over the 150 to 250 ps that the pump's overlap runs covered (251.3 ps in the model bench, 253.0 ps in CI, 253 / 257 ps at x_ss_cold)
      - the PFD bench at the three corners and four crossings on the present PFD and pump (the drawn pump as load at ss_hot and x_ss_bcs); the model bench's pulse step; make pump-overlap and pump-overlap-extracted OVERLAP=290p at tt, ss_hot and ff_cold (design runs of 2026-12-24)
      - met by the overlap runs: the worst pulse 264.9 ps (UP, ss_hot, driving the drawn pump); at 290 ps the net charge is -0.168 / -0.176 / -0.048 fC schematic and -0.070 / +0.135 / +0.048 fC drawn (budget 0.3 fC). Open: the UP/DN rise skew 14.6 ps at ss_hot with the drawn pump (budget 10 ps; pending pfd_skew_drawn); the PFD bench at x_ss_cold needs a shunt option to converge (its result file is still of the earlier PFD)

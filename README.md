@@ -37,7 +37,7 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The latest CI run, on a fresh clone of 82d864b, printed ci: PASS in 28 min 14 s and 171.9 core-minutes (over the 150 budget: pending ci_budget), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 30 of 31 (ring_drift, recorded out of reach) and faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table below is still a06c648's run, but for the logic bench's row. The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
+The latest CI run, on a fresh clone of 82d864b, printed ci: PASS in 28 min 14 s and 171.9 core-minutes (over the 150 budget: pending ci_budget), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 30 of 31 (ring_drift, recorded out of reach) and faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table below is still a06c648's run, but for the logic bench's row and the preset tap's after a supply ramp. The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
 with the temperature and supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
@@ -69,6 +69,7 @@ parameters that the bench model measures on the schematic at that corner.
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.868 (ff_cold) | -74.905 to -71.868 | loop bench (a), behavioural oscillator | met |
 | power at 1.0 GHz | <= 9 mW | 3.4871 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
 | model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
+| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 °C | 0.75 to 0.85 V | 0.79946 (ss_hot's process) | 0.79946 to 0.80639 | bias_ramp bench, schematic (signoff sim, design runs of 2026-12-25) | met |
 | logic bench failures | 0 | 0 | 0 (46 cases, 897 checks; directed check 87) | logic bench, model with the Verilated logic (design run of 2026-12-24 on the present RTL; the table's other rows are a06c648's CI run) | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.2145 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |
@@ -291,7 +292,8 @@ Other targets: `make osc`, `make pump` (signoff benches at CORNER=tt|ss_hot|ff_c
 build/extracted/cp_pex.spice), `make layout-png` (doc/plots/cp_layout.png),
 `make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make pump-overlap` and `make pump-overlap-extracted` (UP and DN together for OVERLAP, SKEW; also `make pump-pulse[-extracted] OVERLAP=250p`), `make r10-loop` (the loop bench at ss_hot with vtune near
 0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
-`make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
+`make bias` (the bias's start-up, pd, supply and temperature), `make bias-ramp` (the bias and the
+blocks it drives powered up by supply ramps of 10 ns to 1 ms), `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down
 and wake-up of the whole PLL), `make pfd-sweep` (the PFD over +-19 ns of phase error and 30 to 70 %
 reference duty) (design benches, results in doc/results/), `make model` (the bench model at
@@ -302,7 +304,7 @@ test), `make lint`, `make reset-test`, `make model-build`, `make model-test`, `m
 plot, model), `make modes` (the logic bench's record of each mode, doc/results/modes-tt.txt),
 `make flow-png` (doc/plots/logic_layout.png from the flow's GDS), `make area` (each block's
 area estimated from its devices, doc/results/area-estimate.txt). The design benches also run at the
-crossings x_ss_cold, x_ff_hot, x_ss_bcs and x_ff_wcs (benches/corner.sh).
+crossings x_ss_cold, x_ff_hot, x_ss_bcs, x_ff_wcs and x_ss_lo (benches/corner.sh).
 
 ## Layout of the repository
 

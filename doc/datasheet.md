@@ -116,6 +116,7 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.87 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
 | power at 1.0 GHz, every analog block | <= 9 mW | 3.487 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
 | model against transistors on a 1 ns step | <= 20 % | 8.51 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
+| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 C | 0.75 to 0.85 V | 0.7995 V (ss_hot's process) | bias_ramp bench (signoff sim, design runs of 2026-12-25) | schematic | met |
 | logic bench failures | 0 | 0 (46 cases, 897 checks) | logic bench: RTL Verilated around the model; directed check in Icarus (design run of 2026-12-24) | RTL | met |
 | unknown outputs after reset | 0 | 0 | Icarus reset test | RTL | met |
 | logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.2145 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
@@ -145,7 +146,8 @@ Other measured figures (design runs, not rows):
 | pump net charge a cycle in lock | -0.06 to +0.22 fC (budget 0.3 fC) | make pump-pulse-extracted, three corners | extracted pump |
 | servo amplifier gain | 28.4 dB least, at the low supply | pump bench, CI run | extracted pump |
 | jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers; the CI run's 14.86 ps is the present design's) | model on schematic parameters (estimate) |
-| preset tap | 0.795 to 0.809 V over corners, supply and temperature | bias design runs | schematic |
+| preset tap | 0.795 to 0.809 V over corners, supply and temperature | make bias, design runs of 2026-12-25 (three corners, five crossings) | schematic |
+| preset tap 1.5 us after the supply is up, ramps of 10 ns, 1 us, 10 us, 100 us and 1 ms from 0 V | 0.7946 to 0.8074 V | make bias-ramp, design runs of 2026-12-25 (three corners, five crossings) | schematic |
 | divider | counts right at 1.25 x the ring's highest frequency | make divcount, three corners | schematic |
 
 ## Plots
@@ -247,7 +249,7 @@ drawing's.
 | logic (surfclock_logic) | 44,936 (212 x 212 um die; 30,714 um2 core, 1322 cells, 67.8 % used) | drawn: the OpenROAD flow's routed layout (flow bench, CI run of a06c648), the core inside the power ring's 17.5 um margin |
 | loop filter (lf) | 35,614 | estimate: 31,725 um2 of MIM (C1 44 pF) |
 | ring with its band bank | 24,504 | estimate |
-| bias and preset tap | 19,283 | estimate |
+| bias and preset tap | 19,736 | estimate |
 | v2i | 5,714 | estimate |
 | pfd | 4,119 | estimate |
 | divider | 3,861 | estimate |
@@ -255,7 +257,7 @@ drawing's.
 | phase window (pwin) | 1,171 | estimate |
 | preset switches | 333 | estimate |
 | d2s | 293 | estimate |
-| whole IP | about 206,000 (0.21 mm2) | the pump and logic drawn, the rest estimated; wiring between the blocks not counted |
+| whole IP | about 207,000 (0.21 mm2) | the pump and logic drawn, the rest estimated; wiring between the blocks not counted |
 
 ## Open items
 

@@ -1627,3 +1627,29 @@ Cause: from a zero start gmin and source stepping fail in the bias's pnpMPA (the
 Fix: not in the bench yet; a copy with .options rshunt=1e12 (as the model bench's pulse step)
 reads 249.71 / 253.49 ps (schematic pump) and 249.09 / 252.93 ps (drawn).
 Run: design runs at x_ss_cold, 2026-12-24.
+
+## 2026-12-25 the bias stays in its zero-current state after a slow supply ramp
+Seen: the preset tap at 0.240 V 1.5 us after the supply came up in 100 us or 1 ms at ss, 1.14 V,
+-40 C (res/cap/hbt wcs), and at x_ss_cold 0.387 / 0.242 V after 100 us / 1 ms; the preset holds
+vtune there through the band search. Ramps of 10 ns to 10 us started, as did the other corners
+and crossings; at ff_cold the 1 ms run stopped on a time step in the bandgap's PNP as the core
+snapped out of that state 0.68 ms into the ramp (bias_ramp bench: signoff sim at ss_hot with
+temp -40 and vdd 1.14; make bias-ramp design runs at x_ss_lo, x_ss_cold and ff_cold; schematic).
+Cause: the bandgap core also rests with both pnpMPA off: a = b = I x R1 for any small I, and A1's
+pair, below its common-mode range, sees no error. At the end of the 100 us ramp a = b = 0.352 V
+and the start-up's node s sat at 0.25 V with Mst off: Msn, its gate on a, outweighed Msp's trickle
+well before the PNPs conduct (about 0.8 V at -40 C).
+The bias bench ramps its supply in 100 ns, and the pd bench and the start-up trace start the bias
+from the pd pin's fall, so no run had powered it up slowly.
+Fix: the start-up now senses the PNPs' own current: an NMOS pair sized 1:2 compares b with bq, the
+PTAT drop across R2 (42 to 74 mV running, zero with the PNPs off), and holds Mst on until the
+drop passes n VT ln2; a weak pull-down from the core holds the start-up on while the pair has no
+input (on leaving pd), and pd pulls the comparator's output to vdd. The tap 1.5 us after the
+supply reads 0.7946 to 0.8074 V for every ramp of 10 ns to 1 ms at the three corners and five
+crossings; the tap over supply and temperature, ib_fix and its temperature coefficient are those
+of the earlier start-up to within 0.8 mV and 0.03 ppm/K. The bench's first maximum step, a
+two-hundredth of the ramp, stopped the new start-up on a time step in Q1 45 us into the 100 us
+ramp at x_ss_lo; it is now a thousandth.
+Run: make bias-ramp and make bias at tt, ss_hot, ff_cold and the crossings (x_ss_lo added to
+benches/corner.sh); signoff sim signoff/surfclock.toml bias_ramp at the three corners; make pd at
+the three corners; 2026-12-25.
