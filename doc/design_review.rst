@@ -82,7 +82,7 @@ concrete cases by hand and by short runs of its own).
      - done
    * - F8 power-down stops only the bias
      - make pd (benches/pd.sh): the whole PLL from a power-up, the loop at 1.0 GHz from the preset, the logic's pd order, pd, bypass 0 and 1, wake-up; tt at 27 and 125 C, ss_hot, ff_cold; the v2i cuts both shares and clamps the ring's tail line in pd (blocks/v2i.sp)
-     - fixed in the circuit: supply in pd over 0.6 to 1.0 us after pd 5.47 / 5.73 / 6.07 uA at tt / ss_hot / ff_cold and 7.48 uA at tt 125 C (tt rerun on 2026-12-24 with the pump's present drivers: 4.80 and 7.39 uA before), and at the settled operating point in pd (div_rst raised, the limit of a long power-down) 0.046 / 0.61 / 0.029 / 1.99 uA, with the divider's reset holding its TSPC flops' gate-driving nodes at a rail (20.95 uA settled at tt and 152.6 at ff_cold before the holds) (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; after pd falls the bias is back in 349 to 715 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 352 to 610 ns (make pd design runs, schematic); divcount still passes at 1.25 x the ring's highest frequency at the three corners (make divcount design runs, schematic); pd at the crossings and ff_cold at 125 C not run
+     - fixed in the circuit: supply in pd over 0.6 to 1.0 us after pd 5.07 / 5.85 / 8.01 uA at tt / ss_hot / ff_cold and 7.50 uA at tt 125 C (make pd, runs of 2026-12-25 with the present bias; ff_cold over the 10 uA set at tt in the run of 2026-12-24, 12.96 uA: pending pd_ff_cold), and at the settled operating point in pd (div_rst raised, the limit of a long power-down) 0.047 / 0.61 / 0.029 / 2.01 uA, with the divider's reset holding its TSPC flops' gate-driving nodes at a rail (20.95 uA settled at tt and 152.6 at ff_cold before the holds) (budget 10 uA at tt); clk_out low with bypass = 0, every reference edge at clk_out with bypass = 1; after pd falls the bias is back in 348 to 714 ns, the fixed share in 383 to 719 ns and the ring within 1 % in 379 to 580 ns (make pd design runs, schematic); divcount still passes at 1.25 x the ring's highest frequency at the three corners (make divcount design runs, schematic); pd at the crossings and ff_cold at 125 C not run
    * - F9 the pump proven at a current the loop never gives it
      - benches/tailfeed.sp (bias, v2i at vtune 0.80 V or 0, the ring's tail diode with the stage tails' gates) feeds the pump, pulsed, loop-stability, recovery and PFD benches, the signoff bench pump (cells cp, lf, bias, v2i: its mismatch run samples them too) and the model bench's pump tables; the model scales Icp by the ring's tail current at the present vtune
      - run: unit current 12.05 / 9.33 / 15.44 uA at tt / ss_hot / ff_cold; the unchanged pump gave +0.37 to +0.44 fC a cycle at ss_hot and 45 deg at vtune = 0: mended (F2, P4 rows); pump rows met (mismatch 0.0063 % worst, mismatch run 1.569 % worst at tt, servo gain 28.25 dB least; signoff sim design runs); recovery open (P5). The note's loop-gain spread: the v2i's transconductance runs 0.36 mS (ss_hot, 0.70 V) to 0.91 mS (ff_cold, 0.90 V) (make v2i-gm, design runs, schematic; doc/results/v2i-gm-CORNER.txt); bandwidth 1.722 to 4.681 MHz at the three corners (the CI run on d8aad3e, bench model, model); the model was not run at the crossings

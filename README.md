@@ -191,15 +191,14 @@ not the +-19 ns asked (pending pfd_blind). Reset pulse 195.0/199.8, 247.3/240.5,
 
 Power-down (make pd, every analog block of blocks/pll.sp, the loop running at 1.0 GHz, then the
 logic's pd order, div_rst raised with its first step; design runs, schematic;
-doc/results/pd-CORNER.txt): supply current 0.6 to 1.0 us into pd 5.47 / 5.73 / 6.07 uA at tt /
-ss_hot / ff_cold and 7.48 uA at tt, 125 C (budget 10 uA at tt; tt from its run of 2026-12-24 with
-the pump's present drivers, 4.80 and 7.39 uA in the run before; ss_hot and ff_cold from the runs
-of 2026-12-23), mostly the PFD, pump and output stage with the reference still running (at tt the
-d2s 0.74 uA of it, 0.04 uA in the run before, not looked into); at the settled operating point in pd (div_rst raised, the
-limit of a long power-down) 0.046 / 0.61 / 0.029 / 1.99 uA, the divider's reset holding its TSPC
+doc/results/pd-CORNER.txt, runs of 2026-12-25): supply current 0.6 to 1.0 us into pd 5.07 / 5.85 /
+8.01 uA at tt / ss_hot / ff_cold and 7.50 uA at tt, 125 C (budget 10 uA at tt), mostly the PFD,
+pump and output stage with the reference still running, and the d2s 0.33 uA of it at tt and
+3.38 uA at ff_cold (pending pd_ff_cold); at the settled operating point in pd (div_rst raised, the
+limit of a long power-down) 0.047 / 0.61 / 0.029 / 2.01 uA, the divider's reset holding its TSPC
 flops' gate-driving nodes at a rail (20.95 uA at tt and 152.6 uA at ff_cold before those holds);
 clk_out held low, and the reference at clk_out with bypass set; after pd falls the bias is back in
-349 to 715 ns, the fixed share in 384 to 720 ns and the ring within 1 % in 352 to 610 ns. The
+348 to 714 ns, the fixed share in 383 to 719 ns and the ring within 1 % in 379 to 580 ns. The
 divider still counts right at 1.25 x the ring's highest frequency at the three corners (make
 divcount, design runs, schematic). The preset tap comes from a bandgap in the bias:
 0.795 to 0.809 V over the corners, 1.14 to 1.26 V and -40 to 125 C (bias design runs).

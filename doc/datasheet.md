@@ -193,40 +193,41 @@ pump's present drivers): the 1 us target is missed at ss_hot (pending cp_review)
 ## Power
 
 The analog blocks' supply current, block by block, from the pd bench's run before power-down
-(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-24; schematic, every analog block of
+(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-25; schematic, every analog block of
 blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
 from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
-The blocks' sum is the supply current (2.897 mA both ways). The power row itself is the loop
+The blocks' sum is the supply current (2.896 mA both ways). The power row itself is the loop
 bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run).
 
 | block | current (uA) | power (mW) | share |
 |---|---|---|---|
-| ring (its tail current, which the v2i and the fixed share set) | 2110 | 2.532 | 72.8 % |
-| output stage (clk_out into 100 fF) | 235.5 | 0.283 | 8.1 % |
-| bias (beta multiplier, bandgap, preset tap) | 204.4 | 0.245 | 7.1 % |
-| d2s | 138.4 | 0.166 | 4.8 % |
-| divider | 118.9 | 0.143 | 4.1 % |
+| ring (its tail current, which the v2i and the fixed share set) | 2109 | 2.531 | 72.8 % |
+| output stage (clk_out into 100 fF) | 235.4 | 0.282 | 8.1 % |
+| bias (beta multiplier, bandgap, preset tap) | 205.2 | 0.246 | 7.1 % |
+| d2s | 138.3 | 0.166 | 4.8 % |
+| divider | 118.8 | 0.143 | 4.1 % |
 | pfd | 46.1 | 0.055 | 1.6 % |
 | charge pump with its servo (schematic) | 36.5 | 0.044 | 1.3 % |
 | pwin | 6.9 | 0.008 | 0.2 % |
 | v2i, preset switches (the v2i's current is drawn through the ring's tail and counted there) | 0.001 | 0.000 | 0 % |
-| all analog blocks | 2897 | 3.476 | |
+| all analog blocks | 2896 | 3.475 | |
 | logic (an estimate) | | 0.911 | |
 
 The logic's figure is the OpenROAD flow's report_power on the routed layout at typ (1.20 V, 25 C)
 with fb at 50 MHz, as in lock, and OpenSTA's default input activity (flow bench, flow/flow.sh,
 logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): an estimate, not a
-simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
+simulation. At 125 C the analog blocks draw 2.713 mA (the same run at 125 C).
 
-Power-down (pd bench, schematic, design runs of 2026-12-24): supply current 0.6 to 1.0 us after
-the pd pin rises with the reference running: 5.47 uA at tt (7.48 uA at 125 C), 5.93 uA at ss_hot,
-12.96 uA at ff_cold, against the architecture's 10 uA at tt. The PFD, pump and output stage on the
-reference's edges draw 4.6 to 5.0 uA of it at every corner; the d2s draws 0.74 uA at tt and
-8.22 uA at ff_cold when the ring stops with one output left high, until that node leaks down
-within about 0.1 ms (pending pd_ff_cold). Settled in pd: 0.046 uA at tt (2.00 uA at 125 C),
-0.61 uA at ss_hot, 0.029 uA at ff_cold. With bypass set: 14.6 / 14.1 / 16.9 uA (the output stage
-drives the reference into 100 fF). Wake-up: bias settled in 495 / 715 / 349 ns, first clock 148 /
-179 / 125 ns, ring settled 470 / 587 / 361 ns (tt / ss_hot / ff_cold).
+Power-down (pd bench, schematic, design runs of 2026-12-25): supply current 0.6 to 1.0 us after
+the pd pin rises with the reference running: 5.07 uA at tt (7.50 uA at 125 C), 5.85 uA at ss_hot,
+8.01 uA at ff_cold, against the architecture's 10 uA at tt. The PFD, pump and output stage on the
+reference's edges draw 4.6 to 5.0 uA of it at every corner; the d2s draws 0.33 uA at tt and
+3.38 uA at ff_cold (8.22 uA in the run of 2026-12-24) when the ring stops with one output left
+high, until that node leaks down within about 0.1 ms (pending pd_ff_cold). Settled in pd:
+0.047 uA at tt (2.01 uA at 125 C), 0.61 uA at ss_hot, 0.029 uA at ff_cold. With bypass set:
+14.2 / 14.2 / 17.8 uA (the output stage drives the reference into 100 fF). Wake-up: bias settled
+in 495 / 714 / 348 ns, first clock 157 / 191 / 126 ns, ring settled 500 / 580 / 379 ns (tt /
+ss_hot / ff_cold).
 These are the analog blocks' figures. The logic's reference domain stops in pd: its flops run on
 two clock gates of the kit's cell, and in pd no reference edge reaches them but the register
 file's during an APB access (logic bench, pd case); the fb domain stops with the divider. Its

@@ -1632,8 +1632,8 @@ Run: design runs at x_ss_cold, 2026-12-24.
 Seen: the preset tap at 0.240 V 1.5 us after the supply came up in 100 us or 1 ms at ss, 1.14 V,
 -40 C (res/cap/hbt wcs), and at x_ss_cold 0.387 / 0.242 V after 100 us / 1 ms; the preset holds
 vtune there through the band search. Ramps of 10 ns to 10 us started, as did the other corners
-and crossings; at ff_cold the 1 ms run stopped on a time step in the bandgap's PNP as the core
-snapped out of that state 0.68 ms into the ramp (bias_ramp bench: signoff sim at ss_hot with
+and crossings; at ff_cold the 1 ms run (steps up to a two-hundredth of the ramp) stopped on a
+time step in the bandgap's PNP as the core snapped out of that state 0.68 ms into the ramp (bias_ramp bench: signoff sim at ss_hot with
 temp -40 and vdd 1.14; make bias-ramp design runs at x_ss_lo, x_ss_cold and ff_cold; schematic).
 Cause: the bandgap core also rests with both pnpMPA off: a = b = I x R1 for any small I, and A1's
 pair, below its common-mode range, sees no error. At the end of the 100 us ramp a = b = 0.352 V
@@ -1647,7 +1647,9 @@ drop passes n VT ln2; a weak pull-down from the core holds the start-up on while
 input (on leaving pd), and pd pulls the comparator's output to vdd. The tap 1.5 us after the
 supply reads 0.7946 to 0.8074 V for every ramp of 10 ns to 1 ms at the three corners and five
 crossings; the tap over supply and temperature, ib_fix and its temperature coefficient are those
-of the earlier start-up to within 0.8 mV and 0.03 ppm/K. The bench's first maximum step, a
+of the earlier start-up to within 0.8 mV and 0.03 ppm/K; the bias is back 200 to 387 ns after pd
+falls (bias bench) and the whole PLL's bias 495 / 714 / 348 ns (pd bench, tt / ss_hot / ff_cold),
+inside the 75-cycle wait; the supply in pd 5.07 / 5.85 / 8.01 uA. The bench's first maximum step, a
 two-hundredth of the ramp, stopped the new start-up on a time step in Q1 45 us into the 100 us
 ramp at x_ss_lo; it is now a thousandth.
 Run: make bias-ramp and make bias at tt, ss_hot, ff_cold and the crossings (x_ss_lo added to

@@ -37,7 +37,7 @@ search window's band and count, vtune, the band and the logic's pins. The model'
 reset over N = 10 to 20 and the three corners is the specification's lock row: 10.84 to 11.4 us
 (bench model in the CI run of a06c648, model: 10.84 us the least, 11.4 us at ss_hot; limit 15 us);
 the 10.70 us of the table is this trace's (N = 20, tt set, `make startup`). The model starts with the bias already running
-and the ring at its band's frequency; on the transistors the bias comes back within 0.35 to 0.72 us
+and the ring at its band's frequency; on the transistors the bias comes back within 0.35 to 0.71 us
 of the pd pin's fall (the pd bench, below, and its runs at ss_hot and ff_cold), inside the 75-cycle
 (1.5 us) wait.
 
@@ -62,9 +62,9 @@ schematic).
 | bypass through a restart | CTRL.bypass held, NDIV = 16 | clk_out 50.0 MHz until lock at 10.50 us | logic bench, bypass | model |
 | bypass cleared in lock | CTRL.bypass = 0 | the reference left clk_out 110 ns after the write's start, the ring's clock reached it at 112 ns; 800.0 MHz | logic bench, bypass | model |
 | power-down | CTRL.pd | the loop opens and out_en falls, then the pd pin 4 reference cycles later | logic bench, pd | model |
-| current drawn while down | the pd pin high | 5.47 uA from the supply 0.6 to 1.0 us after the pd pin rose, the reference running (7.48 uA at 125 C; the architecture's budget 10 uA at tt); 0.046 uA at the settled operating point; 14.6 uA with bypass; clk_out held low (no edge) | pd bench, tt | schematic |
+| current drawn while down | the pd pin high | 5.07 uA from the supply 0.6 to 1.0 us after the pd pin rose, the reference running (7.50 uA at 125 C; the architecture's budget 10 uA at tt); 0.047 uA at the settled operating point; 14.2 uA with bypass; clk_out held low (no edge) | pd bench, tt (2026-12-25) | schematic |
 | power-down and back | CTRL.pd = 0 | the pd pin fell 80 ns after the write's start; lock 10.64 us after it (10.72 us after the write), band 2, 1000.0 MHz | logic bench, pd | model |
-| wake-up of the analog blocks | the pd pin falls | the ring's first clock 148 ns after the pd pin fell; the bias back 495 ns, the preset tap 399 ns, the v2i's fixed share 543 ns, the ring within 1 % 470 ns after it (593 / 360 / 611 / 470 ns at 125 C): inside the 75-cycle (1.5 us) wait before the search | pd bench, tt | schematic |
+| wake-up of the analog blocks | the pd pin falls | the ring's first clock 157 ns after the pd pin fell; the bias back 495 ns, the preset tap 411 ns, the v2i's fixed share 542 ns, the ring within 1 % 500 ns after it (592 / 261 / 610 / 490 ns at 125 C): inside the 75-cycle (1.5 us) wait before the search | pd bench, tt (2026-12-25) | schematic |
 | power-down with bypass | CTRL.pd and bypass | clk_out 50.0 MHz (the reference) throughout | logic bench, pd | model |
 | N changed while locked | NDIV = 12 written in lock at N = 20 | within two reference edges the loop opens, the preset closes, lock and out_en fall; lock 10.58 us after the write at band 7, 600.0 MHz; no lol | logic bench, n_write_mid_lock | model |
 | a reference too slow (cal_fail) | reference 13.4 MHz, N = 20 | the search ends on band 15 with 90 counts (above 73): cal_fail with cal_done 31.38 us after reset (421 reference cycles); the loop stays open | logic bench, cal_fail_slow_ref | model |
@@ -79,36 +79,35 @@ schematic).
 ## Power by block
 
 The analog blocks' supply current, block by block, from the pd bench's run before power-down
-(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-24; schematic, every analog block of
+(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-25; schematic, every analog block of
 blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
 from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
-The blocks' sum is the supply current (2.897 mA both ways). The power row itself is the loop
+The blocks' sum is the supply current (2.896 mA both ways). The power row itself is the loop
 bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run).
 
 | block | current (uA) | power (mW) | share |
 |---|---|---|---|
-| ring (its tail current, which the v2i and the fixed share set) | 2110 | 2.532 | 72.8 % |
-| output stage (clk_out into 100 fF) | 235.5 | 0.283 | 8.1 % |
-| bias (beta multiplier, bandgap, preset tap) | 204.4 | 0.245 | 7.1 % |
-| d2s | 138.4 | 0.166 | 4.8 % |
-| divider | 118.9 | 0.143 | 4.1 % |
+| ring (its tail current, which the v2i and the fixed share set) | 2109 | 2.531 | 72.8 % |
+| output stage (clk_out into 100 fF) | 235.4 | 0.282 | 8.1 % |
+| bias (beta multiplier, bandgap, preset tap) | 205.2 | 0.246 | 7.1 % |
+| d2s | 138.3 | 0.166 | 4.8 % |
+| divider | 118.8 | 0.143 | 4.1 % |
 | pfd | 46.1 | 0.055 | 1.6 % |
 | charge pump with its servo (schematic) | 36.5 | 0.044 | 1.3 % |
 | pwin | 6.9 | 0.008 | 0.2 % |
 | v2i, preset switches (the v2i's current is drawn through the ring's tail and counted there) | 0.001 | 0.000 | 0 % |
-| all analog blocks | 2897 | 3.476 | |
+| all analog blocks | 2896 | 3.475 | |
 | logic (an estimate) | | 0.911 | |
 
 The logic's figure is the OpenROAD flow's report_power on the routed layout at typ (1.20 V, 25 C)
 with fb at 50 MHz, as in lock, and OpenSTA's default input activity (flow bench, flow/flow.sh,
 logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): an estimate, not a
-simulation. At 125 C the analog blocks draw 2.710 mA (the same run at 125 C).
+simulation. At 125 C the analog blocks draw 2.713 mA (the same run at 125 C).
 
-Power-down (pd bench, tt, schematic): 5.47 uA from the supply 0.6 to 1.0 us after the pd pin
-rises with the reference still running (7.48 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
-pump and the output stage on the reference's edges; 0.046 uA at the settled operating point in pd
-(2.00 uA at 125 C); 14.6 uA with bypass set (the output stage drives the reference into 100 fF).
-These are the analog blocks' figures. The logic is not powered down: its reference-clocked flops
-(registers, sequencer, lock detector) keep running on ref_clk, and only the fb domain stops with
-the divider; its power in pd is not estimated separately (0.911 mW with both clocks, 0.26 uW of it
-leakage, flow estimate).
+Power-down (pd bench, tt, schematic, 2026-12-25): 5.07 uA from the supply 0.6 to 1.0 us after the pd pin
+rises with the reference still running (7.50 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
+pump and the output stage on the reference's edges; 0.047 uA at the settled operating point in pd
+(2.01 uA at 125 C); 14.2 uA with bypass set (the output stage drives the reference into 100 fF).
+These are the analog blocks' figures. The logic's reference domain runs on two clock gates that
+pd shuts (the register file's opens for an APB access), and its fb domain stops with the divider:
+24.0 uW in pd at typ (flow bench, logic_power_pd_typ_uw, an estimate; pending logic_pd_power).
