@@ -25,7 +25,7 @@ concrete cases by hand and by short runs of its own).
      - run: the test passes (2.0582 fn; the crossover 1.554 fn is rejected); bandwidth 1.722 (ss_hot) to 4.681 MHz (ff_cold), phase margin 55.02 deg least (ff_cold) (the CI run on d8aad3e, bench model, model), with each window point's Kvco taken at lock (kappa N fref; model test "window point"); the earlier sweep, with the band table's slope off N fref, read 1.497 to 5.91 MHz
    * - R3 ring frequency follows temperature through the bias
      - rows range_low_edges, range_high_edges, band_overlap_edges, ring_drift (osc bench, signoff); Icp mirrored from the ring's tail line (blocks/cp.sp, iref)
-     - run: edges rows met; ring_drift 3.27 % at tt, 6.48 % at ss_hot, 6.45 % at ff_cold (the CI run on d8aad3e, osc bench, schematic): missed after three recorded attempts (pending: surfclock:spec:ring_drift)
+     - run: edges rows met; ring_drift 3.27 % at tt, 6.55 % at ss_hot, 6.37 % at ff_cold (the CI run on 1363a13, osc bench, schematic; 6.48 and 6.45 % on d8aad3e, within the bench's spread: pending osc_spread): missed after three recorded attempts (pending: surfclock:spec:ring_drift)
    * - R4 no room in the window for drift after calibration
      - logic-bench cases r4_drift_n20 and r4_drift_n10: calibrated on the model bench's parameter set at tt, -40 C, then the ring table moved to the set at 125 C (tests/cases/logic/)
      - run: both cases pass (make logic, model); ring_drift as R3

@@ -37,45 +37,49 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The latest CI run, on a fresh clone of 82d864b, printed ci: PASS in 28 min 14 s and 171.9 core-minutes (over the 150 budget: pending ci_budget), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 30 of 31 (ring_drift, recorded out of reach) and faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table below is still a06c648's run, but for the logic bench's row and the preset tap's after a supply ramp. The table is the CI run's (.ci/run on a fresh clone of a06c648, the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold,
-with the temperature and supply ends where a row asks for them; from
+The latest CI run, on a fresh clone of 1363a13, printed ci: PASS in 24 min 21 s and 148.8
+core-minutes (budgets 30 minutes and 150), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml
+SIGNOFF OPEN with spec 31 of 32 (ring_drift, recorded out of reach) and faults 3 of 3; the flow
+bench there printed the logic's power in pd, 24.0 uW at typ. The table is that run's (.ci/run,
+the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold, with the temperature and
+supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
 the range is over every corner and point of that row. "Model" rows are the C++ loop model on
 parameters that the bench model measures on the schematic at that corner.
 
 | row | limit | worst (where) | range | run | status |
 |---|---|---|---|---|---|
-| output range, low (lowest band at 0.70 V) | <= 500 MHz | 436.78 (ff_cold) | 245.62 to 436.78 | osc bench, schematic | met |
+| output range, low (lowest band at 0.70 V) | <= 500 MHz | 436.97 (ff_cold) | 245.87 to 436.97 | osc bench, schematic | met |
 | output range, high (highest band at 0.90 V) | >= 1000 MHz | 1216.2 (ss_hot) | 1216.2 to 2049.2 | osc bench, schematic | met |
-| adjacent-band overlap | >= 10 % | 43.749 (ss_hot) | 43.749 to 61.9 | osc bench, schematic | met |
-| range low end at the temperature and supply ends | <= 500 MHz | 461.68 (ff_cold, 125 °C, 1.26 V) | 214.86 to 461.68 | osc bench, schematic | met |
+| adjacent-band overlap | >= 10 % | 43.814 (ss_hot) | 43.814 to 62.464 | osc bench, schematic | met |
+| range low end at the temperature and supply ends | <= 500 MHz | 461.68 (ff_cold, 125 °C, 1.26 V) | 214.74 to 461.68 | osc bench, schematic | met |
 | range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 (ss_hot, 125 °C, 1.14 V) | 1216.2 to 2049.2 | osc bench, schematic | met |
-| overlap at the temperature and supply ends | >= 10 % | 41.298 (ss_hot, 125 °C, 1.26 V) | 41.298 to 63.469 | osc bench, schematic (the ends off a corner's own condition run the 0.70 and 0.90 V points alone) | met |
-| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.4815 (ss_hot) | 3.273 to 6.4815 | osc bench, schematic | missed after three attempts (pending) |
+| overlap at the temperature and supply ends | >= 10 % | 41.18 (ss_hot, 125 °C, 1.26 V) | 41.18 to 64.166 | osc bench, schematic (the ends off a corner's own condition run the 0.70 and 0.90 V points alone) | met |
+| ring drift, -40 to 125 °C at 0.80 V | <= 4 % | 6.5535 (ss_hot) | 3.273 to 6.5535 | osc bench, schematic | missed after three attempts (pending) |
 | UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0058 (ss_hot) | 0.0003 to 0.0058 | pump bench (tail fed from the ring's line), extracted pump | met |
 | mismatch at 1.14 V, -40 and 125 °C | <= 5 % | 0.0086 (ff_cold, 125 °C, 1.14 V) | 0.0001 to 0.0086 | pump bench, extracted pump | met |
-| mismatch run, every sample | <= 5 % | 2.2442 (tt, sample 6) | 0.0023 to 2.2442 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
+| mismatch run, every sample | <= 5 % | 2.6337 (tt, sample 27) | 0.0063 to 2.6337 | pump bench, extracted pump, fixed seed (bias and v2i sampled too) | met |
 | servo gain at the low supply | >= 20 dB | 28.358 (ff_cold, 125 °C, 1.14 V) | 28.358 to 32.919 | pump bench, extracted pump | met |
-| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7262 (ss_hot) | 1.7262 to 3.8648 | bench model, model | met |
-| bandwidth, most | <= 5 MHz | 4.6751 (ff_cold) | 2.3412 to 4.6751 | bench model, model | met |
-| phase margin with the sampling delay | >= 50° | 54.608 (ff_cold) | 54.608 to 59.96 | bench model, model | met |
-| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.856 (ss_hot) | 8.1056 to 14.856 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
-| vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74028 (ss_hot) | 0.74028 to 0.77006 | bench model, model with the Verilated logic | met |
-| vtune at lock, most | <= 0.90 V | 0.83925 (ss_hot) | 0.8196 to 0.83925 | bench model, model with the Verilated logic | met |
-| lock from reset, band search included, worst over N | <= 15 us | 11.4 (ss_hot) | 10.84 to 11.4 | bench model, model with the Verilated logic | met |
+| bandwidth, least (-3 dB, bands, N 10 to 20, window) | >= 1.5 MHz | 1.7257 (ss_hot) | 1.7257 to 3.8643 | bench model, model | met |
+| bandwidth, most | <= 5 MHz | 4.6751 (ff_cold) | 2.3409 to 4.6751 | bench model, model | met |
+| phase margin with the sampling delay | >= 50° | 54.608 (ff_cold) | 54.608 to 59.961 | bench model, model | met |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz | <= 15 ps (12 stretch) | 14.851 (ss_hot) | 8.1057 to 14.851 | bench model: ring ISF and .noise of the schematic through the model (an estimate) | met; stretch missed |
+| vtune at lock, least (searched band, N 10 to 20) | >= 0.70 V | 0.74025 (ss_hot) | 0.74025 to 0.77005 | bench model, model with the Verilated logic | met |
+| vtune at lock, most | <= 0.90 V | 0.83922 (ss_hot) | 0.8196 to 0.83922 | bench model, model with the Verilated logic | met |
+| lock from reset, band search included, worst over N | <= 15 us | 11.4 (ss_hot) | 10.82 to 11.4 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 14.682 (ss_hot) | 1.0239 to 14.682 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.868 (ff_cold) | -74.905 to -71.868 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4871 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
-| model against transistors on a 1 ns step | <= 20 % | 8.5128 (ff_cold) | 7.1374 to 8.5128 | loop bench (b) against the model | met |
-| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 °C | 0.75 to 0.85 V | 0.79946 (ss_hot's process) | 0.79946 to 0.80639 | bias_ramp bench, schematic (signoff sim, design runs of 2026-12-25) | met |
-| logic bench failures | 0 | 0 | 0 (46 cases, 897 checks; directed check 87) | logic bench, model with the Verilated logic (design run of 2026-12-24 on the present RTL; the table's other rows are a06c648's CI run) | met |
+| static phase error | <= 80 ps | 13.926 (ss_hot) | 0.87684 to 13.926 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -69.377 (ff_cold) | -76.775 to -69.377 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.4881 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
+| model against transistors on a 1 ns step | <= 20 % | 8.6129 (ff_cold) | 7.5792 to 8.6129 | loop bench (b) against the model | met |
+| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 °C | 0.75 to 0.85 V | 0.80639 (ff_cold, -40 °C, 1.14 V) | 0.79946 to 0.80639 | bias_ramp bench, schematic | met |
+| logic bench failures | 0 | 0 | 0 (46 cases, 897 checks; directed check 87) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
-| setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.2145 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |
-| hold slack, slow corner | >= 0 ns | 0.205 | the flow's one run | flow bench | met |
-| setup slack, fast corner (1.32 V, -40 °C), 5 % derate | >= 0 ns | 3.2064 | the flow's one run | flow bench | met |
-| hold slack, fast corner | >= 0 ns | 0.0575 | the flow's one run | flow bench | met |
+| setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.1397 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |
+| hold slack, slow corner | >= 0 ns | 0.2091 | the flow's one run | flow bench | met |
+| setup slack, fast corner (1.32 V, -40 °C), 5 % derate | >= 0 ns | 3.192 | the flow's one run | flow bench | met |
+| hold slack, fast corner | >= 0 ns | 0.059 | the flow's one run | flow bench | met |
 | violations after detailed routing | 0 | 0 | the flow's one run | flow bench | met |
 
 In the same CI run signoff/cp.toml (the drawn pump alone) gave SIGNOFF PASS: DRC, LVS, row

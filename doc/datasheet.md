@@ -83,7 +83,7 @@ Registers, their fields, reset values and access, and the programming sequence f
 
 ## Results
 
-The table is the CI run's (the run on a fresh clone of a06c648, 2026-12-24, 18 min 50 s; a second run on 7adbaa3 printed the same figures; signoff's
+The table is the CI run's (the run on a fresh clone of 1363a13, 2026-12-25, 24 min 21 s; signoff's
 build/signoff/surfclock/spec/table.md). "Worst" is the figure nearest the limit and where it fell.
 What a figure comes from: "schematic" is every block from its SPICE schematic; "extracted pump"
 means the drawn pump's extracted netlist with the other blocks schematic (every bench that holds
@@ -92,41 +92,41 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 
 | row | limit | worst (where) | run | from | status |
 |---|---|---|---|---|---|
-| output range, low: lowest band at 0.70 V | <= 500 MHz | 436.78 MHz (ff_cold) | osc bench | schematic | met |
+| output range, low: lowest band at 0.70 V | <= 500 MHz | 436.97 MHz (ff_cold) | osc bench | schematic | met |
 | output range, high: highest band at 0.90 V | >= 1000 MHz | 1216.2 MHz (ss_hot) | osc bench | schematic | met |
-| adjacent-band overlap | >= 10 % | 43.75 % (ss_hot) | osc bench | schematic | met |
+| adjacent-band overlap | >= 10 % | 43.81 % (ss_hot) | osc bench | schematic | met |
 | range low end at the temperature and supply ends | <= 500 MHz | 461.68 MHz (ff_cold, 125 C, 1.26 V) | osc bench | schematic | met |
 | range high end at the temperature and supply ends | >= 1000 MHz | 1216.2 MHz (ss_hot, 125 C, 1.14 V) | osc bench | schematic | met |
-| overlap at the temperature and supply ends | >= 10 % | 41.30 % (ss_hot, 125 C, 1.26 V) | osc bench | schematic | met |
-| ring drift, -40 to 125 C at 0.80 V | <= 4 % | 6.48 % (ss_hot) | osc bench | schematic | missed after three recorded attempts (pending) |
+| overlap at the temperature and supply ends | >= 10 % | 41.18 % (ss_hot, 125 C, 1.26 V) | osc bench | schematic | met |
+| ring drift, -40 to 125 C at 0.80 V | <= 4 % | 6.55 % (ss_hot) | osc bench | schematic | missed after three recorded attempts (pending) |
 | UP/DN mismatch, 0.70 to 0.90 V | <= 5 % | 0.0058 % (ss_hot) | pump bench | extracted pump | met |
 | UP/DN mismatch at 1.14 V, -40 and 125 C | <= 5 % | 0.0086 % (ff_cold, 125 C, 1.14 V) | pump bench | extracted pump | met |
-| UP/DN mismatch, fixed-seed mismatch run, every sample | <= 5 % | 2.24 % (tt, sample 6 of 30) | pump bench | extracted pump | met |
+| UP/DN mismatch, fixed-seed mismatch run, every sample | <= 5 % | 2.63 % (tt, sample 27 of 30) | pump bench | extracted pump | met |
 | servo amplifier gain at the low supply | >= 20 dB | 28.36 dB (ff_cold, 125 C, 1.14 V) | pump bench | extracted pump | met |
 | closed-loop bandwidth, least over bands, N 10 to 20, window | >= 1.5 MHz | 1.726 MHz (ss_hot) | bench model | model | met |
 | closed-loop bandwidth, most | <= 5 MHz | 4.675 MHz (ff_cold) | bench model | model | met |
 | phase margin with the sampling delay | >= 50 deg | 54.61 deg (ff_cold) | bench model | model | met |
-| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz (an estimate) | <= 15 ps rms | 14.86 ps (ss_hot) | bench model: ring ISF and .noise through the loop | model | met (stretch 12 ps missed) |
+| integrated jitter, 10 kHz to 25 MHz, 1.0 GHz (an estimate) | <= 15 ps rms | 14.85 ps (ss_hot) | bench model: ring ISF and .noise through the loop | model | met (stretch 12 ps missed) |
 | vtune at lock, least (the searched band, N 10 to 20) | >= 0.70 V | 0.740 V (ss_hot) | bench model with the Verilated logic | model | met |
 | vtune at lock, most | <= 0.90 V | 0.839 V (ss_hot) | bench model with the Verilated logic | model | met |
 | lock from reset, band search included, worst over N | <= 15 us | 11.4 us (ss_hot) | bench model with the Verilated logic | model | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 | loop bench (a) and (b) | extracted pump, schematic | met |
 | whole loop locks at every corner | 1 | 1 at tt, ss_hot, ff_cold | loop bench (a) and (b) | extracted pump, schematic | met |
-| static phase error | <= 80 ps | 14.68 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -71.87 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
-| power at 1.0 GHz, every analog block | <= 9 mW | 3.487 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | 8.51 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
-| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 C | 0.75 to 0.85 V | 0.7995 V (ss_hot's process) | bias_ramp bench (signoff sim, design runs of 2026-12-25) | schematic | met |
+| static phase error | <= 80 ps | 13.93 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -69.38 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
+| power at 1.0 GHz, every analog block | <= 9 mW | 3.488 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
+| model against transistors on a 1 ns step | <= 20 % | 8.61 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
+| preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 C | 0.75 to 0.85 V | 0.8064 V (ff_cold's process) | bias_ramp bench | schematic | met |
 | logic bench failures | 0 | 0 (46 cases, 897 checks) | logic bench: RTL Verilated around the model; directed check in Icarus (design run of 2026-12-24) | RTL | met |
 | unknown outputs after reset | 0 | 0 | Icarus reset test | RTL | met |
-| logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.2145 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
-| logic: hold slack, slow corner | >= 0 ns | 0.205 ns | flow bench | routed layout | met |
-| logic: setup slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 3.2064 ns | flow bench | routed layout | met |
-| logic: hold slack, fast corner | >= 0 ns | 0.0575 ns | flow bench | routed layout | met |
+| logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.1397 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
+| logic: hold slack, slow corner | >= 0 ns | 0.2091 ns | flow bench | routed layout | met |
+| logic: setup slack, fast corner (1.32 V, -40 C), 5 % derate | >= 0 ns | 3.192 ns | flow bench | routed layout | met |
+| logic: hold slack, fast corner | >= 0 ns | 0.059 ns | flow bench | routed layout | met |
 | logic: violations after detailed routing | 0 | 0 | flow bench | routed layout | met |
 
-Stretch rows gate nothing: the reference spur is met (-71.9 dBc against -35), the jitter stretch
-(12 ps) is missed (14.86 ps at ss_hot). The ring's drift over temperature is missed after three
+Stretch rows gate nothing: the reference spur is met (-69.4 dBc against -35), the jitter stretch
+(12 ps) is missed (14.85 ps at ss_hot). The ring's drift over temperature is missed after three
 recorded attempts and stays pending with its best figure (doc/attempts/ring_drift_1.md to _3.md):
 a band chosen at one temperature may leave the window at the other end of the range. The logic's
 acquisition limit counts only while lock is low, so nothing flags a locked loop whose vtune has
@@ -145,7 +145,7 @@ Other measured figures (design runs, not rows):
 | pump net charge, UP and DN together 150 to 290 ps (the worst pulse plus 25 ps) | -0.176 to +0.059 fC schematic, -0.070 to +0.206 fC drawn, tt / ss_hot / ff_cold, 0.80 V (budget 0.3 fC) | make pump-overlap[-extracted] OVERLAP=150p to 290p, design runs of 2026-12-23 and 2026-12-24 | schematic and extracted pump |
 | pump net charge a cycle in lock | -0.06 to +0.22 fC (budget 0.3 fC) | make pump-pulse-extracted, three corners | extracted pump |
 | servo amplifier gain | 28.4 dB least, at the low supply | pump bench, CI run | extracted pump |
-| jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers; the CI run's 14.86 ps is the present design's) | model on schematic parameters (estimate) |
+| jitter by source at ss_hot, band 0 | ring 9.3, R3 5.7, fixed share 4.3, R1 3.8, v2i 3.0, bias 2.5, pump 1.2 ps (13.0 ps in all) | make noise CORNER=ss_hot (2026-12-22, the pump's earlier drivers; the CI run's 14.85 ps is the present design's) | model on schematic parameters (estimate) |
 | preset tap | 0.795 to 0.809 V over corners, supply and temperature | make bias, design runs of 2026-12-25 (three corners, five crossings) | schematic |
 | preset tap 1.5 us after the supply is up, ramps of 10 ns, 1 us, 10 us, 100 us and 1 ms from 0 V | 0.7946 to 0.8074 V | make bias-ramp, design runs of 2026-12-25 (three corners, five crossings) | schematic |
 | divider | counts right at 1.25 x the ring's highest frequency | make divcount, three corners | schematic |
@@ -268,8 +268,8 @@ ring's drift over temperature (three attempts; out of reach for this ring), the 
 oscillator gain's spread against the plan, the PFD's monotone range (+-18 ns against +-19 ns), the
 pump's recovery after a long one-sided stretch, the crossings' design runs of the pump's earlier
 drivers, the model's self-test at a loop gain of x1.3 (a listed miss) and the osc bench's own
-accuracy. The jitter row has little margin at ss_hot (14.86 ps
-against 15 ps), and the logic's hold slack at the fast corner is 0.0575 ns (the flow repairs hold
+accuracy. The jitter row has little margin at ss_hot (14.85 ps
+against 15 ps), and the logic's hold slack at the fast corner is 0.059 ns (the flow repairs hold
 to 0.05 ns).
 
 ## Deliverables
@@ -279,6 +279,6 @@ built, never shipped in the repository), the logic's RTL (rtl/) and its OpenROAD
 (flow/), the C++ loop model (model/), the benches (benches/, tb/) and the sign-off configuration
 (signoff/). The GDS of the pump and of the logic are built (make layout, make flow), never
 committed. `make test` builds and checks everything; only SIGNOFF PASS from `signoff` is signed
-off. The CI run of a06c648 ended SIGNOFF PASS for the drawn pump (signoff/cp.toml) and SIGNOFF
-OPEN for the PLL (signoff/surfclock.toml: 30 of 31 rows met, the ring's drift pending): the PLL is
+off. The CI run of 1363a13 ended SIGNOFF PASS for the drawn pump (signoff/cp.toml) and SIGNOFF
+OPEN for the PLL (signoff/surfclock.toml: 31 of 32 rows met, the ring's drift pending): the PLL is
 not signed off.
