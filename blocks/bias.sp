@@ -109,11 +109,13 @@ XMat t1 ng vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.5
 XCc1 vdd vgb cap_cmim w=25.8u l=25.8u
 * start-up: the bandgap can also rest with both PNPs off (a = b = I x R1 for any small I, so A1,
 * its pair below its common-mode range, sees no error). A comparator on the PTAT drop across R2
-* (b - bq = VT ln8, 42 to 74 mV running, zero with the PNPs off) holds the start-up on until
-* the PNPs conduct, at any supply: o falls, s rises and Mst pulls the bandgap's gate line down.
+* (b - bq = VT ln8, 42 to 75 mV running at the corners and crossings, zero with the PNPs off)
+* holds the start-up on until the PNPs conduct, at any supply: o falls, s rises and Mst pulls the
+* bandgap's gate line down.
 * Running, o sits within 0.15 V of vdd and s at 0 V.
-* pair: Mc2 twice Mc1, so that it trips at b - bq = n VT ln2 (15 to 25 mV, weak inversion at
-* ~0.6 uA a side), a third of the running drop; 4u/1u and 8u/1u keep its random offset to ~2 mV
+* pair: Mc2 twice Mc1, so that it trips at b - bq = n VT ln2 (about 15 to 25 mV in weak inversion
+* at ~0.6 uA a side, estimated), a third of the running drop; 4u/1u and 8u/1u keep its random
+* offset to about 2 mV (estimated from the areas, not simulated)
 XMc1 c1 b tc vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMc2 o bq tc vss sg13_lv_nmos w=8u l=1u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u
 * tail: a quarter of M1 (~1.2 uA at tt)
@@ -127,6 +129,8 @@ XMcd o ng vss vss sg13_lv_nmos w=0.3u l=6u ng=1 ad=0.087p as=0.087p pd=1.18u ps=
 * inverter o -> s: minimum logic sizes; o sits near vdd running (no static current)
 XMsp s o vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMsn s o vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
+* Mst: 0.5u/0.5u, tens of uA with s at vdd (estimated), against the uA at most that A1's starved
+* output sources into vgb; off (Vgs = 0) running
 XMst vgb s vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * A2: holds sn (t0 x 4/5) at vref; NMOS pair, tail from ng; loads one finger-fifth of Mh (1u/0.2u
 * at 2.5 uA against Mh's 5u fingers at ~11 uA); Miller capacitor from Mh's gate to t0

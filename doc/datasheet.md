@@ -197,7 +197,7 @@ The analog blocks' supply current, block by block, from the pd bench's run befor
 blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
 from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
 The blocks' sum is the supply current (2.896 mA both ways). The power row itself is the loop
-bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run).
+bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.488 mW at tt (CI run on 1363a13).
 
 | block | current (uA) | power (mW) | share |
 |---|---|---|---|
@@ -221,7 +221,7 @@ simulation. At 125 C the analog blocks draw 2.713 mA (the same run at 125 C).
 Power-down (pd bench, schematic, design runs of 2026-12-25): supply current 0.6 to 1.0 us after
 the pd pin rises with the reference running: 5.07 uA at tt (7.50 uA at 125 C), 5.85 uA at ss_hot,
 8.01 uA at ff_cold, against the architecture's 10 uA at tt. The PFD, pump and output stage on the
-reference's edges draw 4.6 to 5.0 uA of it at every corner; the d2s draws 0.33 uA at tt and
+reference's edges draw 4.6 to 5.2 uA of it at every corner; the d2s draws 0.33 uA at tt and
 3.38 uA at ff_cold (8.22 uA in the run of 2026-12-24) when the ring stops with one output left
 high, until that node leaks down within about 0.1 ms (pending pd_ff_cold). Settled in pd:
 0.047 uA at tt (2.01 uA at 125 C), 0.61 uA at ss_hot, 0.029 uA at ff_cold. With bypass set:

@@ -1626,7 +1626,9 @@ Seen: every point empty, run_deck.sh fails (PFD bench, x_ss_cold, schematic).
 Cause: from a zero start gmin and source stepping fail in the bias's pnpMPA (the tail line).
 Fix: not in the bench yet; a copy with .options rshunt=1e12 (as the model bench's pulse step)
 reads 249.71 / 253.49 ps (schematic pump) and 249.09 / 252.93 ps (drawn).
-Run: design runs at x_ss_cold, 2026-12-24.
+Run: design runs at x_ss_cold, 2026-12-24; rerun on 2026-12-25 with the bias's present start-up
+(bash benches/run_deck.sh pfd x_ss_cold): still no operating point (Q1 of the bias), the result
+file left as it was.
 
 ## 2026-12-25 the bias stays in its zero-current state after a slow supply ramp
 Seen: the preset tap at 0.240 V 1.5 us after the supply came up in 100 us or 1 ms at ss, 1.14 V,
@@ -1642,7 +1644,7 @@ well before the PNPs conduct (about 0.8 V at -40 C).
 The bias bench ramps its supply in 100 ns, and the pd bench and the start-up trace start the bias
 from the pd pin's fall, so no run had powered it up slowly.
 Fix: the start-up now senses the PNPs' own current: an NMOS pair sized 1:2 compares b with bq, the
-PTAT drop across R2 (42 to 74 mV running, zero with the PNPs off), and holds Mst on until the
+PTAT drop across R2 (42 to 75 mV running, zero with the PNPs off), and holds Mst on until the
 drop passes n VT ln2; a weak pull-down from the core holds the start-up on while the pair has no
 input (on leaving pd), and pd pulls the comparator's output to vdd. The tap 1.5 us after the
 supply reads 0.7946 to 0.8074 V for every ramp of 10 ns to 1 ms at the three corners and five

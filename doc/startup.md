@@ -78,31 +78,8 @@ schematic).
 
 ## Power by block
 
-The analog blocks' supply current, block by block, from the pd bench's run before power-down
-(`make pd CORNER=tt`, doc/results/pd-tt.txt, 2026-12-25; schematic, every analog block of
-blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
-from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
-The blocks' sum is the supply current (2.896 mA both ways). The power row itself is the loop
-bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run).
-
-| block | current (uA) | power (mW) | share |
-|---|---|---|---|
-| ring (its tail current, which the v2i and the fixed share set) | 2109 | 2.531 | 72.8 % |
-| output stage (clk_out into 100 fF) | 235.4 | 0.282 | 8.1 % |
-| bias (beta multiplier, bandgap, preset tap) | 205.2 | 0.246 | 7.1 % |
-| d2s | 138.3 | 0.166 | 4.8 % |
-| divider | 118.8 | 0.143 | 4.1 % |
-| pfd | 46.1 | 0.055 | 1.6 % |
-| charge pump with its servo (schematic) | 36.5 | 0.044 | 1.3 % |
-| pwin | 6.9 | 0.008 | 0.2 % |
-| v2i, preset switches (the v2i's current is drawn through the ring's tail and counted there) | 0.001 | 0.000 | 0 % |
-| all analog blocks | 2896 | 3.475 | |
-| logic (an estimate) | | 0.911 | |
-
-The logic's figure is the OpenROAD flow's report_power on the routed layout at typ (1.20 V, 25 C)
-with fb at 50 MHz, as in lock, and OpenSTA's default input activity (flow bench, flow/flow.sh,
-logic_power_typ_uw; 58 % the 187 flops, 35 % the clock trees; leakage 0.26 uW): an estimate, not a
-simulation. At 125 C the analog blocks draw 2.713 mA (the same run at 125 C).
+The analog blocks' supply current block by block (the pd bench at tt) and the logic's estimate are
+in the datasheet, section Power.
 
 Power-down (pd bench, tt, schematic, 2026-12-25): 5.07 uA from the supply 0.6 to 1.0 us after the pd pin
 rises with the reference still running (7.50 uA at 125 C; the architecture's budget 10 uA at tt), mostly the PFD, the
