@@ -37,10 +37,12 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The latest CI run, on a fresh clone of 1363a13, printed ci: PASS in 24 min 21 s and 148.8
-core-minutes (budgets 30 minutes and 150), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml
-SIGNOFF OPEN with spec 31 of 32 (ring_drift, recorded out of reach) and faults 3 of 3; the flow
-bench there printed the logic's power in pd, 24.0 uW at typ. The table is that run's (.ci/run,
+The latest CI run, on a fresh clone of bbac004, printed ci: PASS in 25 min 38 s and 158.6
+core-minutes (budgets 30 minutes and 150: over, pending ci_budget; the run on 1363a13 took 24 min
+21 s and 148.8 core-minutes with the same figures), signoff/cp.toml SIGNOFF PASS and
+signoff/surfclock.toml SIGNOFF OPEN with spec 31 of 32 (ring_drift, recorded out of reach) and
+faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table is
+that run's, the same in every row as 1363a13's (.ci/run,
 the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold, with the temperature and
 supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
