@@ -92,6 +92,13 @@ loop-full: meas
 osc:
 	$(SIM) osc --corner $(CORNER)
 
+# every MOS device's terminal voltages in the whole loop in lock (benches/loop.sh stress) at
+# $(CORNER) (the row's: CORNER=ff_cold, and TEMP=125 for its hot end). The run folder's
+# stress_devices.txt lists the devices nearest the kit's 1.6 V
+.PHONY: stress
+stress: meas pex
+	$(SIM) stress --corner $(CORNER)$(if $(TEMP), --at temp=$(TEMP))
+
 pump: pex
 	$(SIM) pump --corner $(CORNER)
 

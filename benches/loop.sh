@@ -1,6 +1,13 @@
 #!/usr/bin/env bash
-# loop.sh [loop|model] - the whole-loop bench and the model bench (signoff command benches `loop`
-# and `model`; the mode from the argument, else $LOOP_MODE, else loop).
+# loop.sh [loop|model|stress] - the whole-loop bench, the model bench and the device-voltage bench
+# (signoff command benches `loop`, `model` and `stress`; the mode from the argument, else
+# $LOOP_MODE, else loop).
+#
+# Mode stress: step 1 below (the band search and the fit), then every block on transistors from
+# the preset for six reference cycles (the section "mode stress"): dev_vmax_v, the largest
+# |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb| or |Vsb| of any MOS device over the last two cycles
+# (benches/loop/stress.py; stress_devices.txt in the run folder names the devices nearest the
+# limit), with clk_mhz_window and offset_max_ps_window to show the loop in lock there.
 #
 # Mode model: the loop model's parameters measured on the cells at the corner (benches/loop/
 # params.sh: ring table of the 16 bands over 0 V to vdd, tail current, the pump's Iup(v) and
@@ -131,7 +138,7 @@
 set -euo pipefail
 
 mode=${1:-${LOOP_MODE:-loop}}
-case $mode in loop|model) ;; *) echo "loop.sh: mode '$mode' is neither loop nor model" >&2; exit 2 ;; esac
+case $mode in loop|model|stress) ;; *) echo "loop.sh: mode '$mode' is not loop, model or stress" >&2; exit 2 ;; esac
 nd=${LOOP_N:-20}
 if [ -n "${LOOP_BAND:-}" ] && ! [[ "$LOOP_BAND" =~ ^([0-9]|1[0-5])$ ]]; then
   echo "loop.sh: LOOP_BAND = '$LOOP_BAND' is not a band (0 to 15): no simulation run" >&2; exit 2
@@ -149,7 +156,9 @@ pll=$root/blocks/pll.sp
 oscfit=$root/benches/loop/osc_fit.sp
 model_bin=$root/build/model/surfclock_model
 noise_sh=$root/benches/loop/noise.sh
-for f in "$meas" "$pll" "$oscfit" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$model_bin" "$noise_sh"; do
+needs="$meas $pll $SIGNOFF_HEADER $SIGNOFF_NETLIST"
+[ "$mode" = stress ] || needs="$needs $oscfit $model_bin $noise_sh"
+for f in $needs; do
   [ -e "$f" ] || { echo "loop.sh: $f is missing (make meas builds pllmeas, make model-build the model)" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "loop.sh: PDK_ROOT is not set" >&2; exit 1; }
@@ -351,17 +360,20 @@ ctl_head() {
 # model_collect waits for it, and a failure still fails the bench. (The pump's 2 us pulsed run, benches/pump_pulse.sp, is a design run, make pump-pulse:
 # run (a) below is the pump pulsing in lock at the corner, with its static phase error and spur.)
 rm -f model.rc band_in_use.txt
+bg2_pid=""
+if [ "$mode" != stress ]; then
 (
   while [ ! -s band_in_use.txt ]; do sleep 2; done
   rc=0; PARAMS_J=1 PARAMS_BANDS=$(cat band_in_use.txt) params_run "$SIGNOFF_DIR/model" 10 nonoise || rc=$?; echo "$rc" > model.rc
   echo "loop.sh: [$(date -u +%H:%M:%S)] 0: the model's parameters ended ($rc)" >&2
 ) &
 bg2_pid=$!
+fi
 # on exit, the background job's process tree is ended; the bench's own exit status stands (a kill
 # of a job that has already ended must not turn a clean exit into a failure under set -e)
 killtree() { local c; for c in $(ps -o pid= --ppid "$1" 2>/dev/null || true); do killtree "$c"; done; kill "$1" 2>/dev/null || true; }
 trap 'rc=$?; for p in ${bg2_pid:-} ${a_pid:-} ${b2_pid:-}; do killtree "$p"; done; exit $rc' EXIT
-progress "0: the model's parameters wait in the background for the band in use"
+[ "$mode" = stress ] || progress "0: the model's parameters wait in the background for the band in use"
 waitfile() {  # FILE PID: waits until that background job wrote FILE (or ended without it)
   while [ ! -s "$1" ] && kill -0 "$2" 2>/dev/null; do sleep 5; done
   [ -s "$1" ] || { echo "loop.sh: the background job ended without $1" >&2; exit 1; }
@@ -536,6 +548,142 @@ fig v2i_cin_ff "$(fcalc "$cin*1e15")"
 fig sim_minutes_ring "$(minutes $spice_s)"
 fig n_div "$nd"
 progress "1: ring done (band $band, vtune $vt V), $(minutes $spice_s) min of ngspice"
+
+# ---- b. transistors, started in lock --------------------------------------------------------
+# One run from the fork's operating point: the 1 ns step one cycle after the start, 0.4 us of its
+# response (its part name b2, its files run_b2.*). Mode stress runs the same deck as part st: from
+# the preset's voltages, no step, st_cycles reference cycles, every MOS node saved (below)
+trst=10e-9
+tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
+st_cycles=6
+run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's voltages alone), or run b2 / st
+  if [ "${3:-}" = st ]; then echo "* every block on transistors, started from the preset's voltages (loop bench, mode stress)"
+  else echo "* run (b): every block on transistors, started from run (a)'s voltages at the fork (loop bench)${3:+, part $3}"; fi
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $pll"
+  echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
+  echo "Xpll $ports pll"
+  echo "Cload clk_out 0 100f"
+  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; in the
+  # run the edges after the first compared one (from 0.75 tref, in the low phase) 1 ns later: the
+  # step (the operating point has no edge yet)
+  echo "Vtph tph 0 1"
+  echo ".func refu(t) {t/$tref - floor(t/$tref)}"
+  echo ".func refd(u) {u < 0.25 ? u : (u < 0.75 ? 0.5 - u : u - 1)}"
+  if [ "${3:-}" = b2 ]; then echo ".func reft(t) {t > 0.75*$tref ? t - 1e-9 : t}"
+  else echo ".func reft(t) {t}"; fi
+  echo "Bref ref_s 0 V = (time - v(tph) < -0.25*$tref) ? 0 : $vdd*min(1, max(0, 0.5 + refd(refu(reft(time - v(tph))))*$tref/100e-12))"
+  echo "Rref ref_s ref 50"
+  echo "Vten ten 0 1"
+  echo "Bpfd_en pfd_en_s 0 V = $vdd*min(1, max(0, 0.5 + (time - v(ten))/100e-12))"
+  echo "Rpfd_en pfd_en_s pfd_en 200"
+  echo "Vdiv_rst div_rst_s 0 pwl(0 $vdd $(fcalc "$trst - 50e-12") $vdd $(fcalc "$trst + 50e-12") 0)"
+  echo "Rdiv_rst div_rst_s div_rst 200"
+  controls "$band"
+  echo -n ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
+  if [ "$2" = op ]; then
+    awk -v f="xpll.$n_vctrl xpll.$n_vc1 xpll.$n_vtune" 'BEGIN { split(f, a, " "); for (i in a) keep[a[i]] = 1 }
+      $1 == "snap" && keep[$2] { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
+    optline "$1" "$opts"
+    ctl_head
+    # part st: the expanded netlist, for every MOS device's nodes (benches/loop/stress.py)
+    [ "${3:-}" != st ] || echo "listing e > listing.txt"
+    echo "set filetype=ascii"
+    echo "tran 20p 20p 0 20p"
+    echo "write run_b_op.raw all"
+  else
+    awk '$1 == "snap" { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
+    optline "$1" "$opts" nodeset_b.sp
+    ctl_head
+    echo "save v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+    [ "${3:-}" != st ] || cat st_saves.txt
+    echo "let tref = $tref"
+    echo "let hv = $half"
+    echo "stop when v(fb) > $half"
+    if [ "${3:-}" = st ]; then echo "tran 20p $(fcalc "$trst + 3*$tref + ($st_cycles + 1)*$tref + 5e-9") 0 20p"
+    else echo "tran 20p $tbound 0 20p"; fi
+    echo "meas tran fb1 when v(fb)=$half rise=1"
+    # nine clk rising edges before fb1: 10.5 of the target's clk periods back (the run stops at fb1)
+    echo "let tf = fb1 - $(fcalc "10.5e-9*1000/$ftg")"
+    cat <<'CTL'
+meas tran c1 when v(xpll.CLK)=$&hv rise=1 from=$&tf
+meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
+let tclk = (c9 - c1)/8
+CTL
+    if [ "${3:-}" = st ]; then
+      # part st: the first compared fb edge on its reference edge, st_cycles cycles
+      echo "let t0b = fb1 + $nd*tclk"
+      echo "let tenb = fb1 + 3e-9"
+      echo "let tend = t0b + $st_cycles*tref"
+    else
+      echo "let t0b = fb1 + $nd*tclk - ($s_ps*1e-12 + 0.2e-9)"
+      echo "let tenb = fb1 + 3e-9"
+      # the first stepped edge and 0.4 us
+      echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
+    fi
+    cat <<'CTL'
+alter vtph dc = $&t0b
+alter vten dc = $&tenb
+delete all
+stop when time > $&tend
+resume
+echo "fb1_b $&fb1"
+echo "tclk_b $&tclk"
+echo "t0_b $&t0b"
+echo "t_end_b $&tend"
+CTL
+    echo "wrdata run_$3.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+    if [ "${3:-}" = st ]; then echo "set filetype=binary"; echo "write stress.raw"; fi
+  fi
+  echo "echo deck_end"
+  echo ".endc"; echo ".end"
+}
+run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
+
+# ---- mode stress: every MOS device's terminal voltages in lock ----------------------------------
+# Run (b)'s deck (every block on transistors) from the preset: the band just searched, vctrl, C1
+# and vtune at vtune_preset_v (the fit's vtune for the target, where run (a) starts), the first
+# compared fb edge placed on its reference edge, no step, st_cycles reference cycles. Every node
+# of every sg13_lv device (ngspice's expanded listing) is saved; benches/loop/stress.py reads the
+# six terminal voltages of each over the last two cycles (the figures) and the two before (the
+# _early figures: the same where the run has settled). The clk frequency and the offsets over
+# the last two cycles show that the loop is in lock there.
+if [ "$mode" = stress ]; then
+  t0=$(date +%s); spice_s=0
+  progress "stress: every block on transistors from the preset (band $band, vtune $vt V): the operating point"
+  rm -rf fork; mkdir fork
+  { echo "recipe preset"; for n in $n_vctrl $n_vc1 $n_vtune; do echo "snap xpll.$n $vt"; done; } > fork/snap.txt
+  s_ps=0
+  rm -f listing.txt
+  solve run_b_op "A D E C" run_b_deck op st
+  raw2nodeset run_b_op.raw > nodeset_b.sp
+  [ -s listing.txt ] || { echo "loop.sh: the operating point's deck wrote no expanded listing" >&2; exit 1; }
+  python3 "$root/benches/loop/stress.py" --saves listing.txt --prefix xpll. > st_saves.txt
+  progress "stress: operating point done, $(minutes $spice_s) min of ngspice; the run ($st_cycles reference cycles, $(grep -o 'v(' st_saves.txt | wc -l) nodes saved) starts"
+  solve run_st "B A D E C" run_b_gen run st
+  t0s=$(logval run_st.log t0_b); t1s=$(logval run_st.log t_end_b)
+  w0=$(fcalc "$t1s - 2*$tref"); e0=$(fcalc "$t1s - 4*$tref")
+  python3 "$root/benches/loop/stress.py" listing.txt stress.raw "$w0" "$t1s" --early "$e0" "$w0" \
+    --prefix xpll. --report stress_devices.txt > stress_figures.txt \
+    || { echo "loop.sh: benches/loop/stress.py failed on the run" >&2; exit 1; }
+  [ -n "${LOOP_KEEP_RAW:-}" ] || rm -f stress.raw
+  figlines stress_figures.txt >> "$out"
+  # in lock over the window: the output's frequency and fb's offsets from ref
+  "$meas" edges run_st.txt 1 "$half" rise > ref_st.e
+  "$meas" edges run_st.txt 2 "$half" rise > fb_st.e
+  fclk=$("$meas" freq run_st.txt 3 "$half" "$w0" "$t1s" | awk -F' = ' '$1 == "freq_mhz" { print $2 }')
+  [ -n "$fclk" ] || { echo "loop.sh: no clk frequency in the stress run's window" >&2; exit 1; }
+  fig clk_mhz_window "$fclk"
+  "$meas" phase ref_st.e fb_st.e "$(fcalc "$w0 - 0.5*$tref")" "$t1s" --list > offsets_st.txt
+  awk '{ o = $2 * 1e12; if (o < 0) o = -o; if (o > m) m = o; n++ } END { if (!n) exit 1; printf "offset_max_ps_window = %.3f\n", m }' offsets_st.txt >> "$out" \
+    || { echo "loop.sh: no compared edge in the stress run's window" >&2; exit 1; }
+  fig sim_minutes_st "$(minutes $spice_s)"
+  fig sim_minutes "$(minutes $(( $(date +%s) - t_start )))"
+  progress "stress: done, $(minutes $spice_s) min of ngspice"
+  cat "$out"
+  exit 0
+fi
 
 # ---- a. settling run: behavioural oscillator and divider ------------------------------------
 t0=$(date +%s); t0a=$t0; spice_s=0
@@ -825,82 +973,6 @@ fork_read() {
 fork_read
 progress "a: fork at cycle $cycles_fork (recipe $fork_recipe, offset $s_ps ps), $(minutes $a_fork_wall) min; run (a) carries on to the settling rule beside run (b)"
 
-# ---- b. transistors, started in lock --------------------------------------------------------
-# One run from the fork's operating point: the 1 ns step one cycle after the start, 0.4 us of its
-# response (its part name b2, its files run_b2.*)
-trst=10e-9
-tbound=$(fcalc "$trst + 3*$tref + 11*$tref + 1e-9 + 0.4e-6 + 5e-9")
-run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's voltages alone), or run b2
-  echo "* run (b): every block on transistors, started from run (a)'s voltages at the fork (loop bench)${3:+, part $3}"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include $pll"
-  echo "Vdd vdds 0 {vdd}"; echo "Rsup vdds vdd 0.5"
-  echo "Xpll $ports pll"
-  echo "Cload clk_out 0 100f"
-  # reference: rising edges at v(tph) + k tref (none before), 100 ps edges, 10 ns high; in the
-  # run the edges after the first compared one (from 0.75 tref, in the low phase) 1 ns later: the
-  # step (the operating point has no edge yet)
-  echo "Vtph tph 0 1"
-  echo ".func refu(t) {t/$tref - floor(t/$tref)}"
-  echo ".func refd(u) {u < 0.25 ? u : (u < 0.75 ? 0.5 - u : u - 1)}"
-  if [ "${3:-}" = b2 ]; then echo ".func reft(t) {t > 0.75*$tref ? t - 1e-9 : t}"
-  else echo ".func reft(t) {t}"; fi
-  echo "Bref ref_s 0 V = (time - v(tph) < -0.25*$tref) ? 0 : $vdd*min(1, max(0, 0.5 + refd(refu(reft(time - v(tph))))*$tref/100e-12))"
-  echo "Rref ref_s ref 50"
-  echo "Vten ten 0 1"
-  echo "Bpfd_en pfd_en_s 0 V = $vdd*min(1, max(0, 0.5 + (time - v(ten))/100e-12))"
-  echo "Rpfd_en pfd_en_s pfd_en 200"
-  echo "Vdiv_rst div_rst_s 0 pwl(0 $vdd $(fcalc "$trst - 50e-12") $vdd $(fcalc "$trst + 50e-12") 0)"
-  echo "Rdiv_rst div_rst_s div_rst 200"
-  controls "$band"
-  echo -n ".ic v(xpll.$n_op)=$vdd v(xpll.$n_on)=0"
-  if [ "$2" = op ]; then
-    awk -v f="xpll.$n_vctrl xpll.$n_vc1 xpll.$n_vtune" 'BEGIN { split(f, a, " "); for (i in a) keep[a[i]] = 1 }
-      $1 == "snap" && keep[$2] { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
-    optline "$1" "$opts"
-    ctl_head
-    echo "set filetype=ascii"
-    echo "tran 20p 20p 0 20p"
-    echo "write run_b_op.raw all"
-  else
-    awk '$1 == "snap" { printf " v(%s)=%s", $2, $3 }' fork/snap.txt; echo
-    optline "$1" "$opts" nodeset_b.sp
-    ctl_head
-    echo "save v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
-    echo "let tref = $tref"
-    echo "let hv = $half"
-    echo "stop when v(fb) > $half"
-    echo "tran 20p $tbound 0 20p"
-    echo "meas tran fb1 when v(fb)=$half rise=1"
-    # nine clk rising edges before fb1: 10.5 of the target's clk periods back (the run stops at fb1)
-    echo "let tf = fb1 - $(fcalc "10.5e-9*1000/$ftg")"
-    cat <<'CTL'
-meas tran c1 when v(xpll.CLK)=$&hv rise=1 from=$&tf
-meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
-let tclk = (c9 - c1)/8
-CTL
-    echo "let t0b = fb1 + $nd*tclk - ($s_ps*1e-12 + 0.2e-9)"
-    echo "let tenb = fb1 + 3e-9"
-    # the first stepped edge and 0.4 us
-    echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
-    cat <<'CTL'
-alter vtph dc = $&t0b
-alter vten dc = $&tenb
-delete all
-stop when time > $&tend
-resume
-echo "fb1_b $&fb1"
-echo "tclk_b $&tclk"
-echo "t0_b $&t0b"
-echo "t_end_b $&tend"
-CTL
-    echo "wrdata run_$3.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
-  fi
-  echo "echo deck_end"
-  echo ".endc"; echo ".end"
-}
-run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
 # the whole of run (b) from the fork in fork/: its operating point, then the run in the
 # background (its recipes in turn); run (a)'s failure ends the bench meanwhile
 run_b_all() {
