@@ -4,7 +4,8 @@
 # $LOOP_MODE, else loop).
 #
 # Mode stress: step 1 below (the band search and the fit), then every block on transistors from
-# the preset for six reference cycles (the section "mode stress"): dev_vmax_v, the largest
+# the preset, its vtune set so that clk starts on the target, for six reference cycles (the
+# section "mode stress"): dev_vmax_v, the largest
 # |Vgs|, |Vgd|, |Vgb|, |Vds|, |Vdb| or |Vsb| of any MOS device over the last two cycles
 # (benches/loop/stress.py; stress_devices.txt in the run folder names the devices nearest the
 # limit), with clk_mhz_window and offset_max_ps_window to show the loop in lock there.
@@ -601,8 +602,10 @@ run_b_deck() {  # RECIPE MODE [PART]: op (the operating point with the filter's 
     echo "let tref = $tref"
     echo "let hv = $half"
     echo "stop when v(fb) > $half"
-    if [ "${3:-}" = st ]; then echo "tran 20p $(fcalc "$trst + 3*$tref + ($st_cycles + 1)*$tref + 5e-9") 0 20p"
-    else echo "tran 20p $tbound 0 20p"; fi
+    case ${3:-} in
+      st|stc) echo "tran 20p $(fcalc "$trst + 3*$tref + ($st_cycles + 1)*$tref + 5e-9") 0 20p" ;;
+      *) echo "tran 20p $tbound 0 20p" ;;
+    esac
     echo "meas tran fb1 when v(fb)=$half rise=1"
     # nine clk rising edges before fb1: 10.5 of the target's clk periods back (the run stops at fb1)
     echo "let tf = fb1 - $(fcalc "10.5e-9*1000/$ftg")"
@@ -611,7 +614,10 @@ meas tran c1 when v(xpll.CLK)=$&hv rise=1 from=$&tf
 meas tran c9 when v(xpll.CLK)=$&hv rise=9 from=$&tf
 let tclk = (c9 - c1)/8
 CTL
-    if [ "${3:-}" = st ]; then
+    if [ "${3:-}" = stc ]; then
+      # part stc: clk's period before fb1 alone (the preset's frequency in this deck)
+      echo 'echo "tclk_b $&tclk"'
+    elif [ "${3:-}" = st ]; then
       # part st: the first compared fb edge on its reference edge, st_cycles cycles
       echo "let t0b = fb1 + $nd*tclk"
       echo "let tenb = fb1 + 3e-9"
@@ -622,7 +628,7 @@ CTL
       # the first stepped edge and 0.4 us
       echo "let tend = t0b + tref + 1e-9 + 0.4e-6"
     fi
-    cat <<'CTL'
+    [ "${3:-}" = stc ] || cat <<'CTL'
 alter vtph dc = $&t0b
 alter vten dc = $&tenb
 delete all
@@ -633,7 +639,7 @@ echo "tclk_b $&tclk"
 echo "t0_b $&t0b"
 echo "t_end_b $&tend"
 CTL
-    echo "wrdata run_$3.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
+    [ "${3:-}" = stc ] || echo "wrdata run_$3.txt v(ref) v(fb) v(xpll.$n_clk) i(vdd) v(xpll.$n_vctrl)"
     if [ "${3:-}" = st ]; then echo "set filetype=binary"; echo "write stress.raw"; fi
   fi
   echo "echo deck_end"
@@ -643,8 +649,9 @@ run_b_gen() { run_b_deck "$@" | sed "s/xpll\.CLK/xpll.$n_clk/g"; }
 
 # ---- mode stress: every MOS device's terminal voltages in lock ----------------------------------
 # Run (b)'s deck (every block on transistors) from the preset: the band just searched, vctrl, C1
-# and vtune at vtune_preset_v (the fit's vtune for the target, where run (a) starts), the first
-# compared fb edge placed on its reference edge, no step, st_cycles reference cycles. Every node
+# and vtune at vtune_preset_v (the fit's vtune for the target, where run (a) starts), moved by the
+# fit's slope to the target as a first run of the deck reads clk (vtune_st_v), the first compared
+# fb edge placed on its reference edge, no step, st_cycles reference cycles. Every node
 # of every sg13_lv device (ngspice's expanded listing) is saved; benches/loop/stress.py reads the
 # six terminal voltages of each over the last two cycles (the figures) and the two before (the
 # _early figures: the same where the run has settled). The clk frequency and the offsets over
@@ -653,12 +660,25 @@ if [ "$mode" = stress ]; then
   t0=$(date +%s); spice_s=0
   progress "stress: every block on transistors from the preset (band $band, vtune $vt V): the operating point"
   rm -rf fork; mkdir fork
-  { echo "recipe preset"; for n in $n_vctrl $n_vc1 $n_vtune; do echo "snap xpll.$n $vt"; done; } > fork/snap.txt
+  st_snap() { { echo "recipe preset"; for n in $n_vctrl $n_vc1 $n_vtune; do echo "snap xpll.$n $1"; done; } > fork/snap.txt; }
+  st_snap "$vt"
   s_ps=0
   rm -f listing.txt
   solve run_b_op "A D E C" run_b_deck op st
   raw2nodeset run_b_op.raw > nodeset_b.sp
   [ -s listing.txt ] || { echo "loop.sh: the operating point's deck wrote no expanded listing" >&2; exit 1; }
+  # the preset's frequency in this deck (the fit's ring had stand-in loads): clk's period up to
+  # fb1 with the PFD off (part stc), and vtune moved by the fit's slope so that the run starts on
+  # the target (at 125 C, ff, the fit's vtune alone left clk 0.16 % slow and fb 0.35 ns behind after
+  # six cycles, still pulling in: design run of 2026-12-25)
+  solve run_stc "B A D E C" run_b_gen run stc
+  tclk0=$(logval run_stc.log tclk_b)
+  vt_st=$(fcalc "$vt + ($tclk0*$ftg*1e6 - 1)/$kappa")
+  awk -v a="$vt_st" -v b="$vt" 'BEGIN { d = a - b; exit !(d < 0.03 && d > -0.03) }' \
+    || { echo "loop.sh: the stress run's vtune $vt_st V is more than 30 mV off the preset $vt V" >&2; exit 1; }
+  st_snap "$vt_st"
+  solve run_b_op "A D E C" run_b_deck op
+  raw2nodeset run_b_op.raw > nodeset_b.sp
   python3 "$root/benches/loop/stress.py" --saves listing.txt --prefix xpll. > st_saves.txt
   progress "stress: operating point done, $(minutes $spice_s) min of ngspice; the run ($st_cycles reference cycles, $(grep -o 'v(' st_saves.txt | wc -l) nodes saved) starts"
   solve run_st "B A D E C" run_b_gen run st
@@ -678,6 +698,8 @@ if [ "$mode" = stress ]; then
   "$meas" phase ref_st.e fb_st.e "$(fcalc "$w0 - 0.5*$tref")" "$t1s" --list > offsets_st.txt
   awk '{ o = $2 * 1e12; if (o < 0) o = -o; if (o > m) m = o; n++ } END { if (!n) exit 1; printf "offset_max_ps_window = %.3f\n", m }' offsets_st.txt >> "$out" \
     || { echo "loop.sh: no compared edge in the stress run's window" >&2; exit 1; }
+  fig clk_mhz_preset "$(fcalc "1e-6/$tclk0")"
+  fig vtune_st_v "$vt_st"
   fig sim_minutes_st "$(minutes $spice_s)"
   fig sim_minutes "$(minutes $(( $(date +%s) - t_start )))"
   progress "stress: done, $(minutes $spice_s) min of ngspice"

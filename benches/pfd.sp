@@ -38,12 +38,13 @@ Cdb vddb 0 10p
 Vref refs 0 pulse(0 {vdd} {t0} 100p 100p {per/2-100p} {per})
 Rref refs ref 50
 * ---- fb: the divider's output stage (blocks/div.sp, fb = nor(fbs, mr) with mr = 0 in
-* counting: 4.8u series PMOS, 1.2u NMOS), its input (the divider's buffered flop output)
-* driven through 50 ohm with 100 ps edges (inverted: fb rises when the source falls)
+* counting: 4.8u series PMOS, fbs on the one at the output and mr on the one at vdd, 1.2u
+* NMOS), its input (the divider's buffered flop output) driven through 50 ohm with 100 ps
+* edges (inverted: fb rises when the source falls)
 Vfb fbs 0 pulse({vdd} 0 {t0+ph} 100p 100p {per/2-100p} {per})
 Rfb fbs fbi 50
-XMfpa fbx fbi vddb vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
-XMfpb fb 0 fbx vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
+XMfpa fb fbi fbx vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
+XMfpb fbx 0 vddb vddb sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.392p as=1.392p pd=10.18u ps=10.18u
 XMfna fb fbi 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 XMfnb fb 0 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 * fb route from the divider (blocks/pll.sp 8 fF, the divider's own 2 fF), 50 um

@@ -71,9 +71,12 @@ XMnc x2 c x3 vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6
 XMnd x3 d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
 .ends div_nand4
 
+* a drives the series PMOS at the output, b the one at vdd: give a the switching input and b the
+* static one, so that b's PMOS sees only x, which stays at vdd while b is low (the output's edges
+* couple into a's gate, which is driven, not into b's)
 .subckt div_nor2 a b y vdd vss wn=0.3u wp=0.9u
-XMpa x a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
-XMpb y b x vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMpa y a x vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
+XMpb x b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
 XMna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
 XMnb y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-6} pd={2*(wn+0.29e-6)} ps={2*(wn+0.29e-6)}
 .ends div_nor2
@@ -245,8 +248,10 @@ XHq2 q2b rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.1
 * PMOS to vdd, the precharge level
 XHf2 f2n2 rstb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
-* mcb = not(mc + rs): divide by 3 in the swallow cycle, frozen while rs = 1
-Xmcb mc rs mcb vdd vss div_nor2 wn=0.3u wp=0.9u
+* mcb = not(mc + rs): divide by 3 in the swallow cycle, frozen while rs = 1. rs on a (the PMOS at
+* the output), mc on b (the PMOS at vdd); rs is driven hard (Xirs), so the output's edges do not
+* move it
+Xmcb rs mc mcb vdd vss div_nor2 wn=0.3u wp=0.9u
 Cwmcb mcb vss 1f
 
 * clk routes to S, FF1 and FF2: about 15 um
@@ -287,7 +292,13 @@ Cwextb extb vss 0.6f
 Cwext ext vss 0.6f
 Xy c0 extb c0b ext y vdd vss div_aoi22 wn=0.4u wp=0.8u
 Cwy y vss 0.6f
-Xdtc tcb c2b xr1 y dtcb vdd vss div_nand4 wn=0.8u wp=0.5u
+* Stack order, output to vss: c2b, tcb, y, xr1. c2b is 1 through every terminal cycle (c <= 1
+* there) and falls only at a load, so while tcb is low the node under c2b sits near dtcb's high
+* level rather than floating between two off devices, and no NMOS of the stack has a high gate
+* over a node pushed below vss: at most 1.36 V across its devices and 0.30 V forward bias for
+* N = 10 to 20 at ff_cold (clk 1.0 GHz, fb loaded as in pll.sp; stress runs of the divider, one fb
+* period each, schematic)
+Xdtc c2b tcb y xr1 dtcb vdd vss div_nand4 wn=0.8u wp=0.5u
 Cwdtcb dtcb vss 0.6f
 * tc drives four muxes, the F and mc gates and its inverter (about 12 fF): 0.8u/1.4u
 XTC dtcb ck2 tc vdd vss div_tspc wn=0.8u wp=1.4u
@@ -377,7 +388,11 @@ Cwn3 n3 vss 3f
 Cwn4 n4 vss 3f
 
 * -- output: fb = F . not mask . not rst = not(fbn + mr), mr = mask + rst ----------------
-* mr is static in steady state, so the edge path is the F flop, two inverters and one NOR2
+* mr is static in steady state, so the edge path is the F flop, two inverters and one NOR2.
+* mr drives the NOR's vdd-side PMOS (div_nor2's b), whose drain stays at vdd while mr is low, so
+* fb's edges hardly reach it: mr within -0.05 / +0.05 V, and a minimum NAND2 holds it (a PMOS at
+* the output would couple fb's edges into mr and take it below vss; ff at -40 and 125 C, N = 20,
+* clk 1.0 GHz, fb loaded as in pll.sp; stress runs of the divider, schematic)
 Xmr maskb rstb mr vdd vss div_nand2 wn=0.3u wp=0.4u
 Cwmr mr vss 0.6f
 * fb drives the PFD's input and the logic's counter (about 15 fF with route). Its rising edge
@@ -387,7 +402,10 @@ Cwmr mr vss 0.6f
 * schematic). So fbn is buffered (0.6u/1.2u, then 1.5u/3u: a sharp edge into the NOR, and fbn's
 * own load stays light) and the NOR's PMOS is 4.8u in a stack of two, NMOS 1.2u each: 10-90%
 * rise 61 ps at tt, 82 ps at ss_hot from a 100 ps input (same run). The buffer adds about two gate
-* delays to clk-to-fb, outside every loop of the divider
+* delays to clk-to-fb, outside every loop of the divider. fbs on the NOR's output PMOS (a), mr on
+* the vdd side (b): x is held at vdd, so fb rises without first charging it; from the divider's own
+* chain into the PFD's input and 8 fF, fb's 10-90 % rise 73 / 101 ps at tt / ss_hot (N = 20, clk
+* 1.0 GHz, the same stress runs)
 Xfo1 fbn fo vdd vss div_inv wn=0.6u wp=1.2u
 Xfo2 fo fbs vdd vss div_inv wn=1.5u wp=3u
 Cwfo fo vss 0.4f
