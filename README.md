@@ -298,7 +298,8 @@ build/extracted/cp_pex.spice), `make layout-png` (doc/plots/cp_layout.png),
 `make pump-pulse` (the pump in lock), `make pump-pulse-extracted` (the same on the drawn pump), `make pump-overlap` and `make pump-overlap-extracted` (UP and DN together for OVERLAP, SKEW; also `make pump-pulse[-extracted] OVERLAP=250p`), `make r10-loop` (the loop bench at ss_hot with vtune near
 0.88 V), `make v2i-gm` (the v2i's transconductance over the window), `make behav` (behavioural closure and block swaps),
 `make bias` (the bias's start-up, pd, supply and temperature), `make bias-ramp` (the bias and the
-blocks it drives powered up by supply ramps of 10 ns to 1 ms), `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
+blocks it drives powered up by supply ramps of 10 ns to 1 ms), `make stress CORNER=ff_cold
+[TEMP=125]` (every MOS device's terminal voltages in the whole loop in lock, the row's bench), `make preset-settle`, `make divcount`, `make outbuf-glitch`, `make pump-recovery`, `make pump-loops`
 (the phase margins of the pump's four local loops), `make osc-loadcheck`, `make pd` (power-down
 and wake-up of the whole PLL), `make pfd-sweep` (the PFD over +-19 ns of phase error and 30 to 70 %
 reference duty) (design benches, results in doc/results/), `make model` (the bench model at
