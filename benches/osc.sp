@@ -27,10 +27,9 @@
 *      Cgd), then R3 = 24 k;
 *   C. the points: band bits stepped 0 -> 15 at each window point; between window points the clamp
 *      stops the ring (vdig ramped down) for 100 ns while vtune moves through 100 ohm and the band
-*      bank's plates settle, then releases it as in B.
+*      bank's plates settle (the keepers' time constant is up to 11 ns), then releases it as in B.
 *   After each step the ring runs (the tail line recovers for several ns after a kick; a bit
-*   switched off has its plate brought to its level by the keeper over about 90 ns, which moves
-*   the frequency by about 0.02 %: ring block deck at ff_cold, design run) until the three overlapping two-period
+*   switched off needs its plate recharged by the keeper) until the three overlapping two-period
 *   averages over its last four periods agree within 0.04 % at 0.80 V, 0.1 % at 0.70 and 0.90 V
 *   (two averages alone once passed a point 0.3 % short of its settled value); the tolerance
 *   widens after four rounds of two periods (with the whole divider as the load, its 20-cycle

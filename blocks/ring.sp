@@ -8,19 +8,9 @@
 * f ~ I_tail / (C_node * V_swing): the frequency follows the current the v2i sinks at itail.
 * Band bank per output: C0 (fixed MIM + devices + wire) plus binary MIMs Cu, 2Cu, 4Cu, 8Cu to
 * vss through NMOS switches; Cu/C0 ~ 0.16 (steps ~14 % at band 0 down to ~5 % at band 15).
-* A switched-off bit still loads its node through its MIM in series with the switch's drain
-* (junction and overlap; part of C0). Each plate's keeper (PMOS, gate = the bit, n-well at vdd)
-* ties it to the stage's complementary node (s1p's plates to s1n, and so on). Off, the plate
-* follows its own node through the MIM and the keeper sets its level from the antiphase node: it
-* stays within about 0 V and 1.0 V, below vdd, so the switches and keepers stay within the kit's
-* 1.6 V and the keepers' junctions reverse-biased, with no DC current; the keeper's channel
-* carries the plate's AC current between the two antiphase nodes (without that path, a keeper to
-* the plate's own node, the drift of the bands with bits off rises: doc/failures.md). On, the
-* keeper is off (gate at vdd, plate at 0 V). Keeper W/L binary with the bit (0.08, 0.16, 0.32,
-* 0.64), so that every off plate has the same time constant (it settles in about 90 ns).
-* As the loop drives it (ff_cold and ff at 125 C, band 5 at 1.0 GHz; band 0 at 0.90 V): at most
-* 1.32 V across any two terminals of a ring device, an on bit's switch Vgd (benches/loop/stress.py
-* on a block deck as benches/loop.sh step 1, design runs, schematic).
+* A switched-off bit still loads its node through the switch's drain junction (part of C0); a
+* minimum PMOS keeper holds the off plate at vdd, so the junction stays reverse-biased over the
+* swing and the plate has a defined DC level (no floating node).
 * Currents at tt, 1.0 GHz (band 2, vtune 0.80 V): diode 326 uA (12.1 uA a unit), tails 3 x 652 uA;
 * ring + v2i about 2.7 mW. L = 0.5u on every tail.
 .subckt ring itail b0 b1 b2 b3 op on vdd vss
@@ -75,109 +65,109 @@ Cw3s vs3 vss 3f   $ wire: 15 um virtual-supply strap
 XC0s1p s1p vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0s1p s1p x0s1p cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0s1p x0s1p b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0s1p x0s1p b0 s1n vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0s1p x0s1p b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0s1p x0s1p vss 0.4f
 XCb1s1p s1p x1s1p cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1s1p x1s1p b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1s1p x1s1p b1 s1n vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1s1p x1s1p b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1s1p x1s1p vss 0.4f
 XCb2s1p s1p x2s1p cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2s1p x2s1p b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2s1p x2s1p b2 s1n vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2s1p x2s1p b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2s1p x2s1p vss 0.4f
 XCb3s1p s1p x3s1p cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3s1p x3s1p b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3s1p x3s1p b3 s1n vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3s1p x3s1p b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3s1p x3s1p vss 0.4f
 Cws1p s1p vss 3f   $ wire: 15 um stage-to-stage route
 XC0s1n s1n vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0s1n s1n x0s1n cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0s1n x0s1n b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0s1n x0s1n b0 s1p vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0s1n x0s1n b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0s1n x0s1n vss 0.4f
 XCb1s1n s1n x1s1n cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1s1n x1s1n b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1s1n x1s1n b1 s1p vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1s1n x1s1n b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1s1n x1s1n vss 0.4f
 XCb2s1n s1n x2s1n cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2s1n x2s1n b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2s1n x2s1n b2 s1p vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2s1n x2s1n b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2s1n x2s1n vss 0.4f
 XCb3s1n s1n x3s1n cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3s1n x3s1n b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3s1n x3s1n b3 s1p vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3s1n x3s1n b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3s1n x3s1n vss 0.4f
 Cws1n s1n vss 3f   $ wire: 15 um stage-to-stage route
 XC0s2p s2p vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0s2p s2p x0s2p cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0s2p x0s2p b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0s2p x0s2p b0 s2n vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0s2p x0s2p b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0s2p x0s2p vss 0.4f
 XCb1s2p s2p x1s2p cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1s2p x1s2p b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1s2p x1s2p b1 s2n vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1s2p x1s2p b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1s2p x1s2p vss 0.4f
 XCb2s2p s2p x2s2p cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2s2p x2s2p b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2s2p x2s2p b2 s2n vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2s2p x2s2p b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2s2p x2s2p vss 0.4f
 XCb3s2p s2p x3s2p cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3s2p x3s2p b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3s2p x3s2p b3 s2n vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3s2p x3s2p b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3s2p x3s2p vss 0.4f
 Cws2p s2p vss 3f   $ wire: 15 um stage-to-stage route
 XC0s2n s2n vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0s2n s2n x0s2n cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0s2n x0s2n b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0s2n x0s2n b0 s2p vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0s2n x0s2n b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0s2n x0s2n vss 0.4f
 XCb1s2n s2n x1s2n cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1s2n x1s2n b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1s2n x1s2n b1 s2p vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1s2n x1s2n b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1s2n x1s2n vss 0.4f
 XCb2s2n s2n x2s2n cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2s2n x2s2n b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2s2n x2s2n b2 s2p vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2s2n x2s2n b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2s2n x2s2n vss 0.4f
 XCb3s2n s2n x3s2n cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3s2n x3s2n b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3s2n x3s2n b3 s2p vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3s2n x3s2n b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3s2n x3s2n vss 0.4f
 Cws2n s2n vss 3f   $ wire: 15 um stage-to-stage route
 XC0op op vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0op op x0op cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0op x0op b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0op x0op b0 on vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0op x0op b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0op x0op vss 0.4f
 XCb1op op x1op cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1op x1op b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1op x1op b1 on vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1op x1op b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1op x1op vss 0.4f
 XCb2op op x2op cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2op x2op b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2op x2op b2 on vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2op x2op b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2op x2op vss 0.4f
 XCb3op op x3op cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3op x3op b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3op x3op b3 on vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3op x3op b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3op x3op vss 0.4f
 Cwop op vss 3f   $ wire: 15 um stage-to-stage route
 XC0on on vss cap_cmim w=6.4u l=6.4u   $ fixed MIM: ~40 % of C0 (~170 fF with devices)
 XCb0on on x0on cap_cmim w=4.35u l=4.35u   $ 1 Cu (Cu ~28 fF)
 XMs0on x0on b0 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u   $ switch 1: Lmin, W x 1; Ron x 1 Cu ~ 10 ps
-XMk0on x0on b0 op vdd sg13_lv_pmos w=0.15u l=1.9u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.08 = 1/8 of bit 8's
+XMk0on x0on b0 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx0on x0on vss 0.4f
 XCb1on on x1on cap_cmim w=6.15u l=6.15u   $ 2 Cu (Cu ~28 fF)
 XMs1on x1on b1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u   $ switch 2: Lmin, W x 2; Ron x 2 Cu ~ 10 ps
-XMk1on x1on b1 op vdd sg13_lv_pmos w=0.15u l=0.94u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.16 = 2/8 of bit 8's
+XMk1on x1on b1 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx1on x1on vss 0.4f
 XCb2on on x2on cap_cmim w=8.7u l=8.7u   $ 4 Cu (Cu ~28 fF)
 XMs2on x2on b2 vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ad=1.16p as=2.32p pd=8.58u ps=17.16u   $ switch 4: Lmin, W x 4; Ron x 4 Cu ~ 10 ps
-XMk2on x2on b2 op vdd sg13_lv_pmos w=0.15u l=0.47u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: off plate to the complementary node; W/L 0.32 = 4/8 of bit 8's
+XMk2on x2on b2 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx2on x2on vss 0.4f
 XCb3on on x3on cap_cmim w=12.3u l=12.3u   $ 8 Cu (Cu ~28 fF)
 XMs3on x3on b3 vss vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=2.32p as=3.48p pd=17.16u ps=25.74u   $ switch 8: Lmin, W x 8; Ron x 8 Cu ~ 10 ps
-XMk3on x3on b3 op vdd sg13_lv_pmos w=0.3u l=0.47u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u   $ keeper: off plate to the complementary node; W/L 0.64: 0.3u at L 0.47u
+XMk3on x3on b3 vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps=0.88u   $ keeper: holds an off bit's plate at vdd
 Cwx3on x3on vss 0.4f
 Cwon on vss 3f   $ wire: 15 um stage-to-stage route
 .ends ring

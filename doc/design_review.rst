@@ -106,7 +106,7 @@ concrete cases by hand and by short runs of its own).
      - fixed in the logic: the reference domain on two clock gates of the kit's cell (sg13g2_lgcp_1, rtl/sc_clock_gate.sv), gclk_core stopped in pd, gclk_regs only with psel in pd; the flow timed them (flow bench). The logic's power in pd and the whole IP's current in pd: see the datasheet and signoff/pending (logic_pd_power)
    * - F16 the band search's end thresholds assume a gain that the ring no longer has at ss_hot
      - benches/band_thresholds.py on the osc bench's design runs (three corners, four crossings); logic bench cases on the ss_hot set (model bench's set, tests/cases/logic/ss_hot.params) with band 0 counting 56, 57 and 58, and band 0 flat above the preset counting 60
-     - fixed in the logic: BAND0_MIN 58 and BAND15_MAX 72 from the least measured ratios (1.1085 and 0.8817, both at x_ff_hot); 56 and 57 end in cal_fail, 58 locks at vtune 0.876 V; a searched end band that reaches the acquisition limit ends in cal_fail, not in a lol every pass. Open: the temperature and supply ends, which the osc bench runs at 0.70 and 0.90 V alone, are not in the derivation (pending band_thresholds_ends)
+     - fixed in the logic: BAND0_MIN 58 and BAND15_MAX 72 from the least measured ratios (1.1079 at x_ss_bcs, 0.8816 at x_ff_hot); 56 and 57 end in cal_fail, 58 locks at vtune 0.876 V; a searched end band that reaches the acquisition limit ends in cal_fail, not in a lol every pass. Open: the temperature and supply ends, which the osc bench runs at 0.70 and 0.90 V alone, are not in the derivation (pending band_thresholds_ends)
    * - F17 a locked loop that drifts out of the window stays locked, with no flag
      - the vtune window monitor and drift cases at -40 C and 125 C at ss and ff (the oscillator's second cut)
      - open (pending vtune_monitor)
@@ -115,7 +115,7 @@ concrete cases by hand and by short runs of its own).
      - fixed: the start-up holds until R2's PTAT drop shows the PNPs conducting; met at three corners, five crossings
    * - note: band-bank plates and the divider's mr over 1.6 V
      - stress bench (row device_voltage): every device's terminals, whole loop in lock, ff_cold and 125 C
-     - fixed: keepers to the complementary node, mr on the NOR's vdd-side PMOS; 1.556 V worst
+     - divider fixed (mr on the NOR's vdd-side PMOS); plates 1.72 V after three attempts (pending)
    * - note: the PFD's reset pulse over the 150 to 250 ps that the pump's overlap runs covered (251.3 ps in the model bench, 253.0 ps in CI, 253 / 257 ps at x_ss_cold)
      - the PFD bench at the three corners and four crossings on the present PFD and pump (the drawn pump as load at ss_hot and x_ss_bcs); the model bench's pulse step; make pump-overlap and pump-overlap-extracted OVERLAP=290p at tt, ss_hot and ff_cold (design runs of 2026-12-24)
      - met by the overlap runs: the worst pulse 264.9 ps (UP, ss_hot, driving the drawn pump); at 290 ps the net charge is -0.168 / -0.176 / -0.048 fC schematic and -0.070 / +0.135 / +0.048 fC drawn (budget 0.3 fC). Open: the UP/DN rise skew 14.6 ps at ss_hot with the drawn pump (budget 10 ps; pending pfd_skew_drawn); the PFD bench at x_ss_cold needs a shunt option to converge (its result file is still of the earlier PFD)

@@ -33,14 +33,14 @@ module surfclock_logic #(
   // The search's end thresholds and the band check's counts (sc_band_search.sv), from the osc
   // bench's runs (schematic) at the corners, the crossings and the temperature and supply ends,
   // as printed by benches/band_thresholds.py on doc/results/osc-*.txt (design review F16):
-  // band 0's least f(0.90)/f(0.80) 1.1085 (x_ff_hot), band 15's greatest f(0.70)/f(0.80)
-  // 0.8817 (x_ff_hot); the least steps between bands 1.0482 (bands 14|15, x_ff_hot) to 1.1223
+  // band 0's least f(0.90)/f(0.80) 1.1079 (x_ss_bcs), band 15's greatest f(0.70)/f(0.80)
+  // 0.8816 (x_ff_hot); the least steps between bands 1.0478 (bands 14|15, ff_cold) to 1.1259
   // (0|1, x_ff_hot).
-  parameter int BAND0_MIN     = 58,   // least band-0 count that locks: ceil(64 / 1.1085)
-  parameter int BAND15_MAX    = 72,   // greatest band-15 count that locks: floor(64 / 0.8817)
-  parameter logic [127:0] CHECK_LO = {8'd63, 8'd63, 8'd63, 8'd63, 8'd63, 8'd63, 8'd62, 8'd62,
+  parameter int BAND0_MIN     = 58,   // least band-0 count that locks: ceil(64 / 1.1079)
+  parameter int BAND15_MAX    = 72,   // greatest band-15 count that locks: floor(64 / 0.8816)
+  parameter logic [127:0] CHECK_LO = {8'd63, 8'd63, 8'd63, 8'd63, 8'd63, 8'd62, 8'd62, 8'd62,
                                       8'd62, 8'd62, 8'd62, 8'd61, 8'd61, 8'd61, 8'd61, 8'd58},
-  parameter logic [127:0] CHECK_HI = {8'd72, 8'd65, 8'd65, 8'd65, 8'd65, 8'd65, 8'd65, 8'd66,
+  parameter logic [127:0] CHECK_HI = {8'd72, 8'd65, 8'd65, 8'd65, 8'd65, 8'd65, 8'd66, 8'd66,
                                       8'd66, 8'd66, 8'd66, 8'd66, 8'd67, 8'd67, 8'd67, 8'd67},
   parameter int LOCK_CYCLES   = 64,   // consecutive clean closed-loop cycles for lock
   parameter int LOL_CYCLES    = 4,    // consecutive cycles out of the window for loss of lock

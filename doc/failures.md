@@ -1666,32 +1666,38 @@ XMk1* and XMk3* at all six nodes at 1.7163 / 1.6487 V for 9 to 18 % of the time,
 drains forward-biased by 0.46 / 0.39 V at each peak; the divider's Xmr and Xfb's XMpb at 1.6505 /
 1.6813 V, and Xdtc's XMnc at 1.6082 V at ff_cold. No bench had read terminal voltages.
 Cause: an off bit's MIM couples its node's swing of about 1 V onto the plate, and the keeper to
-vdd held only the plate's mean at vdd: the plate swung from about 0.76 to 1.72 V. mr, static low,
-drove the gate of the output NOR's PMOS at fb, whose gate-drain capacitance kicked it to -0.42 /
-+0.35 V on fb's edges. In Xdtc's NAND4 the stack's middle floated between two off devices in the
-terminal cycle and the falls of c2b, xr1 or y drove it to -0.33 to -0.47 V (at every N but 12
-and 13, up to 1.72 V at N = 18 and 19).
+vdd holds only the plate's mean at vdd: the plate swings from about 0.76 to 1.72 V. mr, static
+low, drove the gate of the output NOR's PMOS at fb, whose gate-drain capacitance kicked it to
+-0.42 / +0.35 V on fb's edges. In Xdtc's NAND4 the stack's middle floated between two off devices
+in the terminal cycle and the falls of c2b, xr1 or y drove it to -0.33 to -0.47 V (at every N but
+12 and 13, up to 1.72 V at N = 18 and 19).
+Fix (divider): mr drives the NOR's vdd-side PMOS (div_nor2's inputs swapped in the cell, Xmcb's
+with them so that it is unchanged); Xdtc's inputs run c2b, tcb, y, xr1 from its output. Its
+largest figure is then 1.5561 V (Xdmc's XMna) at ff_cold; Xmr, Xfb and Xdtc at most 1.37 V. The
+divider counts at all seven corners and crossings, clk-to-fb 20 to 42 ps shorter; fb's 10-90 %
+rise 73 / 101 ps at tt / ss_hot from 103 / 143 ps (from the divider's own chain into the PFD's
+input).
 Attempts on the band bank (osc bench design runs, schematic; the ring drift is a listed miss at
-6.48 %, and a change that raises it by over a tenth is left out):
+6.48 %, and a change that raises it by over a tenth is left out), none kept:
 1. each keeper to its plate's own node: no device over 1.6 V, but drift 8.11 % at ss_hot (6.52 %
-   before) and band 0 3.6 % slower; left out. The keeper to vdd also carried each off plate's AC
-   current to an AC ground, which had held the drift of the bands with bits off down.
+   before) and band 0 3.6 % slower. The keeper to vdd also carried each off plate's AC current to
+   an AC ground, which had held the drift of the bands with bits off down.
 2. equal keepers to the stage's complementary node: drift 6.59 % at ss_hot, 7.56 % at x_ss_cold
-   (7.05 % before; band 3); not kept.
-3. keepers to the complementary node sized with the bit (W/L 0.08, 0.16, 0.32, 0.64, one time
-   constant for every plate): kept.
-Fix: attempt 3 in the ring; in the divider mr drives the NOR's vdd-side PMOS (div_nor2's inputs
-swapped in the cell, Xmcb's with them so that it is unchanged) and Xdtc's inputs run c2b, tcb,
-y, xr1 from its output. The stress bench reads 1.5561 V at ff_cold and 1.5130 V at 125 C, no
-device over 1.6 V (Xdmc's XMna Vds and the PFD's NAND stacks the largest), forward bias at most
-0.32 V. The osc bench: drift 3.29 / 6.11 / 5.98 % at tt / ss_hot / ff_cold, 6.47 to 6.80 % at
-the crossings; fmax 1198.0 MHz at ss_hot (1216.2), fmin 436.6 MHz at ff_cold, overlap 44.7 % least.
-The band check's counts follow the new steps: CHECK_HI[9] 66 to 65, CHECK_LO[10] 62 to 63
-(benches/band_thresholds.py; the logic bench 0 failures). The bench model at ss_hot: jitter 13.84
-ps (with both changes). The divider counts at all seven corners and crossings, clk-to-fb 20 to
-42 ps shorter; fb's 10-90 % rise 73 / 101 ps at tt / ss_hot from 103 / 143 ps (from the
-divider's own chain into the PFD's input).
+   (7.05 % before; band 3).
+3. keepers to the complementary node sized with the bit (W/L 0.08, 0.16, 0.32, 0.64): drift 3.29 /
+   6.11 / 5.98 % at tt / ss_hot / ff_cold, 6.47 to 6.80 % at the crossings, every osc row met, and
+   the stress bench 1.5561 V at ff_cold, 1.5130 V at 125 C. But in CI (fresh clone of 172be3a) the
+   loop bench's run (b) failed its correction at tt and ss_hot (offset 207 to 272 ps and 195 to
+   733 ps over the run; lock 0, model agreement 42.1 / 86.9 %; ff_cold locked). The keepers see
+   only the nodes' levels, so an off plate takes about 90 ns to reach its level after the ring
+   starts from rest, and every bench starts it from rest: the ring in place ran 1032.4 MHz 8 to
+   16 ns after its start (when the loop bench's step 1 reads it) and 1026.3 MHz 150 ns on (band 2,
+   tt, 0.80 V; the keeper to vdd 1036.2 and 1036.1). Keepers four times as strong settle sooner
+   but run band 2 3 % faster (1064.1 then 1068.0 MHz): not pursued.
+The band bank stays as it was and the row device_voltage in signoff/pending. Next: start the
+benches' ring with its plates at their running level, or a keeper whose level is the node's
+mean without a slow approach.
 Run: signoff sim signoff/surfclock.toml stress --corner ff_cold before and after (both ends);
 ring and divider block decks read with benches/loop/stress.py; bash benches/run_deck.sh osc at
 the three corners and four crossings; make divcount at the same seven; signoff sim model at
-ss_hot and logic; 2026-12-25.
+ss_hot and logic; CI on a fresh clone of 172be3a; 2026-12-25.

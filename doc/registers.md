@@ -83,9 +83,9 @@ run of the directed check, RTL). The lock time of the whole PLL is the model's f
 The search keeps the band whose count is nearest 64: the SAR finds b*, the highest band
 counting 64 or more (the count falls as the band rises), and the fifth window reads b* again; b*
 or b* + 1 (read during the SAR) is kept, whichever is nearer 64. The kept band fails only at the
-ends (design review F16): band 0 locks from 64 / r0 counts up, with r0 = 1.1085 the least band-0
-f(0.90) / f(0.80) that the osc bench measured (x_ff_hot), and band 15 up to 64 / r15 counts, with
-r15 = 0.8817 its greatest f(0.70) / f(0.80) (x_ff_hot): BAND0_MIN = ceil(57.73) = 58 and
+ends (design review F16): band 0 locks from 64 / r0 counts up, with r0 = 1.1079 the least band-0
+f(0.90) / f(0.80) that the osc bench measured (x_ss_bcs), and band 15 up to 64 / r15 counts, with
+r15 = 0.8816 its greatest f(0.70) / f(0.80) (x_ff_hot): BAND0_MIN = ceil(57.77) = 58 and
 BAND15_MAX = floor(72.59) = 72 (benches/band_thresholds.py on the osc bench's design runs,
 schematic, at the three corners and the four crossings; the temperature and supply ends, which
 the bench runs at 0.70 and 0.90 V alone, are not in it). On the ss_hot set with band 0 counting
@@ -93,8 +93,8 @@ the bench runs at 0.70 and 0.90 V alone, are not in it). On the ss_hot set with 
 f16_ss_hot_band0_*). A searched end band that closes and cannot lock (a ring weaker than the
 thresholds allow) ends in cal_fail at the acquisition limit, never in a lol every pass (case
 f16_band0_unreachable). The band check's counts (a band is near 64 from CHECK_LO to CHECK_HI):
-58 to 67 for band 0, 61 to 67 for bands 1 to 3, 61 to 66 for band 4, 62 to 66 for 5 to 8, 62 to 65
-for 9, 63 to 65 for 10 to 14, 63 to 72 for band 15 (the same script). A reference too slow for
+58 to 67 for band 0, 61 to 67 for bands 1 to 3, 61 to 66 for band 4, 62 to 66 for 5 to 9, 62 to 65
+for 10, 63 to 65 for 11 to 14, 63 to 72 for band 15 (the same script). A reference too slow for
 any band reads every window above 72 (a window saturates at 255; where fb's 8-bit count could wrap
 within one reference cycle, the watchdog's starved flag, 32 fb cycles without a reference round
 trip, saturates it) and ends in cal_fail at band 15; cal_fail never restarts by itself, and the
