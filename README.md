@@ -37,12 +37,11 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The latest CI run, on a fresh clone of bbac004, printed ci: PASS in 25 min 38 s and 158.6
-core-minutes (budgets 30 minutes and 150: over, pending ci_budget; the run on 1363a13 took 24 min
-21 s and 148.8 core-minutes with the same figures), signoff/cp.toml SIGNOFF PASS and
-signoff/surfclock.toml SIGNOFF OPEN with spec 31 of 32 (ring_drift, recorded out of reach) and
-faults 3 of 3; the flow bench there printed the logic's power in pd, 24.0 uW at typ. The table is
-that run's, the same in every row as 1363a13's (.ci/run,
+The latest CI run, on a fresh clone of 461fdf1, printed ci: PASS in 27 min 5 s and 169.2
+core-minutes (budgets 30 minutes and 150: over, pending ci_budget; the stress bench's two runs
+are new in it), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 31
+of 33 (ring_drift, recorded out of reach, and device_voltage, pending) and faults 3 of 3; the flow
+bench there printed the logic's power in pd, 24.0 uW at typ. The table is that run's (.ci/run,
 the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold, with the temperature and
 supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
@@ -71,11 +70,12 @@ parameters that the bench model measures on the schematic at that corner.
 | lock from reset, band search included, worst over N | <= 15 us | 11.4 (ss_hot) | 10.82 to 11.4 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 13.926 (ss_hot) | 0.87684 to 13.926 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -69.377 (ff_cold) | -76.775 to -69.377 | loop bench (a), behavioural oscillator | met |
-| power at 1.0 GHz | <= 9 mW | 3.4881 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
-| model against transistors on a 1 ns step | <= 20 % | 8.6129 (ff_cold) | 7.5792 to 8.6129 | loop bench (b) against the model | met |
+| static phase error | <= 80 ps | 15.377 (ss_hot) | 0.32852 to 15.377 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -70.078 (ff_cold) | -76.548 to -70.078 | loop bench (a), behavioural oscillator | met |
+| power at 1.0 GHz | <= 9 mW | 3.4874 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
+| model against transistors on a 1 ns step | <= 20 % | 9.9015 (tt) | 9.0159 to 9.9015 | loop bench (b) against the model | met |
 | preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 °C | 0.75 to 0.85 V | 0.80639 (ff_cold, -40 °C, 1.14 V) | 0.79946 to 0.80639 | bias_ramp bench, schematic | met |
+| largest terminal voltage of any MOS device, whole loop in lock at 1.0 GHz (N = 20, searched band), ff_cold at -40 and 125 °C | <= 1.6 V (the kit's) | 1.7163 (ff_cold, -40 °C) | 1.6487 to 1.7163 | stress bench, schematic, extracted pump | missed after three recorded attempts on the band bank's off plates (pending) |
 | logic bench failures | 0 | 0 | 0 (46 cases, 897 checks; directed check 87) | logic bench, model with the Verilated logic | met |
 | unknown outputs after reset | 0 | 0 | 0 (108 check points) | Icarus reset test, RTL | met |
 | setup slack, slow corner (1.08 V, 125 °C), 5 % derate | >= 0 ns | 2.1397 | the flow's one run | flow bench: OpenROAD flow, routed, the flow's extraction | met |

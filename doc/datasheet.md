@@ -83,7 +83,7 @@ Registers, their fields, reset values and access, and the programming sequence f
 
 ## Results
 
-The table is the CI run's (the run on a fresh clone of 1363a13, 2026-12-25, 24 min 21 s; signoff's
+The table is the CI run's (the run on a fresh clone of 461fdf1, 2026-12-25, 27 min 5 s; signoff's
 build/signoff/surfclock/spec/table.md). "Worst" is the figure nearest the limit and where it fell.
 What a figure comes from: "schematic" is every block from its SPICE schematic; "extracted pump"
 means the drawn pump's extracted netlist with the other blocks schematic (every bench that holds
@@ -112,11 +112,12 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | lock from reset, band search included, worst over N | <= 15 us | 11.4 us (ss_hot) | bench model with the Verilated logic | model | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 | loop bench (a) and (b) | extracted pump, schematic | met |
 | whole loop locks at every corner | 1 | 1 at tt, ss_hot, ff_cold | loop bench (a) and (b) | extracted pump, schematic | met |
-| static phase error | <= 80 ps | 13.93 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met |
-| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -69.38 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
-| power at 1.0 GHz, every analog block | <= 9 mW | 3.488 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
-| model against transistors on a 1 ns step | <= 20 % | 8.61 % (ff_cold) | loop bench (b) against the model | model and transistors | met |
+| static phase error | <= 80 ps | 15.38 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met |
+| reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -70.08 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
+| power at 1.0 GHz, every analog block | <= 9 mW | 3.487 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
+| model against transistors on a 1 ns step | <= 20 % | 9.90 % (tt) | loop bench (b) against the model | model and transistors | met |
 | preset tap 1.5 us after a supply ramp of 10 ns to 1 ms from 0 V, at 1.14 V and -40 C | 0.75 to 0.85 V | 0.8064 V (ff_cold's process) | bias_ramp bench | schematic | met |
+| largest terminal voltage of any MOS device, whole loop in lock at 1.0 GHz, ff_cold at -40 and 125 C | <= 1.6 V (the kit's sg13_lv limit) | 1.7163 V (ff_cold, -40 C): the band bank's off plates | stress bench | extracted pump, schematic | missed after three recorded attempts (pending) |
 | logic bench failures | 0 | 0 (46 cases, 897 checks) | logic bench: RTL Verilated around the model; directed check in Icarus (design run of 2026-12-24) | RTL | met |
 | unknown outputs after reset | 0 | 0 | Icarus reset test | RTL | met |
 | logic: setup slack, slow corner (1.08 V, 125 C), 5 % derate | >= 0 ns | 2.1397 ns | flow bench (flow/flow.sh) | routed layout, the flow's extraction | met |
@@ -125,7 +126,7 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | logic: hold slack, fast corner | >= 0 ns | 0.059 ns | flow bench | routed layout | met |
 | logic: violations after detailed routing | 0 | 0 | flow bench | routed layout | met |
 
-Stretch rows gate nothing: the reference spur is met (-69.4 dBc against -35), the jitter stretch
+Stretch rows gate nothing: the reference spur is met (-70.1 dBc against -35), the jitter stretch
 (12 ps) is missed (14.85 ps at ss_hot). The ring's drift over temperature is missed after three
 recorded attempts and stays pending with its best figure (doc/attempts/ring_drift_1.md to _3.md):
 a band chosen at one temperature may leave the window at the other end of the range. The logic's
@@ -197,7 +198,7 @@ The analog blocks' supply current, block by block, from the pd bench's run befor
 blocks/pll.sp at tt, 1.20 V, 27 C, the loop at 1.0 GHz on band 2 140 to 240 ns after its release
 from the preset, near lock; each block's own supply meter, averaged over five reference cycles).
 The blocks' sum is the supply current (2.896 mA both ways). The power row itself is the loop
-bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.488 mW at tt (CI run on 1363a13).
+bench's run (b) at 1.0 GHz in lock with the drawn pump's extraction: 3.487 mW at tt (CI run on 461fdf1).
 
 | block | current (uA) | power (mW) | share |
 |---|---|---|---|
@@ -263,7 +264,8 @@ drawing's.
 ## Open items
 
 What is not met stands in signoff/pending, which CI prints, with its best figure and reason: the
-ring's drift over temperature (three attempts; out of reach for this ring), the pump's own budgets
+ring's drift over temperature (three attempts; out of reach for this ring), the band bank's off
+plates at up to 1.72 V at the high supply against the kit's 1.6 V (three attempts), the pump's own budgets
 (its supply in lock 55.9 uW drawn against 50 uW; its schematic's net charge in lock), the
 oscillator gain's spread against the plan, the PFD's monotone range (+-18 ns against +-19 ns), the
 pump's recovery after a long one-sided stretch, the crossings' design runs of the pump's earlier
@@ -279,6 +281,6 @@ built, never shipped in the repository), the logic's RTL (rtl/) and its OpenROAD
 (flow/), the C++ loop model (model/), the benches (benches/, tb/) and the sign-off configuration
 (signoff/). The GDS of the pump and of the logic are built (make layout, make flow), never
 committed. `make test` builds and checks everything; only SIGNOFF PASS from `signoff` is signed
-off. The CI run of 1363a13 ended SIGNOFF PASS for the drawn pump (signoff/cp.toml) and SIGNOFF
-OPEN for the PLL (signoff/surfclock.toml: 31 of 32 rows met, the ring's drift pending): the PLL is
-not signed off.
+off. The CI run of 461fdf1 ended SIGNOFF PASS for the drawn pump (signoff/cp.toml) and SIGNOFF
+OPEN for the PLL (signoff/surfclock.toml: 31 of 33 rows met, the ring's drift and the device
+voltage pending): the PLL is not signed off.
