@@ -1701,3 +1701,14 @@ Run: signoff sim signoff/surfclock.toml stress --corner ff_cold before and after
 ring and divider block decks read with benches/loop/stress.py; bash benches/run_deck.sh osc at
 the three corners and four crossings; make divcount at the same seven; signoff sim model at
 ss_hot and logic; CI on a fresh clone of 172be3a; 2026-12-25.
+
+## 2026-12-25 the static phase error row called met everywhere
+Seen: the README's and the datasheet's results tables gave the row as met (15.38 ps, ss_hot),
+while the drawn pump's -0.90 fC a cycle in lock at ss, 1.26 V, -40 C (x_ss_cold) is -80.9 ps at
+its Icp against 80 ps, and the specification's row holds at every corner.
+Cause: the tables carry signoff's loop bench, which runs tt, ss_hot and ff_cold alone; the
+crossing's figure stood in pending as "open" only.
+Fix: the tables and pending now call the row missed at ss, -40 C with that figure; the whole loop
+was not run at ss, -40 C (at 1.26 or 1.14 V).
+Run: make pump-pulse-extracted at x_ss_cold with a .nodeset start, design run of 2026-12-24.
+

@@ -16,6 +16,7 @@ on each trial band for 64 reference cycles and looks for 64 counts (N fref).
 
 | step | edge | t (us) | band | what happens |
 |---|---|---|---|---|
+| supply up, rst_n low | before 0 | - | - | the supply ramped from 0 V in 10 ns, 1 us, 10 us, 100 us or 1 ms (bias_ramp bench, `make bias-ramp`, schematic, design runs of 2026-12-25 at the three corners and five crossings): the bias starts by itself and the preset tap reads 0.7946 to 0.8074 V 1.5 us after the supply is up, the earliest the band search reads it after a release then (the 75-cycle wait below); so rst_n needs no delay once the supply is within 1.14 to 1.26 V |
 | rst_n released | 2 | 0.04 | 8 | preset_en 1 (vctrl and C1 at the 0.80 V tap), pfd_en 0, out_en 0, div_rst 1 |
 | reference domain out of reset | 4 | 0.08 | 8 | two synchroniser flops |
 | div_rst falls | 5 | 0.10 | 8 | the divider runs through the wait; the preset holds vtune at 0.80 V |
