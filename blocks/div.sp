@@ -73,7 +73,8 @@ XMnd x3 d vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29e-6} as={wn*0.29e-
 
 * a drives the series PMOS at the output, b the one at vdd: give a the switching input and b the
 * static one, so that b's PMOS sees only x, which stays at vdd while b is low (the output's edges
-* couple into a's gate, which is driven, not into b's)
+* couple into a's gate, which is driven, not into b's). Xmcb departs from this: its static input
+* rs is on a (see there)
 .subckt div_nor2 a b y vdd vss wn=0.3u wp=0.9u
 XMpa y a x vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
 XMpb x b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29e-6} as={wp*0.29e-6} pd={2*(wp+0.29e-6)} ps={2*(wp+0.29e-6)}
@@ -405,7 +406,7 @@ Cwmr mr vss 0.6f
 * delays to clk-to-fb, outside every loop of the divider. fbs on the NOR's output PMOS (a), mr on
 * the vdd side (b): x is held at vdd, so fb rises without first charging it; from the divider's own
 * chain into the PFD's input and 8 fF, fb's 10-90 % rise 73 / 101 ps at tt / ss_hot (N = 20, clk
-* 1.0 GHz, the same stress runs)
+* 1.0 GHz; divider block decks at tt and ss_hot, design runs of 2026-12-25, schematic)
 Xfo1 fbn fo vdd vss div_inv wn=0.6u wp=1.2u
 Xfo2 fo fbs vdd vss div_inv wn=1.5u wp=3u
 Cwfo fo vss 0.4f

@@ -37,11 +37,12 @@ the ring that the same script measures at the corner) and (b) its transistor run
 transistors, started in lock). The CI run's own figures are in build/signoff/surfclock/spec/table.md
 after `make test`; unmet and unbuilt rows stand in signoff/pending with their reasons.
 
-The latest CI run, on a fresh clone of 461fdf1, printed ci: PASS in 27 min 5 s and 169.2
+The table is from the CI run on a fresh clone of 461fdf1, which printed ci: PASS in 27 min 5 s and 169.2
 core-minutes (budgets 30 minutes and 150: over, pending ci_budget; the stress bench's two runs
-are new in it), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 31
+are new in it; the later run on e8f1e96, with the same benches and the same figures, took 32 min
+17 s and 202.4 core-minutes), signoff/cp.toml SIGNOFF PASS and signoff/surfclock.toml SIGNOFF OPEN with spec 31
 of 33 (ring_drift, recorded out of reach, and device_voltage, pending) and faults 3 of 3; the flow
-bench there printed the logic's power in pd, 24.0 uW at typ. The table is that run's (.ci/run,
+bench there printed the logic's power in pd, 24.0 uW at typ (.ci/run,
 the pump extracted, `make test`: signoff at tt, ss_hot and ff_cold, with the temperature and
 supply ends where a row asks for them; from
 build/signoff/surfclock/spec/table.md). Worst is the figure nearest the limit, with where it fell;
