@@ -120,8 +120,8 @@ concrete cases by hand and by short runs of its own).
      - the PFD bench at the three corners and four crossings on the present PFD and pump (the drawn pump as load at ss_hot and x_ss_bcs); the model bench's pulse step; make pump-overlap and pump-overlap-extracted OVERLAP=290p at tt, ss_hot and ff_cold (design runs of 2026-12-24)
      - met by the overlap runs: the worst pulse 264.9 ps (UP, ss_hot, driving the drawn pump); at 290 ps the net charge is -0.168 / -0.176 / -0.048 fC schematic and -0.070 / +0.135 / +0.048 fC drawn (budget 0.3 fC). Open: the UP/DN rise skew 14.6 ps at ss_hot with the drawn pump (budget 10 ps; pending pfd_skew_drawn); the PFD bench at x_ss_cold needs a shunt option to converge (its result file is still of the earlier PFD)
    * - note: static phase error called met everywhere
-     - make pump-pulse-extracted at x_ss_cold (design run); signoff's loop bench reads tt, ss_hot, ff_cold
-     - missed at ss, -40 C: -0.90 fC a cycle, -80.9 ps at Icp (pending cp_crossings); no whole-loop run there
+     - make pump-pulse-extracted, x_ss_cold (design run); loop bench reads tt, ss_hot, ff_cold
+     - missed at ss, -40 C: -80.9 ps from -0.90 fC a cycle, 1.26 V (pending); whole loop fails at 1.14 V
    * - note: static phase error at ss_hot, 50.1 ps against about 7 ps from the pump's net charge
      - benches/loop/spe.sh (design runs at ss_hot, tt and ff_cold, extracted pump, behavioural oscillator and divider): run (a) carried to 600 cycles; the pump pulsed at 0, 15, 29, 45 ps of offset; DC leakage on the filter's nodes; the ref and fb paths to the PFD's flip-flops; doc/results/spe-ss_hot.md
      - run: settled 32.1 ps at ss_hot (5.05 at tt, +5.05 at ff_cold) with the earlier drivers; the 5 ps stop rule stopped 18.0 ps short (10.3 at tt, 6.0 at ff_cold). Split at ss_hot (earlier drivers): paths -5.7 ps, the pump's +0.047 fC at zero offset -23.7 ps (its charge followed the offset at 17 to 27 % of Icp within 30 ps of lock), the preset's leakage -3.0 ps, +0.2 ps left. Fixed in the bench: run (a) now runs on past the lock rule to a settling rule (the mean of the last 20 edges within 1.25 ps of the 20 before, up to 300 cycles) beside run (b), which forks from it at the lock rule, so the row's figure is the settled one (benches/loop.sh). With F13's drivers the loop bench at ss_hot reads 14.7 ps settled (-29.1 ps at the fork), spur -74.9 dBc, model 8.1 % (signoff sim, design run, extracted pump; doc/results/loop-ss_hot.txt); the split by source was not rerun with these drivers

@@ -71,7 +71,7 @@ parameters that the bench model measures on the schematic at that corner.
 | lock from reset, band search included, worst over N | <= 15 us | 11.4 (ss_hot) | 10.82 to 11.4 | bench model, model with the Verilated logic | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 (tt) | 1 | loop bench, (a) and (b) | met |
 | whole loop locks at every corner | 1 | 1 | 1 at tt, ss_hot, ff_cold | loop bench, (a) and (b) | met |
-| static phase error | <= 80 ps | 15.377 (ss_hot) | 0.32852 to 15.377 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met at tt, ss_hot and ff_cold; missed at ss, -40 C: about 81 ps from the drawn pump's -0.90 fC a cycle in lock at ss, 1.26 V, -40 C (design run; pending); the whole loop not run at ss, 1.14 V, -40 C |
+| static phase error | <= 80 ps | 15.377 (ss_hot) | 0.32852 to 15.377 | loop bench (a) at its settling rule, behavioural oscillator, extracted pump | met at tt, ss_hot and ff_cold; missed at ss, -40 C: about 81 ps from the drawn pump's -0.90 fC a cycle in lock at ss, 1.26 V, -40 C (design run; pending); at ss, 1.14 V, -40 C the whole loop on transistors fails the row, by more than that estimate |
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -70.078 (ff_cold) | -76.548 to -70.078 | loop bench (a), behavioural oscillator | met |
 | power at 1.0 GHz | <= 9 mW | 3.4874 (tt) | tt only | loop bench (b), its last ten reference cycles, extracted pump | met |
 | model against transistors on a 1 ns step | <= 20 % | 9.9015 (tt) | 9.0159 to 9.9015 | loop bench (b) against the model | met |

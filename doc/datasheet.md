@@ -112,7 +112,7 @@ model measures on the schematic (and extracted pump) at the same corner in the s
 | lock from reset, band search included, worst over N | <= 15 us | 11.4 us (ss_hot) | bench model with the Verilated logic | model | met |
 | whole loop locks at tt (1 GHz, N = 20) | 1 | 1 | loop bench (a) and (b) | extracted pump, schematic | met |
 | whole loop locks at every corner | 1 | 1 at tt, ss_hot, ff_cold | loop bench (a) and (b) | extracted pump, schematic | met |
-| static phase error | <= 80 ps | 15.38 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met at tt, ss_hot and ff_cold; missed at ss, -40 C: about 81 ps from the drawn pump's -0.90 fC a cycle in lock at ss, 1.26 V, -40 C (design run; pending); the whole loop not run at ss, 1.14 V, -40 C |
+| static phase error | <= 80 ps | 15.38 ps (ss_hot) | loop bench (a), oscillator and divider behavioural (fitted to the ring at the corner) | extracted pump, schematic | met at tt, ss_hot and ff_cold; missed at ss, -40 C: about 81 ps from the drawn pump's -0.90 fC a cycle in lock at ss, 1.26 V, -40 C (design run; pending); at ss, 1.14 V, -40 C the whole loop on transistors fails the row, by more than that estimate |
 | reference spur at 1.0 GHz | <= -32 dBc (-35 stretch) | -70.08 dBc (ff_cold) | loop bench (a) | extracted pump, schematic | met |
 | power at 1.0 GHz, every analog block | <= 9 mW | 3.487 mW (tt) | loop bench (b), its last ten reference cycles | extracted pump, schematic | met |
 | model against transistors on a 1 ns step | <= 20 % | 9.90 % (tt) | loop bench (b) against the model | model and transistors | met |
@@ -272,11 +272,11 @@ ring's drift over temperature (three attempts; out of reach for this ring), the 
 plates at up to 1.72 V at the high supply against the kit's 1.6 V (three attempts), the pump's own budgets
 (its supply in lock 55.9 uW drawn against 50 uW; its schematic's net charge in lock), the
 oscillator gain's spread against the plan, the PFD's monotone range (+-18 ns against +-19 ns), the
-pump's recovery after a long one-sided stretch, the static phase error at ss, -40 C (about 81 ps
-against 80 ps from the drawn pump's charge a cycle in lock at 1.26 V), the model's self-test at a loop gain of x1.3 (a listed miss) and the osc bench's own
-accuracy. The jitter row has little margin at ss_hot (14.85 ps
-against 15 ps), and the logic's hold slack at the fast corner is 0.059 ns (the flow repairs hold
-to 0.05 ns).
+pump's recovery after a long one-sided stretch, the static phase error at ss, -40 C (missed; the
+whole loop fails the row at 1.14 V, and the drawn pump's charge in lock alone gives about 81 ps at
+1.26 V), the model's self-test at a loop gain of x1.3 (a listed miss) and the osc bench's own
+accuracy. The jitter row has little margin at ss_hot (14.85 ps against 15 ps), and the logic's
+hold slack at the fast corner is 0.059 ns (the flow repairs hold to 0.05 ns).
 
 ## Deliverables
 

@@ -1712,3 +1712,15 @@ Fix: the tables and pending now call the row missed at ss, -40 C with that figur
 was not run at ss, -40 C (at 1.26 or 1.14 V).
 Run: make pump-pulse-extracted at x_ss_cold with a .nodeset start, design run of 2026-12-24.
 
+## 2026-12-25 the static phase error at ss, 1.14 V, -40 C written as not run
+Seen: the tables, the datasheet's open items and pending cp_crossings gave the row at ss, -40 C as
+about 81 ps against 80 ps (the drawn pump's charge in lock at 1.26 V) and the low supply as not
+run, which reads as a 1 % miss; the whole loop on transistors fails the row at ss, 1.14 V, -40 C by
+more than that estimate.
+Cause: the entry above took the pump's charge at 1.26 V as the row's figure at ss, -40 C and wrote
+the low supply as not run.
+Fix: the tables, the open items and pending now say that the whole loop on transistors fails the
+row at ss, 1.14 V, -40 C, by more than the estimate, with no figure; the estimate stays as the
+1.26 V figure; the loop was not run at 1.26 V.
+Run: none in this change (documents only); the whole-loop run at ss, 1.14 V, -40 C is not among the
+project's result files, so its figure is not quoted.
